@@ -1,0 +1,90 @@
+Block interfaces
+================
+
+Every leaf cell is an xschem schematic in ``xschem/CELL.sch``, netlisted by ``make netlists`` into
+``build/xschem/CELL.spice``. Levels above are plain SPICE in ``spice/``. Ports are listed in the
+order of the subcircuit. Buses are written out bit by bit with bit 0 as the LSB (``trim0`` to
+``trim4``), and every cell ends with ``vdd vss``.
+
+Supply, bias and levels
+-----------------------
+
+The lane runs from one ``vdd`` (1.2 V, 1.14 to 1.26 V over corners) and ``vss``. The bench sinks
+50 uA (times ``iref_scale``) out of ``vdd`` into the ``iref`` pin of ``bias``, which hands out two
+gate voltages:
+
+========  ==========================================================  ======================
+Net       Meaning                                                      Unit device
+========  ==========================================================  ======================
+nbias     gate of an NMOS unit that sinks 50 uA                        sg13_lv_nmos w=5u l=0.5u
+pbias     gate of a PMOS unit (source at vdd) that sources 50 uA       sg13_lv_pmos w=10u l=0.5u
+========  ==========================================================  ======================
+
+A tail is ``m`` copies of the unit, so its current is m times 50 uA. A block that needs another
+bias (a cascode gate, a replica) derives it locally from these units and decouples it with
+cap_cmim.
+
+=====================  ================================  ===================================
+Node                   Common mode at tt                 Range over corners
+=====================  ================================  ===================================
+pad (inp, inn)         set by the host                   0.2 to 1.0 V
+frontend out           0.80 V                            0.75 to 0.85 V
+ctle out               0.85 V                            0.80 to 0.95 V
+summer out             0.85 V                            0.80 to 0.95 V
+refp, refn             within 50 mV of summer out        same
+clocks, codes, data    CMOS, 0 and vdd                   rail to rail
+=====================  ================================  ===================================
+
+Cells
+-----
+
+=============  ===========================================================================  =====
+Cell           Ports                                                                        mA
+=============  ===========================================================================  =====
+pad_esd        pad vdd vss                                                                  0
+frontend       inp inn trim0..trim4 outp outn nbias pbias vdd vss                           3
+ctle           inp inn boost0..boost2 outp outn nbias vdd vss                               3
+dfe_summer     inp inn squelch fbo_p fbo_n fbs_p fbs_n tap1_0..tap1_5 tap2_0..tap2_5        2.5
+               ofs0..ofs5 outp outn nbias vdd vss
+slicer         inp inn refp refn clk q qb vdd vss                                           0.25
+thr_dac        thr0..thr6 thr_neg refp refn vdd vss                                         0.2
+dtrim_dac      dtrim0..dtrim4 refp refn vdd vss                                             0.1
+clk_buf        ck_p ck_n ck0 ck180 vdd vss                                                  1.5
+tspc_div2      ck rst ckdiv ckdivb vdd vss                                                  0.2
+rst_sync       rst ck rst_out vdd vss                                                       0.05
+demux2         d ck q0 q1 vdd vss                                                           0.1
+bias           iref nbias pbias vdd vss                                                     0.1
+=============  ===========================================================================  =====
+
+The pad and the core input are one net, so ``pad_esd`` has the single signal port ``pad``.
+
+Codes
+-----
+
+Signed codes are sign and magnitude, with the sign in the top bit.
+
+==========  ======  =======================================================================
+Code        Bits    Meaning
+==========  ======  =======================================================================
+trim        5       termination trim legs; default 16
+boost       3       CTLE peaking, 0 flat to 7 at about 10 dB near 640 MHz
+tap1, tap2  6       sign 0 subtracts the decision on ``fbo``/``fbs``: with ``fbo_p`` high,
+                    ``outp - outn`` moves down by the magnitude times the tap step
+ofs         6       sign 0 moves ``outp - outn`` up; about 1.3 mV a step, 40 mV full scale
+thr         7       ``refp - refn`` of the error slicers, 2.5 mV a step to 317.5 mV
+thr_neg     1       1 makes ``refp - refn`` negative
+dtrim       5       data slicer reference, 2 mV a step, plus or minus 30 mV
+squelch     1       1 turns the summer's main pair off
+==========  ======  =======================================================================
+
+The slicer's ``q`` is high when ``inp - inn`` exceeds ``refp - refn`` at the rising edge of
+``clk``, and holds through the reset phase. Phase 0 samples at the rising edge of ``ck0``, phase
+1 at the rising edge of ``ck180``.
+
+Wire loads
+----------
+
+Estimated wire capacitance at a cell's ports is kept out of the schematic, in
+``spice/wires/CELL_wires.spice`` as ``.subckt CELL_wires NETS... vss``, and the level above
+instantiates it beside the cell. A drawn block drops its wire-load instance and brings its
+extracted netlist instead.

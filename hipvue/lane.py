@@ -1,0 +1,446 @@
+"""Lane bench: block measurements, codes from the model, then the whole transistor lane."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hipvue import channel, measure, model, prbs, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = model.UI_S
+EDGE = 120e-12              # driver edge, 0 to 100%
+CLOCK_EDGE = 50e-12
+BITS = 150                  # PRBS7 sent; the run stops once WORDS words are out
+FIRST_BIT = 0.5e-9
+RESET_RELEASE = 1.0e-9
+EYE_SKIP = 12               # bits before the eye window: the cursor span of the model eye
+DESER_LATENCY = 11e-9       # from the sampling of a word's first bit to the ck160 edge that presents it
+START_BIT = 4               # first bit that a compared word may hold
+WORDS = 16                  # words compared, one more bit than a pattern period
+DRIVER_SIDE_MA = 4.0        # current-mode driver, 100 ohm back termination
+IREF_UA = 50.0
+STEP = 20e-12              # largest transient step; the error control takes smaller ones at edges
+
+CODE_PORTS = (
+    [f"trim{i}" for i in range(5)] + [f"boost{i}" for i in range(3)] + ["squelch"]
+    + [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)]
+    + [f"ofs0_{i}" for i in range(6)] + [f"ofs1_{i}" for i in range(6)]
+    + [f"dtrim0_{i}" for i in range(5)] + [f"dtrim1_{i}" for i in range(5)]
+    + [f"thr{i}" for i in range(7)] + ["thr_neg"]
+)
+CODE_WIDTHS = {"trim": 5, "boost": 3, "tap1": 6, "tap2": 6, "ofs0": 6, "ofs1": 6,
+               "dtrim0": 5, "dtrim1": 5, "thr": 7}
+OUTPUTS = [f"data{i}" for i in range(8)] + [f"err{i}" for i in range(8)] + ["ck160"]
+
+
+class Corner:
+    def __init__(self, environ):
+        try:
+            self.dir = Path(environ["SIGNOFF_DIR"])
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vcm = float(environ["SIGNOFF_VCM"])
+            self.iref_scale = float(environ.get("SIGNOFF_IREF_SCALE", "1"))
+        except KeyError as missing:
+            raise SystemExit(f"lane bench: {missing} is not set (run it through signoff)")
+
+
+def default_codes():
+    return {"trim": 16, "boost": 7, "squelch": 0, "tap1": 0, "tap2": 0, "ofs0": 0, "ofs1": 0,
+            "dtrim0": 0, "dtrim1": 0, "thr": 0, "thr_neg": 0}
+
+
+def signed_code(sign, magnitude, width):
+    return (sign << (width - 1)) | magnitude
+
+
+def code_levels(codes, vdd):
+    levels = {}
+    for name, value in codes.items():
+        if name in CODE_WIDTHS:
+            for bit in range(CODE_WIDTHS[name]):
+                port = f"{name}{bit}" if name in ("trim", "boost", "thr") else f"{name}_{bit}"
+                levels[port] = vdd * ((value >> bit) & 1)
+        else:
+            levels[name] = vdd * value
+    missing = set(CODE_PORTS) - set(levels)
+    if missing:
+        raise ValueError(f"codes missing for {sorted(missing)}")
+    return levels
+
+
+def preamble(corner, title, with_channel=None):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    for wires in sorted((ROOT / "spice" / "wires").glob("*.spice")):
+        lines.append(f".include {wires}")
+    lines += [f".include {ROOT / 'spice' / 'deser.spice'}", f".include {ROOT / 'spice' / 'rx_lane.spice'}"]
+    if with_channel:
+        lines.append(f".include {ROOT / 'spice' / f'channel_{with_channel}.spice'}")
+    lines += ["", "vdd vdd 0 {vdd}", f"iref vdd iref {IREF_UA * corner.iref_scale:.6g}u"]
+    return lines
+
+
+def code_sources(codes, corner):
+    lines = ["", "* codes"]
+    for port, level in code_levels(codes, corner.vdd).items():
+        lines.append(f"vc_{port} {port} 0 {level:.6g}")
+    return lines
+
+
+def lane_instance(codes, corner):
+    return code_sources(codes, corner) + [
+        "", "* lane",
+        "xlane pad_p pad_n ck640_p ck640_n iref rst " + " ".join(CODE_PORTS) + " "
+        + " ".join(OUTPUTS) + " vdd 0 rx_lane"]
+
+
+def equaliser_instance(codes, corner):
+    # ck0 low and ck180 high: every slicer rests, with its input capacitance on the summer
+    return code_sources(codes, corner) + [
+        "", "* equaliser, clocks held",
+        "vck0 ck0 0 0", f"vck180 ck180 0 {corner.vdd}",
+        "xeq pad_p pad_n ck0 ck180 iref " + " ".join(CODE_PORTS) + " d0 e0 d1 e1 vdd 0 rx_eq"]
+
+
+def running_clocks(corner, rising_first):
+    """640 MHz complementary clocks through 50 ohm, ck_p's first 50% rise at `rising_first`."""
+    period = 2 * UI
+    delay = rising_first - CLOCK_EDGE / 2
+    while delay - period > 0.2e-9:
+        delay -= period
+    while delay < 0.2e-9:
+        delay += period
+    width = UI - CLOCK_EDGE
+    v = corner.vdd
+    return ["", "* clocks",
+            f"vck_p ckp_src 0 pulse(0 {v} {delay:.6g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {width:.6g} {period:.6g})",
+            f"vck_n ckn_src 0 pulse({v} 0 {delay:.6g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {width:.6g} {period:.6g})",
+            "rck_p ckp_src ck640_p 50", "rck_n ckn_src ck640_n 50"]
+
+
+def bit_waveform(bits, start, ui=UI, edge=EDGE):
+    """PWL points of a +1/-1 symbol stream with linear edges centred on the bit boundaries."""
+    symbols = 2 * np.asarray(bits, dtype=float) - 1
+    points = [(0.0, symbols[0])]
+    for k in range(1, len(symbols)):
+        if symbols[k] != symbols[k - 1]:
+            boundary = start + k * ui
+            points += [(boundary - edge / 2, symbols[k - 1]), (boundary + edge / 2, symbols[k])]
+    return points
+
+
+def driver(corner, points):
+    """Current-mode driver: a current steered between the sides into 50 ohm each to vcm."""
+    scale = DRIVER_SIDE_MA * 1e-3
+    pwl_p = " ".join(f"{t:.6g} {scale * s:.6g}" for t, s in points)
+    pwl_n = " ".join(f"{t:.6g} {-scale * s:.6g}" for t, s in points)
+    return ["", "* far-end driver", f"vcm drv_cm 0 {corner.vcm}",
+            f"idrv_p 0 drv_p pwl({pwl_p})", f"idrv_n 0 drv_n pwl({pwl_n})",
+            "rdrv_p drv_p drv_cm 50", "rdrv_n drv_n drv_cm 50",
+            "cdrv_p drv_p 0 200f", "cdrv_n drv_n 0 200f"]
+
+
+def run_deck(corner, name, lines, outputs=()):
+    path = corner.dir / f"{name}.sp"
+    path.write_text("\n".join(lines + [".end", ""]))
+    return spice.run(path, cwd=corner.dir, outputs=outputs)
+
+
+# receiver response for every boost code
+
+def measure_ac(corner):
+    codes = default_codes()
+    lines = preamble(corner, "* receiver ac response for each boost code")
+    lines += equaliser_instance(codes, corner)
+    lines += ["", "* Thevenin source, 50 ohm a side",
+              f"vs_p src_p 0 dc {corner.vcm} ac 0.5", f"vs_n src_n 0 dc {corner.vcm} ac 0.5 180",
+              "rs_p src_p pad_p 50", "rs_n src_n pad_n 50",
+              "", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for boost in range(8):
+        for bit in range(3):
+            lines.append(f"alter vc_boost{bit} dc={corner.vdd * ((boost >> bit) & 1):.6g}")
+        lines += ["ac dec 20 1meg 10g",
+                  "let hre = real(v(xeq.s0_p) - v(xeq.s0_n))",
+                  "let him = imag(v(xeq.s0_p) - v(xeq.s0_n))",
+                  f"wrdata ac_b{boost}.txt hre him"]
+    lines += ["op", "let ct_cm = (v(xeq.ct_p) + v(xeq.ct_n)) / 2", "print ct_cm", ".endc"]
+    log = run_deck(corner, "ac", lines, [f"ac_b{boost}.txt" for boost in range(8)])
+    responses = []
+    for boost in range(8):
+        data = spice.read_wrdata(corner.dir / f"ac_b{boost}.txt")
+        responses.append((data["frequency"], data["hre"] + 1j * data["him"]))
+    figures = spice.parse_figures(log)
+    spice.require(figures, ["ct_cm"])
+    return responses, figures["ct_cm"]
+
+
+def choose_boost(name, responses, tables):
+    """Boost code with the widest worst-case eye on the model channel, taps limited to full scale."""
+    dt = UI / 64
+    n = 1 << 14
+    removed = channel.bulk_delay(name)
+    eyes = []
+    for f_measured, h_measured in responses:
+        def transfer(f):
+            return (channel.s21(name, f) * np.exp(2j * np.pi * f * removed)
+                    * model.interpolate_response(f_measured, h_measured, f))
+        t, h = model.pulse_response(transfer, dt, n)
+        choice = model.choose_sampling(t, h, tables["tap1"], tables["tap2"])
+        eyes.append(choice["eye"])
+    return int(np.argmax(eyes)), eyes
+
+
+# tap weights of one summer
+
+def measure_taps(corner, input_cm):
+    lines = preamble(corner, "* dfe summer tap weights")
+    lines += ["", "vin_p in_p 0 {:.6g}".format(input_cm), "vin_n in_n 0 {:.6g}".format(input_cm),
+              "vsq squelch 0 0", "vfo_p fo_p 0 0", "vfo_n fo_n 0 0", "vfs_p fs_p 0 0", "vfs_n fs_n 0 0",
+              "vref ref 0 {:.6g}".format(input_cm)]
+    ports = [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)] + [f"ofs{i}" for i in range(6)]
+    lines += [f"vc_{p} {p} 0 0" for p in ports]
+    lines += ["xbias iref nbias pbias vdd 0 bias",
+              "xsum in_p in_n squelch fo_p fo_n fs_p fs_n " + " ".join(ports) + " out_p out_n nbias vdd 0 dfe_summer",
+              "xload_d out_p out_n ref ref 0 qd qdb vdd 0 slicer",
+              "xload_e out_p out_n ref ref 0 qe qeb vdd 0 slicer",
+              "", ".control"]
+    # a binary DAC: each bit alone, full scale as a check on superposition
+    v = corner.vdd
+    magnitudes = [1, 2, 4, 8, 16, 31]
+    for tap, (pos, neg) in (("tap1", ("vfo_p", "vfo_n")), ("tap2", ("vfs_p", "vfs_n"))):
+        for magnitude in [0] + magnitudes:
+            for bit in range(5):
+                lines.append(f"alter vc_{tap}_{bit} dc={v * ((magnitude >> bit) & 1):.6g}")
+            for state in (1, 0):
+                lines += [f"alter {pos} dc={v * state:.6g}", f"alter {neg} dc={v * (1 - state):.6g}", "op",
+                          f"let {tap}_m{magnitude}_f{state} = v(out_p) - v(out_n)",
+                          f"print {tap}_m{magnitude}_f{state}"]
+        for bit in range(5):
+            lines.append(f"alter vc_{tap}_{bit} dc=0")
+    lines += [".endc"]
+    figures = spice.parse_figures(run_deck(corner, "taps", lines))
+    spice.require(figures, [f"{tap}_m{m}_f{state}" for tap in ("tap1", "tap2")
+                            for m in [0] + magnitudes for state in (0, 1)])
+    tables = {}
+    for tap in ("tap1", "tap2"):
+        def weight(m):
+            return (figures[f"{tap}_m{m}_f0"] - figures[f"{tap}_m{m}_f1"]) / 2 - (
+                figures[f"{tap}_m0_f0"] - figures[f"{tap}_m0_f1"]) / 2
+        bits = [weight(1 << i) for i in range(5)]
+        table = np.array([sum(w for i, w in enumerate(bits) if (m >> i) & 1) for m in range(32)])
+        if min(bits) <= 0:
+            raise RuntimeError(f"a bit of {tap} moves the output the wrong way or not at all")
+        if abs(table[31] - weight(31)) > 0.1 * weight(31):
+            raise RuntimeError(f"{tap} full scale is {weight(31):.4g} V, its bits add up to {table[31]:.4g} V")
+        tables[tap] = table
+    return tables
+
+
+# pulse through the ladder at the chosen boost
+
+def measure_pulse(corner, name, boost):
+    codes = default_codes()
+    codes["boost"] = boost
+    launch = 3e-9
+    bits = np.zeros(48, dtype=int)
+    start = launch - 4 * UI
+    bits[4] = 1
+    stop = start + len(bits) * UI
+    lines = preamble(corner, "* pulse response at the summer", with_channel=name)
+    lines += equaliser_instance(codes, corner)
+    lines += driver(corner, bit_waveform(bits, start))
+    lines += ["xch drv_p drv_n pad_p pad_n 0 channel_" + name,
+              "", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP:.3g} {stop:.6g}",
+              "let s0 = v(xeq.s0_p) - v(xeq.s0_n)",
+              "wrdata pulse.txt s0", ".endc"]
+    run_deck(corner, "pulse", lines, ["pulse.txt"])
+    data = spice.read_wrdata(corner.dir / "pulse.txt")
+    t, y = data["time"], data["s0"]
+    baseline = np.interp(launch - 0.1e-9, t, y)
+    grid = np.arange(launch - UI, stop, UI / 64)
+    h = (np.interp(grid, t, y) - baseline) / 2
+    return grid - launch, h
+
+
+# clock path delay
+
+def measure_clock_delay(corner):
+    codes = default_codes()
+    lines = preamble(corner, "* clock buffer delay")
+    lines += lane_instance(codes, corner) + running_clocks(corner, 1.0e-9)
+    lines += [f"vrst rst 0 {corner.vdd}", "rs_p pad_p pad_n 100",
+              f"vpad pad_n 0 {corner.vcm}",
+              "", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP:.3g} {1.0e-9 + 4 * UI:.6g}",
+              "wrdata clock.txt v(ckp_src) v(xlane.ck0) v(xlane.ck180)", ".endc"]
+    run_deck(corner, "clock", lines, ["clock.txt"])
+    data = spice.read_wrdata(corner.dir / "clock.txt")
+    half = corner.vdd / 2
+    source = measure.crossings(data["time"], data["v(ckp_src)"], half, "rise")
+    arrival = measure.crossings(data["time"], data["v(xlane.ck0)"], half, "rise")
+    later = source[source > 1.0e-9 + 1.5 * UI]
+    if not len(later):
+        raise RuntimeError("no steady clock edge in the clock run")
+    delays = arrival[arrival > later[0]] - later[0]
+    if not len(delays):
+        raise RuntimeError("ck0 never rose after the clock source")
+    return float(delays[0])
+
+
+# the whole lane
+
+def run_lane(corner, name, codes, phase, clock_delay):
+    bits = prbs.prbs7(BITS)
+    first_sample = FIRST_BIT + phase
+    stop = float(f"{word_settle(phase) + WORDS * 8 * UI + 1e-9:.6g}")
+    lines = preamble(corner, f"* Hipvue lane over the {name} channel", with_channel=name)
+    lines += lane_instance(codes, corner) + running_clocks(corner, first_sample - clock_delay)
+    lines += [f"vrst rst 0 pwl(0 {corner.vdd} {RESET_RELEASE:.6g} {corner.vdd} {RESET_RELEASE + 50e-12:.6g} 0)"]
+    lines += driver(corner, bit_waveform(bits, FIRST_BIT))
+    lines += ["xch drv_p drv_n pad_p pad_n 0 channel_" + name,
+              "", ".save v(xlane.xeq.s0_p) v(xlane.xeq.s0_n) v(xlane.xeq.s1_p) v(xlane.xeq.s1_n) v(xlane.ck0) v(xlane.ck180) i(vdd) "
+              + " ".join(f"v({o})" for o in OUTPUTS),
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP:.3g} {stop:.6g}",
+              "let s0 = v(xlane.xeq.s0_p) - v(xlane.xeq.s0_n)", "let s1 = v(xlane.xeq.s1_p) - v(xlane.xeq.s1_n)",
+              "let ck0 = v(xlane.ck0)", "let ck180 = v(xlane.ck180)", "let supply = -i(vdd)",
+              "wrdata lane.txt s0 s1 ck0 ck180 supply " + " ".join(f"v({o})" for o in OUTPUTS),
+              ".endc"]
+    run_deck(corner, "lane", lines, ["lane.txt"])
+    data = spice.read_wrdata(corner.dir / "lane.txt")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"lane run stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
+    return bits, data
+
+
+def word_settle(phase):
+    """Earliest ck160 edge whose word holds no bit before START_BIT."""
+    return FIRST_BIT + phase + START_BIT * UI + DESER_LATENCY
+
+
+def received_stream(data, vdd, settle, capture_delay=0.0):
+    t = data["time"]
+    edges = measure.crossings(t, data["v(ck160)"], vdd / 2, "rise")
+    edges = edges[(edges > settle) & (edges + capture_delay < t[-1])]
+    if not len(edges):
+        raise RuntimeError("no ck160 edge after the settling time")
+    words = []
+    for edge in edges + capture_delay:
+        for i in range(8):
+            level = measure.sample(t, data[f"v(data{i})"], [edge])[0] / vdd
+            words.append(1 if level > 0.9 else 0 if level < 0.1 else -1)
+    return np.array(words, dtype=int)
+
+
+def summer_samples(data, vdd, phase):
+    """Sampling instants of both phases with the index of the bit that each decides."""
+    t = data["time"]
+    traces = []
+    for clock, summer, parity in (("ck0", "s0", 0), ("ck180", "s1", 1)):
+        times = measure.crossings(t, data[clock], vdd / 2, "rise")
+        index = np.rint((times - FIRST_BIT - phase) / UI).astype(int)
+        if np.any(index % 2 != parity):
+            raise RuntimeError(f"{clock} edges do not fall on the bits of phase {parity}")
+        traces.append((summer, times, index))
+    return traces
+
+
+def agreement_pct(model_value, transistor_value):
+    if transistor_value <= 0:
+        raise RuntimeError("the transistor eye is closed, so the model cannot be compared with it")
+    return 100 * abs(model_value - transistor_value) / transistor_value
+
+
+def characterise(corner, name):
+    """Block measurements at this corner and the codes, phase and pulse that the model takes."""
+    responses, ctle_cm = measure_ac(corner)
+    tables = measure_taps(corner, ctle_cm)
+    boost, _ = choose_boost(name, responses, tables)
+    t_pulse, h = measure_pulse(corner, name, boost)
+    choice = model.choose_sampling(t_pulse, h, tables["tap1"], tables["tap2"])
+    codes = default_codes()
+    codes["boost"] = boost
+    codes["tap1"] = signed_code(*choice["tap1"], 6)
+    codes["tap2"] = signed_code(*choice["tap2"], 6)
+    return {"codes": codes, "tables": tables, "pulse": (t_pulse, h), "choice": choice,
+            "clock_delay": measure_clock_delay(corner)}
+
+
+def evaluate(data, bits, setup, vdd):
+    """Figures of one lane run: bits at the demux outputs, eye at the summers, energy, model eye."""
+    choice, tables = setup["choice"], setup["tables"]
+    t_pulse, h = setup["pulse"]
+    phase = choice["t_main"]
+
+    # bits at the demux outputs
+    stream = received_stream(data, vdd, word_settle(phase))
+    result = measure.compare_prbs(stream, prbs.prbs7(prbs.PERIOD), 0)
+
+    # eye at the summer outputs over one pattern period
+    window = (EYE_SKIP, EYE_SKIP + prbs.PERIOD)
+    traces = []
+    for summer, times, index in summer_samples(data, vdd, phase):
+        keep = (index >= window[0]) & (index < window[1])
+        traces.append((data["time"], data[summer], times[keep], bits[index[keep]]))
+    if sum(len(trace[2]) for trace in traces) != prbs.PERIOD:
+        raise RuntimeError("the eye window does not hold one full pattern period")
+    height = measure.eye_height(np.concatenate([measure.sample(t, v, s) for t, v, s, _ in traces]),
+                                np.concatenate([b for _, _, _, b in traces]))
+    width = measure.eye_width_pooled(traces, UI)
+
+    # model eye over the same bits
+    tap1 = model.tap_weight(*choice["tap1"], tables["tap1"])
+    tap2 = model.tap_weight(*choice["tap2"], tables["tap2"])
+    k, c = model.cursors(t_pulse, h, phase)
+    history = bits[window[0] - int(k.max()):window[1] - int(k.min())]
+    model_eye = model.pattern_eye(k, c, history, tap1, tap2)
+
+    # energy over the same window
+    t_start = FIRST_BIT + phase + window[0] * UI
+    t_stop = t_start + prbs.PERIOD * UI
+    energy = measure.energy_pj_per_bit(data["time"], data["supply"], vdd, t_start, t_stop, prbs.PERIOD)
+
+    figures = {
+        "errors": result["errors"],
+        "bits": result["compared"],
+        "eye_height_mv": 1e3 * height,
+        "eye_width_ui": width,
+        "energy_pj_bit": energy,
+        "model_eye_mv": 1e3 * model_eye,
+        "boost_code": setup["codes"]["boost"],
+        "tap1_mv": 1e3 * tap1,
+        "tap2_mv": 1e3 * tap2,
+        "main_cursor_mv": 1e3 * float(c[k == 0][0]),
+        "sample_phase_ps": 1e12 * phase,
+        "clock_delay_ps": 1e12 * setup["clock_delay"],
+        "supply_ma": 1e3 * energy * 1e-12 / (vdd * UI),
+    }
+    # a closed transistor eye leaves the agreement row without a figure, so it fails
+    if height > 0:
+        figures["eye_agreement_pct"] = agreement_pct(model_eye, height)
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("cable", "flex"):
+        raise SystemExit("usage: python3 -m hipvue.lane cable|flex")
+    name = argv[1]
+    corner = Corner(os.environ)
+    corner.dir.mkdir(parents=True, exist_ok=True)
+
+    setup = characterise(corner, name)
+    bits, data = run_lane(corner, name, setup["codes"], setup["choice"]["t_main"], setup["clock_delay"])
+    figures = evaluate(data, bits, setup, corner.vdd)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    if "eye_agreement_pct" not in figures:
+        print("eye agreement not measured: the transistor eye is closed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,120 @@
+"""Link model: pulse responses, DFE codes and the peak-distortion eye."""
+
+import numpy as np
+
+UI_S = 781.25e-12
+DRIVER_SWING_V = 0.4    # open-circuit differential swing for a bit of +1 or -1
+
+
+def pulse_spectrum(f, ui=UI_S, edge=120e-12):
+    """One-UI pulse of unit height with linear edges of `edge` (0 to 100%), centred on ui/2."""
+    return ui * np.sinc(f * ui) * np.sinc(f * edge) * np.exp(-2j * np.pi * f * ui / 2)
+
+
+def interpolate_response(f_measured, h_measured, f):
+    """Complex response on a new grid, by dB magnitude and unwrapped phase, zero above the data."""
+    f_measured = np.asarray(f_measured, dtype=float)
+    h_measured = np.asarray(h_measured, dtype=complex)
+    if f_measured.size < 2 or np.any(np.diff(f_measured) <= 0):
+        raise ValueError("measured response needs two or more increasing frequencies")
+    if not np.all(np.isfinite(h_measured)) or np.any(h_measured == 0):
+        raise ValueError("measured response has a zero or non-finite point")
+
+    magnitude_db = 20 * np.log10(np.abs(h_measured))
+    phase = np.unwrap(np.angle(h_measured))
+    if abs(phase[0]) > np.pi / 2:
+        raise ValueError("measured response is inverted at its lowest frequency")
+
+    # held flat in magnitude down to DC, where the phase is zero
+    f_ext = np.concatenate(([0.0], f_measured))
+    magnitude_ext = np.concatenate(([magnitude_db[0]], magnitude_db))
+    phase_ext = np.concatenate(([0.0], phase))
+    result = 10 ** (np.interp(f, f_ext, magnitude_ext) / 20) * np.exp(1j * np.interp(f, f_ext, phase_ext))
+    result[f > f_measured[-1]] = 0.0
+    return result
+
+
+def pulse_response(transfer, dt, n, ui=UI_S, edge=120e-12, swing=DRIVER_SWING_V, lead=8 * UI_S):
+    """Pulse at the receiver for a bit of +1, from a transfer function sampled on rfft bins.
+
+    `transfer` maps an array of frequencies (the rfft bins of n points at dt) to the complex
+    response from the driver's open-circuit voltage to the observed node. The pulse is launched
+    `lead` into the record, so precursors stay clear of the wrap-around.
+    """
+    f = np.fft.rfftfreq(n, dt)
+    spectrum = swing * pulse_spectrum(f, ui, edge) * transfer(f) * np.exp(-2j * np.pi * f * lead)
+    h = np.fft.irfft(spectrum / dt, n)
+    return np.arange(n) * dt, h
+
+
+def cursors(t, h, t_main, ui=UI_S, pre=2, post=12):
+    """Cursors h[-pre..post] sampled at t_main + k ui."""
+    k = np.arange(-pre, post + 1)
+    times = t_main + k * ui
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise ValueError("cursor window runs past the pulse record")
+    return k, np.interp(times, t, h)
+
+
+def dfe_eye(k, c, tap1, tap2):
+    """Worst-case (peak-distortion) eye height with taps tap1 and tap2 subtracted."""
+    k = np.asarray(k)
+    c = np.asarray(c, dtype=float)
+    residual = c.copy()
+    residual[k == 1] -= tap1
+    residual[k == 2] -= tap2
+    main = residual[k == 0][0]
+    return 2 * (main - np.sum(np.abs(residual[k != 0])))
+
+
+def nearest_code(value, table):
+    """Sign-and-magnitude code whose tap weight in `table` (weights of magnitudes 0..31) is nearest."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or table.size < 2 or np.any(np.diff(table) < 0):
+        raise ValueError("tap table must rise with the code")
+    magnitude = int(np.argmin(np.abs(table - abs(value))))
+    sign = 1 if value < 0 and magnitude > 0 else 0
+    return sign, magnitude
+
+
+def tap_weight(sign, magnitude, table):
+    return (-1 if sign else 1) * float(table[magnitude])
+
+
+def choose_sampling(t, h, tap1_table, tap2_table, ui=UI_S, step=None):
+    """Sampling instant, tap codes and eye from zero forcing over the pulse.
+
+    Each candidate instant within one UI of the pulse peak gets the codes nearest to its first
+    two postcursors, and the instant with the widest worst-case eye wins.
+    """
+    t = np.asarray(t)
+    h = np.asarray(h)
+    step = step or ui / 64
+    peak = t[np.argmax(h)]
+    best = None
+    for t_main in np.arange(peak - ui / 2, peak + ui / 2, step):
+        k, c = cursors(t, h, t_main, ui)
+        code1 = nearest_code(c[k == 1][0], tap1_table)
+        code2 = nearest_code(c[k == 2][0], tap2_table)
+        eye = dfe_eye(k, c, tap_weight(*code1, tap1_table), tap_weight(*code2, tap2_table))
+        if best is None or eye > best["eye"]:
+            best = {"t_main": t_main, "tap1": code1, "tap2": code2, "eye": eye}
+    return best
+
+
+def pattern_eye(k, c, bits, tap1, tap2):
+    """Eye height over a real bit pattern: smallest sampled one less the largest sampled zero."""
+    symbols = 2 * np.asarray(bits, dtype=float) - 1
+    k = np.asarray(k)
+    weights = np.asarray(c, dtype=float).copy()
+    weights[k == 1] -= tap1
+    weights[k == 2] -= tap2
+    first = int(k.max())
+    last = len(symbols) + int(k.min())
+    if last <= first:
+        raise ValueError("pattern shorter than the cursor span")
+    levels = np.array([sum(w * symbols[n - j] for j, w in zip(k, weights)) for n in range(first, last)])
+    decided = np.asarray(bits)[first:last]
+    if decided.min() == decided.max():
+        raise ValueError("pattern holds only one symbol")
+    return levels[decided == 1].min() - levels[decided == 0].max()

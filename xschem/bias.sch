@@ -1,0 +1,44 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=iref}
+C {opin.sym} -400 40 0 0 {name=p2 lab=nbias}
+C {opin.sym} -400 80 0 0 {name=p3 lab=pbias}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=pdiode}
+C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP1 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 0 0 0 {name=l10 sig_type=std_logic lab=pdiode}
+C {lab_pin.sym} 280 30 0 0 {name=l11 sig_type=std_logic lab=pdiode}
+C {lab_pin.sym} 280 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 -30 0 0 {name=l13 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 520 30 0 0 {name=l14 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=R2 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 170 0 0 {name=l15 sig_type=std_logic lab=pdiode}
+C {lab_pin.sym} 520 230 0 0 {name=l16 sig_type=std_logic lab=pbias}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 0 {name=l17 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 780 30 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 170 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 230 0 0 {name=l20 sig_type=std_logic lab=pbias}
+T {nbias unit as a diode, 50 uA} 50 40 0 0 0.2 0.2 {}
+T {unit copy feeds the pbias diode} 50 240 0 0 0.2 0.2 {}
+T {pbias unit as a diode, 50 uA} 310 40 0 0 0.2 0.2 {}
+T {about 5 kohm, keeps tail kicks off the diode} 550 40 0 0 0.2 0.2 {}
+T {2 pF, 10 ns with R1} 810 40 0 0 0.2 0.2 {}
+T {2 pF to vdd, so pbias rides the supply} 810 240 0 0 0.2 0.2 {}

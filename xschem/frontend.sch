@@ -1,0 +1,801 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=inp}
+C {iopin.sym} -300 30 0 0 {name=p2 lab=inn}
+C {ipin.sym} -300 60 0 0 {name=p3 lab=trim0}
+C {ipin.sym} -300 90 0 0 {name=p4 lab=trim1}
+C {ipin.sym} -300 120 0 0 {name=p5 lab=trim2}
+C {ipin.sym} -300 150 0 0 {name=p6 lab=trim3}
+C {ipin.sym} -300 180 0 0 {name=p7 lab=trim4}
+C {opin.sym} -300 210 0 0 {name=p8 lab=outp}
+C {opin.sym} -300 240 0 0 {name=p9 lab=outn}
+C {ipin.sym} -300 270 0 0 {name=p10 lab=nbias}
+C {ipin.sym} -300 300 0 0 {name=p11 lab=pbias}
+C {iopin.sym} -300 330 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -300 360 0 0 {name=p13 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RF
+w=4u
+l=1.62u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=inn}
+T {fixed leg, 121 ohm: 82% of the conductance at code 16} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RL0A
+w=1u
+l=16.4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=leg0a}
+T {leg 0: 9.1k with its gate, one LSB of 1.1e-4 S} 220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MT0N
+l=0.13u
+w=22.5u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l5 sig_type=std_logic lab=leg0a}
+C {lab_pin.sym} 500 0 0 1 {name=l6 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=leg0b}
+C {lab_pin.sym} 540 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {W: 10% of the leg at ss, -40 C, 1.14 V, 0.6 V cm} 480 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MT0P
+l=0.13u
+w=22.5u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l9 sig_type=std_logic lab=leg0a}
+C {lab_pin.sym} 760 0 0 1 {name=l10 sig_type=std_logic lab=trimb0}
+C {lab_pin.sym} 800 30 0 0 {name=l11 sig_type=std_logic lab=leg0b}
+C {lab_pin.sym} 800 0 0 0 {name=l12 sig_type=std_logic lab=leg0a}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RL0B
+w=1u
+l=16.4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1040 -30 0 0 {name=l13 sig_type=std_logic lab=leg0b}
+C {lab_pin.sym} 1040 30 0 0 {name=l14 sig_type=std_logic lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MI0N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l15 sig_type=std_logic lab=trimb0}
+C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 1320 30 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MI0P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 0 0 1 {name=l20 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 1580 30 0 0 {name=l21 sig_type=std_logic lab=trimb0}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RL1A
+w=1u
+l=8.1u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1820 -30 0 0 {name=l23 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1820 30 0 0 {name=l24 sig_type=std_logic lab=leg1a}
+T {leg 1: twice leg 0} 1780 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MT1N
+l=0.13u
+w=45u
+ng=10
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l25 sig_type=std_logic lab=leg1a}
+C {lab_pin.sym} -20 220 0 1 {name=l26 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 20 250 0 0 {name=l27 sig_type=std_logic lab=leg1b}
+C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {W: 2 x leg 0 gate} -40 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MT1P
+l=0.13u
+w=45u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 280 190 0 0 {name=l29 sig_type=std_logic lab=leg1a}
+C {lab_pin.sym} 240 220 0 1 {name=l30 sig_type=std_logic lab=trimb1}
+C {lab_pin.sym} 280 250 0 0 {name=l31 sig_type=std_logic lab=leg1b}
+C {lab_pin.sym} 280 220 0 0 {name=l32 sig_type=std_logic lab=leg1a}
+C {sg13g2_pr/rppd.sym} 520 220 0 0 {name=RL1B
+w=1u
+l=8.1u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 520 190 0 0 {name=l33 sig_type=std_logic lab=leg1b}
+C {lab_pin.sym} 520 250 0 0 {name=l34 sig_type=std_logic lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MI1N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 800 190 0 0 {name=l35 sig_type=std_logic lab=trimb1}
+C {lab_pin.sym} 760 220 0 1 {name=l36 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 800 250 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 220 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MI1P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 190 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 220 0 1 {name=l40 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 1060 250 0 0 {name=l41 sig_type=std_logic lab=trimb1}
+C {lab_pin.sym} 1060 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=RL2A
+w=1u
+l=3.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1300 190 0 0 {name=l43 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1300 250 0 0 {name=l44 sig_type=std_logic lab=leg2a}
+T {leg 2} 1260 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MT2N
+l=0.13u
+w=90u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 190 0 0 {name=l45 sig_type=std_logic lab=leg2a}
+C {lab_pin.sym} 1540 220 0 1 {name=l46 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 1580 250 0 0 {name=l47 sig_type=std_logic lab=leg2b}
+C {lab_pin.sym} 1580 220 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {W: 4 x leg 0 gate} 1520 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 220 0 0 {name=MT2P
+l=0.13u
+w=90u
+ng=20
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1840 190 0 0 {name=l49 sig_type=std_logic lab=leg2a}
+C {lab_pin.sym} 1800 220 0 1 {name=l50 sig_type=std_logic lab=trimb2}
+C {lab_pin.sym} 1840 250 0 0 {name=l51 sig_type=std_logic lab=leg2b}
+C {lab_pin.sym} 1840 220 0 0 {name=l52 sig_type=std_logic lab=leg2a}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RL2B
+w=1u
+l=3.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 410 0 0 {name=l53 sig_type=std_logic lab=leg2b}
+C {lab_pin.sym} 0 470 0 0 {name=l54 sig_type=std_logic lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=MI2N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 410 0 0 {name=l55 sig_type=std_logic lab=trimb2}
+C {lab_pin.sym} 240 440 0 1 {name=l56 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 280 470 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 440 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=MI2P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 540 410 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 440 0 1 {name=l60 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 540 470 0 0 {name=l61 sig_type=std_logic lab=trimb2}
+C {lab_pin.sym} 540 440 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 780 440 0 0 {name=RL3A
+w=1u
+l=1.82u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 780 410 0 0 {name=l63 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 780 470 0 0 {name=l64 sig_type=std_logic lab=leg3a}
+T {leg 3} 740 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MT3N
+l=0.13u
+w=180u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 410 0 0 {name=l65 sig_type=std_logic lab=leg3a}
+C {lab_pin.sym} 1020 440 0 1 {name=l66 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 1060 470 0 0 {name=l67 sig_type=std_logic lab=leg3b}
+C {lab_pin.sym} 1060 440 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {W: 8 x leg 0 gate} 1000 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MT3P
+l=0.13u
+w=180u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 410 0 0 {name=l69 sig_type=std_logic lab=leg3a}
+C {lab_pin.sym} 1280 440 0 1 {name=l70 sig_type=std_logic lab=trimb3}
+C {lab_pin.sym} 1320 470 0 0 {name=l71 sig_type=std_logic lab=leg3b}
+C {lab_pin.sym} 1320 440 0 0 {name=l72 sig_type=std_logic lab=leg3a}
+C {sg13g2_pr/rppd.sym} 1560 440 0 0 {name=RL3B
+w=1u
+l=1.82u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1560 410 0 0 {name=l73 sig_type=std_logic lab=leg3b}
+C {lab_pin.sym} 1560 470 0 0 {name=l74 sig_type=std_logic lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 440 0 0 {name=MI3N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1840 410 0 0 {name=l75 sig_type=std_logic lab=trimb3}
+C {lab_pin.sym} 1800 440 0 1 {name=l76 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 1840 470 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 440 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MI3P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 660 0 1 {name=l80 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 20 690 0 0 {name=l81 sig_type=std_logic lab=trimb3}
+C {lab_pin.sym} 20 660 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 260 660 0 0 {name=RL4A
+w=2u
+l=1.81u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 260 630 0 0 {name=l83 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 260 690 0 0 {name=l84 sig_type=std_logic lab=leg4a}
+T {leg 4, on at code 16} 220 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MT4N
+l=0.13u
+w=360u
+ng=80
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 540 630 0 0 {name=l85 sig_type=std_logic lab=leg4a}
+C {lab_pin.sym} 500 660 0 1 {name=l86 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 540 690 0 0 {name=l87 sig_type=std_logic lab=leg4b}
+C {lab_pin.sym} 540 660 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {W: 16 x leg 0 gate} 480 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MT4P
+l=0.13u
+w=360u
+ng=80
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 800 630 0 0 {name=l89 sig_type=std_logic lab=leg4a}
+C {lab_pin.sym} 760 660 0 1 {name=l90 sig_type=std_logic lab=trimb4}
+C {lab_pin.sym} 800 690 0 0 {name=l91 sig_type=std_logic lab=leg4b}
+C {lab_pin.sym} 800 660 0 0 {name=l92 sig_type=std_logic lab=leg4a}
+C {sg13g2_pr/rppd.sym} 1040 660 0 0 {name=RL4B
+w=2u
+l=1.81u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1040 630 0 0 {name=l93 sig_type=std_logic lab=leg4b}
+C {lab_pin.sym} 1040 690 0 0 {name=l94 sig_type=std_logic lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=MI4N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 630 0 0 {name=l95 sig_type=std_logic lab=trimb4}
+C {lab_pin.sym} 1280 660 0 1 {name=l96 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 1320 690 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 660 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 660 0 0 {name=MI4P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 630 0 0 {name=l99 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 660 0 1 {name=l100 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 1580 690 0 0 {name=l101 sig_type=std_logic lab=trimb4}
+C {lab_pin.sym} 1580 660 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 660 0 0 {name=MN1
+l=0.3u
+w=100u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1840 630 0 0 {name=l103 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1800 660 0 1 {name=l104 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1840 690 0 0 {name=l105 sig_type=std_logic lab=sn1}
+C {lab_pin.sym} 1840 660 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {W/L: moderate inversion at 0.5 mA, L 0.3 for output resistance at 1.0 V cm} 1780 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN2
+l=0.3u
+w=100u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 850 0 0 {name=l107 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 880 0 1 {name=l108 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 20 910 0 0 {name=l109 sig_type=std_logic lab=sn2}
+C {lab_pin.sym} 20 880 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 260 880 0 0 {name=RDN
+w=2u
+l=0.65u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 260 850 0 0 {name=l111 sig_type=std_logic lab=sn1}
+C {lab_pin.sym} 260 910 0 0 {name=l112 sig_type=std_logic lab=sn2}
+T {119 ohm between split tails: linear to 200 mV} 220 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 880 0 0 {name=CDN1
+model=cap_cmim
+w=32u
+l=32u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 520 850 0 0 {name=l113 sig_type=std_logic lab=sn1}
+C {lab_pin.sym} 520 910 0 0 {name=l114 sig_type=std_logic lab=sn2}
+T {zero near the output pole, two caps turned for symmetry} 480 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 880 0 0 {name=CDN2
+model=cap_cmim
+w=32u
+l=32u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 780 850 0 0 {name=l115 sig_type=std_logic lab=sn2}
+C {lab_pin.sym} 780 910 0 0 {name=l116 sig_type=std_logic lab=sn1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=MTN1
+l=0.5u
+w=5u
+ng=1
+m=10
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 850 0 0 {name=l117 sig_type=std_logic lab=sn1}
+C {lab_pin.sym} 1020 880 0 1 {name=l118 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1060 910 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 880 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {10 nbias units: 0.5 mA a side} 1000 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 880 0 0 {name=MTN2
+l=0.5u
+w=5u
+ng=1
+m=10
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 850 0 0 {name=l121 sig_type=std_logic lab=sn2}
+C {lab_pin.sym} 1280 880 0 1 {name=l122 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1320 910 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 880 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=MP1
+l=0.18u
+w=128u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 850 0 0 {name=l125 sig_type=std_logic lab=sp1}
+C {lab_pin.sym} 1540 880 0 1 {name=l126 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1580 910 0 0 {name=l127 sig_type=std_logic lab=yn}
+C {lab_pin.sym} 1580 880 0 0 {name=l128 sig_type=std_logic lab=sp1}
+T {W/L: 0.5 mA in moderate inversion, L 0.18 for dL matching; bodies on own sources lower Vth near 0.6 V} 1520 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 880 0 0 {name=MP2
+l=0.18u
+w=128u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1840 850 0 0 {name=l129 sig_type=std_logic lab=sp2}
+C {lab_pin.sym} 1800 880 0 1 {name=l130 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1840 910 0 0 {name=l131 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 1840 880 0 0 {name=l132 sig_type=std_logic lab=sp2}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RDP
+w=2u
+l=0.8u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 1070 0 0 {name=l133 sig_type=std_logic lab=sp1}
+C {lab_pin.sym} 0 1130 0 0 {name=l134 sig_type=std_logic lab=sp2}
+T {139 ohm between split tails} -40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1100 0 0 {name=CDP1
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 260 1070 0 0 {name=l135 sig_type=std_logic lab=sp1}
+C {lab_pin.sym} 260 1130 0 0 {name=l136 sig_type=std_logic lab=sp2}
+T {zero for the folded path} 220 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=CDP2
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 520 1070 0 0 {name=l137 sig_type=std_logic lab=sp2}
+C {lab_pin.sym} 520 1130 0 0 {name=l138 sig_type=std_logic lab=sp1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1100 0 0 {name=MTP1
+l=0.5u
+w=10u
+ng=1
+m=10
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 800 1070 0 0 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 1100 0 1 {name=l140 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 800 1130 0 0 {name=l141 sig_type=std_logic lab=sp1}
+C {lab_pin.sym} 800 1100 0 0 {name=l142 sig_type=std_logic lab=vdd}
+T {10 pbias units: 0.5 mA a side} 740 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=MTP2
+l=0.5u
+w=10u
+ng=1
+m=10
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 1070 0 0 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 1100 0 1 {name=l144 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1060 1130 0 0 {name=l145 sig_type=std_logic lab=sp2}
+C {lab_pin.sym} 1060 1100 0 0 {name=l146 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=MK1
+l=0.8u
+w=102u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 1070 0 0 {name=l147 sig_type=std_logic lab=yn}
+C {lab_pin.sym} 1280 1100 0 1 {name=l148 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1320 1130 0 0 {name=l149 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1320 1100 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {fold sinks, 0.1 to 1.1 mA set by the CMFB; large area for matching} 1260 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=MK2
+l=0.8u
+w=102u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 1070 0 0 {name=l151 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 1540 1100 0 1 {name=l152 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1580 1130 0 0 {name=l153 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 1580 1100 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1820 1100 0 0 {name=RK1
+w=8u
+l=3.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1820 1070 0 0 {name=l155 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1820 1130 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {116 ohm, 26 um2: cuts sink mismatch at 0.2 V cm} 1780 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=RK2
+w=8u
+l=3.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 1290 0 0 {name=l157 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 0 1350 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=MC1
+l=0.13u
+w=24u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 1290 0 0 {name=l159 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 240 1320 0 1 {name=l160 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 280 1350 0 0 {name=l161 sig_type=std_logic lab=yn}
+C {lab_pin.sym} 280 1320 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {cascode, Y near 0.4 V} 220 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=MC2
+l=0.13u
+w=24u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 540 1290 0 0 {name=l163 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 500 1320 0 1 {name=l164 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 540 1350 0 0 {name=l165 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 540 1320 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 780 1320 0 0 {name=RLP
+w=4u
+l=8.95u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 780 1290 0 0 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1350 0 0 {name=l168 sig_type=std_logic lab=outp}
+T {600 ohm loads: gain 2 and 1.5 GHz into 200 fF} 740 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1320 0 0 {name=RLN
+w=4u
+l=8.95u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1040 1290 0 0 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 1350 0 0 {name=l170 sig_type=std_logic lab=outn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1320 0 0 {name=MB1
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 1290 0 0 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1320 0 1 {name=l172 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1320 1350 0 0 {name=l173 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1320 1320 0 0 {name=l174 sig_type=std_logic lab=vdd}
+T {one pbias unit} 1260 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1320 0 0 {name=RB1
+w=0.5u
+l=20u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1560 1290 0 0 {name=l175 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1560 1350 0 0 {name=l176 sig_type=std_logic lab=vcasd}
+T {10.4k: vcas one diode plus 0.5 V} 1520 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1320 0 0 {name=MB2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1840 1290 0 0 {name=l177 sig_type=std_logic lab=vcasd}
+C {lab_pin.sym} 1800 1320 0 1 {name=l178 sig_type=std_logic lab=vcasd}
+C {lab_pin.sym} 1840 1350 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 1320 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {diode at the cascode current density} 1780 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1540 0 0 {name=CB1
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 1510 0 0 {name=l181 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 0 1570 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 260 1540 0 0 {name=RSP
+w=0.5u
+l=20u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 260 1510 0 0 {name=l183 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 260 1570 0 0 {name=l184 sig_type=std_logic lab=ocm}
+T {output cm sense, 10.4k each} 220 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1540 0 0 {name=RSN
+w=0.5u
+l=20u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 520 1510 0 0 {name=l185 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 520 1570 0 0 {name=l186 sig_type=std_logic lab=ocm}
+C {sg13g2_pr/rppd.sym} 780 1540 0 0 {name=RR1
+w=0.5u
+l=41u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 780 1510 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1570 0 0 {name=l188 sig_type=std_logic lab=vref}
+T {vref 0.66 vdd, 0.75 to 0.83 V} 740 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1540 0 0 {name=RR2
+w=0.5u
+l=40u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1040 1510 0 0 {name=l189 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1040 1570 0 0 {name=l190 sig_type=std_logic lab=vrefm}
+C {sg13g2_pr/rppd.sym} 1300 1540 0 0 {name=RR3
+w=0.5u
+l=40u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1300 1510 0 0 {name=l191 sig_type=std_logic lab=vrefm}
+C {lab_pin.sym} 1300 1570 0 0 {name=l192 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1540 0 0 {name=MF1
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 1510 0 0 {name=l193 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 1540 1540 0 1 {name=l194 sig_type=std_logic lab=ocm}
+C {lab_pin.sym} 1580 1570 0 0 {name=l195 sig_type=std_logic lab=cmt}
+C {lab_pin.sym} 1580 1540 0 0 {name=l196 sig_type=std_logic lab=vss}
+T {CMFB error amp, symmetric OTA} 1520 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1540 0 0 {name=MF2
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1840 1510 0 0 {name=l197 sig_type=std_logic lab=cmr}
+C {lab_pin.sym} 1800 1540 0 1 {name=l198 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1840 1570 0 0 {name=l199 sig_type=std_logic lab=cmt}
+C {lab_pin.sym} 1840 1540 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MF5
+l=0.5u
+w=5u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=l201 sig_type=std_logic lab=cmt}
+C {lab_pin.sym} -20 1760 0 1 {name=l202 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 1790 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1760 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {2 nbias units} -40 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1760 0 0 {name=MF3
+l=0.6u
+w=20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 280 1730 0 0 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1760 0 1 {name=l206 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 280 1790 0 0 {name=l207 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 280 1760 0 0 {name=l208 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=MF4
+l=0.6u
+w=20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 540 1730 0 0 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1760 0 1 {name=l210 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 540 1790 0 0 {name=l211 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 540 1760 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=MF6
+l=0.6u
+w=20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 800 1730 0 0 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 1760 0 1 {name=l214 sig_type=std_logic lab=cmr}
+C {lab_pin.sym} 800 1790 0 0 {name=l215 sig_type=std_logic lab=cmr}
+C {lab_pin.sym} 800 1760 0 0 {name=l216 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=MF7
+l=0.6u
+w=20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 1730 0 0 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 1760 0 1 {name=l218 sig_type=std_logic lab=cmr}
+C {lab_pin.sym} 1060 1790 0 0 {name=l219 sig_type=std_logic lab=cmm}
+C {lab_pin.sym} 1060 1760 0 0 {name=l220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1760 0 0 {name=MF8
+l=2u
+w=32u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 1730 0 0 {name=l221 sig_type=std_logic lab=cmm}
+C {lab_pin.sym} 1280 1760 0 1 {name=l222 sig_type=std_logic lab=cmm}
+C {lab_pin.sym} 1320 1790 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1760 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1760 0 0 {name=MF9
+l=2u
+w=32u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 1730 0 0 {name=l225 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1540 1760 0 1 {name=l226 sig_type=std_logic lab=cmm}
+C {lab_pin.sym} 1580 1790 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1760 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1820 1760 0 0 {name=CF1
+model=cap_cmim
+w=40u
+l=40u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1820 1730 0 0 {name=l229 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1820 1790 0 0 {name=l230 sig_type=std_logic lab=vss}
+T {40 um square: CMFB dominant pole} 1780 1810 0 0 0.2 0.2 {}
