@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists channels lane lane-flex test signoff clean
+.PHONY: all netlists channels lane lane-flex plots test signoff clean
 
 all: netlists
 
@@ -28,6 +28,12 @@ lane: netlists
 lane-flex: netlists
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=0.2
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=1.0
+
+# after `make lane`
+plots:
+	$(PYTHON) -m hipvue.plots build/signoff/lane.sim.lane_cable/spec/lane_cable/tt_vcm_0.2 doc/eye_cable_tt.png \
+	  --title "Summer outputs, 15 dB cable, tt, 0.2 V common mode. Schematic, from make lane (lane_cable at tt, vcm=0.2)"
+	$(PYTHON) -m hipvue.channel --plot
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -88,3 +88,22 @@ Estimated wire capacitance at a cell's ports is kept out of the schematic, in
 ``spice/wires/CELL_wires.spice`` as ``.subckt CELL_wires NETS... vss``, and the level above
 instantiates it beside the cell. A drawn block drops its wire-load instance and brings its
 extracted netlist instead.
+
+Levels above
+------------
+
+``spice/rx_lane.spice`` holds two levels. ``rx_eq`` runs from the pads to the slicers, with the
+slicer references and the bias, and takes ``ck0`` and ``ck180`` as ports. ``rx_lane`` adds the
+clock buffer and ``deser`` (``spice/deser.spice``), and its ports are the lane's: the pads,
+``ck640_p``/``ck640_n``, ``iref``, ``rst``, every code, ``data0`` to ``data7``, ``err0`` to
+``err7`` and ``ck160``. Benches that need no clock run ``rx_eq`` alone, because the
+deserialiser's latches make every operating point of the whole lane several times slower.
+
+The words change at the falling edge of ``ck160`` and are captured at its rising edge, where
+they are stable for about 3 ns either side at tt. ``data0`` is the earliest bit of a word, the
+even bits come from one phase and the odd bits from the other, and the order never depends on
+when ``rst`` is released, because ``rst_sync`` releases all three dividers on a ``ck0`` edge. A
+bit sampled at a ``ck0`` edge reaches the ``ck160`` edge that presents it 10.4 to 10.7 ns later.
+
+The CTLE's tails are not plain copies of the nbias unit. Two units feed a local mirror into
+27 devices of 10/1 um a side, because the unit-sized tails alone gave 3.5 mV of CTLE offset.

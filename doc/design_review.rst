@@ -30,26 +30,32 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - risks every lane row
      - Each phase's first demux runs from a divider on the other phase, the second stage on the
        opposite edge of the divided clock.
-     - ``deser`` bench at tt, ss_hot and ff_cold with early and late slicer outputs.
+     - Rows ``deser_setup`` and ``deser_hold`` at every corner, with the slicer output 100 and
+       250 ps after its clock (schematic: at least 577 ps against the 130 ps that the demux
+       needs).
    * - R3
      - The threshold DAC stopped at 157.5 mV while the flex main cursor reaches 230 mV or more.
        The threshold pins, the tap and offset gradients go to zero and lock is declared on codes
        that never moved.
      - risks adapt_flex, lane_flex
      - thr extended to 317.5 mV in 2.5 mV steps; a pinned code is reported and blocks lock.
-     - ``slicer`` bench prints the DAC's full scale; the logic case is not built yet.
+     - The ``slicer`` bench prints the DAC's full scale (316 mV at tt, but 300 mV at ss_hot,
+       because the ladder scales with vdd). The logic case is not built yet. The flex at the
+       summer reaches about 460 mV in the lane, so this finding is still open (see S4).
    * - R4
      - Alternating-sign LMS centres the summer on the error slicer, which leaves the data
        slicer's own offset (about 15 mV sigma) in the eye.
      - risks lane_cable_mismatch
      - Slicer calibration with the summer squelched, then a per-phase data slicer trim (dtrim).
-     - dtrim_dac is built; the calibration logic and ``lane_cable_mismatch`` are not yet.
+     - dtrim_dac is built. ``lane_cable_mismatch`` passes with the offsets at zero, because the
+       eye is several hundred mV open, but the calibration logic is not built. The slicer's
+       offset came out at 12 mV sigma, so a 30 mV dtrim covers only about 93% of parts.
    * - R5
      - The offset budget left out the CTLE. With 3 mV sigma for the input stage alone, one
        draw in twenty fails 10 mV, and the CTLE referred through a gain of 1 makes it worse.
      - risks frontend_offset
      - One budget of 2.5 mV sigma at the pad (input stage 2, CTLE 1.5), front-end gain of 2.
-     - ``frontend_offset``, 30 samples at each common mode.
+     - ``frontend_offset``, 30 samples at each common mode (largest 4.7 mV).
    * - R6
      - A 25 dB channel may leave the PRBS7 eye open, so the time-out never fires.
      - blocks timeout_25db
@@ -69,12 +75,16 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - risks termination, return_loss
      - Gates sized at ss, -40 C, 1.14 V and 0.6 V common mode to 10% of their leg; off legs
        counted in the front end's load.
-     - Frontend design runs; ``termination`` and ``return_loss`` benches not built yet.
+     - The gates take at most 9.2% of their leg at ss, -40 C, 1.14 V (frontend design runs).
+       The ``termination`` and ``return_loss`` benches are not built yet, and the front end's
+       load came out at 580 to 910 fF per side, well over its 150 fF, so return loss is at risk.
    * - R9
      - One CI run was 35 to 45 minutes.
      - costs time
      - Limits per run; faults aimed at the short frontend bench; cable delay out of the deck.
-     - CI log times, recorded in the README.
+     - The README records the run times: the whole ``signoff run`` took 25 minutes on 8 cores,
+       with lane runs of 6 to 9 CPU minutes (over the 5 planned) and the deser bench at about
+       14 minutes a corner.
    * - S1
      - An undegenerated weak-inversion pair follows tanh(V/2nVt). An isolated bit after a long
        run reaches about 180 mV at the pad and is compressed to a few percent of the
@@ -82,14 +92,17 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
        it.
      - risks every lane row
      - Both input pairs degenerated with split tails, linear to 200 mV at every corner.
-     - The frontend bench's compression figure; the lane's pulse is measured from a long run.
+     - Row ``frontend_linearity`` (incremental gain at 180 mV over the small-signal gain, at
+       least 0.25, smallest 0.32); the lane's pulse is measured from a long run of zeros.
    * - S2
      - Resetting both dividers together does not fix their relative state. Released at one
        time the words are right, at another the bits come out as b2, b1, b4, b3.
      - risks every lane row and bring-up
      - Both dividers leave reset through a synchroniser on ck0, so the ck180 divider always
        toggles first.
-     - ``deser`` bench sweeps the reset release over two UI.
+     - Row ``deser_order``: the ``deser`` bench sweeps the release over two UI in quarter-UI
+       steps at every corner. Without the synchroniser, releases from 690 to 1280 ps after a ck0
+       edge gave 7 wrong bits in 32.
    * - S3
      - A static line satisfies the PRBS7 recurrence, so the checker counts no error, the codes
        hold and the lane locks on meaningless codes.

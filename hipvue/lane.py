@@ -178,11 +178,15 @@ def measure_ac(corner):
 
 
 def choose_boost(name, responses, tables):
-    """Boost code with the widest worst-case eye on the model channel, taps limited to full scale."""
+    """Boost code with the widest worst-case eye on the model channel.
+
+    Only codes whose worst-case summer output stays within the summer's linear range count;
+    where none does, the code with the smallest excursion is taken.
+    """
     dt = UI / 64
     n = 1 << 14
     removed = channel.bulk_delay(name)
-    eyes = []
+    eyes, peaks = [], []
     for f_measured, h_measured in responses:
         def transfer(f):
             return (channel.s21(name, f) * np.exp(2j * np.pi * f * removed)
@@ -190,14 +194,20 @@ def choose_boost(name, responses, tables):
         t, h = model.pulse_response(transfer, dt, n)
         choice = model.choose_sampling(t, h, tables["tap1"], tables["tap2"])
         eyes.append(choice["eye"])
-    return int(np.argmax(eyes)), eyes
+        peaks.append(model.peak_output(t, h, choice, tables))
+    within = [code for code in range(len(eyes)) if peaks[code] <= tables["linear_v"]]
+    if not within:
+        return int(np.argmin(peaks)), eyes, peaks
+    best = max(eyes[code] for code in within)
+    # ties go to the higher boost, whose lower DC gain leaves more headroom
+    return max(code for code in within if eyes[code] >= best - 1e-6), eyes, peaks
 
 
 # tap weights of one summer
 
 def measure_taps(corner, input_cm):
-    lines = preamble(corner, "* dfe summer tap weights")
-    lines += ["", "vin_p in_p 0 {:.6g}".format(input_cm), "vin_n in_n 0 {:.6g}".format(input_cm),
+    lines = preamble(corner, "* dfe summer tap weights and linear range")
+    lines += ["", "vdif dif 0 0", f"bin_p in_p 0 v={input_cm:.6g}+v(dif)/2", f"bin_n in_n 0 v={input_cm:.6g}-v(dif)/2",
               "vsq squelch 0 0", "vfo_p fo_p 0 0", "vfo_n fo_n 0 0", "vfs_p fs_p 0 0", "vfs_n fs_n 0 0",
               "vref ref 0 {:.6g}".format(input_cm)]
     ports = [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)] + [f"ofs{i}" for i in range(6)]
@@ -220,8 +230,9 @@ def measure_taps(corner, input_cm):
                           f"print {tap}_m{magnitude}_f{state}"]
         for bit in range(5):
             lines.append(f"alter vc_{tap}_{bit} dc=0")
-    lines += [".endc"]
-    figures = spice.parse_figures(run_deck(corner, "taps", lines))
+    lines += ["set wr_singlescale", "set wr_vecnames", "dc vdif -0.8 0.8 0.01",
+              "let sout = v(out_p) - v(out_n)", "wrdata summer_dc.txt sout", ".endc"]
+    figures = spice.parse_figures(run_deck(corner, "taps", lines, ["summer_dc.txt"]))
     spice.require(figures, [f"{tap}_m{m}_f{state}" for tap in ("tap1", "tap2")
                             for m in [0] + magnitudes for state in (0, 1)])
     tables = {}
@@ -236,6 +247,8 @@ def measure_taps(corner, input_cm):
         if abs(table[31] - weight(31)) > 0.1 * weight(31):
             raise RuntimeError(f"{tap} full scale is {weight(31):.4g} V, its bits add up to {table[31]:.4g} V")
         tables[tap] = table
+    sweep = spice.read_wrdata(corner.dir / "summer_dc.txt")
+    tables["linear_v"] = model.linear_range(next(iter(sweep.values())), sweep["sout"])
     return tables
 
 
@@ -359,7 +372,7 @@ def characterise(corner, name):
     """Block measurements at this corner and the codes, phase and pulse that the model takes."""
     responses, ctle_cm = measure_ac(corner)
     tables = measure_taps(corner, ctle_cm)
-    boost, _ = choose_boost(name, responses, tables)
+    boost, _, _ = choose_boost(name, responses, tables)
     t_pulse, h = measure_pulse(corner, name, boost)
     choice = model.choose_sampling(t_pulse, h, tables["tap1"], tables["tap2"])
     codes = default_codes()
@@ -412,6 +425,7 @@ def evaluate(data, bits, setup, vdd):
         "energy_pj_bit": energy,
         "model_eye_mv": 1e3 * model_eye,
         "boost_code": setup["codes"]["boost"],
+        "summer_linear_mv": 1e3 * tables["linear_v"],
         "tap1_mv": 1e3 * tap1,
         "tap2_mv": 1e3 * tap2,
         "main_cursor_mv": 1e3 * float(c[k == 0][0]),

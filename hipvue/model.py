@@ -118,3 +118,45 @@ def pattern_eye(k, c, bits, tap1, tap2):
     if decided.min() == decided.max():
         raise ValueError("pattern holds only one symbol")
     return levels[decided == 1].min() - levels[decided == 0].max()
+
+
+def peak_output(t, h, choice, tables, ui=UI_S, post=40):
+    """Largest summer output over every pattern: the sum of the cursors' magnitudes after the taps."""
+    k, c = cursors(t, h, choice["t_main"], ui, post=post)
+    residual = c.copy()
+    residual[k == 1] -= tap_weight(*choice["tap1"], tables["tap1"])
+    residual[k == 2] -= tap_weight(*choice["tap2"], tables["tap2"])
+    return float(np.sum(np.abs(residual)))
+
+
+def linear_range(vin, vout, compression=0.1):
+    """Output swing up to which the incremental gain stays within `compression` of its value at zero.
+
+    The smaller of the two sides counts. A sweep that never compresses gives its largest output.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vin.size != vout.size or vin.size < 5 or np.any(np.diff(vin) <= 0):
+        raise ValueError("linear range needs an increasing sweep of five or more points")
+    if not (vin[0] < 0 < vin[-1]):
+        raise ValueError("linear range needs a sweep through zero")
+    gain = np.gradient(vout, vin)
+    zero = int(np.argmin(np.abs(vin)))
+    small_signal = gain[zero]
+    if small_signal <= 0:
+        raise ValueError("the stage does not amplify, or inverts, around zero")
+    offset = np.interp(0.0, vin, vout)
+    limit = (1 - compression) * small_signal
+
+    def edge(indices):
+        previous = indices[0]
+        for i in indices[1:]:
+            if gain[i] < limit:
+                share = (gain[previous] - limit) / (gain[previous] - gain[i])
+                return vout[previous] + share * (vout[i] - vout[previous])
+            previous = i
+        return vout[indices[-1]]
+
+    positive = edge(list(range(zero, vin.size))) - offset
+    negative = offset - edge(list(range(zero, -1, -1)))
+    return float(min(positive, negative))

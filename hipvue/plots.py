@@ -21,7 +21,7 @@ def summer_eye(run_dir, output, title):
     vdd = float(np.max(data["ck0"]))
     t = data["time"]
 
-    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=80)
     window = (lane.EYE_SKIP, lane.EYE_SKIP + prbs.PERIOD)
     for (summer, times, index), colour in zip(lane.summer_samples(data, vdd, phase), ("C0", "C1")):
         for instant in times[(index >= window[0]) & (index < window[1])]:
@@ -31,7 +31,7 @@ def summer_eye(run_dir, output, title):
     ax.set_xlim(-1, 1)
     ax.set_xlabel("time from the sampling edge (UI)")
     ax.set_ylabel("summer output (mV, differential)")
-    ax.set_title(title, fontsize=8)
+    ax.set_title(title, fontsize=7, wrap=True)
     ax.text(0.02, 0.03, f"eye {figures['eye_height_mv']:.0f} mV, {figures['eye_width_ui']:.2f} UI; "
             "phase 0 blue, phase 1 orange", transform=ax.transAxes, fontsize=7)
     fig.tight_layout()

@@ -41,7 +41,7 @@ def test_interpolation_is_zero_above_the_data():
 def pulse_with(cursor_values, spacing=UI):
     """A pulse record whose UI-spaced samples from 2 UI before the main are cursor_values."""
     dt = UI / 64
-    t = np.arange(-4 * UI, 20 * UI, dt)
+    t = np.arange(-4 * UI, 60 * UI, dt)
     times = np.arange(-2, len(cursor_values) - 2) * spacing
     h = np.interp(t, times, cursor_values, left=0, right=0)
     return t, h
@@ -56,7 +56,7 @@ def test_cursors_read_at_ui_spacing():
     assert c[k == 1][0] == pytest.approx(0.1)
     assert c[k == -1][0] == pytest.approx(0.01)
     with pytest.raises(ValueError):
-        model.cursors(t, h, 10 * UI)
+        model.cursors(t, h, 50 * UI)
 
 
 def test_dfe_eye_subtracts_taps_and_counts_the_rest():
@@ -97,3 +97,37 @@ def test_choose_sampling_finds_the_peak_and_the_postcursors():
     assert best["tap1"] == (0, 20)
     assert best["tap2"] == (0, 8)
     assert best["eye"] == pytest.approx(0.6, abs=0.02)
+
+
+def test_linear_range_of_tanh_in_both_orders():
+    v = np.linspace(-0.8, 0.8, 161)
+    exact = 0.4 * np.tanh(np.arccosh(1 / np.sqrt(0.9)))
+    assert model.linear_range(v, 0.4 * np.tanh(v / 0.4)) == pytest.approx(exact, rel=0.01)
+    # a stage that compresses sooner on one side is judged by that side, whichever it is
+    lopsided = np.where(v > 0, 0.2 * np.tanh(v / 0.2), 0.4 * np.tanh(v / 0.4))
+    assert model.linear_range(v, lopsided) == pytest.approx(exact / 2, rel=0.02)
+    assert model.linear_range(v, -lopsided[::-1]) == pytest.approx(exact / 2, rel=0.02)
+    # an offset moves the levels, not the range
+    assert model.linear_range(v, 0.4 * np.tanh(v / 0.4) + 0.05) == pytest.approx(exact, rel=0.01)
+
+
+def test_linear_range_refuses_bad_sweeps():
+    v = np.linspace(-0.8, 0.8, 161)
+    with pytest.raises(ValueError, match="inverts"):
+        model.linear_range(v, -v)
+    with pytest.raises(ValueError):
+        model.linear_range(v[::-1], v)
+    with pytest.raises(ValueError):
+        model.linear_range(np.linspace(0.1, 0.8, 50), np.linspace(0.1, 0.8, 50))
+
+
+def test_peak_output_sums_the_residual_cursors():
+    values = [0.0, 0.0, 0.3, 0.1, 0.04] + [0.01] * 50
+    t, h = pulse_with(values)
+    table = np.arange(32) * 0.005
+    choice = {"t_main": 0.0, "tap1": (0, 20), "tap2": (0, 8)}
+    tables = {"tap1": table, "tap2": table}
+    assert model.peak_output(t, h, choice, tables) == pytest.approx(0.3 + 38 * 0.01, abs=1e-6)
+    # a tap of the wrong sign adds its weight twice
+    choice["tap1"] = (1, 20)
+    assert model.peak_output(t, h, choice, tables) == pytest.approx(0.3 + 0.2 + 38 * 0.01, abs=1e-6)
