@@ -100,10 +100,12 @@ clock buffer and ``deser`` (``spice/deser.spice``), and its ports are the lane's
 deserialiser's latches make every operating point of the whole lane several times slower.
 
 The words change at the falling edge of ``ck160`` and are captured at its rising edge, where
-they are stable for about 3 ns either side at tt. ``data0`` is the earliest bit of a word, the
-even bits come from one phase and the odd bits from the other, and the order never depends on
-when ``rst`` is released, because ``rst_sync`` releases all three dividers on a ``ck0`` edge. A
-bit sampled at a ``ck0`` edge reaches the ``ck160`` edge that presents it 10.4 to 10.7 ns later.
+they are stable for about 3 ns either side (a transient of the deserialiser at tt, schematic).
+``data0`` is the earliest bit of a word, the even bits come from one phase and the odd bits from
+the other, and the order never depends on when ``rst`` is released, because ``rst_sync``
+releases all three dividers on a ``ck0`` edge. A bit sampled at a ``ck0`` edge reaches the
+``ck160`` edge that presents it 10.4 to 10.7 ns later (``deser`` bench over corners, schematic).
 
-The CTLE's tails are not plain copies of the nbias unit. Two units feed a local mirror into
-27 devices of 10/1 um a side, because the unit-sized tails alone gave 3.5 mV of CTLE offset.
+The CTLE's tails are not plain copies of the nbias unit. Two units feed a local mirror into 27
+devices of 10/1 um a side, because the unit-sized tails alone gave 3.5 mV sigma of CTLE offset
+(``ctle`` bench, mismatch samples at tt, schematic).

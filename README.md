@@ -122,7 +122,8 @@ of delay only shifts the arrival, and the bench places the sampling edge anyway.
 
 ## CI run time
 
-The whole `signoff run` took 25 minutes on 8 cores (154 CPU minutes): the 15 lane runs take
-6 to 9 CPU minutes each, above the plan's 5, because the deserialiser's latches slow every time
-step; the deser bench takes about 14 minutes a corner; each frontend run about 12 CPU seconds.
-The tests take under a minute.
+`.ci/run` on a clean clone took 22 minutes on 8 cores (132 CPU minutes), nearly all of it in
+`signoff run`. The 15 lane runs take 6 to 9 CPU minutes each, above the plan's 5, because the
+deserialiser's latches slow every time step; the deser bench takes about 14 minutes a corner;
+each frontend run about 12 CPU seconds. The tests take under a minute. A machine with 2 cores
+will need roughly four times as long.
