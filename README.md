@@ -65,7 +65,7 @@ Rows of the project's own, from the reviews of the plan and the tap 1 loop budge
 | summer_tap1_settle, full-scale tap 1 step to 90% | at most 350 ps | 240 ps worst (ss_hot) |
 | slicer_clock_to_q, 10 mV input | at most 250 ps | 222 ps worst (ss_hot) |
 
-The lane at tt draws 8.3 to 9.4 mA in all. The planted fault `tests/faults/frontend_fold_swap.patch`
+The lane at tt draws 8.4 to 9.4 mA in all (supply_ma of the same run). The planted fault `tests/faults/frontend_fold_swap.patch`
 (the PMOS pair's drains swapped at the fold) is caught by frontend_swing (-471 mV at ss_hot,
 -40 C, 0.2 V). The eye at the summer outputs of the first lane is `doc/eye_cable_tt.png`, and the
 channels' loss is `doc/channel_loss.png` (model and fitted ladder).
