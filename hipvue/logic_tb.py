@@ -1,0 +1,290 @@
+"""cocotb tests of the logic, run by hipvue.logicbench inside Icarus."""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, Event, FallingEdge, First, RisingEdge, Timer
+
+from hipvue import logicbench as bench
+from hipvue.link import BitLane, LinkParams
+
+CODE_MASK = (1 << 51) - 1           # trim up to squelch in lane_out
+RESET_WORDS = 8                     # word clocks from reset release to the first bus access
+
+
+def config():
+    return json.loads(Path(os.environ["LOGICBENCH_CONFIG"]).read_text())
+
+
+def report(result):
+    Path(os.environ["LOGICBENCH_RESULT"]).write_text(json.dumps(result, indent=1) + "\n")
+
+
+class Bus:
+    """Register accesses on the word clock, driven at its falling edge."""
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    def idle(self):
+        self.dut.reg_addr.value = 0
+        self.dut.reg_write.value = 0
+        self.dut.reg_wdata.value = 0
+
+    async def write(self, address, value):
+        await FallingEdge(self.dut.ck80)
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = value
+        self.dut.reg_write.value = 1
+        await FallingEdge(self.dut.ck80)
+        self.dut.reg_write.value = 0
+
+    async def read(self, address):
+        await FallingEdge(self.dut.ck80)
+        self.dut.reg_addr.value = address
+        self.dut.reg_write.value = 0
+        await FallingEdge(self.dut.ck80)
+        return self.dut.reg_rdata.value.to_unsigned()
+
+
+def register_writes(registers):
+    """Bus writes for the bench's register names (step as a dict of tap, ofs, thr)."""
+    writes = []
+    for name, value in registers.items():
+        if name == "step" and isinstance(value, dict):
+            value = value["tap"] | value["ofs"] << 4 | value["thr"] << 8
+        writes.append((bench.REGISTERS[name], int(value)))
+    return writes
+
+
+class Lane:
+    """Closes the loop: once a ck160 cycle, codes out of the logic, a word of the model in."""
+
+    def __init__(self, dut, settings):
+        self.dut = dut
+        self.params = LinkParams(**settings["params"])
+        self.lane = BitLane(self.params, settings["pattern"], settings["seed"])
+        self.cal_stuck = settings["cal_out"]
+        self.trace_words = settings["trace_words"]
+        self.cycle = 0
+        self.lock_cycle = None
+        self.timeout_cycle = None
+        self.fields = None
+        self.trace = []
+        self.lock_event = Event()
+        self.done_event = Event()
+        self.stop = False
+        self._cache_key = None
+        self._codes = None
+
+    def codes(self, value):
+        key = value & CODE_MASK
+        if key != self._cache_key:
+            self._cache_key = key
+            self._codes = {name: self.fields[name] for name in bench.CODE_NAMES}
+        return self._codes
+
+    async def run(self, cycles, stop=None):
+        dut = self.dut
+        lane_out = dut.lane_out
+        cal_clk = 0
+        for _ in range(cycles):
+            await FallingEdge(dut.ck160)
+            value = lane_out.value.to_unsigned()
+            self.fields = bench.decode_lane(value)
+            codes = self.codes(value)
+
+            # comparator decides on the rising edge of cal_clk
+            if self.fields["cal_clk"] and not cal_clk:
+                if self.cal_stuck is None:
+                    dut.cal_out.value = self.lane.cal_out(codes["trim"], self.fields["cal_swap"])
+                else:
+                    dut.cal_out.value = self.cal_stuck
+            cal_clk = self.fields["cal_clk"]
+
+            data, err = self.lane.word(codes)
+            dut.lane_in.value = err << 8 | data
+
+            if self.fields["locked"] and self.lock_cycle is None:
+                self.lock_cycle = self.cycle
+                self.lock_event.set()
+            if self.fields["timeout"] and self.timeout_cycle is None:
+                self.timeout_cycle = self.cycle
+            if self.cycle % (bench.WORD_CYCLES * self.trace_words) == 0:
+                self.trace.append((round(bench.cycles_to_us(self.cycle), 4), dict(codes)))
+            self.cycle += 1
+            if self.stop:
+                break
+            if stop is not None and not self.done_event.is_set() and stop(self):
+                self.done_event.set()
+
+
+async def start(dut):
+    """Clock, inputs and a reset of eight ck160 cycles; returns at the reset release."""
+    Clock(dut.ck160, bench.CK160_PS, unit="ps", impl="gpi").start()
+    dut.rst_n.value = 0
+    dut.lane_in.value = 0
+    dut.cal_out.value = 0
+    bus = Bus(dut)
+    bus.idle()
+    for _ in range(8):
+        await FallingEdge(dut.ck160)
+    dut.rst_n.value = 1
+    return bus
+
+
+async def bring_up(dut, settings):
+    bus = await start(dut)
+    lane = Lane(dut, settings)
+    after_lock = settings["after_lock_words"] * bench.WORD_CYCLES
+    after_timeout = settings["after_timeout_words"] * bench.WORD_CYCLES
+
+    def done(state):
+        if state.lock_cycle is not None and state.cycle >= state.lock_cycle + after_lock:
+            return True
+        return state.timeout_cycle is not None and state.cycle >= state.timeout_cycle + after_timeout
+
+    # registers go in during the bias wait, once the word clock's reset has been released
+    runner = cocotb.start_soon(lane.run(settings["max_cycles"], done))
+    await ClockCycles(dut.ck80, RESET_WORDS)
+    for address, value in register_writes(settings["registers"]):
+        await bus.write(address, value)
+
+    # the error count restarts at lock, so that it holds errors in lock only
+    await First(runner.complete, lane.lock_event.wait())
+    if lane.lock_cycle is not None:
+        await bus.write(bench.REGISTERS["errors"], 0)
+
+    # status is read while the lane still runs, because a stopped lane is a static line
+    await First(runner.complete, lane.done_event.wait())
+    status = await bus.read(bench.REGISTERS["status"])
+    errors = await bus.read(bench.REGISTERS["errors"])
+    lane.stop = True
+    await runner
+    fields = bench.status_fields(status)
+    return {
+        "locked": fields["locked"],
+        "lock_time_us": bench.cycles_to_us(lane.lock_cycle),
+        "timeout": fields["timeout"],
+        "timeout_time_us": bench.cycles_to_us(lane.timeout_cycle),
+        "cal_fail": fields["cal_fail"],
+        "codes": {name: lane.fields[name] for name in bench.CODE_NAMES},
+        "saturated": fields["saturated"],
+        "state": fields["state"],
+        "errors": errors,
+        "cycles": lane.cycle,
+        "trace": lane.trace,
+    }
+
+
+@cocotb.test()
+async def bringup(dut):
+    report(await bring_up(dut, config()))
+
+
+def output_values(dut):
+    return {name: str(getattr(dut, name).value) for name in bench.OUTPUTS}
+
+
+@cocotb.test()
+async def reset(dut):
+    """Outputs known while reset is held, with and without a clock, and after its release."""
+    dut.rst_n.value = 0
+    dut.lane_in.value = 0
+    dut.cal_out.value = 0
+    Bus(dut).idle()
+    await Timer(1, unit="ns")
+    unknown = bench.unknown_bits(output_values(dut))
+
+    Clock(dut.ck160, bench.CK160_PS, unit="ps", impl="gpi").start()
+    for _ in range(8):
+        await FallingEdge(dut.ck160)
+    unknown |= bench.unknown_bits(output_values(dut))
+
+    dut.rst_n.value = 1
+    settings = bench.bringup_config(bench.CASES / "link_tt_cable.json")
+    lane = Lane(dut, settings)
+    for _ in range(200):
+        await lane.run(8)
+        unknown |= bench.unknown_bits(output_values(dut))
+
+    # asserted again mid-run, between clock edges
+    await Timer(1000, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    unknown |= bench.unknown_bits(output_values(dut))
+    report({"unknown_outputs": len(unknown), "unknown": sorted(f"{n}[{i}]" for n, i in unknown)})
+
+
+@cocotb.test()
+async def registers(dut):
+    """Reset values, read back, code overrides and their release, hold, error count clear."""
+    settings = config()
+    bus = await start(dut)
+    lane = Lane(dut, settings)
+    runner = cocotb.start_soon(lane.run(settings["max_cycles"]))
+    await ClockCycles(dut.ck80, RESET_WORDS)
+    checks = []
+
+    def check(what, got, want):
+        checks.append((what, got, want))
+
+    # reset values
+    for name, want in bench.RESET_VALUES.items():
+        check(f"{name} after reset", await bus.read(bench.REGISTERS[name]), want)
+
+    # settings read back
+    for name, value in (("boost", 5), ("timeout_us", 150), ("lock_k", 0x9A), ("step", 0x456)):
+        await bus.write(bench.REGISTERS[name], value)
+        check(f"{name} read back", await bus.read(bench.REGISTERS[name]), value)
+    await bus.write(bench.REGISTERS["step"], bench.RESET_VALUES["step"])
+    await bus.write(bench.REGISTERS["lock_k"], bench.RESET_VALUES["lock_k"])
+
+    # hold keeps the sequencer in reset
+    await bus.write(bench.REGISTERS["control"], 1)
+    status = await bus.read(bench.REGISTERS["status"])
+    check("state while held", bench.status_fields(status)["state"], "reset")
+    await bus.write(bench.REGISTERS["control"], 0)
+    status = await bus.read(bench.REGISTERS["status"])
+    check("state after hold", bench.status_fields(status)["state"], "bias")
+
+    # run to lock
+    while lane.lock_cycle is None and not runner.done():
+        await RisingEdge(dut.ck80)
+    check("locked", lane.lock_cycle is not None, True)
+    check("boost applied", lane.fields["boost"], 5)
+
+    # live codes read as they leave the logic
+    for name in ("trim", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1"):
+        check(f"{name} read", await bus.read(bench.REGISTERS[name]), lane.fields[name])
+    thr_read = await bus.read(bench.REGISTERS["thr"])
+    check("thr read", thr_read & 0x7F, lane.fields["thr"])
+
+    # overrides, one code at a time
+    for name, value in (("trim", 7), ("tap1", 0x25), ("tap2", 0x03), ("ofs0", 0x22),
+                        ("ofs1", 0x04), ("dtrim0", 0x13), ("dtrim1", 0x05), ("thr", 99)):
+        await bus.write(bench.REGISTERS[name], value)
+        await RisingEdge(dut.ck80)
+        await RisingEdge(dut.ck80)
+        check(f"{name} override out", lane.fields[name], value)
+        read = await bus.read(bench.REGISTERS[name])
+        check(f"{name} override read", read & (0x7F if name == "thr" else 0x3F), value)
+    check("override flags", await bus.read(bench.REGISTERS["override"]), 0xFF)
+
+    # release: codes return to the logic's own
+    await bus.write(bench.REGISTERS["override"], 0)
+    await RisingEdge(dut.ck80)
+    await RisingEdge(dut.ck80)
+    check("trim released", lane.fields["trim"] != 7, True)
+    check("override flags released", await bus.read(bench.REGISTERS["override"]), 0)
+
+    # the error count clears on a write
+    await bus.write(bench.REGISTERS["errors"], 0)
+    check("errors cleared", await bus.read(bench.REGISTERS["errors"]), 0)
+
+    runner.cancel()
+    misses = [f"{what}: {got!r}, expected {want!r}" for what, got, want in checks if got != want]
+    report({"checks": len(checks), "misses": misses})

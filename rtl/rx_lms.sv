@@ -1,0 +1,143 @@
+// Sign-sign LMS for tap 1, tap 2, both offsets and the error slicer's threshold.
+// A bit takes part only when its data decision equals the sign of the threshold, so the error
+// bit gives the sign of (s - d * thr). Taps follow the error sign times the earlier decisions,
+// each offset follows minus the error sign of its phase, and thr follows the error sign times
+// the decision. The codes count as settled when none has moved more than one LSB from where it
+// stood at the start of 1024 updates, and none is held at either end of its range.
+module rx_lms (
+  input  logic        clk,
+  input  logic        rst_ni,
+  input  logic        load_i,
+  input  logic [1:0][5:0] load_ofs_i,
+  input  logic [6:0]  load_thr_i,
+  input  logic        enable_i,
+  input  logic        thr_neg_i,
+  input  logic [15:0] word_data_i,
+  input  logic [15:0] word_err_i,
+  input  logic [3:0]  step_tap_i,
+  input  logic [3:0]  step_ofs_i,
+  input  logic [3:0]  step_thr_i,
+  input  logic [4:0]  override_i,
+  input  logic [5:0]  override_tap1_i,
+  input  logic [5:0]  override_tap2_i,
+  input  logic [1:0][5:0] override_ofs_i,
+  input  logic [6:0]  override_thr_i,
+  input  logic        window_restart_i,
+  output logic [5:0]  tap1_o,
+  output logic [5:0]  tap2_o,
+  output logic [1:0][5:0] ofs_o,
+  output logic [6:0]  thr_o,
+  output logic [4:0]  saturated_o,
+  output logic        settled_o
+);
+
+  localparam logic [5:0] MinSigned = 6'h21;
+  localparam logic [5:0] MaxSigned = 6'h1f;
+
+  logic [1:0]        previous_q;
+  logic [17:0]       stream;
+  logic [15:0]       valid;
+  logic signed [6:0] gradient_tap1, gradient_tap2, gradient_thr;
+  logic [1:0][6:0]   gradient_ofs;
+  logic [4:0]        load;
+
+  // sign-sign products over the word
+  assign stream = {word_data_i, previous_q};
+
+  always_comb begin
+    gradient_tap1 = '0;
+    gradient_tap2 = '0;
+    gradient_thr  = '0;
+    gradient_ofs  = '0;
+    for (int i = 0; i < 16; i++) begin
+      valid[i] = word_data_i[i] == !thr_neg_i;
+      if (valid[i]) begin
+        gradient_tap1 = gradient_tap1 + ((word_err_i[i] == stream[i + 1]) ? 7'sd1 : -7'sd1);
+        gradient_tap2 = gradient_tap2 + ((word_err_i[i] == stream[i]) ? 7'sd1 : -7'sd1);
+        gradient_thr  = gradient_thr + ((word_err_i[i] == word_data_i[i]) ? 7'sd1 : -7'sd1);
+        gradient_ofs[i % 2] = gradient_ofs[i % 2] + (word_err_i[i] ? -7'sd1 : 7'sd1);
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      previous_q <= '0;
+    end else begin
+      previous_q <= word_data_i[15:14];
+    end
+  end
+
+  // codes, held at their override value while it is set
+  assign load = {5{load_i}} | override_i;
+
+  rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_tap1 (
+    .clk, .rst_ni, .load_i(load[0]), .load_code_i(override_i[0] ? override_tap1_i : 6'd0),
+    .enable_i, .gradient_i(gradient_tap1), .step_i(step_tap_i),
+    .code_o(tap1_o), .saturated_o(saturated_o[0])
+  );
+
+  rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_tap2 (
+    .clk, .rst_ni, .load_i(load[1]), .load_code_i(override_i[1] ? override_tap2_i : 6'd0),
+    .enable_i, .gradient_i(gradient_tap2), .step_i(step_tap_i),
+    .code_o(tap2_o), .saturated_o(saturated_o[1])
+  );
+
+  for (genvar p = 0; p < 2; p++) begin : g_offset
+    rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_ofs (
+      .clk, .rst_ni, .load_i(load[2 + p]),
+      .load_code_i(override_i[2 + p] ? override_ofs_i[p] : load_ofs_i[p]),
+      .enable_i, .gradient_i(gradient_ofs[p]), .step_i(step_ofs_i),
+      .code_o(ofs_o[p]), .saturated_o(saturated_o[2 + p])
+    );
+  end
+
+  rx_lms_code #(.Width(7), .MinCode(7'd0), .MaxCode(7'd127)) u_thr (
+    .clk, .rst_ni, .load_i(load[4]), .load_code_i(override_i[4] ? override_thr_i : load_thr_i),
+    .enable_i, .gradient_i(gradient_thr), .step_i(step_thr_i),
+    .code_o(thr_o), .saturated_o(saturated_o[4])
+  );
+
+  // settling window
+  logic [5:0]       tap1_ref_q, tap2_ref_q;
+  logic [1:0][5:0]  ofs_ref_q;
+  logic [6:0]       thr_ref_q;
+  logic [9:0]       updates_q;
+  logic             moved;
+
+  function automatic logic far(input logic [7:0] a, input logic [7:0] b);
+    logic [7:0] difference;
+    difference = a - b;
+    return !(difference == 8'd0 || difference == 8'd1 || difference == 8'hff);
+  endfunction
+
+  assign moved = far({{2{tap1_o[5]}}, tap1_o}, {{2{tap1_ref_q[5]}}, tap1_ref_q})
+              || far({{2{tap2_o[5]}}, tap2_o}, {{2{tap2_ref_q[5]}}, tap2_ref_q})
+              || far({{2{ofs_o[0][5]}}, ofs_o[0]}, {{2{ofs_ref_q[0][5]}}, ofs_ref_q[0]})
+              || far({{2{ofs_o[1][5]}}, ofs_o[1]}, {{2{ofs_ref_q[1][5]}}, ofs_ref_q[1]})
+              || far({1'b0, thr_o}, {1'b0, thr_ref_q});
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      tap1_ref_q <= '0;
+      tap2_ref_q <= '0;
+      ofs_ref_q  <= '0;
+      thr_ref_q  <= '0;
+      updates_q  <= '0;
+      settled_o  <= 1'b0;
+    end else if (load_i || window_restart_i || moved || saturated_o != '0) begin
+      tap1_ref_q <= tap1_o;
+      tap2_ref_q <= tap2_o;
+      ofs_ref_q  <= ofs_o;
+      thr_ref_q  <= thr_o;
+      updates_q  <= '0;
+      settled_o  <= 1'b0;
+    end else if (enable_i) begin
+      updates_q <= updates_q + 10'd1;
+      if (updates_q == 10'd1023) begin
+        settled_o <= 1'b1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,193 @@
+// Register block on the word clock.
+// A write takes effect on the word clock edge that samples reg_write. Read data is registered, so
+// it appears one word clock after the address. Writing a code register sets that code's override.
+module rx_regs (
+  input  logic        clk,
+  input  logic        rst_ni,
+  input  logic [4:0]  reg_addr_i,
+  input  logic        reg_write_i,
+  input  logic [15:0] reg_wdata_i,
+  output logic [15:0] reg_rdata_o,
+
+  // status and live codes
+  input  logic        locked_i,
+  input  logic        timeout_i,
+  input  logic        cal_fail_i,
+  input  logic [2:0]  state_i,
+  input  logic [4:0]  saturated_i,
+  input  logic [4:0]  trim_i,
+  input  logic [5:0]  tap1_i,
+  input  logic [5:0]  tap2_i,
+  input  logic [5:0]  ofs0_i,
+  input  logic [5:0]  ofs1_i,
+  input  logic [4:0]  dtrim0_i,
+  input  logic [4:0]  dtrim1_i,
+  input  logic [6:0]  thr_i,
+  input  logic        thr_neg_i,
+  input  logic        squelch_i,
+  input  logic [15:0] error_count_i,
+  input  logic [4:0]  direct_code_i,
+  input  logic [4:0]  swapped_code_i,
+
+  // settings
+  output logic        hold_o,
+  output logic        restart_o,
+  output logic        clear_errors_o,
+  output logic [2:0]  boost_o,
+  output logic [7:0]  override_o,
+  output logic [4:0]  override_trim_o,
+  output logic [5:0]  override_tap1_o,
+  output logic [5:0]  override_tap2_o,
+  output logic [5:0]  override_ofs0_o,
+  output logic [5:0]  override_ofs1_o,
+  output logic [4:0]  override_dtrim0_o,
+  output logic [4:0]  override_dtrim1_o,
+  output logic [6:0]  override_thr_o,
+  output logic [15:0] timeout_us_o,
+  output logic [7:0]  lock_k_o,
+  output logic [3:0]  step_tap_o,
+  output logic [3:0]  step_ofs_o,
+  output logic [3:0]  step_thr_o
+);
+
+  // addresses
+  localparam logic [4:0] AddrControl   = 5'h00;
+  localparam logic [4:0] AddrStatus    = 5'h01;
+  localparam logic [4:0] AddrBoost     = 5'h02;
+  localparam logic [4:0] AddrOverride  = 5'h03;
+  localparam logic [4:0] AddrTrim      = 5'h04;
+  localparam logic [4:0] AddrTap1      = 5'h05;
+  localparam logic [4:0] AddrTap2      = 5'h06;
+  localparam logic [4:0] AddrOfs0      = 5'h07;
+  localparam logic [4:0] AddrOfs1      = 5'h08;
+  localparam logic [4:0] AddrDtrim0    = 5'h09;
+  localparam logic [4:0] AddrDtrim1    = 5'h0a;
+  localparam logic [4:0] AddrThr       = 5'h0b;
+  localparam logic [4:0] AddrTimeout   = 5'h0c;
+  localparam logic [4:0] AddrLockK     = 5'h0d;
+  localparam logic [4:0] AddrStep      = 5'h0e;
+  localparam logic [4:0] AddrErrors    = 5'h0f;
+  localparam logic [4:0] AddrTermCodes = 5'h10;
+
+  // reset values
+  localparam logic [15:0] TimeoutReset = 16'd200;
+  localparam logic [7:0]  LockKReset   = 8'd160;
+  localparam logic [3:0]  StepTapReset = 4'd7;
+  localparam logic [3:0]  StepOfsReset = 4'd7;
+  localparam logic [3:0]  StepThrReset = 4'd6;
+
+  logic write;
+  assign write = reg_write_i;
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      hold_o            <= 1'b0;
+      restart_o         <= 1'b0;
+      clear_errors_o    <= 1'b0;
+      boost_o           <= '0;
+      override_o        <= '0;
+      override_trim_o   <= '0;
+      override_tap1_o   <= '0;
+      override_tap2_o   <= '0;
+      override_ofs0_o   <= '0;
+      override_ofs1_o   <= '0;
+      override_dtrim0_o <= '0;
+      override_dtrim1_o <= '0;
+      override_thr_o    <= '0;
+      timeout_us_o      <= TimeoutReset;
+      lock_k_o          <= LockKReset;
+      step_tap_o        <= StepTapReset;
+      step_ofs_o        <= StepOfsReset;
+      step_thr_o        <= StepThrReset;
+    end else begin
+      restart_o      <= 1'b0;
+      clear_errors_o <= 1'b0;
+      if (write) begin
+        case (reg_addr_i)
+          AddrControl: begin
+            hold_o    <= reg_wdata_i[0];
+            restart_o <= reg_wdata_i[1];
+          end
+          AddrBoost:    boost_o <= reg_wdata_i[2:0];
+          AddrOverride: override_o <= reg_wdata_i[7:0];
+          AddrTrim: begin
+            override_trim_o <= reg_wdata_i[4:0];
+            override_o[0]   <= 1'b1;
+          end
+          AddrTap1: begin
+            override_tap1_o <= reg_wdata_i[5:0];
+            override_o[1]   <= 1'b1;
+          end
+          AddrTap2: begin
+            override_tap2_o <= reg_wdata_i[5:0];
+            override_o[2]   <= 1'b1;
+          end
+          AddrOfs0: begin
+            override_ofs0_o <= reg_wdata_i[5:0];
+            override_o[3]   <= 1'b1;
+          end
+          AddrOfs1: begin
+            override_ofs1_o <= reg_wdata_i[5:0];
+            override_o[4]   <= 1'b1;
+          end
+          AddrDtrim0: begin
+            override_dtrim0_o <= reg_wdata_i[4:0];
+            override_o[5]     <= 1'b1;
+          end
+          AddrDtrim1: begin
+            override_dtrim1_o <= reg_wdata_i[4:0];
+            override_o[6]     <= 1'b1;
+          end
+          AddrThr: begin
+            override_thr_o <= reg_wdata_i[6:0];
+            override_o[7]  <= 1'b1;
+          end
+          AddrTimeout: timeout_us_o <= reg_wdata_i;
+          AddrLockK:   lock_k_o <= reg_wdata_i[7:0];
+          AddrStep: begin
+            step_tap_o <= reg_wdata_i[3:0];
+            step_ofs_o <= reg_wdata_i[7:4];
+            step_thr_o <= reg_wdata_i[11:8];
+          end
+          AddrErrors: clear_errors_o <= 1'b1;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // read data
+  logic [15:0] rdata;
+
+  always_comb begin
+    case (reg_addr_i)
+      AddrControl:   rdata = {15'd0, hold_o};
+      AddrStatus:    rdata = {5'd0, saturated_i, state_i, cal_fail_i, timeout_i, locked_i};
+      AddrBoost:     rdata = {13'd0, boost_o};
+      AddrOverride:  rdata = {8'd0, override_o};
+      AddrTrim:      rdata = {11'd0, trim_i};
+      AddrTap1:      rdata = {10'd0, tap1_i};
+      AddrTap2:      rdata = {10'd0, tap2_i};
+      AddrOfs0:      rdata = {10'd0, ofs0_i};
+      AddrOfs1:      rdata = {10'd0, ofs1_i};
+      AddrDtrim0:    rdata = {11'd0, dtrim0_i};
+      AddrDtrim1:    rdata = {11'd0, dtrim1_i};
+      AddrThr:       rdata = {7'd0, squelch_i, thr_neg_i, thr_i};
+      AddrTimeout:   rdata = timeout_us_o;
+      AddrLockK:     rdata = {8'd0, lock_k_o};
+      AddrStep:      rdata = {4'd0, step_thr_o, step_ofs_o, step_tap_o};
+      AddrErrors:    rdata = error_count_i;
+      AddrTermCodes: rdata = {6'd0, swapped_code_i, direct_code_i};
+      default:       rdata = '0;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      reg_rdata_o <= '0;
+    end else begin
+      reg_rdata_o <= rdata;
+    end
+  end
+
+endmodule
