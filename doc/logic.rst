@@ -160,7 +160,8 @@ from its data decision (a decision inside the scaled threshold) and the PRBS che
 word. The first violation sends the sequencer back to adaptation with thr at its adapted value
 and a new window. Lock therefore needs an eye open by at least K/256 of the main cursor at every
 pattern PRBS7 holds, and a channel with too little margin never locks and times out. The reset
-value of K (160, 0.625) is a placeholder until the model chooses it at every corner.
+value of K (200, 0.781) is the one the model bench chooses, between the margins of the 15 dB
+cable and the 25 dB cable at every corner (``doc/model.rst``).
 
 PRBS7 checker
 -------------
@@ -204,7 +205,7 @@ Address  Register    Bits      Reset  Meaning
 0x0b     THR         [6:0]     0      error slicer threshold
 0x0b     THR         [8:7]     0, 1   thr_neg and squelch (read only)
 0x0c     TIMEOUT     [15:0]    200    time-out in microseconds from the start of bring-up
-0x0d     LOCK_K      [7:0]     160    lock check threshold as a fraction K/256 of thr
+0x0d     LOCK_K      [7:0]     200    lock check threshold as a fraction K/256 of thr
 0x0e     STEP        [3:0]     7      log2 of the tap accumulators' length
 0x0e     STEP        [7:4]     7      log2 of the offset accumulators' length
 0x0e     STEP        [11:8]    6      log2 of the threshold accumulator's length

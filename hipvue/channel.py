@@ -24,6 +24,7 @@ CABLE_RDC_OHM_PER_M = 0.213
 CABLE_RSKIN_OHM_PER_M_SQRTHZ = 3.40e-4
 CABLE_TAN_DELTA = 3.0e-4
 CABLE_LENGTH_M = 19.154
+CABLE25_LENGTH_M = 31.923     # the same twinax, 25 dB at 640 MHz; the model alone runs it
 
 # flex: 100 um by 12 um copper on polyimide, microstrip pair
 FLEX_DELAY_S_PER_M = 5.48e-9
@@ -44,7 +45,8 @@ LADDER_FLEX_SECTIONS = (3, 1)
 LADDER_SECTION_DELAY_S = 5e-12
 LADDER_POLES_HZ = (2e6, 1e7, 5e7, 2.5e8, 1.25e9, 6.25e9, 3e10)
 
-CHANNELS = ("cable", "flex")
+CHANNELS = ("cable", "flex")           # written as ladders for the transistor lane
+MODEL_CHANNELS = CHANNELS + ("cable25",)
 
 
 @dataclass
@@ -106,11 +108,17 @@ LINES = {
     "flex": Line(FLEX_DELAY_S_PER_M, FLEX_RDC_OHM_PER_M, FLEX_RSKIN_OHM_PER_M_SQRTHZ,
                  FLEX_TAN_DELTA),
 }
+LINES["cable25"] = LINES["cable"]
 
 
 def _check_channel(channel):
+    if channel not in MODEL_CHANNELS:
+        raise ValueError(f"unknown channel {channel!r}, expected one of {MODEL_CHANNELS}")
+
+
+def _check_ladder(channel):
     if channel not in CHANNELS:
-        raise ValueError(f"unknown channel {channel!r}, expected one of {CHANNELS}")
+        raise ValueError(f"channel {channel!r} has no ladder; the model alone runs it")
 
 
 def _frequencies(f):
@@ -135,8 +143,8 @@ def _media(line, f):
 def segments(channel):
     """Pieces of each side in order from the driver: ("line", metres) or ("shunt", farads)."""
     _check_channel(channel)
-    if channel == "cable":
-        return [("line", CABLE_LENGTH_M)]
+    if channel != "flex":
+        return [("line", length_m(channel))]
     return [("line", FLEX_LENGTH_M - FLEX_CONNECTOR_TO_END_M),
             ("shunt", FLEX_CONNECTOR_F),
             ("line", FLEX_CONNECTOR_TO_END_M),
@@ -168,7 +176,7 @@ def loss_db(channel, f):
 
 def length_m(channel):
     _check_channel(channel)
-    return CABLE_LENGTH_M if channel == "cable" else FLEX_LENGTH_M
+    return {"cable": CABLE_LENGTH_M, "cable25": CABLE25_LENGTH_M, "flex": FLEX_LENGTH_M}[channel]
 
 
 def bulk_delay(channel):
@@ -404,6 +412,7 @@ def fit_line(line, length, sections, f_max_hz, tline_s=None):
 
 def fit_ladder(channel):
     """Ladder lines of one side, in the order of segments(channel)."""
+    _check_ladder(channel)
     line = LINES[channel]
     if channel == "cable":
         return [fit_line(line, CABLE_LENGTH_M, LADDER_CABLE_SECTIONS, 10e9, LADDER_CABLE_TLINE_S)]
@@ -592,6 +601,7 @@ def spice_ac(channel, f_start=10e6, f_stop=2e9, points=200, params=None,
 
 def ladder_kept_delay(channel):
     """Delay that the written ladder keeps, from the model and the ladder settings."""
+    _check_ladder(channel)
     if channel == "cable":
         return LADDER_CABLE_TLINE_S + LADDER_CABLE_SECTIONS * LADDER_SECTION_DELAY_S
     return bulk_delay(channel)

@@ -48,6 +48,10 @@ class LinkParams:
 
     source: str = ""
 
+    # the model's choices for this channel, for the record
+    boost: int = 7
+    sample_s: float = 0.0       # sampling instant after the bit's launch, the line's delay taken out
+
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
 
@@ -146,3 +150,25 @@ class BitLane:
         if swap:
             difference = -difference
         return int(difference + self.p.cal_offset_ohm > 0)
+
+
+def pattern_levels(params, codes, periods=3):
+    """Noise-free summer output of each bit over PRBS7 with fixed codes, the first period dropped.
+
+    Returns (bits sent, summer output); the lane's own decisions drive the taps.
+    """
+    lane = BitLane(params)
+    sent, levels = [], []
+    for n in range(periods * prbs.PERIOD):
+        phase = n % 2
+        symbol = 2 * lane._symbol() - 1
+        lane.history = np.roll(lane.history, 1)
+        lane.history[0] = symbol
+        s = lane.summer(phase, codes)
+        dtrim = params.dtrim_v[phase][codes["dtrim0" if phase == 0 else "dtrim1"]]
+        lane.decisions = [1 if s > params.data_slicer_offset_v[phase] + dtrim else -1, lane.decisions[0]]
+        # the bit now at the main cursor is `pre` symbols back
+        if n >= prbs.PERIOD:
+            sent.append(int(lane.history[params.pre] > 0))
+            levels.append(s)
+    return np.array(sent), np.array(levels)

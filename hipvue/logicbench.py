@@ -39,7 +39,7 @@ REGISTERS = {
     "dtrim0": 0x09, "dtrim1": 0x0A, "thr": 0x0B, "timeout_us": 0x0C, "lock_k": 0x0D,
     "step": 0x0E, "errors": 0x0F, "term_codes": 0x10,
 }
-RESET_VALUES = {"control": 0, "boost": 0, "override": 0, "timeout_us": 200, "lock_k": 160,
+RESET_VALUES = {"control": 0, "boost": 0, "override": 0, "timeout_us": 200, "lock_k": 200,
                 "step": 0x677}
 SATURATED = ["tap1", "tap2", "ofs0", "ofs1", "thr"]
 STATES = ["reset", "bias", "term_cal", "slicer_cal", "ctle", "adapt", "check", "locked"]

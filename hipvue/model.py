@@ -160,3 +160,88 @@ def linear_range(vin, vout, compression=0.1):
     positive = edge(list(range(zero, vin.size))) - offset
     negative = offset - edge(list(range(zero, -1, -1)))
     return float(min(positive, negative))
+
+
+# the model's link, from the channel's S21 and the block measurements
+
+PULSE_DT = UI_S / 64
+PULSE_POINTS = 1 << 15
+PULSE_LEAD = 8 * UI_S
+PRE_CURSORS = 2
+POST_CURSORS = 40
+
+
+def channel_pulses(name, responses, dt=PULSE_DT, n=PULSE_POINTS):
+    """Pulse at s0 for each measured receiver response, through the whole line with its delay taken out.
+
+    The channel's S21 between 50 ohm ports times the receiver's response from a 50 ohm
+    source's open-circuit voltage is the response from the driver's open-circuit voltage,
+    because the line is matched at its far end. Returns (t, [h per response]); the bit is
+    launched PULSE_LEAD into the record.
+    """
+    from hipvue import channel
+
+    f = np.fft.rfftfreq(n, dt)
+    line = channel.s21(name, f) * np.exp(2j * np.pi * f * channel.bulk_delay(name))
+    pulses = []
+    for f_measured, h_measured in responses:
+        receiver = interpolate_response(f_measured, h_measured, f)
+        t, h = pulse_response(lambda x: line * receiver, dt, n, lead=PULSE_LEAD)
+        pulses.append(h)
+    return t, pulses
+
+
+def excursion(t, h, t_main, ui=UI_S):
+    """Largest output of the summer's main pair over every pattern: the sum of the cursors' magnitudes.
+
+    The taps steer their currents straight into the load, so the main pair sees the
+    cursors before they are subtracted.
+    """
+    k, c = cursors(t, h, t_main, ui, pre=PRE_CURSORS, post=POST_CURSORS)
+    return float(np.sum(np.abs(c)))
+
+
+def choose_boost(t, pulses, tables, linear_v):
+    """CTLE code with the widest worst-case eye among those whose excursion stays in the linear range.
+
+    Where none does, the code with the smallest excursion is taken. Ties go to the higher
+    boost, whose lower DC gain leaves more headroom.
+    """
+    choices, eyes, peaks = [], [], []
+    for h in pulses:
+        choice = choose_sampling(t, h, tables["tap1"], tables["tap2"])
+        choices.append(choice)
+        eyes.append(choice["eye"])
+        peaks.append(excursion(t, h, choice["t_main"]))
+    within = [code for code in range(len(pulses)) if peaks[code] <= linear_v]
+    if within:
+        best = max(eyes[code] for code in within)
+        code = max(code for code in within if eyes[code] >= best - 1e-6)
+    else:
+        code = int(np.argmin(peaks))
+    return code, choices[code], eyes, peaks
+
+
+def cyclic_levels(k, c, bits, tap1, tap2):
+    """Summer output of each bit of a cyclic pattern with ideal decisions fed back, and the bits."""
+    symbols = 2 * np.asarray(bits, dtype=float) - 1
+    k = np.asarray(k)
+    weights = np.asarray(c, dtype=float).copy()
+    weights[k == 1] -= tap1
+    weights[k == 2] -= tap2
+    n = len(symbols)
+    levels = np.array([sum(w * symbols[(i - j) % n] for j, w in zip(k, weights)) for i in range(n)])
+    return levels, np.asarray(bits)
+
+
+def lock_margin(k, c, bits, tap1, tap2):
+    """Smallest level over the median level, over the ones and zeros of a cyclic pattern.
+
+    The SS-LMS loop settles thr on the median level of the bits that it counts, and the lock
+    check then wants every bit beyond k times that, so lock needs a margin above k.
+    """
+    levels, bits = cyclic_levels(k, c, bits, tap1, tap2)
+    if bits.min() == bits.max():
+        raise ValueError("pattern holds only one symbol")
+    ones, zeros = levels[bits == 1], -levels[bits == 0]
+    return float(min(ones.min() / np.median(ones), zeros.min() / np.median(zeros)))

@@ -1,6 +1,7 @@
 """Plots for the documentation, drawn from a finished lane run folder."""
 
 import argparse
+import json
 from pathlib import Path
 
 import matplotlib
@@ -10,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from hipvue import lane, measure, prbs, spice  # noqa: E402
+from hipvue.link import signed  # noqa: E402
 
 
 def summer_eye(run_dir, output, title):
@@ -38,13 +40,62 @@ def summer_eye(run_dir, output, title):
     fig.savefig(output)
 
 
+TRACE_CODES = (("tap1", 6), ("tap2", 6), ("ofs0", 6), ("ofs1", 6), ("thr", 7), ("dtrim0", 5), ("dtrim1", 5))
+
+
+def training_trace(run_dir, output, title, name="cable"):
+    """Codes against time from reset release, from the model bench's training run of one channel."""
+    result = json.loads((Path(run_dir) / f"train_{name}.json").read_text())
+    if not result.get("trace"):
+        raise ValueError(f"train_{name}.json holds no trace")
+    times = np.array([t for t, _ in result["trace"]])
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=80)
+    for code, width in TRACE_CODES:
+        values = [signed(codes[code], width) if code != "thr" else codes[code] for _, codes in result["trace"]]
+        ax.step(times, values, where="post", lw=1, label=code)
+    if result.get("locked"):
+        ax.axvline(result["lock_time_us"], color="k", lw=0.8, ls="--")
+        ax.text(result["lock_time_us"], ax.get_ylim()[1], " locked", fontsize=7, va="top")
+    ax.set_xlabel("time from reset release (us)")
+    ax.set_ylabel("code (signed where it has a sign)")
+    ax.set_title(title, fontsize=7, wrap=True)
+    ax.legend(fontsize=6, ncol=4, loc="center right")
+    fig.tight_layout()
+    fig.savefig(output)
+
+
+def bathtub(run_dir, output, title):
+    """Error rate against sampling instant from the model bench's statistical eye."""
+    data = json.loads((Path(run_dir) / "bathtub.json").read_text())
+    tau = np.asarray(data["tau_ui"])
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=80)
+    for key, label in (("rate", "ISI and noise"), ("rate_jitter", "with jitter")):
+        ax.semilogy(tau, np.clip(data[key], 1e-18, None), lw=1, label=label)
+    ax.axhline(1e-12, color="grey", lw=0.8, ls=":")
+    ax.set_ylim(1e-18, 1)
+    ax.set_xlabel("sampling instant from the model's eye centre (UI)")
+    ax.set_ylabel("bit error rate (estimate)")
+    ax.set_title(title, fontsize=7, wrap=True)
+    ax.text(0.02, 0.03, f"RJ {data['rj_ps']:g} ps rms, DJ {data['dj_ps']:g} ps pp, noise {data['noise_mv']:.2g} mV rms",
+            transform=ax.transAxes, fontsize=7)
+    ax.legend(fontsize=7, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description="plots for the documentation")
-    parser.add_argument("run_dir", help="a lane bench run folder (lane.txt and command.log)")
+    parser.add_argument("run_dir", help="a lane or model bench run folder")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--title", required=True)
+    parser.add_argument("--kind", choices=["eye", "training", "bathtub"], default="eye")
     args = parser.parse_args()
-    summer_eye(args.run_dir, args.output, args.title)
+    if args.kind == "training":
+        training_trace(args.run_dir, args.output, args.title)
+    elif args.kind == "bathtub":
+        bathtub(args.run_dir, args.output, args.title)
+    else:
+        summer_eye(args.run_dir, args.output, args.title)
 
 
 if __name__ == "__main__":

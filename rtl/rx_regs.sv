@@ -71,7 +71,7 @@ module rx_regs (
 
   // reset values
   localparam logic [15:0] TimeoutReset = 16'd200;
-  localparam logic [7:0]  LockKReset   = 8'd160;
+  localparam logic [7:0]  LockKReset   = 8'd200;
   localparam logic [3:0]  StepTapReset = 4'd7;
   localparam logic [3:0]  StepOfsReset = 4'd7;
   localparam logic [3:0]  StepThrReset = 4'd6;

@@ -131,3 +131,109 @@ def test_peak_output_sums_the_residual_cursors():
     # a tap of the wrong sign adds its weight twice
     choice["tap1"] = (1, 20)
     assert model.peak_output(t, h, choice, tables) == pytest.approx(0.3 + 0.2 + 38 * 0.01, abs=1e-6)
+
+
+def test_channel_pulse_through_a_flat_receiver_keeps_the_line_dc_gain():
+    from hipvue import channel
+    f = np.logspace(6, 10.5, 200)
+    t, pulses = model.channel_pulses("cable", [(f, np.ones(f.size, dtype=complex))])
+    dt = t[1] - t[0]
+    dc = abs(channel.s21("cable", [0.0])[0])
+    assert pulses[0].sum() * dt == pytest.approx(model.DRIVER_SWING_V * UI * dc, rel=0.01)
+    # the delay is taken out, so the pulse peaks within a few UI of its launch
+    assert model.PULSE_LEAD < t[np.argmax(pulses[0])] < model.PULSE_LEAD + 4 * UI
+    # a receiver of gain 2 doubles it
+    _, doubled = model.channel_pulses("cable", [(f, 2 * np.ones(f.size, dtype=complex))])
+    assert doubled[0].max() == pytest.approx(2 * pulses[0].max(), rel=1e-6)
+
+
+def test_cable25_is_the_same_line_at_25_db():
+    from hipvue import channel
+    assert channel.loss_db("cable25", [640e6])[0] == pytest.approx(25.0, abs=0.01)
+    assert channel.LINES["cable25"] is channel.LINES["cable"]
+    with pytest.raises(ValueError, match="no ladder"):
+        channel.fit_ladder("cable25")
+
+
+def test_excursion_sums_every_cursor_before_the_taps():
+    values = [0.0, 0.01, 0.3, -0.1, 0.04] + [0.0] * 50
+    t, h = pulse_with(values)
+    assert model.excursion(t, h, 0.0) == pytest.approx(0.45, abs=1e-6)
+
+
+def test_choose_boost_keeps_to_the_linear_range_and_falls_back_to_the_smallest_excursion():
+    table = np.arange(32) * 0.005
+    tables = {"tap1": table, "tap2": table}
+    wide = pulse_with([0.0, 0.0, 0.3, 0.1, 0.04] + [0.0] * 50)
+    narrow = pulse_with([0.0, 0.0, 0.2, 0.02, 0.0] + [0.0] * 50)
+    t = wide[0]
+    # the wider eye wins when both fit, in either order
+    assert model.choose_boost(t, [wide[1], narrow[1]], tables, 1.0)[0] == 0
+    assert model.choose_boost(t, [narrow[1], wide[1]], tables, 1.0)[0] == 1
+    # the wide pulse swings 0.44, past a range of 0.3, so the narrow one is taken
+    assert model.choose_boost(t, [wide[1], narrow[1]], tables, 0.3)[0] == 1
+    assert model.choose_boost(t, [narrow[1], wide[1]], tables, 0.3)[0] == 0
+    # neither fits: the smaller excursion
+    code, _, _, peaks = model.choose_boost(t, [wide[1], narrow[1]], tables, 0.1)
+    assert code == 1 and peaks[1] == pytest.approx(0.22, abs=1e-6)
+
+
+def test_lock_margin_by_hand():
+    k = np.array([0, 1, 2])
+    c = np.array([0.1, 0.03, 0.02])
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0]
+    # tap 1 cancels cursor 1; cursor 2 leaves levels of 0.08 and 0.12, whose median among
+    # the ones of this pattern is 0.1
+    levels, _ = model.cyclic_levels(k, c, bits, 0.03, 0.0)
+    assert set(np.round(np.abs(levels), 6)) == {0.08, 0.12}
+    ones = levels[np.array(bits) == 1]
+    zeros = -levels[np.array(bits) == 0]
+    expected = min(ones.min() / np.median(ones), zeros.min() / np.median(zeros))
+    assert model.lock_margin(k, c, bits, 0.03, 0.0) == pytest.approx(expected)
+    assert model.lock_margin(k, c, bits, 0.03, 0.02) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        model.lock_margin(k, c, [1] * 14, 0.03, 0.0)
+
+
+def link_with(cursors, **changes):
+    from hipvue import link
+    values = dict(
+        cursors=list(cursors), pre=0,
+        tap1_v=[0.005 * m for m in range(32)] + [-0.005 * m for m in range(32)],
+        tap2_v=[0.005 * m for m in range(32)] + [-0.005 * m for m in range(32)],
+        ofs_v=[[0.001 * m for m in range(32)] + [-0.001 * m for m in range(32)]] * 2,
+        thr_v=[0.0025 * m for m in range(128)],
+        dtrim_v=[[0.002 * m for m in range(16)] + [-0.002 * m for m in range(16)]] * 2,
+        summer_offset_v=[0.0, 0.0], squelch_offset_v=[0.0, 0.0],
+        data_slicer_offset_v=[0.0, 0.0], error_slicer_offset_v=[0.0, 0.0])
+    values.update(changes)
+    return link.LinkParams(**values)
+
+
+def test_bench_margin_of_a_lane_with_one_untapped_cursor():
+    from hipvue import lane, modelbench
+    codes = lane.default_codes()
+    margin = modelbench.lane_margin(link_with([0.1, 0.0, 0.02]), codes)
+    # levels of 0.08 and 0.12; the median of a PRBS7 period's ones is one of them
+    assert margin in (pytest.approx(0.08 / 0.12), pytest.approx(0.8))
+    codes["tap2"] = 4
+    assert modelbench.lane_margin(link_with([0.1, 0.0, 0.02]), codes) == pytest.approx(1.0)
+
+
+def test_residual_thresholds_of_each_phase():
+    from hipvue import lane, modelbench
+    params = link_with([0.1], data_slicer_offset_v=[0.004, -0.006], summer_offset_v=[0.001, 0.0])
+    codes = lane.default_codes()
+    codes.update(ofs0=3, dtrim1=2)
+    # phase 0: 4 mV of slicer less 1 mV of summer less 3 mV of ofs; phase 1: -6 mV plus 4 mV of dtrim
+    assert modelbench.residual_thresholds(params, codes) == pytest.approx((0.0, -0.002))
+
+
+def test_cases_come_only_from_a_tt_run(tmp_path):
+    from hipvue import modelbench
+    for name in modelbench.CHANNELS:
+        link_with([0.1], source="model bench at ss_hot").save(tmp_path / f"link_{name}.json")
+    with pytest.raises(SystemExit, match="not a tt run"):
+        modelbench.write_cases(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        modelbench.write_cases(tmp_path / "missing")

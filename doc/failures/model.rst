@@ -1,0 +1,58 @@
+Model failures
+==============
+
+The model's pulse came from a transient of the lane
+---------------------------------------------------
+
+The first lane built its eye from an ngspice run of rx_eq with the channel ladder, so the row
+that compares the model's eye with the transistors compared the transistors with themselves.
+The pulse now comes from the line's S21 and the measured ac response of the receiver, and no
+model figure is taken from a transient of the path it is compared with.
+
+Every operating point took gmin stepping
+----------------------------------------
+
+Each ``op``, ``ac`` and ``noise`` of the equaliser took 3 to 4 s at tt, because Newton never
+converges on it from zero and ngspice does not start one analysis from the last one's
+solution. Node voltages from a first operating point, given back as ``.nodeset`` cards, bring
+an analysis down to 0.2 s. A card that holds a CTLE switch gate at the rail opposite to its new
+code sent Newton back to gmin stepping, so the CTLE's rail-valued nodes are left out. Altered
+DAC codes had the same trouble, so the DAC and summer tables come from small decks of their
+own, where ``option noopiter`` goes to gmin stepping without the failed direct attempt and
+halves the run.
+
+The ramp run stopped at ss_hot
+------------------------------
+
+The slicer-offset ramp stopped with "timestep too small" on a pad diode 0.73 ns into the run
+at ss_hot, with trapezoidal integration and a 100 ps step limit. Gear integration runs it at
+the same cost.
+
+A bare slicer input read a reference gain of 2.35
+-------------------------------------------------
+
+A slicer alone with its references held by sources and its input through a bare 1 kohm moved
+its flip point 2.35 times as far as the reference, against 1.00 on the slicer bench. With 30 fF
+added at the input it read 1.08 to 1.33. The kickback on the input node depends on what drives
+it, so a slicer alone cannot give the lane's weight. A run with the DACs themselves took 38 s,
+because the ladders settle in about 50 ns. The model takes a weight of 1 and the question stays
+open.
+
+The worst-case summer output left out the taps' share
+-----------------------------------------------------
+
+The first lane summed the cursors after the taps to judge compression. The taps steer their
+currents into the load, so the main pair carries every cursor, and the sum before the taps
+is the one to hold against the linear range. On the cable at tt, 0.6 V, it reads 441 mV
+before the taps and 404 mV after them, against a linear range of 262 mV (model bench,
+schematic).
+
+The flex's level pins thr at 0.6 V
+----------------------------------
+
+At 0.6 V common mode the flex's summer output settles thr at its top code (127, 317.5 mV) at
+every corner, and the lock check refuses a pinned code, so the flex never locks (model bench,
+schematic). The lowest-gain CTLE codes are already taken, so the CTLE code cannot help. On the
+netlists of an earlier run the 15 dB cable pinned thr at ff_cold the same way; on the later
+netlists its level is lower and thr settles at code 96. This is the gain plan's open item: the
+front end's gain at mid common mode puts the main cursor past the threshold DAC.

@@ -1,0 +1,250 @@
+Lane model
+==========
+
+The model is the lane reduced to what the logic sees: one summer output level per bit, two
+slicer decisions on it, and the codes that move them. Its pulse takes nothing from a transient
+of the lane. The channel comes from its RLGC line model, and every block figure comes from a block
+simulation that the model bench (``python3 -m hipvue.modelbench``, bench ``model`` of
+``signoff/lane.toml``) runs at its own corner through the corner's header and netlists. The
+bit-level lane (``hipvue/link.py``) then brings the real logic up under cocotb, and a
+statistical eye (``hipvue/statistical.py``) gives the horizontal margin.
+
+Pulse and cursors
+-----------------
+
+A +1 bit leaves the driver as a one-UI pulse :math:`P(f)` of open-circuit swing
+:math:`V_d = 0.4` V with 120 ps edges. It crosses the whole line, whose :math:`S_{21}(f)`
+between 50 ohm ports comes from ``hipvue.channel`` with the bulk delay :math:`\tau` taken out,
+and then the receiver, whose response :math:`H_b(f)` from a 50 ohm source's open-circuit
+voltage to the summer output s0 is measured at CTLE code b:
+
+.. math::
+
+   p_b(t) = \mathcal{F}^{-1}\left[ V_d\,P(f)\,S_{21}(f)\,e^{j 2\pi f \tau}\,H_b(f) \right]
+
+The line is matched at its far end, so its open-circuit output is :math:`S_{21}` times the
+source's and the two responses multiply. The cursors are
+:math:`c_k = p_b(t_s + kT)` for k from -2 to 40, where T is the UI and :math:`t_s` the
+sampling instant.
+
+The model keeps the whole line. The transistor lane's ladder keeps only part of the delay
+(2 UI and 30 ps for the cable, all of it for the flex), so the lane bench samples at
+``blocks.deck_sampling_instant(name, sample_s)`` after the bit's launch, at the slicers' clock
+pins.
+
+Bit by bit
+----------
+
+With :math:`a_n = \pm 1` the symbols and :math:`d_n = \pm 1` the lane's own data decisions,
+phase p (even bits 0, odd bits 1) sees
+
+.. math::
+
+   s_n = C\!\left(\sum_k c_k a_{n-k} + o_p + \mathrm{ofs}_p\right)
+         - w_1(\mathrm{tap1})\,d_{n-1} - w_2(\mathrm{tap2})\,d_{n-2} + \nu_n
+
+where C is the summer's static transfer, :math:`o_p` its output offset, :math:`w_1, w_2` and
+:math:`\mathrm{ofs}_p` the DAC tables indexed by the raw code, and :math:`\nu_n` Gaussian noise.
+The taps add after C because their currents go straight into the load. With squelch set,
+:math:`s_n` is the squelched offset plus :math:`\mathrm{ofs}_p`. The decisions are
+
+.. math::
+
+   d_n = [\,s_n > \delta_p + \mathrm{dtrim}_p\,], \qquad
+   e_n = [\,s_n > \epsilon_p \pm \mathrm{thr}\,]
+
+with :math:`\delta_p` and :math:`\epsilon_p` the slicers' offsets referred to the summer output.
+
+Where each parameter comes from
+-------------------------------
+
+Every figure is measured at the bench's corner and at one common mode, 0.6 V unless the bench
+sets ``SIGNOFF_VCM``. 0.6 V is where both input pairs conduct and the front end's gain is
+highest, so the summer is driven hardest there.
+
+==============================  ===================================================  ===========================
+Parameter                       Measured by                                          Deck (run folder)
+==============================  ===================================================  ===========================
+:math:`H_b(f)`, b = 0 to 7      ac, 1 MHz to 10 GHz, rx_eq driven from 50 ohm a      ``blocks_eq``
+                                side, summer loaded by its slicers, clocks held
+:math:`o_p`                     operating point of the same deck, codes at zero      ``blocks_eq``
+noise :math:`\sigma`            .noise at s0, 1 MHz to 10 GHz, at each channel's     ``blocks_noise``
+                                code; every device and the 50 ohm sources
+:math:`w_1, w_2`                dc, summer alone with its two slicers as load,       ``blocks_summer``
+                                each bit, full scale and the sign bit, both
+                                feedback states
+ofs table                       dc, the same summer, one table for both phases       ``blocks_summer``
+C and linear range              dc sweep of the same summer, -0.6 to 0.6 V in        ``blocks_summer``
+thr and dtrim tables            dc, the DACs alone with their wires                  ``blocks_dac``
+:math:`\delta_p, \epsilon_p`    slow triangle at the pads of rx_eq with both         ``blocks_ramp``
+                                clocks running through 50 ohm, 28 UI up and 28 down
+squelched offset                the same run, after 4 UI of squelch                  ``blocks_ramp``
+==============================  ===================================================  ===========================
+
+A slicer's offset is the summer level at its flip point. The summer output is read 40 ps ahead
+of each clock edge, before the kickback, and the decision at the SR latch 1.5 UI after it. The
+rising and falling halves sample at interleaved levels, so pooled they resolve the flip to
+about 2.5 mV at tt. A StrongARM's decision leans on the previous one by a few millivolts,
+which shows as alternating decisions near the flip, and the flip point is taken as the level
+that the fewest decisions contradict.
+
+The slicers' reference inputs are taken to have unit weight, so the thr and dtrim tables are
+the DACs' own ``refp - refn``. That weight is not settled. The slicer bench finds 1.00 at tt.
+A slicer alone with its references held by sources (tt, schematic) moved its flip point 2.35
+times as far as a 30 mV reference step when its input came through a bare 1 kohm, and 1.33
+(30 mV of dtrim) or 1.08 (40 mV of thr) with 30 fF added at the input. The kickback on the
+input node depends on what drives it, so only a ramp of rx_eq with thr and dtrim stepped would
+give the lane's own weight, at about 30 CPU s more a corner.
+
+The dc decks alter codes between operating points. The equaliser's operating point needs gmin
+stepping from scratch, so a first run writes its node voltages and every later analysis of
+rx_eq starts from them as ``.nodeset`` cards.
+
+Mismatch draw order
+-------------------
+
+ngspice draws mismatch in netlist order, so an offset from mismatch belongs to one netlist.
+Every deck that reads an offset (``blocks_op``, ``blocks_eq``, ``blocks_noise``,
+``blocks_ramp``) has the lane bench's preamble and then rx_eq as its first instance, which is
+the first instance of rx_lane in the lane deck. A check at seed 3 with the kit's mismatch
+models at tt, 0.6 V, compared an rx_eq-first deck with an rx_lane deck built as the lane
+bench builds it (schematic, operating point, ad hoc run outside CI):
+
+==========================  ===============  ===============
+Offset                      rx_eq first      rx_lane
+==========================  ===============  ===============
+front end output            -2.8564 mV       -2.8564 mV
+CTLE output                 -4.8834 mV       -4.8834 mV
+summer 0 output             +5.7502 mV       +5.7502 mV
+summer 1 output             +18.0424 mV      +18.0424 mV
+==========================  ===============  ===============
+
+Every node of the two decks agreed within 0.01 uV, so the draws are the same. The summer and
+DAC decks instantiate their own copies and take only differences (tap, offset and threshold
+steps, the summer's transfer), which mismatch moves little.
+
+CTLE code and lock margin
+-------------------------
+
+The model picks each channel's CTLE code. For each code it places the sampling instant and the
+tap codes by zero forcing, and takes the code with the widest worst-case eye among those whose
+worst-case summer output stays inside the summer's linear range. Where none does, it takes the
+code with the smallest worst-case output. The worst-case output is the sum of all cursor
+magnitudes before the taps, which is what the main pair must carry. The first lane's figure
+was taken after the taps and so read lower.
+
+The logic's lock check sets thr to K/256 of its adapted value and wants every bit beyond it.
+SS-LMS settles thr on the median level of the bits it counts, so a channel locks when its
+smallest level over the median, its margin, exceeds K/256. The bench prints each channel's
+margin with the model's codes (``NAME_margin``) and with the codes it trained
+(``NAME_trained_margin``). The bench writes LOCK_K = 200 (0.781). Over tt, ss_hot and
+ff_cold the 15 dB cable's margin with its trained codes is 0.84 or more and the 25 dB cable's
+0.70 or less (model bench, schematic, runs of the table below), so 0.781 sits between them
+with about 0.06 to spare on either side.
+
+Statistical eye
+---------------
+
+For a sampling instant t the residual cursors after the taps, each equally likely to count
+with either sign, are convolved into a distribution of the ISI on a 0.1 mV grid. The error rate
+of a phase with decision threshold :math:`\theta_p` is
+
+.. math::
+
+   \mathrm{BER}_p(t) = \tfrac12 \sum_v P(v) \left[ Q\!\left(\frac{c_0 + v - \theta_p}{\sigma}\right)
+                       + Q\!\left(\frac{c_0 - v + \theta_p}{\sigma}\right) \right]
+
+and the worse phase counts. :math:`\theta_p` is what is left of the data slicer's offset after
+the trained ofs and dtrim codes. Jitter of the sampling clock against the data then moves t:
+half the time by +DJ/2 and half by -DJ/2 (dual Dirac), each spread by a Gaussian of RJ rms. The
+horizontal margin is the width of the bathtub where the rate stays at or below 1e-12, in UI,
+the same measure as the lane's eye width.
+
+The assumptions:
+
+- RJ is 2.5 ps rms: about 2 ps rms from a ring-oscillator PLL that would make the 640 MHz
+  clock, and 1.5 ps rms from the host's driver, added in power.
+- DJ is 50 ps peak to peak (0.064 UI): 40 ps for the host's duty-cycle distortion and
+  supply-induced jitter, and 10 ps for the skew between ck0 and ck180 that the clock buffer is
+  allowed.
+- Noise is the .noise figure at s0 at the channel's CTLE code. The slicers' own noise and
+  ngspice's silent devices in transient are not in it.
+- The eye is linear. The summer's compression shrinks the outer levels, not the inner ones
+  that set the eye, and is left out.
+- Decisions fed back to the taps are taken as correct.
+- The sampling phase is fixed at the model's eye centre, as the lane bench places it. There is
+  no CDR.
+
+A rate from the model is an estimate with those assumptions, and no run here counts errors at
+1e-12.
+
+Training
+--------
+
+``hipvue.logicbench.train`` runs a bring-up from reset on Icarus with the bit-level lane in the
+loop. The bench writes BOOST (the model's code for the channel) and LOCK_K during the bias
+wait, runs 210 us of ck160 (past the 200 us time-out), and reports the lock time from reset
+release. A channel that never locks prints the time simulated as its adaptation time, a bound
+that fails the row. ``timeout_25db`` is 1 when the time-out was raised and lock never was.
+
+Use by the lane bench
+---------------------
+
+The lane bench measures the same blocks at its own corner, common mode and mismatch sample,
+and takes its codes from training on that model:
+
+.. code-block:: python
+
+   corner = blocks.corner_from_environment()
+   measured = blocks.measure_blocks(corner, channels=("cable",))
+   params, info = blocks.link_params("cable", measured, source="lane bench ...")
+   result = logicbench.train(params, folder, registers={"boost": info["boost"],
+                                                        "lock_k": modelbench.LOCK_K})
+   at_clock_pins = blocks.deck_sampling_instant("cable", info["sample_s"])
+
+``info`` holds the CTLE code (``boost``), the zero-forcing tap codes, the sampling instant
+after the bit's launch with the line's delay taken out (``sample_s``), the pulse at s0
+(``pulse``, its instant ``t_main``), the worst-case output against the linear range and the
+lock margin. ``deck_sampling_instant`` adds the delay that the ladder keeps. The clock source
+must lead that instant by the clock path's delay, which these measurements do not include.
+
+Figures
+-------
+
+``make model`` runs the bench at tt, ``make model-plots`` draws ``doc/training_cable_tt.png``
+(codes against time) and ``doc/bathtub_cable_tt.png``, and ``make model-cases`` copies the
+three links of the tt run into ``tests/cases/model_tt_*.json`` for the logic bench.
+
+The figures below come from the model with block parameters from the schematic, at 0.6 V
+common mode. The tt column is the run of ``make model-plots``, the others are
+``signoff sim signoff/lane.toml model --corner ss_hot`` and ``--corner ff_cold``. Each
+training run simulates 210 us of ck160 (33,600 cycles, 537,600 bits). The horizontal margin
+is an estimate with 2.5 ps rms of random and 50 ps of dual-Dirac jitter and the noise shown.
+
+==================================================  ======  ======  =======
+Figure                                              tt      ss_hot  ff_cold
+==================================================  ======  ======  =======
+adapt_cable_us (limit 200)                          53.0    93.5    65.6
+adapt_flex_us (limit 200), never locked             210     210     210
+timeout_25db                                        1       1       1
+hmargin_ui at 1e-12 (stretch limit 0.2)             0.72    0.73    0.71
+hmargin without jitter                              0.80    0.81    0.79
+noise at s0 (mV rms)                                1.21    1.24    1.23
+CTLE code: cable, flex, 25 dB cable                 7 6 7   7 5 7   7 7 7
+cable main cursor (mV, before compression)          295     286     334
+worst-case output before the taps (mV): cable       401     384     465
+the same: flex                                      919     888     974
+the same: 25 dB cable                               298     269     360
+summer linear range (mV)                            261     245     305
+cable margin, trained codes (K/256 = 0.781)         0.87    0.91    0.84
+25 dB cable margin, trained codes                   0.62    0.70    0.54
+cable tap1 and tap2 codes (raw, sign in bit 5)      35 34   36 35   36 0
+cable ofs0 and ofs1 codes (raw)                     33 36   33 33   33 36
+cable thr code                                      83      90      96
+flex thr code (127 is its top)                      127     127     127
+CPU of the run (s): blocks, whole bench             99 147  89 141  96 147
+==================================================  ======  ======  =======
+
+No channel keeps its worst-case output inside the summer's linear range at 0.6 V, so each
+takes the code with the smallest excursion. The flex's level sets thr at its top code at every
+corner, and the lock check refuses a pinned code, so the flex never locks at 0.6 V.

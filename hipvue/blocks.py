@@ -1,0 +1,520 @@
+"""Block measurements at one corner, for the model and the lane bench."""
+
+import os
+import re
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+from hipvue import channel, lane, link, measure, model, prbs, spice
+
+UI = model.UI_S
+DEFAULT_VCM = 0.6
+AC_POINTS_PER_DECADE = 10
+NOISE_BAND_HZ = (1e6, 10e9)
+
+# ramp for the slicer offsets, as summer output swing either side of zero
+RAMP_SUMMER_V = 0.06
+RAMP_UI = 28
+RAMP_START = 2e-9
+RAMP_STEP = 100e-12
+SQUELCH_UI = 6
+
+# inputs are read this long before the clock's 50% point, ahead of the slicer's kickback
+SAMPLE_LEAD = 40e-12
+
+# binary DACs: each bit alone, then full scale each way as a check on superposition
+OFS_BITS, OFS_WIDTH = 5, 6
+THR_BITS = 7
+DTRIM_BITS, DTRIM_WIDTH = 4, 5
+TAP_BITS = 5
+
+
+@dataclass
+class Blocks:
+    """Every block figure that the model takes, at one corner and common mode."""
+    corner: str
+    vcm: float
+    ctle_cm_v: float
+    summer_cm_v: float
+    dc_gain: float                 # source open-circuit voltage to s0 at 1 MHz, boost 7
+    responses: list                # per boost: (f, H) from the source's open-circuit voltage to s0
+    noise_rms_v: list              # per boost, at s0; NaN at a code no channel takes
+    summer_offset_v: list          # [phase], codes at zero, squelch off
+    squelch_offset_v: list         # [phase], squelch on
+    ofs_v: list                    # [phase][64]
+    thr_v: list                    # 128: refp - refn of the error slicers
+    dtrim_v: list                  # [phase][32]: refp - refn of the data slicers, less its value at code 0
+    tap1_v: list                   # 64
+    tap2_v: list                   # 64
+    linear_v: float
+    transfer_linear_v: list = field(default_factory=list)
+    transfer_out_v: list = field(default_factory=list)
+    data_slicer_offset_v: list = field(default_factory=list)
+    error_slicer_offset_v: list = field(default_factory=list)
+
+    def summary(self):
+        """Everything but the ac responses, for a record of the run."""
+        record = asdict(self)
+        record.pop("responses")
+        record["noise_rms_v"] = [None if np.isnan(v) else v for v in self.noise_rms_v]
+        return record
+
+
+def corner_from_environment(environ=os.environ):
+    """The lane bench's corner, with the model's common mode where the bench sets none."""
+    environ = dict(environ)
+    environ.setdefault("SIGNOFF_VCM", str(DEFAULT_VCM))
+    return lane.Corner(environ)
+
+
+# register tables from single-bit measurements
+
+def sign_magnitude_table(bit_weights, width, full_positive, full_negative, name):
+    """Table over every raw code of a sign-and-magnitude DAC from its bit weights.
+
+    The bits must all move the output one way, and the sign bit the other way; which way
+    is the circuit's, so a DAC whose sign is crossed gives a table of the opposite sign. The
+    negative side is the positive one scaled to the measured negative full scale.
+    """
+    bits = np.asarray(bit_weights, dtype=float)
+    magnitudes = 1 << (width - 1)
+    if bits.size != width - 1:
+        raise ValueError(f"{name}: {bits.size} bit weights for a {width}-bit code")
+    if not (np.all(bits > 0) or np.all(bits < 0)):
+        raise ValueError(f"{name}: the bits do not all move the output the same way: {bits}")
+    positive = np.array([sum(w for i, w in enumerate(bits) if (m >> i) & 1) for m in range(magnitudes)])
+    top = positive[-1]
+    if abs(full_positive - top) > 0.1 * abs(top):
+        raise ValueError(f"{name}: full scale is {full_positive:.4g} V, its bits add up to {top:.4g} V")
+    if not 0.9 < -full_negative / top < 1.1:
+        raise ValueError(f"{name}: full scale with the sign set is {full_negative:.4g} V against {top:.4g} V")
+    negative = positive * (-full_negative / top)
+    return [float(v) for v in positive] + [float(-v) for v in negative]
+
+
+def unsigned_table(bit_weights, full_scale, name):
+    bits = np.asarray(bit_weights, dtype=float)
+    if np.any(bits <= 0):
+        raise ValueError(f"{name}: a bit moves the output the wrong way or not at all: {bits}")
+    table = np.array([sum(w for i, w in enumerate(bits) if (m >> i) & 1) for m in range(1 << bits.size)])
+    if abs(full_scale - table[-1]) > 0.1 * table[-1]:
+        raise ValueError(f"{name}: full scale is {full_scale:.4g} V, its bits add up to {table[-1]:.4g} V")
+    return [float(v) for v in table]
+
+
+def _deltas(figures, node, bits):
+    zero = figures[f"{node}_zero"]
+    return ([figures[f"{node}_bit{b}"] - zero for b in range(bits)],
+            figures[f"{node}_full"] - zero, figures[f"{node}_negative"] - zero)
+
+
+def _code_alters(name, value, corner):
+    width = lane.CODE_WIDTHS[name]
+    lines = []
+    for bit in range(width):
+        port = f"{name}{bit}" if name in ("trim", "boost", "thr") else f"{name}_{bit}"
+        lines.append(f"alter vc_{port} dc={corner.vdd * ((value >> bit) & 1):.6g}")
+    return lines
+
+
+# equaliser: ac response, noise and offsets on the lane's own rx_eq
+
+def _equaliser_lines(corner):
+    codes = lane.default_codes()
+    lines = lane.preamble(corner, "* Hipvue equaliser: ac response, noise and offsets")
+    lines += lane.equaliser_instance(codes, corner)
+    lines += ["", "* source, 50 ohm a side",
+              f"vs_p src_p 0 dc {corner.vcm} ac 0.5", f"vs_n src_n 0 dc {corner.vcm} ac 0.5 180",
+              "rs_p src_p pad_p 50", "rs_n src_n pad_n 50"]
+    return lines
+
+
+def nodesets(corner, lines, name):
+    """.nodeset cards from a first operating point of the same circuit.
+
+    The equaliser's operating point needs gmin stepping from scratch (3 to 4 s at tt) but
+    converges directly from these. The CTLE's switch controls are left out, because a card
+    that holds a gate at the rail opposite to its new code sends Newton back to gmin stepping.
+    """
+    nodes_file = f"{name}_nodes.txt"
+    # direct Newton never converges here, so gmin stepping starts at once
+    lane.run_deck(corner, name, lines + ["", ".control", "option noopiter", "op", f"wrnodev {nodes_file}", ".endc"],
+                  [nodes_file])
+    cards = []
+    for line in (corner.dir / nodes_file).read_text().splitlines():
+        match = re.match(r"\.ic v\((\S+)\)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        node, value = match.group(1), float(match.group(2))
+        at_rail = value < 0.05 * corner.vdd or value > 0.95 * corner.vdd
+        if at_rail and node.startswith("xeq.xctle."):
+            continue
+        cards.append(f".nodeset v({node})={value:.6g}")
+    if not cards:
+        raise ValueError(f"{nodes_file} holds no node voltages")
+    return cards
+
+
+def equaliser_deck(corner, cards):
+    lines = _equaliser_lines(corner)
+    lines += ["", "* first operating point"] + cards
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+              "let ctle_cm = (v(xeq.ct_p) + v(xeq.ct_n)) / 2", "print ctle_cm",
+              "let summer_cm = (v(xeq.s0_p) + v(xeq.s0_n)) / 2", "print summer_cm",
+              "let s0_zero = v(xeq.s0_p) - v(xeq.s0_n)", "print s0_zero",
+              "let s1_zero = v(xeq.s1_p) - v(xeq.s1_n)", "print s1_zero"]
+    for boost in range(8):
+        lines += _code_alters("boost", boost, corner)
+        lines += [f"ac dec {AC_POINTS_PER_DECADE} 1meg 10g",
+                  "let hre = real(v(xeq.s0_p) - v(xeq.s0_n))",
+                  "let him = imag(v(xeq.s0_p) - v(xeq.s0_n))",
+                  f"wrdata ac_b{boost}.txt hre him"]
+    return lines + [".endc"]
+
+
+def noise_deck(corner, cards, boosts):
+    lines = _equaliser_lines(corner)
+    lines[0] = "* Hipvue equaliser: output noise at the summer"
+    # KLU breaks .noise, so the solver is named even where Sparse is the default
+    lines += ["", "* first operating point"] + cards + ["", ".control", "option sparse"]
+    for boost in boosts:
+        lines += _code_alters("boost", boost, corner)
+        lines += [f"noise v(xeq.s0_p, xeq.s0_n) vs_p dec 5 {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}",
+                  f"let noise_b{boost} = onoise_total", f"print noise_b{boost}"]
+    return lines + [".endc"]
+
+
+def measure_noise(corner, cards, boosts):
+    """Output noise at s0, integrated over NOISE_BAND_HZ, for each boost code asked; NaN for the rest."""
+    boosts = sorted(set(boosts))
+    figures = spice.parse_figures(lane.run_deck(corner, "blocks_noise", noise_deck(corner, cards, boosts)))
+    spice.require(figures, [f"noise_b{b}" for b in boosts])
+    return [figures[f"noise_b{b}"] if b in boosts else float("nan") for b in range(8)]
+
+
+def measure_equaliser(corner, cards):
+    log = lane.run_deck(corner, "blocks_eq", equaliser_deck(corner, cards),
+                        [f"ac_b{boost}.txt" for boost in range(8)])
+    figures = spice.parse_figures(log)
+    spice.require(figures, ["ctle_cm", "summer_cm", "s0_zero", "s1_zero"])
+    result = {"ctle_cm_v": figures["ctle_cm"], "summer_cm_v": figures["summer_cm"],
+              "summer_offset_v": [figures["s0_zero"], figures["s1_zero"]], "responses": []}
+    for boost in range(8):
+        data = spice.read_wrdata(corner.dir / f"ac_b{boost}.txt")
+        result["responses"].append((data["frequency"], data["hre"] + 1j * data["him"]))
+    return result
+
+
+# reference DACs alone: thr and both dtrim
+
+def dac_deck(corner):
+    lines = lane.preamble(corner, "* Hipvue slicer reference DACs: single-bit and full-scale steps")
+    ports = [f"thr{i}" for i in range(7)] + ["thr_neg"] + [f"dtrim{p}_{i}" for p in (0, 1) for i in range(5)]
+    lines += ["", "* codes"] + [f"vc_{port} {port} 0 0" for port in ports]
+    lines += ["", "* DACs with their wires; the slicers' reference gates draw no dc current",
+              "xthr thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr_neg rt_p rt_n vdd 0 thr_dac",
+              "xthr_w thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr_neg rt_p rt_n 0 thr_dac_wires",
+              "xdt0 dtrim0_0 dtrim0_1 dtrim0_2 dtrim0_3 dtrim0_4 rd0_p rd0_n vdd 0 dtrim_dac",
+              "xdt0_w dtrim0_0 dtrim0_1 dtrim0_2 dtrim0_3 dtrim0_4 rd0_p rd0_n 0 dtrim_dac_wires",
+              "xdt1 dtrim1_0 dtrim1_1 dtrim1_2 dtrim1_3 dtrim1_4 rd1_p rd1_n vdd 0 dtrim_dac",
+              "xdt1_w dtrim1_0 dtrim1_1 dtrim1_2 dtrim1_3 dtrim1_4 rd1_p rd1_n 0 dtrim_dac_wires",
+              "", ".control"]
+    v = corner.vdd
+    steps = [("zero", 0, 0)] + [(f"bit{b}", 1 << b, 1 << b if b < DTRIM_BITS else 0) for b in range(THR_BITS)]
+    steps += [("full", 127, 15), ("negative", 127 | 128, 31)]
+    for label, thr, dtrim in steps:
+        lines += [f"alter vc_thr{b} dc={v * ((thr >> b) & 1):.6g}" for b in range(7)]
+        lines += [f"alter vc_thr_neg dc={v * (thr >> 7):.6g}"]
+        lines += [f"alter vc_dtrim{p}_{b} dc={v * ((dtrim >> b) & 1):.6g}" for p in (0, 1) for b in range(5)]
+        lines += ["op", f"let thr_{label} = v(rt_p) - v(rt_n)", f"print thr_{label}",
+                  f"let rd0_{label} = v(rd0_p) - v(rd0_n)", f"print rd0_{label}",
+                  f"let rd1_{label} = v(rd1_p) - v(rd1_n)", f"print rd1_{label}"]
+    return lines + [".endc"]
+
+
+def measure_dacs(corner):
+    figures = spice.parse_figures(lane.run_deck(corner, "blocks_dac", dac_deck(corner)))
+    labels = ["zero", "full", "negative"] + [f"bit{b}" for b in range(THR_BITS)]
+    spice.require(figures, [f"{node}_{label}" for node in ("thr", "rd0", "rd1") for label in labels])
+    bits, full, negative = _deltas(figures, "thr", THR_BITS)
+    if not (-1.1 * full < negative + 2 * figures["thr_zero"] < -0.9 * full):
+        raise ValueError(f"thr_neg gives {negative:.4g} V against {full:.4g} V")
+    result = {"thr_v": [figures["thr_zero"] + v for v in unsigned_table(bits, full, "thr")], "dtrim_v": []}
+    for node in ("rd0", "rd1"):
+        bits, full, negative = _deltas(figures, node, DTRIM_BITS)
+        result["dtrim_v"].append(sign_magnitude_table(bits, DTRIM_WIDTH, full, negative, f"dtrim of {node}"))
+    return result
+
+
+# summer alone: tap and offset tables, static transfer
+
+def summer_deck(corner, input_cm):
+    lines = lane.preamble(corner, "* Hipvue dfe summer: tap and offset steps, static transfer")
+    ports = [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)] + [f"ofs{i}" for i in range(6)]
+    lines += ["", "* input and codes",
+              "vdif dif 0 0", f"bin_p in_p 0 v={input_cm:.6g}+v(dif)/2", f"bin_n in_n 0 v={input_cm:.6g}-v(dif)/2",
+              "vsq squelch 0 0", "vfo_p fo_p 0 0", "vfo_n fo_n 0 0", "vfs_p fs_p 0 0", "vfs_n fs_n 0 0",
+              f"vref ref 0 {input_cm:.6g}"]
+    lines += [f"vc_{p} {p} 0 0" for p in ports]
+    lines += ["", "* summer loaded by its two slicers",
+              "xbias iref nbias pbias vdd 0 bias",
+              "xsum in_p in_n squelch fo_p fo_n fs_p fs_n " + " ".join(ports) + " out_p out_n nbias vdd 0 dfe_summer",
+              "xsum_w in_p in_n fo_p fo_n fs_p fs_n out_p out_n 0 dfe_summer_wires",
+              "xload_d out_p out_n ref ref 0 qd qdb vdd 0 slicer",
+              "xload_e out_p out_n ref ref 0 qe qeb vdd 0 slicer",
+              "", ".control", "option noopiter"]
+    v = corner.vdd
+    magnitudes = [0] + [1 << b for b in range(TAP_BITS)] + [31]
+    for tap, (pos, neg) in (("tap1", ("vfo_p", "vfo_n")), ("tap2", ("vfs_p", "vfs_n"))):
+        for label, code in [(f"m{m}", m) for m in magnitudes] + [("neg", 63)]:
+            lines += [f"alter vc_{tap}_{bit} dc={v * ((code >> bit) & 1):.6g}" for bit in range(6)]
+            for state in (1, 0):
+                lines += [f"alter {pos} dc={v * state:.6g}", f"alter {neg} dc={v * (1 - state):.6g}", "op",
+                          f"let {tap}_{label}_f{state} = v(out_p) - v(out_n)",
+                          f"print {tap}_{label}_f{state}"]
+        lines += [f"alter vc_{tap}_{bit} dc=0" for bit in range(6)]
+    ofs_steps = [("zero", 0)] + [(f"bit{b}", 1 << b) for b in range(OFS_BITS)] + [("full", 31), ("negative", 63)]
+    for label, code in ofs_steps:
+        lines += [f"alter vc_ofs{bit} dc={v * ((code >> bit) & 1):.6g}" for bit in range(6)]
+        lines += ["op", f"let ofs_{label} = v(out_p) - v(out_n)", f"print ofs_{label}"]
+    lines += [f"alter vc_ofs{bit} dc=0" for bit in range(6)]
+    lines += ["set wr_singlescale", "set wr_vecnames", "dc vdif -0.6 0.6 0.01",
+              "let sout = v(out_p) - v(out_n)", "wrdata summer_dc.txt sout", ".endc"]
+    return lines
+
+
+def measure_summer(corner, input_cm):
+    log = lane.run_deck(corner, "blocks_summer", summer_deck(corner, input_cm), ["summer_dc.txt"])
+    figures = spice.parse_figures(log)
+    labels = [f"m{m}" for m in [0] + [1 << b for b in range(TAP_BITS)] + [31]] + ["neg"]
+    names = [f"{tap}_{label}_f{s}" for tap in ("tap1", "tap2") for label in labels for s in (0, 1)]
+    names += [f"ofs_{label}" for label in ["zero", "full", "negative"] + [f"bit{b}" for b in range(OFS_BITS)]]
+    spice.require(figures, names)
+    result = {}
+    for tap in ("tap1", "tap2"):
+        # a tap weight is half the output step between the two feedback states
+        def weight(label):
+            return (figures[f"{tap}_{label}_f0"] - figures[f"{tap}_{label}_f1"]) / 2 - (
+                figures[f"{tap}_m0_f0"] - figures[f"{tap}_m0_f1"]) / 2
+        bits = [weight(f"m{1 << b}") for b in range(TAP_BITS)]
+        result[f"{tap}_v"] = sign_magnitude_table(bits, 6, weight("m31"), weight("neg"), tap)
+    bits, full, negative = _deltas(figures, "ofs", OFS_BITS)
+    result["ofs_v"] = sign_magnitude_table(bits, OFS_WIDTH, full, negative, "ofs")
+    sweep = spice.read_wrdata(corner.dir / "summer_dc.txt")
+    vin = next(iter(sweep.values()))
+    result["linear_v"] = model.linear_range(vin, sweep["sout"])
+    result["transfer_linear_v"], result["transfer_out_v"] = static_transfer(vin, sweep["sout"])
+    return result
+
+
+def static_transfer(vin, vout):
+    """Summer transfer as (linear output, real output), both through zero at zero input."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    offset = np.interp(0.0, vin, vout)
+    gain = np.gradient(vout, vin)[int(np.argmin(np.abs(vin)))]
+    out = vout - offset
+    if gain <= 0 or np.any(np.diff(out) <= 0):
+        raise ValueError("the summer's static transfer does not rise over the sweep")
+    return [float(v) for v in gain * vin], [float(v) for v in out]
+
+
+# slicers: offsets from a slow ramp at the pads with the clocks running
+
+def flip_point(levels, decisions):
+    """Input level at which a slicer's decisions change from 0 to 1.
+
+    The threshold that the fewest decisions contradict is taken. A StrongARM's decision leans
+    on the one before it by a few millivolts, so decisions near the flip can alternate; up to
+    a fifth of them may contradict. Levels need not be sorted.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 4:
+        raise ValueError("flip point needs matching level and decision records of four or more")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("flip point needs finite levels and decisions of 0 or 1")
+    order = np.argsort(levels)
+    levels, decisions = levels[order], decisions[order]
+    if decisions.min() == decisions.max():
+        raise ValueError("the slicer never flipped over the ramp")
+    candidates = np.concatenate(([levels[0]], (levels[1:] + levels[:-1]) / 2, [levels[-1]]))
+    wrong = [np.sum(decisions[levels < c] == 1) + np.sum(decisions[levels > c] == 0) for c in candidates]
+    best = int(np.argmin(wrong))
+    if wrong[best] > levels.size / 5:
+        raise ValueError(f"the slicer's decisions are not monotonic in its input ({wrong[best]} contradict)")
+    if best in (0, len(candidates) - 1):
+        raise ValueError("the flip lies at the end of the ramp")
+    return float(candidates[best])
+
+
+def ramp_deck(corner, dc_gain, cards):
+    """rx_eq with a triangle at the pads and both clocks running, then a squelched stretch.
+
+    Every code stays at zero, so each slicer flips once on the way up and once on the way
+    down, at levels that interleave.
+    """
+    codes = lane.default_codes()
+    amplitude = RAMP_SUMMER_V / dc_gain
+    top = RAMP_START + RAMP_UI * UI
+    end = top + RAMP_UI * UI
+    stop = end + (2 + SQUELCH_UI) * UI
+    v = corner.vdd
+    lines = lane.preamble(corner, "* Hipvue slicer offsets: slow ramp at the pads, clocks running")
+    lines += lane.equaliser_instance(codes, corner)
+    lines = [line for line in lines if not line.startswith(("vck0 ", "vck180 ", "vc_squelch "))]
+    lines += [f"vc_squelch squelch 0 pwl(0 0 {end + UI:.6g} 0 {end + UI + 50e-12:.6g} {v:.6g})"]
+    period = 2 * UI
+    edge = lane.CLOCK_EDGE
+    delay = RAMP_START - UI / 2 - edge / 2
+    lines += ["", "* half-rate clocks, 50 ohm a side, held as the operating point has them until the ramp",
+              f"vck0_src ck0_src 0 pulse(0 {v} {delay:.6g} {edge:.3g} {edge:.3g} {UI - edge:.6g} {period:.6g})",
+              f"vck180_src ck180_src 0 pulse({v} 0 {delay:.6g} {edge:.3g} {edge:.3g} {UI - edge:.6g} {period:.6g})",
+              "rck0 ck0_src ck0 50", "rck180 ck180_src ck180 50",
+              "", "* triangle, 50 ohm a side",
+              f"bs_p src_p 0 v={corner.vcm:.6g}+v(ramp)/2", f"bs_n src_n 0 v={corner.vcm:.6g}-v(ramp)/2",
+              f"vramp ramp 0 pwl(0 {-amplitude:.6g} {RAMP_START:.6g} {-amplitude:.6g} {top:.6g} {amplitude:.6g} "
+              f"{end:.6g} {-amplitude:.6g} {end + UI:.6g} 0)",
+              "rs_p src_p pad_p 50", "rs_n src_n pad_n 50",
+              "", "* operating point of the equaliser"] + cards
+    # trapezoidal integration stalled on the pad diodes at ss_hot; gear does not
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option method=gear",
+              f"tran {RAMP_STEP:.3g} {stop:.6g}",
+              "let s0 = v(xeq.s0_p) - v(xeq.s0_n)", "let s1 = v(xeq.s1_p) - v(xeq.s1_n)",
+              "wrdata ramp.txt s0 s1 v(ck0) v(ck180) v(d0) v(e0) v(d1) v(e1)",
+              ".endc"]
+    return lines, top, end, stop
+
+
+def slicer_decisions(data, vdd, top, end):
+    """Per phase and half: (summer level at each sampling edge, data decisions, error decisions)."""
+    t = data["time"]
+    result = {}
+    for phase, (clock, summer, d, e) in enumerate((("v(ck0)", "s0", "v(d0)", "v(e0)"),
+                                                   ("v(ck180)", "s1", "v(d1)", "v(e1)"))):
+        edges = measure.crossings(t, data[clock], vdd / 2, "rise")
+        edges = edges[(edges > RAMP_START) & (edges < end)]
+        if edges.size < 8:
+            raise ValueError(f"too few clock edges in the ramp run for phase {phase}")
+        level = measure.sample(t, data[summer], edges - SAMPLE_LEAD)
+        # the SR latch holds its decision until the next edge
+        later = edges + 1.5 * UI
+        data_bits = measure.sample(t, data[d], later) > vdd / 2
+        error_bits = measure.sample(t, data[e], later) > vdd / 2
+        for half, keep in (("rise", edges < top - UI), ("fall", edges > top + UI)):
+            result[phase, half] = (level[keep], data_bits[keep].astype(int), error_bits[keep].astype(int))
+    return result
+
+
+def slicer_offsets(decisions):
+    """Offsets at the summer output of the data and error slicers, per phase, both halves pooled."""
+    data, error = [], []
+    for phase in (0, 1):
+        levels = np.concatenate([decisions[phase, half][0] for half in ("rise", "fall")])
+        data.append(flip_point(levels, np.concatenate([decisions[phase, half][1] for half in ("rise", "fall")])))
+        error.append(flip_point(levels, np.concatenate([decisions[phase, half][2] for half in ("rise", "fall")])))
+    return data, error
+
+
+def measure_slicers(corner, dc_gain, cards):
+    """Slicer offsets, and the summer outputs in squelch, from one ramp run of rx_eq."""
+    lines, top, end, stop = ramp_deck(corner, dc_gain, cards)
+    lane.run_deck(corner, "blocks_ramp", lines, ["ramp.txt"])
+    data = spice.read_wrdata(corner.dir / "ramp.txt")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise ValueError(f"ramp run stopped at {data['time'][-1]:.4g} s")
+    data_offsets, error_offsets = slicer_offsets(slicer_decisions(data, corner.vdd, top, end))
+    squelched = []
+    for summer in ("s0", "s1"):
+        window = (data["time"] > end + 4 * UI) & (data["time"] < stop)
+        squelched.append(float(np.mean(data[summer][window])))
+    return data_offsets, error_offsets, squelched
+
+
+# all of them
+
+def dc_gain(response):
+    """Low-frequency gain of a measured response (its first point)."""
+    f, h = response
+    return float(abs(h[0]))
+
+
+def measure_blocks(corner, channels=("cable",), name=""):
+    """Every block measurement at this corner; the noise at the boost code each channel takes."""
+    cards = nodesets(corner, _equaliser_lines(corner), "blocks_op")
+    eq = measure_equaliser(corner, cards)
+    dacs = measure_dacs(corner)
+    summer = measure_summer(corner, eq["ctle_cm_v"])
+    gain = dc_gain(eq["responses"][7])
+    data, error, squelched = measure_slicers(corner, gain, cards)
+    measured = Blocks(corner=name or os.environ.get("SIGNOFF_CORNER", ""), vcm=corner.vcm,
+                    ctle_cm_v=eq["ctle_cm_v"], summer_cm_v=eq["summer_cm_v"], dc_gain=gain,
+                    responses=eq["responses"], noise_rms_v=[float("nan")] * 8,
+                    summer_offset_v=eq["summer_offset_v"], squelch_offset_v=squelched,
+                    ofs_v=[summer["ofs_v"], summer["ofs_v"]], thr_v=dacs["thr_v"], dtrim_v=dacs["dtrim_v"],
+                    tap1_v=summer["tap1_v"], tap2_v=summer["tap2_v"], linear_v=summer["linear_v"],
+                    transfer_linear_v=summer["transfer_linear_v"], transfer_out_v=summer["transfer_out_v"],
+                    data_slicer_offset_v=data, error_slicer_offset_v=error)
+    boosts = [choose_channel_boost(channel_name, measured)[0] for channel_name in channels]
+    measured.noise_rms_v = measure_noise(corner, cards, boosts)
+    return measured
+
+
+# the model's link for one channel
+
+def link_params(name, measured, source=""):
+    """LinkParams of a channel from its S21 and the block measurements, and the model's choices.
+
+    Returns (params, info). info holds the boost code, the tap codes that zero forcing gives,
+    the sampling instant after the bit's launch with the line's delay taken out, the
+    worst-case main-pair excursion against the summer's linear range, and the lock margin.
+    """
+    boost, choice, eyes, peaks, t, h = choose_channel_boost(name, measured)
+    if not np.isfinite(measured.noise_rms_v[boost]):
+        raise ValueError(f"no noise was measured at boost {boost}, the code that the {name} takes")
+    k, c = model.cursors(t, h, choice["t_main"], pre=model.PRE_CURSORS, post=model.POST_CURSORS)
+    tap1_code = nearest_signed_code(c[k == 1][0], measured.tap1_v)
+    tap2_code = nearest_signed_code(c[k == 2][0], measured.tap2_v)
+    tap1, tap2 = measured.tap1_v[tap1_code], measured.tap2_v[tap2_code]
+    sample = choice["t_main"] - model.PULSE_LEAD
+    error_offset = [v - measured.thr_v[0] for v in measured.error_slicer_offset_v]
+    params = link.LinkParams(
+        cursors=[float(v) for v in c], pre=model.PRE_CURSORS,
+        tap1_v=list(measured.tap1_v), tap2_v=list(measured.tap2_v), ofs_v=[list(v) for v in measured.ofs_v],
+        thr_v=list(measured.thr_v), dtrim_v=[list(v) for v in measured.dtrim_v],
+        summer_offset_v=list(measured.summer_offset_v), squelch_offset_v=list(measured.squelch_offset_v),
+        data_slicer_offset_v=list(measured.data_slicer_offset_v), error_slicer_offset_v=error_offset,
+        noise_rms_v=float(measured.noise_rms_v[boost]),
+        transfer_linear_v=list(measured.transfer_linear_v), transfer_out_v=list(measured.transfer_out_v),
+        source=source, boost=int(boost), sample_s=float(sample))
+    info = {"boost": int(boost), "eyes_v": eyes, "excursions_v": peaks, "excursion_v": peaks[boost],
+            "linear_v": measured.linear_v, "tap1_code": tap1_code, "tap2_code": tap2_code,
+            "tap1_v": tap1, "tap2_v": tap2,
+            "eye_v": choice["eye"], "main_v": float(c[k == 0][0]), "sample_s": sample,
+            "lock_margin": model.lock_margin(k, c, prbs.prbs7(prbs.PERIOD), tap1, tap2),
+            "pulse": (t, h), "t_main": choice["t_main"]}
+    return params, info
+
+
+def choose_channel_boost(name, measured):
+    """The CTLE code that the model takes for a channel, with its sampling choice, eyes, excursions and pulse."""
+    # the choice assumes the documented tap sign; the codes then come from the measured tables
+    tables = {"tap1": np.abs(measured.tap1_v[:32]), "tap2": np.abs(measured.tap2_v[:32])}
+    t, pulses = model.channel_pulses(name, measured.responses)
+    boost, choice, eyes, peaks = model.choose_boost(t, pulses, tables, measured.linear_v)
+    return boost, choice, eyes, peaks, t, pulses[boost]
+
+
+def nearest_signed_code(value, table):
+    """Raw code whose weight in a measured 64-entry tap table is nearest to value."""
+    return int(np.argmin(np.abs(np.asarray(table, dtype=float) - value)))
+
+
+def deck_sampling_instant(name, sample_s):
+    """Sampling instant after the data launch in the transistor lane, whose ladder keeps part of the delay.
+
+    This is the instant at the slicers' clock pins; the clock source leads it by the clock
+    path's delay.
+    """
+    return sample_s + channel.ladder_kept_delay(name)

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from hipvue import blocks, lane
+
+
+def test_flip_point_of_a_clean_ramp():
+    levels = np.arange(-30, 31) * 1e-3
+    decisions = (levels > 7.2e-3).astype(int)
+    assert blocks.flip_point(levels, decisions) == pytest.approx(7.5e-3)
+    # a falling ramp gives the same point
+    assert blocks.flip_point(levels[::-1], decisions[::-1]) == pytest.approx(7.5e-3)
+
+
+def test_flip_point_pools_interleaved_halves():
+    rise = np.arange(-30, 31, 2) * 1e-3
+    fall = rise[::-1] + 1e-3
+    levels = np.concatenate([rise, fall])
+    assert blocks.flip_point(levels, (levels > -4.5e-3).astype(int)) == pytest.approx(-4.5e-3)
+
+
+def test_flip_point_takes_alternating_decisions_near_the_flip():
+    levels = np.arange(0, 40) * 1e-3
+    decisions = (levels > 20e-3).astype(int)
+    decisions[19], decisions[22] = 1, 0
+    assert 18e-3 <= blocks.flip_point(levels, decisions) <= 22e-3
+
+
+def test_flip_point_refuses_what_it_cannot_read():
+    levels = np.arange(10) * 1e-3
+    with pytest.raises(ValueError, match="never flipped"):
+        blocks.flip_point(levels, np.zeros(10, dtype=int))
+    with pytest.raises(ValueError, match="end of the ramp"):
+        blocks.flip_point(levels, np.array([1] + [0] * 9))
+    with pytest.raises(ValueError, match="not monotonic"):
+        blocks.flip_point(np.arange(40) * 1e-3, np.tile([0, 1], 20))
+    with pytest.raises(ValueError):
+        blocks.flip_point(levels, np.full(10, 2))
+    with pytest.raises(ValueError):
+        blocks.flip_point(levels[:5], np.zeros(6, dtype=int))
+
+
+def test_slicer_offsets_keep_phases_and_slicers_apart():
+    levels = np.linspace(-0.06, 0.06, 12)
+    decisions = {}
+    for phase, (data_flip, error_flip) in enumerate(((3e-3, -8e-3), (-12e-3, 20e-3))):
+        for half, shown in (("rise", levels), ("fall", levels[::-1] + 5e-3)):
+            decisions[phase, half] = (shown, (shown > data_flip).astype(int), (shown > error_flip).astype(int))
+    data, error = blocks.slicer_offsets(decisions)
+    # pooled halves step by 5 mV or less, so each flip is found within half a step
+    assert data[0] == pytest.approx(3e-3, abs=2.6e-3)
+    assert data[1] == pytest.approx(-12e-3, abs=2.6e-3)
+    assert error[0] == pytest.approx(-8e-3, abs=2.6e-3)
+    assert error[1] == pytest.approx(20e-3, abs=2.6e-3)
+
+
+def test_sign_magnitude_table():
+    bits = [1e-3, 2e-3, 4e-3, 8e-3, 16e-3]
+    table = blocks.sign_magnitude_table(bits, 6, 31e-3, -62e-3 * 0.5, "tap")
+    assert len(table) == 64
+    assert table[5] == pytest.approx(5e-3)
+    assert table[31] == pytest.approx(31e-3)
+    # sign bit set: the measured negative full scale, the same bits
+    assert table[32 + 5] == pytest.approx(-5e-3)
+    assert table[63] == pytest.approx(-31e-3)
+
+
+def test_crossed_sign_gives_a_table_of_the_other_sign():
+    bits = [-1e-3, -2e-3, -4e-3, -8e-3, -16e-3]
+    table = blocks.sign_magnitude_table(bits, 6, -31e-3, 31e-3, "tap")
+    assert table[5] == pytest.approx(-5e-3)
+    assert table[32 + 5] == pytest.approx(5e-3)
+
+
+def test_nearest_signed_code_reads_the_measured_table():
+    table = blocks.sign_magnitude_table([1e-3, 2e-3, 4e-3, 8e-3, 16e-3], 6, 31e-3, -31e-3, "tap")
+    assert blocks.nearest_signed_code(0.0102, table) == 10
+    assert blocks.nearest_signed_code(-0.0102, table) == 32 + 10
+    crossed = [-v for v in table]
+    assert blocks.nearest_signed_code(0.0102, crossed) == 32 + 10
+
+
+def test_sign_magnitude_table_refuses_a_bad_dac():
+    bits = [1e-3, 2e-3, 4e-3, 8e-3, 16e-3]
+    with pytest.raises(ValueError, match="same way"):
+        blocks.sign_magnitude_table([1e-3, -2e-3, 4e-3, 8e-3, 16e-3], 6, 27e-3, -27e-3, "tap")
+    with pytest.raises(ValueError, match="full scale"):
+        blocks.sign_magnitude_table(bits, 6, 62e-3, -31e-3, "tap")
+    with pytest.raises(ValueError, match="sign set"):
+        blocks.sign_magnitude_table(bits, 6, 31e-3, 31e-3, "tap")
+    with pytest.raises(ValueError):
+        blocks.sign_magnitude_table(bits[:4], 6, 15e-3, -15e-3, "tap")
+
+
+def test_unsigned_table():
+    table = blocks.unsigned_table([2.5e-3 * (1 << b) for b in range(7)], 317.5e-3, "thr")
+    assert len(table) == 128
+    assert table[40] == pytest.approx(100e-3)
+    with pytest.raises(ValueError):
+        blocks.unsigned_table([2.5e-3 * (1 << b) for b in range(7)], 158e-3, "thr")
+
+
+def test_static_transfer_of_a_tanh_stage():
+    vin = np.linspace(-0.6, 0.6, 121)
+    vout = 0.3 * np.tanh(vin / 0.25) + 0.004
+    linear, out = blocks.static_transfer(vin, vout)
+    assert out[60] == pytest.approx(0.0, abs=1e-12)
+    assert linear[-1] == pytest.approx(1.2 * 0.6, rel=0.01)
+    assert out[-1] == pytest.approx(0.3 * np.tanh(2.4), rel=1e-6)
+    with pytest.raises(ValueError):
+        blocks.static_transfer(vin, -vout)
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.dir = folder
+        self.header = "header.spice"
+        self.netlist = "cells.spice"
+        self.vdd = 1.2
+        self.vcm = 0.6
+        self.iref_scale = 1.0
+
+
+def test_decks_instantiate_the_equaliser_before_any_other_device(tmp_path):
+    # ngspice draws mismatch in netlist order, so rx_eq must be the first instance that draws
+    corner = FakeCorner(tmp_path)
+    cards = [".nodeset v(xeq.s0_p)=0.85"]
+    for lines in (blocks.equaliser_deck(corner, cards), blocks.ramp_deck(corner, 1.4, cards)[0]):
+        instances = [line.split()[0] for line in lines if line[:1].lower() == "x"]
+        assert instances[0] == "xeq"
+        assert lines[0].startswith("* Hipvue")
+
+
+def test_ramp_deck_spans_the_summer_range(tmp_path):
+    lines, top, end, stop = blocks.ramp_deck(FakeCorner(tmp_path), 2.0, [])
+    ramp = next(line for line in lines if line.startswith("vramp"))
+    assert f"{blocks.RAMP_SUMMER_V / 2.0:.6g}" in ramp
+    assert top - blocks.RAMP_START == pytest.approx(blocks.RAMP_UI * lane.UI)
+    assert end < stop
