@@ -1,7 +1,8 @@
-Hipvue slicer: clock to output, threshold DAC and trim DAC
+Hipvue slicer: clock to output, offset, threshold DAC and trim DAC
 
-.param per=1.5625n tclk=0.4n rsource=1k csource=30f
+.param per=1.5625n tclk=0.4n rsource=1k csource=30f cm=0.85
 .param thr_code=0 thr_sign=0 dtrim_code=0 dtrim_sign=0
+.param swing_d=0.01 swing_e=0.2
 
 .include spice/wires/slicer_wires.spice
 .include spice/wires/thr_dac_wires.spice
@@ -39,25 +40,29 @@ vck ck 0 pulse(0 {vdd} {tclk-20p} 40p 40p {per/2-40p} {per})
 rck ck clk 100
 
 * summer outputs through their 1 kohm loads and about 30 fF of drains and wiring.
-* Data changes in the reset phase and repeats once, so q and qb each switch and
-* each also holds through one evaluation.
-* The error slicer sits at thr 50 mV and sees 200 mV either side of it.
-vdp dp 0 pulse(0.845 0.855 {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
-vdn dn 0 pulse(0.855 0.845 {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
+* Each input is a square wave that changes in the reset phase and repeats once, so q
+* and qb each switch and each also holds through one evaluation, plus a level that the
+* offset search moves.
+vdp dp_wave 0 pulse({cm-swing_d/2} {cm+swing_d/2} {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
+vdn dn_wave 0 pulse({cm+swing_d/2} {cm-swing_d/2} {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
+vldp dp dp_wave 0
+vldn dn_wave dn 0
 rdp dp inpd {rsource}
 rdn dn innd {rsource}
 cdp inpd 0 {csource}
 cdn innd 0 {csource}
-vep ep 0 pulse(0.775 0.975 {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
-ven en 0 pulse(0.925 0.725 {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
+vep ep_wave 0 pulse({cm-swing_e/2} {cm+swing_e/2} {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
+ven en_wave 0 pulse({cm+swing_e/2} {cm-swing_e/2} {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
+vlep ep ep_wave 0
+vlen en_wave en 0
 rep ep inpe {rsource}
 ren en inne {rsource}
 cep inpe 0 {csource}
 cen inne 0 {csource}
-
-* slow ramp from 30 to 70 mV, 1 mV a clock
-vrp rp 0 pwl(0 0.865 {tclk+40*per} 0.885)
-vrn rn 0 pwl(0 0.835 {tclk+40*per} 0.815)
+vrp rp_base 0 {cm}
+vrn rn_base 0 {cm}
+vlrp rp rp_base 0
+vlrn rn_base rn 0
 rrp rp inpr {rsource}
 rrn rn innr {rsource}
 crp inpr 0 {csource}
@@ -117,6 +122,7 @@ let dtrim_cm_mv = 500*(v(refpd)+v(refnd))
 let thr_dac_ua = -1e6*i(vdd)
 let dtrim_dac_ua = -1e6*i(vddt)
 print thr_fs_mv dtrim_fs_mv thr_step_mv dtrim_step_mv thr_cm_mv dtrim_cm_mv thr_dac_ua dtrim_dac_ua
+set dtrim_fs = $&dtrim_fs_mv
 
 alterparam thr_sign=1
 alterparam dtrim_sign=1
@@ -125,17 +131,98 @@ op
 let thr_negfs_mv = 1e3*(v(refpe)-v(refne))
 let dtrim_negfs_mv = 1e3*(v(refpd)-v(refnd))
 print thr_negfs_mv dtrim_negfs_mv
-
-* timing with thr at 50 mV and dtrim at zero
-alterparam thr_code=20
 alterparam thr_sign=0
 alterparam dtrim_code=0
 alterparam dtrim_sign=0
+
+* thr at code 20
+alterparam thr_code=20
 reset
 op
 let thr_20_mv = 1e3*(v(refpe)-v(refne))
 set thr_20 = $&thr_20_mv
-tran 1p 64n
+
+* Decision points by bisection: each step is one evaluation from rest, and an
+* input above the point moves the next guess down. Pass 0 finds the offsets with both
+* references at zero (within 64 mV, to 0.25 mV), pass 1 the trip of xr at thr code 20
+* (within 16 mV of the code's value plus xr's offset, to 0.06 mV). The guesses live in variables, because
+* vectors do not outlast an analysis. The SR latch starts each step from its operating
+* point, so the decision history (about 2.5 mV, see the slicer's design notes) adds a
+* fixed part to each figure.
+alterparam swing_d=0
+alterparam swing_e=0
+alterparam thr_code=0
+reset
+set guess_d = 0
+set guess_e = 0
+set guess_r = 0
+foreach pass 0 1
+  set step = 0.032
+  if $pass = 1
+    alterparam thr_code=20
+    reset
+    let start = $thr_20/1000 + $guess_r
+    set start_r = $&start
+    set guess_r = $start_r
+    set step = 0.008
+  end
+  repeat 8
+    let half_d = $guess_d/2
+    let half_e = $guess_e/2
+    let half_r = $guess_r/2
+    alter vldp dc = $&half_d
+    alter vldn dc = $&half_d
+    alter vlep dc = $&half_e
+    alter vlen dc = $&half_e
+    alter vlrp dc = $&half_r
+    alter vlrn dc = $&half_r
+    tran 10p 1.2n
+    let last = length(time) - 1
+    let half = v(vdd)[0]/2
+    let next_d = $guess_d - $step*(2*(v(qd)[last] gt half) - 1)
+    let next_e = $guess_e - $step*(2*(v(qe)[last] gt half) - 1)
+    let next_r = $guess_r - $step*(2*(v(qr)[last] gt half) - 1)
+    let next_step = $step/2
+    set guess_d = $&next_d
+    set guess_e = $&next_e
+    set guess_r = $&next_r
+    set step = $&next_step
+  end
+  if $pass = 0
+    let offset_data_mv = 1000*$guess_d
+    let offset_error_mv = 1000*$guess_e
+    let offset_ramp_mv = 1000*$guess_r
+    let offset_diff_mv = offset_data_mv - offset_error_mv
+    let dtrim_margin_mv = $dtrim_fs - abs(offset_diff_mv)
+    print offset_data_mv offset_error_mv offset_ramp_mv offset_diff_mv dtrim_margin_mv
+    set offset_r = $&offset_ramp_mv
+    set offset_d = $guess_d
+  end
+  * a guess that only ever moved one way sits at the end of its range: no flip, no figure
+  if $pass = 0
+    let stuck = (abs($guess_d) gt 509*$step) + (abs($guess_e) gt 509*$step) + (abs($guess_r) gt 509*$step)
+  else
+    let stuck = abs($guess_r - $start_r) gt 509*$step
+  end
+  if stuck > 0
+    echo "Error: a slicer did not flip within the search range"
+  end
+end
+let thr_trip_mv = 1000*$guess_r
+let thr_gain = (thr_trip_mv - $offset_r)/$thr_20
+print thr_trip_mv thr_gain
+
+* timing with thr at 50 mV and the data centred on the data slicer's own decision point,
+* as dtrim leaves it, so that 10 mV is 10 mV beyond the offset in every mismatch sample
+alterparam swing_d=0.01
+alterparam swing_e=0.2
+reset
+let half_d = $offset_d/2
+alter vldp dc = $&half_d
+alter vldn dc = $&half_d
+alter vlep dc = 0.025
+alter vlen dc = 0.025
+tran 5p 9n
 let vh = v(vdd)[0]/2
 meas tran t_q when v(qd)=$&vh rise=1 from=8.0n
 meas tran t_qb when v(qbd)=$&vh rise=1 from=4.9n
@@ -146,7 +233,6 @@ meas tran t_qbe when v(qbe)=$&vh rise=1 from=4.9n
 meas tran t_qd_fall when v(qd)=$&vh fall=1 from=4.9n
 meas tran t_qbd_fall when v(qbd)=$&vh fall=1 from=8.0n
 meas tran i_slicer avg i(vdds) from=1.9n to=8.15n
-meas tran t_trip when v(qr)=$&vh rise=1 from=1.0n
 
 * the worse of the two outputs' rising edges
 let dq = t_q-t_ckq
@@ -159,13 +245,6 @@ let dq = t_qe-t_ckq
 let dqb = t_qbe-t_ckqb
 let clkq_large_ps = 1e12*(dq+dqb+abs(dq-dqb))/2
 let slicer_ua = -1e6*i_slicer
-
-* ramp value at the clock edge that flipped qr; clock timing as in the netlist
-let per = 1.5625e-9
-let tclk = 0.4e-9
-let t_edge = tclk + per*floor((t_trip-tclk)/per)
-let thr_trip_mv = 1e3*(0.03 + 0.04*t_edge/(tclk+40*per))
-let thr_gain = thr_trip_mv/$thr_20
-print clkq_10mv_ps clkq_10mv_pair_ps clkq_large_ps slicer_ua thr_trip_mv thr_gain
+print clkq_10mv_ps clkq_10mv_pair_ps clkq_large_ps slicer_ua
 .endc
 .end

@@ -82,16 +82,6 @@ let idd = i(vsum)*1000
 echo "output_cm_v = $&cm"
 echo "supply_ma = $&idd"
 
-* gain and linear range: output where the large-signal gain has fallen 10% below the small-signal gain
-dc vdiff -0.8 0.8 0.01
-let vo = v(outp)-v(outn)
-let gain_dc = (vo[81]-vo[79])/0.02
-let shortfall = vo - 0.9*gain_dc*v(diff)
-meas dc vin_linear when shortfall=0 cross=last > /dev/null
-let vout_linear = 900*gain_dc*vin_linear
-echo "gain_dc = $&gain_dc"
-echo "linear_out_mv = $&vout_linear"
-
 * tap 1 with fbo_p low: sign 0 pushes outp - outn up
 dc vcode1 0 31 1
 let vo = v(outp)-v(outn)
@@ -135,45 +125,84 @@ let full = (vo[0]-vo[1])*1000
 echo "ofs_fs_sign1_mv = $&full"
 alter vsigno dc = 0
 
-* squelch: common mode held, input blocked
-dc vsquelch_select 0 1 1
-let cm = (v(outp)+v(outn))/2
-let cm_shift = (cm[1]-cm[0])*1000
-echo "squelch_cm_shift_mv = $&cm_shift"
-alter vsquelch_select dc = 1
-dc vdiff -0.2 0.2 0.4
-let vo = v(outp)-v(outn)
-let leak = (vo[1]-vo[0])/0.4
-echo "squelch_gain = $&leak"
-alter vsquelch_select dc = 0
-
 * gain at 640 MHz
 ac lin 1 640meg 640meg
 let gain = mag(v(outp)-v(outn))
 echo "gain_640m = $&gain"
 
-* tap 1 settling at full scale: fbo_p rises at tstep (output falls) and falls two periods later.
-* The sample times below follow tstep and period, and stop short of the next slicer clock edge.
+* tap 1 settling: 90% of the way to where the output sits at the end of each two-period hold
 alter vcode1 dc = 31
-tran 2p 8.05n
+tran 2p 10.5n
 let vo = v(outp)-v(outn)
 let half = v(vdd)[0]/2
-meas tran edge_fall when v(fbo_p)=$&half rise=1 > /dev/null
-meas tran edge_rise when v(fbo_p)=$&half fall=1 > /dev/null
-meas tran before_fall find vo at=4.25n > /dev/null
-meas tran after_fall find vo at=4.85n > /dev/null
-meas tran before_rise find vo at=7.375n > /dev/null
-meas tran after_rise find vo at=7.975n > /dev/null
+* tstep is 4.25625 ns and a period 1.5625 ns; each instant is 10 ps before an edge of fbo_p,
+* so all three fall at the same phase of the slicer clock
+let t_before = 4.24625e-9
+let t_settled_fall = 7.37125e-9
+let t_settled_rise = 10.49625e-9
+meas tran edge_fall when v(fbo_p)=$&half rise=1
+meas tran edge_rise when v(fbo_p)=$&half fall=1
+meas tran before_fall find vo at=$&t_before
+meas tran after_fall find vo at=$&t_settled_fall
+meas tran after_rise find vo at=$&t_settled_rise
 let target_fall = before_fall + 0.9*(after_fall - before_fall)
-let target_rise = before_rise + 0.9*(after_rise - before_rise)
-meas tran cross_fall when vo=$&target_fall fall=last from=4.25n to=4.85n > /dev/null
-meas tran cross_rise when vo=$&target_rise rise=last from=7.375n to=7.975n > /dev/null
+let target_rise = after_fall + 0.9*(after_rise - after_fall)
+* the crossing is looked for up to just before the next slicer clock edge (4.8875 and 8.0125 ns),
+* because the slicers' own kickback at that edge is the sampling event, not settling
+let sample_fall = 4.85e-9
+let sample_rise = 7.975e-9
+meas tran cross_fall when vo=$&target_fall fall=last from=$&edge_fall to=$&sample_fall
+meas tran cross_rise when vo=$&target_rise rise=last from=$&edge_rise to=$&sample_rise
 let settle_fall = (cross_fall - edge_fall)*1e12
 let settle_rise = (cross_rise - edge_rise)*1e12
 let settle = settle_fall
 if settle_rise > settle_fall
   let settle = settle_rise
 end
+let step_mv = (before_fall - after_fall)*1000
+echo "tap1_settle_step_mv = $&step_mv"
+echo "tap1_settle_fall_ps = $&settle_fall"
+echo "tap1_settle_rise_ps = $&settle_rise"
 echo "tap1_settle_ps = $&settle"
+alter vcode1 dc = 0
+
+* linear range and squelch at both ends of the input common mode
+foreach tag 80 95
+  alterparam incm = 0.$tag
+  reset
+  op
+  let cm_out = (v(outp)+v(outn))/2
+  let idd = i(vsum)*1000
+  echo "output_cm_cm$tag = $&cm_out"
+  echo "supply_ma_cm$tag = $&idd"
+  set cm_reference = $&cm_out
+
+  * incremental gain against the gain at zero
+  dc vdiff -0.9 0.9 0.005
+  let vo = v(outp)-v(outn)
+  let gain = deriv(vo)
+  let gain_zero = gain[180]
+  let limit = 0.9*gain_zero
+  meas dc out_high find vo when gain=$&limit fall=1 from=0
+  meas dc out_low find vo when gain=$&limit rise=last to=0
+  let high = (out_high - vo[180])*1000
+  let low = (vo[180] - out_low)*1000
+  let linear = high
+  if low < high
+    let linear = low
+  end
+  echo "gain_cm$tag = $&gain_zero"
+  echo "linear_mv_cm$tag = $&linear"
+
+  * squelch: the main pair must be off
+  alter vsquelch_select dc = 1
+  dc vdiff -0.2 0.2 0.4
+  let vo = v(outp)-v(outn)
+  let leak = 100*abs(vo[1]-vo[0])/0.4
+  let cm_squelch = 1000*(mean(v(outp)+v(outn))/2 - $cm_reference)
+  echo "squelch_leak_pct_cm$tag = $&leak"
+  echo "squelch_cm_shift_mv_cm$tag = $&cm_squelch"
+  alter vsquelch_select dc = 0
+end
 .endc
 .end

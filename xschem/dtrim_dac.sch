@@ -13,20 +13,20 @@ C {opin.sym} -600 -400 0 0 {name=p6 lab=refp}
 C {opin.sym} -600 -360 0 0 {name=p7 lab=refn}
 C {iopin.sym} -600 -320 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -600 -280 0 0 {name=p9 lab=vss}
-T {small-swing R-2R ladders between divider taps 16 mV apart, sign by output swap} -600 -700 0 0 0.3 0.3 {}
+T {small-swing R-2R ladders between divider taps 39 mV apart, sign by output swap} -600 -700 0 0 0.3 0.3 {}
 T {2R unit 50k (w=0.5u l=98.19u), R is two units in parallel} -600 -660 0 0 0.2 0.2 {}
-T {Full-swing legs would need a 1:75 attenuator for 1 mV a side, so the legs swing 16 mV.} -600 -630 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RD1 w=0.5u l=16.17u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Full-swing legs would need a 1:31 attenuator for 2.4 mV a side, so the legs swing 39 mV.} -600 -630 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RD1 w=0.5u l=15.05u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -400 30 0 0 {name=l2 sig_type=std_logic lab=vtop}
 T {tap divider, about 40 uA} -370 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -400 150 0 0 {name=RD2 w=2u l=2.82u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 150 0 0 {name=RD2 w=2u l=7.21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 120 0 0 {name=l3 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} -400 180 0 0 {name=l4 sig_type=std_logic lab=vmid}
-C {sg13g2_pr/rppd.sym} -400 300 0 0 {name=RD3 w=2u l=2.82u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 300 0 0 {name=RD3 w=2u l=7.21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 270 0 0 {name=l5 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} -400 330 0 0 {name=l6 sig_type=std_logic lab=vbot}
-C {sg13g2_pr/rppd.sym} -400 450 0 0 {name=RD4 w=0.5u l=40.78u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 450 0 0 {name=RD4 w=0.5u l=39.67u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 420 0 0 {name=l7 sig_type=std_logic lab=vbot}
 C {lab_pin.sym} -400 480 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MA0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

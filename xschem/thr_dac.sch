@@ -273,11 +273,11 @@ C {lab_pin.sym} 2200 880 0 0 {name=l194 sig_type=std_logic lab=ap6}
 C {sg13g2_pr/rppd.sym} -200 700 0 0 {name=RpT w=0.5u l=196.65u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 670 0 0 {name=l195 sig_type=std_logic lab=ap0}
 C {lab_pin.sym} -200 730 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2800 700 0 0 {name=RpU w=0.5u l=18.26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 700 0 0 {name=RpU w=0.5u l=19.48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 670 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 730 0 0 {name=l198 sig_type=std_logic lab=ap6}
-T {9.41k sets the common mode} 2830 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3000 700 0 0 {name=RpD w=0.5u l=82.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10.0k sets the common mode} 2830 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3000 700 0 0 {name=RpD w=0.5u l=93.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 670 0 0 {name=l199 sig_type=std_logic lab=ap6}
 C {lab_pin.sym} 3000 730 0 0 {name=l200 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RnL0 w=0.5u l=196.65u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -322,10 +322,10 @@ C {lab_pin.sym} 2200 1280 0 0 {name=l226 sig_type=std_logic lab=an6}
 C {sg13g2_pr/rppd.sym} -200 1100 0 0 {name=RnT w=0.5u l=196.65u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 1070 0 0 {name=l227 sig_type=std_logic lab=an0}
 C {lab_pin.sym} -200 1130 0 0 {name=l228 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2800 1100 0 0 {name=RnU w=0.5u l=22.52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 1100 0 0 {name=RnU w=0.5u l=24.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1070 0 0 {name=l229 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 1130 0 0 {name=l230 sig_type=std_logic lab=an6}
-C {sg13g2_pr/rppd.sym} 3000 1100 0 0 {name=RnD w=0.5u l=45.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 1100 0 0 {name=RnD w=0.5u l=48.05u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 1070 0 0 {name=l231 sig_type=std_logic lab=an6}
 C {lab_pin.sym} 3000 1130 0 0 {name=l232 sig_type=std_logic lab=vss}
 T {refp ladder: thr code, zero code at the common mode} -600 650 0 0 0.2 0.2 {}

@@ -8,8 +8,9 @@ The first summer ran every current through the 1 kohm loads: 500 uA of main pair
 each tap and 40 uA of offset. The output sat at 0.81 V at tt, which puts ss_hot near 0.75 V. The
 main pair needs its tail times the load near 0.7 V to stay linear to about 370 mV, and the
 taps and offset add 0.35 V more, so the loads cannot carry it all and still sit 0.35 V below
-vdd. A PMOS bleed (four 11.5 um devices on a local pbias-unit diode, 230 uA a side) now
-feeds each output, and the output is at 0.87 V at tt, 0.81 V at ss_hot and 0.92 V at ff_cold.
+vdd. A PMOS bleed on a local pbias-unit diode now feeds each output. It has grown with the
+tails to four 25.4 um two-finger devices, about 500 uA a side, and the output sits at 0.87 V at
+tt, 0.82 V at ss_hot and 0.91 V at ff_cold with 0.85 V in (summer bench, schematic).
 
 Tap full scale fell short because the tap tail ran out of headroom
 --------------------------------------------------------------------
@@ -28,16 +29,18 @@ Squelch leaked through the degeneration resistor
 
 Squelch devices from each source node to that side's output took most of the tail current,
 but the input still moved the source nodes, and the current through the degeneration resistor
-reached the outputs. Squelch gain was 0.10. The resistor is now split by a switch that opens in
-squelch, so each half carries only its own tail and the input pair's share no longer matters.
+reached the outputs. Squelch gain was 0.10. The resistor was then split by a switch that opens
+in squelch, and squelch devices wide enough to hold the source nodes were added with a
+switched PMOS bleed to hold the common mode. That left 0.6% at ss_hot and 2% with a 0.95 V
+input, where the input pair competes with the squelch devices.
 
-What is left comes from the tails' output resistance. It needs squelch devices wide enough to
-hold the source nodes, and those raise the tails' drain voltage and draw 20 to 35 uA more a
-side, which moved the output common mode down by as much as 35 mV. A switched PMOS bleed of
-40 uA a side is added in squelch to cancel it. Squelch gain is now 0.6% at ss_hot and the
-common mode moves by less than 10 mV at an input common mode of 0.85 V. At ss_hot with a
-0.95 V input it is still 2% and 18 mV, because the input pair then competes with the squelch
-devices.
+Squelch now turns the main tails off instead. Their gate (tail_gate) is switched from the local
+mirror to vss, and a copy of the tails (MQTP, MQTN, on the same mirror) carries the same current
+into the outputs through MSP and MSN, so the common mode holds. The split switch stays, because
+the 440 um tails leak about 3.5 uA a side at ss_hot with their gate at vss, and through the
+resistor the higher input would collect both sides' leakage (2.2% of gain). With the switch open
+each side carries only its own. Squelch gain is 0.13% or less at every corner and input common
+mode (summer bench, schematic), and the common mode moves by -39 to +18 mV in squelch.
 
 Two labels on one point stop the netlist
 ----------------------------------------
@@ -45,3 +48,54 @@ Two labels on one point stop the netlist
 xschem wrote no netlist and exited with status 10 when an inverter was placed where the labels
 of a tap device already sat, because two differently named lab_pin labels met on one point. The
 schematic is placed on a grid, and every pin point now carries a single net.
+
+The dump pair compressed the output
+-----------------------------------
+
+With every tap and offset code at zero, 350 uA of unused DAC current reaches the outputs
+through the dump pair (MDP, MDN), whose gates sat at vdd. That put the dump node at vdd less a
+Vgs, about 0.7 V, so at a large swing the device on the low output ran in triode and the split
+followed the output. The summer's incremental gain fell 10% below its small-signal value at
+217 to 232 mV of output, and the main pair's own currents were linear well past that. The dump
+gate now sits 0.2 V below vdd (RDG with an nbias unit) and the pair is 12 um, so it stays in
+saturation and the split no longer follows the output.
+
+Tail and bleed headroom set the linear range
+--------------------------------------------
+
+Each source node follows its gate, so with 0.80 V in the tails see 0.19 V at ss_hot at rest
+and less at full swing, and the 5/0.5 um units left saturation. The tails now run at a quarter
+of the unit's current density (11 devices of 40/2 um on a local 40/2 um diode fed by a pbias
+unit) and carry 550 uA a side. At the top of the swing the PMOS bleed loses current once it
+has less than about 0.25 V across it at ss_hot, and the output common mode cannot come down to
+make room, because it must stay at or above 0.80 V with 0.95 V in (it moves by about 30 mV
+with the input common mode through the tails' output resistance). Between the two, the summer
+is linear to 227 to 228 mV at ss_hot, 261 to 289 mV at tt and 304 to 320 mV at ff_cold (summer
+bench at each corner, 0.80 and 0.95 V in, schematic). A wider main pair (48 um) raised ss_hot at
+0.80 V in to 283 mV but not at 0.95 V in, and cost 55 ps of tap 1 settling. A bleed at half
+the current density gained about 10 mV for 38 ps. Neither was kept.
+
+The tap 1 step read settled too early
+-------------------------------------
+
+The bench took the settled value 569 ps after the tap 1 edge, so a first-order output with a
+170 ps time constant read 345 ps against a true 391 ps. The settled value is now the output at
+the end of each two-period hold, taken at the same phase of the slicer clock as the value before
+the edge, and the 90% crossing is looked for up to just before the next slicer clock edge.
+tests/test_summer_bench.py runs the same lines on an rppd and cap_cmim stand-in and checks
+ln(10) time constants within 3%. With the new measure the first summer settled in 230 ps at tt
+(it had read 217 ps).
+
+A slicer kickback counted as settling
+-------------------------------------
+
+With the crossing looked for over a whole UI, the data slicer's kickback at its own clock edge
+600 ps after the tap 1 edge crossed the 90% level at ff_cold and read 653 ps. That edge is the
+sampling event, not part of the settling, so the window ends just before it.
+
+Offset full scale after the load changed
+----------------------------------------
+
+The saturated dump pair and the wider bleed lower the output resistance a little, and the
+offset full scale fell to 36 mV at ss_hot. The DAC reference (MPDAC) is now 13.2 um, which
+gives 40.6 mV at ss_hot and a tap step of 4.8 to 5.8 mV over corners.

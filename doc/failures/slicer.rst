@@ -55,3 +55,40 @@ side that won last time is loaded more. A 1.5u PMOS capacitor on each output, wi
 on the opposite SR output, cancelled it to within 1 mV but cost 15 ps at ss_hot. It is left out
 for now: the shift repeats the slicer's own previous decision, which is two UI back, so the
 tap 2 weight of the data slicer absorbs it.
+
+dtrim did not cover the data-to-error offset in every part
+----------------------------------------------------------
+
+The slicer's offset is about 12 mV sigma (10 mismatch samples at tt, slicer bench), and the
+data slicer's offset against its error slicer is 12.3 mV sigma, with differences of -19 to
++26.5 mV in those samples. dtrim reached plus or minus 30 mV (27.9 mV at ss_hot), about 2.3
+sigma. Cutting the offset to a quarter of that would take about 16 times the input pair's area,
+which the summer's tap 1 settling and this slicer's clock to q cannot pay for, so the dtrim
+divider taps are now 39 mV apart instead of 16 mV. dtrim steps 4.8 mV at tt and reaches 71.6 mV
+at tt, 67.7 mV at ss_hot and 75.5 mV at ff_cold, which covers 5.5 sigma at ss_hot. The
+residual after trim is half a step, 2.4 mV at most.
+
+The threshold DAC fell short of 317 mV at ss_hot
+------------------------------------------------
+
+Both ladders are attenuated towards a common mode that follows vdd, so full scale scales with
+vdd and was 300 mV at ss_hot (316 mV at tt). The attenuators (RpU, RpD, RnU, RnD) now pass
+6.6% more of the ladder, so full scale is 320 mV at ss_hot, 337 mV at tt and 354 mV at ff_cold,
+and the step is 2.52, 2.65 and 2.79 mV. The zero code stays within 0.6 mV of zero.
+
+The offset search and the clock to q run
+----------------------------------------
+
+The slicer bench first measured its threshold with a 40-clock ramp at a 1 ps step, which cost
+3.3 CPU minutes at tt alone. Offsets and the threshold trip are now found by bisection, eight
+single evaluations from rest, and the timing run is 9 ns long. At mismatch samples a fixed 10
+mV input often sat inside the slicer's own offset and never switched, so the timing run now
+centres the data on the decision point that the search found, as dtrim would. Each evaluation
+starts the SR latch from its operating point, so the decision history above adds a fixed part
+of up to 3 mV to each offset figure (2.75 mV for the error slicer at tt without mismatch).
+
+ngspice stopped at the end of the timing run
+--------------------------------------------
+
+A transient to 8.6 ns or 8.7 ns ended with "Timestep too small" at its stop time, on the dtrim
+supply's branch. 9 ns runs through, so the timing run stops there.
