@@ -36,6 +36,12 @@ xs1 outp outn 0 0 hi 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sum1p sum1n nbias 
 * gains are differential; peak_db is the largest gain over the DC gain, and offset_mv is the
 * output offset referred to the input through the DC gain
 .control
+* tail current against its ratio, 27 times the reference
+op
+let tail_error = 100 * (@n.xdut.xmtp.nsg13_lv_nmos[ids] / (27 * @iref[current]) - 1)
+echo "tail_error_pct = $&tail_error"
+setplot const
+
 let code = 0
 while code < 8
   let bit0 = code % 2

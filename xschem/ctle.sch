@@ -16,7 +16,7 @@ C {iopin.sym} -700 -380 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -700 -340 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RLP
 w=20e-6
-l=17.81e-6
+l=18.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -27,7 +27,7 @@ C {lab_pin.sym} 0 -730 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -670 0 1 {name=l12 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RLN
 w=20e-6
-l=17.81e-6
+l=18.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -36,7 +36,7 @@ m=1
 }
 C {lab_pin.sym} 200 -730 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -670 0 1 {name=l14 sig_type=std_logic lab=outp}
-T {RL 235 ohm, 20/17.8 um: 1.4 mA puts outp/outn at 0.875 V; the area holds load mismatch to 0.1%} 300 -740 0 0 0.2 0.2 {}
+T {RL 240 ohm, 20/18.2 um: 1.35 mA puts outp/outn at 0.875 V, the centre of 0.80 to 0.95 V over the corners; the area holds load mismatch to 0.1%} 300 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -500 0 0 {name=M1
 l=0.2u
 w=80u
@@ -64,8 +64,8 @@ C {lab_pin.sym} 150 -500 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {pair 80/0.2 um, 8 fingers: gm 15 mS at 1.4 mA, 1.9 mV of the offset sigma} 280 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -300 0 0 {name=MTP
 l=1u
-w=10u
-ng=1
+w=20u
+ng=2
 m=27
 model=sg13_lv_nmos
 spiceprefix=X
@@ -76,8 +76,8 @@ C {lab_pin.sym} 0 -270 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -300 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 -300 0 0 {name=MTN
 l=1u
-w=10u
-ng=1
+w=20u
+ng=2
 m=27
 model=sg13_lv_nmos
 spiceprefix=X
@@ -94,15 +94,15 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -980 -180 0 1 {name=l31 sig_type=std_logic lab=pref}
+C {lab_pin.sym} -980 -180 0 1 {name=l31 sig_type=std_logic lab=cbd}
 C {lab_pin.sym} -1020 -150 0 0 {name=l32 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -980 -120 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -980 -150 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -300 0 0 {name=MPR
 l=1u
-w=20u
-ng=2
-m=2
+w=40u
+ng=4
+m=4
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -112,9 +112,9 @@ C {lab_pin.sym} -980 -270 0 1 {name=l37 sig_type=std_logic lab=pref}
 C {lab_pin.sym} -980 -300 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -300 0 0 {name=MPM
 l=1u
-w=20u
-ng=2
-m=2
+w=40u
+ng=4
+m=4
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -124,8 +124,8 @@ C {lab_pin.sym} -780 -270 0 1 {name=l41 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} -780 -300 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=MND
 l=1u
-w=10u
-ng=1
+w=20u
+ng=2
 m=2
 model=sg13_lv_nmos
 spiceprefix=X
@@ -143,8 +143,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} -600 -180 0 1 {name=l47 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} -600 -120 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {two bias units and a 1:1 PMOS mirror feed the 10/1 um diode (100 uA)} -1000 -400 0 0 0.2 0.2 {}
-T {tails 27 x 10/1 um a side: 1.4 mA; the unit W/L at four times its area halves the tail share of the boost-7 offset} 280 -340 0 0 0.2 0.2 {}
+T {two bias units and a 1:1 PMOS mirror feed the 20/1 um diode (100 uA); the PMOS pair is wide so that pref leaves room for MX} -1000 -400 0 0 0.2 0.2 {}
+T {tails 27 x 20/1 um a side: 1.4 mA; twice the unit's W/L at eight times its area, for a 0.19 V Vdsat at ss_hot and a small tail share of the boost-7 offset} 280 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -500 0 0 {name=RSF
 w=2e-6
 l=3.69e-6
@@ -821,3 +821,53 @@ C {lab_pin.sym} 770 870 0 1 {name=l243 sig_type=std_logic lab=d7b}
 C {lab_pin.sym} 730 900 0 0 {name=l244 sig_type=std_logic lab=boost2}
 C {lab_pin.sym} 770 930 0 1 {name=l245 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 770 900 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -150 0 0 {name=MX
+l=0.5u
+w=10u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1380 -180 0 1 {name=l247 sig_type=std_logic lab=pref}
+C {lab_pin.sym} -1420 -150 0 0 {name=l248 sig_type=std_logic lab=cby}
+C {lab_pin.sym} -1380 -120 0 1 {name=l249 sig_type=std_logic lab=cbd}
+C {lab_pin.sym} -1380 -150 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {cascode: MBR's drain sits at a unit's Vgs like the bias diode's; the 0.5 um unit's current rises by about 8% for each 0.1 V of drain voltage} -1700 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 0 0 0 {name=MY
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1380 -30 0 1 {name=l251 sig_type=std_logic lab=cby}
+C {lab_pin.sym} -1420 0 0 0 {name=l252 sig_type=std_logic lab=cby}
+C {lab_pin.sym} -1380 30 0 1 {name=l253 sig_type=std_logic lab=cbz}
+C {lab_pin.sym} -1380 0 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 0 0 0 {name=MZ
+l=0.5u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1580 -30 0 1 {name=l255 sig_type=std_logic lab=cbz}
+C {lab_pin.sym} -1620 0 0 0 {name=l256 sig_type=std_logic lab=cbz}
+C {lab_pin.sym} -1580 30 0 1 {name=l257 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1580 0 0 1 {name=l258 sig_type=std_logic lab=vss}
+T {MX at half the current, on a unit diode} -1700 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -300 0 0 {name=MPY
+l=1u
+w=40u
+ng=4
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1380 -330 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1420 -300 0 0 {name=l260 sig_type=std_logic lab=pref}
+C {lab_pin.sym} -1380 -270 0 1 {name=l261 sig_type=std_logic lab=cby}
+C {lab_pin.sym} -1380 -300 0 1 {name=l262 sig_type=std_logic lab=vdd}

@@ -383,7 +383,7 @@ C {lab_pin.sym} 20 910 0 0 {name=l109 sig_type=std_logic lab=sn2}
 C {lab_pin.sym} 20 880 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 260 880 0 0 {name=RDN
 w=2u
-l=0.65u
+l=0.9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -391,7 +391,7 @@ b=0
 m=1}
 C {lab_pin.sym} 260 850 0 0 {name=l111 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 260 910 0 0 {name=l112 sig_type=std_logic lab=sn2}
-T {119 ohm between split tails: linear to 200 mV} 220 930 0 0 0.2 0.2 {}
+T {165 ohm between split tails: keeps the NMOS pair linear where it shares the current at mid common mode} 220 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 880 0 0 {name=CDN1
 model=cap_cmim
 w=32u
@@ -411,25 +411,25 @@ C {lab_pin.sym} 780 850 0 0 {name=l115 sig_type=std_logic lab=sn2}
 C {lab_pin.sym} 780 910 0 0 {name=l116 sig_type=std_logic lab=sn1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=MTN1
 l=0.5u
-w=5u
-ng=1
+w=20u
+ng=2
 m=10
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 0 {name=l117 sig_type=std_logic lab=sn1}
-C {lab_pin.sym} 1020 880 0 1 {name=l118 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1020 880 0 1 {name=l118 sig_type=std_logic lab=nsw}
 C {lab_pin.sym} 1060 910 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 880 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {10 nbias units: 0.5 mA a side} 1000 930 0 0 0.2 0.2 {}
+T {0.5 mA a side once the switch takes the PMOS tails; W/L 400 for a 0.17 V Vdsat} 1000 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 880 0 0 {name=MTN2
 l=0.5u
-w=5u
-ng=1
+w=20u
+ng=2
 m=10
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 850 0 0 {name=l121 sig_type=std_logic lab=sn2}
-C {lab_pin.sym} 1280 880 0 1 {name=l122 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1280 880 0 1 {name=l122 sig_type=std_logic lab=nsw}
 C {lab_pin.sym} 1320 910 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 880 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=MP1
@@ -456,16 +456,16 @@ C {lab_pin.sym} 1800 880 0 1 {name=l130 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1840 910 0 0 {name=l131 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 1840 880 0 0 {name=l132 sig_type=std_logic lab=sp2}
 C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RDP
-w=2u
-l=0.8u
+w=4u
+l=0.6u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 0 1070 0 0 {name=l133 sig_type=std_logic lab=sp1}
-C {lab_pin.sym} 0 1130 0 0 {name=l134 sig_type=std_logic lab=sp2}
-T {139 ohm between split tails} -40 1150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1130 0 0 {name=l134 sig_type=std_logic lab=spm}
+T {two 53 ohm halves between split tails, switch at the centre} -40 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1100 0 0 {name=CDP1
 model=cap_cmim
 w=36u
@@ -485,31 +485,31 @@ C {lab_pin.sym} 520 1070 0 0 {name=l137 sig_type=std_logic lab=sp2}
 C {lab_pin.sym} 520 1130 0 0 {name=l138 sig_type=std_logic lab=sp1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1100 0 0 {name=MTP1
 l=0.5u
-w=10u
-ng=1
+w=80u
+ng=8
 m=10
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 800 1070 0 0 {name=l139 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 760 1100 0 1 {name=l140 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 760 1100 0 1 {name=l140 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 800 1130 0 0 {name=l141 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 800 1100 0 0 {name=l142 sig_type=std_logic lab=vdd}
-T {10 pbias units: 0.5 mA a side} 740 1150 0 0 0.2 0.2 {}
+T {0.5 mA a side; an eighth of the pbias unit's density for a 0.16 V Vdsat} 740 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=MTP2
 l=0.5u
-w=10u
-ng=1
+w=80u
+ng=8
 m=10
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1060 1070 0 0 {name=l143 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 1100 0 1 {name=l144 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1020 1100 0 1 {name=l144 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 1060 1130 0 0 {name=l145 sig_type=std_logic lab=sp2}
 C {lab_pin.sym} 1060 1100 0 0 {name=l146 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=MK1
 l=0.8u
-w=102u
-ng=12
+w=144u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -517,11 +517,11 @@ C {lab_pin.sym} 1320 1070 0 0 {name=l147 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 1280 1100 0 1 {name=l148 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1320 1130 0 0 {name=l149 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1320 1100 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {fold sinks, 0.1 to 1.1 mA set by the CMFB; large area for matching} 1260 1150 0 0 0.2 0.2 {}
+T {fold sinks, 0.05 to 1.1 mA set by the CMFB; wide for saturation at 1.1 mA} 1260 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=MK2
 l=0.8u
-w=102u
-ng=12
+w=144u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -531,7 +531,7 @@ C {lab_pin.sym} 1580 1130 0 0 {name=l153 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 1580 1100 0 0 {name=l154 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 1100 0 0 {name=RK1
 w=8u
-l=3.3u
+l=2.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -539,10 +539,10 @@ b=0
 m=1}
 C {lab_pin.sym} 1820 1070 0 0 {name=l155 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1820 1130 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {116 ohm, 26 um2: cuts sink mismatch at 0.2 V cm} 1780 1150 0 0 0.2 0.2 {}
+T {88 ohm, 20 um2: cuts sink mismatch at 0.2 V cm} 1780 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=RK2
 w=8u
-l=3.3u
+l=2.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -608,7 +608,7 @@ C {lab_pin.sym} 1320 1320 0 0 {name=l174 sig_type=std_logic lab=vdd}
 T {one pbias unit} 1260 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 1320 0 0 {name=RB1
 w=0.5u
-l=20u
+l=23u
 model=rppd
 body=vss
 spiceprefix=X
@@ -616,7 +616,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1560 1290 0 0 {name=l175 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1560 1350 0 0 {name=l176 sig_type=std_logic lab=vcasd}
-T {10.4k: vcas one diode plus 0.5 V} 1520 1370 0 0 0.2 0.2 {}
+T {12k: vcas one diode plus 0.6 V, fold node near 0.43 V} 1520 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1320 0 0 {name=MB2
 l=0.13u
 w=2u
@@ -799,3 +799,170 @@ spiceprefix=X}
 C {lab_pin.sym} 1820 1730 0 0 {name=l229 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1820 1790 0 0 {name=l230 sig_type=std_logic lab=vss}
 T {40 um square: CMFB dominant pole} 1780 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RDP2
+w=4u
+l=0.6u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 1950 0 0 {name=l265 sig_type=std_logic lab=spm}
+C {lab_pin.sym} 0 2010 0 0 {name=l266 sig_type=std_logic lab=sp2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1980 0 0 {name=MPB
+l=0.5u
+w=5u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 1950 0 0 {name=l231 sig_type=std_logic lab=pbd}
+C {lab_pin.sym} 240 1980 0 1 {name=l232 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 280 2010 0 0 {name=l233 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1980 0 0 {name=l234 sig_type=std_logic lab=vss}
+T {2 nbias units into the tail diode, drain held near their gate by MX} 220 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1980 0 0 {name=MPD
+l=0.5u
+w=80u
+ng=8
+m=2
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 540 1950 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1980 0 1 {name=l236 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 540 2010 0 0 {name=l237 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 540 1980 0 0 {name=l238 sig_type=std_logic lab=vdd}
+T {tail diode, 1:5 to each tail} 480 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1980 0 0 {name=CPT
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 780 1950 0 0 {name=l239 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 2010 0 0 {name=l240 sig_type=std_logic lab=ptail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1980 0 0 {name=MSW
+l=0.18u
+w=128u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 1950 0 0 {name=l241 sig_type=std_logic lab=spm}
+C {lab_pin.sym} 1020 1980 0 1 {name=l242 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 1060 2010 0 0 {name=l243 sig_type=std_logic lab=nsw}
+C {lab_pin.sym} 1060 1980 0 0 {name=l244 sig_type=std_logic lab=spm}
+T {current switch: takes the PMOS tails as the common mode rises and hands them to the NMOS pair; at the centre of the degeneration it sees no differential signal} 1000 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1980 0 0 {name=MND
+l=0.5u
+w=20u
+ng=2
+m=15
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 1950 0 0 {name=l245 sig_type=std_logic lab=nsw}
+C {lab_pin.sym} 1280 1980 0 1 {name=l246 sig_type=std_logic lab=nsw}
+C {lab_pin.sym} 1320 2010 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1980 0 0 {name=l248 sig_type=std_logic lab=vss}
+T {15:10 to each NMOS tail} 1260 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1980 0 0 {name=MOFF
+l=0.5u
+w=5u
+ng=1
+m=5
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 1950 0 0 {name=l249 sig_type=std_logic lab=nsw}
+C {lab_pin.sym} 1540 1980 0 1 {name=l250 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1580 2010 0 0 {name=l251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1980 0 0 {name=l252 sig_type=std_logic lab=vss}
+T {5 units kept back from the NMOS tails: the pairs never both run at half current, which would lift the gain at mid common mode} 1520 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RSH
+w=0.5u
+l=11.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 2170 0 0 {name=l253 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 2230 0 0 {name=l254 sig_type=std_logic lab=swa}
+T {6k: the PMOS tails keep about 0.25 V once the switch conducts} -40 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2200 0 0 {name=MRS
+l=0.18u
+w=6.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 280 2170 0 0 {name=l255 sig_type=std_logic lab=swa}
+C {lab_pin.sym} 240 2200 0 1 {name=l256 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 280 2230 0 0 {name=l257 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 280 2200 0 0 {name=l258 sig_type=std_logic lab=swa}
+T {switch replica at its full-current density} 220 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MNS
+l=0.5u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 540 2170 0 0 {name=l259 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 500 2200 0 1 {name=l260 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 540 2230 0 0 {name=l261 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2200 0 0 {name=l262 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 2200 0 0 {name=CSW
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 780 2170 0 0 {name=l263 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 780 2230 0 0 {name=l264 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MX
+l=0.5u
+w=10u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 2170 0 0 {name=l267 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 1020 2200 0 1 {name=l268 sig_type=std_logic lab=pby}
+C {lab_pin.sym} 1060 2230 0 0 {name=l269 sig_type=std_logic lab=pbd}
+C {lab_pin.sym} 1060 2200 0 0 {name=l270 sig_type=std_logic lab=vss}
+T {cascode: MPB's drain sits at a unit's Vgs like the bias diode's, which holds the tails within 5% of their ratio; the 0.5 um unit's current rises by about 8% for each 0.1 V of drain voltage} 1000 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2200 0 0 {name=MY
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 2170 0 0 {name=l271 sig_type=std_logic lab=pby}
+C {lab_pin.sym} 1280 2200 0 1 {name=l272 sig_type=std_logic lab=pby}
+C {lab_pin.sym} 1320 2230 0 0 {name=l273 sig_type=std_logic lab=pbz}
+C {lab_pin.sym} 1320 2200 0 0 {name=l274 sig_type=std_logic lab=vss}
+T {MX at half the current} 1260 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2200 0 0 {name=MZ
+l=0.5u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1580 2170 0 0 {name=l275 sig_type=std_logic lab=pbz}
+C {lab_pin.sym} 1540 2200 0 1 {name=l276 sig_type=std_logic lab=pbz}
+C {lab_pin.sym} 1580 2230 0 0 {name=l277 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 2200 0 0 {name=l278 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 2200 0 0 {name=MPY
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1840 2170 0 0 {name=l279 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 2200 0 1 {name=l280 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1840 2230 0 0 {name=l281 sig_type=std_logic lab=pby}
+C {lab_pin.sym} 1840 2200 0 0 {name=l282 sig_type=std_logic lab=vdd}
+T {one pbias unit; may drop out of saturation at ss, which only lowers pby a little} 1780 2250 0 0 0.2 0.2 {}

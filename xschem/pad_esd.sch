@@ -14,7 +14,7 @@ spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=pad}
 C {lab_pin.sym} -30 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {2 kV HBM pair, about 30 fF each at 0.6 V} -40 50 0 0 0.2 0.2 {}
+T {2 kV HBM pair, about 25 fF each} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/diodevss_2kv.sym} 260 0 0 0 {name=D2
 model=diodevss_2kv
 m=1

@@ -50,3 +50,44 @@ A cascode was tried to cut the Miller part of the input capacitance. With its ga
 vdd, the pair dropped into triode (gain at boost 0 fell from 2.7 to 1.6), because the pair source
 sits near 0.27 V, the cascode's own Vgs is about 0.6 V with body effect, and the output common
 mode must stay near 0.85 V. There is no room for it at 1.14 V, and it was removed.
+
+Tail out of saturation at ss_hot
+--------------------------------
+
+The CTLE's input common mode is the front end's output, 0.75 to 0.77 V at ss_hot, and with the
+pair's Vgs the tails sat at 0.23 to 0.245 V against a Vdsat of 0.227 V, a margin of 4 to
+18 mV that went to -4 mV at 105 C with a 1.0 V host. The tails and their diode are now 20/1 um
+devices (twice the unit's W/L, eight times its area) at the same 13.5 ratio, which brings Vdsat
+to 0.19 V and the margin at ss_hot to 38 to 68 mV (frontend bench, schematic, -40 and 105 C,
+0.2 to 1.0 V). Peaking at boost 7 stays at 9.7 to 9.9 dB (ctle bench at the three corners,
+against 9.8 to 10.1 dB before).
+
+Tail current off its ratio
+--------------------------
+
+The tails should carry 27 times the reference current. They carried +4.6% at tt, -0.8% at
+ss_hot and +12.3% at ff_cold (``tail_error_pct`` of the ctle bench, input at 0.80 V). Nearly
+all of it came from the two nbias units (MBR) that feed the local PMOS mirror. They are copies
+of the 5/0.5 um unit, whose drain sat at the PMOS diode's gate (0.52 to 0.69 V) while the bias
+cell's own diode sits at its Vgs (about 0.42 V), and at 0.5 um the unit's current rises by
+about 8% for each 0.1 V of drain voltage.
+
+A resistor that dropped MBR's drain by 0.19 V gave -7.6% at ss_hot and +5.0% at ff_cold, and a
+narrower PMOS diode that lowered the same drain gave -11.9% and +1.8%. Both only shifted a
+spread of 12 to 13%, because the PMOS diode's gate follows vdd and the reference diode does
+not. MBR's drain now sits under an NMOS cascode (MX) whose gate is a unit diode (MZ) plus a
+diode at MX's current density (MY), so the drain stays at a unit's Vgs at every corner. The
+stack's current comes from a copy of the PMOS diode (MPY), which closes a loop with a
+zero-current state, so a supply ramp from zero was run at tt and at ss with -40 C, and the
+tails came up both times. A resistor in place of MPY avoids the loop but gave -5.0% and +6.9%. The
+PMOS mirror was made four times wider to leave MX room at ss_hot. The error is now -0.2% at
+tt, -2.2% at ss_hot and +3.0% at ff_cold. At the crossed temperatures of the frontend bench
+(ss at -40 C, ff at 105 C) the tails sit 0.2 to 0.3 V below their diode's drain, which is
+worth -12% and +10% (operating points of the schematic outside the benches), and this is
+still open.
+
+The accurate current moved the output common mode at ff_cold from 0.932 to 0.953 V, past the
+0.95 V that the summer takes, so the loads went from 235 to 240 ohm. The output common mode is
+now 0.805 V at ss_hot, 0.877 V at tt and 0.947 V at ff_cold (ctle bench), which fills the
+summer's window of 0.80 to 0.95 V within 3 to 5 mV. The first lane kept 14 to 18 mV only
+because its ff_cold tail current was 12% high.

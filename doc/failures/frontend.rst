@@ -70,11 +70,16 @@ present value. The ss_hot shortfall is still open.
 Input capacitance
 -----------------
 
-The front end presents 580 to 715 fF per side at 1.28 GHz at tt with code 16, and up to about
-910 fF at ff_cold with code 9, before the 130 fF of pad and ESD. About 320 to 410 fF come from
-the input pairs, which are sized for offset, 60 to 100 fF from the degeneration capacitors, and
-200 to 480 fF from the off trim legs, whose gates are sized by the 10% rule at ss and -40 C.
-This is well over the 150 fF budget and is still open.
+The front end presented 535 to 796 fF per side at 1.28 GHz with code 16 before the current
+switch (tt, ss_hot and ff_cold at their own temperatures, 0.2 to 1.0 V), the most at 0.6 V,
+where both pairs conducted. It now presents 526 to 686 fF. The PMOS pair is nearly off at
+0.6 V, so the worst case fell by 110 fF at ff_cold, while at 1.0 V the load rose by 6 to 7 fF,
+about as much as it fell at 0.2 V. At ff_cold with code 9 it was up to about 910 fF in the
+first lane. About 320 to 410 fF come from the input pairs, which are sized for offset, 60 to
+100 fF from the degeneration capacitors, and 200 to 480 fF from the off trim legs, whose gates
+are sized by the 10% rule at ss and -40 C. The figures come from an ac run of
+the schematic (front end, CTLE at boost 7 and both summers, 50 ohm sources, no pad) outside the
+benches. This is well over the 150 fF budget and is still open.
 
 A false dc solution after the transient
 ---------------------------------------
@@ -84,6 +89,87 @@ transient, converged to a solution that drew 1.3 A from the pad supply, and the 
 were wrong while every other figure was right. A fresh operating point gave the proper
 solution. Every dc analysis now runs before the transient.
 
+Twice the swing at the pad
+--------------------------
+
+The bench's source amplitude ``amp`` was the open-circuit differential swing, and the 50 ohm
+source resistors against the 100 ohm termination halve it, so ``amp=0.2`` put 200 mVppd on the
+pads instead of the 100 mVppd that frontend_swing asks for. Every out_mvppd of the first lane
+was twice what 100 mVppd gives. The termination at code 16 is also off by up to 12% over the
+corners before calibration, so a fixed amplitude would miss 100 mVppd as well. The bench now
+measures the pad's share of the source on its first dc sweep and rescales both sources so that
+the pads get exactly 100 mVppd, and it prints the opening at the pads (``pad_mvppd``) the same
+way as at the output. A divider of rppd segments with a known ratio of one third runs the same
+source and measurement lines in the tests and reads 100.0 and 33.3 mVppd.
+
+Gain doubling at mid common mode
+--------------------------------
+
+Both pairs had their own tails, so near 0.6 V, where both conduct, the stage had twice the
+transconductance of either pair alone. Front end and CTLE at boost 7 ran from 1.36 to 3.19 of
+DC gain over common mode and temperature, and the lane's eye doubled between 1.0 V and
+0.6 V. The PMOS tails now run through a current switch (MSW), a PMOS whose gate (vsw) sits a
+fixed drop below vdd. As the common mode rises, the switch takes the tail current from the
+PMOS pair and an NMOS mirror hands it to the NMOS tails, so the total current stays constant.
+The switch sits at the centre of the split PMOS degeneration, where the differential signal
+has a virtual ground. Two switches on the source nodes were tried first, and they shunted
+the PMOS pair's sources.
+
+Constant total current was not enough. With half the current in each pair the stage still
+had 1.3 to 1.45 times the gain of one pair at full current, because the pairs are in moderate
+inversion and degenerated. A fixed 0.25 mA (five nbias units, MOFF) is now taken from the
+switch current before the NMOS mirror, so the NMOS pair only starts once the PMOS pair has
+given up part of its current, and the pairs never both run at half current.
+
+With the tail currents corrected (next section) the stage ran short of current where the
+pairs hand over at ff_cold and -40 C, and lin_ratio at 0.6 V fell to 0.14. Three changes
+brought it to 0.40: five units in MOFF instead of seven, 165 ohm of NMOS degeneration instead
+of 119, and a 6 kohm replica resistor instead of 5 kohm, which moves the handover 50 mV lower.
+The PMOS degeneration went from 139 to 106 ohm to lift the gain at 0.2 V, where the PMOS pair
+works alone and the gain was lowest.
+
+The table gives the highest over the lowest DC gain of front end and CTLE at boost 7 over 0.2
+to 1.0 V in 0.2 V steps (``gain_spread`` of the frontend bench, schematic), first lane and now.
+
+==========  ===============  ===============
+Corner      -40 C            105 C
+==========  ===============  ===============
+tt          1.86, 1.31       1.81, 1.33
+ss_hot      1.59, 1.09       1.70, 1.28
+ff_cold     1.91, 1.19       1.62, 1.36
+==========  ===============  ===============
+
+Over all six together the gain runs from 1.28 (ff_cold, 105 C, 0.2 V) to 2.33 (tt, -40 C,
+0.4 V), against 1.36 to 3.19 before, so the temperature now sets most of the spread. The front
+end alone has at least 1.90 (ff_cold, 105 C). The steering costs current: the NMOS pair's
+current no longer comes out of the PMOS tails, and the front end draws 2.74 to 2.78 mA at tt
+instead of 2.23 to 2.35 mA.
+
+PMOS tail and fold sinks out of saturation at ss_hot
+----------------------------------------------------
+
+At ss_hot and 0.6 V the PMOS tails had 75 mV across them against a Vdsat of 267 mV and carried
+half their current, and at 0.2 V the fold sinks had 0.225 V against 0.276 V. The tails are now
+80/0.5 um devices fed from a local mirror (two nbias units into a PMOS diode at 1:5), an
+eighth of the pbias unit's current density, with a Vdsat of 0.16 V. The two nbias units first
+sat with 0.64 to 0.92 V on their drains, against the 0.42 V of the bias cell's diode, and the
+tails carried 9 to 23% too much current. An NMOS cascode (MX), whose gate is a unit diode plus
+a diode at MX's density fed by one pbias unit, now holds their drains at a unit's Vgs, and the
+tails are within -4.7% and +4.3% of 0.5 mA over tt, ss_hot and ff_cold at -40 and 105 C
+(operating points at 0.2 V, schematic). The switch's gate comes from a replica (MRS, the
+switch at its full-current density, under a 6 kohm rppd), so the tails keep the resistor's
+drop of about 0.25 V at any common mode.
+
+The cascode bias resistor went from 10.4 to 12 kohm, which lifts the fold node by 80 mV, the
+sink degeneration went from 116 to 88 ohm, and the sinks were widened to 144 um to lower their
+Vdsat. The bench prints each margin (drain-source voltage over Vdsat at zero input). The
+smallest at ss_hot are 93 mV for the PMOS tail (1.0 V, 105 C) and 32 mV for the fold sink
+(0.2 V, 105 C).
+
+The sink degeneration is where the offset budget and the headroom meet. With 88 ohm and the
+other changes the largest offset of the 60 mismatch samples at tt is 3.8 mV (1.7 mV sigma at
+0.2 V and 1.6 mV at 1.0 V), against 4.7 mV in the first lane.
+
 Bench run time
 --------------
 
@@ -91,4 +177,6 @@ The first bench took 17 CPU seconds. Each dc analysis costs about a second for i
 operating point, so the separate offset, compression and gain sweeps were merged into one sweep
 at the bench common mode and two sweeps over common mode. The transient's largest step
 went from 25 ps to 50 ps (the opening moved by less than 0.01 mV) and the phase search from 25
-to 50 ps steps. A run now takes 9 to 11 CPU seconds.
+to 50 ps steps. A run now takes 9 to 11 CPU seconds. The two sweeps over common mode are now
+one nested sweep. On a shared machine, where the first lane's bench took 24 CPU seconds at
+ff_cold, -40 C and 0.6 V, the present one took 14.5 s in the same conditions.

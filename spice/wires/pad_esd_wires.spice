@@ -1,5 +1,7 @@
 * pad_esd estimated loads
 .subckt pad_esd_wires pad vss
-* 60 um square bond pad on TopMetal2 plus its escape route to the ESD pair, about 0.02 fF/um2
-cpad pad vss 80f
+* Bond pad (60 um square, TopMetal2 over TopMetal1), its escape route and the metal of the ESD
+* pair. The kit's bondpad model is empty, so this estimate is sized to bring pad and ESD to 200 fF
+* where the diodes are smallest (129 fF with 80 fF here, ff_cold at 0.6 V, pad_esd bench).
+cpad pad vss 152f
 .ends pad_esd_wires

@@ -1,0 +1,108 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from hipvue.spice import parse_figures, require, run
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "frontend.sp"
+DIVIDER = Path(__file__).parent / "cases" / "frontend_opening_divider.sp"
+
+# blocks of the bench that the divider deck carries word for word
+SHARED_BLOCKS = [
+    "* pad source",
+    "* pad drive",
+    "* compression: incremental gain at plus and minus 180 mV at the pad against the gain at zero",
+    "* PRBS through the chain",
+    "* opening at the best sampling phase",
+]
+SHARED_LINES = ["dc vdin -4.4 4.4 0.2", "let vpad = v(padp) - v(padn)", "let vout = v(ctp) - v(ctn)"]
+
+
+def block(text, label):
+    lines = text.splitlines()
+    start = lines.index(label)
+    found = []
+    for line in lines[start:]:
+        if not line.strip() or line.strip() == ".endc":
+            break
+        found.append(line)
+    return found
+
+
+def divider_deck(folder, edit=None):
+    # rppd is an r3_cmc device, which ngspice loads from the kit before the netlist
+    pdk = os.environ["PDK_ROOT"]
+    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
+    assert osdi.is_file(), f"{osdi} not found"
+    (folder / ".spiceinit").write_text(f"osdi '{osdi}'\nset num_threads=1\n")
+    text = DIVIDER.read_text().replace("$PDK_ROOT", pdk)
+    if edit:
+        text = edit(text)
+    deck = folder / "divider.sp"
+    deck.write_text(text)
+    return deck
+
+
+@pytest.mark.parametrize("label", SHARED_BLOCKS)
+def test_divider_carries_the_bench_block(label):
+    assert block(DIVIDER.read_text(), label) == block(BENCH.read_text(), label)
+
+
+@pytest.mark.parametrize("line", SHARED_LINES)
+def test_divider_carries_the_bench_line(line):
+    assert line in BENCH.read_text().splitlines()
+    assert line in DIVIDER.read_text().splitlines()
+
+
+def test_opening_on_a_divider_of_one_third(tmp_path):
+    figures = require(parse_figures(run(divider_deck(tmp_path))),
+                      ["pad_mvppd", "out_mvppd", "lin_ratio"])
+
+    # 100 mVppd at the pad whatever the termination, a third of it at the taps, no compression
+    assert figures["pad_mvppd"] == pytest.approx(100, abs=1)
+    assert figures["out_mvppd"] == pytest.approx(100 / 3, abs=0.5)
+    assert figures["lin_ratio"] == pytest.approx(1, abs=0.01)
+
+
+def test_opening_of_an_inverted_output_is_negative(tmp_path):
+    def swap(text):
+        return (text.replace("xr2 ap ctp", "xr2 ap ctx").replace("xr3 ctp mid", "xr3 ctx mid")
+                .replace("xr4 mid ctn", "xr4 mid ctp").replace("xr5 ctn an", "xr5 ctp an")
+                .replace("xr2 ap ctx", "xr2 ap ctn").replace("xr3 ctx mid", "xr3 ctn mid"))
+
+    figures = require(parse_figures(run(divider_deck(tmp_path, swap))), ["pad_mvppd", "out_mvppd"])
+    assert figures["pad_mvppd"] == pytest.approx(100, abs=1)
+    assert figures["out_mvppd"] == pytest.approx(-100 / 3, abs=0.5)
+
+
+def test_open_circuit_drive_is_not_taken_for_the_pad_swing(tmp_path):
+    # without the rescaling the sources would put 200 mVppd into the 100 ohm divider
+    def unscaled(text):
+        return text.replace("alter esrcp gain = $&drive", "").replace("alter esrcn gain = $&drive_neg", "")
+
+    text = DIVIDER.read_text()
+    assert "alter esrcp gain = $&drive" in text and "alter esrcn gain = $&drive_neg" in text
+    deck = divider_deck(tmp_path, lambda t: unscaled(t).replace(".param vcm=0.6 amp=0.1", ".param vcm=0.6 amp=0.2"))
+    figures = require(parse_figures(run(deck)), ["pad_mvppd"])
+    assert figures["pad_mvppd"] != pytest.approx(100, abs=5)
+
+
+def test_missing_sweep_fails(tmp_path):
+    deck = divider_deck(tmp_path, lambda text: text.replace("dc vdin -4.4 4.4 0.2", ""))
+    with pytest.raises(ValueError):
+        require(parse_figures(run(deck)), ["pad_mvppd", "out_mvppd"])
+
+
+def test_garbled_source_fails(tmp_path):
+    deck = divider_deck(tmp_path, lambda text: text.replace("+ 0.0000n 0 0.9000n 0", "+ 0.0000n 0 0.9000n zero"))
+    with pytest.raises(ValueError):
+        require(parse_figures(run(deck)), ["pad_mvppd", "out_mvppd"])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    deck = divider_deck(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ValueError, match="not on the PATH"):
+        run(deck)
