@@ -1,4 +1,4 @@
-deser bench: clk_buf and deser, PRBS7 slicer bits, reset release swept over two UI
+deser bench: clk_buf and deser, PRBS7 slicer bits, reset release stepped over two UI
 
 .include spice/deser.spice
 .include spice/wires/clk_buf_wires.spice
@@ -87,6 +87,9 @@ xdes d0 e0 d1 e1 ck0 ck180 rst data0 data1 data2 data3 data4 data5 data6 data7
 * logic clock input and route
 cl160 ck160 0 30f
 
+* looser tolerances with 30 ps steps, checked against 10 ps steps at the defaults
+.options reltol=3e-3 itl4=30 trtol=14
+
 .control
 set noaskquit
 * A plain let inside the loop lands in that run's plot and is gone after the next tran.
@@ -94,28 +97,32 @@ set noaskquit
 * only written by index; fixed scalars are kept as shell variables.
 compose pd values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
 compose pe values 0 1 0 0 0 0 1 0 0 1 1 1 0 0 1 0 1 1 0 1 0 0 0 1 0 0 0 1 1 0 0 1 1 0 1 0 1 0 1 0 0 0 0 0 0 0 1 1 1 1 1 1 0 1 1 1 1 1 0 0 1 1 1 1 0 1 0 1 1 1 0 0 0 0 1 1 0 1 1 1 0 1 0 0 1 1 0 0 0 1 0 1 0 1 1 0 0 0 0 0 1 0 1 1 1 1 0 0 0 1 1 1 0 1 1 0 1 1 0 0 1 0 0 1 0 1 0
-compose step values 0 1 2 3 4 5 6 7
-compose delay values 1.500e-10 1.000e-10 1.500e-10 2.500e-10 1.500e-10 1.000e-10 1.500e-10 2.500e-10
+compose step values 0 1 2
+compose delay values 1.000e-10 2.500e-10 1.000e-10
 let period = 1.562500e-09
 let nrun = length(step)
 let wrong = vector(nrun)
+let aligned = vector(nrun)
+let latency = vector(nrun)
 let got_d = vector(16)
 let got_e = vector(16)
 let run = vector(2)
-* setup, hold, latency, clk_buf current, deser current
-let result = vector(5)
+* setup, hold, clk_buf current, deser current
+let result = vector(4)
 let result[0] = 1
 let result[1] = 1
 
-* where ck0 rises
+* where ck0 rises, from the edges after 1 ns because the run starts from zero and
+* the buffers swing while the supply comes up
 save v(vdd) v(ck0) v(ck180)
-tran 10p 3n
+tran 10p 2.6n 0 10p uic
 let half = v(vdd)[0]/2
 set vh = "$&half"
-meas tran t0 when v(ck0)=$vh rise=1
-meas tran t180 when v(ck180)=$vh rise=1
-set tck0 = "$&t0"
-let skew_ps = (t180 - t0 - period/2)*1e12
+meas tran t0 when v(ck0)=$vh rise=1 td=1n
+meas tran t180 when v(ck180)=$vh rise=1 td=1n
+let first = t0 - period
+set tck0 = "$&first"
+let skew_ps = (t180 - first - period/2)*1e12
 set skew = "$&skew_ps"
 
 save v(ck0) v(d0) v(d1) v(ck160) v(xdes.ck320_0) v(xdes.ck320_1) i(vdd) i(vddck)
@@ -124,20 +131,22 @@ save v(ck0) v(d0) v(d1) v(ck160) v(xdes.ck320_0) v(xdes.ck320_1) i(vdd) i(vddck)
 
 while run[0] < nrun
   let ri = run[0]
-  let trel_r = $tck0 + 0.3n + step[ri]*period/8
+  let trel_r = $tck0 + 0.3n + step[ri]*period/3
   let tdat_r = $tck0 + delay[ri]
-  let tstop = trel_r + 26n
+  let tstop = trel_r + 25.1n
   alterparam trel = $&trel_r
   alterparam tdat = $&tdat_r
   reset
-  tran 10p $&tstop
+  tran 30p $&tstop 0 30p uic
   let ri = run[0]
+  let trel_r = $tck0 + 0.3n + step[ri]*period/3
 
   * The release is retimed within two ck0 cycles and ck160 first rises about
-  * 2.3 ns later. Its first two rising edges still carry stale bits, so the
-  * words are taken at rises 3 and 4.
-  meas tran tw3 when v(ck160)=$vh rise=3
-  meas tran tw4 when v(ck160)=$vh rise=4
+  * 6 ns later. Its first two rising edges still carry stale bits, so the
+  * words are taken at rises 3 and 4. Edges are counted from the release,
+  * because the dividers can swing while the supply comes up.
+  meas tran tw3 when v(ck160)=$vh rise=3 td=$&trel_r
+  meas tran tw4 when v(ck160)=$vh rise=4 td=$&trel_r
   let k = 0
   while k < 8
     meas tran dv find v(data$&k) at=$&tw3
@@ -170,15 +179,21 @@ while run[0] < nrun
     let s = s + 1
   end
   let wrong[ri] = best
+
+  * Latency from the ck0 edge that sampled data0's bit to the ck160 edge that presents it,
+  * and the alignment as the whole ck0 periods between them. A release that changes either
+  * has moved the word boundary.
+  let latency[ri] = tw3 - ($tck0 + floor(best_at/2)*period)
+  let aligned[ri] = 2*floor(latency[ri]/period + 0.5)
   let dly_ps = delay[ri]*1e12
-  let rel_ps = 300 + step[ri]*period/8*1e12
-  echo "run $&ri: release $&rel_ps ps after ck0, data delay $&dly_ps ps, data0 holds bit $&best_at, wrong $&best"
+  let rel_ps = 300 + step[ri]*period/3*1e12
+  let lat_ps = latency[ri]*1e12
+  echo "run $&ri: release $&rel_ps ps after ck0, data delay $&dly_ps ps, data0 holds bit $&best_at, latency $&lat_ps ps, wrong $&best"
   if ri = 0
-    let result[2] = tw3 - ($tck0 + floor(best_at/2)*period)
     meas tran ick avg i(vddck) from=$&tw3 to=$&tw4
     meas tran ides avg i(vdd) from=$&tw3 to=$&tw4
-    let result[3] = -ick
-    let result[4] = -ides
+    let result[2] = -ick
+    let result[3] = -ides
   end
 
   * demux A timing at both edges of each phase's divided clock, against the
@@ -187,8 +202,8 @@ while run[0] < nrun
     let ph = 0
     while ph < 2
       meas tran tx when v(d$&ph)=$vh cross=2
-      meas tran ter when v(xdes.ck320_$&ph)=$vh rise=3
-      meas tran tef when v(xdes.ck320_$&ph)=$vh fall=3
+      meas tran ter when v(xdes.ck320_$&ph)=$vh rise=3 td=$&trel_r
+      meas tran tef when v(xdes.ck320_$&ph)=$vh fall=3 td=$&trel_r
       let since_r = ter - tx - period*floor((ter - tx)/period)
       let since_f = tef - tx - period*floor((tef - tx)/period)
       let late = since_r
@@ -215,21 +230,29 @@ while run[0] < nrun
   let run[0] = run[0] + 1
 end
 
+* every run must hold the first run's alignment and latency
 let order_errors = 0
 let ri = 0
 while ri < nrun
   let order_errors = order_errors + wrong[ri]
+  if (aligned[ri] ne aligned[0]) or (abs(latency[ri] - latency[0]) gt period/4)
+    let order_errors = order_errors + 1
+  end
   let ri = ri + 1
 end
+let alignment_spread = vecmax(aligned) - vecmin(aligned)
+let latency_spread_ps = (vecmax(latency) - vecmin(latency))*1e12
 let setup_ps = result[0]*1e12
 let hold_ps = result[1]*1e12
-let latency_ns = result[2]*1e9
-let clk_buf_ma = result[3]*1e3
-let deser_ma = result[4]*1e3
+let latency_ns = latency[0]*1e9
+let clk_buf_ma = result[2]*1e3
+let deser_ma = result[3]*1e3
 echo "order_errors = $&order_errors"
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "latency_ns = $&latency_ns"
+echo "alignment_spread = $&alignment_spread"
+echo "latency_spread_ps = $&latency_spread_ps"
 echo "skew_ps = $skew"
 echo "clk_buf_ma = $&clk_buf_ma"
 echo "deser_ma = $&deser_ma"

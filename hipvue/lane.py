@@ -12,16 +12,22 @@ ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
 EDGE = 120e-12              # driver edge, 0 to 100%
 CLOCK_EDGE = 50e-12
-BITS = 150                  # PRBS7 sent; the run stops once WORDS words are out
 FIRST_BIT = 0.5e-9
 RESET_RELEASE = 1.0e-9
-EYE_SKIP = 12               # bits before the eye window: the cursor span of the model eye
-DESER_LATENCY = 11e-9       # from the sampling of a word's first bit to the ck160 edge that presents it
-START_BIT = 4               # first bit that a compared word may hold
-WORDS = 16                  # words compared, one more bit than a pattern period
+PREFIX_MIN = 12             # cursor span of the model eye
+MEMORY_SHARE = 0.05         # pulse tail left beyond the prefix, as a share of the main cursor
+TAIL_SEEN = 8               # UI of pulse record that must follow the prefix
+WORD_BITS = 8
+LATENCY_BOUND = 8 * 2 * UI  # sampling of a word's first bit to the ck160 edge that presents it, at most
 DRIVER_SIDE_MA = 4.0        # current-mode driver, 100 ohm back termination
 IREF_UA = 50.0
-STEP = 20e-12              # largest transient step; the error control takes smaller ones at edges
+STEP = 20e-12               # largest transient step of the block runs
+
+# The lane deck takes 60 ps steps with looser tolerances, checked against 5 ps steps at the
+# defaults (doc/failures/lane.rst). Its operating point goes straight to gmin stepping,
+# because the plain Newton start always fails on a floating DAC node.
+LANE_STEP = 60e-12
+LANE_OPTIONS = ".options reltol=3e-3 itl4=30 trtol=14 noopiter"
 
 CODE_PORTS = (
     [f"trim{i}" for i in range(5)] + [f"boost{i}" for i in range(3)] + ["squelch"]
@@ -158,6 +164,8 @@ def measure_ac(corner):
     lines += ["", "* Thevenin source, 50 ohm a side",
               f"vs_p src_p 0 dc {corner.vcm} ac 0.5", f"vs_n src_n 0 dc {corner.vcm} ac 0.5 180",
               "rs_p src_p pad_p 50", "rs_n src_n pad_n 50",
+              "", "* the DACs leave a node floating at code 0, so the plain Newton start always fails",
+              ".options noopiter",
               "", ".control", "set wr_singlescale", "set wr_vecnames"]
     for boost in range(8):
         for bit in range(3):
@@ -216,7 +224,7 @@ def measure_taps(corner, input_cm):
               "xsum in_p in_n squelch fo_p fo_n fs_p fs_n " + " ".join(ports) + " out_p out_n nbias vdd 0 dfe_summer",
               "xload_d out_p out_n ref ref 0 qd qdb vdd 0 slicer",
               "xload_e out_p out_n ref ref 0 qe qeb vdd 0 slicer",
-              "", ".control"]
+              "", ".options noopiter", "", ".control"]
     # a binary DAC: each bit alone, full scale as a check on superposition
     v = corner.vdd
     magnitudes = [1, 2, 4, 8, 16, 31]
@@ -283,19 +291,22 @@ def measure_pulse(corner, name, boost):
 
 def measure_clock_delay(corner):
     codes = default_codes()
+    first = 0.6e-9
     lines = preamble(corner, "* clock buffer delay")
-    lines += lane_instance(codes, corner) + running_clocks(corner, 1.0e-9)
+    lines += lane_instance(codes, corner) + running_clocks(corner, first)
     lines += [f"vrst rst 0 {corner.vdd}", "rs_p pad_p pad_n 100",
               f"vpad pad_n 0 {corner.vcm}",
-              "", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:.3g} {1.0e-9 + 4 * UI:.6g}",
+              "", "* Only the clock buffer matters here, so the run starts from zero and skips the",
+              "* operating point. The bias lines take about 100 ns to charge that way.",
+              LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP:.3g} {first + 2 * UI + 0.5e-9:.6g} 0 {STEP:.3g} uic",
               "wrdata clock.txt v(ckp_src) v(xlane.ck0) v(xlane.ck180)", ".endc"]
     run_deck(corner, "clock", lines, ["clock.txt"])
     data = spice.read_wrdata(corner.dir / "clock.txt")
     half = corner.vdd / 2
     source = measure.crossings(data["time"], data["v(ckp_src)"], half, "rise")
     arrival = measure.crossings(data["time"], data["v(xlane.ck0)"], half, "rise")
-    later = source[source > 1.0e-9 + 1.5 * UI]
+    later = source[source > first + 1.5 * UI]
     if not len(later):
         raise RuntimeError("no steady clock edge in the clock run")
     delays = arrival[arrival > later[0]] - later[0]
@@ -306,19 +317,62 @@ def measure_clock_delay(corner):
 
 # the whole lane
 
-def run_lane(corner, name, codes, phase, clock_delay):
-    bits = prbs.prbs7(BITS)
+def prefix_bits(k, c, share=MEMORY_SHARE, least=PREFIX_MIN):
+    """Bits of cyclic prefix after which the pulse tail sums to at most `share` of the main cursor.
+
+    A compared bit n then differs from its value in an endless pattern by at most that tail,
+    whatever the driver did before the first bit.
+    """
+    k = np.asarray(k)
+    c = np.asarray(c, dtype=float)
+    if k.ndim != 1 or k.shape != c.shape or not np.any(k == 0):
+        raise ValueError("prefix_bits: cursors need a main cursor and one value per index")
+    main = float(c[k == 0][0])
+    if main <= 0:
+        raise ValueError(f"prefix_bits: main cursor is {main:.4g} V, not positive")
+    # the record must run on past the prefix, or a tail that it cuts off would pass for none
+    for length in range(least, int(k.max()) - TAIL_SEEN + 1):
+        if np.sum(np.abs(c[k > length])) <= share * main:
+            return length
+    raise ValueError(f"prefix_bits: the pulse tail stays above {share:.0%} of the main cursor "
+                     f"until {TAIL_SEEN} UI before the end of the record ({int(k.max())} UI)")
+
+
+def pulse_tail(t, h, phase):
+    """Cursors from two before the main cursor to the end of the pulse record."""
+    post = int((t[-1] - phase) / UI)
+    return model.cursors(t, h, phase, post=post)
+
+
+def lane_stop(phase, prefix):
+    """End of the lane run: the last compared bit has reached the outputs."""
+    last_sample = FIRST_BIT + phase + (prefix + prbs.PERIOD - 1) * UI
+    return float(f"{last_sample + LATENCY_BOUND + UI / 2:.6g}")
+
+
+def idle_lead(points, start=FIRST_BIT, edge=EDGE):
+    """Driver at its idle level (no differential current) until the first bit."""
+    first = points[0][1]
+    return [(0.0, 0.0), (start - edge / 2, 0.0), (start + edge / 2, first)] + [
+        point for point in points[1:] if point[0] > start + edge / 2]
+
+
+def run_lane(corner, name, setup):
+    """The whole lane with the setup's codes, sampling phase, clock delay and prefix."""
+    codes, phase, prefix = setup["codes"], setup["phase"], setup["prefix"]
+    stop = lane_stop(phase, prefix)
+    nbits = int(np.ceil((stop - FIRST_BIT) / UI)) + 1
+    bits = prbs.cyclic_stream(prefix, max(nbits, prefix + prbs.PERIOD))
     first_sample = FIRST_BIT + phase
-    stop = float(f"{word_settle(phase) + WORDS * 8 * UI + 1e-9:.6g}")
     lines = preamble(corner, f"* Hipvue lane over the {name} channel", with_channel=name)
-    lines += lane_instance(codes, corner) + running_clocks(corner, first_sample - clock_delay)
+    lines += lane_instance(codes, corner) + running_clocks(corner, first_sample - setup["clock_delay"])
     lines += [f"vrst rst 0 pwl(0 {corner.vdd} {RESET_RELEASE:.6g} {corner.vdd} {RESET_RELEASE + 50e-12:.6g} 0)"]
-    lines += driver(corner, bit_waveform(bits, FIRST_BIT))
+    lines += driver(corner, idle_lead(bit_waveform(bits, FIRST_BIT)))
     lines += ["xch drv_p drv_n pad_p pad_n 0 channel_" + name,
               "", ".save v(xlane.xeq.s0_p) v(xlane.xeq.s0_n) v(xlane.xeq.s1_p) v(xlane.xeq.s1_n) v(xlane.ck0) v(xlane.ck180) i(vdd) "
               + " ".join(f"v({o})" for o in OUTPUTS),
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:.3g} {stop:.6g}",
+              LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {LANE_STEP:.3g} {stop:.6g} 0 {LANE_STEP:.3g}",
               "let s0 = v(xlane.xeq.s0_p) - v(xlane.xeq.s0_n)", "let s1 = v(xlane.xeq.s1_p) - v(xlane.xeq.s1_n)",
               "let ck0 = v(xlane.ck0)", "let ck180 = v(xlane.ck180)", "let supply = -i(vdd)",
               "wrdata lane.txt s0 s1 ck0 ck180 supply " + " ".join(f"v({o})" for o in OUTPUTS),
@@ -330,31 +384,55 @@ def run_lane(corner, name, codes, phase, clock_delay):
     return bits, data
 
 
-def word_settle(phase):
-    """Earliest ck160 edge whose word holds no bit before START_BIT."""
-    return FIRST_BIT + phase + START_BIT * UI + DESER_LATENCY
-
-
-def received_stream(data, vdd, settle, capture_delay=0.0):
+def received_words(data, vdd, settle=0.0):
+    """ck160 rising edges after `settle` and the word that each presents (1, 0, or -1 if undecided)."""
     t = data["time"]
     edges = measure.crossings(t, data["v(ck160)"], vdd / 2, "rise")
-    edges = edges[(edges > settle) & (edges + capture_delay < t[-1])]
+    edges = edges[edges > settle]
     if not len(edges):
         raise RuntimeError("no ck160 edge after the settling time")
-    words = []
-    for edge in edges + capture_delay:
-        for i in range(8):
-            level = measure.sample(t, data[f"v(data{i})"], [edge])[0] / vdd
-            words.append(1 if level > 0.9 else 0 if level < 0.1 else -1)
-    return np.array(words, dtype=int)
+    levels = np.array([measure.sample(t, data[f"v(data{i})"], edges) / vdd for i in range(WORD_BITS)]).T
+    words = np.where(levels > 0.9, 1, np.where(levels < 0.1, 0, -1))
+    return edges, words
+
+
+def received_stream(data, vdd, settle):
+    return received_words(data, vdd, settle)[1].reshape(-1)
+
+
+def compare_words(edges, words, sent, window, first_sample, bound=LATENCY_BOUND):
+    """Errors over the window of sent bits, at the one word alignment that the run shows.
+
+    Word w holds sent bits n0 + 8w .. n0 + 8w + 7. Every n0 whose latency (from the sampling
+    of the first word's first bit at first_sample + n0 UI to its ck160 edge) lies within
+    (0, bound] is tried, and the one with the fewest errors in the window is taken.
+    """
+    edges = np.asarray(edges, dtype=float)
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape != (len(edges), WORD_BITS):
+        raise ValueError(f"compare_words: {words.shape} word bits for {len(edges)} edges")
+    received = words.reshape(-1)
+    latest = int(np.floor((edges[0] - first_sample) / UI))
+    earliest = int(np.ceil((edges[0] - bound - first_sample) / UI))
+    best = None
+    for first_index in range(earliest, latest + 1):
+        result = measure.stream_errors(received, first_index, sent, window)
+        if best is None or result["errors"] < best["errors"]:
+            best = dict(result, first_index=first_index)
+    if best is None:
+        raise RuntimeError("compare_words: no word alignment fits the latency bound")
+    sampled = first_sample + (best["first_index"] + WORD_BITS * np.arange(len(edges))) * UI
+    best["latency"] = float(np.median(edges - sampled))
+    return best
 
 
 def summer_samples(data, vdd, phase):
-    """Sampling instants of both phases with the index of the bit that each decides."""
+    """Sampling instants of both phases with the index of the bit that each decides, from bit 0 on."""
     t = data["time"]
     traces = []
     for clock, summer, parity in (("ck0", "s0", 0), ("ck180", "s1", 1)):
         times = measure.crossings(t, data[clock], vdd / 2, "rise")
+        times = times[times > FIRST_BIT + phase - UI / 2]
         index = np.rint((times - FIRST_BIT - phase) / UI).astype(int)
         if np.any(index % 2 != parity):
             raise RuntimeError(f"{clock} edges do not fall on the bits of phase {parity}")
@@ -369,7 +447,12 @@ def agreement_pct(model_value, transistor_value):
 
 
 def characterise(corner, name):
-    """Block measurements at this corner and the codes, phase and pulse that the model takes."""
+    """Block measurements at this corner and what the lane run takes from the model.
+
+    The setup holds the codes, the sampling phase (from the first bit's launch at the driver to
+    its main cursor at the summer), the model's cursors (k, c) at that phase and the tap weights
+    that it subtracts for those codes, the prefix, the summer's linear range and the clock delay.
+    """
     responses, ctle_cm = measure_ac(corner)
     tables = measure_taps(corner, ctle_cm)
     boost, _, _ = choose_boost(name, responses, tables)
@@ -379,40 +462,49 @@ def characterise(corner, name):
     codes["boost"] = boost
     codes["tap1"] = signed_code(*choice["tap1"], 6)
     codes["tap2"] = signed_code(*choice["tap2"], 6)
-    return {"codes": codes, "tables": tables, "pulse": (t_pulse, h), "choice": choice,
-            "clock_delay": measure_clock_delay(corner)}
+    return {
+        "codes": codes,
+        "phase": choice["t_main"],
+        "cursors": model.cursors(t_pulse, h, choice["t_main"]),
+        "taps_v": (model.tap_weight(*choice["tap1"], tables["tap1"]),
+                   model.tap_weight(*choice["tap2"], tables["tap2"])),
+        "prefix": prefix_bits(*pulse_tail(t_pulse, h, choice["t_main"])),
+        "linear_v": tables["linear_v"],
+        "clock_delay": measure_clock_delay(corner),
+    }
 
 
 def evaluate(data, bits, setup, vdd):
-    """Figures of one lane run: bits at the demux outputs, eye at the summers, energy, model eye."""
-    choice, tables = setup["choice"], setup["tables"]
-    t_pulse, h = setup["pulse"]
-    phase = choice["t_main"]
+    """Figures of one lane run: bits at the demux outputs, eye at the summers, energy, model eye.
+
+    Every figure covers the same bits, one pattern period after the prefix.
+    """
+    phase, prefix = setup["phase"], setup["prefix"]
+    window = (prefix, prefix + prbs.PERIOD)
 
     # bits at the demux outputs
-    stream = received_stream(data, vdd, word_settle(phase))
-    result = measure.compare_prbs(stream, prbs.prbs7(prbs.PERIOD), 0)
+    edges, words = received_words(data, vdd)
+    result = compare_words(edges, words, bits, window, FIRST_BIT + phase)
 
-    # eye at the summer outputs over one pattern period
-    window = (EYE_SKIP, EYE_SKIP + prbs.PERIOD)
+    # eye at the summer outputs
     traces = []
     for summer, times, index in summer_samples(data, vdd, phase):
         keep = (index >= window[0]) & (index < window[1])
         traces.append((data["time"], data[summer], times[keep], bits[index[keep]]))
     if sum(len(trace[2]) for trace in traces) != prbs.PERIOD:
-        raise RuntimeError("the eye window does not hold one full pattern period")
+        raise RuntimeError("the sampling edges do not cover the compared bits")
     height = measure.eye_height(np.concatenate([measure.sample(t, v, s) for t, v, s, _ in traces]),
                                 np.concatenate([b for _, _, _, b in traces]))
     width = measure.eye_width_pooled(traces, UI)
 
-    # model eye over the same bits
-    tap1 = model.tap_weight(*choice["tap1"], tables["tap1"])
-    tap2 = model.tap_weight(*choice["tap2"], tables["tap2"])
-    k, c = model.cursors(t_pulse, h, phase)
-    history = bits[window[0] - int(k.max()):window[1] - int(k.min())]
+    # model eye over the same bits, whose history is the pattern itself
+    k, c = setup["cursors"]
+    tap1, tap2 = setup["taps_v"]
+    pattern = bits[prefix:prefix + prbs.PERIOD]
+    history = pattern[np.arange(-int(k.max()), prbs.PERIOD - int(k.min())) % prbs.PERIOD]
     model_eye = model.pattern_eye(k, c, history, tap1, tap2)
 
-    # energy over the same window
+    # energy over the same bits
     t_start = FIRST_BIT + phase + window[0] * UI
     t_stop = t_start + prbs.PERIOD * UI
     energy = measure.energy_pj_per_bit(data["time"], data["supply"], vdd, t_start, t_stop, prbs.PERIOD)
@@ -420,12 +512,14 @@ def evaluate(data, bits, setup, vdd):
     figures = {
         "errors": result["errors"],
         "bits": result["compared"],
+        "prefix_bits": prefix,
+        "deser_latency_ns": 1e9 * result["latency"],
         "eye_height_mv": 1e3 * height,
         "eye_width_ui": width,
         "energy_pj_bit": energy,
         "model_eye_mv": 1e3 * model_eye,
         "boost_code": setup["codes"]["boost"],
-        "summer_linear_mv": 1e3 * tables["linear_v"],
+        "summer_linear_mv": 1e3 * setup["linear_v"],
         "tap1_mv": 1e3 * tap1,
         "tap2_mv": 1e3 * tap2,
         "main_cursor_mv": 1e3 * float(c[k == 0][0]),
@@ -447,7 +541,7 @@ def main(argv):
     corner.dir.mkdir(parents=True, exist_ok=True)
 
     setup = characterise(corner, name)
-    bits, data = run_lane(corner, name, setup["codes"], setup["choice"]["t_main"], setup["clock_delay"])
+    bits, data = run_lane(corner, name, setup)
     figures = evaluate(data, bits, setup, corner.vdd)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -220,6 +220,37 @@ def compare_prbs(received, pattern, start):
     }
 
 
+def stream_errors(received, first_index, sent, window):
+    """Errors over the sent bits window[0] <= n < window[1], against received bits.
+
+    received[j] is the receiver's decision on sent bit first_index + j, or -1
+    where it was undecided. Bits outside the window are not compared. A bit of
+    the window that was not received, or was undecided, counts as an error.
+    """
+    received = np.asarray(received)
+    if received.ndim != 1:
+        raise ValueError("stream_errors: received must be one-dimensional")
+    if not np.all((received == 0) | (received == 1) | (received == -1)):
+        raise ValueError("stream_errors: received must hold only 0, 1 and -1")
+    sent = _bits(sent, "stream_errors: sent")
+    for name, value in (("first_index", first_index), ("window start", window[0]), ("window end", window[1])):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"stream_errors: {name} must be an integer, got {value!r}")
+    low, high = int(window[0]), int(window[1])
+    if not 0 <= low < high <= len(sent):
+        raise ValueError(f"stream_errors: window [{low}, {high}) does not lie within {len(sent)} sent bits")
+
+    index = np.arange(low, high)
+    position = index - int(first_index)
+    inside = (position >= 0) & (position < len(received))
+    got = np.full(len(index), -1, dtype=np.int8)
+    got[inside] = received[position[inside]]
+    decided = got >= 0
+    wrong = int(np.sum(decided & (got != sent[index])))
+    missing = int(np.sum(~decided))
+    return {"errors": wrong + missing, "compared": int(decided.sum()), "missing": missing}
+
+
 def energy_pj_per_bit(t, current_drawn, vdd, t_start, t_stop, nbits):
     """Supply energy per bit in pJ over [t_start, t_stop].
 

@@ -25,3 +25,17 @@ def prbs7(nbits, seed=0x7F):
         state = ((state << 1) | bit) & 0x7F
         bits[n] = bit
     return bits
+
+
+def cyclic_stream(prefix, nbits):
+    """PRBS7 led by the last `prefix` bits of its period, so the stream is periodic from bit 0.
+
+    Bit `prefix` is the first bit of the period, and stream[n] = pattern[(n - prefix) % 127].
+    """
+    for name, value in (("prefix", prefix), ("nbits", nbits)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise ValueError(f"cyclic_stream: {name} must be a non-negative integer, got {value!r}")
+    if nbits < prefix + PERIOD:
+        raise ValueError(f"cyclic_stream: {nbits} bits do not hold the prefix of {prefix} and one period")
+    pattern = prbs7(PERIOD)
+    return pattern[(np.arange(nbits) - prefix) % PERIOD]

@@ -7,7 +7,15 @@ import pytest
 from hipvue import channel
 from hipvue.channel import UI_S
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not found")
+
+
+@pytest.fixture(scope="session")
+def ngspice_on_path():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH, so the ladder cannot be checked")
+
+
+needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
 
 RISE_S = 10e-12
 PRE = 2

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hipvue import lane
+from hipvue import lane, prbs
 
 UI = lane.UI
 VDD = 1.2
@@ -117,3 +117,75 @@ def test_running_clocks_put_the_first_rise_where_asked():
     assert (rise - 3.0e-9) % (2 * UI) == pytest.approx(0, abs=1e-15) or \
         (3.0e-9 - rise) % (2 * UI) == pytest.approx(0, abs=1e-15)
     assert 0.2e-9 <= delay < 0.2e-9 + 2 * UI
+
+
+def presented_words(sent, first_index, latency, count, first_sample=3e-9):
+    edges = first_sample + (first_index + 8 * np.arange(count)) * UI + latency
+    words = np.array([sent[first_index + 8 * w:first_index + 8 * w + 8] for w in range(count)], dtype=int)
+    return edges, words
+
+
+def test_compare_words_counts_the_pattern_and_not_the_prefix():
+    sent = prbs.cyclic_stream(18, 170).astype(int)
+    edges, words = presented_words(sent, 3, 10.9e-9, 19)
+    flat = words.reshape(-1)
+    flat[10 - 3] ^= 1                   # sent bit 10, in the prefix
+    result = lane.compare_words(edges, flat.reshape(-1, 8), sent, (18, 145), 3e-9)
+    assert result["errors"] == 0 and result["compared"] == 127
+    assert result["first_index"] == 3
+    assert result["latency"] == pytest.approx(10.9e-9, abs=1e-15)
+    flat[60 - 3] ^= 1                   # sent bit 60, in the pattern
+    result = lane.compare_words(edges, flat.reshape(-1, 8), sent, (18, 145), 3e-9)
+    assert result["errors"] == 1 and result["first_index"] == 3
+
+
+def test_compare_words_takes_the_latency_of_the_run():
+    sent = prbs.cyclic_stream(18, 170).astype(int)
+    for latency in (6.2e-9, 11.6e-9):
+        edges, words = presented_words(sent, 2, latency, 19)
+        result = lane.compare_words(edges, words, sent, (18, 145), 3e-9)
+        assert result["errors"] == 0
+        assert result["latency"] == pytest.approx(latency, abs=1e-15)
+    # a word stream that ends early leaves the last bits missing, and they count
+    edges, words = presented_words(sent, 2, 11.6e-9, 16)
+    assert lane.compare_words(edges, words, sent, (18, 145), 3e-9)["errors"] == 145 - (2 + 128)
+    # a bound shorter than the real latency cannot find the alignment
+    edges, words = presented_words(sent, 2, 11.6e-9, 19)
+    assert lane.compare_words(edges, words, sent, (18, 145), 3e-9, bound=5e-9)["errors"] > 40
+
+
+def test_compare_words_refuses_ragged_words():
+    sent = prbs.cyclic_stream(18, 170).astype(int)
+    edges, words = presented_words(sent, 2, 8e-9, 19)
+    with pytest.raises(ValueError):
+        lane.compare_words(edges[:-1], words, sent, (18, 145), 3e-9)
+
+
+def test_prefix_covers_the_pulse_tail():
+    # main cursor 100 mV and a tail of 4 mV halving each UI: the tail beyond k sums to 4 * 2**(1-k) mV
+    k = np.arange(-2, 41)
+    c = np.where(k == 0, 0.1, np.where(k > 0, 0.004 * 0.5 ** (k - 1.0), 0.0))
+    assert lane.prefix_bits(k, c, share=0.03, least=1) == 2
+    assert lane.prefix_bits(k, c, share=0.05, least=1) == 1
+    assert lane.prefix_bits(k, c, share=0.001, least=1) == 7
+    assert lane.prefix_bits(k, c, share=0.05, least=12) == 12
+    # a slow tail that the record does not see die away
+    slow = np.where(k == 0, 0.1, np.where(k > 0, 0.004, 0.0))
+    with pytest.raises(ValueError):
+        lane.prefix_bits(k, slow, share=0.05)
+    with pytest.raises(ValueError):
+        lane.prefix_bits(k, -c)
+
+
+def test_driver_idles_until_the_first_bit():
+    points = lane.idle_lead(lane.bit_waveform([1, 1, 0, 1], start=1e-9, ui=UI, edge=100e-12), 1e-9, 100e-12)
+    assert points[:3] == [(0.0, 0.0), (1e-9 - 50e-12, 0.0), (1e-9 + 50e-12, 1.0)]
+    assert points[3] == (pytest.approx(1e-9 + 2 * UI - 50e-12), 1.0)
+    assert len(points) == 7
+
+
+def test_lane_stop_leaves_the_last_compared_bit_its_latency():
+    stop = lane.lane_stop(2e-9, 18)
+    last = lane.FIRST_BIT + 2e-9 + (18 + 126) * UI
+    assert stop - last >= lane.LATENCY_BOUND
+    assert lane.lane_stop(2e-9, 30) - stop == pytest.approx(12 * UI, rel=1e-5)

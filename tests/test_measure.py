@@ -3,6 +3,7 @@ import pytest
 
 from hipvue.measure import (
     compare_prbs,
+    stream_errors,
     crossings,
     energy_pj_per_bit,
     eye_height,
@@ -243,6 +244,48 @@ def test_inverted_stream_is_not_accepted():
 def test_compare_bad_input_raises(received, pattern, start):
     with pytest.raises(ValueError):
         compare_prbs(received, pattern, start)
+
+
+# errors over the compared window
+
+def test_errors_only_inside_the_window():
+    sent = prbs7(200).astype(int)
+    received = sent[5:].copy()          # received[j] is sent bit j + 5
+    received[[20 - 5, 40 - 5]] ^= 1     # sent bits 20 (before the window) and 40 (inside)
+    result = stream_errors(received, 5, sent, (30, 157))
+    assert result == {"errors": 1, "compared": 127, "missing": 0}
+    assert stream_errors(received, 5, sent, (10, 30))["errors"] == 1
+
+
+def test_window_bits_not_received_are_errors():
+    sent = prbs7(200).astype(int)
+    received = sent[40:100].copy()
+    received[3] = -1
+    # bits 30..39 come before the first received bit, 100..156 after the last
+    result = stream_errors(received, 40, sent, (30, 157))
+    assert result == {"errors": 68, "compared": 59, "missing": 68}
+
+
+def test_misaligned_stream_shows_errors():
+    sent = prbs7(200).astype(int)
+    result = stream_errors(sent[6:], 5, sent, (20, 147))
+    assert result["errors"] == 64
+
+
+@pytest.mark.parametrize(
+    "received, first, window",
+    [
+        (np.full(150, 2), 0, (0, 127)),
+        (np.zeros((2, 75), dtype=int), 0, (0, 127)),
+        (np.zeros(150, dtype=int), 0.5, (0, 127)),
+        (np.zeros(150, dtype=int), 0, (100, 90)),
+        (np.zeros(150, dtype=int), 0, (0, 201)),
+        (np.zeros(150, dtype=int), 0, (-1, 100)),
+    ],
+)
+def test_stream_errors_bad_input_raises(received, first, window):
+    with pytest.raises(ValueError):
+        stream_errors(received, first, prbs7(200), window)
 
 
 # energy

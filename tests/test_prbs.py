@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hipvue.prbs import PERIOD, prbs7
+from hipvue.prbs import PERIOD, cyclic_stream, prbs7
 
 
 def test_period_and_balance():
@@ -42,3 +42,20 @@ def test_all_ones_seed_by_hand():
 def test_bad_arguments_raise(nbits, seed):
     with pytest.raises(ValueError):
         prbs7(nbits, seed)
+
+
+def test_cyclic_stream_leads_with_the_end_of_the_period():
+    pattern = prbs7(PERIOD)
+    stream = cyclic_stream(18, 160)
+    assert len(stream) == 160
+    assert np.array_equal(stream[:18], pattern[-18:])
+    assert np.array_equal(stream[18:18 + PERIOD], pattern)
+    assert np.array_equal(stream[18 + PERIOD:], pattern[:160 - 18 - PERIOD])
+    # periodic from the first bit: every bit obeys the recurrence with its own history
+    assert np.array_equal(stream[7:], stream[1:-6] ^ stream[:-7])
+
+
+@pytest.mark.parametrize("prefix, nbits", [(-1, 200), (10, 136), (2.0, 200), (True, 200)])
+def test_cyclic_stream_rejects_bad_lengths(prefix, nbits):
+    with pytest.raises(ValueError):
+        cyclic_stream(prefix, nbits)

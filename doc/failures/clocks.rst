@@ -49,3 +49,49 @@ In the first version of the deser bench the loop counter and the running results
 repeated its first run forever. Arrays that must survive are now made before the first
 transient, in the constants plot, and are written by index only. Fixed scalars (the half supply,
 the first ck0 edge) are kept as shell variables.
+
+Each release judged on its own alignment
+----------------------------------------
+
+The deser bench searched the best word alignment for every reset release apart, so a release
+that left the words one ck0 period later than the others would still have passed with no wrong
+bit. The bench now also takes, for every release, the latency from the ck0 edge that sampled
+data0's bit to the ck160 edge that presents it, and the alignment as the whole ck0 periods in
+that latency. ``order_errors`` counts every release whose alignment differs from the first
+release's, or whose latency differs by more than a quarter period, beside the wrong bits, and
+the bench prints ``alignment_spread`` (bits) and ``latency_spread_ps``. At tt the three releases
+give 10.538 ns within 2 ps and one alignment.
+
+Deser bench too slow for CI
+---------------------------
+
+The deser bench took about 14 CPU minutes a corner against 3, with eight releases of 26 ns each
+at a 10 ps step. It now steps the release three times over two UI (300, 821 and 1342 ps after
+ck0), which still places one release inside the 690 to 1280 ps band that swapped the pairs
+before rst_sync, and alternates the data delay between 100 ps (hold) and 250 ps (setup). Each
+run starts from zero (``uic``), since no bias is involved and the clock buffer settles within
+the first clock edge, and runs with a 30 ps cap and ``reltol=3e-3 itl4=30 trtol=14``. Edges are
+counted from the release, because the dividers can swing while the supply comes up.
+
+Taking the words at the second and third ck160 edges would have saved little (225 s against
+232 s for four releases) and read a stale bit when the run started from the operating point, so
+the words stay at the third and fourth edges.
+
+Against the same three releases at a 10 ps step with the default tolerances, starting from the
+operating point (schematic, tt, back to back on the same netlists):
+
+======================  =============  ==============
+Figure                  10 ps run      bench settings
+======================  =============  ==============
+order_errors            0              0
+setup_ps                708.9          713.8
+hold_ps                 665.5          661.3
+latency_ns              10.533         10.538
+skew_ps                 -1.8           -2.0
+clk_buf_ma              0.400          0.405
+CPU time                341 s          167 s
+======================  =============  ==============
+
+The bench settings move setup and hold by 5 ps at most, against limits of 300 ps. A corner now
+takes 3.0 to 3.2 CPU minutes on a busy machine (181 s at ss_hot, 190 s at tt and ff_cold), at the
+limit of 3 minutes rather than safely inside it.

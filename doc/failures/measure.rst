@@ -22,3 +22,14 @@ would have been read as this run's. ``spice.run`` now removes the outputs it
 is told about before the run, requires them afterwards, and treats every
 ``Error`` line as fatal. A failed ``meas`` voids the run too, unless the
 measure is listed in ``may_fail``.
+
+Bits compared at the best cyclic shift
+--------------------------------------
+
+The lane first compared 127 received bits, starting at a fixed word, with every cyclic shift of
+the pattern and kept the best. Any window of a periodic stream matches some shift, so the count
+could not say which sent bits it had judged, and the window could hold bits whose history was
+the bench's start-up rather than the pattern. ``measure.stream_errors`` now takes the index of
+the first received bit and counts errors over a given window of sent bits only. A bit of the
+window that was never received or was undecided counts as an error, and bits outside it are not
+looked at. The lane finds that index from the run itself (``lane.compare_words``).
