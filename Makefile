@@ -29,6 +29,30 @@ lane-flex: netlists
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=0.2
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=1.0
 
+.PHONY: logic
+logic:
+	signoff sim signoff/lane.toml logic --corner tt
+
+# the model bench at tt, then its training trace and bathtub, and the logic bench's cases
+MODEL_TT := build/signoff/lane.sim.model/spec/model/tt
+
+.PHONY: model model-plots model-cases
+model: netlists
+	signoff sim signoff/lane.toml model --corner tt
+
+# signoff exits 1 on a missed row; the plots and cases are drawn all the same, and fail
+# only where the run left no results
+model-plots: netlists
+	-signoff sim signoff/lane.toml model --corner tt
+	$(PYTHON) -m hipvue.plots $(MODEL_TT) doc/training_cable_tt.png --kind training \
+	  --title "Codes during bring-up, 15 dB cable, tt, 0.6 V common mode. Model, from make model-plots (model bench at tt)"
+	$(PYTHON) -m hipvue.plots $(MODEL_TT) doc/bathtub_cable_tt.png --kind bathtub \
+	  --title "Bathtub of the statistical eye, 15 dB cable, tt, 0.6 V common mode. Model, from make model-plots (model bench at tt)"
+
+model-cases: netlists
+	-signoff sim signoff/lane.toml model --corner tt
+	$(PYTHON) -m hipvue.modelbench --write-cases $(MODEL_TT)
+
 # after `make lane`
 plots:
 	$(PYTHON) -m hipvue.plots build/signoff/lane.sim.lane_cable/spec/lane_cable/tt_vcm_0.2 doc/eye_cable_tt.png \
@@ -43,3 +67,31 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# Crossed corners, outside CI: each block's shortest bench where the specification's ranges
+# cross. The deser bench is the longest, so it gets its own signoff calls and starts first.
+# Each signoff call takes one core and make runs two of them, which keeps this target at two
+# ngspice runs. A crossing that misses still gets its table, and the target then fails.
+CROSSED_CORNERS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSED_BENCHES := pad_esd frontend ctle summer slicer
+CROSSED := build/signoff/crossed
+CROSSED_RUNS := $(CROSSED_CORNERS:%=$(CROSSED)/deser/%.exit) $(CROSSED_CORNERS:%=$(CROSSED)/blocks/%.exit)
+
+.PHONY: crossed crossed-runs
+
+crossed: netlists
+	rm -rf $(CROSSED)
+	$(MAKE) -j 2 crossed-runs
+	$(PYTHON) -m hipvue.crossed $(CROSSED) doc/crossed_corners.rst
+
+crossed-runs: $(CROSSED_RUNS)
+
+$(CROSSED)/deser/%.exit:
+	@mkdir -p $(@D)
+	signoff sim corners/crossed.toml deser --corner $* --samples 0 -j 1 \
+	  --out $(@D)/$* > $(@D)/$*.log 2>&1; echo $$? > $@
+
+$(CROSSED)/blocks/%.exit:
+	@mkdir -p $(@D)
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0 -j 1 \
+	  --out $(@D)/$* > $(@D)/$*.log 2>&1; echo $$? > $@
