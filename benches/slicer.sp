@@ -1,6 +1,8 @@
 Hipvue slicer: clock to output, offset, threshold DAC and trim DAC
 
-.param per=1.5625n tclk=0.4n rsource=1k csource=30f cm=0.85
+.param per=1.5625n tclk=0.4n rsource=1k csource=30f
+* the summer's common-mode loop holds its outputs at 0.712 of vdd
+.param cm={0.712*vdd}
 .param thr_code=0 thr_sign=0 dtrim_code=0 dtrim_sign=0
 .param swing_d=0.01 swing_e=0.2
 
@@ -119,9 +121,10 @@ let thr_step_mv = (thr_fs_mv-$thr_zero)/127
 let dtrim_step_mv = (dtrim_fs_mv-$dtrim_zero)/15
 let thr_cm_mv = 500*(v(refpe)+v(refne))
 let dtrim_cm_mv = 500*(v(refpd)+v(refnd))
+let signal_cm_mv = 1000*v(rp_base)
 let thr_dac_ua = -1e6*i(vdd)
 let dtrim_dac_ua = -1e6*i(vddt)
-print thr_fs_mv dtrim_fs_mv thr_step_mv dtrim_step_mv thr_cm_mv dtrim_cm_mv thr_dac_ua dtrim_dac_ua
+print thr_fs_mv dtrim_fs_mv thr_step_mv dtrim_step_mv thr_cm_mv dtrim_cm_mv signal_cm_mv thr_dac_ua dtrim_dac_ua
 set dtrim_fs = $&dtrim_fs_mv
 
 alterparam thr_sign=1

@@ -38,12 +38,12 @@ C {lab_pin.sym} 620 370 0 0 {name=l13 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 620 430 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 400 0 1 {name=l15 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 620 400 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M0 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M0 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 630 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 600 0 1 {name=l19 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 220 600 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {W: tail for four pair devices} 260 550 0 0 0.15 0.15 {}
+T {W: tail for four pair devices, wide so the tail node falls fast} 260 550 0 0 0.15 0.15 {}
 T {Summer output replica on the reference gates} -300 760 0 0 0.25 0.25 {}
 T {The signal gates are kicked down through the summer's 1 kohm load at every} -300 790 0 0 0.15 0.15 {}
 T {evaluation, so the reference gates get the same source, else the threshold gain rises} -300 810 0 0 0.15 0.15 {}
@@ -63,33 +63,33 @@ C {sg13g2_pr/cap_cmim.sym} 600 1060 0 0 {name=C2 model=cap_cmim w=4.5u l=4.5u m=
 C {lab_pin.sym} 600 1030 0 0 {name=l27 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 600 1090 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {Regenerative latch and reset} -300 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l29 sig_type=std_logic lab=om}
 C {lab_pin.sym} 20 230 0 0 {name=l30 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -20 200 0 1 {name=l31 sig_type=std_logic lab=op}
 C {lab_pin.sym} 20 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {wide NMOS, it sets the regeneration at ss_hot} 60 150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.2u: lower threshold than 0.13u, which sets the regeneration at ss cold} 60 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M6 l=0.2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l33 sig_type=std_logic lab=op}
 C {lab_pin.sym} 420 230 0 0 {name=l34 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 380 200 0 1 {name=l35 sig_type=std_logic lab=om}
 C {lab_pin.sym} 420 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M7 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M7 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l38 sig_type=std_logic lab=om}
 C {lab_pin.sym} -20 -100 0 1 {name=l39 sig_type=std_logic lab=op}
 C {lab_pin.sym} 20 -100 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M8 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M8 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -70 0 0 {name=l42 sig_type=std_logic lab=op}
 C {lab_pin.sym} 380 -100 0 1 {name=l43 sig_type=std_logic lab=om}
 C {lab_pin.sym} 420 -100 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 -100 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 -100 0 0 {name=M9 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -230 -130 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -230 -70 0 0 {name=l46 sig_type=std_logic lab=om}
 C {lab_pin.sym} -270 -100 0 1 {name=l47 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -230 -100 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -100 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -100 0 0 {name=M10 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 670 -130 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 670 -70 0 0 {name=l50 sig_type=std_logic lab=op}
 C {lab_pin.sym} 630 -100 0 1 {name=l51 sig_type=std_logic lab=clk}
@@ -125,44 +125,44 @@ C {lab_pin.sym} 1620 -210 0 0 {name=l73 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1620 -150 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -180 0 1 {name=l75 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1620 -180 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M17 l=0.13u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=l78 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1280 0 0 1 {name=l79 sig_type=std_logic lab=om}
 C {lab_pin.sym} 1320 0 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {q pulled up straight from om, the fast edge} 1360 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=M18 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=M18 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 90 0 0 {name=l81 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1320 150 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 120 0 1 {name=l83 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1320 120 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M19 l=0.13u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 30 0 0 {name=l86 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1580 0 0 1 {name=l87 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1620 0 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=M20 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 90 0 0 {name=l89 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1620 150 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 120 0 1 {name=l91 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1620 120 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=M21 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 350 0 0 {name=M21 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 320 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 380 0 0 {name=l94 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1280 350 0 1 {name=l95 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1320 350 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {keeper holds through reset} 1360 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 470 0 0 {name=M22 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper, holds through reset and yields fast} 1360 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 470 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 440 0 0 {name=l97 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1320 500 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 470 0 1 {name=l99 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1320 470 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 350 0 0 {name=M23 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 350 0 0 {name=M23 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 320 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 380 0 0 {name=l102 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1580 350 0 1 {name=l103 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1620 350 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 470 0 0 {name=M24 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 470 0 0 {name=M24 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 440 0 0 {name=l105 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1620 500 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 470 0 1 {name=l107 sig_type=std_logic lab=q}

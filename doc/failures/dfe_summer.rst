@@ -99,3 +99,77 @@ Offset full scale after the load changed
 The saturated dump pair and the wider bleed lower the output resistance a little, and the
 offset full scale fell to 36 mV at ss_hot. The DAC reference (MPDAC) is now 13.2 um, which
 gives 40.6 mV at ss_hot and a tap step of 4.8 to 5.8 mV over corners.
+
+Output common mode 0.767 V at ff_hot_low
+----------------------------------------
+
+At ff, 105 C and 1.14 V the output sat at 0.767 V with 0.85 V in and 0.753 V with 0.95 V in,
+below the 0.80 V that the slicers and the tap pairs of the other phase expect. The output is vdd
+less the load times the tail and dump currents less the bleed, so it follows vdd one to one. The
+supply range alone takes 120 mV of the 150 mV between 0.80 and 0.95 V, and the input common
+mode moves the output by about 25 mV more through the tails. At ff and 105 C the tail mirror
+also runs 13% high, because its pbias unit (MTREF) has 0.92 V across it against 0.56 V on the
+diode that sets pbias, and the loads carried 400 uA against 322 uA at tt. No fixed bias fits
+ff_hot_low (1.14 V) and ff_cold (1.26 V) at the same time. These figures come from the summer
+deck before the change, run at ff_hot_low and tt with the load and tail currents probed, on the
+schematic.
+
+The bleed gates are now driven by a common-mode loop. Two 80 kohm rppd resistors sense the
+output common mode, and a third resistor to vss scales it by 0.75, so that the error pair's
+gates sit near 0.6 V and its drains keep their headroom. A five-transistor amplifier (10/0.5 um
+pair on an nbias unit, 5/0.5 um PMOS mirror) compares it against 0.534 of vdd from an rppd
+divider and drives the bleed gates, with 1 pF of cap_cmim there as the dominant pole. The mirror
+runs at the bleed's current density, so that both sit at the same gate voltage and the loop
+has no systematic offset. The output then sits at 0.712 of vdd, which is within 5 mV of the
+slicer reference DACs at every corner. The DACs keep their own reference pair on the bleed's
+old diode (MPREF), so the tap and offset steps do not move with the loop.
+
+We checked the loop's stability only in transient. With the input common mode stepped from 0.80
+to 0.95 V and back, the bleed gate moved to its new level in about 3 ns without overshoot at
+ss_hot and ff_cold (the summer deck with a stepped input, schematic).
+
+A loop on the bleed costs linear range
+--------------------------------------
+
+With the common mode held, the bleed on the high output loses current near triode at the top
+of the swing, and the loop answers by opening both bleeds, so the low output rises too. The
+linear range with 0.95 V in fell from 227 mV to 191 mV at ss_hot. Without the loop the output
+common mode had sagged at large swings and left the bleed room. The bleed is now 0.25 um long
+instead of 0.5 um at the same width, which lowers its saturation voltage, and the range came
+back to 228 mV. A CM loop that steered a current sink on the dump node instead of the bleed was
+tried too. It leaves the differential path alone, but the sink had to span 0 to about 250 uA
+over the corners, and the amplifier's output could not cover that range at both ff_hot_low and
+ss_cold.
+
+The shorter bleed has a lower output resistance, so the gain falls by about 3% and the offset
+full scale fell to 39.7 mV at ss_hot. The DAC reference MPDAC is now 13.7 um.
+
+Results
+~~~~~~~
+
+Summer bench at each locked corner, schematic (``signoff sim signoff/lane.toml summer``):
+
+==============================  =========  =========  =========
+Figure                          tt         ss_hot     ff_cold
+==============================  =========  =========  =========
+output_cm_cm80 (V)              0.854      0.813      0.895
+output_cm_cm95 (V)              0.854      0.812      0.895
+linear_mv_cm80 (mV)             379        317        412
+linear_mv_cm95 (mV)             266        228        300
+tap1_settle_ps (ps)             261        280        253
+ofs_fs_mv (mV)                  43.1       40.7       44.9
+squelch_leak_pct_cm95 (%)       0.018      0.111      0.002
+supply_ma (mA)                  2.00       1.79       2.28
+==============================  =========  =========  =========
+
+The supply current at tt rose from 1.92 mA to 2.00 mA, the loop's 50 uA and the larger DAC
+reference included.
+
+At the crossings (``signoff sim corners/crossed.toml summer``, schematic) the output sits at
+0.810 to 0.811 V at ss_cold, 0.812 to 0.813 V at ff_hot_low, 0.814 V at ss_hot_bcs and 0.894 V
+at ff_cold_wcs, and tap 1 settles in 287, 236, 246 and 283 ps. Three figures there fall outside
+the limits that the locked corners hold, and no row of the crossings judges them yet: the
+offset full scale is 37.1 mV at ss_cold and 35.8 mV at ss_hot_bcs (the bcs loads are 18% lower),
+the linear range with 0.95 V in is 188 mV at ff_hot_low, and the squelch gain is 0.51% there
+with 0.80 V in (0.55% before the loop).
+

@@ -37,13 +37,17 @@ against the reference pair. Each slicer now feeds its reference pair through a c
 summer output (1 kohm of the same rppd and 30 fF), so both pairs are kicked alike. The threshold
 gain at tt came back to 0.98. It still depends on how well the copy matches the real summer node.
 
-Threshold gain 0.80 at ss_hot from the reference common mode
-------------------------------------------------------------
+Threshold gain 0.76 at ss_cold from the reference common mode
+--------------------------------------------------------------
 
-The DAC outputs sit at 0.708 of vdd, which is 808 mV at ss_hot, while the bench drives the
-signal at 850 mV. The reference pair then runs at lower overdrive than the signal pair, and the
-effective threshold falls to 0.80 of refp - refn. This is not fixed: it is a gain error that the
-adaptation absorbs, and the summer output common mode at each corner decides its size in the lane.
+The DAC outputs sit at 0.708 of vdd, which is 808 mV at 1.14 V, while the bench drove the signal
+at a fixed 850 mV and the summer output itself sat anywhere from 0.77 to 0.89 V over the corners
+and crossings. The reference pair then ran at a lower overdrive than the signal pair, and the
+effective threshold fell to 0.80 of refp - refn at ss_hot and 0.76 at ss_cold (a 48 mV
+threshold tripped at 36 mV). The summer now holds its output common mode at 0.712 of vdd with a
+feedback loop (see its design notes), so the DAC outputs sit within 5 mV of the signal at every
+corner, and the slicer bench drives the signal at that common mode. The threshold gain is 0.98 at
+tt, 0.98 at ss_hot and 0.97 at ff_cold (slicer bench, schematic).
 
 Decision history shifts the threshold by about 2.5 mV
 -----------------------------------------------------
@@ -92,3 +96,33 @@ ngspice stopped at the end of the timing run
 
 A transient to 8.6 ns or 8.7 ns ended with "Timestep too small" at its stop time, on the dtrim
 supply's branch. 9 ns runs through, so the timing run stops there.
+
+Clock to q 286 ps at ss_cold
+----------------------------
+
+At ss, -40 C and 1.14 V the data slicer took 286 ps from clock to q for a 10 mV input, against
+163 ps at tt. The decision itself was slow, not the SR latch. Both outputs fell together to
+about 0.58 V, where the latch PMOS only starts to conduct, and then sat there while the
+difference grew with a time constant of about 65 ps (29 ps at tt), so ``op`` took 160 ps to
+get from 0.57 to 0.2 V. At that level the cold thresholds leave the latch NMOS and PMOS both
+close to cut-off. Wider latch devices made it worse (305 ps with 12 um NMOS), because they
+load the outputs as much as they add gain, and so did raising the reference common mode to
+850 mV (289 ps). These figures come from the timing part of the slicer bench, run alone at
+ss_cold on the schematic.
+
+sg13_lv_nmos has a strong reverse short-channel effect. At ss_cold with 0.6 V on gate and
+drain, a 4/0.13 um device carries 34 uA, a 4/0.2 um device 64 uA and a 4/0.25 um device 91
+uA, while the PMOS barely changes with length. The latch NMOS (M5, M6) are now 6/0.2 um,
+which with 4 um latch PMOS took the time to 252 ps. The rest came from less drain area and a faster
+SR stage: the latch PMOS (M7, M8) are 4 um in four fingers, the output reset devices 2 um in
+two, the tail 28 um, the SR pull-ups (M17, M19) 7 um in four fingers, the pull-downs 4 um, and
+the keepers 0.3/0.5 um, so that they give way sooner. The input and reference pairs are
+unchanged, so the offset and the load on the summer stay as they were.
+
+The slicer now takes 131.5 ps at tt, 188.8 ps at ss_hot and 92.6 ps at ff_cold, and 117 uA at
+tt (109 uA before). The data-to-error offset is 11.8 mV sigma over 10 mismatch samples at tt,
+with differences of -16 to +27 mV (slicer bench, schematic). In the crossed-corner runs of the
+same bench (``signoff sim corners/crossed.toml slicer``, schematic) it takes 236 ps at ss_cold,
+101 ps at ff_hot_low, 189 ps at ss_hot_bcs and 92 ps at ff_cold_wcs, and the threshold gain is
+1.02, 0.94, 0.96 and 1.00.
+
