@@ -33,13 +33,18 @@ vhi hi 0 {vdd}
 xs0 outp outn 0 hi 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sum0p sum0n nbias vdds vss dfe_summer
 xs1 outp outn 0 0 hi 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sum1p sum1n nbias vdds vss dfe_summer
 
-* gains are differential; peak_db is the largest gain over the DC gain, and offset_mv is the
-* output offset referred to the input through the DC gain
+* gains are differential; peak_db is the largest gain over the DC gain, boost_db the gain at
+* 640 MHz over the DC gain, and offset_mv the output offset referred to the input through the
+* DC gain
 .control
-* tail current against its ratio, 27 times the reference
+* tails against 13.5 times their diode, and the tail current itself
 op
-let tail_error = 100 * (@n.xdut.xmtp.nsg13_lv_nmos[ids] / (27 * @iref[current]) - 1)
+let tail_error = 100 * (@n.xdut.xmtp.nsg13_lv_nmos[ids] / (13.5 * @n.xdut.xmnd.nsg13_lv_nmos[ids]) - 1)
 echo "tail_error_pct = $&tail_error"
+let tail_ma = 1000 * @n.xdut.xmtp.nsg13_lv_nmos[ids]
+echo "tail_ma = $&tail_ma"
+let vin = v(inp)
+echo "vin_cm = $&vin"
 setplot const
 
 let code = 0
@@ -67,10 +72,12 @@ while code < 8
   meas ac g640 find gain at=640e6
   meas ac gmax max gain
   let peak = 20 * log10(gmax / gdc)
+  let boost = 20 * log10(g640 / gdc)
   let offset = 1000 * $out_dm / gdc
   echo "gain_dc_b$&code = $&gdc"
   echo "gain_640_b$&code = $&g640"
   echo "peak_db_b$&code = $&peak"
+  echo "boost_db_b$&code = $&boost"
   echo "offset_mv_b$&code = $&offset"
   let code = code + 1
 end

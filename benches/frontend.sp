@@ -62,6 +62,7 @@ xs1w ctp ctn 0 hi 0 hi s1p s1n 0 dfe_summer_wires
 save all @n.xfe.xmtp1.nsg13_lv_pmos[vds] @n.xfe.xmtp1.nsg13_lv_pmos[vdss]
 + @n.xfe.xmk1.nsg13_lv_nmos[vds] @n.xfe.xmk1.nsg13_lv_nmos[vdss]
 + @n.xctle.xmtp.nsg13_lv_nmos[vds] @n.xctle.xmtp.nsg13_lv_nmos[vdss]
++ @n.xctle.xmtp.nsg13_lv_nmos[ids] @n.xctle.xmnd.nsg13_lv_nmos[ids]
 dc vdin -4.4 4.4 0.2
 let idd = -1000 * i(vddf)[22]
 echo "idd_frontend_ma = $&idd"
@@ -82,6 +83,12 @@ let margin = 1000 * (@n.xfe.xmk1.nsg13_lv_nmos[vds][22] - @n.xfe.xmk1.nsg13_lv_n
 echo "fold_sink_margin_mv = $&margin"
 let margin = 1000 * (@n.xctle.xmtp.nsg13_lv_nmos[vds][22] - @n.xctle.xmtp.nsg13_lv_nmos[vdss][22])
 echo "ctle_tail_margin_mv = $&margin"
+
+* ctle tails against 13.5 times their diode, and the ctle output common mode, at zero input
+let ratio = 100 * (@n.xctle.xmtp.nsg13_lv_nmos[ids][22] / (13.5 * @n.xctle.xmnd.nsg13_lv_nmos[ids][22]) - 1)
+echo "ctle_tail_error_pct = $&ratio"
+let ctle_cm = (v(ctp)[22] + v(ctn)[22]) / 2
+echo "ctle_out_cm = $&ctle_cm"
 
 * offset: the pad differential voltage that zeroes the ctle output
 meas dc pad_zero find vpad when vout=0

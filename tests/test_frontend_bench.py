@@ -8,6 +8,8 @@ from hipvue.spice import parse_figures, require, run
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "frontend.sp"
 DIVIDER = Path(__file__).parent / "cases" / "frontend_opening_divider.sp"
+CTLE_FIGURES = Path(__file__).parent / "cases" / "frontend_ctle_figures.sp"
+CTLE_BLOCK = "* ctle tails against 13.5 times their diode, and the ctle output common mode, at zero input"
 
 # blocks of the bench that the divider deck carries word for word
 SHARED_BLOCKS = [
@@ -106,3 +108,38 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ValueError, match="not on the PATH"):
         run(deck)
+
+
+def ctle_figures_deck(folder, edit=None):
+    pdk = os.environ["PDK_ROOT"]
+    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
+    assert osdi.is_file(), f"{osdi} not found"
+    (folder / ".spiceinit").write_text(f"osdi '{osdi}'\nset num_threads=1\n")
+    text = CTLE_FIGURES.read_text().replace("$PDK_ROOT", pdk)
+    if edit:
+        text = edit(text)
+    deck = folder / "ctle_figures.sp"
+    deck.write_text(text)
+    return deck
+
+
+def test_ctle_case_carries_the_bench_block():
+    assert block(CTLE_FIGURES.read_text(), CTLE_BLOCK) == block(BENCH.read_text(), CTLE_BLOCK)
+
+
+def test_ctle_tail_ratio_and_common_mode(tmp_path):
+    figures = require(parse_figures(run(ctle_figures_deck(tmp_path))), ["ctle_tail_error_pct", "ctle_out_cm"])
+    assert figures["ctle_tail_error_pct"] == pytest.approx(0, abs=0.5)
+    assert figures["ctle_out_cm"] == pytest.approx(0.85, abs=1e-6)
+
+
+def test_ctle_tails_at_twice_their_ratio(tmp_path):
+    deck = ctle_figures_deck(tmp_path, lambda text: text.replace("ng=2 m=27", "ng=2 m=54"))
+    figures = require(parse_figures(run(deck)), ["ctle_tail_error_pct"])
+    assert figures["ctle_tail_error_pct"] == pytest.approx(100, abs=1)
+
+
+def test_ctle_figures_without_the_diode_fail(tmp_path):
+    deck = ctle_figures_deck(tmp_path, lambda text: text.replace("xmnd nd nd 0 0", "* xmnd nd nd 0 0"))
+    with pytest.raises(ValueError):
+        require(parse_figures(run(deck)), ["ctle_tail_error_pct", "ctle_out_cm"])

@@ -16,7 +16,7 @@ C {iopin.sym} -700 -380 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -700 -340 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=RLP
 w=20e-6
-l=18.2e-6
+l=19.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -27,7 +27,7 @@ C {lab_pin.sym} 0 -730 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -670 0 1 {name=l12 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RLN
 w=20e-6
-l=18.2e-6
+l=19.3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -36,7 +36,6 @@ m=1
 }
 C {lab_pin.sym} 200 -730 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -670 0 1 {name=l14 sig_type=std_logic lab=outp}
-T {RL 240 ohm, 20/18.2 um: 1.35 mA puts outp/outn at 0.875 V, the centre of 0.80 to 0.95 V over the corners; the area holds load mismatch to 0.1%} 300 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -500 0 0 {name=M1
 l=0.2u
 w=80u
@@ -61,7 +60,6 @@ C {lab_pin.sym} 150 -530 0 1 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 110 -500 0 0 {name=l20 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 150 -470 0 1 {name=l21 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 150 -500 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {pair 80/0.2 um, 8 fingers: gm 15 mS at 1.4 mA, 1.9 mV of the offset sigma} 280 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -300 0 0 {name=MTP
 l=1u
 w=20u
@@ -114,13 +112,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -800 -300 0 0 {name=MPM
 l=1u
 w=40u
 ng=4
-m=4
+m=3
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -780 -330 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -820 -300 0 0 {name=l40 sig_type=std_logic lab=pref}
-C {lab_pin.sym} -780 -270 0 1 {name=l41 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} -780 -270 0 1 {name=l41 sig_type=std_logic lab=top}
 C {lab_pin.sym} -780 -300 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=MND
 l=1u
@@ -130,10 +128,10 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -780 -180 0 1 {name=l43 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} -820 -150 0 0 {name=l44 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} -780 -120 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -780 -150 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -780 -180 0 1 {name=l301 sig_type=std_logic lab=xd}
+C {lab_pin.sym} -820 -150 0 0 {name=l302 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} -780 -120 0 1 {name=l303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -780 -150 0 1 {name=l304 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -600 -150 0 0 {name=CNT
 model=cap_cmim
 w=25.82e-6
@@ -143,8 +141,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} -600 -180 0 1 {name=l47 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} -600 -120 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {two bias units and a 1:1 PMOS mirror feed the 20/1 um diode (100 uA); the PMOS pair is wide so that pref leaves room for MX} -1000 -400 0 0 0.2 0.2 {}
-T {tails 27 x 20/1 um a side: 1.4 mA; twice the unit's W/L at eight times its area, for a 0.19 V Vdsat at ss_hot and a small tail share of the boost-7 offset} 280 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -500 0 0 {name=RSF
 w=2e-6
 l=3.69e-6
@@ -156,256 +152,6 @@ m=1
 }
 C {lab_pin.sym} 1300 -530 0 1 {name=l49 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1300 -470 0 1 {name=l50 sig_type=std_logic lab=sn}
-T {Rs at boost 7: 514 ohm, 10 dB from DC to the 640 MHz peak} 1360 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 -500 0 0 {name=CSF
-model=cap_cmim
-w=44.72e-6
-l=44.72e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1550 -530 0 1 {name=l51 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1550 -470 0 1 {name=l52 sig_type=std_logic lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 1800 -500 0 0 {name=CSL
-model=cap_cmim
-w=31.62e-6
-l=31.62e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1800 -530 0 1 {name=l53 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1800 -470 0 1 {name=l54 sig_type=std_logic lab=ncs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -350 0 0 {name=MCS
-l=0.13u
-w=40u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1800 -380 0 1 {name=l55 sig_type=std_logic lab=ncs}
-C {lab_pin.sym} 1760 -350 0 0 {name=l56 sig_type=std_logic lab=en4}
-C {lab_pin.sym} 1800 -320 0 1 {name=l57 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1800 -350 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {Cs 3 pF fixed; 1.5 pF more below code 4 keeps the zero under 640 MHz while Rs is small} 1550 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -500 0 0 {name=MS1
-l=0.13u
-w=100u
-ng=25
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 -530 0 1 {name=l59 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2060 -500 0 0 {name=l60 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 2100 -470 0 1 {name=l61 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 2100 -500 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2300 -600 0 0 {name=RD2A
-w=4e-6
-l=2.01e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2300 -630 0 1 {name=l63 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2300 -570 0 1 {name=l64 sig_type=std_logic lab=leg2a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -500 0 0 {name=MS2
-l=0.13u
-w=64u
-ng=16
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2300 -530 0 1 {name=l65 sig_type=std_logic lab=leg2a}
-C {lab_pin.sym} 2260 -500 0 0 {name=l66 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 2300 -470 0 1 {name=l67 sig_type=std_logic lab=leg2b}
-C {lab_pin.sym} 2300 -500 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2300 -400 0 0 {name=RD2B
-w=4e-6
-l=2.01e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2300 -430 0 1 {name=l69 sig_type=std_logic lab=leg2b}
-C {lab_pin.sym} 2300 -370 0 1 {name=l70 sig_type=std_logic lab=sn}
-C {sg13g2_pr/rppd.sym} 2500 -600 0 0 {name=RD3A
-w=2e-6
-l=1.42e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2500 -630 0 1 {name=l71 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2500 -570 0 1 {name=l72 sig_type=std_logic lab=leg3a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -500 0 0 {name=MS3
-l=0.13u
-w=36u
-ng=9
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2500 -530 0 1 {name=l73 sig_type=std_logic lab=leg3a}
-C {lab_pin.sym} 2460 -500 0 0 {name=l74 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 2500 -470 0 1 {name=l75 sig_type=std_logic lab=leg3b}
-C {lab_pin.sym} 2500 -500 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2500 -400 0 0 {name=RD3B
-w=2e-6
-l=1.42e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2500 -430 0 1 {name=l77 sig_type=std_logic lab=leg3b}
-C {lab_pin.sym} 2500 -370 0 1 {name=l78 sig_type=std_logic lab=sn}
-C {sg13g2_pr/rppd.sym} 2700 -600 0 0 {name=RD4A
-w=2e-6
-l=1.61e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2700 -630 0 1 {name=l79 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2700 -570 0 1 {name=l80 sig_type=std_logic lab=leg4a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -500 0 0 {name=MS4
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2700 -530 0 1 {name=l81 sig_type=std_logic lab=leg4a}
-C {lab_pin.sym} 2660 -500 0 0 {name=l82 sig_type=std_logic lab=en4}
-C {lab_pin.sym} 2700 -470 0 1 {name=l83 sig_type=std_logic lab=leg4b}
-C {lab_pin.sym} 2700 -500 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2700 -400 0 0 {name=RD4B
-w=2e-6
-l=1.61e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2700 -430 0 1 {name=l85 sig_type=std_logic lab=leg4b}
-C {lab_pin.sym} 2700 -370 0 1 {name=l86 sig_type=std_logic lab=sn}
-C {sg13g2_pr/rppd.sym} 2900 -600 0 0 {name=RD5A
-w=1e-6
-l=1.77e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2900 -630 0 1 {name=l87 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 2900 -570 0 1 {name=l88 sig_type=std_logic lab=leg5a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -500 0 0 {name=MS5
-l=0.13u
-w=16u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2900 -530 0 1 {name=l89 sig_type=std_logic lab=leg5a}
-C {lab_pin.sym} 2860 -500 0 0 {name=l90 sig_type=std_logic lab=en5}
-C {lab_pin.sym} 2900 -470 0 1 {name=l91 sig_type=std_logic lab=leg5b}
-C {lab_pin.sym} 2900 -500 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2900 -400 0 0 {name=RD5B
-w=1e-6
-l=1.77e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2900 -430 0 1 {name=l93 sig_type=std_logic lab=leg5b}
-C {lab_pin.sym} 2900 -370 0 1 {name=l94 sig_type=std_logic lab=sn}
-C {sg13g2_pr/rppd.sym} 3100 -600 0 0 {name=RD6A
-w=1e-6
-l=2.41e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 3100 -630 0 1 {name=l95 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 3100 -570 0 1 {name=l96 sig_type=std_logic lab=leg6a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -500 0 0 {name=MS6
-l=0.13u
-w=12u
-ng=3
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3100 -530 0 1 {name=l97 sig_type=std_logic lab=leg6a}
-C {lab_pin.sym} 3060 -500 0 0 {name=l98 sig_type=std_logic lab=en6}
-C {lab_pin.sym} 3100 -470 0 1 {name=l99 sig_type=std_logic lab=leg6b}
-C {lab_pin.sym} 3100 -500 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3100 -400 0 0 {name=RD6B
-w=1e-6
-l=2.41e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 3100 -430 0 1 {name=l101 sig_type=std_logic lab=leg6b}
-C {lab_pin.sym} 3100 -370 0 1 {name=l102 sig_type=std_logic lab=sn}
-C {sg13g2_pr/rppd.sym} 3300 -600 0 0 {name=RD7A
-w=1e-6
-l=3.14e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 3300 -630 0 1 {name=l103 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 3300 -570 0 1 {name=l104 sig_type=std_logic lab=leg7a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -500 0 0 {name=MS7
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3300 -530 0 1 {name=l105 sig_type=std_logic lab=leg7a}
-C {lab_pin.sym} 3260 -500 0 0 {name=l106 sig_type=std_logic lab=en7}
-C {lab_pin.sym} 3300 -470 0 1 {name=l107 sig_type=std_logic lab=leg7b}
-C {lab_pin.sym} 3300 -500 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3300 -400 0 0 {name=RD7B
-w=1e-6
-l=3.14e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 3300 -430 0 1 {name=l109 sig_type=std_logic lab=leg7b}
-C {lab_pin.sym} 3300 -370 0 1 {name=l110 sig_type=std_logic lab=sn}
-T {leg j is on below code j and sets Rs for steps of about 1.45 dB; each switch sits at its leg centre and is sized to about 10% of the leg} 2100 -700 0 0 0.2 0.2 {}
-T {boost thermometer decoder, en_j = code below j; static CMOS, minimum size} 0 -100 0 0 0.2 0.2 {}
 T {en1 nor3} -250 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1A
 l=0.13u
@@ -871,3 +617,556 @@ C {lab_pin.sym} -1380 -330 0 1 {name=l259 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1420 -300 0 0 {name=l260 sig_type=std_logic lab=pref}
 C {lab_pin.sym} -1380 -270 0 1 {name=l261 sig_type=std_logic lab=cby}
 C {lab_pin.sym} -1380 -300 0 1 {name=l262 sig_type=std_logic lab=vdd}
+T {RL 254 ohm, 20/19.3 um: 1.27 mA at tt puts outp/outn at 0.876 V; the area holds load mismatch to 0.1%} 300 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RSH
+w=2e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 -730 0 1 {name=l305 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 400 -670 0 1 {name=l306 sig_type=std_logic lab=outn}
+T {RSH about 1 kohm across the outputs cuts the gain by 1.46 at every frequency without moving the common mode} 450 -660 0 0 0.2 0.2 {}
+T {pair 80/0.2 um, 8 fingers: 1.9 mV of the offset sigma} 280 -540 0 0 0.2 0.2 {}
+T {tails 27 x 20/1 um a side, 13.5 times the diode; 0.19 V Vdsat at ss_hot} 280 -340 0 0 0.2 0.2 {}
+T {Rs 514 ohm fixed: DC gain 0.50 at every code (tt)} 1360 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MNC
+l=0.2u
+w=12u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -580 -330 0 1 {name=l307 sig_type=std_logic lab=top}
+C {lab_pin.sym} -620 -300 0 0 {name=l308 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} -580 -270 0 1 {name=l309 sig_type=std_logic lab=xd}
+C {lab_pin.sym} -580 -300 0 1 {name=l310 sig_type=std_logic lab=vss}
+T {MNC replicates the pair at the diode's current, so MND's drain sits at the tails' drain (sp) at every corner} -700 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=RAP
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -400 -330 0 1 {name=l311 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -400 -270 0 1 {name=l312 sig_type=std_logic lab=vrep}
+C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RAN
+w=0.5e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -300 -330 0 1 {name=l313 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -300 -270 0 1 {name=l314 sig_type=std_logic lab=vrep}
+C {sg13g2_pr/rppd.sym} -600 -50 0 0 {name=RG
+w=0.5e-6
+l=23e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -600 -80 0 1 {name=l315 sig_type=std_logic lab=top}
+C {lab_pin.sym} -600 -20 0 1 {name=l316 sig_type=std_logic lab=ntail}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 0 0 0 {name=MNB
+l=0.5u
+w=2.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -480 -30 0 1 {name=l317 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} -520 0 0 0 {name=l318 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -480 30 0 1 {name=l319 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 0 0 1 {name=l320 sig_type=std_logic lab=vss}
+T {RG and a half unit (MNB, 25 uA) hold ntail 0.15 V below top, which leaves MNC room at ff, 105 C} -700 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1200 -300 0 0 {name=RV
+w=1e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -1200 -330 0 1 {name=l321 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1200 -270 0 1 {name=l322 sig_type=std_logic lab=top}
+T {RV adds a share that follows vdd, about 45 uA at tt, so the output common mode moves by about 0.6 of the supply step} -1300 -420 0 0 0.2 0.2 {}
+T {Cs legs: leg j is on from code j up; each leg is two halves from sp and sn, switched to the other side} 1800 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -600 0 0 {name=C1A
+model=cap_cmim
+w=7.77e-6
+l=7.77e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 -630 0 1 {name=l323 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1800 -570 0 1 {name=l324 sig_type=std_logic lab=leg1a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -500 0 0 {name=MS1A
+l=0.13u
+w=12u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 -530 0 1 {name=l325 sig_type=std_logic lab=leg1a}
+C {lab_pin.sym} 1760 -500 0 0 {name=l326 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 1800 -470 0 1 {name=l327 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1800 -500 0 1 {name=l328 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 -600 0 0 {name=C1B
+model=cap_cmim
+w=7.77e-6
+l=7.77e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 -630 0 1 {name=l329 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2000 -570 0 1 {name=l330 sig_type=std_logic lab=leg1b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -500 0 0 {name=MS1B
+l=0.13u
+w=12u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 -530 0 1 {name=l331 sig_type=std_logic lab=leg1b}
+C {lab_pin.sym} 1960 -500 0 0 {name=l332 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 2000 -470 0 1 {name=l333 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2000 -500 0 1 {name=l334 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2200 -600 0 0 {name=C2A
+model=cap_cmim
+w=7.66e-6
+l=7.66e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2200 -630 0 1 {name=l335 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2200 -570 0 1 {name=l336 sig_type=std_logic lab=leg2a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -500 0 0 {name=MS2A
+l=0.13u
+w=12u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2200 -530 0 1 {name=l337 sig_type=std_logic lab=leg2a}
+C {lab_pin.sym} 2160 -500 0 0 {name=l338 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 2200 -470 0 1 {name=l339 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2200 -500 0 1 {name=l340 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 -600 0 0 {name=C2B
+model=cap_cmim
+w=7.66e-6
+l=7.66e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 -630 0 1 {name=l341 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2400 -570 0 1 {name=l342 sig_type=std_logic lab=leg2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -500 0 0 {name=MS2B
+l=0.13u
+w=12u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 -530 0 1 {name=l343 sig_type=std_logic lab=leg2b}
+C {lab_pin.sym} 2360 -500 0 0 {name=l344 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 2400 -470 0 1 {name=l345 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2400 -500 0 1 {name=l346 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 -600 0 0 {name=C3A
+model=cap_cmim
+w=8.04e-6
+l=8.04e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2600 -630 0 1 {name=l347 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2600 -570 0 1 {name=l348 sig_type=std_logic lab=leg3a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -500 0 0 {name=MS3A
+l=0.13u
+w=12u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2600 -530 0 1 {name=l349 sig_type=std_logic lab=leg3a}
+C {lab_pin.sym} 2560 -500 0 0 {name=l350 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 2600 -470 0 1 {name=l351 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2600 -500 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=C3B
+model=cap_cmim
+w=8.04e-6
+l=8.04e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2800 -630 0 1 {name=l353 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2800 -570 0 1 {name=l354 sig_type=std_logic lab=leg3b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -500 0 0 {name=MS3B
+l=0.13u
+w=12u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2800 -530 0 1 {name=l355 sig_type=std_logic lab=leg3b}
+C {lab_pin.sym} 2760 -500 0 0 {name=l356 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 2800 -470 0 1 {name=l357 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2800 -500 0 1 {name=l358 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3000 -600 0 0 {name=C4A
+model=cap_cmim
+w=8.79e-6
+l=8.79e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3000 -630 0 1 {name=l359 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 3000 -570 0 1 {name=l360 sig_type=std_logic lab=leg4a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 -500 0 0 {name=MS4A
+l=0.13u
+w=14u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3000 -530 0 1 {name=l361 sig_type=std_logic lab=leg4a}
+C {lab_pin.sym} 2960 -500 0 0 {name=l362 sig_type=std_logic lab=on4}
+C {lab_pin.sym} 3000 -470 0 1 {name=l363 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 3000 -500 0 1 {name=l364 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3200 -600 0 0 {name=C4B
+model=cap_cmim
+w=8.79e-6
+l=8.79e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3200 -630 0 1 {name=l365 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 3200 -570 0 1 {name=l366 sig_type=std_logic lab=leg4b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -500 0 0 {name=MS4B
+l=0.13u
+w=14u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3200 -530 0 1 {name=l367 sig_type=std_logic lab=leg4b}
+C {lab_pin.sym} 3160 -500 0 0 {name=l368 sig_type=std_logic lab=on4}
+C {lab_pin.sym} 3200 -470 0 1 {name=l369 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 3200 -500 0 1 {name=l370 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3400 -600 0 0 {name=C5A
+model=cap_cmim
+w=10.07e-6
+l=10.07e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3400 -630 0 1 {name=l371 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 3400 -570 0 1 {name=l372 sig_type=std_logic lab=leg5a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3380 -500 0 0 {name=MS5A
+l=0.13u
+w=18u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3400 -530 0 1 {name=l373 sig_type=std_logic lab=leg5a}
+C {lab_pin.sym} 3360 -500 0 0 {name=l374 sig_type=std_logic lab=on5}
+C {lab_pin.sym} 3400 -470 0 1 {name=l375 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 3400 -500 0 1 {name=l376 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3600 -600 0 0 {name=C5B
+model=cap_cmim
+w=10.07e-6
+l=10.07e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 -630 0 1 {name=l377 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 3600 -570 0 1 {name=l378 sig_type=std_logic lab=leg5b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -500 0 0 {name=MS5B
+l=0.13u
+w=18u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 -530 0 1 {name=l379 sig_type=std_logic lab=leg5b}
+C {lab_pin.sym} 3560 -500 0 0 {name=l380 sig_type=std_logic lab=on5}
+C {lab_pin.sym} 3600 -470 0 1 {name=l381 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 3600 -500 0 1 {name=l382 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3800 -600 0 0 {name=C6A
+model=cap_cmim
+w=12.25e-6
+l=12.25e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3800 -630 0 1 {name=l383 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 3800 -570 0 1 {name=l384 sig_type=std_logic lab=leg6a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 -500 0 0 {name=MS6A
+l=0.13u
+w=28u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3800 -530 0 1 {name=l385 sig_type=std_logic lab=leg6a}
+C {lab_pin.sym} 3760 -500 0 0 {name=l386 sig_type=std_logic lab=on6}
+C {lab_pin.sym} 3800 -470 0 1 {name=l387 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 3800 -500 0 1 {name=l388 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4000 -600 0 0 {name=C6B
+model=cap_cmim
+w=12.25e-6
+l=12.25e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4000 -630 0 1 {name=l389 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 4000 -570 0 1 {name=l390 sig_type=std_logic lab=leg6b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3980 -500 0 0 {name=MS6B
+l=0.13u
+w=28u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4000 -530 0 1 {name=l391 sig_type=std_logic lab=leg6b}
+C {lab_pin.sym} 3960 -500 0 0 {name=l392 sig_type=std_logic lab=on6}
+C {lab_pin.sym} 4000 -470 0 1 {name=l393 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 4000 -500 0 1 {name=l394 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4200 -600 0 0 {name=C7A
+model=cap_cmim
+w=17.25e-6
+l=17.25e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4200 -630 0 1 {name=l395 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 4200 -570 0 1 {name=l396 sig_type=std_logic lab=leg7a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 -500 0 0 {name=MS7A
+l=0.13u
+w=54u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4200 -530 0 1 {name=l397 sig_type=std_logic lab=leg7a}
+C {lab_pin.sym} 4160 -500 0 0 {name=l398 sig_type=std_logic lab=on7}
+C {lab_pin.sym} 4200 -470 0 1 {name=l399 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 4200 -500 0 1 {name=l400 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4400 -600 0 0 {name=C7B
+model=cap_cmim
+w=17.25e-6
+l=17.25e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 4400 -630 0 1 {name=l401 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 4400 -570 0 1 {name=l402 sig_type=std_logic lab=leg7b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 -500 0 0 {name=MS7B
+l=0.13u
+w=54u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4400 -530 0 1 {name=l403 sig_type=std_logic lab=leg7b}
+C {lab_pin.sym} 4360 -500 0 0 {name=l404 sig_type=std_logic lab=on7}
+C {lab_pin.sym} 4400 -470 0 1 {name=l405 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 4400 -500 0 1 {name=l406 sig_type=std_logic lab=vss}
+T {switch Ron at most 0.055 of the half leg's reactance at 640 MHz (ss_hot)} 1800 -400 0 0 0.2 0.2 {}
+T {boost thermometer decoder, en_j = code below j, then on_j = code at or above j; static CMOS, minimum size} 0 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPI1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -30 0 1 {name=l407 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l408 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1020 30 0 1 {name=l409 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 1020 0 0 1 {name=l410 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 0 0 0 {name=MNI1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 -30 0 1 {name=l411 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 1130 0 0 0 {name=l412 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1170 30 0 1 {name=l413 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 0 0 1 {name=l414 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=MPI2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 120 0 1 {name=l415 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 150 0 0 {name=l416 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1020 180 0 1 {name=l417 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 1020 150 0 1 {name=l418 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 150 0 0 {name=MNI2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 120 0 1 {name=l419 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 1130 150 0 0 {name=l420 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1170 180 0 1 {name=l421 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 150 0 1 {name=l422 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MPI3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 270 0 1 {name=l423 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 300 0 0 {name=l424 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1020 330 0 1 {name=l425 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 1020 300 0 1 {name=l426 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 300 0 0 {name=MNI3
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 270 0 1 {name=l427 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 1130 300 0 0 {name=l428 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 1170 330 0 1 {name=l429 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 300 0 1 {name=l430 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 450 0 0 {name=MPI4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 420 0 1 {name=l431 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 450 0 0 {name=l432 sig_type=std_logic lab=en4}
+C {lab_pin.sym} 1020 480 0 1 {name=l433 sig_type=std_logic lab=on4}
+C {lab_pin.sym} 1020 450 0 1 {name=l434 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 450 0 0 {name=MNI4
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 420 0 1 {name=l435 sig_type=std_logic lab=on4}
+C {lab_pin.sym} 1130 450 0 0 {name=l436 sig_type=std_logic lab=en4}
+C {lab_pin.sym} 1170 480 0 1 {name=l437 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 450 0 1 {name=l438 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MPI5
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 570 0 1 {name=l439 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 600 0 0 {name=l440 sig_type=std_logic lab=en5}
+C {lab_pin.sym} 1020 630 0 1 {name=l441 sig_type=std_logic lab=on5}
+C {lab_pin.sym} 1020 600 0 1 {name=l442 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 600 0 0 {name=MNI5
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 570 0 1 {name=l443 sig_type=std_logic lab=on5}
+C {lab_pin.sym} 1130 600 0 0 {name=l444 sig_type=std_logic lab=en5}
+C {lab_pin.sym} 1170 630 0 1 {name=l445 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 600 0 1 {name=l446 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 750 0 0 {name=MPI6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 720 0 1 {name=l447 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 750 0 0 {name=l448 sig_type=std_logic lab=en6}
+C {lab_pin.sym} 1020 780 0 1 {name=l449 sig_type=std_logic lab=on6}
+C {lab_pin.sym} 1020 750 0 1 {name=l450 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 750 0 0 {name=MNI6
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 720 0 1 {name=l451 sig_type=std_logic lab=on6}
+C {lab_pin.sym} 1130 750 0 0 {name=l452 sig_type=std_logic lab=en6}
+C {lab_pin.sym} 1170 780 0 1 {name=l453 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 750 0 1 {name=l454 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MPI7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 870 0 1 {name=l455 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 900 0 0 {name=l456 sig_type=std_logic lab=en7}
+C {lab_pin.sym} 1020 930 0 1 {name=l457 sig_type=std_logic lab=on7}
+C {lab_pin.sym} 1020 900 0 1 {name=l458 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 900 0 0 {name=MNI7
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 870 0 1 {name=l459 sig_type=std_logic lab=on7}
+C {lab_pin.sym} 1130 900 0 0 {name=l460 sig_type=std_logic lab=en7}
+C {lab_pin.sym} 1170 930 0 1 {name=l461 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 900 0 1 {name=l462 sig_type=std_logic lab=vss}
+T {two bias units into a 4:3 PMOS mirror (75 uA) and RV (45 uA at tt) feed top; MND takes that less MNB's 25 uA} -1000 -400 0 0 0.2 0.2 {}

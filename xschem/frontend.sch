@@ -608,7 +608,7 @@ C {lab_pin.sym} 1320 1320 0 0 {name=l174 sig_type=std_logic lab=vdd}
 T {one pbias unit} 1260 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 1320 0 0 {name=RB1
 w=0.5u
-l=23u
+l=34u
 model=rppd
 body=vss
 spiceprefix=X
@@ -616,7 +616,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1560 1290 0 0 {name=l175 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1560 1350 0 0 {name=l176 sig_type=std_logic lab=vcasd}
-T {12k: vcas one diode plus 0.6 V, fold node near 0.43 V} 1520 1370 0 0 0.2 0.2 {}
+T {18k: vcas one diode plus 0.9 V; the fold sink keeps 20 mV at ss transistors with bcs resistors, 105 C, 0.2 V} 1520 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1320 0 0 {name=MB2
 l=0.13u
 w=2u

@@ -87,7 +87,88 @@ worth -12% and +10% (operating points of the schematic outside the benches), and
 still open.
 
 The accurate current moved the output common mode at ff_cold from 0.932 to 0.953 V, past the
-0.95 V that the summer takes, so the loads went from 235 to 240 ohm. The output common mode is
-now 0.805 V at ss_hot, 0.877 V at tt and 0.947 V at ff_cold (ctle bench), which fills the
+0.95 V that the summer takes, so the loads went from 235 to 240 ohm. The output common mode was
+then 0.805 V at ss_hot, 0.877 V at tt and 0.947 V at ff_cold (ctle bench), which filled the
 summer's window of 0.80 to 0.95 V within 3 to 5 mV. The first lane kept 14 to 18 mV only
-because its ff_cold tail current was 12% high.
+because its ff_cold tail current was 12% high. Both points are mended below.
+
+Boost law that kept the high-frequency gain
+-------------------------------------------
+
+Boost used to set the degeneration resistor, with 3 pF across it. Every code then had about
+2.2 of gain at 640 MHz and the low codes only added DC gain, so a flat channel saw the full
+high-frequency gain whatever the code. On the 4 dB flex the worst-case summer output was 888 to
+974 mV against a linear range of 245 to 305 mV, the main cursor sat above the threshold DAC's
+full scale, thr pinned at code 127 and the flex never locked (model bench at tt, ss_hot and
+ff_cold, 0.6 V). The 15 dB cable was 306 to 402 mV worst case at every code, also outside.
+
+Rs is now a fixed 514 ohm and boost switches the degeneration capacitance, so code 0 is flat
+at the DC gain and code 7 peaks by about 10 dB near 640 MHz. A 1 kohm resistor across the
+outputs (RSH) cuts the gain by 1.46 at every frequency without moving the common mode or the
+input-referred offset. Boost 7 now gives 0.50 DC and 1.54 at 640 MHz at tt, against 0.73 and
+2.26 before (ctle bench, schematic). The gain was cut in the CTLE and not in the front end
+because a front-end cut would raise the CTLE's share of the input-referred offset.
+
+With this law the model takes boost 7 for the 15 dB cable and boost 0 or 1 for the flex.
+At 0.6 V common mode the cable's worst-case summer output is 239, 226 and 274 mV against
+linear ranges of 287, 318 and 304 mV at tt, ss_hot and ff_cold, the flex's is 227, 295 and
+261 mV, and the flex locks with thr at code 57 to 69 (``signoff sim signoff/lane.toml model``
+at each corner, schematic). The cable's main cursor at ss_hot is 162 mV. At 0.2 and 1.0 V the
+cable's worst case is 217 to 243 mV and the flex's 230 to 301 mV, each inside its corner's
+range (the model bench's block measurements and code choice at those common modes, run from
+a script outside CI).
+
+Binary Cs legs
+--------------
+
+Three binary legs of 0.43, 0.86 and 1.71 pF gave steps of 3.1, 2.5, 1.7, 1.0, 0.7, 0.4 and
+0.3 dB at 640 MHz (kit devices, ad hoc ac runs at tt outside CI). The gain at 640 MHz
+saturates as Cs grows, so equal steps in dB need a Cs that grows faster than the code, which a
+binary sum cannot follow (code 3 is always code 1 plus code 2). The legs are now
+thermometer-coded, seven legs from 0.18 to 0.89 pF, leg j on from code j up, and the steps are
+1.28 to 1.34 dB at tt (ctle bench). The old decoder already gave en_j = code below j, so an
+inverter after each output gives on_j.
+
+Each leg is two halves, one from sp with its switch to sn and one from sn with its switch to
+sp, so both sources see the same load. The switches' Ron is 0.053 of the half leg's reactance
+at 640 MHz at ss_hot (0.038 at tt).
+
+Tail current at the crossed temperatures
+----------------------------------------
+
+The tails sit at the pair's source (0.21 to 0.35 V over the corners) while their diode sat at
+its own Vgs (0.26 to 0.41 V). At ss with -40 C that is 0.18 V lower, at ff with 105 C 0.08 V
+higher, and the tails in weak inversion were -10.0% and +8.5% off their ratio to the
+reference (schematic, input at 0.80 V, operating points outside the benches). The diode (MND)
+now has its drain set by a replica of the input pair (MNC, 12/0.2 um at the diode's current
+density) whose gate is the input common mode, taken through two 30 kohm resistors.
+
+A replica alone left MNC in triode at ff, 105 C, because the tails' gate (0.26 V) is below
+their drain (0.35 V) there. A 23 um rppd (RG) between MNC's drain and the tails' gate, with a
+half unit (MNB, 25 uA) pulling the gate side down, puts MNC's drain 0.15 V higher. The tails
+now carry 13.5 times their diode's current within -1.6% to -0.3% at tt, ss_hot and ff_cold
+at -40 and 105 C, and within -1.6% to -0.9% at the four crossings (``ctle_tail_ratio`` of the
+frontend bench).
+
+Output common mode following the supply
+----------------------------------------
+
+With resistive loads the output common mode follows vdd one for one, so the supply range
+alone (120 mV) nearly fills the summer's 150 mV window. Part of the tail current now comes
+from a resistor to vdd (RV, about 45 uA of the diode's 100 uA at tt) and the rest from the
+reference through a 3/4 PMOS mirror. RV and the loads are both rppd, so that share scales the
+load drop with vdd and not with the resistor corner. The output common mode moves by about
+0.6 of a supply step, and reads 0.825 V at ss_hot, 0.876 V at tt and 0.925 V at ff_cold (ctle
+bench), 25 mV inside the window at both ends. Behind the front end (``ctle_output_cm`` of
+the frontend bench) it is 0.826 to 0.924 V over the three corners at -40 and 105 C, and 0.819
+to 0.895 V at the four crossings. The tail current is no longer a fixed ratio of
+the reference and runs from 1.11 mA (ss_hot) to 1.48 mA (ff_cold) a side.
+
+Start-up of the cascode loop
+----------------------------
+
+MBR's cascode gate comes from a copy of the PMOS diode (MPY), which has a state with no current.
+A supply and reference ramp from zero (1 us and 10 ns) was run on the bias cell and the CTLE,
+inputs at two thirds of the supply, at tt, at ss with -40 C and 1.14 V and at ff with 105 C and
+1.26 V. The tails came up to 1.27, 1.08 and 1.50 mA every time (schematic, ad hoc runs outside
+CI), so no start-up device was added.

@@ -170,6 +170,22 @@ The sink degeneration is where the offset budget and the headroom meet. With 88 
 other changes the largest offset of the 60 mismatch samples at tt is 3.8 mV (1.7 mV sigma at
 0.2 V and 1.6 mV at 1.0 V), against 4.7 mV in the first lane.
 
+Fold sink in triode with bcs resistors
+-------------------------------------
+
+The cascode bias is one NMOS diode plus a pbias unit's current through RB1, so the fold node
+follows RB1's corner while the sink's Vdsat follows the transistors. Slow transistors with bcs
+resistors at 105 C and 1.14 V put the fold node at 0.32 V at 0.2 V common mode, and the sink
+had -20.6 mV of margin (frontend bench at the ss_hot_bcs crossing). RB1 went from 23 to 34 um
+(about 12 to 18 kohm), which lifts the fold node by 45 mV there and leaves the sink 20.5 mV.
+The price is paid by the PMOS pair at 0.2 V, whose drains are the fold nodes. Its margin
+(drain-source voltage over Vdsat, zero input) at tt and 105 C fell from 65 to 21 mV, and at
+ff transistors with bcs resistors and 105 C the pair, already 14 mV into triode with the old
+RB1, is now 81 mV into it (ad hoc operating points of the frontend bench's decks, outside CI).
+The output there fell from 87 to 70 mVppd, still above the 50 mV that frontend_swing asks.
+The bench does not print the PMOS pair's margin. A cascode bias that follows the PMOS pair's
+source instead of a resistor would serve both ends and is not built yet.
+
 Bench run time
 --------------
 
