@@ -29,9 +29,9 @@ Node                   Common mode at tt                 Range over corners
 =====================  ================================  ===================================
 pad (inp, inn)         set by the host                   0.2 to 1.0 V
 frontend out           0.80 V                            0.75 to 0.85 V
-ctle out               0.85 V                            0.80 to 0.95 V
-summer out             0.85 V                            0.80 to 0.95 V
-refp, refn             within 50 mV of summer out        same
+ctle out               0.88 V                            0.83 to 0.92 V
+summer out             0.854 V (0.712 of vdd)            0.81 to 0.90 V
+refp, refn             0.708 of vdd                      within 5 mV of summer out
 clocks, codes, data    CMOS, 0 and vdd                   rail to rail
 =====================  ================================  ===================================
 
@@ -42,12 +42,12 @@ Cells
 Cell           Ports                                                                        mA
 =============  ===========================================================================  =====
 pad_esd        pad vdd vss                                                                  0
-frontend       inp inn trim0..trim4 outp outn nbias pbias vdd vss                           3
-ctle           inp inn boost0..boost2 outp outn nbias vdd vss                               3
-dfe_summer     inp inn squelch fbo_p fbo_n fbs_p fbs_n tap1_0..tap1_5 tap2_0..tap2_5        2.5
+frontend       inp inn trim0..trim4 outp outn nbias pbias vdd vss                           2.8
+ctle           inp inn boost0..boost2 outp outn nbias vdd vss                               2.8
+dfe_summer     inp inn squelch fbo_p fbo_n fbs_p fbs_n tap1_0..tap1_5 tap2_0..tap2_5        2.0
                ofs0..ofs5 outp outn nbias vdd vss
-slicer         inp inn refp refn clk q qb vdd vss                                           0.25
-thr_dac        thr0..thr6 thr_neg refp refn vdd vss                                         0.2
+slicer         inp inn refp refn clk q qb vdd vss                                           0.12
+thr_dac        thr0..thr6 thr_neg refp refn vdd vss                                         0.07
 dtrim_dac      dtrim0..dtrim4 refp refn vdd vss                                             0.1
 clk_buf        ck_p ck_n ck0 ck180 vdd vss                                                  1.5
 tspc_div2      ck rst ckdiv ckdivb vdd vss                                                  0.2
@@ -67,13 +67,17 @@ Signed codes are sign and magnitude, with the sign in the top bit.
 Code        Bits    Meaning
 ==========  ======  =======================================================================
 trim        5       termination trim legs; default 16
-boost       3       CTLE peaking, 0 flat to 7 at about 10 dB near 640 MHz
+boost       3       CTLE peaking at 640 MHz over a fixed DC gain, 0.6 dB at code 0 to 9.8 dB
+                    at code 7 in steps of about 1.3 dB (tt)
 tap1, tap2  6       sign 0 subtracts the decision on ``fbo``/``fbs``: with ``fbo_p`` high,
-                    ``outp - outn`` moves down by the magnitude times the tap step
-ofs         6       sign 0 moves ``outp - outn`` up; about 1.3 mV a step, 40 mV full scale
-thr         7       ``refp - refn`` of the error slicers, 2.5 mV a step to 317.5 mV
+                    ``outp - outn`` moves down by the magnitude times the tap step (5.2 mV a
+                    step, 160 mV full scale at tt)
+ofs         6       sign 0 moves ``outp - outn`` up; 1.4 mV a step, 43 mV full scale at tt
+thr         7       ``refp - refn`` of the error slicers, 2.65 mV a step to 337 mV at tt
+                    (2.52 mV and 320 mV at ss_hot)
 thr_neg     1       1 makes ``refp - refn`` negative
-dtrim       5       data slicer reference, 2 mV a step, plus or minus 30 mV
+dtrim       5       data slicer reference, 4.8 mV a step, plus or minus 72 mV at tt (68 mV at
+                    ss_hot)
 squelch     1       1 turns the summer's main pair off
 ==========  ======  =======================================================================
 
@@ -106,6 +110,11 @@ the other, and the order never depends on when ``rst`` is released, because ``rs
 releases all three dividers on a ``ck0`` edge. A bit sampled at a ``ck0`` edge reaches the
 ``ck160`` edge that presents it 10.4 to 10.7 ns later (``deser`` bench over corners, schematic).
 
-The CTLE's tails are not plain copies of the nbias unit. Two units feed a local mirror into 27
-devices of 10/1 um a side, because the unit-sized tails alone gave 3.5 mV sigma of CTLE offset
-(``ctle`` bench, mismatch samples at tt, schematic).
+The CTLE's tails are not plain copies of the nbias unit. Two units feed a cascoded local mirror
+into 20/1 um tails, because the unit-sized tails alone gave 3.5 mV sigma of CTLE offset
+(``ctle`` bench, mismatch samples at tt, schematic). A replica holds the mirror's diode at the
+tails' drain voltage, so the tails stay within 2% of their ratio at every corner and crossing,
+and a resistor from vdd adds part of the diode's current, so the tail current follows vdd on
+purpose (1.1 to 1.5 mA a side) and the CTLE's output common mode stays at 0.83 to 0.92 V.
+The front end's PMOS tails no longer hang on ``pbias``; it feeds only the front end's cascode
+bias.
