@@ -113,16 +113,17 @@ let result[0] = 1
 let result[1] = 1
 
 * where ck0 rises, from the edges after 1 ns because the run starts from zero and
-* the buffers swing while the supply comes up
+* the buffers swing while the supply comes up. The skew is taken from the ck180 rise
+* that follows that ck0 rise, since the first ck180 rise after 1 ns can come before it.
 save v(vdd) v(ck0) v(ck180)
-tran 10p 2.6n 0 10p uic
+tran 10p 3.4n 0 10p uic
 let half = v(vdd)[0]/2
 set vh = "$&half"
 meas tran t0 when v(ck0)=$vh rise=1 td=1n
-meas tran t180 when v(ck180)=$vh rise=1 td=1n
+meas tran t180 when v(ck180)=$vh rise=1 td=$&t0
 let first = t0 - period
 set tck0 = "$&first"
-let skew_ps = (t180 - first - period/2)*1e12
+let skew_ps = (t180 - t0 - period/2)*1e12
 set skew = "$&skew_ps"
 
 save v(ck0) v(d0) v(d1) v(ck160) v(xdes.ck320_0) v(xdes.ck320_1) i(vdd) i(vddck)

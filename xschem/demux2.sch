@@ -10,291 +10,157 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=q0}
 C {opin.sym} -400 120 0 0 {name=p4 lab=q1}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNC1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPC1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=d}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=a0}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN0a l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=a0}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNC2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=ckb_i}
+C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=na0}
+C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN0b l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=na0}
+C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=d}
 C {lab_pin.sym} 20 430 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPC2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 20 630 0 0 {name=l15 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 20 600 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPAa l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 0 0 0 {name=l18 sig_type=std_logic lab=d}
-C {lab_pin.sym} 280 30 0 0 {name=l19 sig_type=std_logic lab=paA}
-C {lab_pin.sym} 280 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MPAb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 170 0 0 {name=l21 sig_type=std_logic lab=paA}
-C {lab_pin.sym} 240 200 0 0 {name=l22 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 280 230 0 0 {name=l23 sig_type=std_logic lab=xA}
-C {lab_pin.sym} 280 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MNAb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 370 0 0 {name=l25 sig_type=std_logic lab=xA}
-C {lab_pin.sym} 240 400 0 0 {name=l26 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 280 430 0 0 {name=l27 sig_type=std_logic lab=naA}
-C {lab_pin.sym} 280 400 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MNAa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 570 0 0 {name=l29 sig_type=std_logic lab=naA}
-C {lab_pin.sym} 240 600 0 0 {name=l30 sig_type=std_logic lab=d}
-C {lab_pin.sym} 280 630 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 600 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MNAo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l33 sig_type=std_logic lab=a}
-C {lab_pin.sym} 500 0 0 0 {name=l34 sig_type=std_logic lab=xA}
-C {lab_pin.sym} 540 30 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MPAo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 170 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 200 0 0 {name=l38 sig_type=std_logic lab=xA}
-C {lab_pin.sym} 540 230 0 0 {name=l39 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 200 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPAc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 370 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 400 0 0 {name=l42 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 430 0 0 {name=l43 sig_type=std_logic lab=pcA}
-C {lab_pin.sym} 540 400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MPAd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 570 0 0 {name=l45 sig_type=std_logic lab=pcA}
-C {lab_pin.sym} 500 600 0 0 {name=l46 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 540 630 0 0 {name=l47 sig_type=std_logic lab=xA}
-C {lab_pin.sym} 540 600 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MNAd l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 770 0 0 {name=l49 sig_type=std_logic lab=xA}
-C {lab_pin.sym} 500 800 0 0 {name=l50 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 540 830 0 0 {name=l51 sig_type=std_logic lab=ncA}
-C {lab_pin.sym} 540 800 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=MNAc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 970 0 0 {name=l53 sig_type=std_logic lab=ncA}
-C {lab_pin.sym} 500 1000 0 0 {name=l54 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 1030 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1000 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPBa l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 760 0 0 0 {name=l58 sig_type=std_logic lab=a}
-C {lab_pin.sym} 800 30 0 0 {name=l59 sig_type=std_logic lab=paB}
-C {lab_pin.sym} 800 0 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MPBb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l61 sig_type=std_logic lab=paB}
-C {lab_pin.sym} 760 200 0 0 {name=l62 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 800 230 0 0 {name=l63 sig_type=std_logic lab=xB}
-C {lab_pin.sym} 800 200 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MNBb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l65 sig_type=std_logic lab=xB}
-C {lab_pin.sym} 760 400 0 0 {name=l66 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 800 430 0 0 {name=l67 sig_type=std_logic lab=naB}
-C {lab_pin.sym} 800 400 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 600 0 0 {name=MNBa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l69 sig_type=std_logic lab=naB}
-C {lab_pin.sym} 760 600 0 0 {name=l70 sig_type=std_logic lab=a}
-C {lab_pin.sym} 800 630 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 600 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MNBo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l73 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1020 0 0 0 {name=l74 sig_type=std_logic lab=xB}
-C {lab_pin.sym} 1060 30 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=MPBo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 200 0 0 {name=l78 sig_type=std_logic lab=xB}
-C {lab_pin.sym} 1060 230 0 0 {name=l79 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1060 200 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=MPBc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 400 0 0 {name=l82 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1060 430 0 0 {name=l83 sig_type=std_logic lab=pcB}
-C {lab_pin.sym} 1060 400 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=MPBd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 0 {name=l85 sig_type=std_logic lab=pcB}
-C {lab_pin.sym} 1020 600 0 0 {name=l86 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 1060 630 0 0 {name=l87 sig_type=std_logic lab=xB}
-C {lab_pin.sym} 1060 600 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MNBd l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 0 {name=l89 sig_type=std_logic lab=xB}
-C {lab_pin.sym} 1020 800 0 0 {name=l90 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 1060 830 0 0 {name=l91 sig_type=std_logic lab=ncB}
-C {lab_pin.sym} 1060 800 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MNBc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 970 0 0 {name=l93 sig_type=std_logic lab=ncB}
-C {lab_pin.sym} 1020 1000 0 0 {name=l94 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1060 1030 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1000 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPCa l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 0 0 0 {name=l98 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1320 30 0 0 {name=l99 sig_type=std_logic lab=paC}
-C {lab_pin.sym} 1320 0 0 0 {name=l100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MPCb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 0 {name=l101 sig_type=std_logic lab=paC}
-C {lab_pin.sym} 1280 200 0 0 {name=l102 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 1320 230 0 0 {name=l103 sig_type=std_logic lab=xC}
-C {lab_pin.sym} 1320 200 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MNCb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l105 sig_type=std_logic lab=xC}
-C {lab_pin.sym} 1280 400 0 0 {name=l106 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 1320 430 0 0 {name=l107 sig_type=std_logic lab=naC}
-C {lab_pin.sym} 1320 400 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MNCa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 0 {name=l109 sig_type=std_logic lab=naC}
-C {lab_pin.sym} 1280 600 0 0 {name=l110 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1320 630 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 600 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MNCo l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l113 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1540 0 0 0 {name=l114 sig_type=std_logic lab=xC}
-C {lab_pin.sym} 1580 30 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 0 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 200 0 0 {name=MPCo l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 170 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1540 200 0 0 {name=l118 sig_type=std_logic lab=xC}
-C {lab_pin.sym} 1580 230 0 0 {name=l119 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1580 200 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=MPCc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 370 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1540 400 0 0 {name=l122 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1580 430 0 0 {name=l123 sig_type=std_logic lab=pcC}
-C {lab_pin.sym} 1580 400 0 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=MPCd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 570 0 0 {name=l125 sig_type=std_logic lab=pcC}
-C {lab_pin.sym} 1540 600 0 0 {name=l126 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 1580 630 0 0 {name=l127 sig_type=std_logic lab=xC}
-C {lab_pin.sym} 1580 600 0 0 {name=l128 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=MNCd l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 770 0 0 {name=l129 sig_type=std_logic lab=xC}
-C {lab_pin.sym} 1540 800 0 0 {name=l130 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 1580 830 0 0 {name=l131 sig_type=std_logic lab=ncC}
-C {lab_pin.sym} 1580 800 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1000 0 0 {name=MNCc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 970 0 0 {name=l133 sig_type=std_logic lab=ncC}
-C {lab_pin.sym} 1540 1000 0 0 {name=l134 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1580 1030 0 0 {name=l135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1000 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPDa l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 -30 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1800 0 0 0 {name=l138 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1840 30 0 0 {name=l139 sig_type=std_logic lab=paD}
-C {lab_pin.sym} 1840 0 0 0 {name=l140 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 200 0 0 {name=MPDb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 170 0 0 {name=l141 sig_type=std_logic lab=paD}
-C {lab_pin.sym} 1800 200 0 0 {name=l142 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 1840 230 0 0 {name=l143 sig_type=std_logic lab=xD}
-C {lab_pin.sym} 1840 200 0 0 {name=l144 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 400 0 0 {name=MNDb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 370 0 0 {name=l145 sig_type=std_logic lab=xD}
-C {lab_pin.sym} 1800 400 0 0 {name=l146 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 1840 430 0 0 {name=l147 sig_type=std_logic lab=naD}
-C {lab_pin.sym} 1840 400 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 600 0 0 {name=MNDa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 570 0 0 {name=l149 sig_type=std_logic lab=naD}
-C {lab_pin.sym} 1800 600 0 0 {name=l150 sig_type=std_logic lab=d}
-C {lab_pin.sym} 1840 630 0 0 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1840 600 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MNDo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l153 sig_type=std_logic lab=m}
-C {lab_pin.sym} 2060 0 0 0 {name=l154 sig_type=std_logic lab=xD}
-C {lab_pin.sym} 2100 30 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 0 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MPDo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 170 0 0 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2060 200 0 0 {name=l158 sig_type=std_logic lab=xD}
-C {lab_pin.sym} 2100 230 0 0 {name=l159 sig_type=std_logic lab=m}
-C {lab_pin.sym} 2100 200 0 0 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 400 0 0 {name=MPDc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 0 {name=l161 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2060 400 0 0 {name=l162 sig_type=std_logic lab=m}
-C {lab_pin.sym} 2100 430 0 0 {name=l163 sig_type=std_logic lab=pcD}
-C {lab_pin.sym} 2100 400 0 0 {name=l164 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 600 0 0 {name=MPDd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 0 {name=l165 sig_type=std_logic lab=pcD}
-C {lab_pin.sym} 2060 600 0 0 {name=l166 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 2100 630 0 0 {name=l167 sig_type=std_logic lab=xD}
-C {lab_pin.sym} 2100 600 0 0 {name=l168 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 800 0 0 {name=MNDd l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 770 0 0 {name=l169 sig_type=std_logic lab=xD}
-C {lab_pin.sym} 2060 800 0 0 {name=l170 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 2100 830 0 0 {name=l171 sig_type=std_logic lab=ncD}
-C {lab_pin.sym} 2100 800 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=MNDc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 0 {name=l173 sig_type=std_logic lab=ncD}
-C {lab_pin.sym} 2060 1000 0 0 {name=l174 sig_type=std_logic lab=m}
-C {lab_pin.sym} 2100 1030 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1000 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 0 0 0 {name=MPEa l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 -30 0 0 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2320 0 0 0 {name=l178 sig_type=std_logic lab=m}
-C {lab_pin.sym} 2360 30 0 0 {name=l179 sig_type=std_logic lab=paE}
-C {lab_pin.sym} 2360 0 0 0 {name=l180 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 200 0 0 {name=MPEb l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 170 0 0 {name=l181 sig_type=std_logic lab=paE}
-C {lab_pin.sym} 2320 200 0 0 {name=l182 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 2360 230 0 0 {name=l183 sig_type=std_logic lab=xE}
-C {lab_pin.sym} 2360 200 0 0 {name=l184 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 400 0 0 {name=MNEb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 370 0 0 {name=l185 sig_type=std_logic lab=xE}
-C {lab_pin.sym} 2320 400 0 0 {name=l186 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 2360 430 0 0 {name=l187 sig_type=std_logic lab=naE}
-C {lab_pin.sym} 2360 400 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 600 0 0 {name=MNEa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 570 0 0 {name=l189 sig_type=std_logic lab=naE}
-C {lab_pin.sym} 2320 600 0 0 {name=l190 sig_type=std_logic lab=m}
-C {lab_pin.sym} 2360 630 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2360 600 0 0 {name=l192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MNEo l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 0 {name=l193 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 2580 0 0 0 {name=l194 sig_type=std_logic lab=xE}
-C {lab_pin.sym} 2620 30 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 0 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 200 0 0 {name=MPEo l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 0 {name=l197 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 200 0 0 {name=l198 sig_type=std_logic lab=xE}
-C {lab_pin.sym} 2620 230 0 0 {name=l199 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 2620 200 0 0 {name=l200 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 400 0 0 {name=MPEc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 370 0 0 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 400 0 0 {name=l202 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 2620 430 0 0 {name=l203 sig_type=std_logic lab=pcE}
-C {lab_pin.sym} 2620 400 0 0 {name=l204 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MPEd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 570 0 0 {name=l205 sig_type=std_logic lab=pcE}
-C {lab_pin.sym} 2580 600 0 0 {name=l206 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 2620 630 0 0 {name=l207 sig_type=std_logic lab=xE}
-C {lab_pin.sym} 2620 600 0 0 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MNEd l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 770 0 0 {name=l209 sig_type=std_logic lab=xE}
-C {lab_pin.sym} 2580 800 0 0 {name=l210 sig_type=std_logic lab=ckb_i}
-C {lab_pin.sym} 2620 830 0 0 {name=l211 sig_type=std_logic lab=ncE}
-C {lab_pin.sym} 2620 800 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1000 0 0 {name=MNEc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 970 0 0 {name=l213 sig_type=std_logic lab=ncE}
-C {lab_pin.sym} 2580 1000 0 0 {name=l214 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 2620 1030 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 1000 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {local clock, one inverter load on ck} 50 40 0 0 0.2 0.2 {}
-T {earlier bit, caught at the falling edge} 310 40 0 0 0.2 0.2 {}
-T {stacked pair, twice the width of one inverter} 310 240 0 0 0.2 0.2 {}
-T {drives the next latch and its wire} 570 40 0 0 0.2 0.2 {}
-T {keeper, near minimum} 570 440 0 0 0.2 0.2 {}
-T {stacked pair, twice the width of one inverter} 830 240 0 0 0.2 0.2 {}
-T {drives the next latch and its wire} 1090 40 0 0 0.2 0.2 {}
-T {keeper, near minimum} 1090 440 0 0 0.2 0.2 {}
-T {stacked pair, twice the width of one inverter} 1350 240 0 0 0.2 0.2 {}
-T {drives the next latch and its wire} 1610 40 0 0 0.2 0.2 {}
-T {keeper, near minimum} 1610 440 0 0 0.2 0.2 {}
-T {later bit, caught at the rising edge} 1870 40 0 0 0.2 0.2 {}
-T {stacked pair, twice the width of one inverter} 1870 240 0 0 0.2 0.2 {}
-T {drives the next latch and its wire} 2130 40 0 0 0.2 0.2 {}
-T {keeper, near minimum} 2130 440 0 0 0.2 0.2 {}
-T {stacked pair, twice the width of one inverter} 2390 240 0 0 0.2 0.2 {}
-T {drives the next latch and its wire} 2650 40 0 0 0.2 0.2 {}
-T {keeper, near minimum} 2650 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP0e l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 0 0 0 {name=l14 sig_type=std_logic lab=a0}
+C {lab_pin.sym} 280 30 0 0 {name=l15 sig_type=std_logic lab=pb0}
+C {lab_pin.sym} 280 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MP0c l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 170 0 0 {name=l17 sig_type=std_logic lab=pb0}
+C {lab_pin.sym} 240 200 0 0 {name=l18 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 280 230 0 0 {name=l19 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 280 200 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MN0p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 370 0 0 {name=l21 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 240 400 0 0 {name=l22 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 280 430 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 400 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP0o l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 0 0 0 {name=l26 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 540 30 0 0 {name=l27 sig_type=std_logic lab=pc0}
+C {lab_pin.sym} 540 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MP0k l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 170 0 0 {name=l29 sig_type=std_logic lab=pc0}
+C {lab_pin.sym} 500 200 0 0 {name=l30 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 540 230 0 0 {name=l31 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 540 200 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MN0o l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 370 0 0 {name=l33 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 500 400 0 0 {name=l34 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 540 430 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 400 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPLa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 0 0 0 {name=l38 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 800 30 0 0 {name=l39 sig_type=std_logic lab=ha}
+C {lab_pin.sym} 800 0 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MNLa l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=l41 sig_type=std_logic lab=ha}
+C {lab_pin.sym} 760 200 0 0 {name=l42 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 800 230 0 0 {name=l43 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 800 200 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MNLb l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 370 0 0 {name=l45 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 760 400 0 0 {name=l46 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 800 430 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 400 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPLb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 0 0 0 {name=l50 sig_type=std_logic lab=ha}
+C {lab_pin.sym} 1060 30 0 0 {name=l51 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1060 0 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MNLc l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 170 0 0 {name=l53 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1020 200 0 0 {name=l54 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1060 230 0 0 {name=l55 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 1060 200 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MNLd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 370 0 0 {name=l57 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 1020 400 0 0 {name=l58 sig_type=std_logic lab=ha}
+C {lab_pin.sym} 1060 430 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 400 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPQ0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 0 0 0 {name=l62 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1320 30 0 0 {name=l63 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 1320 0 0 0 {name=l64 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MNQ0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 0 {name=l65 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 1280 200 0 0 {name=l66 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1320 230 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 200 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP1a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 0 0 0 {name=l70 sig_type=std_logic lab=d}
+C {lab_pin.sym} 1580 30 0 0 {name=l71 sig_type=std_logic lab=pa1}
+C {lab_pin.sym} 1580 0 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 200 0 0 {name=MP1b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 170 0 0 {name=l73 sig_type=std_logic lab=pa1}
+C {lab_pin.sym} 1540 200 0 0 {name=l74 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1580 230 0 0 {name=l75 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1580 200 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 400 0 0 {name=MN1a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 370 0 0 {name=l77 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1540 400 0 0 {name=l78 sig_type=std_logic lab=d}
+C {lab_pin.sym} 1580 430 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 400 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MP1p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 -30 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 0 0 0 {name=l82 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1840 30 0 0 {name=l83 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1840 0 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 200 0 0 {name=MN1e l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 170 0 0 {name=l85 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1800 200 0 0 {name=l86 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 1840 230 0 0 {name=l87 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 1840 200 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 400 0 0 {name=MN1c l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 370 0 0 {name=l89 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 1800 400 0 0 {name=l90 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1840 430 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 400 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MP1o l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2060 0 0 0 {name=l94 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 2100 30 0 0 {name=l95 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2100 0 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 200 0 0 {name=MN1k l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 170 0 0 {name=l97 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2060 200 0 0 {name=l98 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 2100 230 0 0 {name=l99 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 2100 200 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MN1o l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 370 0 0 {name=l101 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 2060 400 0 0 {name=l102 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 2100 430 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 400 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 0 0 0 {name=MPQ1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -30 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 0 0 0 {name=l106 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2360 30 0 0 {name=l107 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 2360 0 0 0 {name=l108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 200 0 0 {name=MNQ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 170 0 0 {name=l109 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 2320 200 0 0 {name=l110 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2360 230 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 200 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {earlier bit, TSPC flop at the falling edge} 50 40 0 0 0.2 0.2 {}
+T {near minimum, d also feeds the q1 flop} 50 240 0 0 0.2 0.2 {}
+T {series p pair, b0 rises in the low phase} 310 40 0 0 0.2 0.2 {}
+T {holds b0 low while ck is high} 310 440 0 0 0.2 0.2 {}
+T {c0 holds while ck is high} 570 40 0 0 0.2 0.2 {}
+T {clock device next to c0, so pc0 cannot share charge with it} 570 240 0 0 0.2 0.2 {}
+T {latch opens at the rising edge, long after c0 settled} 830 40 0 0 0.2 0.2 {}
+T {h holds while ck is low} 1090 40 0 0 0.2 0.2 {}
+T {the next demux or the logic, and 5 fF of wire} 1350 40 0 0 0.2 0.2 {}
+T {later bit, TSPC flop at the rising edge} 1610 40 0 0 0.2 0.2 {}
+T {precharge, it has the whole low phase} 1870 40 0 0 0.2 0.2 {}
+T {wider than the stage after it, so c1 barely dips} 1870 240 0 0 0.2 0.2 {}
+T {c1 holds while ck is low} 2130 40 0 0 0.2 0.2 {}
+T {same drive as q0} 2390 40 0 0 0.2 0.2 {}

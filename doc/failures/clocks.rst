@@ -95,3 +95,86 @@ CPU time                341 s          167 s
 The bench settings move setup and hold by 5 ps at most, against limits of 300 ps. A corner now
 takes 3.0 to 3.2 CPU minutes on a busy machine (181 s at ss_hot, 190 s at tt and ff_cold), at the
 limit of 3 minutes rather than safely inside it.
+
+Deserialiser latches set the lane's cost
+----------------------------------------
+
+The first demux2 was five static latches (a clocked inverter, an output inverter and a clocked
+keeper each) behind a local clock inverter, 54 devices, and rst_sync was four such latches, 42
+devices. The twelve demux2 cells alone were about half the devices of the lane, and every time
+step of a lane run paid for them although they switch at 320 and 160 MHz. Both cells now use
+TSPC flops, which need neither an inverted clock nor a keeper:
+
+==============  ==============================================================  =======
+Path            Stages                                                          Devices
+==============  ==============================================================  =======
+demux2 q1       flop at the rising edge, output inverter                        11
+demux2 q0       flop at the falling edge, latch open while ck is high,          17
+                output inverter
+rst_sync        two flops at the rising edge, two-inverter buffer               22
+==============  ==============================================================  =======
+
+The q0 latch passes the earlier bit at the rising edge, so q0 and q1 still change together just
+after it. The latch opens half a period after that bit settled. A latch in front of a
+rising-edge flop would have given the same order with the same count, but its output would have
+changed right after the edge at which the flop samples it. Every output is driven by a static
+inverter, so the wires and the logic's pins never see a floating node. The dynamic nodes hold
+for half a period at most, 3.1 ns in demux B.
+
+Both stages keep the retiming of q0. Demux B samples demux A at the falling edge of ck320_0,
+and the logic samples demux B at the rising edge of ck160, and an unretimed q0 would change at
+exactly those edges.
+
+rst_sync now releases the dividers 150 ps (ff_hot_low) to 230 ps (ss_hot) after the ck0 edge,
+against 430 ps at ss_hot before, so the ck180 divider has more of its low phase left.
+
+The demux2 cell alone needs at most 75 ps of setup and 50 ps of hold at ss_hot, and 33 and
+24 ps at ff_cold, from a sweep of one data edge in 10 ps steps around each clock edge, both
+polarities, with a demux2 as load (a one-cell deck outside the project, schematic).
+
+The deser bench with the new cells (``signoff sim``, schematic):
+
+============  ============  ========  =======  ==========  =======  ==========  ========
+Corner        order_errors  setup_ps  hold_ps  latency_ns  skew_ps  clk_buf_ma  deser_ma
+============  ============  ========  =======  ==========  =======  ==========  ========
+tt            0             736.2     643.7    10.543      -1.5     0.438       0.144
+ss_hot        0             812.0     548.6    10.694      -1.8     0.396       0.135
+ff_cold       0             683.7     706.2    10.438      -1.2     0.477       0.153
+ss_cold       0             802.8     557.9    10.675      -1.7     0.392       0.133
+ff_hot_low    0             722.5     664.8    10.508      -1.4     0.434       0.142
+ss_hot_bcs    0             812.0     548.6    10.694      -1.8     0.396       0.135
+ff_cold_wcs   0             683.7     706.2    10.438      -1.2     0.477       0.153
+============  ============  ========  =======  ==========  =======  ==========  ========
+
+A corner takes about 2.1 CPU minutes (125 to 137 s with signoff's own work, two corners at a
+time), against 3.0 to 3.2 before. Side by side at tt on the same bench and netlists, the old
+cells took 222 CPU s and the new 127 s, and the deserialiser's current fell from 0.220 to
+0.144 mA, with the same latency to 1 ps.
+
+On a copy of the deck that lane_flex wrote at tt and 0.2 V common mode (124 ns, schematic), run
+twice side by side with the old and new cells, ngspice took 287 and 289 CPU s with the old cells and 249 and 252 s with the
+new. The transient alone went from 274 to 218 s. The operating point got slower, 2741 Newton
+iterations against 687, because the TSPC nodes float while the clocks stand still, and it costs
+about 18 s of the gain. The lane compared its 127 bits with no error in both, at a latency of
+10.52 ns. The word boundary moved by two bits, because the lane releases ``rst`` before its
+clocks start, and the state that rst_sync holds then comes from the operating point, so its
+first release came one ck0 edge earlier.
+
+Charge sharing onto c0
+----------------------
+
+In the first TSPC demux2 the last stage of the falling-edge flop had its clocked PMOS at the
+supply and the data PMOS next to c0. While ck was low the node between them sat at vdd. At the
+rising edge b0 is discharged, the data PMOS turns on, and that node shared its charge with c0
+while c0 was low and floating. By the end of the high phase of ck160 c0 had risen to 0.23 V at
+ff_hot_low. With the clocked PMOS next to c0 the shared node is cut off during the high phase,
+and c0 stays at 35 mV (deser bench, run 0, schematic).
+
+Skew read from the wrong edge
+-----------------------------
+
+The bench took the first ck0 rise and the first ck180 rise after 1 ns and compared ck180 with
+the ck0 edge one period earlier. That holds only while ck180 rises first. Where the first
+ck180 rise after 1 ns follows the ck0 rise, ``skew_ps`` comes out a whole period off (about
+1560 ps). The bench now takes the first ck180 rise after the measured ck0 rise, so the figure
+is the true skew whichever clock rises first.
