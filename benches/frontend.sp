@@ -60,6 +60,7 @@ xs1w ctp ctn 0 hi 0 hi s1p s1n 0 dfe_summer_wires
 * dc sweep over about plus and minus 0.2 V at the pad, zero input at index 22; it also serves
 * the current, the offset, the compression and the headroom
 save all @n.xfe.xmtp1.nsg13_lv_pmos[vds] @n.xfe.xmtp1.nsg13_lv_pmos[vdss]
++ @n.xfe.xmp1.nsg13_lv_pmos[vds] @n.xfe.xmp1.nsg13_lv_pmos[vdss]
 + @n.xfe.xmk1.nsg13_lv_nmos[vds] @n.xfe.xmk1.nsg13_lv_nmos[vdss]
 + @n.xctle.xmtp.nsg13_lv_nmos[vds] @n.xctle.xmtp.nsg13_lv_nmos[vdss]
 + @n.xctle.xmtp.nsg13_lv_nmos[ids] @n.xctle.xmnd.nsg13_lv_nmos[ids]
@@ -79,6 +80,8 @@ alter esrcn gain = $&drive_neg
 * headroom at zero input: drain-source voltage over Vdsat
 let margin = 1000 * (@n.xfe.xmtp1.nsg13_lv_pmos[vds][22] - @n.xfe.xmtp1.nsg13_lv_pmos[vdss][22])
 echo "pmos_tail_margin_mv = $&margin"
+let margin = 1000 * (@n.xfe.xmp1.nsg13_lv_pmos[vds][22] - @n.xfe.xmp1.nsg13_lv_pmos[vdss][22])
+echo "pmos_pair_margin_mv = $&margin"
 let margin = 1000 * (@n.xfe.xmk1.nsg13_lv_nmos[vds][22] - @n.xfe.xmk1.nsg13_lv_nmos[vdss][22])
 echo "fold_sink_margin_mv = $&margin"
 let margin = 1000 * (@n.xctle.xmtp.nsg13_lv_nmos[vds][22] - @n.xctle.xmtp.nsg13_lv_nmos[vdss][22])

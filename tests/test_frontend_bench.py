@@ -10,6 +10,9 @@ BENCH = ROOT / "benches" / "frontend.sp"
 DIVIDER = Path(__file__).parent / "cases" / "frontend_opening_divider.sp"
 CTLE_FIGURES = Path(__file__).parent / "cases" / "frontend_ctle_figures.sp"
 CTLE_BLOCK = "* ctle tails against 13.5 times their diode, and the ctle output common mode, at zero input"
+HEADROOM_FIGURES = Path(__file__).parent / "cases" / "frontend_headroom_figures.sp"
+HEADROOM_BLOCK = "* headroom at zero input: drain-source voltage over Vdsat"
+MARGINS = ["pmos_tail_margin_mv", "pmos_pair_margin_mv", "fold_sink_margin_mv", "ctle_tail_margin_mv"]
 
 # blocks of the bench that the divider deck carries word for word
 SHARED_BLOCKS = [
@@ -110,17 +113,21 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         run(deck)
 
 
-def ctle_figures_deck(folder, edit=None):
+def psp_deck(folder, case, edit=None):
     pdk = os.environ["PDK_ROOT"]
     osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
     assert osdi.is_file(), f"{osdi} not found"
     (folder / ".spiceinit").write_text(f"osdi '{osdi}'\nset num_threads=1\n")
-    text = CTLE_FIGURES.read_text().replace("$PDK_ROOT", pdk)
+    text = case.read_text().replace("$PDK_ROOT", pdk)
     if edit:
         text = edit(text)
-    deck = folder / "ctle_figures.sp"
+    deck = folder / case.name
     deck.write_text(text)
     return deck
+
+
+def ctle_figures_deck(folder, edit=None):
+    return psp_deck(folder, CTLE_FIGURES, edit)
 
 
 def test_ctle_case_carries_the_bench_block():
@@ -143,3 +150,24 @@ def test_ctle_figures_without_the_diode_fail(tmp_path):
     deck = ctle_figures_deck(tmp_path, lambda text: text.replace("xmnd nd nd 0 0", "* xmnd nd nd 0 0"))
     with pytest.raises(ValueError):
         require(parse_figures(run(deck)), ["ctle_tail_error_pct", "ctle_out_cm"])
+
+
+def test_headroom_case_carries_the_bench_block():
+    assert block(HEADROOM_FIGURES.read_text(), HEADROOM_BLOCK) == block(BENCH.read_text(), HEADROOM_BLOCK)
+
+
+def test_headroom_margins_on_known_drains(tmp_path):
+    figures = require(parse_figures(run(psp_deck(tmp_path, HEADROOM_FIGURES))), MARGINS)
+
+    # PMOS pair 0.7 V and tail 0.05 V across at equal drive, sink 0.3 V and ctle tail 0.45 V
+    assert figures["pmos_pair_margin_mv"] - figures["pmos_tail_margin_mv"] == pytest.approx(650, abs=2)
+    assert figures["ctle_tail_margin_mv"] - figures["fold_sink_margin_mv"] == pytest.approx(150, abs=2)
+    assert figures["pmos_tail_margin_mv"] < 0
+    for name, drain_mv in zip(MARGINS, [50, 700, 300, 450]):
+        assert drain_mv - 250 < figures[name] < drain_mv - 50, name
+
+
+def test_headroom_without_the_pmos_pair_fails(tmp_path):
+    deck = psp_deck(tmp_path, HEADROOM_FIGURES, lambda text: text.replace("xmp1 dpair", "* xmp1 dpair"))
+    with pytest.raises(ValueError):
+        require(parse_figures(run(deck)), MARGINS)

@@ -605,30 +605,19 @@ C {lab_pin.sym} 1320 1290 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1320 0 1 {name=l172 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1320 1350 0 0 {name=l173 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1320 1320 0 0 {name=l174 sig_type=std_logic lab=vdd}
-T {one pbias unit} 1260 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 1320 0 0 {name=RB1
-w=0.5u
-l=34u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1560 1290 0 0 {name=l175 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1560 1350 0 0 {name=l176 sig_type=std_logic lab=vcasd}
-T {18k: vcas one diode plus 0.9 V; the fold sink keeps 20 mV at ss transistors with bcs resistors, 105 C, 0.2 V} 1520 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1320 0 0 {name=MB2
-l=0.13u
-w=2u
-ng=1
+T {one pbias unit; runs out of headroom at ss and -40 C, where vcas then sits at vdd} 1260 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1320 0 0 {name=MPF
+l=0.18u
+w=32u
+ng=4
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1840 1290 0 0 {name=l177 sig_type=std_logic lab=vcasd}
-C {lab_pin.sym} 1800 1320 0 1 {name=l178 sig_type=std_logic lab=vcasd}
-C {lab_pin.sym} 1840 1350 0 0 {name=l179 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1840 1320 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {diode at the cascode current density} 1780 1370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 1290 0 0 {name=l175 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1540 1320 0 1 {name=l176 sig_type=std_logic lab=spm}
+C {lab_pin.sym} 1580 1350 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1320 0 0 {name=l178 sig_type=std_logic lab=vcas}
+T {follower on the PMOS pair's sources: the fold node sits about 0.25 V under them at any corner; W splits the window at ff, 105 C between pair and sink} 1520 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1540 0 0 {name=CB1
 model=cap_cmim
 w=10u

@@ -183,8 +183,57 @@ The price is paid by the PMOS pair at 0.2 V, whose drains are the fold nodes. It
 ff transistors with bcs resistors and 105 C the pair, already 14 mV into triode with the old
 RB1, is now 81 mV into it (ad hoc operating points of the frontend bench's decks, outside CI).
 The output there fell from 87 to 70 mVppd, still above the 50 mV that frontend_swing asks.
-The bench does not print the PMOS pair's margin. A cascode bias that follows the PMOS pair's
-source instead of a resistor would serve both ends and is not built yet.
+
+PMOS pair in triode at 0.2 V
+----------------------------
+
+At 0.2 V common mode the fold node has two limits. It must sit at least the sink's Vdsat above
+the sink's degeneration, and at least the PMOS pair's Vdsat below the pair's sources, which are
+the input plus a PMOS Vsg. With fast transistors at 105 C the window between the two is only 65
+to 80 mV wide. A fixed cascode bias (RB1 above a diode) cannot hold the fold node inside it,
+because the node follows the resistor corner while the pair's sources follow the PMOS
+threshold. With RB1 at 34 um the pair was 81 mV into triode at ff_cold, 105 C, 0.2 V, and the
+output there was 70.5 mVppd.
+
+RB1 and its diode MB2 are replaced by a PMOS source follower (MPF, 32 um / 0.18 um, body on its
+source), fed by the pbias unit MB1. Its gate is spm, the centre of the PMOS degeneration, so it
+sees the pair's common mode and no differential signal. The cascode gate is then spm plus a
+PMOS Vsg, and the fold node is that less the cascode's Vgs, which keeps it about 0.25 V under
+the pair's sources. The two gate voltages move together with process and temperature. MPF's
+width sets where the fold node sits in the narrow window at ff and 105 C. At 40 um the sink had
+24 mV there (ff_hot_low), at 32 um both sides have at least 25 mV. At ss and -40 C MB1 runs out
+of headroom and the cascode gate sits at the 1.14 V supply, which still leaves the sink 164 mV.
+
+The bench now prints the pair's margin (``pmos_pair_margin_mv``, drain-source voltage over
+Vdsat at zero input), and frontend_pmos_pair_margin asks for at least 0 mV. The table gives
+the margins at 0.2 V in mV, where both are least, as pair and then sink, with RB1 at 34 um and
+with the follower. The figures come from the frontend bench on the schematic, the earlier ones
+from the bench's deck run outside signoff, the present ones from signoff sim of the lane and
+the crossed corners.
+
+==================  ===============  ===============
+Condition           RB1 34 um        Follower
+==================  ===============  ===============
+tt, 105 C           21, 111          56, 73
+ss_hot, 105 C       132, 65          104, 94
+ff_cold, 105 C      -81, 159         39, 25
+ff_hot_low          -18, 101         42, 35
+ss_hot_bcs          168, 21          123, 69
+ss_cold             288, 108         235, 164
+ff_cold_wcs         33, 247          73, 203
+==================  ===============  ===============
+
+The DC gain of front end and CTLE at 0.2 V came back where the pair had been in or near triode
+(0.72 to 0.93 at ff_cold and 105 C, 0.85 to 0.91 at ff_hot_low, 1.38 to 1.43 at ff_cold_wcs).
+Elsewhere it moved by less than 3% in every run compared (ss_hot at -40 C was not). The
+highest gain at ff_cold (-40 C, 0.6 V) went from 1.446 to 1.433, and the highest of all
+(ff_cold_wcs, 0.4 V) from 1.864 to 1.855.
+
+The largest offset of the 60 mismatch samples at tt is now 5.5 mV (1.9 mV rms at 0.2 V and 1.8
+mV at 1.0 V). The follower itself adds none, since both cascodes share its output. Removing RB1
+and MB2 shifts the random draws of every later device, so each sample is a different circuit.
+With the draws held in their old order (the follower placed last in the netlist, outside the
+benches) every offset at 0.2 V was within 0.03 mV of the resistor bias's, the largest 3.5 mV.
 
 Bench run time
 --------------
