@@ -1,12 +1,15 @@
-"""Lane bench: block measurements, codes from the model, then the whole transistor lane."""
+"""Lane bench: blocks at the corner, codes trained by the logic on the model, then the whole transistor lane."""
 
+import json
 import os
+import resource
+import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hipvue import channel, measure, model, prbs, spice
+from hipvue import blocks, link, measure, model, modelbench, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
@@ -20,6 +23,7 @@ TAIL_SEEN = 8               # UI of pulse record that must follow the prefix
 WORD_BITS = 8
 LATENCY_BOUND = 8 * 2 * UI  # sampling of a word's first bit to the ck160 edge that presents it, at most
 DRIVER_SIDE_MA = 4.0        # current-mode driver, 100 ohm back termination
+DRIVER_SIDE_OHM = 50.0
 IREF_UA = 50.0
 STEP = 20e-12               # largest transient step of the block runs
 
@@ -28,6 +32,10 @@ STEP = 20e-12               # largest transient step of the block runs
 # because the plain Newton start always fails on a floating DAC node.
 LANE_STEP = 60e-12
 LANE_OPTIONS = ".options reltol=3e-3 itl4=30 trtol=14 noopiter"
+
+# A mismatch sample at tt stalled at 49 ns with a time step too small on iref under trtol=14 and
+# ran through with the default trtol, so a stalled lane deck is run once more that way.
+LANE_OPTIONS_RETRY = ".options reltol=3e-3 itl4=30 noopiter"
 
 CODE_PORTS = (
     [f"trim{i}" for i in range(5)] + [f"boost{i}" for i in range(3)] + ["squelch"]
@@ -38,6 +46,7 @@ CODE_PORTS = (
 )
 CODE_WIDTHS = {"trim": 5, "boost": 3, "tap1": 6, "tap2": 6, "ofs0": 6, "ofs1": 6,
                "dtrim0": 5, "dtrim1": 5, "thr": 7}
+SIGNED_CODES = ("tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1")
 OUTPUTS = [f"data{i}" for i in range(8)] + [f"err{i}" for i in range(8)] + ["ck160"]
 
 
@@ -145,7 +154,7 @@ def driver(corner, points):
     pwl_n = " ".join(f"{t:.6g} {-scale * s:.6g}" for t, s in points)
     return ["", "* far-end driver", f"vcm drv_cm 0 {corner.vcm}",
             f"idrv_p 0 drv_p pwl({pwl_p})", f"idrv_n 0 drv_n pwl({pwl_n})",
-            "rdrv_p drv_p drv_cm 50", "rdrv_n drv_n drv_cm 50",
+            f"rdrv_p drv_p drv_cm {DRIVER_SIDE_OHM:g}", f"rdrv_n drv_n drv_cm {DRIVER_SIDE_OHM:g}",
             "cdrv_p drv_p 0 200f", "cdrv_n drv_n 0 200f"]
 
 
@@ -153,138 +162,6 @@ def run_deck(corner, name, lines, outputs=()):
     path = corner.dir / f"{name}.sp"
     path.write_text("\n".join(lines + [".end", ""]))
     return spice.run(path, cwd=corner.dir, outputs=outputs)
-
-
-# receiver response for every boost code
-
-def measure_ac(corner):
-    codes = default_codes()
-    lines = preamble(corner, "* receiver ac response for each boost code")
-    lines += equaliser_instance(codes, corner)
-    lines += ["", "* Thevenin source, 50 ohm a side",
-              f"vs_p src_p 0 dc {corner.vcm} ac 0.5", f"vs_n src_n 0 dc {corner.vcm} ac 0.5 180",
-              "rs_p src_p pad_p 50", "rs_n src_n pad_n 50",
-              "", "* the DACs leave a node floating at code 0, so the plain Newton start always fails",
-              ".options noopiter",
-              "", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for boost in range(8):
-        for bit in range(3):
-            lines.append(f"alter vc_boost{bit} dc={corner.vdd * ((boost >> bit) & 1):.6g}")
-        lines += ["ac dec 20 1meg 10g",
-                  "let hre = real(v(xeq.s0_p) - v(xeq.s0_n))",
-                  "let him = imag(v(xeq.s0_p) - v(xeq.s0_n))",
-                  f"wrdata ac_b{boost}.txt hre him"]
-    lines += ["op", "let ct_cm = (v(xeq.ct_p) + v(xeq.ct_n)) / 2", "print ct_cm", ".endc"]
-    log = run_deck(corner, "ac", lines, [f"ac_b{boost}.txt" for boost in range(8)])
-    responses = []
-    for boost in range(8):
-        data = spice.read_wrdata(corner.dir / f"ac_b{boost}.txt")
-        responses.append((data["frequency"], data["hre"] + 1j * data["him"]))
-    figures = spice.parse_figures(log)
-    spice.require(figures, ["ct_cm"])
-    return responses, figures["ct_cm"]
-
-
-def choose_boost(name, responses, tables):
-    """Boost code with the widest worst-case eye on the model channel.
-
-    Only codes whose worst-case summer output stays within the summer's linear range count;
-    where none does, the code with the smallest excursion is taken.
-    """
-    dt = UI / 64
-    n = 1 << 14
-    removed = channel.bulk_delay(name)
-    eyes, peaks = [], []
-    for f_measured, h_measured in responses:
-        def transfer(f):
-            return (channel.s21(name, f) * np.exp(2j * np.pi * f * removed)
-                    * model.interpolate_response(f_measured, h_measured, f))
-        t, h = model.pulse_response(transfer, dt, n)
-        choice = model.choose_sampling(t, h, tables["tap1"], tables["tap2"])
-        eyes.append(choice["eye"])
-        peaks.append(model.peak_output(t, h, choice, tables))
-    within = [code for code in range(len(eyes)) if peaks[code] <= tables["linear_v"]]
-    if not within:
-        return int(np.argmin(peaks)), eyes, peaks
-    best = max(eyes[code] for code in within)
-    # ties go to the higher boost, whose lower DC gain leaves more headroom
-    return max(code for code in within if eyes[code] >= best - 1e-6), eyes, peaks
-
-
-# tap weights of one summer
-
-def measure_taps(corner, input_cm):
-    lines = preamble(corner, "* dfe summer tap weights and linear range")
-    lines += ["", "vdif dif 0 0", f"bin_p in_p 0 v={input_cm:.6g}+v(dif)/2", f"bin_n in_n 0 v={input_cm:.6g}-v(dif)/2",
-              "vsq squelch 0 0", "vfo_p fo_p 0 0", "vfo_n fo_n 0 0", "vfs_p fs_p 0 0", "vfs_n fs_n 0 0",
-              "vref ref 0 {:.6g}".format(input_cm)]
-    ports = [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)] + [f"ofs{i}" for i in range(6)]
-    lines += [f"vc_{p} {p} 0 0" for p in ports]
-    lines += ["xbias iref nbias pbias vdd 0 bias",
-              "xsum in_p in_n squelch fo_p fo_n fs_p fs_n " + " ".join(ports) + " out_p out_n nbias vdd 0 dfe_summer",
-              "xload_d out_p out_n ref ref 0 qd qdb vdd 0 slicer",
-              "xload_e out_p out_n ref ref 0 qe qeb vdd 0 slicer",
-              "", ".options noopiter", "", ".control"]
-    # a binary DAC: each bit alone, full scale as a check on superposition
-    v = corner.vdd
-    magnitudes = [1, 2, 4, 8, 16, 31]
-    for tap, (pos, neg) in (("tap1", ("vfo_p", "vfo_n")), ("tap2", ("vfs_p", "vfs_n"))):
-        for magnitude in [0] + magnitudes:
-            for bit in range(5):
-                lines.append(f"alter vc_{tap}_{bit} dc={v * ((magnitude >> bit) & 1):.6g}")
-            for state in (1, 0):
-                lines += [f"alter {pos} dc={v * state:.6g}", f"alter {neg} dc={v * (1 - state):.6g}", "op",
-                          f"let {tap}_m{magnitude}_f{state} = v(out_p) - v(out_n)",
-                          f"print {tap}_m{magnitude}_f{state}"]
-        for bit in range(5):
-            lines.append(f"alter vc_{tap}_{bit} dc=0")
-    lines += ["set wr_singlescale", "set wr_vecnames", "dc vdif -0.8 0.8 0.01",
-              "let sout = v(out_p) - v(out_n)", "wrdata summer_dc.txt sout", ".endc"]
-    figures = spice.parse_figures(run_deck(corner, "taps", lines, ["summer_dc.txt"]))
-    spice.require(figures, [f"{tap}_m{m}_f{state}" for tap in ("tap1", "tap2")
-                            for m in [0] + magnitudes for state in (0, 1)])
-    tables = {}
-    for tap in ("tap1", "tap2"):
-        def weight(m):
-            return (figures[f"{tap}_m{m}_f0"] - figures[f"{tap}_m{m}_f1"]) / 2 - (
-                figures[f"{tap}_m0_f0"] - figures[f"{tap}_m0_f1"]) / 2
-        bits = [weight(1 << i) for i in range(5)]
-        table = np.array([sum(w for i, w in enumerate(bits) if (m >> i) & 1) for m in range(32)])
-        if min(bits) <= 0:
-            raise RuntimeError(f"a bit of {tap} moves the output the wrong way or not at all")
-        if abs(table[31] - weight(31)) > 0.1 * weight(31):
-            raise RuntimeError(f"{tap} full scale is {weight(31):.4g} V, its bits add up to {table[31]:.4g} V")
-        tables[tap] = table
-    sweep = spice.read_wrdata(corner.dir / "summer_dc.txt")
-    tables["linear_v"] = model.linear_range(next(iter(sweep.values())), sweep["sout"])
-    return tables
-
-
-# pulse through the ladder at the chosen boost
-
-def measure_pulse(corner, name, boost):
-    codes = default_codes()
-    codes["boost"] = boost
-    launch = 3e-9
-    bits = np.zeros(48, dtype=int)
-    start = launch - 4 * UI
-    bits[4] = 1
-    stop = start + len(bits) * UI
-    lines = preamble(corner, "* pulse response at the summer", with_channel=name)
-    lines += equaliser_instance(codes, corner)
-    lines += driver(corner, bit_waveform(bits, start))
-    lines += ["xch drv_p drv_n pad_p pad_n 0 channel_" + name,
-              "", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:.3g} {stop:.6g}",
-              "let s0 = v(xeq.s0_p) - v(xeq.s0_n)",
-              "wrdata pulse.txt s0", ".endc"]
-    run_deck(corner, "pulse", lines, ["pulse.txt"])
-    data = spice.read_wrdata(corner.dir / "pulse.txt")
-    t, y = data["time"], data["s0"]
-    baseline = np.interp(launch - 0.1e-9, t, y)
-    grid = np.arange(launch - UI, stop, UI / 64)
-    h = (np.interp(grid, t, y) - baseline) / 2
-    return grid - launch, h
 
 
 # clock path delay
@@ -317,11 +194,15 @@ def measure_clock_delay(corner):
 
 # the whole lane
 
-def prefix_bits(k, c, share=MEMORY_SHARE, least=PREFIX_MIN):
-    """Bits of cyclic prefix after which the pulse tail sums to at most `share` of the main cursor.
+def prefix_bits(k, c, share=MEMORY_SHARE, least=PREFIX_MIN, pattern=None):
+    """Bits of cyclic prefix after which no compared bit is more than `share` of the main cursor
+    away from its level in an endless pattern.
 
-    A compared bit n then differs from its value in an endless pattern by at most that tail,
-    whatever the driver did before the first bit.
+    Without a pattern, the bound is the tail's magnitude summed beyond the prefix, which holds
+    for every pattern. With a pattern, the compared bits are one period of it after the prefix,
+    and each one's deviation is the tail times the symbols that the idle driver did not send.
+    A long skin-effect tail of small cursors nearly cancels over a PRBS7 period, so only that
+    sum shows what the lane misses.
     """
     k = np.asarray(k)
     c = np.asarray(c, dtype=float)
@@ -330,11 +211,26 @@ def prefix_bits(k, c, share=MEMORY_SHARE, least=PREFIX_MIN):
     main = float(c[k == 0][0])
     if main <= 0:
         raise ValueError(f"prefix_bits: main cursor is {main:.4g} V, not positive")
-    # the record must run on past the prefix, or a tail that it cuts off would pass for none
-    for length in range(least, int(k.max()) - TAIL_SEEN + 1):
-        if np.sum(np.abs(c[k > length])) <= share * main:
+
+    # the record must run on past the compared bits, or a tail that it cuts off would pass for none
+    if pattern is None:
+        compared, deviation = 1, lambda length: np.sum(np.abs(c[k > length]))
+    else:
+        symbols = 2 * np.asarray(pattern, dtype=float) - 1
+        if symbols.ndim != 1 or symbols.size < 2 or not np.all(np.abs(symbols) == 1):
+            raise ValueError("prefix_bits: the pattern must hold 0 and 1 only")
+        compared = symbols.size
+
+        def deviation(length):
+            n = np.arange(length, length + compared)[:, None]
+            unsent = k[None, :] > n
+            history = symbols[(n - k[None, :] - length) % compared]
+            return np.max(np.abs(np.sum(np.where(unsent, c[None, :] * history, 0.0), axis=1)))
+
+    for length in range(least, int(k.max()) - TAIL_SEEN - compared + 2):
+        if deviation(length) <= share * main:
             return length
-    raise ValueError(f"prefix_bits: the pulse tail stays above {share:.0%} of the main cursor "
+    raise ValueError(f"prefix_bits: the unsent tail stays above {share:.0%} of the main cursor "
                      f"until {TAIL_SEEN} UI before the end of the record ({int(k.max())} UI)")
 
 
@@ -363,9 +259,8 @@ def run_lane(corner, name, setup):
     stop = lane_stop(phase, prefix)
     nbits = int(np.ceil((stop - FIRST_BIT) / UI)) + 1
     bits = prbs.cyclic_stream(prefix, max(nbits, prefix + prbs.PERIOD))
-    first_sample = FIRST_BIT + phase
     lines = preamble(corner, f"* Hipvue lane over the {name} channel", with_channel=name)
-    lines += lane_instance(codes, corner) + running_clocks(corner, first_sample - setup["clock_delay"])
+    lines += lane_instance(codes, corner) + running_clocks(corner, clock_source_rise(phase, setup["clock_delay"]))
     lines += [f"vrst rst 0 pwl(0 {corner.vdd} {RESET_RELEASE:.6g} {corner.vdd} {RESET_RELEASE + 50e-12:.6g} 0)"]
     lines += driver(corner, idle_lead(bit_waveform(bits, FIRST_BIT)))
     lines += ["xch drv_p drv_n pad_p pad_n 0 channel_" + name,
@@ -377,11 +272,27 @@ def run_lane(corner, name, setup):
               "let ck0 = v(xlane.ck0)", "let ck180 = v(xlane.ck180)", "let supply = -i(vdd)",
               "wrdata lane.txt s0 s1 ck0 ck180 supply " + " ".join(f"v({o})" for o in OUTPUTS),
               ".endc"]
-    run_deck(corner, "lane", lines, ["lane.txt"])
+    setup["deck_retries"] = run_lane_deck(corner, lines)
     data = spice.read_wrdata(corner.dir / "lane.txt")
     if data["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"lane run stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
     return bits, data
+
+
+def run_lane_deck(corner, lines):
+    """Runs the lane deck, and once more with the retry tolerances if its time step collapsed."""
+    try:
+        run_deck(corner, "lane", lines, ["lane.txt"])
+        return 0
+    except ValueError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+    print("the lane deck stopped on a time step too small; it runs again with the default trtol")
+    retry = [LANE_OPTIONS_RETRY if line == LANE_OPTIONS else line for line in lines]
+    if retry == lines:
+        raise ValueError("the lane deck holds no LANE_OPTIONS line to relax")
+    run_deck(corner, "lane_retry", retry, ["lane.txt"])
+    return 1
 
 
 def received_words(data, vdd, settle=0.0):
@@ -446,31 +357,137 @@ def agreement_pct(model_value, transistor_value):
     return 100 * abs(model_value - transistor_value) / transistor_value
 
 
-def characterise(corner, name):
-    """Block measurements at this corner and what the lane run takes from the model.
+# codes and sampling instant from the model and the logic
 
-    The setup holds the codes, the sampling phase (from the first bit's launch at the driver to
-    its main cursor at the summer), the model's cursors (k, c) at that phase and the tap weights
-    that it subtracts for those codes, the prefix, the summer's linear range and the clock delay.
+def trained_codes(trained, boost):
+    """Lane codes from a training run's raw register codes.
+
+    Termination calibration runs on the model's stand-in replica, so trim keeps its default
+    code on transistors. The boost that the logic drove must be the model's own choice.
     """
-    responses, ctle_cm = measure_ac(corner)
-    tables = measure_taps(corner, ctle_cm)
-    boost, _, _ = choose_boost(name, responses, tables)
-    t_pulse, h = measure_pulse(corner, name, boost)
-    choice = model.choose_sampling(t_pulse, h, tables["tap1"], tables["tap2"])
     codes = default_codes()
-    codes["boost"] = boost
-    codes["tap1"] = signed_code(*choice["tap1"], 6)
-    codes["tap2"] = signed_code(*choice["tap2"], 6)
+    for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg"):
+        if name not in trained:
+            raise ValueError(f"trained codes hold no {name}")
+        value = trained[name]
+        width = CODE_WIDTHS.get(name, 1)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << width:
+            raise ValueError(f"trained {name} is {value!r}, not a {width}-bit code")
+        codes[name] = int(value)
+    if codes["boost"] != boost:
+        raise ValueError(f"the logic drove boost {codes['boost']}, the model chose {boost}")
+    return codes
+
+
+def code_figures(codes):
+    """Raw codes and, for the sign-and-magnitude ones, their signed values."""
+    figures = {}
+    for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg", "trim"):
+        figures[f"{name}_code"] = codes[name]
+        if name in SIGNED_CODES:
+            figures[f"{name}_signed"] = link.signed(codes[name], CODE_WIDTHS[name])
+    return figures
+
+
+def sampling_phase(name, sample_s):
+    """Sampling instant after the first bit's launch in the lane deck, at the slicers' clock pins."""
+    if not np.isfinite(sample_s) or not 0 < sample_s < model.PULSE_LEAD:
+        raise ValueError(f"model sampling instant {sample_s!r} s lies outside (0, {model.PULSE_LEAD:.4g}) s")
+    return blocks.deck_sampling_instant(name, sample_s)
+
+
+def clock_source_rise(phase, clock_delay):
+    """First rise of the clock source, ahead of the first sampling edge by the clock path's delay."""
+    if not 0 < clock_delay < UI:
+        raise ValueError(f"clock path delay {clock_delay!r} s is outside (0, 1 UI)")
+    return FIRST_BIT + phase - clock_delay
+
+
+def model_levels(params, codes, pattern, first_phase):
+    """Summer output of each bit of a cyclic pattern in the model, with the codes and correct decisions.
+
+    The pattern repeats, so bit j has pattern[j - k] at cursor k. Bit j goes to phase
+    (first_phase + j) % 2.
+    """
+    cursors = np.asarray(params.cursors, dtype=float)
+    k = np.arange(len(cursors)) - params.pre
+    symbols = 2 * np.asarray(pattern, dtype=float) - 1
+    n = len(symbols)
+    if n <= k.max() or not np.all(np.isin(pattern, (0, 1))):
+        raise ValueError("the model eye needs a pattern of 0 and 1 longer than the cursor span")
+    missing = {"tap1", "tap2", "ofs0", "ofs1"} - set(codes)
+    if missing:
+        raise ValueError(f"codes missing for {sorted(missing)}")
+    tap1 = params.tap1_v[codes["tap1"]]
+    tap2 = params.tap2_v[codes["tap2"]]
+    index = np.arange(n)
+    line = np.array([np.dot(cursors, symbols[(j - k) % n]) for j in index])
+    phase = (first_phase + index) % 2
+    offset = np.array([params.summer_offset_v[p] + params.ofs_v[p][codes[("ofs0", "ofs1")[p]]] for p in phase])
+    before = line + offset
+    if params.transfer_linear_v:
+        before = np.interp(before, params.transfer_linear_v, params.transfer_out_v)
+    return before - tap1 * symbols[index - 1] - tap2 * symbols[index - 2]
+
+
+def model_eye(params, codes, pattern, first_phase):
+    levels = model_levels(params, codes, pattern, first_phase)
+    pattern = np.asarray(pattern)
+    if pattern.min() == pattern.max():
+        raise ValueError("the pattern holds only one symbol")
+    return float(levels[pattern == 1].min() - levels[pattern == 0].max())
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_record(corner, name, environ=os.environ):
+    record = (f"lane bench (python3 -m hipvue.lane {name}) at {environ.get('SIGNOFF_CORNER', 'unknown corner')}, "
+              f"vcm {corner.vcm:g} V, schematic netlists")
+    if environ.get("SIGNOFF_SEED"):
+        record += f", mismatch seed {environ['SIGNOFF_SEED']}"
+    return record
+
+
+def characterise(corner, name):
+    """Blocks at this corner, common mode and seed, the model's link, training on the logic, clock delay.
+
+    The setup holds the trained codes, the sampling phase in the deck, the model's link and
+    choices, the prefix from the model's pulse, the clock delay, the training result and the
+    CPU time of each step.
+    """
+    cpu = {}
+    start = cpu_seconds()
+    measured = blocks.measure_blocks(corner, channels=(name,))
+    params, info = blocks.link_params(name, measured, run_record(corner, name))
+    params.save(corner.dir / f"link_{name}.json")
+    cpu["blocks"] = cpu_seconds() - start
+
+    start = cpu_seconds()
+    folder = corner.dir / f"train_{name}"
+    shutil.rmtree(folder, ignore_errors=True)
+    result = modelbench.train(params, folder, info["boost"])
+    (corner.dir / f"train_{name}.json").write_text(json.dumps(result, indent=1) + "\n")
+    cpu["training"] = cpu_seconds() - start
+
+    start = cpu_seconds()
+    clock_delay = measure_clock_delay(corner)
+    cpu["clock"] = cpu_seconds() - start
+
+    t, h = info["pulse"]
     return {
-        "codes": codes,
-        "phase": choice["t_main"],
-        "cursors": model.cursors(t_pulse, h, choice["t_main"]),
-        "taps_v": (model.tap_weight(*choice["tap1"], tables["tap1"]),
-                   model.tap_weight(*choice["tap2"], tables["tap2"])),
-        "prefix": prefix_bits(*pulse_tail(t_pulse, h, choice["t_main"])),
-        "linear_v": tables["linear_v"],
-        "clock_delay": measure_clock_delay(corner),
+        "codes": trained_codes(result["codes"], info["boost"]),
+        "phase": sampling_phase(name, info["sample_s"]),
+        "prefix": prefix_bits(*pulse_tail(t, h, info["t_main"]), pattern=prbs.prbs7(prbs.PERIOD)),
+        "linear_v": measured.linear_v,
+        "clock_delay": clock_delay,
+        "params": params,
+        "info": info,
+        "training": result,
+        "cpu": cpu,
     }
 
 
@@ -479,7 +496,8 @@ def evaluate(data, bits, setup, vdd):
 
     Every figure covers the same bits, one pattern period after the prefix.
     """
-    phase, prefix = setup["phase"], setup["prefix"]
+    phase, prefix, codes = setup["phase"], setup["prefix"], setup["codes"]
+    params, info = setup["params"], setup["info"]
     window = (prefix, prefix + prbs.PERIOD)
 
     # bits at the demux outputs
@@ -498,17 +516,14 @@ def evaluate(data, bits, setup, vdd):
     width = measure.eye_width_pooled(traces, UI)
 
     # model eye over the same bits, whose history is the pattern itself
-    k, c = setup["cursors"]
-    tap1, tap2 = setup["taps_v"]
-    pattern = bits[prefix:prefix + prbs.PERIOD]
-    history = pattern[np.arange(-int(k.max()), prbs.PERIOD - int(k.min())) % prbs.PERIOD]
-    model_eye = model.pattern_eye(k, c, history, tap1, tap2)
+    model_height = model_eye(params, codes, bits[window[0]:window[1]], window[0] % 2)
 
     # energy over the same bits
     t_start = FIRST_BIT + phase + window[0] * UI
     t_stop = t_start + prbs.PERIOD * UI
     energy = measure.energy_pj_per_bit(data["time"], data["supply"], vdd, t_start, t_stop, prbs.PERIOD)
 
+    training = setup["training"]
     figures = {
         "errors": result["errors"],
         "bits": result["compared"],
@@ -517,19 +532,34 @@ def evaluate(data, bits, setup, vdd):
         "eye_height_mv": 1e3 * height,
         "eye_width_ui": width,
         "energy_pj_bit": energy,
-        "model_eye_mv": 1e3 * model_eye,
-        "boost_code": setup["codes"]["boost"],
+        "supply_ma": 1e3 * energy * 1e-12 / (vdd * UI),
+        "driver_mvppd": 1e3 * 2 * DRIVER_SIDE_MA * 1e-3 * DRIVER_SIDE_OHM,
+        "model_eye_mv": 1e3 * model_height,
+        "locked": int(bool(training["locked"])),
+        # a lane that never locked shows the time simulated
+        "lock_time_us": (training["lock_time_us"] if training["locked"]
+                         else training["cycles"] * modelbench.CK160_US),
+        "cal_fail": int(bool(training["cal_fail"])),
+        "saturated_codes": len(training["saturated"]),
+        "deck_retries": setup.get("deck_retries", 0),
+    }
+    figures.update(code_figures(codes))
+    figures.update({
+        "zf_tap1_code": info["tap1_code"],
+        "zf_tap2_code": info["tap2_code"],
+        "tap1_mv": 1e3 * params.tap1_v[codes["tap1"]],
+        "tap2_mv": 1e3 * params.tap2_v[codes["tap2"]],
+        "main_cursor_mv": 1e3 * info["main_v"],
+        "excursion_mv": 1e3 * info["excursion_v"],
         "summer_linear_mv": 1e3 * setup["linear_v"],
-        "tap1_mv": 1e3 * tap1,
-        "tap2_mv": 1e3 * tap2,
-        "main_cursor_mv": 1e3 * float(c[k == 0][0]),
+        "lock_margin": info["lock_margin"],
+        "noise_mv": 1e3 * params.noise_rms_v,
         "sample_phase_ps": 1e12 * phase,
         "clock_delay_ps": 1e12 * setup["clock_delay"],
-        "supply_ma": 1e3 * energy * 1e-12 / (vdd * UI),
-    }
+    })
     # a closed transistor eye leaves the agreement row without a figure, so it fails
     if height > 0:
-        figures["eye_agreement_pct"] = agreement_pct(model_eye, height)
+        figures["eye_agreement_pct"] = agreement_pct(model_height, height)
     return figures
 
 
@@ -541,8 +571,21 @@ def main(argv):
     corner.dir.mkdir(parents=True, exist_ok=True)
 
     setup = characterise(corner, name)
+    start = cpu_seconds()
     bits, data = run_lane(corner, name, setup)
+    setup["cpu"]["deck"] = cpu_seconds() - start
     figures = evaluate(data, bits, setup, corner.vdd)
+    for step, seconds in setup["cpu"].items():
+        figures[f"{step}_cpu_s"] = seconds
+    figures["lane_cpu_s"] = cpu_seconds()
+
+    training = setup["training"]
+    if not training["locked"]:
+        print(f"training did not lock in {figures['lock_time_us']:.1f} us "
+              f"(timeout {int(bool(training['timeout']))}, saturated {training['saturated'] or 'none'}); "
+              "the lane runs on the final codes")
+    print(f"codes from training on the model at {corner.vcm:g} V common mode; trim held at its default "
+          f"{setup['codes']['trim']}; the driver gives {figures['driver_mvppd']:.0f} mVppd into 100 ohm")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if "eye_agreement_pct" not in figures:

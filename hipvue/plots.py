@@ -18,13 +18,16 @@ def summer_eye(run_dir, output, title):
     run_dir = Path(run_dir)
     data = spice.read_wrdata(run_dir / "lane.txt")
     figures = spice.parse_figures((run_dir / "command.log").read_text())
-    spice.require(figures, ["sample_phase_ps", "eye_height_mv", "eye_width_ui"])
+    spice.require(figures, ["sample_phase_ps", "prefix_bits", "eye_height_mv", "eye_width_ui"])
     phase = figures["sample_phase_ps"] * 1e-12
+    prefix = int(figures["prefix_bits"])
+    if prefix != figures["prefix_bits"] or prefix < 0:
+        raise ValueError(f"prefix_bits is {figures['prefix_bits']}, not a bit count")
     vdd = float(np.max(data["ck0"]))
     t = data["time"]
 
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=80)
-    window = (lane.EYE_SKIP, lane.EYE_SKIP + prbs.PERIOD)
+    window = (prefix, prefix + prbs.PERIOD)
     for (summer, times, index), colour in zip(lane.summer_samples(data, vdd, phase), ("C0", "C1")):
         for instant in times[(index >= window[0]) & (index < window[1])]:
             keep = (t >= instant - lane.UI) & (t <= instant + lane.UI)

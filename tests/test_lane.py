@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hipvue import lane, prbs
+from hipvue import channel, lane, link, prbs
 
 UI = lane.UI
 VDD = 1.2
@@ -177,6 +177,26 @@ def test_prefix_covers_the_pulse_tail():
         lane.prefix_bits(k, -c)
 
 
+def test_prefix_over_a_pattern_counts_only_the_unsent_symbols():
+    # a flat tail of 10 mV out to 20 UI: over an alternating pattern the unsent symbols cancel
+    # in pairs, so a compared bit is off by at most one of them (10% of the main cursor)
+    k = np.arange(-2, 301)
+    c = np.where(k == 0, 0.1, np.where((k > 0) & (k <= 20), 0.01, 0.0))
+    alternating = np.array([1, 0])
+    assert lane.prefix_bits(k, c, share=0.2, least=1, pattern=alternating) == 1
+    assert lane.prefix_bits(k, c, share=0.05, least=1, pattern=alternating) == 20
+    assert lane.prefix_bits(k, c, share=0.2, least=1) == 18
+    # a lone cursor far out counts with its own size, whatever its sign
+    lone = np.where(k == 0, 0.1, np.where(k == 30, -0.008, 0.0))
+    assert lane.prefix_bits(k, lone, share=0.05, least=1, pattern=prbs.prbs7(prbs.PERIOD)) == 30
+    assert lane.prefix_bits(k, lone, share=0.09, least=1, pattern=prbs.prbs7(prbs.PERIOD)) == 1
+    # the record must run past one compared period and the tail seen behind it
+    with pytest.raises(ValueError):
+        lane.prefix_bits(k[:140], lone[:140], share=0.05, least=1, pattern=prbs.prbs7(prbs.PERIOD))
+    with pytest.raises(ValueError):
+        lane.prefix_bits(k, c, pattern=np.array([1, 2, 0]))
+
+
 def test_driver_idles_until_the_first_bit():
     points = lane.idle_lead(lane.bit_waveform([1, 1, 0, 1], start=1e-9, ui=UI, edge=100e-12), 1e-9, 100e-12)
     assert points[:3] == [(0.0, 0.0), (1e-9 - 50e-12, 0.0), (1e-9 + 50e-12, 1.0)]
@@ -189,3 +209,150 @@ def test_lane_stop_leaves_the_last_compared_bit_its_latency():
     last = lane.FIRST_BIT + 2e-9 + (18 + 126) * UI
     assert stop - last >= lane.LATENCY_BOUND
     assert lane.lane_stop(2e-9, 30) - stop == pytest.approx(12 * UI, rel=1e-5)
+
+
+# trained codes into the lane
+
+TRAINED = {"trim": 19, "boost": 7, "tap1": 35, "tap2": 2, "ofs0": 33, "ofs1": 4,
+           "dtrim0": 17, "dtrim1": 3, "thr": 83, "thr_neg": 1, "squelch": 0}
+
+
+def test_trained_codes_keep_the_raw_codes_and_the_default_trim():
+    codes = lane.trained_codes(TRAINED, 7)
+    assert codes == {"trim": 16, "boost": 7, "squelch": 0, "tap1": 35, "tap2": 2, "ofs0": 33, "ofs1": 4,
+                     "dtrim0": 17, "dtrim1": 3, "thr": 83, "thr_neg": 1}
+    levels = lane.code_levels(codes, VDD)
+    assert [levels[f"tap1_{i}"] for i in range(6)] == [VDD, VDD, 0, 0, 0, VDD]
+    figures = lane.code_figures(codes)
+    assert (figures["tap1_signed"], figures["tap2_signed"]) == (-3, 2)
+    assert (figures["ofs0_signed"], figures["ofs1_signed"]) == (-1, 4)
+    assert (figures["dtrim0_signed"], figures["dtrim1_signed"]) == (-1, 3)
+    assert figures["thr_code"] == 83 and "thr_signed" not in figures
+    assert figures["trim_code"] == 16
+
+
+@pytest.mark.parametrize("change", [{"tap1": 64}, {"dtrim0": 32}, {"thr": -1}, {"thr_neg": 2},
+                                    {"ofs0": "33"}, {"tap2": True}, {"boost": 6}])
+def test_trained_codes_refuse_a_garbled_code(change):
+    with pytest.raises(ValueError):
+        lane.trained_codes(dict(TRAINED, **change), 7)
+
+
+def test_trained_codes_refuse_a_missing_code():
+    trained = dict(TRAINED)
+    del trained["ofs1"]
+    with pytest.raises(ValueError, match="ofs1"):
+        lane.trained_codes(trained, 7)
+
+
+# sampling instant
+
+def test_sampling_phase_adds_the_delay_that_the_ladder_keeps():
+    # the cable's ladder keeps 2 UI of line and six sections of 5 ps
+    assert lane.sampling_phase("cable", 1.0e-9) == pytest.approx(1.0e-9 + 2 * UI + 30e-12, abs=1e-15)
+    flex = lane.sampling_phase("flex", 1.0e-9) - 1.0e-9
+    assert flex == pytest.approx(channel.bulk_delay("flex"), abs=1e-15) and flex > 2 * UI
+    for wrong in (-1e-10, 0.0, float("nan"), 8.5 * UI):
+        with pytest.raises(ValueError):
+            lane.sampling_phase("cable", wrong)
+    with pytest.raises(ValueError):
+        lane.sampling_phase("nochannel", 1.0e-9)
+
+
+def test_clock_source_leads_the_sampling_edge_by_the_clock_delay():
+    assert lane.clock_source_rise(2.5e-9, 150e-12) == pytest.approx(lane.FIRST_BIT + 2.35e-9, abs=1e-15)
+    assert lane.clock_source_rise(2.5e-9, 300e-12) < lane.clock_source_rise(2.5e-9, 150e-12)
+    for wrong in (-150e-12, 0.0, UI):
+        with pytest.raises(ValueError):
+            lane.clock_source_rise(2.5e-9, wrong)
+
+
+# model eye with the trained codes
+
+def small_link(**changes):
+    # main cursor 100 mV and one postcursor of 20 mV; tap tables of magnitude 10 mV per code
+    fields = dict(cursors=[0.0, 0.0, 0.1, 0.02, 0.0], pre=2,
+                  tap1_v=[0.01 * m for m in range(32)] + [-0.01 * m for m in range(32)],
+                  tap2_v=[0.01 * m for m in range(32)] + [-0.01 * m for m in range(32)],
+                  ofs_v=[[0.001 * m for m in range(32)] + [-0.001 * m for m in range(32)]] * 2,
+                  thr_v=[0.0025 * m for m in range(128)], dtrim_v=[[0.0] * 32] * 2,
+                  summer_offset_v=[0.0, 0.0], squelch_offset_v=[0.0, 0.0],
+                  data_slicer_offset_v=[0.0, 0.0], error_slicer_offset_v=[0.0, 0.0])
+    fields.update(changes)
+    return link.LinkParams(**fields)
+
+
+def pattern():
+    return prbs.prbs7(prbs.PERIOD)
+
+
+def test_model_eye_subtracts_the_trained_taps():
+    codes = lane.trained_codes(dict(TRAINED, tap1=0, tap2=0, ofs0=0, ofs1=0), 7)
+    assert lane.model_eye(small_link(), codes, pattern(), 0) == pytest.approx(2 * (0.1 - 0.02))
+    codes["tap1"] = 2
+    assert lane.model_eye(small_link(), codes, pattern(), 0) == pytest.approx(0.2)
+    # a tap of the wrong sign doubles the residual
+    codes["tap1"] = 34
+    assert lane.model_eye(small_link(), codes, pattern(), 0) == pytest.approx(2 * (0.1 - 0.04))
+
+
+def test_model_eye_takes_each_phase_offset_with_its_code():
+    codes = lane.trained_codes(dict(TRAINED, tap1=2, tap2=0, ofs0=0, ofs1=0), 7)
+    params = small_link(summer_offset_v=[0.0, 0.012])
+    assert lane.model_eye(params, codes, pattern(), 0) == pytest.approx(0.2 - 0.012)
+    params = small_link(summer_offset_v=[0.012, 0.0])
+    assert lane.model_eye(params, codes, pattern(), 1) == pytest.approx(0.2 - 0.012)
+    # ofs1 of -12 mV trims phase 1's offset away, on whichever bits phase 1 decides
+    params = small_link(summer_offset_v=[0.0, 0.012])
+    codes["ofs1"] = 32 | 12
+    assert lane.model_eye(params, codes, pattern(), 0) == pytest.approx(0.2)
+    assert lane.model_eye(params, codes, pattern(), 1) == pytest.approx(0.2)
+    codes["ofs1"], codes["ofs0"] = 0, 32 | 12
+    assert lane.model_eye(params, codes, pattern(), 0) == pytest.approx(0.2 - 0.024)
+
+
+def test_model_eye_compresses_before_the_taps():
+    # a summer of half the linear gain: the line halves, the tap current does not
+    codes = lane.trained_codes(dict(TRAINED, tap1=1, tap2=0, ofs0=0, ofs1=0), 7)
+    params = small_link(transfer_linear_v=[-1.0, 1.0], transfer_out_v=[-0.5, 0.5])
+    assert lane.model_eye(params, codes, pattern(), 0) == pytest.approx(2 * 0.05)
+    assert lane.model_eye(small_link(), codes, pattern(), 0) == pytest.approx(2 * (0.1 - 0.01))
+
+
+def test_model_eye_refuses_garbled_input():
+    codes = lane.trained_codes(dict(TRAINED, tap1=2, tap2=0, ofs0=0, ofs1=0), 7)
+    with pytest.raises(ValueError):
+        lane.model_eye(small_link(), codes, np.zeros(prbs.PERIOD, dtype=int), 0)
+    with pytest.raises(ValueError):
+        lane.model_eye(small_link(), codes, pattern()[:3], 0)
+    with pytest.raises(ValueError):
+        lane.model_eye(small_link(), codes, 2 * pattern(), 0)
+    del codes["ofs1"]
+    with pytest.raises(ValueError, match="ofs1"):
+        lane.model_eye(small_link(), codes, pattern(), 0)
+
+
+# lane deck retry
+
+def test_a_stalled_lane_deck_runs_once_more_with_the_default_trtol(monkeypatch):
+    decks = []
+
+    def run_deck(corner, name, lines, outputs=()):
+        decks.append((name, list(lines)))
+        if len(decks) == 1:
+            raise ValueError("ngspice exited with 1 on lane.sp:\ndoAnalyses: TRAN:  Timestep too small; time = 4.9e-08")
+        return ""
+
+    monkeypatch.setattr(lane, "run_deck", run_deck)
+    assert lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"]) == 1
+    assert decks[1] == ("lane_retry", ["* lane", lane.LANE_OPTIONS_RETRY, ".end"])
+    assert "trtol" not in lane.LANE_OPTIONS_RETRY and "trtol=14" in lane.LANE_OPTIONS
+
+
+def test_a_lane_deck_that_fails_otherwise_is_not_retried(monkeypatch):
+    def run_deck(corner, name, lines, outputs=()):
+        raise ValueError("ngspice exited with 1 on lane.sp:\nError: unknown subckt: rx_lane")
+
+    monkeypatch.setattr(lane, "run_deck", run_deck)
+    with pytest.raises(ValueError, match="unknown subckt"):
+        lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"])

@@ -71,10 +71,13 @@ CPU time of the deck   1193 s          284 s
 So the bench settings read the eye height about 2% low and the width within 0.002 UI, and we
 hold them to 3% and 0.01 UI of a 5 ps run.
 
-A whole ``lane_cable`` run at tt now takes 6.3 to 6.6 CPU minutes on a busy machine (ac 17 s,
-taps 5 s, pulse 28 s, clock delay 15 s, lane deck 5.3 minutes), still above the 5 minutes. The
-pulse run goes when the model builds its pulse from S21. The rest is the deserialiser's share of
-every time step, which only a cheaper demux cell can remove.
+A whole ``lane_cable`` run at tt had come down to 6.3 to 6.6 CPU minutes when the codes still
+came from zero forcing on a transient pulse (ac 17 s, taps 5 s, pulse 28 s, clock delay 15 s,
+lane deck 5.3 minutes). The pulse run went when the codes came from training, but the block
+measurements that the model needs cost more than the ac and tap decks did. With the TSPC demux a
+run takes 5.8 to 7.7 CPU minutes: blocks 91 to 122 s (about half of it the slicer ramp), training
+4 to 11 s, clock delay 8 to 13 s and the lane deck 239 to 323 s (the table under the codes from
+training). So the lane deck alone still takes 4.0 to 5.4 of the 5 minutes.
 
 Start-up run before the pattern
 -------------------------------
@@ -105,3 +108,91 @@ Where no code fits, as on the cable (317 to 321 mV at boost 7) and on the flex, 
 code with the smallest excursion, which is boost 7. At ff_cold and 0.2 V the eyes are now
 341 mV (transistors) and 395 mV (model), 16% apart. The summer still compresses the largest
 patterns, which is listed under ``budget_summer_range``.
+
+Codes from a transient of the lane
+----------------------------------
+
+The first lane set tap 1 and tap 2 by zero forcing on a pulse from an ngspice transient of
+``rx_eq`` behind the channel ladder, and built the model's eye from that same pulse, so
+eye_agreement compared the transistors with themselves. A model from the channel's S21 and the
+measured blocks read 372 mV at ss_hot and 1.0 V against the lane's 256 mV.
+
+A lane run now goes through the model bench's own steps at its corner, common mode and
+mismatch seed, and then runs the transistors on what the logic found:
+
+1. ``blocks.measure_blocks`` for its own channel alone, so the noise run covers one boost code.
+   Every deck that reads an offset puts ``rx_eq`` first, so the lane deck draws the same
+   mismatch (see the model's notes on draw order).
+2. ``blocks.link_params`` builds the model's link from S21 and those figures, and picks the
+   CTLE code and the sampling instant.
+3. The logic comes up from reset on Icarus with that link in the loop (``modelbench.train``,
+   210 us of ck160 at most, with the model bench's LOCK_K).
+4. The clock path's delay is measured on ``rx_lane``.
+5. The lane deck runs with boost, tap1, tap2, ofs0, ofs1, dtrim0, dtrim1, thr and thr_neg as
+   trained. trim stays at 16, because the model calibrates against a stand-in table of the
+   replica, not ``term_cal``. The sampling edge sits at the model's eye centre:
+   ``blocks.deck_sampling_instant`` adds the delay that the ladder keeps, and the clock source
+   leads that instant by the clock delay. A training run that does not lock still hands over
+   its last codes, and the bench says so in a printed line.
+
+The prefix and the model's eye both come from the model's pulse. The model's eye covers the
+same 127 bits as the transistor eye. Each bit's level is the cursors over the pattern plus its
+phase's summer offset and trained ofs, through the summer's static transfer, less the trained
+tap weights with correct decisions fed back. The eye is the smallest one less the largest zero
+over both phases, as at the summer outputs.
+
+The runs below are ``signoff sim signoff/lane.toml lane_cable`` (and ``lane_flex``) at each
+corner and condition, schematic netlists, 127 compared bits each. The three seeds are the
+mismatch samples of ``lane_cable_mismatch``. Every training run locked, with boost 7 on the
+cable and boost 0 or 1 on the flex. The excursion is the model's worst-case summer output
+before the taps. All runs have the TSPC demux. The cable at tt and 0.2 V is the run that drew
+``doc/eye_cable_tt.png``.
+
+=======  =======  =============  ======================  ========  ==========  ==============  =========  ======  =======================  ======================================
+Channel  Corner   Condition      Errors                  Eye (mV)  Width (UI)  Model eye (mV)  Agreement  pJ/bit  Excursion / linear (mV)  CPU (s): blocks, training, clock, deck
+=======  =======  =============  ======================  ========  ==========  ==============  =========  ======  =======================  ======================================
+cable    tt       0.2 V          0                       264       0.90        275             4.1%       10.2    223 / 287                96, 5, 11, 262
+cable    tt       1.0 V          0                       268       0.89        284             5.8%       10.2    234 / 287                115, 6, 12, 278
+cable    ss_hot   0.2 V          0                       259       0.89        282             8.8%       8.6     217 / 318                119, 6, 11, 270
+cable    ss_hot   1.0 V          0                       252       0.88        280             11.2%      8.6     221 / 318                118, 8, 13, 273
+cable    ff_cold  0.2 V          0                       248       0.84        260             4.8%       12.2    226 / 304                122, 7, 10, 275
+cable    ff_cold  1.0 V          0                       259       0.88        266             2.9%       12.2    243 / 304                119, 6, 10, 304
+flex     tt       0.2 V          0                       345       0.75        387             12.2%      10.2    261 / 287                98, 5, 8, 239
+flex     tt       1.0 V          0                       321       0.79        372             16.1%      10.2    230 / 287                91, 5, 10, 244
+cable    tt       0.6 V          0                       281       0.86        292             3.7%       10.2    239 / 287                112, 11, 13, 304
+cable    tt       0.6 V, seed 1  0                       265       0.85        277             4.6%       10.3    242 / 268                121, 7, 11, 323
+cable    tt       0.6 V, seed 2  no result, deck stalled
+cable    tt       0.6 V, seed 3  0                       287       0.86        300             4.4%       10.1    245 / 298                96, 4, 8, 253
+flex     ss_hot   0.2 V          0                       345       0.79        398             15.3%      8.6     266 / 318                120, 7, 12, 277
+flex     ss_hot   1.0 V          0                       321       0.72        429             33.4%      8.6     301 / 318                105, 7, 12, 247
+flex     ff_cold  0.2 V          0                       353       0.72        399             13.0%      12.3    260 / 304                114, 8, 11, 246
+flex     ff_cold  1.0 V          0                       335       0.73        395             17.7%      12.2    249 / 304                116, 8, 12, 278
+=======  =======  =============  ======================  ========  ==========  ==============  =========  ======  =======================  ======================================
+
+Eye agreement is a row on the cable only, where it is 2.9 to 11.2%. On the flex the model
+reads 42 to 108 mV high, worst at ss_hot and 1.0 V (33%), where the flex's excursion comes
+within 17 mV of the summer's linear range. The cause is not found yet. The CPU times come from
+a machine shared with other runs and move by about 20% between runs of the same deck.
+
+Seed 2 of the mismatch samples stopped in the lane deck at 49 ns with a time step too small on
+``iref``, after the operating point had needed source stepping. The same deck with the default
+trtol (7 in place of 14) ran through in 301 CPU s, with 0 errors, an eye of 259 mV and 10.1%
+agreement (the bench's evaluation applied to that run's output, outside signoff). The bench now
+runs a stalled lane deck once more with the default trtol and prints ``deck_retries``. The
+mismatch row has not been run again since.
+
+Prefix from the model's pulse
+-----------------------------
+
+The prefix was the shortest after which the tail's magnitudes summed to at most 5% of the main
+cursor. On the transient pulse, whose record ended 44 UI after the bit, that gave 15 or 16
+bits. The model's pulse runs for 500 UI and shows the whole skin-effect tail of the cable, about
+0.3 mV a UI at 40 UI and still 0.02 mV at 400 UI (model, tt, 0.2 V). Its magnitudes beyond
+12 bits sum to 24% of the main cursor, so the rule asked for 181 bits. That deck ran to 256 ns
+and ngspice stopped at 213 ns with a time step too small on a pad's ESD diode.
+
+The bound was far too pessimistic. A compared bit misses only the tail times the symbols that
+the idle driver never sent, and over a PRBS7 period the small cursors of a slow tail nearly
+cancel. The prefix is now the shortest of at least 12 bits after which that sum stays within
+5% of the main cursor for each of the 127 compared bits. On the cable at tt and 0.2 V it is
+1.7% at 12 bits. The magnitude bound stays for a pattern that is not given.
