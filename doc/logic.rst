@@ -225,9 +225,10 @@ Testbench
 cocotb. In every ck160 cycle the bench reads the codes at the falling edge, calls
 ``BitLane.word`` of ``hipvue/link.py`` and drives the returned data and error bits, which the
 logic samples at the next rising edge. On a rising edge of cal_clk it answers cal_out from
-``BitLane.cal_out`` with the trim and cal_swap of that moment. The link parameters are
-``tests/cases/link_tt_*.json``, written by ``tests/cases/link_tt_generate.py`` from the first
-lane's figures at tt until the model bench writes them from block measurements.
+``BitLane.cal_out`` with the trim and cal_swap of that moment. The cable, flex and 25 dB links
+are ``tests/cases/model_tt_*.json``, which ``make model-cases`` writes from the model bench's
+block measurements at tt (schematic). The pinned case and the unit tests use hand-set links
+(``tests/cases/link_tt_*.json``, written by ``tests/cases/link_tt_generate.py``).
 
 ``train(params, folder, pattern, registers, max_cycles, seed)`` in the same module runs one
 bring-up and returns ``locked``, ``lock_time_us`` (from reset release), ``timeout``,
@@ -252,25 +253,25 @@ static_1             cable, all ones     the same
 thr_pinned           pinned (400 mV)     thr reported saturated, time-out (80 us), never locked
 ===================  ==================  ====================================================
 
-Results from the model-in-the-loop run of ``python3 -m hipvue.logicbench`` on the case files
-(tt, hand-set figures, not yet from block measurements), Icarus Verilog 13, seed 1:
+Results from ``signoff sim signoff/lane.toml logic --corner tt`` (model in the loop on the
+model bench's tt links, schematic block figures, Icarus Verilog 13, seed 1, LOCK_K 200):
 
 ===================  ============  =========================================================
-Case                 Lock          Codes at the end
+Case                 Lock          Codes at the end (signed)
 ===================  ============  =========================================================
-cable_locks          43.0 us       tap1 20, tap2 8, ofs -5/2, dtrim -2/3, thr 50 (k of 80)
-flex_locks           60.6 us       tap1 9, tap2 13, ofs -5/2, dtrim -2/3, thr 72 (k of 116)
-cable25_times_out    none          time-out at 200 us, tap1 9, tap2 5
-comparator_stuck_0   43.0 us       cal_fail, trim 16
-comparator_stuck_1   43.0 us       cal_fail, trim 16
+cable_locks          52.7 us       trim 17, tap1 -4, tap2 0, ofs -1/-1, dtrim 2/2, thr 48
+flex_locks           49.1 us       trim 17, tap1 -2, tap2 0, ofs -1/-1, dtrim 2/1, thr 57
+cable25_times_out    none          time-out at 200 us, tap1 3, tap2 1, thr 28
+comparator_stuck_0   52.7 us       cal_fail, trim 16
+comparator_stuck_1   52.7 us       cal_fail, trim 16
 static_0, static_1   none          time-out at 80 us
 thr_pinned           none          thr 127, saturated, time-out at 80 us
 ===================  ============  =========================================================
 
-Single bring-ups through ``train`` with LOCK_K changed show how K separates the case files: the
-cable still locks at K = 192 (0.75, at 43.0 us) and the 25 dB channel locks at K = 112 (0.44, at
-57.7 us). These come from the hand-set case files, and the model bench has to repeat them at
-every corner.
+At boost 7 the CTLE slightly over-equalises the cable at tt, so its first postcursor is small
+and negative and tap 1 settles at -4. On the hand-set links the cable still locked at K = 192
+(0.75) and the 25 dB channel locked at K = 112 (0.44), which is why K must come from the model
+at every corner (``doc/model.rst``).
 
 The whole bench takes 65 to 75 CPU seconds, most of it in the model and cocotb's per-cycle
 calls. The RTL synthesises with Yosys (``read_slang rtl/*.sv; synth -top rx_logic``) to about

@@ -217,7 +217,10 @@ TIMEOUT_SHORT_US = 80
 
 
 def _link(name):
-    return CASES / f"link_tt_{name}.json"
+    # the channels come from the model bench at tt; the pinned case is a hand-made channel
+    if name == "pinned":
+        return CASES / "link_tt_pinned.json"
+    return CASES / f"model_tt_{name}.json"
 
 
 def case_list():
