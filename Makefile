@@ -6,11 +6,14 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists channels lane lane-flex plots test signoff clean
+.PHONY: all deps netlists channels lane lane-flex plots test signoff clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # xschem needs its user folder, and concurrent starts need the in-memory undo
 build/xschem/%.spice: xschem/%.sch
@@ -21,11 +24,11 @@ build/xschem/%.spice: xschem/%.sch
 channels:
 	$(PYTHON) -m hipvue.channel --write spice
 
-lane: netlists
+lane: deps netlists
 	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=0.2
 	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=1.0
 
-lane-flex: netlists
+lane-flex: deps netlists
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=0.2
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=1.0
 
@@ -59,7 +62,7 @@ plots:
 	  --title "Summer outputs, 15 dB cable, tt, 0.2 V common mode, codes trained by the logic on the model. Schematic, from make lane (lane_cable at tt, vcm=0.2)"
 	$(PYTHON) -m hipvue.channel --plot
 
-test: netlists
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
