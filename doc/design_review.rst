@@ -30,38 +30,41 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - risks every lane row
      - Each phase's first demux runs from a divider on the other phase, the second stage on the
        opposite edge of the divided clock.
-     - Rows ``deser_setup`` and ``deser_hold`` at every corner, with the slicer output 100 and
-       250 ps after its clock (schematic: at least 577 ps against the 130 ps that the demux
-       needs).
+     - Rows ``deser_setup`` and ``deser_hold`` at every corner and at the crossed corners, with
+       the slicer output 100 and 250 ps after its clock (schematic, TSPC demux: at least 549 ps
+       against the 75 ps that the demux needs at ss_hot).
    * - R3
      - The threshold DAC stopped at 157.5 mV while the flex main cursor reaches 230 mV or more.
        The threshold pins, the tap and offset gradients go to zero and lock is declared on codes
        that never moved.
      - risks adapt_flex, lane_flex
      - thr extended to 317.5 mV in 2.5 mV steps; a pinned code is reported and blocks lock.
-     - The ``slicer`` bench prints the DAC's full scale (316 mV at tt, but 300 mV at ss_hot,
-       because the ladder scales with vdd). The logic case is not built yet. The flex at the
-       summer reaches about 460 mV in the lane, so this finding is still open (see S4).
+     - Row ``slicer_thr_range`` (320 mV at ss_hot). The logic bench's ``thr_pinned`` case
+       (a 400 mV channel) shows thr saturated in status and never locks. The flex now takes
+       its own CTLE code and trains thr to codes 57 to 69 (see S4).
    * - R4
      - Alternating-sign LMS centres the summer on the error slicer, which leaves the data
        slicer's own offset (about 15 mV sigma) in the eye.
      - risks lane_cable_mismatch
      - Slicer calibration with the summer squelched, then a per-phase data slicer trim (dtrim).
-     - dtrim_dac is built. ``lane_cable_mismatch`` passes with the offsets at zero, because the
-       eye is several hundred mV open, but the calibration logic is not built. The slicer's
-       offset came out at 12 mV sigma, so a 30 mV dtrim covers only about 93% of parts.
+     - The logic's slicer calibration runs on the model, whose slicer offsets are measured on
+       the lane's own netlist and seed; ``lane_cable_mismatch`` runs the lane on the codes it
+       found. dtrim was widened to 68 mV at ss_hot against a 12 mV sigma slicer offset, held
+       by rows ``slicer_dtrim_range``, ``slicer_dtrim_cover`` and ``slicer_offset_sigma``.
    * - R5
      - The offset budget left out the CTLE. With 3 mV sigma for the input stage alone, one
        draw in twenty fails 10 mV, and the CTLE referred through a gain of 1 makes it worse.
      - risks frontend_offset
      - One budget of 2.5 mV sigma at the pad (input stage 2, CTLE 1.5), front-end gain of 2.
-     - ``frontend_offset``, 30 samples at each common mode (largest 4.7 mV).
+     - ``frontend_offset``, 30 samples at each common mode.
    * - R6
      - A 25 dB channel may leave the PRBS7 eye open, so the time-out never fires.
      - blocks timeout_25db
      - Lock needs margin: the threshold is pulled to a fraction k of its value and no decision
        may fall inside it.
-     - Not built yet (model and logic).
+     - ``timeout_25db`` at every corner (model bench): K = 200/256 sits between the 15 dB
+       cable's margin and the 25 dB cable's at every corner, and the logic bench's
+       ``cable25_times_out`` case.
    * - R7
      - A complementary pair in strong inversion has no headroom near 0.6 V at ss, -40 C,
        1.14 V, so neither pair conducts there.
@@ -82,9 +85,7 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - One CI run was 35 to 45 minutes.
      - costs time
      - Limits per run; faults aimed at the short frontend bench; cable delay out of the deck.
-     - The README records the run times: the whole ``signoff run`` took 25 minutes on 8 cores,
-       with lane runs of 6 to 9 CPU minutes (over the 5 planned) and the deser bench at about
-       14 minutes a corner.
+     - The README records each bench's CPU time from the sign-off run (see R17).
    * - S1
      - An undegenerated weak-inversion pair follows tanh(V/2nVt). An isolated bit after a long
        run reaches about 180 mV at the pad and is compressed to a few percent of the
@@ -108,11 +109,121 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
        hold and the lane locks on meaningless codes.
      - risks bring-up
      - The checker counts an all-zero history as an error, so lock is refused.
-     - Not built yet (logic); static-0 and static-1 cases go into the logic bench.
+     - The logic bench's ``static_0`` and ``static_1`` cases: the time-out is raised and the
+       lane never locks.
    * - S4
      - The flex cursor, with its own boost and over corners, can reach 420 mV and saturate the
        threshold DAC; the taps then stop adapting to the echo while lock can still pass.
      - risks adapt_flex, lane_flex
-     - Budget the flex at its own boost over all corners, give it a gain setting that stays in
-       range, and refuse lock while thr is saturated.
-     - Not built yet (modes, model and logic).
+     - The CTLE's boost now raises the high-frequency gain over a fixed DC gain, so code 0 is
+       flat and the model gives the flex code 0 or 1. A saturated thr blocks lock.
+     - Model bench at every corner: the flex's worst-case summer output and main cursor
+       (``flex_excursion_mv``, ``flex_main_mv``) against ``summer_linear_mv`` and the DAC;
+       ``adapt_flex``; ``lane_flex``; the logic bench's ``thr_pinned`` case.
+
+Review of the first lane
+------------------------
+
+The first lane was read as a design review: its netlists, benches, model and waveforms from one
+full sign-off run, with short single-block runs where a number was in doubt. No requirement was
+eased. The findings and what now covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The model's eye came from an ngspice transient of rx_eq with the channel ladder, so
+       ``eye_agreement`` compared the transistors with themselves. A model from the channel's
+       S21 and the block measurements gave 372 mV against 256 mV at ss_hot, 1.0 V.
+     - blocks eye_agreement
+     - The model's pulse is the line's S21 times the receiver's measured ac response at the
+       chosen CTLE code, and the bit-level model takes its tables and offsets from dc and
+       ramp decks (``hipvue/blocks.py``, ``doc/model.rst``). The lane bench no longer runs a
+       pulse transient.
+     - ``eye_agreement`` at every corner and both common modes; the known-gap test in
+       ``tests/test_lane.py``.
+   * - R11
+     - The summer compressed on the cable at every corner (worst case 303 mV against a linear
+       range of 227 mV at tt), and the front end's gain ran from 1.36 to 3.19 over common
+       mode and temperature.
+     - risks eye_agreement and adaptation
+     - The front end keeps its total gm over common mode (a replica steers current between
+       the pairs), and the CTLE now holds its DC gain with a fixed Rs and switches the
+       degeneration capacitance, so its high-frequency gain falls 1.47 times at boost 7 and
+       code 0 is flat. The summer's dump pair left triode. The cable takes boost 7 and the
+       flex boost 0 or 1, and both worst cases fit the summer's range at every corner and
+       common mode.
+     - ``model`` and ``lane_*`` print ``*_excursion_mv`` against ``summer_linear_mv``; rows
+       ``summer_linear_cm80`` and ``summer_linear_cm95``; the ``frontend`` bench prints
+       ``gain_spread``.
+   * - R12
+     - ``benches/frontend.sp`` drove 200 mVppd at the pad, not 100, because amp was the
+       open-circuit swing.
+     - invalidated frontend_swing
+     - The bench drives 100 mVppd at the pads and prints the swing it applied.
+     - Row ``frontend_pad_swing`` (95 to 105 mVppd); ``tests/test_frontend_bench.py`` runs the
+       bench's source and measurement lines on an rppd divider of ratio 1/3.
+   * - R13
+     - Pad and ESD gave 133 to 175 fF per side against 200 fF.
+     - every lane figure optimistic
+     - The pad's estimated plate capacitance went from 80 to 152 fF.
+     - Row ``pad_esd_cap`` (200 to 215 fF, ac at 1.28 GHz at 0.2, 0.6 and 1.0 V).
+   * - R14
+     - Return loss failed at ff_cold with the front end at 897 fF per side.
+     - blocks return_loss
+     - Not in this landing. The front end's load fell from 535 to 796 fF to 526 to 686 fF per
+       side; the 750 fF budget of the pad node goes with the termination work.
+     - ``signoff/pending`` (return_loss, budget_frontend_load).
+   * - R15
+     - Headroom at ss_hot: the front end's PMOS tail (75 mV against a 267 mV Vdsat at 0.6 V),
+       the fold sink at 0.2 V, the CTLE tail (4 to 18 mV), the CTLE tail current (+12% at
+       ff_cold) and dtrim's range (27.9 mV).
+     - costs margin
+     - The front end's tails were redrawn with a replica-steered current switch, the CTLE and
+       front-end mirrors were cascoded, and dtrim was widened to about 70 mV.
+     - Rows ``frontend_pmos_tail_margin``, ``frontend_fold_sink_margin``, ``ctle_tail_margin``,
+       ``slicer_dtrim_range``, ``slicer_dtrim_cover``; the crossed corners
+       (``doc/crossed_corners.rst``).
+   * - R16
+     - Tap 1's settled value was read 569 ps after the step; 13 ladder tests skipped and passed
+       without ngspice; ``deser_order`` let each reset release choose its own alignment.
+     - hid failures
+     - Settled value at the end of a two-period hold; the ladder tests fail without ngspice;
+       every release must give the first release's alignment and latency.
+     - ``tests/test_summer_bench.py`` (an rppd and cap_cmim RC of 166.5 ps reads 383.5 ps
+       against ln(10) tau); ``tests/test_channel.py``; ``deser_order`` with
+       ``alignment_spread`` and ``latency_spread_ps``.
+   * - R17
+     - The first lane's CI took 132 to 154 CPU minutes, lane runs 6 to 9, deser 14 a corner.
+     - risks every landing
+     - Lane decks at a 60 ps step cap with looser tolerances (checked against a 5 ps
+       reference), a cyclic prefix of 12 bits, TSPC demux cells at half the devices, a deser
+       bench of three releases. A lane run is still above its 5 CPU minutes (see
+       ``signoff/pending``).
+     - The README records each bench's CPU time from the sign-off run.
+   * - R18
+     - The lane compared bits whose history was the driver's idle level, an endless run that
+       PRBS7 never holds.
+     - risks the lane rows on longer channels
+     - The pattern is led by a cyclic prefix as long as the channel's memory (12 to 26 bits,
+       printed as ``prefix_bits``), and errors, eye and energy cover the same 127 bits. The
+       deserialiser's latency comes from the run.
+     - ``tests/test_lane.py``: an error in the prefix is not counted and one in the pattern
+       is.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI where the specification's ranges cross (ss
+at -40 C and 1.14 V, ff at 105 C and 1.14 V, ss with bcs passives, ff with wcs passives). The
+first run found the slicer's clock to Q at 286 ps at ss and -40 C, the fold sink in triode at ss
+with bcs passives, the summer's output common mode at 0.767 V at ff and 105 C with 1.14 V, and
+the CTLE's tail current 12% off its ratio at ss and -40 C. Each was mended in its cell, and the
+renewed run met all 80 rows. The table, its causes and the target that makes it are in
+``doc/crossed_corners.rst``.
