@@ -1,8 +1,8 @@
-import os
 from pathlib import Path
 
 import pytest
 
+from benchdecks import block, kit_deck
 from hipvue.spice import parse_figures, require, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,29 +25,8 @@ SHARED_BLOCKS = [
 SHARED_LINES = ["dc vdin -4.4 4.4 0.2", "let vpad = v(padp) - v(padn)", "let vout = v(ctp) - v(ctn)"]
 
 
-def block(text, label):
-    lines = text.splitlines()
-    start = lines.index(label)
-    found = []
-    for line in lines[start:]:
-        if not line.strip() or line.strip() == ".endc":
-            break
-        found.append(line)
-    return found
-
-
 def divider_deck(folder, edit=None):
-    # rppd is an r3_cmc device, which ngspice loads from the kit before the netlist
-    pdk = os.environ["PDK_ROOT"]
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
-    assert osdi.is_file(), f"{osdi} not found"
-    (folder / ".spiceinit").write_text(f"osdi '{osdi}'\nset num_threads=1\n")
-    text = DIVIDER.read_text().replace("$PDK_ROOT", pdk)
-    if edit:
-        text = edit(text)
-    deck = folder / "divider.sp"
-    deck.write_text(text)
-    return deck
+    return kit_deck(folder, DIVIDER, "r3_cmc.osdi", "divider.sp", edit)
 
 
 @pytest.mark.parametrize("label", SHARED_BLOCKS)
@@ -114,16 +93,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 
 def psp_deck(folder, case, edit=None):
-    pdk = os.environ["PDK_ROOT"]
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
-    assert osdi.is_file(), f"{osdi} not found"
-    (folder / ".spiceinit").write_text(f"osdi '{osdi}'\nset num_threads=1\n")
-    text = case.read_text().replace("$PDK_ROOT", pdk)
-    if edit:
-        text = edit(text)
-    deck = folder / case.name
-    deck.write_text(text)
-    return deck
+    return kit_deck(folder, case, "psp103.osdi", edit=edit)
 
 
 def ctle_figures_deck(folder, edit=None):

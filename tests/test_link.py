@@ -1,21 +1,10 @@
 import numpy as np
 import pytest
 
+from benchdecks import link_params as params
 from hipvue import lane, link, prbs
 
 
-def params(cursors, pre=0, **changes):
-    values = dict(
-        cursors=list(cursors), pre=pre,
-        tap1_v=[0.005 * m for m in range(32)] + [-0.005 * m for m in range(32)],
-        tap2_v=[0.005 * m for m in range(32)] + [-0.005 * m for m in range(32)],
-        ofs_v=[[0.001 * m for m in range(32)] + [-0.001 * m for m in range(32)]] * 2,
-        thr_v=[0.0025 * m for m in range(128)],
-        dtrim_v=[[0.002 * m for m in range(16)] + [-0.002 * m for m in range(16)]] * 2,
-        summer_offset_v=[0.0, 0.0], squelch_offset_v=[0.0, 0.0],
-        data_slicer_offset_v=[0.0, 0.0], error_slicer_offset_v=[0.0, 0.0])
-    values.update(changes)
-    return link.LinkParams(**values)
 
 
 def test_save_and_load_keep_every_field(tmp_path):

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benchdecks import link_params
 from hipvue import model
 
 UI = model.UI_S
@@ -196,18 +197,7 @@ def test_lock_margin_by_hand():
 
 
 def link_with(cursors, **changes):
-    from hipvue import link
-    values = dict(
-        cursors=list(cursors), pre=0,
-        tap1_v=[0.005 * m for m in range(32)] + [-0.005 * m for m in range(32)],
-        tap2_v=[0.005 * m for m in range(32)] + [-0.005 * m for m in range(32)],
-        ofs_v=[[0.001 * m for m in range(32)] + [-0.001 * m for m in range(32)]] * 2,
-        thr_v=[0.0025 * m for m in range(128)],
-        dtrim_v=[[0.002 * m for m in range(16)] + [-0.002 * m for m in range(16)]] * 2,
-        summer_offset_v=[0.0, 0.0], squelch_offset_v=[0.0, 0.0],
-        data_slicer_offset_v=[0.0, 0.0], error_slicer_offset_v=[0.0, 0.0])
-    values.update(changes)
-    return link.LinkParams(**values)
+    return link_params(cursors, **changes)
 
 
 def test_bench_margin_of_a_lane_with_one_untapped_cursor():

@@ -1,9 +1,9 @@
 import math
-import os
 from pathlib import Path
 
 import pytest
 
+from benchdecks import block, kit_deck
 from hipvue.spice import parse_figures, require, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,29 +13,8 @@ LABEL = "* tap 1 settling: 90% of the way to where the output sits at the end of
 FIGURES = ["tau_ps", "tap1_settle_fall_ps", "tap1_settle_rise_ps", "tap1_settle_ps", "tap1_settle_step_mv"]
 
 
-def block(text, label):
-    lines = text.splitlines()
-    start = lines.index(label)
-    found = []
-    for line in lines[start:]:
-        if not line.strip() or line.strip() == ".endc":
-            break
-        found.append(line)
-    return found
-
-
 def stand_in(folder, edit=None):
-    # rppd is an r3_cmc device, which ngspice loads from the kit before the netlist
-    pdk = os.environ["PDK_ROOT"]
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
-    assert osdi.is_file(), f"{osdi} not found"
-    (folder / ".spiceinit").write_text(f"osdi '{osdi}'\nset num_threads=1\n")
-    text = STAND_IN.read_text().replace("$PDK_ROOT", pdk)
-    if edit:
-        text = edit(text)
-    deck = folder / "settle.sp"
-    deck.write_text(text)
-    return deck
+    return kit_deck(folder, STAND_IN, "r3_cmc.osdi", "settle.sp", edit)
 
 
 def late_step(which):
