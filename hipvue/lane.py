@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
 EDGE = 120e-12              # driver edge, 0 to 100%
 CLOCK_EDGE = 50e-12
-FIRST_BIT = 0.5e-9
-RESET_RELEASE = 1.0e-9
+FIRST_BIT = 2.5e-9
+# The TSPC reset synchroniser only takes rst in while ck0 runs. Released from the operating
+# point, one mismatch sample left the two dividers a UI apart and phase 1 two bits late.
+RESET_CYCLES = 3
 PREFIX_MIN = 12             # cursor span of the model eye
 MEMORY_SHARE = 0.05         # pulse tail left beyond the prefix, as a share of the main cursor
 TAIL_SEEN = 8               # UI of pulse record that must follow the prefix
@@ -120,14 +122,26 @@ def equaliser_instance(codes, corner):
         "xeq pad_p pad_n ck0 ck180 iref " + " ".join(CODE_PORTS) + " d0 e0 d1 e1 vdd 0 rx_eq"]
 
 
-def running_clocks(corner, rising_first):
-    """640 MHz complementary clocks through 50 ohm, ck_p's first 50% rise at `rising_first`."""
+def clock_start(rising_first):
+    """Start of the first clock edge, whole periods before `rising_first` and at least 0.2 ns in."""
     period = 2 * UI
     delay = rising_first - CLOCK_EDGE / 2
     while delay - period > 0.2e-9:
         delay -= period
     while delay < 0.2e-9:
         delay += period
+    return delay
+
+
+def reset_release(rising_first):
+    """rst falls between clock edges once the clocks have run RESET_CYCLES periods."""
+    return clock_start(rising_first) + (RESET_CYCLES + 0.5) * 2 * UI
+
+
+def running_clocks(corner, rising_first):
+    """640 MHz complementary clocks through 50 ohm, ck_p's first 50% rise at `rising_first`."""
+    period = 2 * UI
+    delay = clock_start(rising_first)
     width = UI - CLOCK_EDGE
     v = corner.vdd
     return ["", "* clocks",
@@ -260,8 +274,10 @@ def run_lane(corner, name, setup):
     nbits = int(np.ceil((stop - FIRST_BIT) / UI)) + 1
     bits = prbs.cyclic_stream(prefix, max(nbits, prefix + prbs.PERIOD))
     lines = preamble(corner, f"* Hipvue lane over the {name} channel", with_channel=name)
-    lines += lane_instance(codes, corner) + running_clocks(corner, clock_source_rise(phase, setup["clock_delay"]))
-    lines += [f"vrst rst 0 pwl(0 {corner.vdd} {RESET_RELEASE:.6g} {corner.vdd} {RESET_RELEASE + 50e-12:.6g} 0)"]
+    rising = clock_source_rise(phase, setup["clock_delay"])
+    release = reset_release(rising)
+    lines += lane_instance(codes, corner) + running_clocks(corner, rising)
+    lines += [f"vrst rst 0 pwl(0 {corner.vdd} {release:.6g} {corner.vdd} {release + 50e-12:.6g} 0)"]
     lines += driver(corner, idle_lead(bit_waveform(bits, FIRST_BIT)))
     lines += ["xch drv_p drv_n pad_p pad_n 0 channel_" + name,
               "", ".save v(xlane.xeq.s0_p) v(xlane.xeq.s0_n) v(xlane.xeq.s1_p) v(xlane.xeq.s1_n) v(xlane.ck0) v(xlane.ck180) i(vdd) "

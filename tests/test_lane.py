@@ -356,3 +356,16 @@ def test_a_lane_deck_that_fails_otherwise_is_not_retried(monkeypatch):
     monkeypatch.setattr(lane, "run_deck", run_deck)
     with pytest.raises(ValueError, match="unknown subckt"):
         lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"])
+
+
+def test_reset_released_after_the_clocks_have_run():
+    rising = lane.FIRST_BIT + 2.35e-9
+    start = lane.clock_start(rising)
+    period = 2 * UI
+    assert 0.2e-9 <= start < 0.2e-9 + period
+    assert (rising - lane.CLOCK_EDGE / 2 - start) / period == pytest.approx(round((rising - lane.CLOCK_EDGE / 2 - start) / period))
+    release = lane.reset_release(rising)
+    assert release - start == pytest.approx((lane.RESET_CYCLES + 0.5) * period)
+    # three whole periods with rst held, and the release falls half a period from a clock edge
+    assert lane.RESET_CYCLES >= 3
+    assert ((release - start) / period) % 1 == pytest.approx(0.5)
