@@ -196,3 +196,19 @@ the idle driver never sent, and over a PRBS7 period the small cursors of a slow 
 cancel. The prefix is now the shortest of at least 12 bits after which that sum stays within
 5% of the main cursor for each of the 127 compared bits. On the cable at tt and 0.2 V it is
 1.7% at 12 bits. The magnitude bound stays for a pattern that is not given.
+
+Phase 1 two bits late in one mismatch sample
+--------------------------------------------
+
+In the first clean-clone CI run of the trained lane, mismatch sample 3 (tt, 0.6 V) counted 28
+errors in 127 bits while its eye at the summers was 269 mV open. Every wrong bit was an odd one,
+and the received phase 1 stream matched the sent one shifted by two bits, with no error at all.
+So the two first-stage dividers had left reset one ck0 period apart. The deck released rst at
+1.0 ns, before its clocks started, and the TSPC reset synchroniser only takes rst in while ck0
+runs. Its state, and so the dividers' release, came from the operating point, where the
+floating TSPC nodes settle wherever the mismatch of that sample puts them.
+
+The lane deck now starts the clocks first and releases rst between two clock edges after three
+whole periods, as a chip's bring-up does, and the first bit moved from 0.5 to 2.5 ns so that the
+deserialiser runs before the first compared bit arrives. The deser bench always released rst
+with the clocks running, which is why it never showed this.
