@@ -41,7 +41,7 @@ through the channel ladder and compares the 127 at the demux outputs. A run that
 no low error rate: zero errors in 127 bits is what the rows ask for, nothing more.
 
 Every figure below is from the `signoff run signoff/lane.toml` of `.ci/run` on a clean clone
-(2026-12-20, at the commit that carries this table). "Corners" means tt, ss_hot (1.14 V, 105 C,
+(2026-12-20, at commit 480d68f; the commits after it change only documents). "Corners" means tt, ss_hot (1.14 V, 105 C,
 wcs passives) and ff_cold (1.26 V, -40 C, bcs passives); the lane rows run at 0.2 and 1.0 V
 common mode, the mismatch samples at 0.6 V. In every lane run the codes are the ones that the
 logic trained on the model at that corner, common mode and seed.
