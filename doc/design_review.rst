@@ -56,7 +56,7 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
        draw in twenty fails 10 mV, and the CTLE referred through a gain of 1 makes it worse.
      - risks frontend_offset
      - One budget of 2.5 mV sigma at the pad (input stage 2, CTLE 1.5), front-end gain of 2.
-     - ``frontend_offset``, 30 samples at each common mode.
+     - ``frontend_offset``, 30 samples at each common mode (largest 5.5 mV of 60).
    * - R6
      - A 25 dB channel may leave the PRBS7 eye open, so the time-out never fires.
      - blocks timeout_25db
@@ -206,7 +206,9 @@ eased. The findings and what now covers them:
        reference), a cyclic prefix of 12 bits, TSPC demux cells at half the devices, a deser
        bench of three releases. A lane run is still above its 5 CPU minutes (see
        ``signoff/pending``).
-     - The README records each bench's CPU time from the sign-off run.
+     - The README records each bench's CPU time from the sign-off run. The last clean-clone
+       CI took 163 CPU minutes, three over the budget, with lane runs of 5.6 to 6.9 CPU
+       minutes and three decks rerun after a stall; both stand in ``signoff/pending``.
    * - R18
      - The lane compared bits whose history was the driver's idle level, an endless run that
        PRBS7 never holds.
