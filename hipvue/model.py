@@ -102,13 +102,20 @@ def choose_sampling(t, h, tap1_table, tap2_table, ui=UI_S, step=None):
     return best
 
 
-def pattern_eye(k, c, bits, tap1, tap2):
-    """Eye height over a real bit pattern: smallest sampled one less the largest sampled zero."""
-    symbols = 2 * np.asarray(bits, dtype=float) - 1
+def after_taps(k, c, tap1, tap2):
+    """Cursor weights with the tap 1 and tap 2 weights subtracted from their postcursors."""
     k = np.asarray(k)
     weights = np.asarray(c, dtype=float).copy()
     weights[k == 1] -= tap1
     weights[k == 2] -= tap2
+    return weights
+
+
+def pattern_eye(k, c, bits, tap1, tap2):
+    """Eye height over a real bit pattern: smallest sampled one less the largest sampled zero."""
+    symbols = 2 * np.asarray(bits, dtype=float) - 1
+    k = np.asarray(k)
+    weights = after_taps(k, c, tap1, tap2)
     first = int(k.max())
     last = len(symbols) + int(k.min())
     if last <= first:
@@ -226,9 +233,7 @@ def cyclic_levels(k, c, bits, tap1, tap2):
     """Summer output of each bit of a cyclic pattern with ideal decisions fed back, and the bits."""
     symbols = 2 * np.asarray(bits, dtype=float) - 1
     k = np.asarray(k)
-    weights = np.asarray(c, dtype=float).copy()
-    weights[k == 1] -= tap1
-    weights[k == 2] -= tap2
+    weights = after_taps(k, c, tap1, tap2)
     n = len(symbols)
     levels = np.array([sum(w * symbols[(i - j) % n] for j, w in zip(k, weights)) for i in range(n)])
     return levels, np.asarray(bits)

@@ -5,7 +5,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.special import erfc
 
-UI_S = 781.25e-12
+from hipvue import model
+
+UI_S = model.UI_S
 TARGET_BER = 1e-12
 LEVEL_STEP_V = 0.1e-3
 TIME_STEP_S = 1e-12
@@ -146,15 +148,6 @@ def opening(tau, rate, target=TARGET_BER, centre=None):
     return edge(1) - edge(-1)
 
 
-def cursors_at(t, h, instant, ui=UI_S, pre=2, post=40):
-    """Samples of a pulse at instant + k ui, k = -pre .. post, as (k, values)."""
-    k = np.arange(-pre, post + 1)
-    times = instant + k * ui
-    if times[0] < t[0] or times[-1] > t[-1]:
-        raise ValueError("cursor window runs past the pulse record")
-    return k, np.interp(times, t, h)
-
-
 @dataclass
 class StatisticalEye:
     """The eye of a DFE lane on a pulse response at the summer output.
@@ -173,7 +166,7 @@ class StatisticalEye:
     ui: float = UI_S
 
     def rate(self, instant):
-        k, c = cursors_at(self.t, self.h, instant, self.ui)
+        k, c = model.cursors(self.t, self.h, instant, self.ui, post=40)
         residual = c.copy()
         residual[k == 1] -= self.tap1
         residual[k == 2] -= self.tap2
