@@ -59,10 +59,7 @@ def cursors(t, h, t_main, ui=UI_S, pre=2, post=12):
 def dfe_eye(k, c, tap1, tap2):
     """Worst-case (peak-distortion) eye height with taps tap1 and tap2 subtracted."""
     k = np.asarray(k)
-    c = np.asarray(c, dtype=float)
-    residual = c.copy()
-    residual[k == 1] -= tap1
-    residual[k == 2] -= tap2
+    residual = after_taps(k, c, tap1, tap2)
     main = residual[k == 0][0]
     return 2 * (main - np.sum(np.abs(residual[k != 0])))
 
@@ -130,9 +127,8 @@ def pattern_eye(k, c, bits, tap1, tap2):
 def peak_output(t, h, choice, tables, ui=UI_S, post=40):
     """Largest summer output over every pattern: the sum of the cursors' magnitudes after the taps."""
     k, c = cursors(t, h, choice["t_main"], ui, post=post)
-    residual = c.copy()
-    residual[k == 1] -= tap_weight(*choice["tap1"], tables["tap1"])
-    residual[k == 2] -= tap_weight(*choice["tap2"], tables["tap2"])
+    residual = after_taps(k, c, tap_weight(*choice["tap1"], tables["tap1"]),
+                          tap_weight(*choice["tap2"], tables["tap2"]))
     return float(np.sum(np.abs(residual)))
 
 
