@@ -138,9 +138,9 @@ SS-LMS settles thr on the median level of the bits it counts, so a channel locks
 smallest level over the median, its margin, exceeds K/256. The bench prints each channel's
 margin with the model's codes (``NAME_margin``) and with the codes it trained
 (``NAME_trained_margin``). The bench writes LOCK_K = 200 (0.781). Over tt, ss_hot and
-ff_cold the 15 dB cable's margin with its trained codes is 0.84 or more and the 25 dB cable's
-0.70 or less (model bench, schematic, runs of the table below), so 0.781 sits between them
-with about 0.06 to spare on either side.
+ff_cold the 15 dB cable's margin with its trained codes is 0.82 or more and the 25 dB cable's
+0.66 or less (model bench, schematic, the table below), so 0.781 sits between them, with
+0.04 to spare on the cable's side at ff_cold.
 
 Statistical eye
 ---------------
@@ -216,35 +216,34 @@ Figures
 three links of the tt run into ``tests/cases/model_tt_*.json`` for the logic bench.
 
 The figures below come from the model with block parameters from the schematic, at 0.6 V
-common mode. The tt column is the run of ``make model-plots``, the others are
-``signoff sim signoff/lane.toml model --corner ss_hot`` and ``--corner ff_cold``. Each
-training run simulates 210 us of ck160 (33,600 cycles, 537,600 bits). The horizontal margin
-is an estimate with 2.5 ps rms of random and 50 ps of dual-Dirac jitter and the noise shown.
+common mode, from the model bench of the clean-clone CI run at commit 480d68f (the tt column
+agrees with ``make model-plots`` on the same netlists). Each training run simulates 210 us of
+ck160 (33,600 cycles, 537,600 bits) at most. The horizontal margin is an estimate with 2.5 ps
+rms of random and 50 ps of dual-Dirac jitter and the noise shown.
 
 ==================================================  ======  ======  =======
 Figure                                              tt      ss_hot  ff_cold
 ==================================================  ======  ======  =======
-adapt_cable_us (limit 200)                          53.0    93.5    65.6
-adapt_flex_us (limit 200), never locked             210     210     210
+adapt_cable_us (limit 200)                          52.7    52.6    60.9
+adapt_flex_us (limit 200)                           49.1    52.6    62.3
 timeout_25db                                        1       1       1
-hmargin_ui at 1e-12 (stretch limit 0.2)             0.72    0.73    0.71
-hmargin without jitter                              0.80    0.81    0.79
-noise at s0 (mV rms)                                1.21    1.24    1.23
-CTLE code: cable, flex, 25 dB cable                 7 6 7   7 5 7   7 7 7
-cable main cursor (mV, before compression)          295     286     334
-worst-case output before the taps (mV): cable       401     384     465
-the same: flex                                      919     888     974
-the same: 25 dB cable                               298     269     360
-summer linear range (mV)                            261     245     305
-cable margin, trained codes (K/256 = 0.781)         0.87    0.91    0.84
-25 dB cable margin, trained codes                   0.62    0.70    0.54
-cable tap1 and tap2 codes (raw, sign in bit 5)      35 34   36 35   36 0
-cable ofs0 and ofs1 codes (raw)                     33 36   33 33   33 36
-cable thr code                                      83      90      96
-flex thr code (127 is its top)                      127     127     127
-CPU of the run (s): blocks, whole bench             99 147  89 141  96 147
+hmargin_ui at 1e-12 (stretch limit 0.2)             0.71    0.72    0.70
+hmargin without jitter                              0.78    0.80    0.78
+noise at s0 (mV rms)                                1.00    1.04    0.97
+CTLE code: cable, flex                              7 0     7 1     7 0
+cable main cursor (mV)                              168     161     187
+flex main cursor (mV)                               199     221     229
+worst-case output before the taps (mV): cable       238     226     271
+the same: flex                                      227     287     256
+summer linear range (mV)                            287     318     304
+cable margin, trained codes (K/256 = 0.781)         0.87    0.89    0.82
+25 dB cable margin, trained codes                   0.60    0.66    0.48
+cable thr code                                      48      50      51
+flex thr code (127 is its top)                      57      67      63
 ==================================================  ======  ======  =======
 
-No channel keeps its worst-case output inside the summer's linear range at 0.6 V, so each
-takes the code with the smallest excursion. The flex's level sets thr at its top code at every
-corner, and the lock check refuses a pinned code, so the flex never locks at 0.6 V.
+Both channels keep their worst-case output inside the summer's linear range at every corner,
+the cable at code 7 and the flex at the flat codes 0 and 1, and the flex's thr stays well below
+the DAC's top. At tt the whole bench took 127 CPU s, 98 s of it in the block measurements.
+An earlier CTLE, whose boost raised the DC gain at low codes, left the flex at 919 mV of
+worst-case output and thr pinned at 127, so the flex never locked (``doc/failures/model.rst``).
