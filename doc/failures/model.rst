@@ -56,3 +56,10 @@ schematic). The lowest-gain CTLE codes are already taken, so the CTLE code canno
 netlists of an earlier run the 15 dB cable pinned thr at ff_cold the same way; on the later
 netlists its level is lower and thr settles at code 96. This is the gain plan's open item: the
 front end's gain at mid common mode puts the main cursor past the threshold DAC.
+
+The fix was in the CTLE, not the model. Its boost used to lower the DC gain under a fixed
+high-frequency gain, so every code gave the flex the full high-frequency gain. The CTLE now
+holds a fixed DC gain and boost adds only high-frequency gain, with code 0 flat, and the
+chain's gain at boost 7 is 1.47 times lower. The model then gives the flex code 0 or 1, its
+worst-case output fits the summer's linear range and thr settles at codes 57 to 69, and
+adapt_flex is met at every corner (model bench, schematic, ``doc/model.rst``).
