@@ -43,6 +43,7 @@ dtrim0[4:0], dtrim1[4:0]             out        data slicer trims; sign 0 raises
 thr[6:0], thr_neg                    out        error slicer reference magnitude and its sign
 squelch                              out        summer main pair off, set until slicer calibration ends
 cal_clk, cal_swap                    out        termination comparator clock and input swap
+cal_en                               out        termination replica current and comparator on, high through the calibration
 ck80                                 out        80 MHz word clock
 rx_word[15:0]                        out        received word on ck80, bit 0 the earliest
 reg_addr[4:0], reg_write,            in         register bus on ck80
@@ -93,13 +94,19 @@ Termination calibration
 
 The replica's resistance falls as trim rises, and the comparator answers 1 while the replica
 reads above the reference. A binary search tries each bit from the MSB down: trim is set, the
-search waits 4 words, drives cal_clk high for 4 words and low for 4 words, and reads cal_out at
-the end, one cal_clk period (100 ns) after the rising edge. The bit is kept when the replica is
-still high. The search is then repeated with cal_swap set, where a 0 keeps the bit. The
-comparator's offset moves the two results in opposite directions, so their mean (rounded up) is
-the code. A result of 0 or 31 in either pass means the search never crossed: ``cal_fail`` is
-raised, trim stays at 16 and the sequencer goes on. Both passes take 10 decisions of 12 words,
-1.5 us in all. The two raw results can be read in TERM_CODES.
+search waits 4 words, drives cal_clk high for 4 words and low for 5 words, and reads cal_out at
+the end. The output register delays cal_clk by a word, so the read falls exactly one cal_clk
+period (100 ns) after the rising edge at the pin. The bit is kept when the replica is still
+high. The search is then repeated with cal_swap set, where a 0 keeps the bit. The comparator's
+offset moves the two results in opposite directions, so their mean (rounded up) is the code. A
+result of 0 or 31 in either pass means the search never crossed: ``cal_fail`` is raised, trim
+stays at 16 and the sequencer goes on. Both passes take 10 decisions of 13 words, 1.64 us in
+all. The two raw results can be read in TERM_CODES.
+
+``cal_en`` rises with the first code, 4 words before the first cal_clk edge, and falls when the
+code is set, so the replica and the comparator draw current only during the search. A hold or
+restart that takes the sequencer out of ``term_cal`` ends the search at once, with ``cal_en``
+low and trim back at 16.
 
 Slicer calibration
 ------------------
@@ -225,7 +232,9 @@ Testbench
 cocotb. In every ck160 cycle the bench reads the codes at the falling edge, calls
 ``BitLane.word`` of ``hipvue/link.py`` and drives the returned data and error bits, which the
 logic samples at the next rising edge. On a rising edge of cal_clk it answers cal_out from
-``BitLane.cal_out`` with the trim and cal_swap of that moment. The cable, flex and 25 dB links
+``BitLane.cal_out`` with the trim and cal_swap of that moment. The termination bench runs the
+same RTL against ``term_cal`` on transistors and reads cal_out only at the interface's time
+(``doc/termination.rst``). The cable, flex and 25 dB links
 are ``tests/cases/model_tt_*.json``, which ``make model-cases`` writes from the model bench's
 block measurements at tt (schematic). The pinned case and the unit tests use hand-set links
 (``tests/cases/link_tt_*.json``, written by ``tests/cases/link_tt_generate.py``).
@@ -259,11 +268,11 @@ model bench's tt links, schematic block figures, Icarus Verilog 13, seed 1, LOCK
 ===================  ============  =========================================================
 Case                 Lock          Codes at the end (signed)
 ===================  ============  =========================================================
-cable_locks          52.7 us       trim 17, tap1 -4, tap2 0, ofs -1/-1, dtrim 2/2, thr 48
-flex_locks           49.1 us       trim 17, tap1 -2, tap2 0, ofs -1/-1, dtrim 2/1, thr 57
-cable25_times_out    none          time-out at 200 us, tap1 3, tap2 1, thr 28
-comparator_stuck_0   52.7 us       cal_fail, trim 16
-comparator_stuck_1   52.7 us       cal_fail, trim 16
+cable_locks          53.0 us       trim 17, tap1 -4, tap2 0, ofs 0/-1, dtrim 1/1, thr 48
+flex_locks           62.3 us       trim 17, tap1 -2, tap2 0, ofs -1/0, dtrim 1/1, thr 57
+cable25_times_out    none          time-out at 200 us, tap1 3, tap2 2, thr 29
+comparator_stuck_0   53.0 us       cal_fail, trim 16
+comparator_stuck_1   53.0 us       cal_fail, trim 16
 static_0, static_1   none          time-out at 80 us
 thr_pinned           none          thr 127, saturated, time-out at 80 us
 ===================  ============  =========================================================
@@ -273,6 +282,6 @@ and negative and tap 1 settles at -4. On the hand-set links the cable still lock
 (0.75) and the 25 dB channel locked at K = 112 (0.44), which is why K must come from the model
 at every corner (``doc/model.rst``).
 
-The whole bench takes 65 to 75 CPU seconds, most of it in the model and cocotb's per-cycle
-calls. The RTL synthesises with Yosys (``read_slang rtl/*.sv; synth -top rx_logic``) to about
-5200 generic cells.
+The whole bench takes 64 to 75 CPU seconds (64 and 71 s in two runs of the RTL above), most of
+it in the model and cocotb's per-cycle calls. The RTL synthesises with Yosys
+(``read_slang rtl/*.sv; synth -top rx_logic``) to 5189 generic cells.

@@ -29,8 +29,8 @@ LANE_FIELDS = [
 CODE_NAMES = ["trim", "boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1",
               "thr", "thr_neg", "squelch"]
 OUTPUTS = ["trim", "boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr",
-           "thr_neg", "squelch", "cal_clk", "cal_swap", "ck80", "rx_word", "reg_rdata",
-           "locked", "timeout", "cal_fail"]
+           "thr_neg", "squelch", "cal_clk", "cal_swap", "cal_en", "ck80", "rx_word",
+           "reg_rdata", "locked", "timeout", "cal_fail"]
 
 # register map: address, and the bench's names for the fields it writes
 REGISTERS = {
@@ -59,14 +59,14 @@ module logic_tb_top;
   wire  [5:0]  tap1, tap2, ofs0, ofs1;
   wire  [4:0]  dtrim0, dtrim1;
   wire  [6:0]  thr;
-  wire         thr_neg, squelch, cal_clk, cal_swap, ck80, locked, timeout, cal_fail;
+  wire         thr_neg, squelch, cal_clk, cal_swap, cal_en, ck80, locked, timeout, cal_fail;
   wire  [15:0] rx_word, reg_rdata;
 
   rx_logic dut (
     .ck160, .rst_n, .data(lane_in[7:0]), .err(lane_in[15:8]), .cal_out,
     .trim, .boost, .tap1, .tap2, .ofs0, .ofs1, .dtrim0, .dtrim1, .thr, .thr_neg, .squelch,
-    .cal_clk, .cal_swap, .ck80, .rx_word, .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
-    .locked, .timeout, .cal_fail
+    .cal_clk, .cal_swap, .cal_en, .ck80, .rx_word, .reg_addr, .reg_write, .reg_wdata,
+    .reg_rdata, .locked, .timeout, .cal_fail
   );
 
   wire [58:0] lane_out = {dut.u_sequencer.state_q, cal_fail, timeout, locked, cal_swap, cal_clk,

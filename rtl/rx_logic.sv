@@ -21,6 +21,7 @@ module rx_logic (
   output logic        squelch,
   output logic        cal_clk,
   output logic        cal_swap,
+  output logic        cal_en,
 
   output logic        ck80,
   output logic [15:0] rx_word,
@@ -94,7 +95,7 @@ module rx_logic (
   );
 
   // sequencer
-  logic term_start, term_done, slicer_start, slicer_done, settled;
+  logic term_start, term_active, term_done, slicer_start, slicer_done, settled;
   logic lms_load, lms_enable, window_restart, squelch_next, thr_neg_next, thr_scaled;
   logic boost_apply, locked_next, timeout_next, prbs_error;
 
@@ -103,6 +104,7 @@ module rx_logic (
     .timeout_us_i(timeout_us), .term_done_i(term_done), .slicer_done_i(slicer_done),
     .settled_i(settled), .word_data_i(word_data), .word_err_i(word_err),
     .prbs_error_i(prbs_error), .state_o(state), .term_start_o(term_start),
+    .term_active_o(term_active),
     .slicer_start_o(slicer_start), .lms_load_o(lms_load), .lms_enable_o(lms_enable),
     .window_restart_o(window_restart), .squelch_o(squelch_next), .thr_neg_o(thr_neg_next),
     .thr_scaled_o(thr_scaled), .boost_apply_o(boost_apply), .locked_o(locked_next),
@@ -111,13 +113,14 @@ module rx_logic (
 
   // calibrations
   logic [4:0]      term_trim;
-  logic            cal_clk_next, cal_swap_next, term_fail;
+  logic            cal_clk_next, cal_swap_next, cal_en_next, term_fail;
   logic [1:0][5:0] slicer_ofs;
   logic [1:0][4:0] slicer_dtrim;
 
   rx_term_cal u_term_cal (
-    .clk(ck80), .rst_ni(rst80_n), .start_i(term_start), .cal_out_i(cal_out),
-    .trim_o(term_trim), .cal_clk_o(cal_clk_next), .cal_swap_o(cal_swap_next),
+    .clk(ck80), .rst_ni(rst80_n), .start_i(term_start), .enable_i(term_active),
+    .cal_out_i(cal_out), .trim_o(term_trim), .cal_clk_o(cal_clk_next),
+    .cal_swap_o(cal_swap_next), .cal_en_o(cal_en_next),
     .done_o(term_done), .fail_o(term_fail), .direct_code_o(direct_code),
     .swapped_code_o(swapped_code)
   );
@@ -188,6 +191,7 @@ module rx_logic (
       squelch  <= 1'b1;
       cal_clk  <= 1'b0;
       cal_swap <= 1'b0;
+      cal_en   <= 1'b0;
       rx_word  <= '0;
       locked   <= 1'b0;
       timeout  <= 1'b0;
@@ -208,6 +212,7 @@ module rx_logic (
       squelch  <= squelch_next;
       cal_clk  <= cal_clk_next;
       cal_swap <= cal_swap_next;
+      cal_en   <= cal_en_next;
       rx_word  <= word_data;
       locked   <= locked_next;
       timeout  <= timeout_next;

@@ -23,6 +23,7 @@ module rx_sequencer #(
   input  logic        prbs_error_i,
   output logic [2:0]  state_o,
   output logic        term_start_o,
+  output logic        term_active_o,
   output logic        slicer_start_o,
   output logic        lms_load_o,
   output logic        lms_enable_o,
@@ -206,11 +207,12 @@ module rx_sequencer #(
     end
   end
 
-  assign state_o      = state_q;
-  assign locked_o     = state_q == Locked;
-  assign squelch_o    = state_q == Reset || state_q == Bias || state_q == TermCal
-                     || state_q == SlicerCal;
-  assign lms_enable_o = state_q == Adapt && !blanked;
-  assign thr_scaled_o = state_q == Check || state_q == Locked;
+  assign state_o       = state_q;
+  assign locked_o      = state_q == Locked;
+  assign term_active_o = state_q == TermCal;
+  assign squelch_o     = state_q == Reset || state_q == Bias || state_q == TermCal
+                      || state_q == SlicerCal;
+  assign lms_enable_o  = state_q == Adapt && !blanked;
+  assign thr_scaled_o  = state_q == Check || state_q == Locked;
 
 endmodule

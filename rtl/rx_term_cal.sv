@@ -2,7 +2,9 @@
 // A binary search sets trim from the MSB down, one comparator decision a step, and is run twice,
 // the second time with the comparator's inputs swapped. The mean of the two codes cancels the
 // comparator's offset. A pass that ends at either end of the range has never crossed, so
-// cal_fail is raised and trim keeps its default code.
+// cal_fail is raised and trim keeps its default code. cal_en powers the comparator and the
+// replica's current from the start to the end of the search, and drops at once if the
+// sequencer leaves the calibration.
 module rx_term_cal #(
   parameter int unsigned SettleWords = 4,
   parameter int unsigned HalfPeriodWords = 4
@@ -10,10 +12,12 @@ module rx_term_cal #(
   input  logic       clk,
   input  logic       rst_ni,
   input  logic       start_i,
+  input  logic       enable_i,
   input  logic       cal_out_i,
   output logic [4:0] trim_o,
   output logic       cal_clk_o,
   output logic       cal_swap_o,
+  output logic       cal_en_o,
   output logic       done_o,
   output logic       fail_o,
   output logic [4:0] direct_code_o,
@@ -54,10 +58,19 @@ module rx_term_cal #(
       trim_o         <= DefaultTrim;
       cal_clk_o      <= 1'b0;
       cal_swap_o     <= 1'b0;
+      cal_en_o       <= 1'b0;
       done_o         <= 1'b0;
       fail_o         <= 1'b0;
       direct_code_o  <= '0;
       swapped_code_o <= '0;
+    end else if (!enable_i && step_q != Idle) begin
+      // search abandoned on a hold or restart
+      step_q     <= Idle;
+      trim_o     <= DefaultTrim;
+      cal_clk_o  <= 1'b0;
+      cal_swap_o <= 1'b0;
+      cal_en_o   <= 1'b0;
+      done_o     <= 1'b0;
     end else begin
       done_o <= 1'b0;
       case (step_q)
@@ -68,6 +81,7 @@ module rx_term_cal #(
             bit_q      <= 3'd4;
             code_q     <= '0;
             cal_swap_o <= 1'b0;
+            cal_en_o   <= 1'b1;
             fail_o     <= 1'b0;
             trim_o     <= 5'd16;
           end
@@ -91,10 +105,11 @@ module rx_term_cal #(
           end
         end
 
-        // decision taken one cal_clk period after the rising edge
+        // The output register delays cal_clk by one word, so the decision waits one word
+        // longer than the low half to fall a whole cal_clk period after the edge at the pin.
         ClockLow: begin
           timer_q <= timer_q + 4'd1;
-          if (timer_q == 4'(HalfPeriodWords - 1)) begin
+          if (timer_q == 4'(HalfPeriodWords)) begin
             timer_q <= '0;
             step_q  <= Settle;
             if (bit_q != 3'd0) begin
@@ -118,9 +133,10 @@ module rx_term_cal #(
         end
 
         Finish: begin
-          trim_o <= fail_o ? DefaultTrim : sum[5:1];
-          done_o <= 1'b1;
-          step_q <= Idle;
+          trim_o   <= fail_o ? DefaultTrim : sum[5:1];
+          cal_en_o <= 1'b0;
+          done_o   <= 1'b1;
+          step_q   <= Idle;
         end
 
         default: step_q <= Idle;
