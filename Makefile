@@ -1,7 +1,7 @@
 # Hipvue receiver lane
 
 CELLS := pad_esd frontend ctle dfe_summer slicer thr_dac dtrim_dac \
-         clk_buf tspc_div2 rst_sync demux2 bias
+         clk_buf tspc_div2 rst_sync demux2 bias term_cal
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -98,3 +98,10 @@ $(CROSSED)/blocks/%.exit:
 	@mkdir -p $(@D)
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0 -j 1 \
 	  --out $(@D)/$* > $(@D)/$*.log 2>&1; echo $$? > $@
+
+# The drawn front end (build/layout/frontend.gds). PNG=doc/frontend_layout.png renews its picture too.
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	klayout -b -r layout/frontend.py $(if $(PNG),-rd png=$(PNG))
+	@test -s build/layout/frontend.gds

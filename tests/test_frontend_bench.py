@@ -141,3 +141,61 @@ def test_headroom_without_the_pmos_pair_fails(tmp_path):
     deck = psp_deck(tmp_path, HEADROOM_FIGURES, lambda text: text.replace("xmp1 dpair", "* xmp1 dpair"))
     with pytest.raises(ValueError):
         require(parse_figures(run(deck)), MARGINS)
+
+
+LOAD_BENCH = ROOT / "benches" / "frontend_load.sp"
+LOAD_CASE = Path(__file__).parent / "cases" / "frontend_load_capacitors.sp"
+LOAD_FIGURES = ["vcm_applied", "load_ff_code0", "load_ff_code16", "load_ff_code31", "load_ff"]
+NMOS_SWITCH = "xms sw trim4 vss vss sg13_lv_nmos w=20u"
+
+
+def load_deck(folder, edit=None):
+    return psp_deck(folder, LOAD_CASE, edit)
+
+
+def test_load_case_carries_the_bench_measurement():
+    bench = LOAD_BENCH.read_text()
+    case = LOAD_CASE.read_text()
+    assert case[case.index(".control"):] == bench[bench.index(".control"):]
+    for line in ["vsrcp srcp 0 dc {vcm} ac 0.5", "vsrcn srcn 0 dc {vcm} ac 0.5 180",
+                 "rsp srcp padp 50", "rsn srcn padn 50"]:
+        assert line in bench.splitlines() and line in case.splitlines()
+
+
+def test_load_of_known_capacitors(tmp_path):
+    figures = require(parse_figures(run(load_deck(tmp_path))), LOAD_FIGURES)
+
+    # 1.5 fF/um2 and 0.04 fF/um of edge: 296.2 fF on inp, 151.6 fF on inn and as much again at code 16
+    assert figures["vcm_applied"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["load_ff_code0"] == pytest.approx(296.2, abs=1.5)
+    assert figures["load_ff_code16"] == pytest.approx(303.2, abs=3)
+    assert figures["load_ff_code31"] == pytest.approx(303.2, abs=3)
+    assert figures["load_ff"] == figures["load_ff_code16"]
+
+
+def test_load_worst_side_and_code_in_the_other_order(tmp_path):
+    # the switched capacitor on inp: the larger side moves, code 0 stays the least
+    figures = require(parse_figures(run(load_deck(tmp_path, lambda text: text.replace("xcs inn sw", "xcs inp sw")))),
+                      LOAD_FIGURES)
+    assert figures["load_ff_code16"] == pytest.approx(447.8, abs=4)
+    assert figures["load_ff_code0"] < 320
+    assert figures["load_ff"] == figures["load_ff_code16"]
+
+    # a PMOS switch closes at code 0 instead, which is then the worst
+    pmos = lambda text: text.replace(NMOS_SWITCH, "xms sw trim4 vdd vdd sg13_lv_pmos w=40u")
+    figures = require(parse_figures(run(load_deck(tmp_path, pmos))), LOAD_FIGURES)
+    assert figures["load_ff_code0"] == pytest.approx(303.2, abs=3)
+    assert figures["load_ff_code16"] == pytest.approx(296.2, abs=1.5)
+    assert figures["load_ff"] == figures["load_ff_code0"]
+
+
+def test_load_without_the_ac_run_fails(tmp_path):
+    deck = load_deck(tmp_path, lambda text: text.replace("  ac lin 1 1.28e9 1.28e9", ""))
+    with pytest.raises(ValueError):
+        require(parse_figures(run(deck)), LOAD_FIGURES)
+
+
+def test_load_with_a_garbled_source_fails(tmp_path):
+    deck = load_deck(tmp_path, lambda text: text.replace("rsn srcn padn 50", "rsn srcn padn fifty"))
+    with pytest.raises(ValueError):
+        require(parse_figures(run(deck)), LOAD_FIGURES)

@@ -19,7 +19,7 @@ C {iopin.sym} -300 330 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 360 0 0 {name=p13 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RF
 w=4u
-l=1.62u
+l=1.48u
 model=rppd
 body=vss
 spiceprefix=X
@@ -27,10 +27,10 @@ b=0
 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=inn}
-T {fixed leg, 121 ohm: 82% of the conductance at code 16} -40 50 0 0 0.2 0.2 {}
+T {fixed leg, 113 ohm: 0.88 of 100 ohm's conductance, so code 0 stays above 100 ohm at the lowest rppd} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RL0A
 w=1u
-l=16.4u
+l=22.63u
 model=rppd
 body=vss
 spiceprefix=X
@@ -38,10 +38,10 @@ b=0
 m=1}
 C {lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=leg0a}
-T {leg 0: 9.1k with its gate, one LSB of 1.1e-4 S} 220 50 0 0 0.2 0.2 {}
+T {leg 0: 12k with its gate, one LSB of 8.3e-5 S; 31 LSB span rppd from 0.89 to 1.12 and the gates' spread} 220 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MT0N
 l=0.13u
-w=22.5u
+w=16.4u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -50,10 +50,10 @@ C {lab_pin.sym} 540 -30 0 0 {name=l5 sig_type=std_logic lab=leg0a}
 C {lab_pin.sym} 500 0 0 1 {name=l6 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=leg0b}
 C {lab_pin.sym} 540 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {W: 10% of the leg at ss, -40 C, 1.14 V, 0.6 V cm} 480 50 0 0 0.2 0.2 {}
+T {W: 10% of the leg at ss, -40 C, 1.14 V, 0.6 V cm; 3.28 um fingers} 480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MT0P
 l=0.13u
-w=22.5u
+w=16.4u
 ng=5
 m=1
 model=sg13_lv_pmos
@@ -64,7 +64,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l11 sig_type=std_logic lab=leg0b}
 C {lab_pin.sym} 800 0 0 0 {name=l12 sig_type=std_logic lab=leg0a}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RL0B
 w=1u
-l=16.4u
+l=22.63u
 model=rppd
 body=vss
 spiceprefix=X
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1580 30 0 0 {name=l21 sig_type=std_logic lab=trimb0}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RL1A
 w=1u
-l=8.1u
+l=11.23u
 model=rppd
 body=vss
 spiceprefix=X
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1820 30 0 0 {name=l24 sig_type=std_logic lab=leg1a}
 T {leg 1: twice leg 0} 1780 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MT1N
 l=0.13u
-w=45u
+w=32.8u
 ng=10
 m=1
 model=sg13_lv_nmos
@@ -119,7 +119,7 @@ C {lab_pin.sym} 20 220 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {W: 2 x leg 0 gate} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MT1P
 l=0.13u
-w=45u
+w=32.8u
 ng=10
 m=1
 model=sg13_lv_pmos
@@ -130,7 +130,7 @@ C {lab_pin.sym} 280 250 0 0 {name=l31 sig_type=std_logic lab=leg1b}
 C {lab_pin.sym} 280 220 0 0 {name=l32 sig_type=std_logic lab=leg1a}
 C {sg13g2_pr/rppd.sym} 520 220 0 0 {name=RL1B
 w=1u
-l=8.1u
+l=11.23u
 model=rppd
 body=vss
 spiceprefix=X
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1060 250 0 0 {name=l41 sig_type=std_logic lab=trimb1}
 C {lab_pin.sym} 1060 220 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=RL2A
 w=1u
-l=3.9u
+l=5.46u
 model=rppd
 body=vss
 spiceprefix=X
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1300 250 0 0 {name=l44 sig_type=std_logic lab=leg2a}
 T {leg 2} 1260 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MT2N
 l=0.13u
-w=90u
+w=65.6u
 ng=20
 m=1
 model=sg13_lv_nmos
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1580 220 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {W: 4 x leg 0 gate} 1520 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 220 0 0 {name=MT2P
 l=0.13u
-w=90u
+w=65.6u
 ng=20
 m=1
 model=sg13_lv_pmos
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1840 250 0 0 {name=l51 sig_type=std_logic lab=leg2b}
 C {lab_pin.sym} 1840 220 0 0 {name=l52 sig_type=std_logic lab=leg2a}
 C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RL2B
 w=1u
-l=3.9u
+l=5.46u
 model=rppd
 body=vss
 spiceprefix=X
@@ -228,7 +228,7 @@ C {lab_pin.sym} 540 470 0 0 {name=l61 sig_type=std_logic lab=trimb2}
 C {lab_pin.sym} 540 440 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 780 440 0 0 {name=RL3A
 w=1u
-l=1.82u
+l=2.6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -239,7 +239,7 @@ C {lab_pin.sym} 780 470 0 0 {name=l64 sig_type=std_logic lab=leg3a}
 T {leg 3} 740 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MT3N
 l=0.13u
-w=180u
+w=131.2u
 ng=40
 m=1
 model=sg13_lv_nmos
@@ -251,7 +251,7 @@ C {lab_pin.sym} 1060 440 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {W: 8 x leg 0 gate} 1000 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MT3P
 l=0.13u
-w=180u
+w=131.2u
 ng=40
 m=1
 model=sg13_lv_pmos
@@ -262,7 +262,7 @@ C {lab_pin.sym} 1320 470 0 0 {name=l71 sig_type=std_logic lab=leg3b}
 C {lab_pin.sym} 1320 440 0 0 {name=l72 sig_type=std_logic lab=leg3a}
 C {sg13g2_pr/rppd.sym} 1560 440 0 0 {name=RL3B
 w=1u
-l=1.82u
+l=2.6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -294,7 +294,7 @@ C {lab_pin.sym} 20 690 0 0 {name=l81 sig_type=std_logic lab=trimb3}
 C {lab_pin.sym} 20 660 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 260 660 0 0 {name=RL4A
 w=2u
-l=1.81u
+l=2.59u
 model=rppd
 body=vss
 spiceprefix=X
@@ -305,7 +305,7 @@ C {lab_pin.sym} 260 690 0 0 {name=l84 sig_type=std_logic lab=leg4a}
 T {leg 4, on at code 16} 220 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MT4N
 l=0.13u
-w=360u
+w=262.4u
 ng=80
 m=1
 model=sg13_lv_nmos
@@ -317,7 +317,7 @@ C {lab_pin.sym} 540 660 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {W: 16 x leg 0 gate} 480 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MT4P
 l=0.13u
-w=360u
+w=262.4u
 ng=80
 m=1
 model=sg13_lv_pmos
@@ -328,7 +328,7 @@ C {lab_pin.sym} 800 690 0 0 {name=l91 sig_type=std_logic lab=leg4b}
 C {lab_pin.sym} 800 660 0 0 {name=l92 sig_type=std_logic lab=leg4a}
 C {sg13g2_pr/rppd.sym} 1040 660 0 0 {name=RL4B
 w=2u
-l=1.81u
+l=2.59u
 model=rppd
 body=vss
 spiceprefix=X
@@ -360,8 +360,8 @@ C {lab_pin.sym} 1580 690 0 0 {name=l101 sig_type=std_logic lab=trimb4}
 C {lab_pin.sym} 1580 660 0 0 {name=l102 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 660 0 0 {name=MN1
 l=0.3u
-w=100u
-ng=20
+w=50u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -369,11 +369,11 @@ C {lab_pin.sym} 1840 630 0 0 {name=l103 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1800 660 0 1 {name=l104 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1840 690 0 0 {name=l105 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 1840 660 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {W/L: moderate inversion at 0.5 mA, L 0.3 for output resistance at 1.0 V cm} 1780 710 0 0 0.2 0.2 {}
+T {W: area traded against input capacitance, offset still in budget; L 0.3 for dL matching and output resistance at 1.0 V cm} 1780 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN2
 l=0.3u
-w=100u
-ng=20
+w=50u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -434,8 +434,8 @@ C {lab_pin.sym} 1320 910 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 880 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=MP1
 l=0.18u
-w=128u
-ng=16
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -446,8 +446,8 @@ C {lab_pin.sym} 1580 880 0 0 {name=l128 sig_type=std_logic lab=sp1}
 T {W/L: 0.5 mA in moderate inversion, L 0.18 for dL matching; bodies on own sources lower Vth near 0.6 V} 1520 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 880 0 0 {name=MP2
 l=0.18u
-w=128u
-ng=16
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}

@@ -79,7 +79,8 @@ first lane. About 320 to 410 fF come from the input pairs, which are sized for o
 100 fF from the degeneration capacitors, and 200 to 480 fF from the off trim legs, whose gates
 are sized by the 10% rule at ss and -40 C. The figures come from an ac run of
 the schematic (front end, CTLE at boost 7 and both summers, 50 ohm sources, no pad) outside the
-benches. This is well over the 150 fF budget and is still open.
+benches. That was well over the budget, and the section on the load at code 0 below tells
+what followed.
 
 A false dc solution after the transient
 ---------------------------------------
@@ -171,7 +172,7 @@ other changes the largest offset of the 60 mismatch samples at tt is 3.8 mV (1.7
 0.2 V and 1.6 mV at 1.0 V), against 4.7 mV in the first lane.
 
 Fold sink in triode with bcs resistors
--------------------------------------
+--------------------------------------
 
 The cascode bias is one NMOS diode plus a pbias unit's current through RB1, so the fold node
 follows RB1's corner while the sink's Vdsat follows the transistors. Slow transistors with bcs
@@ -245,3 +246,25 @@ went from 25 ps to 50 ps (the opening moved by less than 0.01 mV) and the phase 
 to 50 ps steps. A run now takes 9 to 11 CPU seconds. The two sweeps over common mode are now
 one nested sweep. On a shared machine, where the first lane's bench took 24 CPU seconds at
 ff_cold, -40 C and 0.6 V, the present one took 14.5 s in the same conditions.
+
+Load on the pad at code 0
+-------------------------
+
+With the gates sized to 10% of their leg and the trim span at 3.53 mS, the front end alone took
+875 fF per side at tt and code 0 (``frontend_load`` deck, 0.6 V) against its 550 fF, and up to
+982 fF at ff_cold with the CTLE and summers behind it. Halving every gate took only 130 fF off,
+because each off leg is its gate capacitance behind half the leg's resistance, and at 1.28 GHz
+omega R C is about 1.2, so a smaller gate mostly moves the pole. What does scale is the span,
+since resistance and gate scale together. The fixed leg is now 0.88 of 100 ohm's conductance
+and the span 2.56 mS, which took about a quarter off the off legs. The input pairs were made
+smaller (next section). Code 16 and code 31 are now within 550 fF at every corner, and code 0 is
+still up to 690 fF at ff_cold (``frontend_load`` bench, schematic). That case remains open.
+
+NMOS pair at 0.18 um
+--------------------
+
+The first smaller NMOS pair was 64 um / 0.18 um, which took 61 to 155 fF off the input at
+ff_cold. Its offset at 1.0 V common mode grew from 1.8 to 3.1 mV rms, with one sample of 30 at
+8.8 mV (frontend deck at tt, mismatch samples, outside CI), because the kit's length error is a
+larger share of a short device. The pair is now 50 um / 0.3 um, with the same capacitance
+within 12 fF and 2.2 mV rms at 1.0 V (largest 4.5 mV).

@@ -1,0 +1,69 @@
+Front end layout: design failures
+=================================
+
+These are the DRC and LVS failures met while the front end was being drawn by
+``layout/frontend.py``, with their cause and the fix. Every check is the one of
+``signoff run signoff/frontend.toml --only drc,lvs,pex`` (the kit's KLayout deck, Magic and netgen).
+
+DRC
+---
+
+Gate bar against the top band (M2.b, M2.e)
+   The Metal2 bar over each gate strap sat 0.19 um from the Metal2 band of the top stripes. Both
+   are wider than 0.195 um and run side by side for more than 1 um, so the kit asks 0.24 um. The
+   bands now stop 0.05 um inside the active area and stand 0.24 um apart from each other.
+
+Short stubs and tracks (M3.c1, V3.c1, M3.d, M4.d)
+   A Metal3 stub that ended at the centre of its via gave no endcap, and a stub or track that
+   joined only one via was below the minimum area of 0.144 um². Stubs now run past their vias by
+   their half width plus 0.1 um and are at least 0.6 um long, and so are tracks.
+
+Via cuts that are not 0.19 um square (V2.a, V3.a, V2.b)
+   Two via stacks over one spot (a strap and the bus under it) laid two arrays of cuts that merged
+   into larger ones. The drawing helper now leaves out a cut that lands within the spacing of one
+   already placed. A second cause was snapping each edge of a cut to the 5 nm grid on its own,
+   which made some cuts 0.185 um wide. The corner is snapped and the size kept.
+
+Generated buried layer between wells (NBL.b)
+   The kit's deck generates nBuLay under every NWell more than about 3 um wide, 1 um inside its
+   edge. The nBuLay that each ntap1 draws at the top of one vdd well stood 1.16 um from the
+   generated layer of the next vdd well, against 1.5 um. Rows of vdd wells are now 1.4 um apart.
+
+Tail PMOS far from their well tie (LU.a)
+   The PMOS tail rows are 41 um wide with 20 um fingers, and the far corners of their P+ active
+   were more than 20 um from the single well tie along the top. Wells taller than 12 um now get a
+   tie along both long sides.
+
+Capacitor plate taps and trim lines (TM1.b, M5.b, M3.b)
+   The TopMetal1 tab of a capacitor's top plate came 0.85 um from the next column's plate,
+   against 1.64 um, so the columns are 6.5 um apart. The Metal5 lines of trim0 and trimb0 stood
+   0.2 um apart at plus and minus 0.3 um, so they moved out to 0.35 um. The two gate drops of one
+   leg sat at the same x 0.16 um apart on Metal3, so their pads are now 0.3 um tall.
+
+LVS
+---
+
+Capacitor plates touching (short of sn2 to vss)
+   In a column of capacitors, each one was placed 0.6 um above the one below. Metal5 encloses the
+   MIM by 0.6 um, so the bottom plates of CDN1 (sn2) and CF1 (vss) touched. Magic joined the two
+   nets, and LVS reported vss with an extra capacitor plate, resistor end and tail drain. We found
+   the spot by tracing the net of the vss trunk through each via4 in a small KLayout script. The
+   capacitors now stand 2 um apart.
+
+Tracks with no stub were never drawn (floating top plate)
+   A track added to a row only to meet a capacitor (sn1 in ladder1, ptail in bias_p) had no
+   stub in that row, and the routine that drew tracks only drew those with stubs. The top plate
+   of CDN1 floated. A track is now drawn wherever a stub or a capacitor asks for it.
+
+Leg node stub on the trim drop (trimb shorted to leg b)
+   With an even finger count in the trim gates, the stub of leg b falls on the last b stripe near
+   the middle of the narrow legs, where the Metal5 line of trimb came down to the PMOS gate. After
+   the resize to 4 um fingers this shorted trimb0 and trimb1 to their leg nodes. Each gate drop
+   now stands at least 0.65 um from both leg stubs and reaches its line on a Metal4 jog.
+
+Schematic changed under the layout
+   While the front end was being resized the trim legs, the fixed leg and both input pairs
+   changed. LVS then reported each size as "W=16.4 in the schematic and W=22.5 in the layout";
+   the wiring still matched. The size table at the top of the script was updated and LVS passed
+   again. Any later change of size is an edit of that table and, where an array's finger width no
+   longer divides a device, of ``FINGER``.
