@@ -60,7 +60,7 @@ moves by 1.05% at code 16 and 1.8% at code 31 over 0.2 to 1.0 V in 50 mV steps, 
 Input stage
 -----------
 
-An NMOS pair (50 um / 0.3 um) and a PMOS pair (96 um / 0.18 um) in parallel drive a folded
+An NMOS pair (42 um / 0.25 um) and a PMOS pair (80 um / 0.15 um) in parallel drive a folded
 cascode with 600 ohm loads. The PMOS pair carries the signal at 0.2 V and the NMOS pair at
 1.0 V. A current switch hands the PMOS tail current to the NMOS tails as the common mode rises,
 so the stage draws the same current at every common mode. The output common mode is held near
@@ -70,8 +70,27 @@ current switch and the degeneration got where they are.
 Load on the pad
 ---------------
 
-The pad node may carry at most 750 fF per side, and pad and ESD take 200 to 215 fF of it, so
-the front end with its off trim legs has 550 fF. The ``frontend_load`` bench measures it: the
+The pad node may carry at most 750 fF per side at every corner and calibrated code, and pad and
+ESD take 200 to 215 fF of it, so the front end with its off trim legs has 550 fF. The termination
+bench measures the whole pad node at the code that the logic calibrates to, and the table gives
+its figures (``signoff sim signoff/lane.toml termination --corner ... --samples 0``, schematic).
+The capacitance is the larger of -40 and 105 C, at 1.28 GHz and the common mode where the return
+loss is least. The first figure of each cell is the previous input stage, the second the present
+one.
+
+=======  ====  =====================  ======================
+Corner   Code  Pad node, per side     Return loss
+=======  ====  =====================  ======================
+tt       14    673 fF, 592 fF         17.36 dB, 18.35 dB
+ss_hot   24    not run, 465 fF        not run, 20.62 dB
+ff_cold  5     809 fF, 724 fF         15.69 dB, 16.49 dB
+=======  ====  =====================  ======================
+
+Over every common mode from 0.2 to 1.0 V the largest at ff_cold is 720 fF at -40 C and 724 fF
+at 105 C (the same pad deck run outside CI). The ss_hot figures on the previous input stage were
+not taken.
+
+The ``frontend_load`` bench measures the front end alone: the
 front end alone, driven from 50 ohm per side at the host common mode, its outputs loaded by
 200 fF of cap_cmim each (the CTLE's input at boost 7 with both summers behind it is 188 to
 211 fF per side at 1.28 GHz), ac at 1.28 GHz. The figure is the larger side at the worst of
@@ -86,22 +105,27 @@ off legs (510 to 375 fF at ff_cold, -40 C, 0.6 V, code 0).
 
 The table gives the front end's load per side in fF, least and greatest over -40 and 105 C and
 0.2, 0.6 and 1.0 V (``signoff sim signoff/lane.toml frontend_load --corner ...``, schematic).
-The first row is the same deck on the previous schematic at 0.6 V and the corner's own
-temperature.
+The first row is the same deck, at 0.6 V and the corner's own temperature, on the schematic
+before the trim span was cut, and the rows marked previous are the input stage before the
+present one.
 
-=======================  ================  ================  ================
-Corner                   Code 0            Code 16           Code 31
-=======================  ================  ================  ================
-tt, previous schematic   875               639               412
-tt                       596 to 635        426 to 457        264 to 283
-ss_hot                   544 to 579        391 to 420        244 to 264
-ff_cold                  645 to 690        457 to 496        278 to 313
-=======================  ================  ================  ================
+=========================  ================  ================  ================
+Corner                     Code 0            Code 16           Code 31
+=========================  ================  ================  ================
+tt, before the span cut    875               639               412
+tt, previous               596 to 635        426 to 457        264 to 283
+ss_hot, previous           544 to 579        391 to 420        244 to 264
+ff_cold, previous          645 to 690        457 to 496        278 to 313
+tt                         526 to 556        356 to 378        195 to 204
+ss_hot                     483 to 507        330 to 348        183 to 192
+ff_cold                    571 to 605        383 to 409        204 to 225
+=========================  ================  ================  ================
 
 At code 16 and code 31 the front end is within 550 fF everywhere. At code 0 it is not, by up to
-140 fF at ff_cold, and the codes that ff_cold calibrates to (about 5) leave most legs off too.
-Code 0 is out of reach while the gates keep 10% of their leg. The input pairs would have to
-shrink to about half of what the offset budget allows.
+55 fF at ff_cold and 6 fF at tt, so the ``frontend_load`` row is still missed there. No corner
+calibrates to code 0 (the kit's rppd gives codes 5 to 25), and the pad node at the code each
+corner does calibrate to is within its 750 fF (table above). Code 0 is out of reach while the
+gates keep 10% of their leg.
 
 Pair area, offset and capacitance
 ---------------------------------
@@ -111,8 +135,9 @@ them directly. The offset budget is 2.5 mV sigma at the pad for input stage and 
 The table gives the load at code 31 (input stage and wires, no off legs) at ff_cold and -40 C,
 and the offset of 30 mismatch samples at tt at each common mode (rms and largest). The first
 row's offsets are from the frontend bench before the change, the second's from the frontend
-deck run on that schematic outside CI, the third's from ``signoff sim signoff/lane.toml frontend
---corner tt``.
+deck run on that schematic outside CI, the third's and fourth's from ``signoff sim
+signoff/lane.toml frontend --corner tt``. The third row's offsets were taken again once the
+follower bias was in, and the fourth row is the present input stage.
 
 =============  ==============  ==================  ================  ================
 NMOS pair      PMOS pair       Load, 0.2/0.6/1.0   Offset, 0.2 V     Offset, 1.0 V
@@ -120,6 +145,7 @@ NMOS pair      PMOS pair       Load, 0.2/0.6/1.0   Offset, 0.2 V     Offset, 1.0
 100 / 0.3 um   128 / 0.18 um   432, 483, 468 fF    1.9, 5.5 mV       1.8, 3.9 mV
 64 / 0.18 um   96 / 0.18 um    307, 301, 280 fF    2.1, 6.1 mV       3.1, 8.8 mV
 50 / 0.3 um    96 / 0.18 um    298, 313, 290 fF    2.1, 6.1 mV       2.2, 4.5 mV
+42 / 0.25 um   80 / 0.15 um    213, 224, 209 fF    2.4, 6.3 mV       2.2, 5.2 mV
 =============  ==============  ==================  ================  ================
 
 The short NMOS pair broke the budget because the kit's length error (2 nm sigma a device) is a
@@ -136,8 +162,47 @@ ss_hot and -40 C, from 1.95 to 1.71 at ss_hot and 105 C and from 1.88 to 1.65 at
 every row of the frontend bench holds at tt, ss_hot and ff_cold.
 
 We also tried halving the degeneration capacitors (9 to 12 fF less, 0.06 to 0.12 GHz less
-bandwidth at ss_hot) and, on the previous pairs, 20 fF neutralising capacitors from each input to the
-opposite output (nothing at 0.2 V, 25 to 33 fF less at 0.6 and 1.0 V). Neither is in the schematic.
+bandwidth at ss_hot) and, on an earlier pair, 20 fF neutralising capacitors from each input to the
+opposite output (nothing at 0.2 V, 25 to 33 fF less at 0.6 and 1.0 V). The neutralising
+capacitors are not in the schematic.
+
+The pad node at ff_cold and code 5 was still 809 fF with the 50 / 0.3 um and 96 / 0.18 um
+pairs, so we took about 85 fF more off the input stage. At 0.6 V and ff_cold, -40 C, each pair
+put about 140 fF on the pad, and about half of the PMOS pair's share was gate overlap. The
+degeneration capacitors (32 and 36 um squares) put the zero of each pair near 0.3 to 0.4 GHz, so
+at 1.28 GHz the sources were held still and the whole Cgs showed at the pads. We tried the
+following, each on the pad deck of the termination bench at ff_cold, -40 C, code 5, worst common
+mode (runs outside CI).
+
+=====================================================  =========  ===================
+Change from 50 / 0.3, 96 / 0.18 and 32 and 36 um caps  Pad node   Note
+=====================================================  =========  ===================
+none                                                   808 fF
+no degeneration capacitors                             770 fF     removes a device
+all four capacitors 16 um square                       786 fF
+PMOS pair 72 / 0.18 um                                 773 fF
+PMOS pair 64 / 0.27 um, same area                      804 fF
+NMOS pair 40 / 0.3 um                                  786 fF
+NMOS pair 36 / 0.42 um, same area                      802 fF
+64 / 0.18, 40 / 0.3, 16 um caps                        722 fF     0.4 V gain 0.66
+42 / 0.25, 80 / 0.15, 16 um caps (chosen)              719 fF     0.4 V gain 0.65
+=====================================================  =========  ===================
+
+Capacitance follows the gate area, and moving W/L at the same area did nothing, so the only
+choice was which area to give up. A smaller area at the same W/L keeps each pair's inversion
+level, so the gain at 0.2, 0.6 and 1.0 V and the headroom stay where they were, and the price is
+offset. A narrower pair at the same length costs gain at 0.2 V instead (with the PMOS pair at
+64 / 0.18 um the front end lost 1.5 dB of DC gain at ss_hot, 105 C). We kept W/L and shortened both pairs, and the
+capacitors went to 16 um squares, which puts the NMOS pair's zero near 1.3 GHz. Below 16 um the
+capacitors gave only 4 fF more for each 0.1 to 0.3 GHz of bandwidth.
+
+The offset of the 60 samples rose from 6.1 to 6.3 mV at worst, and the rms at 0.2 V from 2.1 to
+2.4 mV, close to the 2.5 mV budget. The DC gain of front end and CTLE at boost 7 fell by 0 to 4%
+at 0.2, 0.6 and 1.0 V on every corner. The dip where the pairs hand over at ss_hot and -40 C
+deepened, from 0.83 to 0.65 at 0.4 V, so ``gain_spread`` there went from 1.35 to 1.69 and the
+front end's own least gain from 1.54 to 1.19. No row is taken at 0.4 V. At 1.14 V and -40 C
+neither pair has its full current there, and every smaller pair tried needed more gate drive and
+made it worse.
 
 Bandwidth
 ---------
@@ -149,11 +214,13 @@ ac deck outside CI).
 ========  =================  =================  =================
 Corner    0.2 V              0.6 V              1.0 V
 ========  =================  =================  =================
-tt        2.21 to 2.28 GHz   2.24 to 2.78 GHz   2.81 to 3.13 GHz
-ss_hot    1.99 to 2.22 GHz   2.27 to 2.59 GHz   2.67 to 2.90 GHz
-ff_cold   2.42 to 2.71 GHz   2.27 to 2.71 GHz   2.91 to 3.36 GHz
+tt        1.98 to 2.17 GHz   1.99 to 2.43 GHz   2.40 to 2.68 GHz
+ss_hot    1.81 to 1.99 GHz   2.03 to 2.29 GHz   2.35 to 2.54 GHz
+ff_cold   2.13 to 2.37 GHz   2.03 to 2.34 GHz   2.40 to 2.79 GHz
 ========  =================  =================  =================
 
-Each range is over -40 and 105 C. The previous schematic gave 1.85 to 2.89 GHz at ss_hot in the
-same deck. This deck takes the pad as its reference, so the pole of the source and the pad
+Each range is over -40 and 105 C. The input stage before the present one gave 1.99 to 3.36 GHz
+in the same deck (2.21 to 2.28 GHz at tt and 0.2 V), and the first lane's 1.85 to 2.89 GHz at
+ss_hot. The present input stage took 0.1 to 0.6 GHz off, most at 1.0 V,
+and 1.81 GHz at ss_hot, 105 C and 0.2 V is the least. This deck takes the pad as its reference, so the pole of the source and the pad
 node is not in it.

@@ -6,8 +6,9 @@ the lane that is drawn. ``layout/frontend.py`` is a KLayout script that places t
 (nmos, pmos, rppd, cmim, ptap1, ntap1) and wires them with explicit rectangles and via arrays.
 ``make layout`` runs it as ``klayout -b -r layout/frontend.py`` and writes
 ``build/layout/frontend.gds`` in about 5 s. ``make layout PNG=doc/frontend_layout.png`` also
-renews the picture below. The script reads no schematic: the device sizes are the ``SIZE`` table
-at its top, copied from ``xschem/frontend.sch``, and LVS holds the two together.
+renews the picture below. The script reads no schematic. The device sizes are the ``SIZE`` table
+at its top, copied from ``xschem/frontend.sch``, the finger widths are the ``FINGER`` table, and
+LVS holds the sizes to the schematic.
 
 .. image:: frontend_layout.png
    :width: 600
@@ -17,9 +18,9 @@ The picture is the drawn layout of ``make layout``, before extraction.
 Floorplan
 ---------
 
-The block is 165 um wide and 182 um tall (0.030 mm²). It has three parts:
+The block is 149 um wide and 183 um tall (0.027 mm²). It has three parts:
 
-* The termination, 90 by 61 um, lies along the bottom left. It is drawn in its own cell and
+* The termination, 81 by 61 um, lies along the bottom left. It is drawn in its own cell and
   turned by 90 degrees, so that its fixed leg ends up at its right end, next to the input pairs,
   and the trim inverters at its far left end.
 * The input stage is a column of rows, 52 um wide, along the right edge.
@@ -33,7 +34,9 @@ Row           Contents
 ============  ====================================================================================
 ntail_a, _b   NMOS tails MTN1, MTN2 and their mirror MND in two PCells with shared sources,
               10 um fingers, drains interleaved (A, B and C spread evenly over both rows)
-pair_n        NMOS pair, ABBA units with a shorted dummy at each end, over a substrate tie
+pair_n        NMOS pair, ABBA units with a shorted dummy at each end, over a substrate tie. Each
+              device has 7 fingers, so its units have 4 and 3 fingers (A4 B3 B4 A3), and the
+              two centroids lie 1.1 um apart
 pair_p        PMOS pair, ABBA units, each in its own well tied to its source, dummies in the end
               wells
 fold          fold sinks MK1, MK2 as ABBA units, cascodes MC1, MC2
@@ -53,7 +56,8 @@ Termination
 
 Each trim leg is a row: its half resistor on the inp side, the transmission gate in the middle
 and the other half on the inn side, the second half placed as the mirror image of the first. The
-gate's NMOS and PMOS share their stripes, the leg node a on the left end and b on the right end,
+gates are drawn in the schematic's 3.28 um fingers, 5 in leg 0 and 80 in leg 4. The gate's NMOS
+and PMOS share their stripes, the leg node a on the left end and b on the right end,
 and the PMOS sits in its own well tied to node a. Leg 4, which carries the most current, is
 nearest the fixed leg. The rows sit between two Metal5 buses, inp below and inn above in the
 picture, 1.5 um wide. At code 31 the trim legs carry about a fifth of the termination's current,
@@ -75,85 +79,110 @@ Metal2 bar over its poly strap. A Metal3 stub takes each net of a device to that
 track over the row, and vertical Metal5 trunks join the tracks of one net across rows. vss
 reaches the termination's substrate ties on two Metal5 lines, and vdd reaches the inverters on
 TopMetal1. Each capacitor brings its plates out on its right side to Metal4 at the height of a
-track of the same net, so the connection is one straight line into the core.
+track of the same net, so the connection is one straight line into the core. The ``COLUMNS`` table
+names the row of each of those tracks, and the capacitor is centred on the two where its column
+leaves room.
 
 Bands of the input pairs are ordered so that the source, not the drain, lies next to the gate
 bar. This took the gate to drain coupling of the NMOS pair from 3.4 and 3.0 fF to 1.9 and 1.7 fF
-(inp to outn, inn to outp, extracted layout).
+(inp to outn, inn to outp, extracted layout, at the pair's earlier size of 50/0.3 um). At the
+present size it is 1.4 and 1.3 fF.
 
 Results
 -------
 
 DRC, LVS and extraction are ``signoff run signoff/frontend.toml --only drc,lvs,pex`` on the
-drawn layout, at the sizes in the table of the script (the schematic as of the last LVS).
+drawn layout, at the sizes of ``xschem/frontend.sch`` with the input pairs at 42/0.25 um (NMOS)
+and 80/0.15 um (PMOS) and the degeneration capacitors at 16 um square.
 
 =====================================  =================================================
 Check                                  Result
 =====================================  =================================================
 DRC, the kit's KLayout deck            0 violations (density and antenna rules not run)
 LVS, Magic and netgen                  match: 86 devices, 13 ports
-Extraction                             1763 fF of wiring capacitance, capacitance only
-Area                                   165 um by 182 um, 0.030 mm²
+Extraction                             1708 fF of wiring capacitance, capacitance only
+Area                                   148.9 um by 183.4 um, 0.027 mm²
 =====================================  =================================================
 
-The wiring capacitance of the nets that matter, from ``signoff extract signoff/frontend.toml
-frontend`` (extracted layout). The total is to every other net and to the substrate.
+The wiring capacitance of the port nets and the fold nodes, summed from the coupling
+capacitors of the extracted netlist of that run. The total is to every other net and to the
+substrate.
 
 ======  =========  ====================================================
 Net     Total      Largest parts
 ======  =========  ====================================================
-inp     39.4 fF    vss 21.6, sp1 6.0, sn1 3.3, inn 2.5
-inn     40.5 fF    vss 19.5, sp2 6.6, sn2 4.8, inp 2.5
-outp    35.3 fF    sn2 8.6, yp 6.3, vss 6.0, outn 3.1
-outn    36.8 fF    sn1 7.6, yn 6.3, vss 4.8, outp 3.1
-yn      56.9 fF    sp1 16.7, kn 12.8, vcmfb 9.4, outn 6.3
-yp      54.2 fF    sp2 15.5, kp 11.9, vcmfb 10.9, outp 6.3
+inp     33.9 fF    vss 19.6, sp1 4.3, sn1 2.7, inn 2.2
+inn     33.5 fF    vss 18.6, sp2 4.8, sn2 2.5, inp 2.2
+outp    33.3 fF    sn2 8.0, yp 6.3, vss 5.6, outn 2.9
+outn    34.5 fF    sn1 6.8, yn 6.3, vss 4.5, outp 2.9
+trim0   9.4 fF     trimb0 4.1, vss 1.4, trim1 1.3, leg0a 1.0
+trim1   11.5 fF    trimb1 2.7, trim2 2.1, leg1a 2.0, vss 1.7
+trim2   17.9 fF    trimb2 3.9, leg2a 3.6, trim3 2.9, vss 2.8
+trim3   29.6 fF    leg3a 6.9, trimb3 6.4, vss 5.1, trim4 4.2
+trim4   47.8 fF    leg4a 13.6, trimb4 11.4, vss 11.2, leg4b 4.8
+nbias   8.8 fF     vss 6.5, nsw 0.9, vsw 0.5, pbd 0.4
+pbias   4.4 fF     vdd 3.1, pby 0.4, vcas 0.3, vss 0.2
+yn      56.2 fF    sp1 16.0, kn 12.8, vcmfb 9.4, outn 6.3
+yp      53.4 fF    sp2 14.6, kp 11.9, vcmfb 10.9, outp 6.3
 ======  =========  ====================================================
 
 Most of the fold nodes' wiring is the Metal2 bands of the PMOS pair and the fold sinks lying
-side by side over the devices.
+side by side over the devices. A trim line carries its leg's gate strap and Metal5 line, so it
+grows with the leg.
 
 The front end's own row, ``frontend_load`` (the load on one pad at 1.28 GHz, worst of codes 0,
-16 and 31), run on the extracted layout by ``signoff run signoff/frontend.toml --only spec``:
+16 and 31, code 0 in every case), run on the extracted layout by
+``signoff run signoff/frontend.toml --only spec``:
 
 =========  ==========  ==========  ==========
 Corner     0.2 V       0.6 V       1.0 V
 =========  ==========  ==========  ==========
-tt         579.7 fF    580.5 fF    584.0 fF
-ss_hot     516.3 fF    515.5 fF    525.5 fF
-ff_cold    650.6 fF    666.4 fF    651.4 fF
+tt         502.0 fF    503.6 fF    504.8 fF
+ss_hot     445.4 fF    447.2 fF    452.6 fF
+ff_cold    564.7 fF    573.5 fF    563.8 fF
 =========  ==========  ==========  ==========
 
-The row asks for at most 550 fF and is missed at tt and ff_cold. These figures are from the
-sizes in the table while the front end was still being resized, and the deck also adds the
-estimated 20 fF of pad wire (``spice/wires/frontend_wires.spice``) that the extracted netlist
-already carries in its own wiring.
+The row asks for at most 550 fF and is missed at ff_cold. The bench still adds the estimated
+pad wire of ``spice/wires/frontend_wires.spice`` (20 fF a side), which the extracted netlist
+already carries in its own wiring. A copy of the bench without that file, run the same way,
+reads 19.6 to 19.7 fF less: 482.3 to 485.2 fF at tt, 425.6 to 432.9 fF at ss_hot and 544.2 to
+554.0 fF at ff_cold. Without the double count the row is still missed at ff_cold and 0.6 V, by
+4 fF. The loads at codes 16 and 31 are 321.8 to 402.1 fF and 204.5 to 238.4 fF with the wire
+file. For comparison, the schematic with its estimated wires gives 536.3 fF at tt and 599.1 fF
+at ff_cold (0.6 V, ``signoff sim signoff/frontend.toml frontend_load --schematic``). We have not traced
+that difference device by device. The extracted junctions are those of the drawn diffusions,
+where the schematic's are the areas that the models compute from w and ng.
 
 CPU time of each step on this machine:
 
 ===================================================  ========
 Step                                                 CPU
 ===================================================  ========
-``make layout``                                      4.6 s
-DRC (three KLayout runs in parallel)                 28.5 s
-LVS                                                  6.0 s
-Extraction (pex, or ``signoff extract``)             5.9 s
-``frontend_load`` on the extracted block, 9 runs     71 s
-the planted fault (patch, ``make layout``, LVS)      16 s
+``make layout``                                      5.5 s
+DRC (three KLayout runs in parallel)                 30.5 s
+LVS                                                  6.3 s
+Extraction (pex, or ``signoff extract``)             5.8 s
+``frontend_load`` on the extracted block, 9 runs     77 s
+the planted fault (patch, ``make layout``, LVS)      17.9 s
 ===================================================  ========
 
 Changing sizes
 --------------
 
-A change of size in the schematic is an edit of ``SIZE``. The trim gates take the fewest fingers
-of at most 5 um, and the other arrays have a fixed finger width (``FINGER``) that must divide
-each width: the script stops with a message where it does not. The interleaving patterns of the
-tail arrays assert their finger counts. After the edit, ``make layout`` and
+A change of size in the schematic is an edit of ``SIZE``. Every array, the trim gates included,
+has a fixed finger width in ``FINGER`` that must divide each width in it, and the script stops
+with a message where it does not. The trim gates, the input pairs, the fold and the NMOS tails
+are drawn in the schematic's fingers. LVS compares total widths only, so an array in other
+fingers still matches, and its extracted junctions then differ from those that the schematic
+simulates. The PMOS tails, for example, are drawn in 20 um fingers against the schematic's
+10 um. The interleaving patterns of the tail arrays and the
+nbias array assert their finger counts, and a capacitor that no longer reaches its two tracks
+stops the script with its name. After the edit, ``make layout`` and
 ``signoff extract signoff/frontend.toml frontend`` (a few seconds) show whether LVS still matches.
 
 Planted fault
 -------------
 
 ``tests/faults/frontend_layout_pair_gates.patch`` crosses the gates of the NMOS pair in the
-script's unit table, so that MN1 sits on inn and MN2 on inp. signoff plants it in a copy, runs
-``make layout`` and expects LVS to fail. It does: "devices wired differently in the layout".
+script's unit table for that pair, so that MN1 sits on inn and MN2 on inp. signoff plants it in a
+copy, runs ``make layout`` and expects LVS to fail. It does: "devices wired differently in the layout".

@@ -10,15 +10,15 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 GDS = "build/layout/frontend.gds"
 
-# Device sizes from xschem/frontend.sch, in um: total width (w times m) and length. A matched pair
-# has one entry (MN for MN1 and MN2, RLD for RLP and RLN, MF3 for MF3, MF4, MF6 and MF7).
+# Sizes from xschem/frontend.sch in um, total width (w times m) and length. A matched set has one
+# entry (MN for MN1 and MN2, RLD for RLP and RLN, MF3 for MF3, MF4, MF6 and MF7).
 SIZE = {
     "RF": (4, 1.48),
     "RL0": (1, 22.63), "RL1": (1, 11.23), "RL2": (1, 5.46), "RL3": (1, 2.6), "RL4": (2, 2.59),
     "MT0": (16.4, 0.13), "MT1": (32.8, 0.13), "MT2": (65.6, 0.13), "MT3": (131.2, 0.13), "MT4": (262.4, 0.13),
     "MIN": (0.5, 0.13), "MIP": (1, 0.13),
-    "MN": (50, 0.3), "MP": (96, 0.18),
-    "RDN": (2, 0.9), "RDP": (4, 0.6), "CDN": (32, 32), "CDP": (36, 36),
+    "MN": (42, 0.25), "MP": (80, 0.15),
+    "RDN": (2, 0.9), "RDP": (4, 0.6), "CDN": (16, 16), "CDP": (16, 16),
     "MTN": (200, 0.5), "MND": (300, 0.5), "MTP": (800, 0.5), "MPD": (160, 0.5),
     "MK": (144, 0.8), "RK": (8, 2.5), "MC": (24, 0.13), "RLD": (4, 8.95),
     "MB1": (10, 0.5), "MPY": (10, 0.5), "MPF": (32, 0.18), "CB1": (10, 10),
@@ -29,22 +29,25 @@ SIZE = {
     "CPT": (20, 20), "MSW": (128, 0.18), "RSH": (0.5, 11.5), "MRS": (6.4, 0.18), "CSW": (20, 20),
 }
 
-# Finger widths of the arrays that share one PCell; each width above must be a whole number of them
-FINGER = {"tg": 5.0, "ntail": 10.0, "ptail": 20.0, "nbias": 5.0, "pair_n": 5.0, "pair_p": 8.0, "fold": 9.0}
+# Finger width of each array, which must divide every width in it
+FINGER = {"tg": 3.28, "ntail": 10.0, "ptail": 20.0, "nbias": 5.0, "pair_n": 6.0, "pair_p": 8.0, "fold": 9.0,
+          "cascode": 6.0}
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
-          "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0), "via1": (19, 0), "via2": (29, 0), "via3": (49, 0),
-          "via4": (66, 0), "topvia1": (125, 0), "nwell": (31, 0)}
+# GDS layer numbers, drawing purpose 0 and text purpose 25
+LAYERS = {"poly": 5, "cont": 6, "m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "via1": 19, "via2": 29,
+          "via3": 49, "via4": 66, "topvia1": 125, "nwell": 31}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
 
-# cut, size, space, enclosure
-CUTS = {1: ("via1", 0.19, 0.29, 0.05), 2: ("via2", 0.19, 0.29, 0.05), 3: ("via3", 0.19, 0.29, 0.05),
-        4: ("via4", 0.19, 0.29, 0.05), 5: ("topvia1", 0.42, 0.42, 0.42)}
+# cut size, space, enclosure
+CUTS = {"cont": (0.16, 0.2, 0.07), "via1": (0.19, 0.29, 0.05), "via2": (0.19, 0.29, 0.05),
+        "via3": (0.19, 0.29, 0.05), "via4": (0.19, 0.29, 0.05), "topvia1": (0.42, 0.42, 0.42)}
 
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("frontend")
 cell = top
+placed = {}
 
 
 # Drawing helpers
@@ -53,28 +56,24 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-CUT_LAYERS = {"cont", "via1", "via2", "via3", "via4", "topvia1"}
-placed = {}
-
-
 def rect(layer, x1, y1, x2, y2):
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    left, bottom = snap(x1), snap(y1)
-    box = pya.DBox(left, bottom, left + snap(x2 - x1), bottom + snap(y2 - y1))
-    if layer in CUT_LAYERS:
-        # a cut that lands on one already there (two via arrays over one spot) is left out
-        key = (cell.cell_index(), layer)
-        near = placed.setdefault(key, {})
-        cells = [(i, j) for i in range(int(box.left // 2) - 1, int(box.right // 2) + 2)
+    box = pya.DBox(snap(x1), snap(y1), snap(x1) + snap(x2 - x1), snap(y1) + snap(y2 - y1))
+    if layer in CUTS:
+        # Two via arrays over one spot would merge their cuts into larger ones, so a cut that lands
+        # within spacing of one already placed is left out.
+        space = CUTS[layer][1] - 0.001
+        near = placed.setdefault((cell.cell_index(), layer), {})
+        spots = [(i, j) for i in range(int(box.left // 2) - 1, int(box.right // 2) + 2)
                  for j in range(int(box.bottom // 2) - 1, int(box.top // 2) + 2)]
-        space = CUTS[int(layer[-1])][2] if layer[-1].isdigit() else 0.2
-        if any(other.enlarged(space - 0.001, space - 0.001).overlaps(box) for spot in cells for other in near.get(spot, [])):
+        if any(other.enlarged(space, space).overlaps(box) for spot in spots for other in near.get(spot, [])):
             return
         near.setdefault((int(box.left // 2), int(box.bottom // 2)), []).append(box)
-    cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    cell.shapes(layout.layer(LAYERS[layer], 0)).insert(box)
 
 
-def cuts(layer, x1, y1, x2, y2, size, space):
+def cuts(layer, x1, y1, x2, y2):
+    size, space, _ = CUTS[layer]
     pitch = size + space
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
@@ -85,20 +84,33 @@ def cuts(layer, x1, y1, x2, y2, size, space):
             rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
 
 
+def dot(layer, x, y):
+    rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def via(x1, y1, x2, y2, low, high):
-    """Metal on every level from low to high over the box, with the vias between."""
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    """Metal on every level from low to high over the box, with the cuts between."""
     for level in range(low, high + 1):
         rect(METALS[level - 1], x1, y1, x2, y2)
-    for level in range(low, high):
-        name, size, space, edge = CUTS[level]
-        cuts(name, x1 + edge, y1 + edge, x2 - edge, y2 - edge, size, space)
+    for layer in VIAS[low - 1:high - 1]:
+        edge = CUTS[layer][2]
+        cuts(layer, x1 + edge, y1 + edge, x2 - edge, y2 - edge)
 
 
-def wire(layer, points, width):
+def wire(layer, x1, y1, x2, y2, width):
     half = width / 2
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+    rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def strap(x, ys):
+    """A vertical Metal3 strap over Metal2 bars at the heights ys."""
+    rect("m3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+    for y in ys:
+        dot("via2", x, y)
+
+
+def middle(bar):
+    return (bar[1] + bar[3]) / 2
 
 
 def pcell(name, x, y, rotation=0, **params):
@@ -112,30 +124,20 @@ def um(value):
     return f"{value:.5g}u"
 
 
-def fingers(width, most):
-    """The fewest fingers, each at most `most` wide and on the 10 nm grid."""
-    for count in range(1, 400):
-        each = width / count
-        if each <= most + 1e-9 and abs(each * 100 - round(each * 100)) < 1e-6:
-            return count, round(each, 2)
-    raise ValueError(f"no finger split for {width} um")
-
-
 def split(name, key):
-    """Fingers of one device in an array of fixed finger width."""
     count = SIZE[name][0] / FINGER[key]
     if abs(count - round(count)) > 1e-6:
         raise ValueError(f"{name} is {SIZE[name][0]} um wide, no whole number of {FINGER[key]} um fingers")
     return round(count)
 
 
-# Devices. Each one is drawn with its lower left corner at (x, y) and keeps its Metal2 bars by net.
+# Parts. Each is drawn from its lower left corner and keeps its Metal2 bars by net.
 
 class Mos:
-    """A multi-finger PCell: gates strapped in poly on one side, stripes brought up to Metal2 bands."""
+    """Gates strapped in poly on one side, stripes brought up to Metal2 bands in the order `bands`."""
 
     def __init__(self, kind, wf, l, nets, gate, side="top", bands=None):
-        self.kind, self.wf, self.l, self.nets, self.gate_net, self.side = kind, wf, l, nets, gate, side
+        self.kind, self.wf, self.l, self.nets, self.gate, self.side = kind, wf, l, nets, gate, side
         self.ng = len(nets) - 1
         self.pitch = l + 0.38
         self.active = 0.3 + self.ng * self.pitch
@@ -143,76 +145,76 @@ class Mos:
         self.strap = max(self.pitch * (self.ng - 1) + l, self.active, 1.0)
         self.width = max(self.active, self.strap + 0.68)
         self.height = wf + 0.5 + (0.18 if side == "top" else 0.5)
-        self.bars = {}
 
     def draw(self, x, y):
+        above = self.side == "top"
         dx = (self.width - self.active) / 2
-        ay = y + (0.18 if self.side == "top" else 0.5)
+        ay = y + (0.18 if above else 0.5)
         pcell(self.kind, x + dx, ay, w=um(self.wf * self.ng), l=um(self.l), ng=self.ng)
         self.xs = [x + dx + 0.15 + k * self.pitch for k in range(self.ng + 1)]
         for xc in self.xs:
             rect("m1", xc - 0.13, ay, xc + 0.13, ay + self.wf)
 
         # gate strap
-        middle = x + dx + 0.34 + (self.pitch * (self.ng - 1) + self.l) / 2
-        left, right = middle - self.strap / 2, middle + self.strap / 2
-        low = ay + self.wf + 0.14 if self.side == "top" else ay - 0.5
+        centre = x + dx + 0.34 + (self.pitch * (self.ng - 1) + self.l) / 2
+        left, right = centre - self.strap / 2, centre + self.strap / 2
+        low = ay + self.wf + 0.14 if above else ay - 0.5
         rect("poly", left, low, right, low + 0.36)
-        cuts("cont", left + 0.07, low + 0.1, right - 0.07, low + 0.26, 0.16, 0.2)
+        cuts("cont", left + 0.07, low + 0.1, right - 0.07, low + 0.26)
         rect("m1", left, low + 0.05, right, low + 0.31)
         rect("m2", left, low + 0.05, right, low + 0.31)
-        cuts("via1", left + 0.06, low + 0.085, right - 0.06, low + 0.275, 0.19, 0.29)
-        self.bars = {self.gate_net: [(left, low + 0.05, right, low + 0.31)]}
+        cuts("via1", left + 0.06, low + 0.085, right - 0.06, low + 0.275)
+        self.bars = {self.gate: [(left, low + 0.05, right, low + 0.31)]}
 
-        # source and drain bands, or a pad on each stripe where the fingers are too short for bands
-        start, end = (ay, ay + self.wf - 0.05) if self.side == "top" else (ay + 0.05, ay + self.wf)
-        count = len(self.order)
-        height = (end - start - 0.24 * (count - 1)) / count
+        # bands, or a pad on each stripe where the fingers are too short for bands
+        start, end = (ay, ay + self.wf - 0.05) if above else (ay + 0.05, ay + self.wf)
+        height = (end - start - 0.24 * (len(self.order) - 1)) / len(self.order)
         if height < 0.4:
             for xc, net in zip(self.xs, self.nets):
-                pad = (xc - 0.145, ay - 0.35, xc + 0.145, ay + self.wf - 0.05) if self.side == "top" else \
+                pad = (xc - 0.145, ay - 0.35, xc + 0.145, ay + self.wf - 0.05) if above else \
                       (xc - 0.145, ay + 0.05, xc + 0.145, ay + self.wf + 0.35)
                 rect("via1", xc - 0.095, ay + 0.155, xc + 0.095, ay + 0.345)
                 rect("m2", *pad)
                 self.bars.setdefault(net, []).append(pad)
-            self.box = (x, y, x + self.width, y + self.height)
             return self
         for k, net in enumerate(self.order):
             b1 = snap(start + k * (height + 0.24))
             b2 = snap(b1 + height)
             columns = [xc for xc, stripe in zip(self.xs, self.nets) if stripe == net]
             for xc in columns:
-                cuts("via1", xc - 0.095, b1 + 0.05, xc + 0.095, b2 - 0.05, 0.19, 0.29)
+                cuts("via1", xc - 0.095, b1 + 0.05, xc + 0.095, b2 - 0.05)
             bar = (columns[0] - 0.2, b1, columns[-1] + 0.2, b2)
             rect("m2", *bar)
             self.bars.setdefault(net, []).append(bar)
-        self.box = (x, y, x + self.width, y + self.height)
         return self
 
 
 class Res:
-    """An rppd bar standing upright, its heads on Metal2 pads: nets (bottom, top)."""
+    """An rppd bar with its heads on Metal2 pads, upright (nets bottom, top) or lying (nets left, right)."""
 
-    def __init__(self, w, l, nets):
-        self.w, self.l, self.nets = w, l, nets
-        self.width = w + 0.4
-        self.height = l + 2 * 0.43 + 2 * 0.6
-        self.bars = {}
+    def __init__(self, w, l, nets, flat=False):
+        self.w, self.l, self.nets, self.flat = w, l, nets, flat
+        self.width, self.height = (l + 0.86 + 1.2 + 0.4, w + 0.4) if flat else (w + 0.4, l + 0.86 + 1.2)
 
     def draw(self, x, y):
-        bx, by = x + 0.2, y + 0.6 + 0.43
-        pcell("rppd", bx, by, w=um(self.w), l=um(self.l), b=0)
-        pads = [(bx + 0.02, by - 1.03, bx + self.w - 0.02, by), (bx + 0.02, by + self.l, bx + self.w - 0.02, by + self.l + 1.03)]
+        along, across = (x + 1.23, y + 0.2) if self.flat else (y + 1.03, x + 0.2)
+        pads = [(across + 0.02, along - 1.03, across + self.w - 0.02, along),
+                (across + 0.02, along + self.l, across + self.w - 0.02, along + self.l + 1.03)]
+        if self.flat:
+            pcell("rppd", along + self.l, across, rotation=1, w=um(self.w), l=um(self.l), b=0)
+            pads = [(y1, x1, y2, x2) for x1, y1, x2, y2 in pads]
+        else:
+            pcell("rppd", across, along, w=um(self.w), l=um(self.l), b=0)
+        self.bars = {}
         for net, pad in zip(self.nets, pads):
             via(*pad, 1, 2)
             self.bars.setdefault(net, []).append(pad)
-        self.box = (x, y, x + self.width, y + self.height)
         return self
 
 
 class Welled:
-    """A PMOS in a well of its own tied to `net`, with the ties along its top (and its bottom when tall).
-    An end unit of a pair gets a dummy on its outer side, all of its terminals on the well."""
+    """A PMOS in a well of its own tied to `net`, with ties along its top (and its bottom when tall).
+    An end unit of a pair gets a dummy on its outer side, every terminal on the well."""
 
     def __init__(self, device, net, dummy=None):
         self.device, self.net, self.dummy = device, net, dummy
@@ -221,7 +223,6 @@ class Welled:
         self.both = device.height > 12
         self.width = self.inner + 1.2
         self.height = device.height + 2.6 + 2.0 * self.both
-        self.bars = {}
 
     def draw(self, x, y):
         low = y + 2.0 * self.both
@@ -240,96 +241,73 @@ class Welled:
             via(*pad, 1, 2)
             self.bars.setdefault(self.net, []).append(pad)
         if self.extra:
-            # the dummy reaches its tie on its own Metal3
             bars = self.extra.bars[self.net]
-            cx = bars[-1][0] + 0.35
-            ys = [(bar[1] + bar[3]) / 2 for bar in bars] + [ties[0] + 0.5]
-            rect("m3", cx - 0.15, min(ys) - 0.25, cx + 0.15, max(ys) + 0.25)
-            for cy in ys:
-                rect("via2", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+            strap(bars[-1][0] + 0.35, [middle(bar) for bar in bars] + [ties[0] + 0.5])
         rect("nwell", x, y, x + self.width, y + self.height)
-        self.box = (x, y, x + self.width, y + self.height)
-        return self
-
-
-class Tap:
-    """A substrate tie strip on Metal2."""
-
-    def __init__(self, width, net="vss"):
-        self.width, self.height, self.net = width, 0.78, net
-        self.bars = {}
-
-    def draw(self, x, y):
-        pcell("ptap1", x, y, w=um(self.width), l="0.78u")
-        pad = (x + 0.23, y + 0.09, x + self.width - 0.23, y + 0.69)
-        via(*pad, 1, 2)
-        self.bars = {self.net: [pad]}
-        self.box = (x, y, x + self.width, y + self.height)
         return self
 
 
 # Rows and routing. Every part of a row brings each of its nets on a Metal3 stub to that net's
-# Metal4 track over the row; Metal5 trunks join the tracks of one net across rows.
+# Metal4 track over the row, and Metal5 trunks join the tracks of one net across rows.
 
 TRACK, TRUNK = 0.3, 0.6
 WIDE = {"vdd": 1.2, "vss": 1.2}
-
-
-class Row:
-    def __init__(self, name, parts, tracks, gap=0.8, tap=False):
-        self.name, self.parts, self.gap, self.tap = name, parts, gap, tap
-        self.width = sum(part.width for part in parts) + gap * (len(parts) - 1)
-        self.tracks, self.track_y = [], {}
-        self.add(tracks)
-
-    def add(self, tracks):
-        """More tracks; the row grows where they need more height than its parts."""
-        self.tracks += tracks
-        needed = sum(width_of(net) for net in self.tracks) + 0.45 * (len(self.tracks) - 1) + 0.6
-        self.height = max(max(part.height for part in self.parts) + (1.18 if self.tap else 0), needed)
-
-    def draw(self, x, y):
-        self.x, self.y = x, y
-        base = y + (1.18 if self.tap else 0)
-        if self.tap:
-            self.parts = [Tap(self.width).draw(x, y)] + self.parts
-        for part in self.parts[1:] if self.tap else self.parts:
-            part.draw(x, base)
-            x += part.width + self.gap
-        total = sum(width_of(net) for net in self.tracks)
-        gap = (self.height - 0.6 - total) / max(len(self.tracks) - 1, 1)
-        level = y + 0.3
-        for net in self.tracks:
-            self.track_y[net] = snap(level + width_of(net) / 2)
-            level += width_of(net) + gap
-        return self
 
 
 def width_of(net):
     return WIDE.get(net, TRACK)
 
 
-def place_stubs(row, trunks):
-    """Metal3 stubs for each net of each part, from its bars to the row's track, clear of other stubs."""
+class Row:
+    def __init__(self, name, parts, tracks, gap=0.8, tap=False):
+        self.name, self.parts, self.gap, self.tap = name, parts, gap, tap
+        self.tracks = tracks + EXTRA.get(name, [])
+        self.width = sum(part.width for part in parts) + gap * (len(parts) - 1)
+        needed = sum(map(width_of, self.tracks)) + 0.45 * (len(self.tracks) - 1) + 0.6
+        self.height = max(max(part.height for part in parts) + (1.18 if tap else 0), needed)
+        self.track_y = {}
+
+    def draw(self, x, y):
+        self.x, self.bars, base = x, [], y
+        if self.tap:
+            pcell("ptap1", x, y, w=um(self.width), l="0.78u")
+            pad = (x + 0.23, y + 0.09, x + self.width - 0.23, y + 0.69)
+            via(*pad, 1, 2)
+            self.bars.append(("vss", [pad]))
+            base += 1.18
+        for part in self.parts:
+            part.draw(x, base)
+            self.bars += part.bars.items()
+            x += part.width + self.gap
+        gap = (self.height - 0.6 - sum(map(width_of, self.tracks))) / max(len(self.tracks) - 1, 1)
+        level = y + 0.3
+        for net in self.tracks:
+            self.track_y[net] = snap(level + width_of(net) / 2)
+            level += width_of(net) + gap
+
+
+def stubs(row):
+    """Metal3 stubs from each part's bars to the row's tracks, the narrowest span first, each as near
+    its net's trunk as the stubs already placed allow. Returns the x of every stub by net."""
     taken, spans, wanted = [], {}, []
-    for part in row.parts:
-        for net, bars in part.bars.items():
-            if net not in row.track_y:
-                continue
-            left, right = max(bar[0] for bar in bars), min(bar[2] for bar in bars)
-            half = max(0.145, min(width_of(net) / 2, (right - left) / 6))
-            low, high = left + half, right - half
-            ys = [(bar[1] + bar[3]) / 2 for bar in bars] + [row.track_y[net]]
-            if high < low:
-                raise ValueError(f"the bars of {net} in {row.name} share no column: {bars}")
-            count = max(1, int((high - low) / 8)) if net in WIDE else 1
-            for k in range(count):
-                part_low = low + k * (high - low) / count
-                part_high = low + (k + 1) * (high - low) / count if count > 1 else high
-                wanted.append((part_high - part_low, net, part_low, part_high, min(ys), max(ys), bars, half))
+    for net, bars in row.bars:
+        if net not in row.track_y:
+            continue
+        left, right = max(bar[0] for bar in bars), min(bar[2] for bar in bars)
+        half = max(0.145, min(width_of(net) / 2, (right - left) / 6))
+        low, high = left + half, right - half
+        ys = [middle(bar) for bar in bars] + [row.track_y[net]]
+        if high < low:
+            raise ValueError(f"the bars of {net} in {row.name} share no column: {bars}")
+        count = max(1, int((high - low) / 8)) if net in WIDE else 1
+        for k in range(count):
+            part_low = low + k * (high - low) / count
+            part_high = low + (k + 1) * (high - low) / count if count > 1 else high
+            wanted.append((part_high - part_low, net, part_low, part_high, min(ys), max(ys), bars, half))
     for _, net, low, high, y1, y2, bars, half in sorted(wanted, key=lambda item: item[0]):
-        target = trunks.get(net, (low + high) / 2)
-        options = sorted((snap(low + k * 0.05) for k in range(int((high - low) / 0.05) + 1)), key=lambda x: abs(x - target))
+        target = TRUNKS.get(net, (low + high) / 2)
+        options = sorted((snap(low + k * 0.05) for k in range(int((high - low) / 0.05) + 1)),
+                         key=lambda x: abs(x - target))
         ya, yb = min(y1 - half - 0.1, y2 - 0.6), max(y2 + half + 0.1, y1 + 0.6)
         for x in options:
             if all(abs(x - ox) >= half + other + 0.25 or ya > ob + 0.3 or yb < oa - 0.3 for ox, other, oa, ob in taken):
@@ -340,373 +318,73 @@ def place_stubs(row, trunks):
         ty = row.track_y[net]
         rect("m3", x - half, ya, x + half, yb)
         for bar in bars:
-            cy = (bar[1] + bar[3]) / 2
             tall = min(bar[3] - bar[1], 2 * half + 0.1)
-            cuts("via2", x - half + 0.05, cy - tall / 2 + 0.05, x + half - 0.05, cy + tall / 2 - 0.05, 0.19, 0.29)
+            cuts("via2", x - half + 0.05, middle(bar) - tall / 2 + 0.05, x + half - 0.05, middle(bar) + tall / 2 - 0.05)
         across = min(half, width_of(net) / 2)
-        cuts("via3", x - half + 0.05, ty - across + 0.05, x + half - 0.05, ty + across - 0.05, 0.19, 0.29)
+        cuts("via3", x - half + 0.05, ty - across + 0.05, x + half - 0.05, ty + across - 0.05)
         spans.setdefault(net, []).append(x)
     return spans
 
 
-def draw_tracks(rows, trunks, reach):
-    """Tracks from their stubs to the net's trunk and any extra reach; trunks over their tracks.
-    Returns each track as {(row, net): (x1, x2, y)}."""
-    ends, tracks = {}, {}
+def tracks(rows, reach):
+    """Each track from its stubs to its trunk and any further reach, and each trunk over its tracks.
+    Returns {(row, net): (x1, x2, y)}."""
+    ends, drawn = {}, {}
     for row in rows:
-        spans = place_stubs(row, trunks)
+        spans = stubs(row)
         for net in row.tracks:
             if net not in spans and (row.name, net) not in reach:
                 continue
-            xs = spans.get(net, [])
-            xs = xs + ([trunks[net]] if net in trunks else []) + reach.get((row.name, net), [])
+            xs = spans.get(net, []) + ([TRUNKS[net]] if net in TRUNKS else []) + reach.get((row.name, net), [])
             y, half = row.track_y[net], width_of(net) / 2
             rect("m4", min(xs) - max(half, 0.3), y - half, max(xs) + max(half, 0.3), y + half)
-            tracks[row.name, net] = (min(xs), max(xs), y)
-            if net in trunks:
-                x = trunks[net]
-                cuts("via4", x - half + 0.05, y - half + 0.05, x + half - 0.05, y + half - 0.05, 0.19, 0.29)
+            drawn[row.name, net] = (min(xs), max(xs), y)
+            if net in TRUNKS:
+                x = TRUNKS[net]
+                cuts("via4", x - half + 0.05, y - half + 0.05, x + half - 0.05, y + half - 0.05)
                 ends.setdefault(net, []).append(y)
     for net, ys in ends.items():
         half = TRUNK / 2 if net not in WIDE else 1.0
-        x = trunks[net]
-        rect("m5", x - half, min(ys) - 0.6, x + half, max(ys) + 0.6)
-    return tracks
+        rect("m5", TRUNKS[net] - half, min(ys) - 0.6, TRUNKS[net] + half, max(ys) + 0.6)
+    return drawn
 
 
 # Input stage
 
-def striped(drains, source):
-    """Stripes of an array whose every other stripe is the common source."""
-    nets = [source]
-    for net in drains:
-        nets += [net, source]
-    return nets
-
-
 def alternating(source, drain, count):
-    """Stripes of a unit of `count` fingers that starts on its source."""
     return [(source, drain)[k % 2] for k in range(count + 1)]
 
 
-def tail_rows():
-    """NMOS tails and their mirror in two interleaved rows: A = MTN1, B = MTN2, C = MND."""
-    wf = FINGER["ntail"]
-    counts = {"A": split("MTN", "ntail") // 2, "B": split("MTN", "ntail") // 2, "C": split("MND", "ntail") // 2}
-    first = "CABCABCABBACBACBAC"
-    second = "CACBCACBCBCACBCAC"
+def tails(name, kind, pair, mirror, patterns, nets):
+    """Two rows of tails (A, B) and their mirror (C), every other stripe on the supply nets[0]."""
+    key = kind[0] + "tail"
+    counts = {"A": split(pair, key) // 2, "B": split(pair, key) // 2, "C": split(mirror, key) // 2}
     for code in "ABC":
-        assert first.count(code) + second.count(code) == counts[code], "the tail pattern does not match the sizes"
-    net = {"A": "sn1", "B": "sn2", "C": "nsw"}
+        assert sum(pattern.count(code) for pattern in patterns) == counts[code], "the tail pattern does not match the sizes"
+    drain = dict(zip("ABC", nets[1:]))
     rows = []
-    for name, pattern in (("ntail_a", first), ("ntail_b", second)):
-        mos = Mos("nmos", wf, SIZE["MTN"][1], striped([net[c] for c in pattern], "vss"), "nsw",
-                  bands=["vss", "sn1", "sn2", "nsw"])
-        rows.append(Row(name, [mos], ["vss", "sn1", "sn2", "nsw"], tap=True))
+    for suffix, pattern in zip("ab", patterns):
+        stripes = [nets[0]] + [net for code in pattern for net in (drain[code], nets[0])]
+        mos = Mos(kind, FINGER[key], SIZE[pair][1], stripes, nets[3], bands=list(nets))
+        part = mos if kind == "nmos" else Welled(mos, nets[0])
+        rows.append(Row(f"{name}_{suffix}", [part], list(nets), tap=kind == "nmos"))
     return rows
 
 
-def pair_n():
-    count, wf = split("MN", "pair_n") // 2, FINGER["pair_n"]
-    l = SIZE["MN"][1]
-    unit = {"A": ("sn1", "outn", "inp"), "B": ("sn2", "outp", "inn")}
-    parts = [Mos("nmos", wf, l, ["vss"] * 3, "vss")]
-    for code in "ABBA":
+def abba(kind, name, key, unit, side="top", drain_first=False):
+    """Four units of half a device each, A B B A, with unit = {code: (source, drain, gate)}. With an
+    odd finger count the first unit of each code takes the extra finger, so the two centroids lie a
+    finger and a gap apart (1.1 um for the NMOS pair at 7 fingers)."""
+    fingers, parts = split(name, key), []
+    for code, count in zip("ABBA", ((fingers + 1) // 2, fingers // 2, (fingers + 1) // 2, fingers // 2)):
         source, drain, gate = unit[code]
-        parts.append(Mos("nmos", wf, l, alternating(source, drain, count), gate, bands=[drain, source]))
-    parts.append(Mos("nmos", wf, l, ["vss"] * 3, "vss"))
-    return Row("pair_n", parts, ["vss", "sn1", "sn2", "outn", "outp", "inp", "inn"], tap=True)
+        bands = [drain, source] if drain_first else [source, drain]
+        parts.append(Mos(kind, FINGER[key], SIZE[name][1], alternating(source, drain, count), gate, side, bands))
+    return parts
 
 
-def pair_p():
-    count, wf = split("MP", "pair_p") // 2, FINGER["pair_p"]
-    l = SIZE["MP"][1]
-    unit = {"A": ("sp1", "yn", "inp"), "B": ("sp2", "yp", "inn")}
-    parts = []
-    for code, dummy in zip("ABBA", ("left", None, None, "right")):
-        source, drain, gate = unit[code]
-        parts.append(Welled(Mos("pmos", wf, l, alternating(source, drain, count), gate, side="bottom",
-                                bands=[source, drain]), source, dummy))
-    return Row("pair_p", parts, ["inp", "inn", "yn", "yp", "sp1", "sp2"], gap=3.0)
-
-
-def fold():
-    count, wf = split("MK", "fold") // 2, FINGER["fold"]
-    l = SIZE["MK"][1]
-    unit = {"A": ("kn", "yn"), "B": ("kp", "yp")}
-    parts = []
-    for code in "ABBA":
-        source, drain = unit[code]
-        parts.append(Mos("nmos", wf, l, alternating(source, drain, count), "vcmfb", bands=[source, drain]))
-    ng, each = fingers(SIZE["MC"][0], 6.0)
-    for source, drain in (("yn", "outn"), ("yp", "outp")):
-        parts.append(Mos("nmos", each, SIZE["MC"][1], alternating(source, drain, ng), "vcas", bands=[source, drain]))
-    return Row("fold", parts, ["vss", "kn", "kp", "yn", "yp", "vcmfb", "vcas", "outn", "outp"], tap=True)
-
-
-def loads():
-    parts = [Res(*SIZE["RLD"], ("outn", "vdd")), Res(*SIZE["RLD"], ("outp", "vdd")),
-             Res(*SIZE["RK"], ("vss", "kn")), Res(*SIZE["RK"], ("vss", "kp")),
-             Res(*SIZE["RDN"], ("sn1", "sn2")), Res(*SIZE["RDP"], ("sp1", "spm")), Res(*SIZE["RDP"], ("spm", "sp2"))]
-    return Row("loads", parts, ["sn1", "sp1", "spm", "outn", "outp", "vss", "kn", "kp", "sn2", "sp2", "vdd"])
-
-
-class Flat:
-    """An rppd bar lying down, its heads on Metal2 pads: nets (left, right)."""
-
-    def __init__(self, w, l, nets):
-        self.w, self.l, self.nets = w, l, nets
-        self.width = l + 0.86 + 1.2 + 0.4
-        self.height = w + 0.4
-        self.bars = {}
-
-    def draw(self, x, y):
-        x0, y0 = x + 0.2 + 0.6 + 0.43, y + 0.2
-        pcell("rppd", x0 + self.l, y0, rotation=1, w=um(self.w), l=um(self.l), b=0)
-        pads = [(x0 - 1.03, y0 + 0.02, x0, y0 + self.w - 0.02), (x0 + self.l, y0 + 0.02, x0 + self.l + 1.03, y0 + self.w - 0.02)]
-        for net, pad in zip(self.nets, pads):
-            via(*pad, 1, 2)
-            self.bars.setdefault(net, []).append(pad)
-        self.box = (x, y, x + self.width, y + self.height)
-        return self
-
-
-def ladder():
-    return [Row("ladder1", [Flat(*SIZE["RR1"], ("vdd", "vref"))], ["vdd", "vref"]),
-            Row("ladder2", [Flat(*SIZE["RR2"], ("vrefm", "vref"))], ["vrefm", "vref"]),
-            Row("ladder3", [Flat(*SIZE["RR3"], ("vrefm", "vss"))], ["vrefm", "vss"]),
-            Row("sense", [Flat(*SIZE["RS"], ("outp", "ocm")), Flat(*SIZE["RS"], ("ocm", "outn"))], ["outp", "ocm", "outn"]),
-            Row("shift", [Flat(*SIZE["RSH"], ("vdd", "swa"))], ["vdd", "swa"])]
-
-
-def bias_n():
-    """nbias mirrors in one array (MOFF, MF5, MPB, MNS), the ptail cascode stack, the CMFB pair and mirror."""
-    wf = FINGER["nbias"]
-    per = {name: split(name, "nbias") for name in ("MOFF", "MF5", "MPB", "MNS")}
-    assert per == {"MOFF": 5, "MF5": 2, "MPB": 2, "MNS": 1}, "the nbias array stripes follow these counts"
-    mirrors = Mos("nmos", wf, SIZE["MOFF"][1], ["nsw", "vss", "nsw", "vss", "nsw", "vss", "cmt", "vss", "pbd", "vss", "vsw"], "nbias")
-    mx = Mos("nmos", SIZE["MX"][0] / 2, SIZE["MX"][1], ["pbd", "ptail", "pbd"], "pby")
-    my = Mos("nmos", SIZE["MY"][0], SIZE["MY"][1], ["pbz", "pby"], "pby")
-    mz = Mos("nmos", SIZE["MZ"][0], SIZE["MZ"][1], ["vss", "pbz"], "pbz")
-    mf1 = Mos("nmos", SIZE["MF1"][0] / 2, SIZE["MF1"][1], ["cmt", "cmd", "cmt"], "ocm")
-    mf2 = Mos("nmos", SIZE["MF1"][0] / 2, SIZE["MF1"][1], ["cmt", "cmr", "cmt"], "vref")
-    mf8 = Mos("nmos", SIZE["MF8"][0] / 4, SIZE["MF8"][1], ["cmm", "vss", "vcmfb", "vss", "cmm", "vss", "vcmfb", "vss", "cmm"], "cmm")
-    return Row("bias_n", [mirrors, mx, my, mz, mf1, mf2, mf8],
-               ["vss", "nsw", "cmt", "pbd", "vsw", "nbias", "ptail", "pby", "pbz", "cmd", "cmr", "ocm", "vref", "cmm", "vcmfb"], tap=True)
-
-
-def wells():
-    """PMOS whose wells sit on their sources: the tail switch, the cascode follower, the shifter diode."""
-    ng, wf = fingers(SIZE["MSW"][0], FINGER["pair_p"])
-    msw = Welled(Mos("pmos", wf, SIZE["MSW"][1], alternating("spm", "nsw", ng), "vsw"), "spm")
-    ng, wf = fingers(SIZE["MPF"][0], FINGER["pair_p"])
-    mpf = Welled(Mos("pmos", wf, SIZE["MPF"][1], alternating("vcas", "vss", ng), "spm"), "vcas")
-    mrs = Welled(Mos("pmos", SIZE["MRS"][0], SIZE["MRS"][1], ["swa", "vsw"], "vsw"), "swa")
-    return Row("wells", [msw, mpf, mrs], ["nsw", "spm", "vsw", "vss", "vcas", "swa"], gap=3.0)
-
-
-def bias_p():
-    """PMOS on vdd: the cascode and ptail bias pair, and the CMFB loads."""
-    assert SIZE["MPY"] == SIZE["MB1"], "MB1 and MPY share one PCell"
-    pair = Mos("pmos", SIZE["MB1"][0], SIZE["MB1"][1], ["vcas", "vdd", "pby"], "pbias")
-    f34 = Mos("pmos", SIZE["MF3"][0] / 2, SIZE["MF3"][1], ["cmd", "vdd", "vcmfb", "vdd", "cmd"], "cmd")
-    f67 = Mos("pmos", SIZE["MF3"][0] / 2, SIZE["MF3"][1], ["cmr", "vdd", "cmm", "vdd", "cmr"], "cmr")
-    return Row("bias_p", [Welled(pair, "vdd"), Welled(f34, "vdd"), Welled(f67, "vdd")],
-               ["vdd", "vcas", "pby", "pbias", "cmd", "vcmfb", "cmr", "cmm"], gap=1.0)
-
-
-def ptail_rows():
-    """PMOS tails and their mirror in two rows, the second with A and B swapped: A = MTP1, B = MTP2, C = MPD."""
-    wf = FINGER["ptail"]
-    counts = {"A": split("MTP", "ptail") // 2, "B": split("MTP", "ptail") // 2, "C": split("MPD", "ptail") // 2}
-    first = "ABABABABABCCBABABABABA"
-    second = first.translate(str.maketrans("AB", "BA"))
-    for code in "ABC":
-        assert first.count(code) + second.count(code) == counts[code], "the tail pattern does not match the sizes"
-    net = {"A": "sp1", "B": "sp2", "C": "ptail"}
-    rows = []
-    for name, pattern in (("ptail_a", first), ("ptail_b", second)):
-        mos = Mos("pmos", wf, SIZE["MTP"][1], striped([net[c] for c in pattern], "vdd"), "ptail",
-                  bands=["vdd", "sp1", "sp2", "ptail"])
-        rows.append(Row(name, [Welled(mos, "vdd")], ["vdd", "sp1", "sp2", "ptail"]))
-    return rows
-
-
-# Termination, drawn in its own frame: the fixed leg at the bottom, trim legs 4 to 0 above it and the
-# trim inverters on top, every leg mirrored about x = 0 with inp on the left and inn on the right
-
-BUS = 1.5
-LINES = 0.6
-
-
-def alternate(count):
-    return [("a", "b")[k % 2] for k in range(count + 1)]
-
-
-def inverters(y, lines, tie, vss_x):
-    """The five trim inverters in a row: NMOS over a substrate tie, PMOS in a vdd well under a well tie."""
-    n_w, n_l = SIZE["MIN"]
-    p_w, p_l = SIZE["MIP"]
-    pitch = 3.0
-    span = 5 * pitch
-    left = -span / 2
-    pcell("ptap1", -tie, y, w=um(2 * tie), l="0.78u")
-    for x in (-vss_x, vss_x):
-        via(x - 0.5, y + 0.09, x + 0.5, y + 0.69, 1, 5)
-    ny = y + 1.2
-    py = ny + 0.18 + n_w + 0.5 + 0.3
-    ty = py + 0.5 + p_w + 0.6
-    rect("nwell", left - 0.5, py - 0.1, left + span + 0.5, ty + 1.4)
-    pcell("ntap1", left, ty, w=um(span), l="1u")
-    supply = (span / 2 - 0.9, ty + 0.1, span / 2 - 0.3, ty + 0.9)
-    via(*supply, 1, 4)
-    via(span / 2 - 1.3, ty - 0.32, span / 2 + 0.34, ty + 1.32, 4, 6)
-    ports, ends = {}, {}
-    for leg in range(5):
-        x = left + leg * pitch + 0.4
-        n = Mos("nmos", n_w, n_l, ["vss", f"trimb{leg}"], f"trim{leg}").draw(x, ny)
-        p = Mos("pmos", p_w, p_l, ["vdd", f"trimb{leg}"], f"trim{leg}", side="bottom").draw(x, py)
-        source_n, drain = n.xs
-        source_p = p.xs[0]
-        rect("m1", source_n - 0.13, y + 0.5, source_n + 0.13, ny + 0.3)
-        rect("m1", source_p - 0.13, py + 0.6, source_p + 0.13, ty + 0.5)
-
-        # gate: the two strap bars joined on Metal2, then up to the line
-        gate_n, gate_p = n.bars[f"trim{leg}"][0], p.bars[f"trim{leg}"][0]
-        rect("m2", gate_n[0], gate_n[1], gate_n[0] + 0.3, gate_p[3])
-        gx = gate_n[0] + 0.15
-        gy = (gate_n[3] + gate_p[1]) / 2
-        jog = ty + 2.2 + leg * 0.8
-        via(gx - 0.15, gy - 0.2, gx + 0.15, gy + 0.2, 2, 3)
-        wire("m3", [(gx, gy), (gx, jog)], 0.3)
-        via(gx - 0.15, jog - 0.15, gx + 0.15, jog + 0.15, 3, 4)
-        wire("m4", [(gx, jog), (lines[f"trim{leg}"], jog)], 0.3)
-        via(lines[f"trim{leg}"] - 0.2, jog - 0.25, lines[f"trim{leg}"] + 0.2, jog + 0.25, 4, 5)
-        ports[f"trim{leg}"] = (gx, (gate_n[1] + gate_n[3]) / 2, "m2")
-        ends[f"trim{leg}"] = jog
-
-        # output: the two drains on Metal3, then up to the line
-        pad_n, pad_p = n.bars[f"trimb{leg}"][0], p.bars[f"trimb{leg}"][0]
-        jog = ty + 6.2 + leg * 0.8
-        for pad in (pad_n, pad_p):
-            cy = (pad[1] + pad[3]) / 2
-            rect("via2", drain - 0.095, cy - 0.095, drain + 0.095, cy + 0.095)
-        wire("m3", [(drain, pad_n[1] + 0.15), (drain, jog)], 0.3)
-        via(drain - 0.15, jog - 0.15, drain + 0.15, jog + 0.15, 3, 4)
-        wire("m4", [(drain, jog), (lines[f"trimb{leg}"], jog)], 0.3)
-        via(lines[f"trimb{leg}"] - 0.2, jog - 0.25, lines[f"trimb{leg}"] + 0.2, jog + 0.25, 4, 5)
-        ends[f"trimb{leg}"] = jog
-    return ty + 6.2 + 5 * 0.8, ports, (span / 2 - 0.48, ty + 0.5), ends
-
-
-def termination():
-    """Returns the cell, its ports {name: (x, y, layer)} in its own frame, its outline, the x of its
-    substrate lines and of its supply."""
-    global cell
-    cell = layout.create_cell("termination")
-    legs = []
-    for leg in (4, 3, 2, 1, 0):
-        ng, wf = fingers(SIZE[f"MT{leg}"][0], FINGER["tg"])
-        nets = alternate(ng)
-        n = Mos("nmos", wf, SIZE[f"MT{leg}"][1], nets, f"trim{leg}", bands=["b", "a"])
-        p = Mos("pmos", wf, SIZE[f"MT{leg}"][1], nets, f"trimb{leg}", side="bottom", bands=["a", "b"])
-        a = Flat(*SIZE[f"RL{leg}"], ("inp", "a"))
-        b = Flat(*SIZE[f"RL{leg}"], ("b", "inn"))
-        legs.append((leg, n, p, a, b))
-    reach = max(n.width / 2 + 1.6 + a.width for _, n, _, a, _ in legs)
-    bus = reach + 0.6 + BUS / 2
-    tie = max(n.width for _, n, _, _, _ in legs) / 2
-    vss_x = tie - 0.8
-    lines = {}
-    for k, leg in enumerate((0, 1, 2, 3, 4)):
-        lines[f"trim{leg}"] = -(0.35 + k * LINES * 2)
-        lines[f"trimb{leg}"] = 0.35 + k * LINES * 2
-
-    # fixed leg: short and wide, with large pads so that its contacts and vias add little
-    rw, rl = SIZE["RF"]
-    pad = 3.0
-    pcell("rppd", rl / 2, 0, rotation=1, w=um(rw), l=um(rl), b=0)
-    left_pad = (-rl / 2 - 0.43 - pad, 0.02, -rl / 2, rw - 0.02)
-    right_pad = (rl / 2, 0.02, rl / 2 + 0.43 + pad, rw - 0.02)
-    for box in (left_pad, right_pad):
-        via(*box, 1, 3)
-    ports = {"inp": ((left_pad[0] + left_pad[2]) / 2, rw / 2, "m3"), "inn": ((right_pad[0] + right_pad[2]) / 2, rw / 2, "m3")}
-    for box, side in ((left_pad, -1), (right_pad, 1)):
-        edge = box[0] if side < 0 else box[2]
-        rect("m3", edge, rw / 2 - BUS / 2, side * bus, rw / 2 + BUS / 2)
-        via(side * bus - BUS / 2, rw / 2 - BUS / 2, side * bus + BUS / 2, rw / 2 + BUS / 2, 3, 5)
-
-    # trim legs
-    y = rw + 1.5
-    lowest = {}
-    for leg, n, p, a, b in legs:
-        pcell("ptap1", -tie, y, w=um(2 * tie), l="0.78u")
-        for x in (-vss_x, vss_x):
-            via(x - 0.5, y + 0.09, x + 0.5, y + 0.69, 1, 5)
-        n.draw(-n.width / 2, y + 1.08)
-        n_top = y + 1.08 + n.height
-        p.draw(-p.width / 2, n_top + 0.3)
-        p_active_top = n_top + 0.3 + 0.5 + p.wf
-        tie_y = p_active_top + 0.6
-        pcell("ntap1", -n.width / 2 - 0.1, tie_y, w=um(n.width + 0.2), l="1u")
-        rect("nwell", -n.width / 2 - 0.6, n_top + 0.2, n.width / 2 + 0.6, tie_y + 1.4)
-        centre = (n_top + n_top + 0.3) / 2
-        ry = centre - (a.w + 0.4) / 2
-        a.draw(-n.width / 2 - 1.6 - a.width, ry)
-        b.draw(n.width / 2 + 1.6, ry)
-
-        # leg nodes: a on the left end of the gate, b on the right end
-        stripes_a = [x for x, net in zip(n.xs, n.nets) if net == "a"]
-        stripes_b = [x for x, net in zip(n.xs, n.nets) if net == "b"]
-        xa, xb = stripes_a[0] + 0.1, stripes_b[-1] - 0.1
-        tie_pad = (-n.width / 2 + 0.13, tie_y + 0.03, n.width / 2 - 0.13, tie_y + 0.97)
-        via(*tie_pad, 1, 2)
-        for x, bars in ((xa, n.bars["a"] + p.bars["a"] + [tie_pad]), (xb, n.bars["b"] + p.bars["b"])):
-            ys = [(bar[1] + bar[3]) / 2 for bar in bars]
-            rect("m3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
-            for cy in ys:
-                rect("via2", x - 0.095, cy - 0.095, x + 0.095, cy + 0.095)
-        for bars, x in ((a.bars["a"], xa), (b.bars["b"], xb)):
-            box = bars[0]
-            inner = box[2] if x < 0 else box[0]
-            via(box[0], box[1], box[2], box[3], 2, 3)
-            rect("m3", min(inner, x), box[1], max(inner, x), box[3])
-        for bars, side in ((a.bars["inp"], -1), (b.bars["inn"], 1)):
-            box = bars[0]
-            via(box[0], box[1], box[2], box[3], 2, 3)
-            rect("m3", box[0] if side > 0 else box[2], box[1], side * bus, box[3])
-            via(side * bus - BUS / 2, box[1], side * bus + BUS / 2, box[3], 3, 5)
-
-        # gates to the lines from the inverters, dropped beside the leg-node stubs
-        for mos, net in ((n, f"trim{leg}"), (p, f"trimb{leg}")):
-            bar = mos.bars[net][0]
-            line, cy = lines[net], (bar[1] + bar[3]) / 2
-            free = [snap(bar[0] + 0.15 + k * 0.05) for k in range(int((bar[2] - bar[0] - 0.3) / 0.05) + 1)]
-            x = min((x for x in free if abs(x - xa) >= 0.65 and abs(x - xb) >= 0.65), key=lambda x: abs(x - line))
-            rect("via2", x - 0.095, cy - 0.095, x + 0.095, cy + 0.095)
-            rect("m3", x - 0.25, cy - 0.15, x + 0.25, cy + 0.15)
-            rect("via3", x - 0.095, cy - 0.095, x + 0.095, cy + 0.095)
-            rect("m4", min(x, line) - 0.25, cy - 0.15, max(x, line) + 0.25, cy + 0.15)
-            rect("via4", line - 0.095, cy - 0.095, line + 0.095, cy + 0.095)
-            lowest[net] = cy
-        y = tie_y + 1.4 + 0.8
-
-    # inverters, pad buses, lines
-    top_y, trim_ports, supply, ends = inverters(y + 0.6, lines, tie, vss_x)
-    ports.update(trim_ports)
-    for side in (-1, 1):
-        rect("m5", side * bus - BUS / 2, rw / 2 - BUS / 2, side * bus + BUS / 2, y - 0.8)
-    for net, x in lines.items():
-        rect("m5", x - 0.2, lowest[net] - 0.2, x + 0.2, ends[net] + 0.25)
-    for x in (-vss_x, vss_x):
-        rect("m5", x - 0.5, -1.0, x + 0.5, y + 1.5)
-    rect("tm1", supply[0] - 0.82, -1.0, supply[0] + 0.82, supply[1] + 0.82)
-    done, cell = cell, top
-    return done, ports, (-bus - BUS / 2, -1.0, bus + BUS / 2, top_y), vss_x, supply[0]
-
-
-# Core: rows from the NMOS tails at the bottom to the PMOS tails at the top, centred on one axis.
-# Some rows carry a track only for a capacitor or a link beside them.
+# Rows from the NMOS tails at the bottom to the PMOS tails at the top, centred on one axis. Some rows
+# carry a track only for a capacitor or a link beside them.
 
 TRUNKS = {"vss": -20.5, "nsw": -18.5, "vsw": -17.5, "ptail": -16.5, "pby": -15.5, "cmd": -14.5, "cmr": -13.5,
           "cmm": -12.5, "vcmfb": -11.5, "vcas": -10.5, "kn": -9.5, "sn1": -8, "inp": -6.5, "yn": -5.5,
@@ -716,96 +394,273 @@ GAPS = {"bias_p": 2.5, "ptail_a": 1.4, "ptail_b": 1.4}
 EXTRA = {"ladder1": ["sn1"], "ladder3": ["sn2"], "bias_p": ["ptail"]}
 
 
-def core(x_mid, y0):
-    rows = tail_rows() + [pair_n(), pair_p(), fold(), loads()] + ladder() + [bias_n(), wells(), bias_p()] + ptail_rows()
-    y = y0
+def core():
+    """The rows of the input stage from the bottom up, centred on x = 0."""
+    rows = tails("ntail", "nmos", "MTN", "MND", ("CABCABCABBACBACBAC", "CACBCACBCBCACBCAC"), ("vss", "sn1", "sn2", "nsw"))
+
+    # input pairs, the NMOS pair between shorted dummies, each PMOS unit in a well on its source
+    dummies = [Mos("nmos", FINGER["pair_n"], SIZE["MN"][1], ["vss"] * 3, "vss") for _ in range(2)]
+    nmos = abba("nmos", "MN", "pair_n", {"A": ("sn1", "outn", "inp"), "B": ("sn2", "outp", "inn")}, drain_first=True)
+    pmos = abba("pmos", "MP", "pair_p", {"A": ("sp1", "yn", "inp"), "B": ("sp2", "yp", "inn")}, side="bottom")
+    rows += [Row("pair_n", dummies[:1] + nmos + dummies[1:], ["vss", "sn1", "sn2", "outn", "outp", "inp", "inn"], tap=True),
+             Row("pair_p", [Welled(mos, mos.nets[0], end) for mos, end in zip(pmos, ("left", None, None, "right"))],
+                 ["inp", "inn", "yn", "yp", "sp1", "sp2"], gap=3.0)]
+
+    # fold sinks and cascodes
+    fold = abba("nmos", "MK", "fold", {"A": ("kn", "yn", "vcmfb"), "B": ("kp", "yp", "vcmfb")})
+    for source, drain in (("yn", "outn"), ("yp", "outp")):
+        fold.append(Mos("nmos", FINGER["cascode"], SIZE["MC"][1], alternating(source, drain, split("MC", "cascode")),
+                        "vcas", bands=[source, drain]))
+    rows.append(Row("fold", fold, ["vss", "kn", "kp", "yn", "yp", "vcmfb", "vcas", "outn", "outp"], tap=True))
+
+    # resistors
+    loads = [Res(*SIZE["RLD"], ("outn", "vdd")), Res(*SIZE["RLD"], ("outp", "vdd")),
+             Res(*SIZE["RK"], ("vss", "kn")), Res(*SIZE["RK"], ("vss", "kp")),
+             Res(*SIZE["RDN"], ("sn1", "sn2")), Res(*SIZE["RDP"], ("sp1", "spm")), Res(*SIZE["RDP"], ("spm", "sp2"))]
+    rows += [Row("loads", loads, ["sn1", "sp1", "spm", "outn", "outp", "vss", "kn", "kp", "sn2", "sp2", "vdd"]),
+             Row("ladder1", [Res(*SIZE["RR1"], ("vdd", "vref"), True)], ["vdd", "vref"]),
+             Row("ladder2", [Res(*SIZE["RR2"], ("vrefm", "vref"), True)], ["vrefm", "vref"]),
+             Row("ladder3", [Res(*SIZE["RR3"], ("vrefm", "vss"), True)], ["vrefm", "vss"]),
+             Row("sense", [Res(*SIZE["RS"], ("outp", "ocm"), True), Res(*SIZE["RS"], ("ocm", "outn"), True)],
+                 ["outp", "ocm", "outn"]),
+             Row("shift", [Res(*SIZE["RSH"], ("vdd", "swa"), True)], ["vdd", "swa"])]
+
+    # nbias mirrors MOFF, MF5, MPB and MNS in one PCell, the ptail cascode stack, CMFB pair and mirror
+    per = {name: split(name, "nbias") for name in ("MOFF", "MF5", "MPB", "MNS")}
+    assert per == {"MOFF": 5, "MF5": 2, "MPB": 2, "MNS": 1}, "the nbias array stripes follow these counts"
+    rows.append(Row("bias_n", [
+        Mos("nmos", FINGER["nbias"], SIZE["MOFF"][1], ["nsw", "vss"] * 3 + ["cmt", "vss", "pbd", "vss", "vsw"], "nbias"),
+        Mos("nmos", SIZE["MX"][0] / 2, SIZE["MX"][1], ["pbd", "ptail", "pbd"], "pby"),
+        Mos("nmos", SIZE["MY"][0], SIZE["MY"][1], ["pbz", "pby"], "pby"),
+        Mos("nmos", SIZE["MZ"][0], SIZE["MZ"][1], ["vss", "pbz"], "pbz"),
+        Mos("nmos", SIZE["MF1"][0] / 2, SIZE["MF1"][1], ["cmt", "cmd", "cmt"], "ocm"),
+        Mos("nmos", SIZE["MF1"][0] / 2, SIZE["MF1"][1], ["cmt", "cmr", "cmt"], "vref"),
+        Mos("nmos", SIZE["MF8"][0] / 4, SIZE["MF8"][1], ["cmm", "vss", "vcmfb", "vss"] * 2 + ["cmm"], "cmm")],
+        ["vss", "nsw", "cmt", "pbd", "vsw", "nbias", "ptail", "pby", "pbz", "cmd", "cmr", "ocm", "vref", "cmm", "vcmfb"],
+        tap=True))
+
+    # tail switch, cascode follower and shifter diode, each in a well on its source
+    msw = Mos("pmos", FINGER["pair_p"], SIZE["MSW"][1], alternating("spm", "nsw", split("MSW", "pair_p")), "vsw")
+    mpf = Mos("pmos", FINGER["pair_p"], SIZE["MPF"][1], alternating("vcas", "vss", split("MPF", "pair_p")), "spm")
+    mrs = Mos("pmos", SIZE["MRS"][0], SIZE["MRS"][1], ["swa", "vsw"], "vsw")
+    rows.append(Row("wells", [Welled(msw, "spm"), Welled(mpf, "vcas"), Welled(mrs, "swa")],
+                    ["nsw", "spm", "vsw", "vss", "vcas", "swa"], gap=3.0))
+
+    # PMOS on vdd: cascode and ptail bias (MB1, MPY), CMFB loads (MF3, MF4 and MF6, MF7)
+    assert SIZE["MPY"] == SIZE["MB1"], "MB1 and MPY share one PCell"
+    bias_p = [Mos("pmos", *SIZE["MB1"], ["vcas", "vdd", "pby"], "pbias"),
+              Mos("pmos", SIZE["MF3"][0] / 2, SIZE["MF3"][1], ["cmd", "vdd", "vcmfb", "vdd", "cmd"], "cmd"),
+              Mos("pmos", SIZE["MF3"][0] / 2, SIZE["MF3"][1], ["cmr", "vdd", "cmm", "vdd", "cmr"], "cmr")]
+    rows.append(Row("bias_p", [Welled(mos, "vdd") for mos in bias_p],
+                    ["vdd", "vcas", "pby", "pbias", "cmd", "vcmfb", "cmr", "cmm"], gap=1.0))
+    rows += tails("ptail", "pmos", "MTP", "MPD", ("ABABABABABCCBABABABABA", "BABABABABACCABABABABAB"),
+                  ("vdd", "sp1", "sp2", "ptail"))
+
+    y = 0.0
     for row in rows:
-        row.add(EXTRA.get(row.name, []))
         y += GAPS.get(row.name, 1.0) if row is not rows[0] else 0
-        row.draw(snap(x_mid - row.width / 2), y)
+        row.draw(snap(-row.width / 2), y)
         y += row.height
     return {row.name: row for row in rows}
 
 
-# Capacitors, in three columns left of the core and above the termination. Each one is held at the
-# height of the core tracks that it joins: its plates come out on its right side and run on Metal4
-# straight into those tracks. Columns from the core outwards, bottom to top:
-# (name, top plate net, bottom plate net)
+# Termination, drawn in its own cell: the fixed leg at the bottom, trim legs 4 to 0 above it and the
+# trim inverters on top, every leg mirrored about x = 0 with inp on the left and inn on the right
+
+BUS = 1.5
+
+
+def drop(x, y, jog, line):
+    """Metal3 from (x, y) to the height jog, then Metal4 across to the Metal5 line at x = line."""
+    wire("m3", x, y, x, jog, 0.3)
+    via(x - 0.15, jog - 0.15, x + 0.15, jog + 0.15, 3, 4)
+    wire("m4", x, jog, line, jog, 0.3)
+    via(line - 0.2, jog - 0.25, line + 0.2, jog + 0.25, 4, 5)
+    return jog
+
+
+def termination():
+    """Returns the cell, its ports {name: (x, y, layer)}, its outline, and the x of its substrate
+    lines and of its supply, all in its own frame."""
+    global cell
+    cell = layout.create_cell("termination")
+    legs = []
+    for leg in (4, 3, 2, 1, 0):
+        ng, l = split(f"MT{leg}", "tg"), SIZE[f"MT{leg}"][1]
+        nets = alternating("a", "b", ng)
+        n = Mos("nmos", FINGER["tg"], l, nets, f"trim{leg}", bands=["b", "a"])
+        p = Mos("pmos", FINGER["tg"], l, nets, f"trimb{leg}", side="bottom", bands=["a", "b"])
+        legs.append((leg, n, p, Res(*SIZE[f"RL{leg}"], ("inp", "a"), True), Res(*SIZE[f"RL{leg}"], ("b", "inn"), True)))
+    bus = max(n.width / 2 + 1.6 + a.width for _, n, _, a, _ in legs) + 0.6 + BUS / 2
+    tie = max(n.width for _, n, _, _, _ in legs) / 2
+    vss_x = tie - 0.8
+    lines = {}
+    for k in range(5):
+        lines[f"trim{k}"], lines[f"trimb{k}"] = -(0.35 + k * 1.2), 0.35 + k * 1.2
+
+    def substrate(y):
+        pcell("ptap1", -tie, y, w=um(2 * tie), l="0.78u")
+        for x in (-vss_x, vss_x):
+            via(x - 0.5, y + 0.09, x + 0.5, y + 0.69, 1, 5)
+
+    # fixed leg, short and wide, with large pads so that its contacts and vias add little
+    rw, rl = SIZE["RF"]
+    pcell("rppd", rl / 2, 0, rotation=1, w=um(rw), l=um(rl), b=0)
+    pads = ((-rl / 2 - 0.43 - 3.0, 0.02, -rl / 2, rw - 0.02), (rl / 2, 0.02, rl / 2 + 0.43 + 3.0, rw - 0.02))
+    for box in pads:
+        via(*box, 1, 3)
+    ports = {"inp": ((pads[0][0] + pads[0][2]) / 2, rw / 2, "m3"), "inn": ((pads[1][0] + pads[1][2]) / 2, rw / 2, "m3")}
+    for box, side in zip(pads, (-1, 1)):
+        rect("m3", box[2 if side > 0 else 0], rw / 2 - BUS / 2, side * bus, rw / 2 + BUS / 2)
+        via(side * bus - BUS / 2, rw / 2 - BUS / 2, side * bus + BUS / 2, rw / 2 + BUS / 2, 3, 5)
+
+    # trim legs
+    y = rw + 1.5
+    lowest = {}
+    for leg, n, p, a, b in legs:
+        substrate(y)
+        n.draw(-n.width / 2, y + 1.08)
+        n_top = y + 1.08 + n.height
+        p.draw(-p.width / 2, n_top + 0.3)
+        tie_y = n_top + 0.3 + 0.5 + p.wf + 0.6
+        pcell("ntap1", -n.width / 2 - 0.1, tie_y, w=um(n.width + 0.2), l="1u")
+        rect("nwell", -n.width / 2 - 0.6, n_top + 0.2, n.width / 2 + 0.6, tie_y + 1.4)
+        ry = (2 * n_top + 0.3) / 2 - (a.w + 0.4) / 2
+        a.draw(-n.width / 2 - 1.6 - a.width, ry)
+        b.draw(n.width / 2 + 1.6, ry)
+
+        # leg nodes: a on the left end of the gate, b on the right end
+        xa = [x for x, net in zip(n.xs, n.nets) if net == "a"][0] + 0.1
+        xb = [x for x, net in zip(n.xs, n.nets) if net == "b"][-1] - 0.1
+        tie_pad = (-n.width / 2 + 0.13, tie_y + 0.03, n.width / 2 - 0.13, tie_y + 0.97)
+        via(*tie_pad, 1, 2)
+        strap(xa, [middle(bar) for bar in n.bars["a"] + p.bars["a"] + [tie_pad]])
+        strap(xb, [middle(bar) for bar in n.bars["b"] + p.bars["b"]])
+        for box, x in ((a.bars["a"][0], xa), (b.bars["b"][0], xb)):
+            via(*box, 2, 3)
+            rect("m3", min(box[2] if x < 0 else box[0], x), box[1], max(box[2] if x < 0 else box[0], x), box[3])
+        for box, side in ((a.bars["inp"][0], -1), (b.bars["inn"][0], 1)):
+            via(*box, 2, 3)
+            rect("m3", box[0] if side > 0 else box[2], box[1], side * bus, box[3])
+            via(side * bus - BUS / 2, box[1], side * bus + BUS / 2, box[3], 3, 5)
+
+        # Gates reach the inverters' lines through a Metal4 jog. Each drop stands 0.65 um clear of
+        # both leg stubs, which would otherwise short trimb to a leg node on narrow legs.
+        for mos, net in ((n, f"trim{leg}"), (p, f"trimb{leg}")):
+            bar = mos.bars[net][0]
+            line, cy = lines[net], middle(bar)
+            free = [snap(bar[0] + 0.15 + k * 0.05) for k in range(int((bar[2] - bar[0] - 0.3) / 0.05) + 1)]
+            x = min((x for x in free if abs(x - xa) >= 0.65 and abs(x - xb) >= 0.65), key=lambda x: abs(x - line))
+            dot("via2", x, cy)
+            rect("m3", x - 0.25, cy - 0.15, x + 0.25, cy + 0.15)
+            dot("via3", x, cy)
+            rect("m4", min(x, line) - 0.25, cy - 0.15, max(x, line) + 0.25, cy + 0.15)
+            dot("via4", line, cy)
+            lowest[net] = cy
+        y = tie_y + 1.4 + 0.8
+
+    # inverters: NMOS over a substrate tie, PMOS in a vdd well under a well tie
+    iy = y + 0.6
+    substrate(iy)
+    span = 15.0
+    ny = iy + 1.2
+    py = ny + 0.18 + SIZE["MIN"][0] + 0.5 + 0.3
+    ty = py + 0.5 + SIZE["MIP"][0] + 0.6
+    rect("nwell", -span / 2 - 0.5, py - 0.1, span / 2 + 0.5, ty + 1.4)
+    pcell("ntap1", -span / 2, ty, w=um(span), l="1u")
+    via(span / 2 - 0.9, ty + 0.1, span / 2 - 0.3, ty + 0.9, 1, 4)
+    via(span / 2 - 1.3, ty - 0.32, span / 2 + 0.34, ty + 1.32, 4, 6)
+    ends = {}
+    for leg in range(5):
+        x = -span / 2 + leg * 3.0 + 0.4
+        gate, out = f"trim{leg}", f"trimb{leg}"
+        n = Mos("nmos", *SIZE["MIN"], ["vss", out], gate).draw(x, ny)
+        p = Mos("pmos", *SIZE["MIP"], ["vdd", out], gate, side="bottom").draw(x, py)
+        rect("m1", n.xs[0] - 0.13, iy + 0.5, n.xs[0] + 0.13, ny + 0.3)
+        rect("m1", p.xs[0] - 0.13, py + 0.6, p.xs[0] + 0.13, ty + 0.5)
+
+        # gate: both straps joined on Metal2
+        bar_n, bar_p = n.bars[gate][0], p.bars[gate][0]
+        rect("m2", bar_n[0], bar_n[1], bar_n[0] + 0.3, bar_p[3])
+        gx, gy = bar_n[0] + 0.15, (bar_n[3] + bar_p[1]) / 2
+        via(gx - 0.15, gy - 0.2, gx + 0.15, gy + 0.2, 2, 3)
+        ends[gate] = drop(gx, gy, ty + 2.2 + leg * 0.8, lines[gate])
+        ports[gate] = (gx, middle(bar_n), "m2")
+
+        # output: both drains on Metal3
+        pad_n, pad_p = n.bars[out][0], p.bars[out][0]
+        for pad in (pad_n, pad_p):
+            dot("via2", n.xs[1], middle(pad))
+        ends[out] = drop(n.xs[1], pad_n[1] + 0.15, ty + 6.2 + leg * 0.8, lines[out])
+    supply = (span / 2 - 0.48, ty + 0.5)
+
+    # pad buses, lines, substrate and supply
+    for side in (-1, 1):
+        rect("m5", side * bus - BUS / 2, rw / 2 - BUS / 2, side * bus + BUS / 2, y - 0.8)
+    for net, x in lines.items():
+        rect("m5", x - 0.2, lowest[net] - 0.2, x + 0.2, ends[net] + 0.25)
+    for x in (-vss_x, vss_x):
+        rect("m5", x - 0.5, -1.0, x + 0.5, y + 1.5)
+    rect("tm1", supply[0] - 0.82, -1.0, supply[0] + 0.82, supply[1] + 0.82)
+    done, cell = cell, top
+    return done, ports, (-bus - BUS / 2, -1.0, bus + BUS / 2, ty + 6.2 + 5 * 0.8), vss_x, supply[0]
+
+
+# Capacitors in three columns left of the core, from the core outwards and bottom to top, each as
+# (name, top plate net and row, bottom plate net and row). Its plates come out on its right side and
+# run on Metal4 straight into those two tracks, so it is centred on them where the column allows.
 
 COLUMNS = [
-    [("CDN", "sn1", "sn2"), ("CF1", "vcmfb", "vss"), ("CDP", "sp1", "sp2")],
-    [("CDN", "sn2", "sn1"), ("CSW", "vsw", "vss"), ("CPT", "vdd", "ptail"), ("CDP", "sp2", "sp1")],
-    [("CB1", "vcas", "vss")],
+    [("CDN", "sn1", "ladder1", "sn2", "ladder3"), ("CF1", "vcmfb", "bias_n", "vss", "bias_n"),
+     ("CDP", "sp1", "ptail_a", "sp2", "ptail_a")],
+    [("CDN", "sn2", "ladder3", "sn1", "ladder1"), ("CSW", "vsw", "bias_n", "vss", "bias_n"),
+     ("CPT", "vdd", "bias_p", "ptail", "bias_p"), ("CDP", "sp2", "ptail_a", "sp1", "ptail_a")],
+    [("CB1", "vcas", "wells", "vss", "wells")],
 ]
 
 
 def capacitor(x, y, w, l, top_y, bottom_y):
-    """A cap_cmim with its plates brought out at its right edge to Metal4 at the given heights."""
     pcell("cmim", x, y, w=um(w), l=um(l))
     right = x + w
     rect("m5", right + 0.3, bottom_y - 0.3, right + 1.4, bottom_y + 0.3)
-    cuts("via4", right + 0.7, bottom_y - 0.2, right + 1.3, bottom_y + 0.2, 0.19, 0.29)
+    cuts("via4", right + 0.7, bottom_y - 0.2, right + 1.3, bottom_y + 0.2)
     rect("m4", right + 0.6, bottom_y - 0.15, right + 1.4, bottom_y + 0.15)
     rect("tm1", right - 1.0, top_y - 0.82, right + 4.4, top_y + 0.82)
     rect("topvia1", right + 2.7, top_y - 0.21, right + 3.12, top_y + 0.21)
     rect("m5", right + 2.4, top_y - 0.4, right + 3.5, top_y + 0.4)
-    cuts("via4", right + 2.7, top_y - 0.2, right + 3.3, top_y + 0.2, 0.19, 0.29)
+    cuts("via4", right + 2.7, top_y - 0.2, right + 3.3, top_y + 0.2)
     rect("m4", right + 2.6, top_y - 0.15, right + 3.4, top_y + 0.15)
     return right + 0.6, right + 2.6
 
 
-def capacitors(rows, right_edge, floor, reach):
-    """Each capacitor goes as low in its column as the first pair of tracks of its two nets allows."""
-    x_right = right_edge
+def capacitors(rows, x, floor, reach):
     for column in COLUMNS:
-        widest = max(SIZE[name][0] for name, *_ in column)
-        x = x_right - 6.5 - widest
+        x -= 6.5 + max(SIZE[name][0] for name, *_ in column)
         y = floor
-        for name, top_net, bottom_net in column:
+        for name, top_net, top_row, bottom_net, bottom_row in column:
             w, l = SIZE[name]
-            options = []
-            for top_row in rows.values():
-                for bottom_row in rows.values():
-                    if top_net in top_row.track_y and bottom_net in bottom_row.track_y:
-                        top_y, bottom_y = top_row.track_y[top_net], bottom_row.track_y[bottom_net]
-                        low, high = min(top_y, bottom_y), max(top_y, bottom_y)
-                        start = max(y + 0.6, low - 1.5 - (l - 3.0 - (high - low)) / 2)
-                        if abs(top_y - bottom_y) > 0.9 and start + 1.5 <= low and high <= start + l - 1.5:
-                            options.append((start, top_row.name, top_y, bottom_row.name, bottom_y))
-            if not options:
-                raise ValueError(f"{name} finds no two tracks of {top_net} and {bottom_net} above {y:.1f} um")
-            start, top_row, top_y, bottom_row, bottom_y = min(options)
+            top_y, bottom_y = rows[top_row].track_y[top_net], rows[bottom_row].track_y[bottom_net]
+            low, high = min(top_y, bottom_y), max(top_y, bottom_y)
+            start = max(y + 0.6, low - 1.5 - (l - 3.0 - (high - low)) / 2)
+            if high - low < 0.9 or low < start + 1.5 or high > start + l - 1.5:
+                raise ValueError(f"{name} cannot reach {top_net} in {top_row} and {bottom_net} in {bottom_row}")
             bottom_x, top_x = capacitor(x, start, w, l, top_y, bottom_y)
             reach.setdefault((bottom_row, bottom_net), []).append(bottom_x)
             reach.setdefault((top_row, top_net), []).append(top_x)
             y = start + l + 2.0
-        x_right = x
-
-
-def link(x_from, y_from, x_gap, row, net, reach):
-    """From a Metal3 port of the termination along Metal4 into the gap, then on Metal3 to the net's track."""
-    via(x_from - 0.3, y_from - 0.3, x_from + 0.3, y_from + 0.3, 3, 4)
-    wire("m4", [(x_from, y_from), (x_gap, y_from)], 0.5)
-    ty = row.track_y[net]
-    via(x_gap - 0.25, y_from - 0.25, x_gap + 0.25, y_from + 0.25, 3, 4)
-    wire("m3", [(x_gap, y_from), (x_gap, ty)], 0.5)
-    via(x_gap - 0.25, ty - 0.15, x_gap + 0.25, ty + 0.15, 3, 4)
-    reach.setdefault((row.name, net), []).append(x_gap)
 
 
 def label(layer, x, y, text):
-    top.shapes(layout.layer(LAYERS[layer][0], 25)).insert(pya.DText(text, snap(x), snap(y)))
+    top.shapes(layout.layer(LAYERS[layer], 25)).insert(pya.DText(text, snap(x), snap(y)))
 
 
 def frontend():
-    rows = core(0.0, 0.0)
-    trunks = dict(TRUNKS)
-    core_left = min(row.x for row in rows.values())
+    rows = core()
 
     # termination, turned so that its fixed leg faces the input pairs
     term, ports, box, vss_x, supply_x = termination()
     oy = snap((rows["pair_n"].track_y["inp"] + rows["pair_p"].track_y["inp"]) / 2)
-    ox = snap(core_left - 6.0 + box[1])
+    ox = snap(min(row.x for row in rows.values()) - 6.0 + box[1])
     turn = pya.DTrans(1, False, ox, oy)
     top.insert(pya.DCellInstArray(term.cell_index(), turn))
 
@@ -813,64 +668,55 @@ def frontend():
         point = turn * pya.DPoint(x, y)
         return point.x, point.y
 
+    # pad ports along Metal4 into the gap, then on Metal3 to their tracks
     reach = {}
     for net, row, gap in (("inp", "pair_n", 2.5), ("inn", "pair_p", 3.8)):
-        x, y, layer = ports[net]
-        gx, gy = place(x, y)
-        link(gx, gy, ox + gap, rows[row], net, reach)
-        label(layer, gx, gy, net)
-    for name in ("trim0", "trim1", "trim2", "trim3", "trim4"):
-        x, y, layer = ports[name]
-        label(layer, *place(x, y), name)
+        x, y = place(*ports[net][:2])
+        gx, ty = ox + gap, rows[row].track_y[net]
+        via(x - 0.3, y - 0.3, x + 0.3, y + 0.3, 3, 4)
+        wire("m4", x, y, gx, y, 0.5)
+        via(gx - 0.25, y - 0.25, gx + 0.25, y + 0.25, 3, 4)
+        wire("m3", gx, y, gx, ty, 0.5)
+        via(gx - 0.25, ty - 0.15, gx + 0.25, ty + 0.15, 3, 4)
+        reach.setdefault((row, net), []).append(gx)
+        label("m3", x, y, net)
+    for leg in range(5):
+        x, y, layer = ports[f"trim{leg}"]
+        label(layer, *place(x, y), f"trim{leg}")
 
-    # capacitors over the termination
-    term_top = max(place(box[0], box[1])[1], place(box[2], box[3])[1])
-    capacitors(rows, ox, term_top + 1.0, reach)
+    capacitors(rows, ox, max(place(box[0], box[1])[1], place(box[2], box[3])[1]) + 1.0, reach)
 
     # tracks, trunks, supplies
-    tracks = draw_tracks(list(rows.values()), trunks, reach)
+    drawn = tracks(rows.values(), reach)
     for side in (-1, 1):
         x, y = place(side * vss_x, box[1])
-        rect("m5", x - 0.5, y - 0.5, trunks["vss"] + 1.0, y + 0.5)
+        rect("m5", x - 0.5, y - 0.5, TRUNKS["vss"] + 1.0, y + 0.5)
     x, y = place(supply_x, box[1])
     vdd_low = rows["loads"].track_y["vdd"]
-    rect("tm1", x - 0.2, y - 0.82, trunks["vdd"] + 0.82, y + 0.82)
-    rect("tm1", trunks["vdd"] - 0.82, y - 0.82, trunks["vdd"] + 0.82, vdd_low + 3.0)
-    cuts("topvia1", trunks["vdd"] - 0.4, vdd_low - 0.2, trunks["vdd"] + 0.4, vdd_low + 2.6, 0.42, 0.42)
+    rect("tm1", x - 0.2, y - 0.82, TRUNKS["vdd"] + 0.82, y + 0.82)
+    rect("tm1", TRUNKS["vdd"] - 0.82, y - 0.82, TRUNKS["vdd"] + 0.82, vdd_low + 3.0)
+    cuts("topvia1", TRUNKS["vdd"] - 0.4, vdd_low - 0.2, TRUNKS["vdd"] + 0.4, vdd_low + 2.6)
 
     # ports
-    label("m5", trunks["vss"], rows["fold"].track_y["vss"], "vss")
-    label("m5", trunks["vdd"], rows["ptail_a"].track_y["vdd"], "vdd")
-    label("m5", trunks["outp"], rows["sense"].track_y["outp"], "outp")
-    label("m5", trunks["outn"], rows["sense"].track_y["outn"], "outn")
+    for net, row in (("vss", "fold"), ("vdd", "ptail_a"), ("outp", "sense"), ("outn", "sense")):
+        label("m5", TRUNKS[net], rows[row].track_y[net], net)
     for net, row in (("nbias", "bias_n"), ("pbias", "bias_p")):
-        x1, x2, y = tracks[row, net]
+        x1, x2, y = drawn[row, net]
         label("m4", (x1 + x2) / 2, y, net)
 
 
-def picture(path):
-    """A view of the drawn block for the documents, with the kit's layer colours."""
+frontend()
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+
+# picture for the documents, without the PCells' text and thermal markers
+if globals().get("png"):
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer in (51, 52, 63):
+            layout.clear_layer(index)
     view = pya.LayoutView()
     view.show_layout(layout, False)
     view.load_layer_props(KIT + "/tech/sg13g2.lyp")
-    entry = view.begin_layers()
-    while not entry.at_end():
-        # the PCells' text and thermal markers only clutter the picture
-        props = entry.current().dup()
-        if props.source_layer in (51, 52, 63):
-            props.visible = False
-            view.set_layer_properties(entry, props)
-        entry.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 900, 900)
-
-
-if __name__ == "__main__":
-    # klayout -b -r passes the picture as a variable (-rd png=FILE), python as an option
-    png = globals().get("png") or (sys.argv[sys.argv.index("--png") + 1] if "--png" in sys.argv else None)
-    frontend()
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    layout.write(GDS)
-    if png:
-        picture(png)
+    view.save_image(png, 900, 900)  # noqa: F821

@@ -359,9 +359,9 @@ C {lab_pin.sym} 1540 660 0 1 {name=l100 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 1580 690 0 0 {name=l101 sig_type=std_logic lab=trimb4}
 C {lab_pin.sym} 1580 660 0 0 {name=l102 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 660 0 0 {name=MN1
-l=0.3u
-w=50u
-ng=10
+l=0.25u
+w=42u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -369,11 +369,11 @@ C {lab_pin.sym} 1840 630 0 0 {name=l103 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1800 660 0 1 {name=l104 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1840 690 0 0 {name=l105 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 1840 660 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {W: area traded against input capacitance, offset still in budget; L 0.3 for dL matching and output resistance at 1.0 V cm} 1780 710 0 0 0.2 0.2 {}
+T {W/L and area traded against the pad's capacitance, offset still in budget; L 0.25 for dL matching and output resistance at 1.0 V cm} 1780 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MN2
-l=0.3u
-w=50u
-ng=10
+l=0.25u
+w=42u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -394,17 +394,17 @@ C {lab_pin.sym} 260 910 0 0 {name=l112 sig_type=std_logic lab=sn2}
 T {165 ohm between split tails: keeps the NMOS pair linear where it shares the current at mid common mode} 220 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 880 0 0 {name=CDN1
 model=cap_cmim
-w=32u
-l=32u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 850 0 0 {name=l113 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 520 910 0 0 {name=l114 sig_type=std_logic lab=sn2}
-T {zero near the output pole, two caps turned for symmetry} 480 930 0 0 0.2 0.2 {}
+T {zero near 1.3 GHz, which leaves less of Cgs on the pads; two caps turned for symmetry} 480 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 880 0 0 {name=CDN2
 model=cap_cmim
-w=32u
-l=32u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 780 850 0 0 {name=l115 sig_type=std_logic lab=sn2}
@@ -433,9 +433,9 @@ C {lab_pin.sym} 1280 880 0 1 {name=l122 sig_type=std_logic lab=nsw}
 C {lab_pin.sym} 1320 910 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 880 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=MP1
-l=0.18u
-w=96u
-ng=12
+l=0.15u
+w=80u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -443,11 +443,11 @@ C {lab_pin.sym} 1580 850 0 0 {name=l125 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 1540 880 0 1 {name=l126 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1580 910 0 0 {name=l127 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 1580 880 0 0 {name=l128 sig_type=std_logic lab=sp1}
-T {W/L: 0.5 mA in moderate inversion, L 0.18 for dL matching; bodies on own sources lower Vth near 0.6 V} 1520 930 0 0 0.2 0.2 {}
+T {W/L: 0.5 mA in moderate inversion; area traded against the pad's capacitance, offset still in budget; bodies on own sources lower Vth near 0.6 V} 1520 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 880 0 0 {name=MP2
-l=0.18u
-w=96u
-ng=12
+l=0.15u
+w=80u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -468,8 +468,8 @@ C {lab_pin.sym} 0 1130 0 0 {name=l134 sig_type=std_logic lab=spm}
 T {two 53 ohm halves between split tails, switch at the centre} -40 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1100 0 0 {name=CDP1
 model=cap_cmim
-w=36u
-l=36u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 260 1070 0 0 {name=l135 sig_type=std_logic lab=sp1}
@@ -477,8 +477,8 @@ C {lab_pin.sym} 260 1130 0 0 {name=l136 sig_type=std_logic lab=sp2}
 T {zero for the folded path} 220 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=CDP2
 model=cap_cmim
-w=36u
-l=36u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 0 {name=l137 sig_type=std_logic lab=sp2}

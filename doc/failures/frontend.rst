@@ -268,3 +268,20 @@ ff_cold. Its offset at 1.0 V common mode grew from 1.8 to 3.1 mV rms, with one s
 8.8 mV (frontend deck at tt, mismatch samples, outside CI), because the kit's length error is a
 larger share of a short device. The pair is now 50 um / 0.3 um, with the same capacitance
 within 12 fF and 2.2 mV rms at 1.0 V (largest 4.5 mV).
+
+Pad node over 750 fF at ff_cold's calibrated code
+-------------------------------------------------
+
+With the 50 / 0.3 um and 96 / 0.18 um pairs the termination bench calibrated ff_cold to code 5
+and found 808 to 809 fF per side on the pad node (return loss 15.69 dB at 0.6 V and 1.28 GHz),
+against 750 fF. The off trim legs could not give more, so the input stage had to. Two things
+that looked cheap did little. The same gate area at a lower W/L (64 / 0.27 um PMOS, 36 / 0.42 um
+NMOS) took only 4 to 6 fF off, because the intrinsic gate capacitance follows the area. The
+degeneration capacitors alone, even removed, took 38 fF off. The pairs are now 42 / 0.25 um and
+80 / 0.15 um, at their old W/L, with 16 um square degeneration capacitors, and the pad node is
+724 fF at ff_cold (``doc/frontend.rst`` has the trade).
+
+Every smaller pair deepened the gain dip where the pairs hand over at ss_hot and -40 C. At
+0.4 V front end and CTLE went from 0.83 to 0.65 of DC gain, against about 1.0 at 0.2, 0.6 and
+1.0 V. No row covers 0.4 V, and the dip is still open.
+

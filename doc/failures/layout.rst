@@ -67,3 +67,23 @@ Schematic changed under the layout
    the wiring still matched. The size table at the top of the script was updated and LVS passed
    again. Any later change of size is an edit of that table and, where an array's finger width no
    longer divides a device, of ``FINGER``.
+
+Script
+------
+
+Degeneration capacitors too small for their tracks
+   When CDP went from 36 to 16 um square, the script stopped with "CDP cannot reach sp1 in
+   ptail_b and sp2 in ptail_a". Those two tracks lie 18.9 um apart, more than a 16 um plate can
+   span with its 1.5 um margins. Both CDP now take their sp1 and sp2 tracks in ptail_a, and CF1
+   and CSW take theirs in bias_n, the lowest pair of tracks that each column leaves free.
+
+Extraction
+----------
+
+Trim gates drawn in other fingers than the schematic
+   The script split each trim gate into the fewest fingers of at most 5 um, so after the resize
+   the 16.4 um gate of leg 0 was drawn as 4 fingers of 4.1 um, where the schematic has 5 of
+   3.28 um. LVS still passed, because it compares the total width of devices in parallel, but
+   the extracted netlist carried other junctions than the schematic simulates. The trim gates
+   now take their finger width from ``FINGER`` like the other arrays, set to the schematic's
+   3.28 um, and the extracted gates read w=3.28u.
