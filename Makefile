@@ -24,11 +24,11 @@ build/xschem/%.spice: xschem/%.sch
 channels:
 	$(PYTHON) -m hipvue.channel --write spice
 
-lane: deps netlists
+lane: deps netlists layout
 	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=0.2
 	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=1.0
 
-lane-flex: deps netlists
+lane-flex: deps netlists layout
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=0.2
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=1.0
 
@@ -40,19 +40,19 @@ logic:
 MODEL_TT := build/signoff/lane.sim.model/spec/model/tt
 
 .PHONY: model model-plots model-cases
-model: netlists
+model: netlists layout
 	signoff sim signoff/lane.toml model --corner tt
 
 # signoff exits 1 on a missed row; the plots and cases are drawn all the same, and fail
 # only where the run left no results
-model-plots: netlists
+model-plots: netlists layout
 	-signoff sim signoff/lane.toml model --corner tt
 	$(PYTHON) -m hipvue.plots $(MODEL_TT) doc/training_cable_tt.png --kind training \
 	  --title "Codes during bring-up, 15 dB cable, tt, 0.6 V common mode. Model, from make model-plots (model bench at tt)"
 	$(PYTHON) -m hipvue.plots $(MODEL_TT) doc/bathtub_cable_tt.png --kind bathtub \
 	  --title "Bathtub of the statistical eye, 15 dB cable, tt, 0.6 V common mode. Model, from make model-plots (model bench at tt)"
 
-model-cases: netlists
+model-cases: netlists layout
 	-signoff sim signoff/lane.toml model --corner tt
 	$(PYTHON) -m hipvue.modelbench --write-cases $(MODEL_TT)
 
@@ -65,8 +65,9 @@ plots:
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/lane.toml
+	signoff run signoff/frontend.toml
 
 clean:
 	rm -rf build
@@ -76,13 +77,13 @@ clean:
 # Each signoff call takes one core and make runs two of them, which keeps this target at two
 # ngspice runs. A crossing that misses still gets its table, and the target then fails.
 CROSSED_CORNERS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
-CROSSED_BENCHES := pad_esd frontend ctle summer slicer
+CROSSED_BENCHES := pad_esd frontend frontend_load termination ctle summer slicer
 CROSSED := build/signoff/crossed
 CROSSED_RUNS := $(CROSSED_CORNERS:%=$(CROSSED)/deser/%.exit) $(CROSSED_CORNERS:%=$(CROSSED)/blocks/%.exit)
 
 .PHONY: crossed crossed-runs
 
-crossed: netlists
+crossed: netlists layout
 	rm -rf $(CROSSED)
 	$(MAKE) -j 2 crossed-runs
 	$(PYTHON) -m hipvue.crossed $(CROSSED) doc/crossed_corners.rst

@@ -10,7 +10,6 @@ Hipvue term_cal: replica trip point against rref, tracking of the front end, dro
 .param code_pre={code} tsw=150n swap0=0 swap1=0 tswap=300n en0=1 toff=450n tclk0=0.5n
 
 .include spice/wires/bias_wires.spice
-.include spice/wires/frontend_wires.spice
 .include spice/wires/pad_esd_wires.spice
 
 * supplies: vddt feeds term_cal alone, so its current is read there
@@ -65,7 +64,6 @@ cboard rref_board 0 2p
 vinp inp 0 0.605
 vinn inn 0 0.595
 xfe inp inn trim0 trim1 trim2 trim3 trim4 outp outn nbias pbias vdd 0 frontend
-xfew inp inn outp outn 0 frontend_wires
 coutp outp 0 50f
 coutn outn 0 50f
 

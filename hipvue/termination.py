@@ -253,7 +253,7 @@ def code_sources(name, code, width, vdd):
 
 def pad_deck(corner, code, dut=None):
     """dc and ac at the pads for every common mode. dut replaces pads, front end and CTLE."""
-    lines = preamble(corner, "* Hipvue termination at the pads", ("bias", "pad_esd", "frontend", "ctle"))
+    lines = preamble(corner, "* Hipvue termination at the pads", ("bias", "pad_esd", "ctle"))
     if dut is None:
         lines += ["", "* trim and boost"] + code_sources("trim", code, 5, corner.vdd)
         lines += code_sources("boost", BOOST, 3, corner.vdd)
@@ -261,7 +261,6 @@ def pad_deck(corner, code, dut=None):
                   "xpad_p pad_p vdd 0 pad_esd", "xpad_n pad_n vdd 0 pad_esd",
                   "xpad_p_w pad_p 0 pad_esd_wires", "xpad_n_w pad_n 0 pad_esd_wires",
                   "xfe pad_p pad_n trim0 trim1 trim2 trim3 trim4 fe_p fe_n nbias pbias vdd 0 frontend",
-                  "xfe_w pad_p pad_n fe_p fe_n 0 frontend_wires",
                   "xctle fe_p fe_n boost0 boost1 boost2 ct_p ct_n nbias vdd 0 ctle",
                   "xctle_w fe_p fe_n ct_p ct_n 0 ctle_wires"]
     else:

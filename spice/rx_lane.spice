@@ -46,7 +46,6 @@ xbias iref nbias pbias vdd vss bias
 * estimated wire loads
 xpad_p_w pad_p vss pad_esd_wires
 xpad_n_w pad_n vss pad_esd_wires
-xfe_w pad_p pad_n fe_p fe_n vss frontend_wires
 xctle_w fe_p fe_n ct_p ct_n vss ctle_wires
 xsum0_w ct_p ct_n d1 d1b d0 d0b s0_p s0_n vss dfe_summer_wires
 xsum1_w ct_p ct_n d0 d0b d1 d1b s1_p s1_n vss dfe_summer_wires

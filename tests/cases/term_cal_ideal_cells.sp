@@ -60,11 +60,6 @@ cwn nbias vss 1f
 cwp pbias vss 1f
 .ends
 
-.subckt frontend_wires inp inn outp outn vss
-coutp outp vss 1f
-coutn outn vss 1f
-.ends
-
 .subckt pad_esd_wires pad vss
 cpad pad vss 1f
 .ends
