@@ -3,7 +3,6 @@ Hipvue frontend: pad, termination, input stage and ctle at boost 7 with a PRBS7 
 .param vcm=0.6 amp=0.1 rsource=50
 
 .include spice/wires/pad_esd_wires.spice
-.include spice/wires/frontend_wires.spice
 .include spice/wires/ctle_wires.spice
 .include spice/wires/dfe_summer_wires.spice
 
@@ -44,7 +43,6 @@ xpadwn padn 0 pad_esd_wires
 * trim 16
 vhi hi 0 {vdd}
 xfe padp padn 0 0 0 0 hi fep fen nbias pbias vddf 0 frontend
-xfew padp padn fep fen 0 frontend_wires
 
 * boost 7
 xctle fep fen hi hi hi ctp ctn nbias vddc 0 ctle

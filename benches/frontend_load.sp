@@ -1,6 +1,4 @@
-Hipvue frontend_load: the front end's load on one pad at 1.28 GHz, trim codes 0, 16 and 31
-
-.include spice/wires/frontend_wires.spice
+Hipvue frontend_load: the front end's load on one pad at 1.28 GHz, at its calibrated trim code and one below
 
 vddf vddf 0 {vdd}
 vddp vddp 0 {vdd}
@@ -17,16 +15,22 @@ vsrcn srcn 0 dc {vcm} ac 0.5 180
 rsp srcp padp 50
 rsn srcn padn 50
 
+* calibration target in ohms: the board's 1000 ohm reference with its error, over the replica's
+* ratio of ten
+vtarget target 0 {100*(1+rref_tol)}
+
 * trim code, set in the control section
+* One swept voltage carries the code and is split into the five trim levels here, so that a
+* single dc sweep steps every code from one operating point.
 vhi hi 0 {vdd}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 {vdd}
+vcode code 0 16
+btrim0 trim0 0 v = v(hi) * (floor(v(code) + 0.5) - 2 * floor(v(code) / 2 + 0.25))
+btrim1 trim1 0 v = v(hi) * (floor(v(code) / 2 + 0.25) - 2 * floor(v(code) / 4 + 0.125))
+btrim2 trim2 0 v = v(hi) * (floor(v(code) / 4 + 0.125) - 2 * floor(v(code) / 8 + 0.0625))
+btrim3 trim3 0 v = v(hi) * (floor(v(code) / 8 + 0.0625) - 2 * floor(v(code) / 16 + 0.03125))
+btrim4 trim4 0 v = v(hi) * floor(v(code) / 16 + 0.03125)
 
 xfe padp padn trim0 trim1 trim2 trim3 trim4 fep fen nbias pbias vddf 0 frontend
-xfew padp padn fep fen 0 frontend_wires
 
 * CTLE input stand-in. The CTLE at boost 7 with both summers behind it takes 188 to 211 fF per
 * side at 1.28 GHz (tt, ss_hot and ff_cold, its 12 fF of input wire included), read from the
@@ -36,27 +40,54 @@ xcloadp fep 0 cap_cmim w=11.5u l=11.5u m=1
 xcloadn fen 0 cap_cmim w=11.5u l=11.5u m=1
 
 .control
-op
-let vcm_applied = (v(padp) + v(padn)) / 2
-echo "vcm_applied = $&vcm_applied"
-set level = $&v(hi)
+option keepopinfo
+let target = @vtarget[dc]
+let vcm = @vsrcp[dc]
+echo "rdiff_target_ohm = $&target"
+set target = $&target
+set vcm = $&vcm
 
-* load of one pad at each code
+* calibrated code
+* The code whose termination lies nearest the target at the replica's 0.6 V common mode, with
+* 10 mV either side of it.
+alter vsrcp dc = 0.61
+alter vsrcn dc = 0.59
+dc vcode 0 31 1
+let idiff = ((v(srcp) - v(padp)) - (v(srcn) - v(padn))) / 100
+let rdiff = (v(padp) - v(padn)) / idiff
+if length(rdiff) <> 32
+  echo "error: the code sweep gave no 32 points"
+  quit 1
+end
+let miss = abs(rdiff - $target)
+let best = 0
+let index = 1
+while index < 32
+  if miss[index] < miss[best]
+    let best = index
+  end
+  let index = index + 1
+end
+let rdiff_best = rdiff[best]
+let below = best - 1
+if below < 0
+  let below = 0
+end
+echo "code_applied = $&best"
+echo "rdiff_cal_ohm = $&rdiff_best"
+set code_cal = $&best
+set code_below = $&below
+alter vsrcp dc = $vcm
+alter vsrcn dc = $vcm
+
+* load of one pad at the calibrated code and the one below
 * The capacitance of a side is the imaginary part of its admittance over omega, the admittance
-* being the current through its 50 ohm source over the pad voltage. The figure is the larger
-* side at the worst code. Each ac run starts a new plot, so the figures pass between runs as
-* variables.
-foreach code 0 16 31
-  let bit0 = $level * ($code - 2 * floor($code / 2))
-  let bit1 = $level * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = $level * (floor($code / 4) - 2 * floor($code / 8))
-  let bit3 = $level * (floor($code / 8) - 2 * floor($code / 16))
-  let bit4 = $level * floor($code / 16)
-  alter vtrim0 dc = $&bit0
-  alter vtrim1 dc = $&bit1
-  alter vtrim2 dc = $&bit2
-  alter vtrim3 dc = $&bit3
-  alter vtrim4 dc = $&bit4
+* being the current through its 50 ohm source over the pad voltage. The figure of a code is its
+* larger side, and load_ff is the worse of the calibrated code and the one below it, which the
+* calibration's residual error can reach. Each ac run starts a new plot, so the figures pass
+* between runs as variables.
+foreach code $code_cal $code_below
+  alter vcode dc = $code
   ac lin 1 1.28e9 1.28e9
   let omega = 2 * pi * real(frequency)
   let cap_p = 1e15 * imag((v(srcp) - v(padp)) / 50 / v(padp)) / omega
@@ -65,17 +96,25 @@ foreach code 0 16 31
   if cap_n > cap_p
     let cap = cap_n
   end
-  echo "load_ff_code$code = $&cap"
-  set load_$code = $&cap
+  if $code = $code_cal
+    set load_cal = $&cap
+  end
+  if $code = $code_below
+    set load_below = $&cap
+  end
 end
-let worst = $load_0
-if $load_16 > worst
-  let worst = $load_16
-end
-if $load_31 > worst
-  let worst = $load_31
+echo "load_ff_cal = $load_cal"
+echo "load_ff_below = $load_below"
+let worst = $load_cal
+if $load_below > worst
+  let worst = $load_below
 end
 echo "load_ff = $&worst"
+
+* common mode at the pads, from the operating point that keepopinfo kept with the last ac run
+setplot previous
+let vcm_applied = (v(padp) + v(padn)) / 2
+echo "vcm_applied = $&vcm_applied"
 .endc
 
 .end

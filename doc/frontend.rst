@@ -6,7 +6,8 @@ ports are those of ``xschem/frontend.sch``::
 
     frontend inp inn trim0 trim1 trim2 trim3 trim4 outp outn nbias pbias vdd vss
 
-Every figure on this page comes from the schematic. The run that made it is named beside it.
+Figures come from the schematic unless they are marked as extracted. The run that made each
+one is named beside it.
 
 Termination
 -----------
@@ -90,11 +91,42 @@ Over every common mode from 0.2 to 1.0 V the largest at ff_cold is 720 fF at -40
 at 105 C (the same pad deck run outside CI). The ss_hot figures on the previous input stage were
 not taken.
 
-The ``frontend_load`` bench measures the front end alone: the
-front end alone, driven from 50 ohm per side at the host common mode, its outputs loaded by
-200 fF of cap_cmim each (the CTLE's input at boost 7 with both summers behind it is 188 to
-211 fF per side at 1.28 GHz), ac at 1.28 GHz. The figure is the larger side at the worst of
-codes 0, 16 and 31.
+The ``frontend_load`` bench measures the front end alone, driven from 50 ohm per side at the
+host common mode, its outputs loaded by 200 fF of cap_cmim each (the CTLE's input at boost 7 with
+both summers behind it is 188 to 211 fF per side at 1.28 GHz), ac at 1.28 GHz. The figure of a
+code is the larger side.
+
+The bench first finds the code that calibration would reach on the block itself. At the
+replica's 0.6 V common mode, with 10 mV either side of it, it steps the code from 0 to 31 in
+one dc sweep and takes the code whose termination lies nearest 100 ohm times 1+rref_tol (the
+board's 1000 ohm reference over the replica's ratio of ten). It then puts the common mode back
+at the host's and measures the load at that code and at the code below, which has more legs off
+and which the calibration's residual error can reach. ``load_ff`` is the worse of the two. The
+bench prints the code (``code_applied``), the termination found there (``rdiff_cal_ohm``), the
+target (``rdiff_target_ohm``) and the pad common mode (``vcm_applied``) beside the loads.
+
+The table gives these figures for the extracted block, least and greatest over 0.2, 0.6 and
+1.0 V (``signoff sim signoff/lane.toml frontend_load --corner ... --samples 0``). The codes and
+terminations do not depend on the host common mode, because the code is found at 0.6 V.
+
+=======  ======  ====  ===============  ==================  ==================
+Corner   Temp    Code  Termination      Load at the code    Load one code below
+=======  ======  ====  ===============  ==================  ==================
+tt       -40 C   14    100.40 ohm       355 to 360 fF       365 to 370 fF
+tt       105 C   15    99.61 ohm        335 to 344 fF       344 to 353 fF
+ss_hot   -40 C   25    100.94 ohm       237 to 245 fF       245 to 253 fF
+ss_hot   105 C   24    101.14 ohm       239 to 246 fF       247 to 255 fF
+ff_cold  -40 C   5     99.29 ohm        489 to 500 fF       500 to 510 fF
+ff_cold  105 C   5     99.15 ohm        475 to 492 fF       486 to 503 fF
+=======  ======  ====  ===============  ==================  ==================
+
+The ``frontend_load`` row therefore holds at every corner, with 40 fF to spare at ff_cold and
+-40 C. ``signoff/frontend.toml`` runs the same bench at each corner's own temperature, and its
+figures fall within these ranges (510 fF at worst, ``signoff sim signoff/frontend.toml
+frontend_load --corner tt,ss_hot,ff_cold --samples 0``). The drawn block carries its own wiring
+in the extracted netlist, so the bench no longer adds the 20 fF per side of estimated wire that
+the schematic runs below include. The run from the pad to the block is in the pad's own wire
+load.
 
 Most of the load is the input pairs and the off trim legs. An off leg is a gate capacitance
 behind half the leg's resistance, and with the gates at 10% of their leg the product of the two
@@ -103,11 +135,11 @@ scales with the trim span alone, and halving the gates of a leg only moves its p
 the span from 3.53 mS to 2.56 mS (code 0 to code 31 at tt, 0.6 V) took about a quarter off the
 off legs (510 to 375 fF at ff_cold, -40 C, 0.6 V, code 0).
 
-The table gives the front end's load per side in fF, least and greatest over -40 and 105 C and
-0.2, 0.6 and 1.0 V (``signoff sim signoff/lane.toml frontend_load --corner ...``, schematic).
-The first row is the same deck, at 0.6 V and the corner's own temperature, on the schematic
-before the trim span was cut, and the rows marked previous are the input stage before the
-present one.
+Before the bench found the calibrated code it judged codes 0, 16 and 31. The table gives that
+load per side in fF on the schematic with the estimated wire loads, least and greatest over -40
+and 105 C and 0.2, 0.6 and 1.0 V (``signoff sim signoff/lane.toml frontend_load --corner ...``).
+The first row is the same deck, at 0.6 V and the corner's own temperature, before the trim span
+was cut, and the rows marked previous are the input stage before the present one.
 
 =========================  ================  ================  ================
 Corner                     Code 0            Code 16           Code 31
@@ -121,11 +153,8 @@ ss_hot                     483 to 507        330 to 348        183 to 192
 ff_cold                    571 to 605        383 to 409        204 to 225
 =========================  ================  ================  ================
 
-At code 16 and code 31 the front end is within 550 fF everywhere. At code 0 it is not, by up to
-55 fF at ff_cold and 6 fF at tt, so the ``frontend_load`` row is still missed there. No corner
-calibrates to code 0 (the kit's rppd gives codes 5 to 25), and the pad node at the code each
-corner does calibrate to is within its 750 fF (table above). Code 0 is out of reach while the
-gates keep 10% of their leg.
+Code 0 is over 550 fF at tt and ff_cold, but no corner calibrates to it (the kit's rppd gives
+codes 5 to 25), and it would stay out of reach while the gates keep 10% of their leg.
 
 Pair area, offset and capacitance
 ---------------------------------

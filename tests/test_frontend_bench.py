@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from benchdecks import block, kit_deck
-from hipvue.spice import parse_figures, require, run
+from hipvue.spice import parse_figure_lists, parse_figures, require, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "frontend.sp"
@@ -145,48 +145,126 @@ def test_headroom_without_the_pmos_pair_fails(tmp_path):
 
 LOAD_BENCH = ROOT / "benches" / "frontend_load.sp"
 LOAD_CASE = Path(__file__).parent / "cases" / "frontend_load_capacitors.sp"
-LOAD_FIGURES = ["vcm_applied", "load_ff_code0", "load_ff_code16", "load_ff_code31", "load_ff"]
-NMOS_SWITCH = "xms sw trim4 vss vss sg13_lv_nmos w=20u"
+LOAD_FIGURES = ["rdiff_target_ohm", "code_applied", "rdiff_cal_ohm", "vcm_applied", "load_ff_cal",
+                "load_ff_below", "load_ff"]
+TRIM_BLOCK = "* trim code, set in the control section"
+LOAD_PARAMS = ".param vdd=1.2 vcm=0.6 rref_tol=0"
+NMOS_SWITCH = "xms sw trim0 vss vss sg13_lv_nmos w=20u"
+PMOS_SWITCH = "xms sw trim0 vdd vdd sg13_lv_pmos w=40u"
+
+# 1.5 fF/um2 and 0.04 fF/um of edge: 14 um square on inp, 10 um square on inn and one more behind
+# the switch
+INP_FF = 296.2
+INN_SWITCHED_FF = 303.2
 
 
 def load_deck(folder, edit=None):
     return psp_deck(folder, LOAD_CASE, edit)
 
 
+def load_figures(folder, edit=None):
+    return require(parse_figures(run(load_deck(folder, edit))), LOAD_FIGURES)
+
+
 def test_load_case_carries_the_bench_measurement():
     bench = LOAD_BENCH.read_text()
     case = LOAD_CASE.read_text()
     assert case[case.index(".control"):] == bench[bench.index(".control"):]
+    assert block(case, TRIM_BLOCK) == block(bench, TRIM_BLOCK)
     for line in ["vsrcp srcp 0 dc {vcm} ac 0.5", "vsrcn srcn 0 dc {vcm} ac 0.5 180",
-                 "rsp srcp padp 50", "rsn srcn padn 50"]:
+                 "rsp srcp padp 50", "rsn srcn padn 50", "vtarget target 0 {100*(1+rref_tol)}"]:
         assert line in bench.splitlines() and line in case.splitlines()
+    assert "frontend_wires" not in bench
 
 
-def test_load_of_known_capacitors(tmp_path):
-    figures = require(parse_figures(run(load_deck(tmp_path))), LOAD_FIGURES)
+def test_trim_levels_of_every_code(tmp_path):
+    lines = block(LOAD_BENCH.read_text(), TRIM_BLOCK)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = tmp_path / "trim.sp"
+    deck.write_text("\n".join(["trim levels", ".param vdd=1.2"] + lines + [
+        ".control",
+        "dc vcode 0 31 1",
+        "let word = (v(trim0) + 10 * v(trim1) + 100 * v(trim2) + 1000 * v(trim3) + 10000 * v(trim4)) / v(hi)",
+        "let k = 0",
+        "while k < 32",
+        "  let w = word[k]",
+        '  echo "word = $&w"',
+        "  let k = k + 1",
+        "end",
+        ".endc",
+        ".end", ""]))
+    words = parse_figure_lists(run(deck))["word"]
+    assert words == [int(f"{code:b}") for code in range(32)]
 
-    # 1.5 fF/um2 and 0.04 fF/um of edge: 296.2 fF on inp, 151.6 fF on inn and as much again at code 16
+
+def test_load_at_the_calibrated_code(tmp_path):
+    figures = load_figures(tmp_path)
+
+    # 1/120 S + 1e-4 S a code: 100.67 ohm at 16 and 99.67 ohm at 17, which is nearer 100 ohm
+    assert figures["rdiff_target_ohm"] == pytest.approx(100, abs=1e-3)
+    assert figures["code_applied"] == 17
+    assert figures["rdiff_cal_ohm"] == pytest.approx(99.668, abs=0.02)
     assert figures["vcm_applied"] == pytest.approx(0.6, abs=1e-3)
-    assert figures["load_ff_code0"] == pytest.approx(296.2, abs=1.5)
-    assert figures["load_ff_code16"] == pytest.approx(303.2, abs=3)
-    assert figures["load_ff_code31"] == pytest.approx(303.2, abs=3)
-    assert figures["load_ff"] == figures["load_ff_code16"]
+
+    # the switch on trim0 is closed at code 17 only, so the found code is the worse
+    assert figures["load_ff_cal"] == pytest.approx(INN_SWITCHED_FF, abs=3)
+    assert figures["load_ff_below"] == pytest.approx(INP_FF, abs=1.5)
+    assert figures["load_ff"] == figures["load_ff_cal"]
 
 
-def test_load_worst_side_and_code_in_the_other_order(tmp_path):
-    # the switched capacitor on inp: the larger side moves, code 0 stays the least
-    figures = require(parse_figures(run(load_deck(tmp_path, lambda text: text.replace("xcs inn sw", "xcs inp sw")))),
-                      LOAD_FIGURES)
-    assert figures["load_ff_code16"] == pytest.approx(447.8, abs=4)
-    assert figures["load_ff_code0"] < 320
-    assert figures["load_ff"] == figures["load_ff_code16"]
+def test_load_at_the_code_below_when_it_is_worse(tmp_path):
+    # a PMOS switch closes at code 16 instead
+    figures = load_figures(tmp_path, lambda text: text.replace(NMOS_SWITCH, PMOS_SWITCH))
+    assert figures["code_applied"] == 17
+    assert figures["load_ff_cal"] == pytest.approx(INP_FF, abs=1.5)
+    assert figures["load_ff_below"] == pytest.approx(INN_SWITCHED_FF, abs=3)
+    assert figures["load_ff"] == figures["load_ff_below"]
 
-    # a PMOS switch closes at code 0 instead, which is then the worst
-    pmos = lambda text: text.replace(NMOS_SWITCH, "xms sw trim4 vdd vdd sg13_lv_pmos w=40u")
-    figures = require(parse_figures(run(load_deck(tmp_path, pmos))), LOAD_FIGURES)
-    assert figures["load_ff_code0"] == pytest.approx(303.2, abs=3)
-    assert figures["load_ff_code16"] == pytest.approx(296.2, abs=1.5)
-    assert figures["load_ff"] == figures["load_ff_code0"]
+
+def test_load_follows_the_reference_error(tmp_path):
+    # 101 ohm: code 16 (100.67 ohm) beats 15 (101.69 ohm). With the switch on trim4 it is closed
+    # at 16 and 17 but open at 15, so only the code below reads the lesser load.
+    def edit(text):
+        return (text.replace(LOAD_PARAMS, ".param vdd=1.2 vcm=0.6 rref_tol=0.01")
+                .replace(NMOS_SWITCH, "xms sw trim4 vss vss sg13_lv_nmos w=20u"))
+
+    figures = load_figures(tmp_path, edit)
+    assert figures["rdiff_target_ohm"] == pytest.approx(101, abs=1e-3)
+    assert figures["code_applied"] == 16
+    assert figures["rdiff_cal_ohm"] == pytest.approx(100.671, abs=0.02)
+    assert figures["load_ff_cal"] == pytest.approx(INN_SWITCHED_FF, abs=3)
+    assert figures["load_ff_below"] == pytest.approx(INP_FF, abs=1.5)
+    assert figures["load_ff"] == figures["load_ff_cal"]
+
+
+def test_load_code_is_found_at_the_replica_common_mode(tmp_path):
+    # at 1.0 V the termination gains 2e-4 S and code 15 would be nearest; the search stays at 0.6 V
+    figures = load_figures(tmp_path, lambda text: text.replace(LOAD_PARAMS, ".param vdd=1.2 vcm=1.0 rref_tol=0"))
+    assert figures["code_applied"] == 17
+    assert figures["rdiff_cal_ohm"] == pytest.approx(99.668, abs=0.02)
+    assert figures["vcm_applied"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_load_below_code_zero_stays_at_zero(tmp_path):
+    # 130 ohm is above the whole range, so code 0 is found and nothing lies below it
+    figures = load_figures(tmp_path, lambda text: text.replace(LOAD_PARAMS, ".param vdd=1.2 vcm=0.6 rref_tol=0.3"))
+    assert figures["code_applied"] == 0
+    assert figures["rdiff_cal_ohm"] == pytest.approx(120, abs=0.05)
+    assert figures["load_ff_below"] == figures["load_ff_cal"] == pytest.approx(INP_FF, abs=1.5)
+
+
+def test_load_worst_side(tmp_path):
+    # the switched capacitor on inp: the larger side moves
+    figures = load_figures(tmp_path, lambda text: text.replace("xcs inn sw", "xcs inp sw"))
+    assert figures["load_ff_cal"] == pytest.approx(447.8, abs=4)
+    assert figures["load_ff_below"] < 320
+    assert figures["load_ff"] == figures["load_ff_cal"]
+
+
+def test_load_without_the_target_fails(tmp_path):
+    deck = load_deck(tmp_path, lambda text: text.replace("vtarget target 0 {100*(1+rref_tol)}", ""))
+    with pytest.raises(ValueError):
+        require(parse_figures(run(deck)), LOAD_FIGURES)
 
 
 def test_load_without_the_ac_run_fails(tmp_path):

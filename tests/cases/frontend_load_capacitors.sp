@@ -1,20 +1,26 @@
-Hipvue frontend_load case: the bench's measurement on kit capacitors of known value
+Hipvue frontend_load case: the bench's measurement on a known termination and kit capacitors
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2 vcm=0.6
+.param vdd=1.2 vcm=0.6 rref_tol=0
 
-* Stand-in front end. inp carries 14 um square (296.2 fF), inn 10 um square (151.6 fF) and a
-* second 10 um square behind an NMOS switch on trim4, so inn reads about 303 fF at codes 16 and
-* 31 and about 160 fF at code 0, where the switch's junction is left in series.
+* Stand-in front end. The termination is 1/120 S plus 1e-4 S a code step, so 99.67 ohm at code 17
+* and 100.67 ohm at code 16, and it gains 5e-4 S a volt of common mode above 0.6 V. Its centre is
+* held still at 1.28 GHz, so each side's capacitance reads alone. inp carries 14 um square
+* (296.2 fF), inn 10 um square (151.6 fF) and a second 10 um square behind an NMOS switch on trim0,
+* so inn reads about 303 fF at odd codes and about 160 fF at even codes, where the switch's
+* junction is left in series.
 .subckt frontend inp inn trim0 trim1 trim2 trim3 trim4 outp outn nbias pbias vdd vss
-rtp inp mid 50
-rtn inn mid 50
-vmid mid vss 0.6
+bconductance siemens vss v = 1/120 + 5e-4 * (v(mid) - 0.6)
++ + 1e-4 * (u(v(trim0) - v(vdd) / 2) + 2 * u(v(trim1) - v(vdd) / 2) + 4 * u(v(trim2) - v(vdd) / 2)
++ + 8 * u(v(trim3) - v(vdd) / 2) + 16 * u(v(trim4) - v(vdd) / 2))
+btermp inp mid i = 2 * v(siemens) * (v(inp) - v(mid))
+btermn inn mid i = 2 * v(siemens) * (v(inn) - v(mid))
+cmid mid vss 1u
 xcp inp vss cap_cmim w=14u l=14u m=1
 xcn inn vss cap_cmim w=10u l=10u m=1
 xcs inn sw cap_cmim w=10u l=10u m=1
-xms sw trim4 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xms sw trim0 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 rsw sw vss 100k
 rop outp vss 1k
 ron outn vss 1k
@@ -31,37 +37,70 @@ vsrcn srcn 0 dc {vcm} ac 0.5 180
 rsp srcp padp 50
 rsn srcn padn 50
 
+vtarget target 0 {100*(1+rref_tol)}
+
+* trim code, set in the control section
+* One swept voltage carries the code and is split into the five trim levels here, so that a
+* single dc sweep steps every code from one operating point.
 vhi hi 0 {vdd}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 {vdd}
+vcode code 0 16
+btrim0 trim0 0 v = v(hi) * (floor(v(code) + 0.5) - 2 * floor(v(code) / 2 + 0.25))
+btrim1 trim1 0 v = v(hi) * (floor(v(code) / 2 + 0.25) - 2 * floor(v(code) / 4 + 0.125))
+btrim2 trim2 0 v = v(hi) * (floor(v(code) / 4 + 0.125) - 2 * floor(v(code) / 8 + 0.0625))
+btrim3 trim3 0 v = v(hi) * (floor(v(code) / 8 + 0.0625) - 2 * floor(v(code) / 16 + 0.03125))
+btrim4 trim4 0 v = v(hi) * floor(v(code) / 16 + 0.03125)
 
 xfe padp padn trim0 trim1 trim2 trim3 trim4 fep fen nbias pbias vddp 0 frontend
 
 .control
-op
-let vcm_applied = (v(padp) + v(padn)) / 2
-echo "vcm_applied = $&vcm_applied"
-set level = $&v(hi)
+option keepopinfo
+let target = @vtarget[dc]
+let vcm = @vsrcp[dc]
+echo "rdiff_target_ohm = $&target"
+set target = $&target
+set vcm = $&vcm
 
-* load of one pad at each code
+* calibrated code
+* The code whose termination lies nearest the target at the replica's 0.6 V common mode, with
+* 10 mV either side of it.
+alter vsrcp dc = 0.61
+alter vsrcn dc = 0.59
+dc vcode 0 31 1
+let idiff = ((v(srcp) - v(padp)) - (v(srcn) - v(padn))) / 100
+let rdiff = (v(padp) - v(padn)) / idiff
+if length(rdiff) <> 32
+  echo "error: the code sweep gave no 32 points"
+  quit 1
+end
+let miss = abs(rdiff - $target)
+let best = 0
+let index = 1
+while index < 32
+  if miss[index] < miss[best]
+    let best = index
+  end
+  let index = index + 1
+end
+let rdiff_best = rdiff[best]
+let below = best - 1
+if below < 0
+  let below = 0
+end
+echo "code_applied = $&best"
+echo "rdiff_cal_ohm = $&rdiff_best"
+set code_cal = $&best
+set code_below = $&below
+alter vsrcp dc = $vcm
+alter vsrcn dc = $vcm
+
+* load of one pad at the calibrated code and the one below
 * The capacitance of a side is the imaginary part of its admittance over omega, the admittance
-* being the current through its 50 ohm source over the pad voltage. The figure is the larger
-* side at the worst code. Each ac run starts a new plot, so the figures pass between runs as
-* variables.
-foreach code 0 16 31
-  let bit0 = $level * ($code - 2 * floor($code / 2))
-  let bit1 = $level * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = $level * (floor($code / 4) - 2 * floor($code / 8))
-  let bit3 = $level * (floor($code / 8) - 2 * floor($code / 16))
-  let bit4 = $level * floor($code / 16)
-  alter vtrim0 dc = $&bit0
-  alter vtrim1 dc = $&bit1
-  alter vtrim2 dc = $&bit2
-  alter vtrim3 dc = $&bit3
-  alter vtrim4 dc = $&bit4
+* being the current through its 50 ohm source over the pad voltage. The figure of a code is its
+* larger side, and load_ff is the worse of the calibrated code and the one below it, which the
+* calibration's residual error can reach. Each ac run starts a new plot, so the figures pass
+* between runs as variables.
+foreach code $code_cal $code_below
+  alter vcode dc = $code
   ac lin 1 1.28e9 1.28e9
   let omega = 2 * pi * real(frequency)
   let cap_p = 1e15 * imag((v(srcp) - v(padp)) / 50 / v(padp)) / omega
@@ -70,17 +109,25 @@ foreach code 0 16 31
   if cap_n > cap_p
     let cap = cap_n
   end
-  echo "load_ff_code$code = $&cap"
-  set load_$code = $&cap
+  if $code = $code_cal
+    set load_cal = $&cap
+  end
+  if $code = $code_below
+    set load_below = $&cap
+  end
 end
-let worst = $load_0
-if $load_16 > worst
-  let worst = $load_16
-end
-if $load_31 > worst
-  let worst = $load_31
+echo "load_ff_cal = $load_cal"
+echo "load_ff_below = $load_below"
+let worst = $load_cal
+if $load_below > worst
+  let worst = $load_below
 end
 echo "load_ff = $&worst"
+
+* common mode at the pads, from the operating point that keepopinfo kept with the last ac run
+setplot previous
+let vcm_applied = (v(padp) + v(padn)) / 2
+echo "vcm_applied = $&vcm_applied"
 .endc
 
 .end
