@@ -24,11 +24,11 @@ build/xschem/%.spice: xschem/%.sch
 channels:
 	$(PYTHON) -m hipvue.channel --write spice
 
-lane: deps netlists layout
+lane: deps netlists extracted
 	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=0.2
 	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=1.0
 
-lane-flex: deps netlists layout
+lane-flex: deps netlists extracted
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=0.2
 	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=1.0
 
@@ -40,19 +40,19 @@ logic:
 MODEL_TT := build/signoff/lane.sim.model/spec/model/tt
 
 .PHONY: model model-plots model-cases
-model: netlists layout
+model: netlists extracted
 	signoff sim signoff/lane.toml model --corner tt
 
 # signoff exits 1 on a missed row; the plots and cases are drawn all the same, and fail
 # only where the run left no results
-model-plots: netlists layout
+model-plots: netlists extracted
 	-signoff sim signoff/lane.toml model --corner tt
 	$(PYTHON) -m hipvue.plots $(MODEL_TT) doc/training_cable_tt.png --kind training \
 	  --title "Codes during bring-up, 15 dB cable, tt, 0.6 V common mode. Model, from make model-plots (model bench at tt)"
 	$(PYTHON) -m hipvue.plots $(MODEL_TT) doc/bathtub_cable_tt.png --kind bathtub \
 	  --title "Bathtub of the statistical eye, 15 dB cable, tt, 0.6 V common mode. Model, from make model-plots (model bench at tt)"
 
-model-cases: netlists layout
+model-cases: netlists extracted
 	-signoff sim signoff/lane.toml model --corner tt
 	$(PYTHON) -m hipvue.modelbench --write-cases $(MODEL_TT)
 
@@ -65,7 +65,7 @@ plots:
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists extracted
 	signoff run signoff/lane.toml
 	signoff run signoff/frontend.toml
 
@@ -83,7 +83,7 @@ CROSSED_RUNS := $(CROSSED_CORNERS:%=$(CROSSED)/deser/%.exit) $(CROSSED_CORNERS:%
 
 .PHONY: crossed crossed-runs
 
-crossed: netlists layout
+crossed: netlists extracted
 	rm -rf $(CROSSED)
 	$(MAKE) -j 2 crossed-runs
 	$(PYTHON) -m hipvue.crossed $(CROSSED) doc/crossed_corners.rst
@@ -106,3 +106,12 @@ layout:
 	@mkdir -p build/layout
 	klayout -b -r layout/frontend.py $(if $(PNG),-rd png=$(PNG))
 	@test -s build/layout/frontend.gds
+
+# The front end's netlist that the benches simulate: Magic's fingers merged into the schematic's
+# devices. -D clears the configuration's extracted key, or signoff extract would copy that file
+# back instead of writing Magic's netlist.
+.PHONY: extracted
+extracted: netlists layout
+	signoff extract -D extracted= signoff/frontend.toml frontend
+	$(PYTHON) -m hipvue.extracted build/extracted/frontend.spice build/xschem/frontend.spice \
+	  -o build/layout/frontend_pex.spice

@@ -130,28 +130,21 @@ Most of the fold nodes' wiring is the Metal2 bands of the PMOS pair and the fold
 side by side over the devices. A trim line carries its leg's gate strap and Metal5 line, so it
 grows with the leg.
 
-The front end's own row, ``frontend_load`` (the load on one pad at 1.28 GHz, worst of codes 0,
-16 and 31, code 0 in every case), run on the extracted layout by
-``signoff run signoff/frontend.toml --only spec``:
+The front end's own row, ``frontend_load``, is the load on one pad at 1.28 GHz at the code that
+the block calibrates to and at one code below, off trim legs included (``doc/frontend.rst``). It
+was run on the merged netlist of the next section by
+``signoff run signoff/frontend.toml --only drc,lvs,pex,spec -j 2`` (extracted layout, 27 C at tt):
 
-=========  ==========  ==========  ==========
-Corner     0.2 V       0.6 V       1.0 V
-=========  ==========  ==========  ==========
-tt         502.0 fF    503.6 fF    504.8 fF
-ss_hot     445.4 fF    447.2 fF    452.6 fF
-ff_cold    564.7 fF    573.5 fF    563.8 fF
-=========  ==========  ==========  ==========
+=========  =====  ==========  ==========  ==========
+Corner     Code   0.2 V       0.6 V       1.0 V
+=========  =====  ==========  ==========  ==========
+tt         14     337.5 fF    341.6 fF    342.6 fF
+ss_hot     24     220.5 fF    224.1 fF    228.2 fF
+ff_cold    5      478.4 fF    488.6 fF    479.0 fF
+=========  =====  ==========  ==========  ==========
 
-The row asks for at most 550 fF and is missed at ff_cold. The bench still adds the estimated
-pad wire of ``spice/wires/frontend_wires.spice`` (20 fF a side), which the extracted netlist
-already carries in its own wiring. A copy of the bench without that file, run the same way,
-reads 19.6 to 19.7 fF less: 482.3 to 485.2 fF at tt, 425.6 to 432.9 fF at ss_hot and 544.2 to
-554.0 fF at ff_cold. Without the double count the row is still missed at ff_cold and 0.6 V, by
-4 fF. The loads at codes 16 and 31 are 321.8 to 402.1 fF and 204.5 to 238.4 fF with the wire
-file. For comparison, the schematic with its estimated wires gives 536.3 fF at tt and 599.1 fF
-at ff_cold (0.6 V, ``signoff sim signoff/frontend.toml frontend_load --schematic``). We have not traced
-that difference device by device. The extracted junctions are those of the drawn diffusions,
-where the schematic's are the areas that the models compute from w and ng.
+The row asks for at most 550 fF and is met at every corner. The bench no longer adds an
+estimated pad wire, since the extracted netlist carries the block's own wiring.
 
 CPU time of each step on this machine:
 
@@ -161,10 +154,86 @@ Step                                                 CPU
 ``make layout``                                      5.5 s
 DRC (three KLayout runs in parallel)                 30.5 s
 LVS                                                  6.3 s
-Extraction (pex, or ``signoff extract``)             5.8 s
-``frontend_load`` on the extracted block, 9 runs     77 s
+Extraction (pex, or ``signoff extract``)             5.3 s
+The merge (``python3 -m hipvue.extracted``)          0.3 s
+``frontend_load`` on the merged netlist, 9 runs      14 s
 the planted fault (patch, ``make layout``, LVS)      17.9 s
 ===================================================  ========
+
+Extracted netlist
+-----------------
+
+Magic writes one transistor for every finger it finds, so its netlist of the front end holds
+617 transistors where the schematic has 54 (the trim gates alone have 5 to 80 fingers each).
+Every bench that simulates it pays for that. The frontend bench took 47 s of CPU a run on it
+against 18 s on the merged netlist, and the frontend bench's probes on named devices (for
+example ``@n.xfe.xmtp1.nsg13_lv_pmos[vds]``) found no device, which voided every run.
+
+``make extracted`` therefore runs ``signoff extract`` for Magic's netlist and then
+``python3 -m hipvue.extracted``, which merges the fingers back into the schematic's devices
+and writes ``build/layout/frontend_pex.spice``. Every configuration names that file as the front
+end's ``extracted`` netlist, and signoff holds it to the schematic by LVS and to Magic's
+wiring capacitance before any bench sees it. Because the configuration names the merged file,
+``signoff extract`` would only copy it back, so the target runs it with ``-D extracted=``,
+which leaves the key empty.
+
+The merge groups Magic's transistors as LVS sees them in parallel: by model, length, gate,
+bulk and the unordered pair of source and drain nets. Each group must meet exactly one
+schematic device with the same key, or several identical ones, and its total width must agree
+within 1%. Shorted dummies (drain, gate and source on one net) are dropped as LVS drops them.
+Anything left over on either side stops the merge with the names of the devices. What the
+merged netlist holds:
+
+=============================  ====================================================
+Part                           Taken from
+=============================  ====================================================
+subcircuit line, port order    the schematic
+transistor names, w, l, ng, m  the schematic, so probes and bench decks need no change
+as, ad, ps, pd                 Magic's fingers, summed onto the schematic's source and
+                               drain nets, divided by m (and among identical parallel
+                               devices), with ``pre_layout=0``
+resistors, MIM capacitors      the schematic's lines, after a count against Magic's
+wiring capacitors, ``Rfloat``  Magic's lines, with the one net that Magic leaves
+                               unnamed (``vrefm`` of the reference ladder) renamed
+=============================  ====================================================
+
+The junction areas add up to exactly those of Magic's fingers, 1799 um² in all. The eight
+dummies carry 564 um² more, but each one sits in a well or substrate tied to its own net
+(sp1 or vss), so those junctions are never biased and dropping them changes nothing.
+
+Some bias devices are drawn in other fingers than the schematic's, and the merge lists them:
+the PMOS tails MTP1 and MTP2 (40 drawn against 80) and the mirror MPD (8 against 16), and the
+CMFB devices MF1 to MF4 and MF6 to MF9 (2 or 4 drawn against 1). The merged netlist keeps the schematic's ng
+with the drawn junctions. None of them is on the signal path.
+
+The two netlists do not simulate alike at the pads. The kit scales the outer fringe
+capacitance of a transistor by one over its finger count (``cfrw`` of the kit's PSP model card
+is 2e-16/ng for the NMOS and 1e-16/ng for the PMOS). Magic's netlist gives every finger ng=1,
+so each finger is charged the fringe of a whole single-finger device. An AC run of one
+42/0.25 um NMOS with ng=7 (one device of the input pair) against seven separate 6 um fingers with
+the same junctions read 40.4 fF and 54.8 fF at the gate (ff, -40 C). The difference, 14.4 fF,
+is the 2e-16 F a micrometre of fringe on both edges of 42 um, less its seventh. The merged netlist charges the fringe as the kit does for the drawn multi-finger
+device. The figures, each from the lane configuration (``signoff/lane.toml``) on the drawn
+front end, at tt unless stated, once with the merged netlist and once with a copy of the
+configuration that takes Magic's own:
+
+=================================================  =================  =================
+Figure (bench, condition)                          Magic's fingers    Merged
+=================================================  =================  =================
+frontend, CPU of one run (tt, -40 C, 0.2 V)        47.0 s             18.2 s
+frontend, out_mvppd (tt, -40 / 105 C, 0.2 V)       111.6 / 87.4 mV    111.9 / 87.5 mV
+frontend, lin_ratio (tt, -40 / 105 C, 0.2 V)       0.721 / 0.738      0.723 / 0.738
+termination, pad_node_ff (ff_cold, -40 / 105 C)    686.1 / 684.3 fF   667.0 / 665.9 fF
+termination, rl_db (ff_cold, -40 / 105 C)          16.34 / 16.31 dB   16.71 / 16.67 dB
+termination, pads_cpu_s (ff_cold, -40 / 105 C)     25.6 / 21.4 s      4.2 / 4.3 s
+frontend_load, load_ff (tt, -40 and 105 C, 3 CMs)  344.0 to 369.8 fF  322.2 to 346.3 fF
+=================================================  =================  =================
+
+On the schematic the frontend bench takes about 17 s a run, a figure from an earlier run that
+was not repeated here. The frontend bench's probes read on the merged netlist: with it every frontend run
+at tt finished, and its headroom rows were met (``signoff sim signoff/lane.toml frontend
+--corner tt --samples 0``). On Magic's netlist the same two runs at 0.2 V gave no headroom
+figure.
 
 Changing sizes
 --------------
@@ -177,8 +246,9 @@ fingers still matches, and its extracted junctions then differ from those that t
 simulates. The PMOS tails, for example, are drawn in 20 um fingers against the schematic's
 10 um. The interleaving patterns of the tail arrays and the
 nbias array assert their finger counts, and a capacitor that no longer reaches its two tracks
-stops the script with its name. After the edit, ``make layout`` and
-``signoff extract signoff/frontend.toml frontend`` (a few seconds) show whether LVS still matches.
+stops the script with its name. After the edit, ``make extracted`` (about 8 s) shows whether LVS
+still matches, since ``signoff extract`` refuses a layout that does not, and the merge then
+lists any device whose drawn fingers differ from the schematic's.
 
 Planted fault
 -------------
@@ -186,3 +256,6 @@ Planted fault
 ``tests/faults/frontend_layout_pair_gates.patch`` crosses the gates of the NMOS pair in the
 script's unit table for that pair, so that MN1 sits on inn and MN2 on inp. signoff plants it in a
 copy, runs ``make layout`` and expects LVS to fail. It does: "devices wired differently in the layout".
+The fault's build stays ``make layout`` without the merge, because ``make extracted`` refuses a
+layout that fails LVS, and a build that fails catches nothing. LVS judges Magic's own extraction
+in any case (``signoff run signoff/frontend.toml --only lvs,faults``).

@@ -87,3 +87,22 @@ Trim gates drawn in other fingers than the schematic
    the extracted netlist carried other junctions than the schematic simulates. The trim gates
    now take their finger width from ``FINGER`` like the other arrays, set to the schematic's
    3.28 um, and the extracted gates read w=3.28u.
+
+Magic's netlist simulated finger by finger
+   Magic writes a transistor for every finger, 617 where the schematic has 54, with names of its
+   own. The frontend bench took 47 s of CPU a run instead of 18 s, and its probes on named
+   devices (``@n.xfe.xmtp1.nsg13_lv_pmos[vds]``) found nothing, so every frontend run was void.
+   ``make extracted`` now merges the fingers back into the schematic's devices
+   (``hipvue/extracted.py``), and the configurations simulate that netlist.
+
+signoff extract copied the merged netlist back
+   Once a configuration names the project's netlist as ``extracted``, ``signoff extract`` writes
+   that file, not Magic's, so the merge would have read its own output. ``signoff/frontend.toml``
+   takes the path from ``[vars]``, and ``make extracted`` clears it with ``-D extracted=``.
+
+A net that Magic leaves unnamed
+   The middle of the reference ladder (``vrefm``) joins only resistors, and Magic names it after
+   its position (``net_n20_43_75_55``). Taking the resistors from the schematic would have left
+   the wiring capacitors of that net on a node of their own. The merge finds the schematic's
+   name through the resistors and capacitors on the net and renames it, and it stops on any
+   net of a device that it cannot name.
