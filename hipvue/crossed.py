@@ -191,7 +191,9 @@ def main(argv=None):
     stamp = arguments.stamp
     if stamp is None:
         dirty = " (with uncommitted changes in the tree)" if git("status", "--porcelain") else ""
-        stamp = (f"Schematic, run on {datetime.date.today().isoformat()} "
+        drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+        netlists = f"Schematic, the {' and '.join(drawn)} extracted" if drawn else "Schematic"
+        stamp = (f"{netlists}, run on {datetime.date.today().isoformat()} "
                  f"at commit {git('rev-parse', '--short', 'HEAD')}{dirty}.")
     replace_table(arguments.document, render(rows, stamp))
     print(f"{arguments.document}: {len(rows)} rows, {'some missed' if failed else 'every row met'}")
