@@ -77,8 +77,11 @@ ofs table                       dc, the same summer, one table for both phases  
 C and linear range              dc sweep of the same summer, -0.6 to 0.6 V in        ``blocks_summer``
 thr and dtrim tables            dc, the DACs alone with their wires                  ``blocks_dac``
 :math:`\delta_p, \epsilon_p`    slow triangle at the pads of rx_eq with both         ``blocks_ramp``
-                                clocks running through 50 ohm, 28 UI up and 28 down
-squelched offset                the same run, after 4 UI of squelch                  ``blocks_ramp``
+                                clocks running through 50 ohm, 40 mV either side
+                                at s0 in 19 UI up and 19 down (4.2 mV a UI); a
+                                flip outside it sends a run twice as wide and long
+squelched offset                the same run, time average over 4 UI, from 3 UI      ``blocks_ramp``
+                                after squelch
 ==============================  ===================================================  ===========================
 
 A slicer's offset is the summer level at its flip point. The summer output is read 40 ps ahead
@@ -96,15 +99,16 @@ times as far as a 30 mV reference step when its input came through a bare 1 kohm
 input node depends on what drives it, so only a ramp of rx_eq with thr and dtrim stepped would
 give the lane's own weight, at about 30 CPU s more a corner.
 
-The dc decks alter codes between operating points. The equaliser's operating point needs gmin
-stepping from scratch, so a first run writes its node voltages and every later analysis of
-rx_eq starts from them as ``.nodeset`` cards.
+Every analysis of rx_eq finds its operating point by source stepping, about 140 Newton
+iterations and under a second at tt. Node voltages from a first run, given back as
+``.nodeset`` cards, cost more: each iteration from 600 cards took about 50 ms against 5 ms
+without them. The dc decks alter codes between operating points.
 
 Mismatch draw order
 -------------------
 
 ngspice draws mismatch in netlist order, so an offset from mismatch belongs to one netlist.
-Every deck that reads an offset (``blocks_op``, ``blocks_eq``, ``blocks_noise``,
+Every deck that reads an offset (``blocks_eq``, ``blocks_noise``,
 ``blocks_ramp``) has the lane bench's preamble and then rx_eq as its first instance, which is
 the first instance of rx_lane in the lane deck. A check at seed 3 with the kit's mismatch
 models at tt, 0.6 V, compared an rx_eq-first deck with an rx_lane deck built as the lane

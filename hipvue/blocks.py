@@ -13,12 +13,25 @@ DEFAULT_VCM = 0.6
 AC_POINTS_PER_DECADE = 10
 NOISE_BAND_HZ = (1e6, 10e9)
 
-# ramp for the slicer offsets, as summer output swing either side of zero
-RAMP_SUMMER_V = 0.06
-RAMP_UI = 28
-RAMP_START = 2e-9
-RAMP_STEP = 100e-12
+# ramp for the slicer offsets, as summer output swing either side of zero, at 4.2 mV a UI;
+# a flip outside it sends one wider run at the same slope
+RAMP_SUMMER_V = 0.04
+RAMP_UI = 19
+RAMP_WIDENING = 2
+RAMP_START = 1e-9
+RAMP_STEP = 40e-12
 SQUELCH_UI = 6
+
+# The operating point of every rx_eq deck goes straight to source stepping, which takes about
+# a fifth of dynamic gmin stepping. Nodesets from an earlier run cost more: an iteration from
+# 600 cards took 50 ms, against 5 ms without them.
+SOURCE_STEPPING = "option noopiter gminsteps=0"
+
+# The ramp holds each slicer near metastability, and a step across the start of a late
+# regeneration has no solution that Newton can reach, after which every retry fails
+# (doc/failures/lane.rst). The step is capped at 40 ps, well under twice the latches'
+# regeneration time constant, and the charge check is relaxed as in the lane deck.
+RAMP_OPTIONS = "option reltol=3e-3 chgtol=1e-12 vntol=1e-4 abstol=1e-10"
 
 # inputs are read this long before the clock's 50% point, ahead of the slicer's kickback
 SAMPLE_LEAD = 40e-12
@@ -130,36 +143,9 @@ def _equaliser_lines(corner):
     return lines
 
 
-def nodesets(corner, lines, name):
-    """.nodeset cards from a first operating point of the same circuit.
-
-    The equaliser's operating point needs gmin stepping from scratch (3 to 4 s at tt) but
-    converges directly from these. The CTLE's switch controls are left out, because a card
-    that holds a gate at the rail opposite to its new code sends Newton back to gmin stepping.
-    """
-    nodes_file = f"{name}_nodes.txt"
-    # direct Newton never converges here, so gmin stepping starts at once
-    lane.run_deck(corner, name, lines + ["", ".control", "option noopiter", "op", f"wrnodev {nodes_file}", ".endc"],
-                  [nodes_file])
-    cards = []
-    for line in (corner.dir / nodes_file).read_text().splitlines():
-        match = re.match(r"\.ic v\((\S+)\)\s*=\s*(\S+)", line)
-        if not match:
-            continue
-        node, value = match.group(1), float(match.group(2))
-        at_rail = value < 0.05 * corner.vdd or value > 0.95 * corner.vdd
-        if at_rail and node.startswith("xeq.xctle."):
-            continue
-        cards.append(f".nodeset v({node})={value:.6g}")
-    if not cards:
-        raise ValueError(f"{nodes_file} holds no node voltages")
-    return cards
-
-
-def equaliser_deck(corner, cards):
+def equaliser_deck(corner):
     lines = _equaliser_lines(corner)
-    lines += ["", "* first operating point"] + cards
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", SOURCE_STEPPING, "op",
               "let ctle_cm = (v(xeq.ct_p) + v(xeq.ct_n)) / 2", "print ctle_cm",
               "let summer_cm = (v(xeq.s0_p) + v(xeq.s0_n)) / 2", "print summer_cm",
               "let s0_zero = v(xeq.s0_p) - v(xeq.s0_n)", "print s0_zero",
@@ -173,11 +159,11 @@ def equaliser_deck(corner, cards):
     return lines + [".endc"]
 
 
-def noise_deck(corner, cards, boosts):
+def noise_deck(corner, boosts):
     lines = _equaliser_lines(corner)
     lines[0] = "* Hipvue equaliser: output noise at the summer"
     # KLU breaks .noise, so the solver is named even where Sparse is the default
-    lines += ["", "* first operating point"] + cards + ["", ".control", "option sparse"]
+    lines += ["", ".control", "option sparse", SOURCE_STEPPING]
     for boost in boosts:
         lines += _code_alters("boost", boost, corner)
         lines += [f"noise v(xeq.s0_p, xeq.s0_n) vs_p dec 5 {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}",
@@ -185,16 +171,16 @@ def noise_deck(corner, cards, boosts):
     return lines + [".endc"]
 
 
-def measure_noise(corner, cards, boosts):
+def measure_noise(corner, boosts):
     """Output noise at s0, integrated over NOISE_BAND_HZ, for each boost code asked; NaN for the rest."""
     boosts = sorted(set(boosts))
-    figures = spice.parse_figures(lane.run_deck(corner, "blocks_noise", noise_deck(corner, cards, boosts)))
+    figures = spice.parse_figures(lane.run_deck(corner, "blocks_noise", noise_deck(corner, boosts)))
     spice.require(figures, [f"noise_b{b}" for b in boosts])
     return [figures[f"noise_b{b}"] if b in boosts else float("nan") for b in range(8)]
 
 
-def measure_equaliser(corner, cards):
-    log = lane.run_deck(corner, "blocks_eq", equaliser_deck(corner, cards),
+def measure_equaliser(corner):
+    log = lane.run_deck(corner, "blocks_eq", equaliser_deck(corner),
                         [f"ac_b{boost}.txt" for boost in range(8)])
     figures = spice.parse_figures(log)
     spice.require(figures, ["ctle_cm", "summer_cm", "s0_zero", "s1_zero"])
@@ -249,48 +235,71 @@ def measure_dacs(corner):
 
 # summer alone: tap and offset tables, static transfer
 
+def summer_steps():
+    """Code and feedback settings of the summer deck, in the order it steps through them.
+
+    Returns [(label, {port: level as a fraction of vdd})]. Every tap code is taken in both
+    feedback states; ports left out sit at 0.
+    """
+    steps = []
+    magnitudes = [0] + [1 << b for b in range(TAP_BITS)] + [31]
+    for tap, (pos, neg) in (("tap1", ("fo_p", "fo_n")), ("tap2", ("fs_p", "fs_n"))):
+        for label, code in [(f"m{m}", m) for m in magnitudes] + [("neg", 63)]:
+            for state in (1, 0):
+                levels = {f"{tap}_{bit}": (code >> bit) & 1 for bit in range(6)}
+                levels.update({pos: state, neg: 1 - state})
+                steps.append((f"{tap}_{label}_f{state}", levels))
+    ofs_steps = [("zero", 0)] + [(f"bit{b}", 1 << b) for b in range(OFS_BITS)] + [("full", 31), ("negative", 63)]
+    for label, code in ofs_steps:
+        steps.append((f"ofs_{label}", {f"ofs{bit}": (code >> bit) & 1 for bit in range(6)}))
+    return steps
+
+
 def summer_deck(corner, input_cm):
+    """The summer alone: a dc sweep that steps through summer_steps(), then its static transfer.
+
+    Each code and feedback input follows the step index, so each setting starts Newton from
+    the last one's solution; 40 separate operating points took three times as long.
+    """
     lines = lane.preamble(corner, "* Hipvue dfe summer: tap and offset steps, static transfer")
     ports = [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)] + [f"ofs{i}" for i in range(6)]
-    lines += ["", "* input and codes",
+    steps = summer_steps()
+    lines += ["", "* input",
               "vdif dif 0 0", f"bin_p in_p 0 v={input_cm:.6g}+v(dif)/2", f"bin_n in_n 0 v={input_cm:.6g}-v(dif)/2",
-              "vsq squelch 0 0", "vfo_p fo_p 0 0", "vfo_n fo_n 0 0", "vfs_p fs_p 0 0", "vfs_n fs_n 0 0",
-              f"vref ref 0 {input_cm:.6g}"]
-    lines += [f"vc_{p} {p} 0 0" for p in ports]
+              "vsq squelch 0 0", f"vref ref 0 {input_cm:.6g}",
+              "", "* codes and feedback, held at each step index", "vstep step 0 0"]
+    for port in ["fo_p", "fo_n", "fs_p", "fs_n"] + ports:
+        points = []
+        for index, (_, levels) in enumerate(steps):
+            level = corner.vdd * levels.get(port, 0)
+            points += [f"{index - 0.5:g}, {level:.6g}", f"{index + 0.5:g}, {level:.6g}"]
+        lines += [f"b_{port} {port} 0 v=pwl(v(step), " + ", ".join(points) + ")"]
     lines += ["", "* summer loaded by its two slicers",
               "xbias iref nbias pbias vdd 0 bias",
               "xsum in_p in_n squelch fo_p fo_n fs_p fs_n " + " ".join(ports) + " out_p out_n nbias vdd 0 dfe_summer",
               "xsum_w in_p in_n fo_p fo_n fs_p fs_n out_p out_n 0 dfe_summer_wires",
               "xload_d out_p out_n ref ref 0 qd qdb vdd 0 slicer",
               "xload_e out_p out_n ref ref 0 qe qeb vdd 0 slicer",
-              "", ".control", "option noopiter"]
-    v = corner.vdd
-    magnitudes = [0] + [1 << b for b in range(TAP_BITS)] + [31]
-    for tap, (pos, neg) in (("tap1", ("vfo_p", "vfo_n")), ("tap2", ("vfs_p", "vfs_n"))):
-        for label, code in [(f"m{m}", m) for m in magnitudes] + [("neg", 63)]:
-            lines += [f"alter vc_{tap}_{bit} dc={v * ((code >> bit) & 1):.6g}" for bit in range(6)]
-            for state in (1, 0):
-                lines += [f"alter {pos} dc={v * state:.6g}", f"alter {neg} dc={v * (1 - state):.6g}", "op",
-                          f"let {tap}_{label}_f{state} = v(out_p) - v(out_n)",
-                          f"print {tap}_{label}_f{state}"]
-        lines += [f"alter vc_{tap}_{bit} dc=0" for bit in range(6)]
-    ofs_steps = [("zero", 0)] + [(f"bit{b}", 1 << b) for b in range(OFS_BITS)] + [("full", 31), ("negative", 63)]
-    for label, code in ofs_steps:
-        lines += [f"alter vc_ofs{bit} dc={v * ((code >> bit) & 1):.6g}" for bit in range(6)]
-        lines += ["op", f"let ofs_{label} = v(out_p) - v(out_n)", f"print ofs_{label}"]
-    lines += [f"alter vc_ofs{bit} dc=0" for bit in range(6)]
-    lines += ["set wr_singlescale", "set wr_vecnames", "dc vdif -0.6 0.6 0.01",
+              "", ".control", "option noopiter", "set wr_singlescale", "set wr_vecnames",
+              f"dc vstep 0 {len(steps) - 1} 1",
+              "let sout = v(out_p) - v(out_n)", "wrdata summer_steps.txt sout",
+              "dc vdif -0.6 0.6 0.01",
               "let sout = v(out_p) - v(out_n)", "wrdata summer_dc.txt sout", ".endc"]
     return lines
 
 
+def step_figures(path, steps):
+    """{label: summer output} from the stepped sweep, one row a step."""
+    sweep = spice.read_wrdata(path)
+    index, sout = next(iter(sweep.values())), sweep["sout"]
+    if len(index) != len(steps) or np.any(np.abs(index - np.arange(len(steps))) > 1e-6):
+        raise ValueError(f"{path.name}: {len(index)} steps where the deck has {len(steps)}")
+    return {label: float(value) for (label, _), value in zip(steps, sout)}
+
+
 def measure_summer(corner, input_cm):
-    log = lane.run_deck(corner, "blocks_summer", summer_deck(corner, input_cm), ["summer_dc.txt"])
-    figures = spice.parse_figures(log)
-    labels = [f"m{m}" for m in [0] + [1 << b for b in range(TAP_BITS)] + [31]] + ["neg"]
-    names = [f"{tap}_{label}_f{s}" for tap in ("tap1", "tap2") for label in labels for s in (0, 1)]
-    names += [f"ofs_{label}" for label in ["zero", "full", "negative"] + [f"bit{b}" for b in range(OFS_BITS)]]
-    spice.require(figures, names)
+    lane.run_deck(corner, "blocks_summer", summer_deck(corner, input_cm), ["summer_steps.txt", "summer_dc.txt"])
+    figures = step_figures(corner.dir / "summer_steps.txt", summer_steps())
     result = {}
     for tap in ("tap1", "tap2"):
         # a tap weight is half the output step between the two feedback states
@@ -322,6 +331,10 @@ def static_transfer(vin, vout):
 
 # slicers: offsets from a slow ramp at the pads with the clocks running
 
+class FlipOutsideRamp(ValueError):
+    """A slicer never flipped over the ramp, or flipped only at its end."""
+
+
 def flip_point(levels, decisions):
     """Input level at which a slicer's decisions change from 0 to 1.
 
@@ -338,27 +351,27 @@ def flip_point(levels, decisions):
     order = np.argsort(levels)
     levels, decisions = levels[order], decisions[order]
     if decisions.min() == decisions.max():
-        raise ValueError("the slicer never flipped over the ramp")
+        raise FlipOutsideRamp("the slicer never flipped over the ramp")
     candidates = np.concatenate(([levels[0]], (levels[1:] + levels[:-1]) / 2, [levels[-1]]))
     wrong = [np.sum(decisions[levels < c] == 1) + np.sum(decisions[levels > c] == 0) for c in candidates]
     best = int(np.argmin(wrong))
     if wrong[best] > levels.size / 5:
         raise ValueError(f"the slicer's decisions are not monotonic in its input ({wrong[best]} contradict)")
     if best in (0, len(candidates) - 1):
-        raise ValueError("the flip lies at the end of the ramp")
+        raise FlipOutsideRamp("the flip lies at the end of the ramp")
     return float(candidates[best])
 
 
-def ramp_deck(corner, dc_gain, cards):
+def ramp_deck(corner, dc_gain, swing=RAMP_SUMMER_V, half_ui=RAMP_UI):
     """rx_eq with a triangle at the pads and both clocks running, then a squelched stretch.
 
     Every code stays at zero, so each slicer flips once on the way up and once on the way
     down, at levels that interleave.
     """
     codes = lane.default_codes()
-    amplitude = RAMP_SUMMER_V / dc_gain
-    top = RAMP_START + RAMP_UI * UI
-    end = top + RAMP_UI * UI
+    amplitude = swing / dc_gain
+    top = RAMP_START + half_ui * UI
+    end = top + half_ui * UI
     stop = end + (2 + SQUELCH_UI) * UI
     v = corner.vdd
     lines = lane.preamble(corner, "* Hipvue slicer offsets: slow ramp at the pads, clocks running")
@@ -376,14 +389,11 @@ def ramp_deck(corner, dc_gain, cards):
               f"bs_p src_p 0 v={corner.vcm:.6g}+v(ramp)/2", f"bs_n src_n 0 v={corner.vcm:.6g}-v(ramp)/2",
               f"vramp ramp 0 pwl(0 {-amplitude:.6g} {RAMP_START:.6g} {-amplitude:.6g} {top:.6g} {amplitude:.6g} "
               f"{end:.6g} {-amplitude:.6g} {end + UI:.6g} 0)",
-              "rs_p src_p pad_p 50", "rs_n src_n pad_n 50",
-              "", "* operating point of the equaliser"] + cards
-    # trapezoidal integration stalled on the pad diodes at ss_hot; gear does not
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option method=gear",
-              f"tran {RAMP_STEP:.3g} {stop:.6g}",
+              "rs_p src_p pad_p 50", "rs_n src_n pad_n 50"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", SOURCE_STEPPING, RAMP_OPTIONS,
+              f"tran {RAMP_STEP:.3g} {stop:.6g} 0 {RAMP_STEP:.3g}",
               "let s0 = v(xeq.s0_p) - v(xeq.s0_n)", "let s1 = v(xeq.s1_p) - v(xeq.s1_n)",
-              "wrdata ramp.txt s0 s1 v(ck0) v(ck180) v(d0) v(e0) v(d1) v(e1)",
-              ".endc"]
+              "wrdata ramp.txt s0 s1 v(ck0) v(ck180) v(d0) v(e0) v(d1) v(e1)", ".endc"]
     return lines, top, end, stop
 
 
@@ -417,19 +427,49 @@ def slicer_offsets(decisions):
     return data, error
 
 
-def measure_slicers(corner, dc_gain, cards):
-    """Slicer offsets, and the summer outputs in squelch, from one ramp run of rx_eq."""
-    lines, top, end, stop = ramp_deck(corner, dc_gain, cards)
-    lane.run_deck(corner, "blocks_ramp", lines, ["ramp.txt"])
-    data = spice.read_wrdata(corner.dir / "ramp.txt")
+def time_average(t, v, start, stop):
+    """Mean of a waveform over [start, stop], weighted by time, so the simulator's steps do not bias it."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise ValueError("time_average needs rising times and finite values of the same length")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"time_average: [{start:.4g}, {stop:.4g}] s lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def run_ramp(corner, dc_gain, swing, half_ui, name):
+    """One ramp run: the decisions of each phase and half, and the summer outputs in squelch."""
+    lines, top, end, stop = ramp_deck(corner, dc_gain, swing, half_ui)
+    output = f"{name}.txt"
+    lines = [line.replace("wrdata ramp.txt", f"wrdata {output}") for line in lines]
+    lane.run_deck(corner, name, lines, [output])
+    data = spice.read_wrdata(corner.dir / output)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise ValueError(f"ramp run stopped at {data['time'][-1]:.4g} s")
-    data_offsets, error_offsets = slicer_offsets(slicer_decisions(data, corner.vdd, top, end))
-    squelched = []
-    for summer in ("s0", "s1"):
-        window = (data["time"] > end + 4 * UI) & (data["time"] < stop)
-        squelched.append(float(np.mean(data[summer][window])))
-    return data_offsets, error_offsets, squelched
+    decisions = slicer_decisions(data, corner.vdd, top, end)
+    squelched = [time_average(data["time"], data[summer], end + 4 * UI, stop) for summer in ("s0", "s1")]
+    return decisions, squelched
+
+
+def measure_slicers(corner, dc_gain):
+    """Slicer offsets, and the summer outputs in squelch, from a ramp run of rx_eq.
+
+    The first ramp spans RAMP_SUMMER_V either side of zero. A slicer that flips outside it
+    sends one more run, RAMP_WIDENING times as wide and as long, so the resolution holds.
+    """
+    for widening, name in ((1, "blocks_ramp"), (RAMP_WIDENING, "blocks_ramp_wide")):
+        decisions, squelched = run_ramp(corner, dc_gain, widening * RAMP_SUMMER_V, widening * RAMP_UI, name)
+        try:
+            data_offsets, error_offsets = slicer_offsets(decisions)
+        except FlipOutsideRamp:
+            if widening == RAMP_WIDENING:
+                raise
+            continue
+        return data_offsets, error_offsets, squelched
 
 
 # all of them
@@ -442,12 +482,11 @@ def dc_gain(response):
 
 def measure_blocks(corner, channels=("cable",), name=""):
     """Every block measurement at this corner; the noise at the boost code each channel takes."""
-    cards = nodesets(corner, _equaliser_lines(corner), "blocks_op")
-    eq = measure_equaliser(corner, cards)
+    eq = measure_equaliser(corner)
     dacs = measure_dacs(corner)
     summer = measure_summer(corner, eq["ctle_cm_v"])
     gain = dc_gain(eq["responses"][7])
-    data, error, squelched = measure_slicers(corner, gain, cards)
+    data, error, squelched = measure_slicers(corner, gain)
     measured = Blocks(corner=name or os.environ.get("SIGNOFF_CORNER", ""), vcm=corner.vcm,
                     ctle_cm_v=eq["ctle_cm_v"], summer_cm_v=eq["summer_cm_v"], dc_gain=gain,
                     responses=eq["responses"], noise_rms_v=[float("nan")] * 8,
@@ -457,7 +496,7 @@ def measure_blocks(corner, channels=("cable",), name=""):
                     transfer_linear_v=summer["transfer_linear_v"], transfer_out_v=summer["transfer_out_v"],
                     data_slicer_offset_v=data, error_slicer_offset_v=error)
     boosts = [choose_channel_boost(channel_name, measured)[0] for channel_name in channels]
-    measured.noise_rms_v = measure_noise(corner, cards, boosts)
+    measured.noise_rms_v = measure_noise(corner, boosts)
     return measured
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipvue import blocks, link, measure, model, modelbench, prbs, spice
+from hipvue import blocks, link, measure, model, modelbench, prbs, spice, termination
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
@@ -29,15 +29,19 @@ DRIVER_SIDE_OHM = 50.0
 IREF_UA = 50.0
 STEP = 20e-12               # largest transient step of the block runs
 
-# The lane deck takes 60 ps steps with looser tolerances, checked against 5 ps steps at the
-# defaults (doc/failures/lane.rst). Its operating point goes straight to gmin stepping,
-# because the plain Newton start always fails on a floating DAC node.
-LANE_STEP = 60e-12
-LANE_OPTIONS = ".options reltol=3e-3 itl4=30 trtol=14 noopiter"
+# From the operating point the first edge already shows the clock path's delay (207.5 ps
+# against 207.6 ps for the second at tt), so the clock run stops after it.
+CLOCK_RUN = 0.6e-9
 
-# A mismatch sample at tt stalled at 49 ns with a time step too small on iref under trtol=14 and
-# ran through with the default trtol, so a stalled lane deck is run once more that way.
-LANE_OPTIONS_RETRY = ".options reltol=3e-3 itl4=30 noopiter"
+# The lane deck takes steps of at most 40 ps with loose tolerances, checked against 5 ps steps
+# at the defaults (doc/failures/lane.rst). A slicer that decides late, near metastability,
+# regenerates within one long step; at 60 ps Newton found no solution there, and every retry
+# after a failed step failed too, down to "time step too small". chgtol lets the femtofarad
+# nodes through the truncation check, so the deck rejects almost no step. The operating point
+# goes straight to source stepping: the plain Newton start fails on a floating DAC node, and
+# gmin stepping takes ten times as long.
+LANE_STEP = 40e-12
+LANE_OPTIONS = ".options reltol=3e-3 chgtol=1e-12 vntol=1e-4 abstol=1e-10 noopiter gminsteps=0"
 
 CODE_PORTS = (
     [f"trim{i}" for i in range(5)] + [f"boost{i}" for i in range(3)] + ["squelch"]
@@ -162,14 +166,28 @@ def bit_waveform(bits, start, ui=UI, edge=EDGE):
 
 
 def driver(corner, points):
-    """Current-mode driver: a current steered between the sides into 50 ohm each to vcm."""
+    """Current-mode driver: a current steered between the sides into 50 ohm each to vcm.
+
+    The current is a behavioural source of time, so its corners set no breakpoints. After
+    each breakpoint ngspice restarts at a tenth of the last step, and the driver's corners
+    cost the lane deck a tenth of its iterations. The channel ladder smooths them anyway.
+    """
     scale = DRIVER_SIDE_MA * 1e-3
-    pwl_p = " ".join(f"{t:.6g} {scale * s:.6g}" for t, s in points)
-    pwl_n = " ".join(f"{t:.6g} {-scale * s:.6g}" for t, s in points)
     return ["", "* far-end driver", f"vcm drv_cm 0 {corner.vcm}",
-            f"idrv_p 0 drv_p pwl({pwl_p})", f"idrv_n 0 drv_n pwl({pwl_n})",
+            *behavioural_pwl("bdrv_p 0 drv_p i", [(t, scale * s) for t, s in points]),
+            *behavioural_pwl("bdrv_n 0 drv_n i", [(t, -scale * s) for t, s in points]),
             f"rdrv_p drv_p drv_cm {DRIVER_SIDE_OHM:g}", f"rdrv_n drv_n drv_cm {DRIVER_SIDE_OHM:g}",
             "cdrv_p drv_p 0 200f", "cdrv_n drv_n 0 200f"]
+
+
+def behavioural_pwl(head, points, per_line=8):
+    """A B source whose value follows points (time, value), with continuation lines."""
+    pairs = [f"{t:.6g}, {value:.6g}" for t, value in points]
+    lines = [f"{head}=pwl(time,"]
+    for start in range(0, len(pairs), per_line):
+        last = start + per_line >= len(pairs)
+        lines.append("+ " + ", ".join(pairs[start:start + per_line]) + (")" if last else ","))
+    return lines
 
 
 def run_deck(corner, name, lines, outputs=()):
@@ -181,26 +199,24 @@ def run_deck(corner, name, lines, outputs=()):
 # clock path delay
 
 def measure_clock_delay(corner):
+    """Clock source's 50% rise to ck0's, on the whole lane from its operating point."""
     codes = default_codes()
-    first = 0.6e-9
+    first = 0.4e-9
     lines = preamble(corner, "* clock buffer delay")
     lines += lane_instance(codes, corner) + running_clocks(corner, first)
     lines += [f"vrst rst 0 {corner.vdd}", "rs_p pad_p pad_n 100",
               f"vpad pad_n 0 {corner.vcm}",
-              "", "* Only the clock buffer matters here, so the run starts from zero and skips the",
-              "* operating point. The bias lines take about 100 ns to charge that way.",
-              LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:.3g} {first + 2 * UI + 0.5e-9:.6g} 0 {STEP:.3g} uic",
+              "", LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP:.3g} {first + CLOCK_RUN:.6g} 0 {STEP:.3g}",
               "wrdata clock.txt v(ckp_src) v(xlane.ck0) v(xlane.ck180)", ".endc"]
     run_deck(corner, "clock", lines, ["clock.txt"])
     data = spice.read_wrdata(corner.dir / "clock.txt")
     half = corner.vdd / 2
     source = measure.crossings(data["time"], data["v(ckp_src)"], half, "rise")
     arrival = measure.crossings(data["time"], data["v(xlane.ck0)"], half, "rise")
-    later = source[source > first + 1.5 * UI]
-    if not len(later):
-        raise RuntimeError("no steady clock edge in the clock run")
-    delays = arrival[arrival > later[0]] - later[0]
+    if not len(source):
+        raise RuntimeError("the clock source never rose in the clock run")
+    delays = arrival[arrival > source[0]] - source[0]
     if not len(delays):
         raise RuntimeError("ck0 never rose after the clock source")
     return float(delays[0])
@@ -288,27 +304,11 @@ def run_lane(corner, name, setup):
               "let ck0 = v(xlane.ck0)", "let ck180 = v(xlane.ck180)", "let supply = -i(vdd)",
               "wrdata lane.txt s0 s1 ck0 ck180 supply " + " ".join(f"v({o})" for o in OUTPUTS),
               ".endc"]
-    setup["deck_retries"] = run_lane_deck(corner, lines)
+    run_deck(corner, "lane", lines, ["lane.txt"])
     data = spice.read_wrdata(corner.dir / "lane.txt")
     if data["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"lane run stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
     return bits, data
-
-
-def run_lane_deck(corner, lines):
-    """Runs the lane deck, and once more with the retry tolerances if its time step collapsed."""
-    try:
-        run_deck(corner, "lane", lines, ["lane.txt"])
-        return 0
-    except ValueError as failure:
-        if "timestep too small" not in str(failure).lower():
-            raise
-    print("the lane deck stopped on a time step too small; it runs again with the default trtol")
-    retry = [LANE_OPTIONS_RETRY if line == LANE_OPTIONS else line for line in lines]
-    if retry == lines:
-        raise ValueError("the lane deck holds no LANE_OPTIONS line to relax")
-    run_deck(corner, "lane_retry", retry, ["lane.txt"])
-    return 1
 
 
 def received_words(data, vdd, settle=0.0):
@@ -378,8 +378,9 @@ def agreement_pct(model_value, transistor_value):
 def trained_codes(trained, boost):
     """Lane codes from a training run's raw register codes.
 
-    Termination calibration runs on the model's stand-in replica, so trim keeps its default
-    code on transistors. The boost that the logic drove must be the model's own choice.
+    The logic's termination calibration ran on the model's stand-in replica, so its trim does
+    not reach the transistors (see termination_trim). The boost that the logic drove must be the
+    model's own choice.
     """
     codes = default_codes()
     for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg"):
@@ -393,6 +394,12 @@ def trained_codes(trained, boost):
     if codes["boost"] != boost:
         raise ValueError(f"the logic drove boost {codes['boost']}, the model chose {boost}")
     return codes
+
+
+def termination_trim(corner, folder):
+    """Trim code that the logic's calibration finds against term_cal on transistors, at the
+    lane's own corner and seed, with the termination bench's decks."""
+    return termination.calibrate(corner, folder)["trim"]
 
 
 def code_figures(codes):
@@ -493,9 +500,14 @@ def characterise(corner, name):
     clock_delay = measure_clock_delay(corner)
     cpu["clock"] = cpu_seconds() - start
 
+    start = cpu_seconds()
+    codes = trained_codes(result["codes"], info["boost"])
+    codes["trim"] = termination_trim(corner, corner.dir / "termination")
+    cpu["termination"] = cpu_seconds() - start
+
     t, h = info["pulse"]
     return {
-        "codes": trained_codes(result["codes"], info["boost"]),
+        "codes": codes,
         "phase": sampling_phase(name, info["sample_s"]),
         "prefix": prefix_bits(*pulse_tail(t, h, info["t_main"]), pattern=prbs.prbs7(prbs.PERIOD)),
         "linear_v": measured.linear_v,
@@ -557,7 +569,6 @@ def evaluate(data, bits, setup, vdd):
                          else training["cycles"] * modelbench.CK160_US),
         "cal_fail": int(bool(training["cal_fail"])),
         "saturated_codes": len(training["saturated"]),
-        "deck_retries": setup.get("deck_retries", 0),
     }
     figures.update(code_figures(codes))
     figures.update({
@@ -600,8 +611,9 @@ def main(argv):
         print(f"training did not lock in {figures['lock_time_us']:.1f} us "
               f"(timeout {int(bool(training['timeout']))}, saturated {training['saturated'] or 'none'}); "
               "the lane runs on the final codes")
-    print(f"codes from training on the model at {corner.vcm:g} V common mode; trim held at its default "
-          f"{setup['codes']['trim']}; the driver gives {figures['driver_mvppd']:.0f} mVppd into 100 ohm")
+    print(f"codes from training on the model at {corner.vcm:g} V common mode; trim {setup['codes']['trim']} "
+          f"from the logic's calibration against term_cal; the driver gives {figures['driver_mvppd']:.0f} "
+          "mVppd into 100 ohm")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if "eye_agreement_pct" not in figures:

@@ -28,9 +28,9 @@ def test_flip_point_takes_alternating_decisions_near_the_flip():
 
 def test_flip_point_refuses_what_it_cannot_read():
     levels = np.arange(10) * 1e-3
-    with pytest.raises(ValueError, match="never flipped"):
+    with pytest.raises(blocks.FlipOutsideRamp, match="never flipped"):
         blocks.flip_point(levels, np.zeros(10, dtype=int))
-    with pytest.raises(ValueError, match="end of the ramp"):
+    with pytest.raises(blocks.FlipOutsideRamp, match="end of the ramp"):
         blocks.flip_point(levels, np.array([1] + [0] * 9))
     with pytest.raises(ValueError, match="not monotonic"):
         blocks.flip_point(np.arange(40) * 1e-3, np.tile([0, 1], 20))
@@ -52,6 +52,73 @@ def test_slicer_offsets_keep_phases_and_slicers_apart():
     assert data[1] == pytest.approx(-12e-3, abs=2.6e-3)
     assert error[0] == pytest.approx(-8e-3, abs=2.6e-3)
     assert error[1] == pytest.approx(20e-3, abs=2.6e-3)
+
+
+def ramp_decisions(swing, flips):
+    """Decisions of a clean ramp over +-swing; flips[phase] = (data flip, error flip)."""
+    levels = np.linspace(-swing, swing, 12)
+    result = {}
+    for phase, (data_flip, error_flip) in enumerate(flips):
+        for half, shown in (("rise", levels), ("fall", levels[::-1] + swing / 24)):
+            result[phase, half] = (shown, (shown > data_flip).astype(int), (shown > error_flip).astype(int))
+    return result
+
+
+def test_a_flip_outside_the_ramp_sends_one_wider_run(monkeypatch):
+    runs = []
+    flips = ((-8e-3, 1e-3), (55e-3, -2e-3))       # phase 1's data slicer beyond 40 mV
+
+    def run_ramp(corner, dc_gain, swing, half_ui, name):
+        runs.append((swing, half_ui, name))
+        return ramp_decisions(swing, flips), [1e-3, -1e-3]
+
+    monkeypatch.setattr(blocks, "run_ramp", run_ramp)
+    data, error, squelched = blocks.measure_slicers(None, 1.4)
+    assert runs == [(blocks.RAMP_SUMMER_V, blocks.RAMP_UI, "blocks_ramp"),
+                    (2 * blocks.RAMP_SUMMER_V, 2 * blocks.RAMP_UI, "blocks_ramp_wide")]
+    # the wider run keeps the slope, so its levels are as fine as the first run's
+    assert runs[1][0] / runs[1][1] == pytest.approx(runs[0][0] / runs[0][1])
+    assert data[1] == pytest.approx(55e-3, abs=8e-3) and error[1] == pytest.approx(-2e-3, abs=8e-3)
+    assert squelched == [1e-3, -1e-3]
+
+
+def test_flips_inside_the_ramp_take_one_run(monkeypatch):
+    runs = []
+
+    def run_ramp(corner, dc_gain, swing, half_ui, name):
+        runs.append(name)
+        return ramp_decisions(swing, ((-8e-3, 1e-3), (3e-3, -2e-3))), [0.0, 0.0]
+
+    monkeypatch.setattr(blocks, "run_ramp", run_ramp)
+    data, error, _ = blocks.measure_slicers(None, 1.4)
+    assert runs == ["blocks_ramp"]
+    assert data[0] == pytest.approx(-8e-3, abs=4e-3) and error[0] == pytest.approx(1e-3, abs=4e-3)
+
+
+def test_a_flip_outside_the_wider_ramp_fails(monkeypatch):
+    def run_ramp(corner, dc_gain, swing, half_ui, name):
+        return ramp_decisions(swing, ((-8e-3, 1e-3), (0.2, -2e-3))), [0.0, 0.0]
+
+    monkeypatch.setattr(blocks, "run_ramp", run_ramp)
+    with pytest.raises(blocks.FlipOutsideRamp):
+        blocks.measure_slicers(None, 1.4)
+
+
+def test_garbled_decisions_are_not_widened(monkeypatch):
+    runs = []
+
+    def run_ramp(corner, dc_gain, swing, half_ui, name):
+        runs.append(name)
+        decisions = ramp_decisions(swing, ((-8e-3, 1e-3), (3e-3, -2e-3)))
+        levels, data, error = decisions[0, "rise"]
+        decisions[0, "rise"] = (levels, np.tile([0, 1], 6), error)
+        decisions[0, "fall"] = (decisions[0, "fall"][0], np.tile([1, 0], 6), decisions[0, "fall"][2])
+        return decisions, [0.0, 0.0]
+
+    monkeypatch.setattr(blocks, "run_ramp", run_ramp)
+    with pytest.raises(ValueError, match="not monotonic"):
+        blocks.measure_slicers(None, 1.4)
+    assert runs == ["blocks_ramp"]
 
 
 def test_sign_magnitude_table():
@@ -124,16 +191,59 @@ class FakeCorner:
 def test_decks_instantiate_the_equaliser_before_any_other_device(tmp_path):
     # ngspice draws mismatch in netlist order, so rx_eq must be the first instance that draws
     corner = FakeCorner(tmp_path)
-    cards = [".nodeset v(xeq.s0_p)=0.85"]
-    for lines in (blocks.equaliser_deck(corner, cards), blocks.ramp_deck(corner, 1.4, cards)[0]):
+    for lines in (blocks.equaliser_deck(corner), blocks.noise_deck(corner, [7]), blocks.ramp_deck(corner, 1.4)[0]):
         instances = [line.split()[0] for line in lines if line[:1].lower() == "x"]
         assert instances[0] == "xeq"
         assert lines[0].startswith("* Hipvue")
+        # straight to source stepping, and no nodeset cards
+        assert blocks.SOURCE_STEPPING in lines
+        assert not any(line.startswith(".nodeset") for line in lines)
+
+
+def test_ramp_deck_caps_its_step_under_the_regeneration(tmp_path):
+    lines = blocks.ramp_deck(FakeCorner(tmp_path), 1.4)[0]
+    assert blocks.RAMP_OPTIONS in lines
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert float(tran.split()[4]) == pytest.approx(blocks.RAMP_STEP) and blocks.RAMP_STEP <= 40e-12
+
+
+def test_time_average_weights_by_time_not_by_points():
+    # a 1 V pulse over the second quarter, sampled finely around its edges only
+    t = np.concatenate((np.linspace(0, 0.24, 3), np.linspace(0.25, 0.5, 200), np.linspace(0.51, 1.0, 3)))
+    v = np.where((t >= 0.25) & (t <= 0.5), 1.0, 0.0)
+    assert np.mean(v) > 0.9
+    assert blocks.time_average(t, v, 0.0, 1.0) == pytest.approx(0.25, abs=0.02)
+    # a window inside the pulse, and one before it
+    assert blocks.time_average(t, v, 0.3, 0.45) == pytest.approx(1.0)
+    assert blocks.time_average(t, v, 0.0, 0.2) == pytest.approx(0.0)
+    # a ramp averages to its midpoint
+    assert blocks.time_average([0.0, 2.0], [1.0, 3.0], 0.5, 1.5) == pytest.approx(2.0)
+
+
+def test_time_average_refuses_garbled_input():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        blocks.time_average(t, np.ones(11), 0.5, 1.5)
+    with pytest.raises(ValueError):
+        blocks.time_average(t, np.ones(11), 0.6, 0.4)
+    with pytest.raises(ValueError):
+        blocks.time_average(t[::-1], np.ones(11), 0.2, 0.4)
+    with pytest.raises(ValueError):
+        blocks.time_average(t, np.ones(10), 0.2, 0.4)
+    bad = np.ones(11)
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        blocks.time_average(t, bad, 0.2, 0.4)
 
 
 def test_ramp_deck_spans_the_summer_range(tmp_path):
-    lines, top, end, stop = blocks.ramp_deck(FakeCorner(tmp_path), 2.0, [])
+    lines, top, end, stop = blocks.ramp_deck(FakeCorner(tmp_path), 2.0)
     ramp = next(line for line in lines if line.startswith("vramp"))
     assert f"{blocks.RAMP_SUMMER_V / 2.0:.6g}" in ramp
     assert top - blocks.RAMP_START == pytest.approx(blocks.RAMP_UI * lane.UI)
     assert end < stop
+    # a wider run: twice the swing at the pads over twice the time
+    lines, top, end, stop = blocks.ramp_deck(FakeCorner(tmp_path), 2.0, 0.08, 38)
+    ramp = next(line for line in lines if line.startswith("vramp"))
+    assert " 0.04 " in ramp and " -0.04 " in ramp
+    assert end - top == pytest.approx(38 * lane.UI)

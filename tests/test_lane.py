@@ -332,30 +332,87 @@ def test_model_eye_refuses_garbled_input():
         lane.model_eye(small_link(), codes, pattern(), 0)
 
 
-# lane deck retry
+# driver and lane deck
 
-def test_a_stalled_lane_deck_runs_once_more_with_the_default_trtol(monkeypatch):
+def pwl_points(lines):
+    """(time, value) pairs back from a behavioural source's continuation lines."""
+    text = " ".join(line.lstrip("+ ") for line in lines)
+    numbers = [float(x) for x in text.split("pwl(time,")[1].rstrip(")").split(",")]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_driver_steers_the_current_between_the_sides():
+    class Corner:
+        vcm = 0.2
+    points = lane.idle_lead(lane.bit_waveform([0, 1, 1, 0, 1], start=1e-9, ui=UI, edge=100e-12), 1e-9, 100e-12)
+    lines = lane.driver(Corner, points)
+    plus = [i for i, line in enumerate(lines) if line.startswith("bdrv_p")][0]
+    minus = [i for i, line in enumerate(lines) if line.startswith("bdrv_n")][0]
+    sent_p = pwl_points(lines[plus:minus])
+    sent_n = pwl_points(lines[minus:minus + (minus - plus)])
+    scale = lane.DRIVER_SIDE_MA * 1e-3
+    assert [t for t, _ in sent_p] == pytest.approx([t for t, _ in points])
+    assert [v for _, v in sent_p] == pytest.approx([scale * s for _, s in points])
+    assert [v for _, v in sent_n] == pytest.approx([-scale * s for _, s in points])
+    # a one leaves drv_p at the low side: the current flows out of drv_p into ground
+    assert sent_p[3][1] == pytest.approx(-scale)
+    assert "vcm drv_cm 0 0.2" in lines
+
+
+def test_behavioural_pwl_keeps_every_point_across_continuation_lines():
+    points = [(k * 1e-10, (-1) ** k * 1e-3) for k in range(21)]
+    lines = lane.behavioural_pwl("bx 0 x i", points, per_line=4)
+    assert lines[0] == "bx 0 x i=pwl(time,"
+    assert all(line.startswith("+ ") for line in lines[1:]) and len(lines) == 1 + 6
+    assert lines[-1].endswith(")") and not lines[-2].endswith(")")
+    assert np.allclose(pwl_points(lines), points, rtol=1e-6, atol=0)
+
+
+class DeckCorner:
+    def __init__(self, folder):
+        self.dir = folder
+        self.header = "header.spice"
+        self.netlist = "cells.spice"
+        self.vdd = VDD
+        self.vcm = 0.2
+        self.iref_scale = 1.0
+
+
+def test_a_stalled_lane_deck_fails_and_is_not_run_again(monkeypatch, tmp_path):
     decks = []
 
     def run_deck(corner, name, lines, outputs=()):
-        decks.append((name, list(lines)))
-        if len(decks) == 1:
-            raise ValueError("ngspice exited with 1 on lane.sp:\ndoAnalyses: TRAN:  Timestep too small; time = 4.9e-08")
-        return ""
+        decks.append(name)
+        raise ValueError("ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 4.02e-08' on lane.sp")
 
     monkeypatch.setattr(lane, "run_deck", run_deck)
-    assert lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"]) == 1
-    assert decks[1] == ("lane_retry", ["* lane", lane.LANE_OPTIONS_RETRY, ".end"])
-    assert "trtol" not in lane.LANE_OPTIONS_RETRY and "trtol=14" in lane.LANE_OPTIONS
+    setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "clock_delay": 207e-12}
+    with pytest.raises(ValueError, match="Timestep too small"):
+        lane.run_lane(DeckCorner(tmp_path), "cable", setup)
+    assert decks == ["lane"]
 
 
-def test_a_lane_deck_that_fails_otherwise_is_not_retried(monkeypatch):
+def test_lane_deck_drives_the_pads_through_the_channel_once(monkeypatch, tmp_path):
+    written = {}
+
     def run_deck(corner, name, lines, outputs=()):
-        raise ValueError("ngspice exited with 1 on lane.sp:\nError: unknown subckt: rx_lane")
+        written[name] = lines
+        raise RuntimeError("stop here")
 
     monkeypatch.setattr(lane, "run_deck", run_deck)
-    with pytest.raises(ValueError, match="unknown subckt"):
-        lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"])
+    setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "clock_delay": 207e-12}
+    with pytest.raises(RuntimeError, match="stop here"):
+        lane.run_lane(DeckCorner(tmp_path), "cable", setup)
+    lines = written["lane"]
+    assert lines[0].startswith("* Hipvue lane")
+    assert sum(line.startswith(".options") for line in lines) == 1 and lane.LANE_OPTIONS in lines
+    assert "trtol" not in lane.LANE_OPTIONS and "gminsteps=0" in lane.LANE_OPTIONS
+    # the driver sets no breakpoints; the clocks do
+    assert not any(line.startswith(("idrv", "vdrv")) for line in lines)
+    assert sum(line.startswith("bdrv_") for line in lines) == 2
+    assert any(line.startswith("vck_p") and "pulse(" in line for line in lines)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(lane.lane_stop(2.5e-9, 12), rel=1e-6)
 
 
 def test_reset_released_after_the_clocks_have_run():

@@ -50,9 +50,9 @@ Newton start meets a singular matrix at a DAC node that no code drives at zero (
 point. Starting the lane from zero looked cheaper still, but the bias lines charge their
 decoupling capacitors from the 50 uA reference through rppd, and the lane drew its full current
 only about 100 ns later. That run counted 49 errors in 127 bits. Setting the bias lines with
-``.ic`` did not help, because the charge sits on the capacitor's inner node. Only the clock
-delay deck, which needs nothing but the clock buffer, starts from zero (204.9 ps against
-204.7 ps from the operating point).
+``.ic`` did not help, because the charge sits on the capacitor's inner node. The clock delay
+deck started from zero too (204.9 ps against 204.7 ps from the operating point). Every deck
+now goes to source stepping instead (see "Run time within five CPU minutes" below).
 
 The lane deck now runs with a 60 ps cap and the tolerances above. Against the same deck at 5 ps
 with the default tolerances (cable, tt, 0.2 V, a 16-bit prefix and 127 compared bits) it gives:
@@ -129,8 +129,8 @@ mismatch seed, and then runs the transistors on what the logic found:
    210 us of ck160 at most, with the model bench's LOCK_K).
 4. The clock path's delay is measured on ``rx_lane``.
 5. The lane deck runs with boost, tap1, tap2, ofs0, ofs1, dtrim0, dtrim1, thr and thr_neg as
-   trained. trim stays at 16, because the model calibrates against a stand-in table of the
-   replica, not ``term_cal``. The sampling edge sits at the model's eye centre:
+   trained. trim comes from ``lane.termination_trim``, which keeps the default 16, because the
+   model calibrates against a stand-in table of the replica, not ``term_cal``. The sampling edge sits at the model's eye centre:
    ``blocks.deck_sampling_instant`` adds the delay that the ladder keeps, and the clock source
    leads that instant by the clock delay. A training run that does not lock still hands over
    its last codes, and the bench says so in a printed line.
@@ -177,9 +177,9 @@ a machine shared with other runs and move by about 20% between runs of the same 
 Seed 2 of the mismatch samples stopped in the lane deck at 49 ns with a time step too small on
 ``iref``, after the operating point had needed source stepping. The same deck with the default
 trtol (7 in place of 14) ran through in 301 CPU s, with 0 errors, an eye of 259 mV and 10.1%
-agreement (the bench's evaluation applied to that run's output, outside signoff). The bench now
-runs a stalled lane deck once more with the default trtol and prints ``deck_retries``. The
-mismatch row has not been run again since.
+agreement (the bench's evaluation applied to that run's output, outside signoff). The bench
+then ran a stalled lane deck once more with the default trtol. That rerun is gone again, with
+the cause of the stalls (see "Time step too small on the pad diodes").
 
 Prefix from the model's pulse
 -----------------------------
@@ -212,3 +212,43 @@ The lane deck now starts the clocks first and releases rst between two clock edg
 whole periods, as a chip's bring-up does, and the first bit moved from 0.5 to 2.5 ns so that the
 deserialiser runs before the first compared bit arrives. The deser bench always released rst
 with the clocks running, which is why it never showed this.
+
+Time step too small on the pad diodes
+-------------------------------------
+
+Three of the fifteen lane runs of the clean-clone CI run stopped with "timestep too small",
+and so did the cable at tt and 0.2 V (at 40.2 ns) on the present netlists. ngspice named a
+pad's ESD diode (``diodevdd_2kv`` on pad_p or pad_n), and the bench ran the deck again at the
+default trtol. The diode is only where ngspice reports the trouble.
+A copy of a stalled deck with the ESD diodes replaced by their capacitance stopped at the same
+instant and named the node iref instead, as seed 2 of the mismatch samples had.
+
+Every stall began with one long step that Newton could not converge on. In a ramp deck that
+stopped at 6.16 ns (tt, 0.2 V), the 137 accepted points took 665 iterations, and the 13
+attempts after them took 3279, about 250 each. The failed step was 64 ps long, starting
+about 60 ps after a clock edge, where a slicer that had sat near metastability regenerated.
+With the step limited to 50, 40 or 32 ps the same deck ran on without a rejected step. A
+latch that regenerates grows as exp(t/tau), and a trapezoidal step of length h maps that mode
+by (1 + h/2tau)/(1 - h/2tau), which has its pole at h = 2 tau; we take that to be why a step of
+60 ps or more across the start of a regeneration leaves Newton with no solution nearby.
+
+After a failed step ngspice cuts it by 8 and tries again, but nothing converges down to
+1e-22 s. As we read ngspice's source, the kit's compiled models (PSP and the rppd model, both
+through OSDI) start each attempt from the last solution vector, which after a failed attempt
+is the iterate that diverged, while ngspice's own diode model starts from the last accepted
+point; its junction limiting then flags non-convergence at every iteration, which is why the
+diodes are named. Raising itl4 to 1000 gave each failed attempt about 2000 iterations and the
+same stall. Runs with itl4 of 5 and 100 took the same iterations, so the lane deck's
+``itl4=30`` never did anything (ngspice raises any limit below 100 to 100) and is gone.
+
+So the fix keeps Newton from failing in the first place:
+
+- The lane deck and the ramp take steps of at most 40 ps. The latches regenerate fastest at
+  ff_cold: the nine ramp decks of the lane's corners and common modes (tt, ss_hot and ff_cold
+  at 0.2, 0.6 and 1.0 V) ran with trapezoidal integration and loose tolerances at a 60 ps limit
+  with one stop (ff_cold, 0.6 V, at 13.9 ns) and three rejected steps at ff_cold, 0.2 V, and at
+  40 ps without a rejected step. Gear with reltol=3e-3 and the 100 ps limit stopped at ss_hot,
+  0.6 V.
+- ``chgtol=1e-12`` lets the femtofarad nodes through the charge check. Under trtol=14 the deck
+  rejected 17 steps in its first 40 ns; now it rejects 0 to 6 in a whole run.
+- Nothing runs a deck again. A stall fails the run, and ``deck_retries`` is gone.

@@ -21,12 +21,28 @@ DAC codes had the same trouble, so the DAC and summer tables come from small dec
 own, where ``option noopiter`` goes to gmin stepping without the failed direct attempt and
 halves the run.
 
+On later netlists the cards stopped paying. Each analysis from about 600 cards took 35 to 70
+iterations at about 50 ms each, against 5 ms an iteration without cards, so the eight ac runs
+cost 20 s at tt. Source stepping (``option noopiter gminsteps=0``) finds the equaliser's
+operating point in about 140 iterations at tt and 330 to 490 at ff_cold, and the ac deck took
+9.7 s at tt with responses within 0.03% of the runs from cards. The first operating point and
+its cards are gone. The summer deck's 40 operating points each went through gmin stepping
+(12.8 s at ff_cold); one dc sweep that steps its code and feedback inputs from one setting to
+the next lets Newton start from the last solution, and took 4.6 s with the same figures within
+10 nV (lane bench, ff_cold, 0.2 V, schematic).
+
 The ramp run stopped at ss_hot
 ------------------------------
 
 The slicer-offset ramp stopped with "timestep too small" on a pad diode 0.73 ns into the run
 at ss_hot, with trapezoidal integration and a 100 ps step limit. Gear integration runs it at
 the same cost.
+
+Gear with a looser reltol stopped the same way at ss_hot, 0.6 V, and the cause was the step,
+not the method: a slicer near metastability regenerates within one long step, and no retry
+after the failed step converges (``doc/failures/lane.rst``, "Time step too small on the pad
+diodes"). The ramp is now trapezoidal with a 40 ps step limit, which ran all nine corners and
+common modes of the lane's runs without a rejected step.
 
 A bare slicer input read a reference gain of 2.35
 -------------------------------------------------
