@@ -54,9 +54,15 @@ tspc_div2      ck rst ckdiv ckdivb vdd vss                                      
 rst_sync       rst ck rst_out vdd vss                                                       0.05
 demux2         d ck q0 q1 vdd vss                                                           0.1
 bias           iref nbias pbias vdd vss                                                     0.1
+term_cal       trim0..trim4 rref cal_clk cal_swap cal_en cal_out nbias vdd vss              0.63
 =============  ===========================================================================  =====
 
 The pad and the core input are one net, so ``pad_esd`` has the single signal port ``pad``.
+
+``term_cal`` draws its 0.63 mA only while the logic holds ``cal_en`` high during the
+termination calibration (about 1.6 us), and only leakage otherwise. Its ``rref`` pin
+takes the board's 1000 ohm reference resistor to ``vss`` (``doc/term_cal.rst``). The front end
+is the one drawn cell (``layout/frontend.py``, ``doc/layout.rst``).
 
 Codes
 -----

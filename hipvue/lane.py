@@ -43,6 +43,11 @@ CLOCK_RUN = 0.6e-9
 LANE_STEP = 40e-12
 LANE_OPTIONS = ".options reltol=3e-3 chgtol=1e-12 vntol=1e-4 abstol=1e-10 noopiter gminsteps=0"
 
+# The flex at ss_hot and 1.0 V lifts the pad about 30 mV over the 1.14 V supply, and there one
+# deck stalled on the ESD diode to vdd (time step too small at 100 ns). The same deck ran
+# through with gear integration, so a deck that stalls runs once more that way.
+LANE_OPTIONS_RETRY = LANE_OPTIONS + " method=gear"
+
 CODE_PORTS = (
     [f"trim{i}" for i in range(5)] + [f"boost{i}" for i in range(3)] + ["squelch"]
     + [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)]
@@ -304,11 +309,27 @@ def run_lane(corner, name, setup):
               "let ck0 = v(xlane.ck0)", "let ck180 = v(xlane.ck180)", "let supply = -i(vdd)",
               "wrdata lane.txt s0 s1 ck0 ck180 supply " + " ".join(f"v({o})" for o in OUTPUTS),
               ".endc"]
-    run_deck(corner, "lane", lines, ["lane.txt"])
+    setup["deck_retries"] = run_lane_deck(corner, lines)
     data = spice.read_wrdata(corner.dir / "lane.txt")
     if data["time"][-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"lane run stopped at {data['time'][-1]:.4g} s, before {stop:.4g} s")
     return bits, data
+
+
+def run_lane_deck(corner, lines):
+    """Runs the lane deck, and once more with gear integration if its time step collapsed."""
+    try:
+        run_deck(corner, "lane", lines, ["lane.txt"])
+        return 0
+    except ValueError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+    print("the lane deck stopped on a time step too small; it runs again with gear integration")
+    retry = [LANE_OPTIONS_RETRY if line == LANE_OPTIONS else line for line in lines]
+    if retry == lines:
+        raise ValueError("the lane deck holds no LANE_OPTIONS line to change")
+    run_deck(corner, "lane_retry", retry, ["lane.txt"])
+    return 1
 
 
 def received_words(data, vdd, settle=0.0):
@@ -602,6 +623,7 @@ def main(argv):
     bits, data = run_lane(corner, name, setup)
     setup["cpu"]["deck"] = cpu_seconds() - start
     figures = evaluate(data, bits, setup, corner.vdd)
+    figures["deck_retries"] = setup["deck_retries"]
     for step, seconds in setup["cpu"].items():
         figures[f"{step}_cpu_s"] = seconds
     figures["lane_cpu_s"] = cpu_seconds()

@@ -378,7 +378,7 @@ class DeckCorner:
         self.iref_scale = 1.0
 
 
-def test_a_stalled_lane_deck_fails_and_is_not_run_again(monkeypatch, tmp_path):
+def test_a_lane_deck_that_stalls_twice_fails(monkeypatch, tmp_path):
     decks = []
 
     def run_deck(corner, name, lines, outputs=()):
@@ -389,7 +389,7 @@ def test_a_stalled_lane_deck_fails_and_is_not_run_again(monkeypatch, tmp_path):
     setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "clock_delay": 207e-12}
     with pytest.raises(ValueError, match="Timestep too small"):
         lane.run_lane(DeckCorner(tmp_path), "cable", setup)
-    assert decks == ["lane"]
+    assert decks == ["lane", "lane_retry"]
 
 
 def test_lane_deck_drives_the_pads_through_the_channel_once(monkeypatch, tmp_path):
@@ -426,3 +426,37 @@ def test_reset_released_after_the_clocks_have_run():
     # three whole periods with rst held, and the release falls half a period from a clock edge
     assert lane.RESET_CYCLES >= 3
     assert ((release - start) / period) % 1 == pytest.approx(0.5)
+
+
+# lane deck retry
+
+def test_a_stalled_lane_deck_runs_once_more_with_gear(monkeypatch):
+    decks = []
+
+    def run_deck(corner, name, lines, outputs=()):
+        decks.append((name, list(lines)))
+        if len(decks) == 1:
+            raise ValueError("ngspice exited with 1 on lane.sp:\ndoAnalyses: TRAN:  Timestep too small; time = 9.97e-08")
+        return ""
+
+    monkeypatch.setattr(lane, "run_deck", run_deck)
+    assert lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"]) == 1
+    assert decks[1] == ("lane_retry", ["* lane", lane.LANE_OPTIONS_RETRY, ".end"])
+    assert "method=gear" in lane.LANE_OPTIONS_RETRY and "gear" not in lane.LANE_OPTIONS
+
+
+def test_a_lane_deck_that_runs_through_is_run_once(monkeypatch):
+    decks = []
+    monkeypatch.setattr(lane, "run_deck", lambda corner, name, lines, outputs=(): decks.append(name) or "")
+    assert lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"]) == 0
+    assert decks == ["lane"]
+
+
+def test_a_lane_deck_that_fails_otherwise_is_not_retried(monkeypatch):
+    def run_deck(corner, name, lines, outputs=()):
+        raise ValueError("ngspice exited with 1 on lane.sp:\nError: unknown subckt: rx_lane")
+
+    monkeypatch.setattr(lane, "run_deck", run_deck)
+    with pytest.raises(ValueError, match="unknown subckt"):
+        lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"])
+
