@@ -59,7 +59,7 @@ model-cases: netlists extracted
 # after `make lane`
 plots:
 	$(PYTHON) -m hipvue.plots build/signoff/lane.sim.lane_cable/spec/lane_cable/tt_vcm_0.2 doc/eye_cable_tt.png \
-	  --title "Summer outputs, 15 dB cable, tt, 0.2 V common mode, codes trained by the logic on the model. Schematic, from make lane (lane_cable at tt, vcm=0.2)"
+	  --title "Summer outputs, 15 dB cable, tt, 0.2 V common mode, codes trained by the logic on the model, trim from its calibration on term_cal. Transistors with the front end extracted, from make lane (lane_cable at tt, vcm=0.2)"
 	$(PYTHON) -m hipvue.channel --plot
 
 test: deps netlists

@@ -56,7 +56,8 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
        draw in twenty fails 10 mV, and the CTLE referred through a gain of 1 makes it worse.
      - risks frontend_offset
      - One budget of 2.5 mV sigma at the pad (input stage 2, CTLE 1.5), front-end gain of 2.
-     - ``frontend_offset``, 30 samples at each common mode (largest 5.5 mV of 60).
+     - ``frontend_offset``, 30 samples at each common mode (largest 6.1 mV of 60 with the
+       shorter pairs of the load work, front end extracted).
    * - R6
      - A 25 dB channel may leave the PRBS7 eye open, so the time-out never fires.
      - blocks timeout_25db
@@ -71,16 +72,23 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - risks the common-mode range
      - Both pairs in weak or moderate inversion with low-voltage tails.
      - ``frontend_swing`` at 0.2, 0.6 and 1.0 V and -40 and 105 C; the frontend bench prints
-       gain against common mode.
+       gain against common mode. With the shorter input pairs the gain of front end and CTLE
+       dips to 0.65 of its DC value at ss, -40 C, 1.14 V with the host at 0.4 V, which no row
+       sweeps. One ``lane_cable`` run there outside CI (ss_hot at -40 C, 0.4 V, front end
+       extracted) had 0 errors in 127 bits and a 178 mV eye (``signoff/pending``,
+       frontend_gain_dip).
    * - R8
      - The termination gates were sized at the wrong corner (ss cold is the most resistive),
        and their off legs add pad capacitance at ff cold.
      - risks termination, return_loss
      - Gates sized at ss, -40 C, 1.14 V and 0.6 V common mode to 10% of their leg; off legs
        counted in the front end's load.
-     - The gates take at most 9.2% of their leg at ss, -40 C, 1.14 V (frontend design runs).
-       The ``termination`` and ``return_loss`` benches are not built yet, and the front end's
-       load came out at 580 to 910 fF per side, well over its 150 fF, so return loss is at risk.
+     - The gates take at most 9.2% of their leg at ss, -40 C, 1.14 V (frontend design runs),
+       and the termination moves 1.8% at most over 0.2 to 1.0 V there. The ``termination``
+       bench runs the logic's calibration against term_cal on transistors at every corner, -40
+       and 105 C and 5 mismatch samples: 99.1 to 101.7 ohm after calibration, codes 5 (ff_cold)
+       to 25 (ss_hot). Return loss is at least 16.7 dB, at ff_cold and 1.28 GHz (front end
+       extracted, clean-clone CI run).
    * - R9
      - One CI run was 35 to 45 minutes.
      - costs time
@@ -177,9 +185,15 @@ eased. The findings and what now covers them:
    * - R14
      - Return loss failed at ff_cold with the front end at 897 fF per side.
      - blocks return_loss
-     - Not in this landing. The front end's load fell from 535 to 796 fF to 526 to 686 fF per
-       side; the 750 fF budget of the pad node goes with the termination work.
-     - ``signoff/pending`` (return_loss, budget_frontend_load).
+     - The trim span was cut to just over the rppd range (fixed leg 0.88 of the conductance),
+       and the input pairs were shortened at the same W/L with smaller degeneration capacitors,
+       taking the pad node at ff_cold's calibrated code from 809 to 724 fF on the schematic
+       (``doc/frontend.rst``). On the extracted front end the pad node is 424 to 667 fF per side
+       at the calibrated codes, and the front end alone 216 to 489 fF at its calibrated code and
+       the code below.
+     - Rows ``return_loss`` and ``termination_pad_node`` (at most 750 fF, termination bench,
+       every corner, -40 and 105 C), ``frontend_load`` (at most 550 fF, the front end alone,
+       also the row of its own configuration ``signoff/frontend.toml`` on the extracted block).
    * - R15
      - Headroom at ss_hot: the front end's PMOS tail (75 mV against a 267 mV Vdsat at 0.6 V),
        the fold sink at 0.2 V, the CTLE tail (4 to 18 mV), the CTLE tail current (+12% at
@@ -202,13 +216,14 @@ eased. The findings and what now covers them:
    * - R17
      - The first lane's CI took 132 to 154 CPU minutes, lane runs 6 to 9, deser 14 a corner.
      - risks every landing
-     - Lane decks at a 60 ps step cap with looser tolerances (checked against a 5 ps
-       reference), a cyclic prefix of 12 bits, TSPC demux cells at half the devices, a deser
-       bench of three releases. A lane run is still above its 5 CPU minutes (see
-       ``signoff/pending``).
+     - Lane decks at a 40 ps step cap with looser tolerances (checked against a 5 ps
+       reference), operating points by source stepping, a cyclic prefix of 12 bits, TSPC
+       demux cells at half the devices, a deser bench of three releases, a shorter slicer
+       ramp, and the extracted front end with its fingers merged (649 transistors to 54).
      - The README records each bench's CPU time from the sign-off run. The last clean-clone
-       CI took 163 CPU minutes, three over the budget, with lane runs of 5.6 to 6.9 CPU
-       minutes and three decks rerun after a stall; both stand in ``signoff/pending``.
+       CI took 141 CPU minutes with the termination bench, term_cal and the drawn front end
+       added; lane runs take 4.5 to 5.5 CPU minutes with eight at once, and two flex decks
+       were rerun with gear after a stall (``signoff/pending``, budget_lane_cpu).
    * - R18
      - The lane compared bits whose history was the driver's idle level, an endless run that
        PRBS7 never holds.

@@ -219,35 +219,40 @@ Figures
 (codes against time) and ``doc/bathtub_cable_tt.png``, and ``make model-cases`` copies the
 three links of the tt run into ``tests/cases/model_tt_*.json`` for the logic bench.
 
-The figures below come from the model with block parameters from the schematic, at 0.6 V
-common mode, from the model bench of the clean-clone CI run at commit 480d68f (the tt column
-agrees with ``make model-plots`` on the same netlists). Each training run simulates 210 us of
+The figures below come from the model with block parameters from the transistors (the front end
+extracted from its layout, every other block its schematic), at 0.6 V common mode, from the
+model bench of the clean-clone CI run at commit f73d824. Each training run simulates 210 us of
 ck160 (33,600 cycles, 537,600 bits) at most. The horizontal margin is an estimate with 2.5 ps
 rms of random and 50 ps of dual-Dirac jitter and the noise shown.
 
 ==================================================  ======  ======  =======
 Figure                                              tt      ss_hot  ff_cold
 ==================================================  ======  ======  =======
-adapt_cable_us (limit 200)                          52.7    52.6    60.9
-adapt_flex_us (limit 200)                           49.1    52.6    62.3
+adapt_cable_us (limit 200)                          43.7    34.6    46.5
+adapt_flex_us (limit 200)                           53.2    49.7    70.4
 timeout_25db                                        1       1       1
-hmargin_ui at 1e-12 (stretch limit 0.2)             0.71    0.72    0.70
-hmargin without jitter                              0.78    0.80    0.78
-noise at s0 (mV rms)                                1.00    1.04    0.97
-CTLE code: cable, flex                              7 0     7 1     7 0
-cable main cursor (mV)                              168     161     187
-flex main cursor (mV)                               199     221     229
-worst-case output before the taps (mV): cable       238     226     271
-the same: flex                                      227     287     256
+hmargin_ui at 1e-12 (stretch limit 0.2)             0.71    0.72    0.69
+hmargin without jitter                              0.78    0.79    0.77
+noise at s0 (mV rms)                                0.99    1.03    0.96
+CTLE code: cable, flex                              7 3     7 3     7 2
+cable main cursor (mV)                              127     121     142
+flex main cursor (mV)                               210     205     212
+worst-case output before the taps (mV): cable       171     160     202
+the same: flex                                      285     288     263
 summer linear range (mV)                            287     318     304
-cable margin, trained codes (K/256 = 0.781)         0.87    0.89    0.82
-25 dB cable margin, trained codes                   0.60    0.66    0.48
-cable thr code                                      48      50      51
-flex thr code (127 is its top)                      57      67      63
+cable margin, trained codes (K/256 = 0.781)         0.82    0.89    0.82
+25 dB cable margin, trained codes                   0.52    0.54    0.40
+cable thr code                                      37      37      39
+flex thr code (127 is its top)                      60      64      58
 ==================================================  ======  ======  =======
 
 Both channels keep their worst-case output inside the summer's linear range at every corner,
-the cable at code 7 and the flex at the flat codes 0 and 1, and the flex's thr stays well below
-the DAC's top. At tt the whole bench took 127 CPU s, 98 s of it in the block measurements.
+the cable at code 7 and the flex at codes 2 and 3, and the flex's thr stays well below the
+DAC's top. The front end's shorter input pairs (``doc/frontend.rst``) cost gain, so the flex
+takes a little boost now and the cable's main cursor at ss_hot is 121 mV, against 161 mV
+before them and the 120 mV of the eye budget. At tt the whole bench took 127 CPU s then, 98 s of it in the block measurements.
+With source stepping, the stepped summer deck and the shorter ramp (``doc/failures/lane.rst``)
+it took 92 CPU s, 65 s of them in the blocks (tt, extracted front end, beside an eight-way CI
+run on the same machine).
 An earlier CTLE, whose boost raised the DC gain at low codes, left the flex at 919 mV of
 worst-case output and thr pinned at 127, so the flex never locked (``doc/failures/model.rst``).

@@ -54,7 +54,7 @@ only about 100 ns later. That run counted 49 errors in 127 bits. Setting the bia
 deck started from zero too (204.9 ps against 204.7 ps from the operating point). Every deck
 now goes to source stepping instead (see "Run time within five CPU minutes" below).
 
-The lane deck now runs with a 60 ps cap and the tolerances above. Against the same deck at 5 ps
+The lane deck then ran with a 60 ps cap and the tolerances above. Against the same deck at 5 ps
 with the default tolerances (cable, tt, 0.2 V, a 16-bit prefix and 127 compared bits) it gives:
 
 =====================  ==============  ==============
@@ -68,8 +68,8 @@ deserialiser latency   10.48 ns        10.52 ns
 CPU time of the deck   1193 s          284 s
 =====================  ==============  ==============
 
-So the bench settings read the eye height about 2% low and the width within 0.002 UI, and we
-hold them to 3% and 0.01 UI of a 5 ps run.
+So those settings read the eye height about 2% low and the width within 0.002 UI. The check
+on the present settings and netlists is under "Run time within five CPU minutes".
 
 A whole ``lane_cable`` run at tt had come down to 6.3 to 6.6 CPU minutes when the codes still
 came from zero forcing on a transient pulse (ac 17 s, taps 5 s, pulse 28 s, clock delay 15 s,
@@ -161,7 +161,7 @@ flex     tt       0.2 V          0                       345       0.75        3
 flex     tt       1.0 V          0                       321       0.79        372             16.1%      10.2    230 / 287                91, 5, 10, 244
 cable    tt       0.6 V          0                       281       0.86        292             3.7%       10.2    239 / 287                112, 11, 13, 304
 cable    tt       0.6 V, seed 1  0                       265       0.85        277             4.6%       10.3    242 / 268                121, 7, 11, 323
-cable    tt       0.6 V, seed 2  no result, deck stalled
+cable    tt       0.6 V, seed 2  none, deck stalled
 cable    tt       0.6 V, seed 3  0                       287       0.86        300             4.4%       10.1    245 / 298                96, 4, 8, 253
 flex     ss_hot   0.2 V          0                       345       0.79        398             15.3%      8.6     266 / 318                120, 7, 12, 277
 flex     ss_hot   1.0 V          0                       321       0.72        429             33.4%      8.6     301 / 318                105, 7, 12, 247
@@ -249,6 +249,87 @@ So the fix keeps Newton from failing in the first place:
   with one stop (ff_cold, 0.6 V, at 13.9 ns) and three rejected steps at ff_cold, 0.2 V, and at
   40 ps without a rejected step. Gear with reltol=3e-3 and the 100 ps limit stopped at ss_hot,
   0.6 V.
-- ``chgtol=1e-12`` lets the femtofarad nodes through the charge check. Under trtol=14 the deck
-  rejected 17 steps in its first 40 ns; now it rejects 0 to 6 in a whole run.
-- Nothing runs a deck again. A stall fails the run, and ``deck_retries`` is gone.
+- ``chgtol=1e-12`` lets the femtofarad nodes through the charge check, and the deck rejects
+  almost no step (0 to 6 a run, against 17 in the first 40 ns under trtol=14). Two flex decks
+  of the first clean-clone CI run with these settings still stopped: ff_cold at 0.2 V at
+  21.6 ns and ss_hot at 1.0 V at 99.7 ns. The ss_hot deck ran through with gear integration
+  and the same tolerances, and the ff_cold deck with the default charge check.
+- A deck that stops runs once more with gear integration, and the bench prints
+  ``deck_retries``. The default charge check is not taken into the bench, because it has not
+  been run at every corner. In the second clean-clone CI run the same two flex decks stopped
+  again and ran through on the retry with 0 errors, at 441 and 480 CPU s for the whole run;
+  the other 13 lane decks ran through at the first attempt.
+
+Run time within five CPU minutes
+--------------------------------
+
+With the design as it stood before this work, a lane run took 434 CPU s at tt, 0.2 V (cable,
+schematic netlists, the bench of the clean-clone CI run): blocks 102 s, training 3 s, clock
+delay 8 s and the lane deck 320 s, 24 s of it in the deck's operating point. The same run now
+takes 201 s: blocks 42 s, training 3 s, clock delay 7 s and the deck 148 s. What changed:
+
+- Every operating point goes straight to source stepping. The lane deck's took 2.6 s against
+  24 s with gmin stepping, the equaliser's eight ac runs 9.7 s against 20 s from ``.nodeset``
+  cards, and the first operating point that wrote those cards is gone. Source stepping left
+  the SR latches in the other state than gmin stepping did; the latches decide at the first
+  clock edge, long before the first bit.
+- The driver's current is a behavioural source of time, so its corners set no breakpoints
+  (12% fewer iterations in the deck).
+- The clock delay runs from the operating point and reads the first edge (207.5 ps against
+  207.6 ps for the second, at tt), 0.6 ns in all.
+- The slicer ramp is trapezoidal with the lane deck's tolerances and a 40 ps step, spans 40 mV
+  either side in 19 UI (4.2 mV a UI as before, and a run twice as wide and long if a flip lies
+  outside), and about 6000 iterations replace 9000. The squelched level is a time average;
+  the mean of the points moved by 0.13 mV with the time steps.
+- The summer deck steps its 40 code settings in one dc sweep (``doc/failures/model.rst``).
+
+Tried and dropped: KLU, which ran out of memory on the lane in this ngspice (factor and solve
+are 10% of the deck in any case); step limits of 90 to 150 ps, alone or with a breakpoint
+ahead of each buffered clock edge, which took more iterations; and the clocks as behavioural
+sources with one breakpoint an edge, which took 12% fewer iterations but read the eye 5% lower
+than the 5 ps run and the width 0.027 UI narrower.
+
+The deck's accuracy is checked against the same deck at 5 ps with the default tolerances, on
+the cable at tt and 0.2 V with the schematic netlists from before the front end was reworked:
+
+=====================  ==============  ====================  ===========================
+Figure                 5 ps reference  bench, 40 ps          earlier bench, 60 ps, trtol=7
+=====================  ==============  ====================  ===========================
+errors in 127 bits     0               0                     0
+eye height             269.2 mV        256.2 mV              257.3 mV
+eye width              0.906 UI        0.906 UI              0.906 UI
+energy                 10.24 pJ/bit    10.25 pJ/bit          10.24 pJ/bit
+deserialiser latency   10.49 ns        10.50 ns              10.51 ns
+CPU time of the deck   853 s           182 s                 about 290 s
+=====================  ==============  ====================  ===========================
+
+Both settings read the eye height about 5% low here, not the 2% of the check on the first
+lane's netlists. The per-bit levels differ from the 5 ps run by 7 to 8 mV rms, and ck0 reaches
+the slicers about 10 ps later; sampling the 5 ps run 10 ps late alone moves its eye by less
+than 1 mV, so the difference is in the summer's waveform, not in the sampling instant.
+
+The cable at each corner and common mode, bench as above with the schematic front end and trim
+16, run two at a time on a shared machine. Every training run locked on boost 7, and no deck
+stopped:
+
+=======  =========  ======  ========  ==========  ==============  =========  ======  =============================================
+Corner   Condition  Errors  Eye (mV)  Width (UI)  Model eye (mV)  Agreement  pJ/bit  CPU (s): blocks, training, clock, deck, total
+=======  =========  ======  ========  ==========  ==============  =========  ======  =============================================
+tt       0.2 V      0       209       0.91        225             7.8%       10.2    41, 4, 7, 168, 220
+tt       0.6 V      0       200       0.94        214             6.7%       10.2    41, 4, 6, 181, 232
+tt       1.0 V      0       200       0.92        215             7.9%       10.2    69, 5, 9, 216, 300
+ss_hot   0.2 V      0       222       0.93        231             4.3%       8.6     65, 8, 8, 199, 282
+ss_hot   0.6 V      0       208       0.94        217             4.0%       8.6     60, 5, 9, 212, 288
+ss_hot   1.0 V      0       207       0.94        220             6.4%       8.6     60, 5, 10, 204, 281
+ff_cold  0.2 V      0       207       0.87        214             3.3%       12.2    59, 4, 10, 238, 311
+ff_cold  0.6 V      0       223       0.85        233             4.4%       12.2    54, 5, 9, 242, 311
+=======  =========  ======  ========  ==========  ==============  =========  ======  =============================================
+
+The same bench code took 201 s at tt, 0.2 V with one other run beside it and 220 s with two
+runs of its own and other work on the machine, so the CPU time moves by about a third with
+the load. The ff_cold runs overlapped the start of an eight-way CI run.
+
+With the extracted front end and the trim from term_cal (about 17 s of calibration a run),
+runs made beside that eight-way CI run took 304 s (flex, tt, 0.2 V), 322 s (cable, tt, 0.6 V)
+and 325 and 318 s (mismatch samples 1 and 2), all with zero errors; the CI run's own lane runs
+took 281 to 370 s. Under that load the lane does not stay within five minutes.
