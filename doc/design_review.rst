@@ -164,9 +164,11 @@ eased. The findings and what now covers them:
      - The front end keeps its total gm over common mode (a replica steers current between
        the pairs), and the CTLE now holds its DC gain with a fixed Rs and switches the
        degeneration capacitance, so its high-frequency gain falls 1.47 times at boost 7 and
-       code 0 is flat. The summer's dump pair left triode. The cable takes boost 7 and the
-       flex boost 0 or 1, and both worst cases fit the summer's range at every corner and
-       common mode.
+       code 0 is flat. The summer's dump pair left triode. After the front end's input pairs
+       were shortened for the pad load, the cable takes boost 7 and the flex boost 2 or 3, and
+       both worst cases fit the summer's range at every corner (model bench of the clean-clone
+       CI run at f73d824: flex 263 to 288 mV against 287 to 318 mV). The shorter pairs deepen
+       the gain's dip near 0.4 V at ss, -40 C (``signoff/pending``, frontend_gain_dip).
      - ``model`` and ``lane_*`` print ``*_excursion_mv`` against ``summer_linear_mv``; rows
        ``summer_linear_cm80`` and ``summer_linear_cm95``; the ``frontend`` bench prints
        ``gain_spread``.
@@ -203,7 +205,9 @@ eased. The findings and what now covers them:
        front-end mirrors were cascoded, and dtrim was widened to about 70 mV.
      - Rows ``frontend_pmos_tail_margin``, ``frontend_fold_sink_margin``, ``ctle_tail_margin``,
        ``slicer_dtrim_range``, ``slicer_dtrim_cover``; the crossed corners
-       (``doc/crossed_corners.rst``).
+       (``doc/crossed_corners.rst``). With the front end extracted and its pairs shortened the
+       margins are 93, 29, 49 and 53 mV at their worst (PMOS tail, PMOS pair, fold sink, CTLE
+       tail; clean-clone CI run at f73d824).
    * - R16
      - Tap 1's settled value was read 569 ps after the step; 13 ladder tests skipped and passed
        without ngspice; ``deser_order`` let each reset release choose its own alignment.

@@ -89,8 +89,10 @@ Figures
 
 Every figure is from the schematic, simulated by the ``term_cal`` bench (``benches/term_cal.sp``)
 through ``signoff sim signoff/lane.toml term_cal`` at code 16, with the front end at the sizes of
-the present ``xschem/frontend.sch`` (fixed leg 4/1.48 um). The bench was not run on a drawn
-layout, which does not exist for this cell.
+the present ``xschem/frontend.sch`` (fixed leg 4/1.48 um). term_cal itself is not drawn. In the
+clean-clone CI run at commit f73d824 the bench's front end is the extracted one, and its rows
+read the same: drop 391 to 402 mV, off current 14 nA at most, residual 0.147% at most, tracking
+-0.118 to 0.025%, no wrong decision.
 
 ===========================================  =========  =========  =========  ==============
 Figure                                       tt         ss_hot     ff_cold    tt, 5 samples

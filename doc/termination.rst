@@ -100,34 +100,34 @@ Each decision is also printed as a line of text with its time, trim, cal_swap an
 Results
 -------
 
-Schematic (xschem netlists of ``term_cal``, ``frontend``, ``ctle``, ``pad_esd`` and ``bias`` with
-estimated wires, the front end as of commit 7e5f038), from
-``signoff sim signoff/lane.toml termination --corner CORNER -j 2``, with ``--samples 0`` at ss_hot
-and ff_cold. The mismatch samples run at tt and 27 C.
+Transistors with the front end extracted from its layout and every other cell its schematic,
+from the ``signoff run`` of the clean-clone CI run at commit f73d824. The mismatch samples run
+at tt and 27 C.
 
 =============  ======  =============  =================  ======  =========  ========  =====
 Corner         Temp    trim (passes)  rdiff_ohm          rl_db   pad_node   cal_on    CPU
 =============  ======  =============  =================  ======  =========  ========  =====
-tt             -40 C   16 (16, 16)    99.92 to 100.33    15.41   856 fF     540 uA    26 s
-tt             105 C   16 (16, 16)    100.17 to 100.42   15.57   838 fF     546 uA    23 s
-tt sample 1    27 C    17 (18, 15)    99.10 to 99.41     15.63   831 fF     542 uA    21 s
-tt sample 2    27 C    17 (15, 18)    99.64 to 99.95     15.67   823 fF     554 uA    22 s
-tt sample 3    27 C    16 (15, 17)    100.65 to 100.94   15.54   844 fF     554 uA    20 s
-tt sample 4    27 C    16 (16, 16)    100.86 to 101.16   15.55   844 fF     550 uA    21 s
-tt sample 5    27 C    17 (17, 16)    99.35 to 99.65     15.62   833 fF     543 uA    20 s
-ss_hot         -40 C   24 (24, 24)    99.26 to 101.21    16.99   712 fF     480 uA    31 s
-ss_hot         105 C   23 (23, 23)    100.86 to 101.57   17.02   713 fF     489 uA    18 s
-ff_cold        -40 C   9 (9, 9)       99.43 to 99.57     13.93   1019 fF    602 uA    23 s
-ff_cold        105 C   9 (9, 9)       99.48 to 99.58     14.00   1006 fF    602 uA    21 s
+tt             -40 C   14 (14, 14)    100.12 to 100.40   18.89   535 fF     636 uA    22 s
+tt             105 C   14 (14, 14)    100.30 to 100.46   18.89   535 fF     643 uA    21 s
+tt sample 1    27 C    15 (16, 13)    99.36 to 99.57     18.98   527 fF     641 uA    26 s
+tt sample 2    27 C    15 (14, 15)    100.12 to 100.33   19.09   525 fF     654 uA    25 s
+tt sample 3    27 C    15 (14, 15)    99.82 to 100.03    19.03   527 fF     654 uA    20 s
+tt sample 4    27 C    15 (15, 14)    100.13 to 100.35   19.05   529 fF     648 uA    22 s
+tt sample 5    27 C    15 (13, 16)    99.50 to 99.71     19.03   525 fF     641 uA    18 s
+ss_hot         -40 C   24 (24, 24)    100.20 to 101.67   21.32   425 fF     564 uA    39 s
+ss_hot         105 C   24 (24, 24)    100.58 to 101.14   21.33   426 fF     576 uA    24 s
+ff_cold        -40 C   5 (5, 5)       99.25 to 99.30     16.71   667 fF     713 uA    27 s
+ff_cold        105 C   5 (5, 5)       99.12 to 99.17     16.67   666 fF     713 uA    25 s
 =============  ======  =============  =================  ======  =========  ========  =====
 
-The termination holds within 1.6% of 100 ohm in every run. The mismatch samples show the
+The termination holds within 1.7% of 100 ohm in every run. The mismatch samples show the
 swapped pass at work: the two passes land up to three codes apart, either way, and their mean
-is 16 or 17 in every sample. cal_off_na is 0.3 to 152 nA, highest at ff_cold and 105 C.
-The worst return loss falls at 1.28 GHz in every run. At ff_cold the code is low, so most trim
-legs are off and their gates load the pads. The pad node then carries about 1 pF per side
-against the 750 fF budget, and the return loss misses 15 dB (``doc/failures/termination.rst``).
-The 11 runs of CI take about 4.1 CPU minutes together, 31 s at the most.
+is 15 in every sample. The worst return loss falls at 1.28 GHz in every run, and is least at
+ff_cold, where the code is low and most trim legs are off and load the pads. With the first
+front end (commit 7e5f038, schematic) ff_cold calibrated to code 9 with about 1 pF per side on
+the pad node and 13.9 dB of return loss; the load work that mended it is in
+``doc/frontend.rst`` and ``doc/failures/termination.rst``. The 11 runs of CI take about
+4.4 CPU minutes together, 39 s at the most, with eight runs on the machine at once.
 
 Calibration for the lane
 ------------------------

@@ -1,7 +1,8 @@
 Termination: design failures
 ============================
 
-Figures are from the termination bench on the schematic (``doc/termination.rst``).
+Figures are from the termination bench (``doc/termination.rst``), on the schematic where the
+front end was not yet drawn.
 
 Comparator read one word early
 ------------------------------
@@ -23,4 +24,9 @@ units are off and their transmission gates hang on the pads. The pad node reache
 1019 fF per side at 1.28 GHz against the 750 fF budget, and the return loss is 13.93 dB at
 -40 C and 14.00 dB at 105 C against 15 dB, worst at 0.6 V common mode and 1.28 GHz. At tt the
 node is 838 to 856 fF and the return loss 15.41 to 15.57 dB. The termination itself is right
-(99.43 to 99.58 ohm). This stays open until the front end's load on the pads is reduced.
+(99.43 to 99.58 ohm). These figures are from the schematic front end of commit 7e5f038.
+
+The fix was in the front end (``doc/frontend.rst``): a trim span just over the rppd range,
+shorter input pairs at the same W/L and smaller degeneration capacitors. ff_cold now calibrates
+to code 5, the pad node is 666 to 667 fF per side and the return loss 16.67 to 16.71 dB (front
+end extracted, clean-clone CI run at commit f73d824).
