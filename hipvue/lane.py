@@ -70,6 +70,8 @@ class Corner:
             self.vdd = float(environ["SIGNOFF_VDD"])
             self.vcm = float(environ["SIGNOFF_VCM"])
             self.iref_scale = float(environ.get("SIGNOFF_IREF_SCALE", "1"))
+            self.name = environ["SIGNOFF_CORNER"]
+            self.rref_tol = float(environ["SIGNOFF_RREF_TOL"])
         except KeyError as missing:
             raise SystemExit(f"lane bench: {missing} is not set (run it through signoff)")
 

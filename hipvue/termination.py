@@ -77,18 +77,12 @@ class Corner:
 
 
 def corner_of(corner):
-    """A Corner from any object with its fields, such as the lane bench's, which has no rref_tol."""
+    """A Corner from any object with its fields, such as the lane bench's."""
     if isinstance(corner, Corner):
         return corner
-    rref_tol = getattr(corner, "rref_tol", None)
-    if rref_tol is None:
-        if "SIGNOFF_RREF_TOL" not in os.environ:
-            raise ValueError("the corner has no rref_tol and SIGNOFF_RREF_TOL is not set")
-        rref_tol = os.environ["SIGNOFF_RREF_TOL"]
-    return Corner(name=getattr(corner, "name", os.environ.get("SIGNOFF_CORNER", "")),
-                  dir=str(corner.dir), header=str(corner.header), netlist=str(corner.netlist),
-                  vdd=float(corner.vdd), iref_scale=float(corner.iref_scale),
-                  rref_tol=float(rref_tol))
+    return Corner(name=corner.name, dir=str(corner.dir), header=str(corner.header),
+                  netlist=str(corner.netlist), vdd=float(corner.vdd),
+                  iref_scale=float(corner.iref_scale), rref_tol=float(corner.rref_tol))
 
 
 # measurements

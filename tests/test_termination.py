@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from hipvue import spice, termination
+from hipvue import lane, spice, termination
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -53,16 +53,18 @@ def kit_corner(folder, monkeypatch, offset=None):
                               vdd=VDD, iref_scale=1.0, rref_tol=0.0)
 
 
-def test_corner_of_the_lane_bench_takes_rref_tol_from_the_environment(monkeypatch):
-    lane_corner = SimpleNamespace(dir=Path("/tmp"), header="h.spice", netlist="n.spice", vdd=1.14,
-                                  vcm=0.2, iref_scale=0.95)
-    monkeypatch.setenv("SIGNOFF_RREF_TOL", "0.01")
-    assert termination.corner_of(lane_corner).rref_ohm == pytest.approx(1010)
-    monkeypatch.delenv("SIGNOFF_RREF_TOL")
-    with pytest.raises(ValueError):
-        termination.corner_of(lane_corner)
-    lane_corner.rref_tol = -0.01
-    assert termination.corner_of(lane_corner).rref_ohm == pytest.approx(990)
+def test_corner_of_the_lane_bench_carries_its_reference_resistor():
+    environ = {"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+               "SIGNOFF_VDD": "1.14", "SIGNOFF_VCM": "0.2", "SIGNOFF_IREF_SCALE": "0.95",
+               "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_RREF_TOL": "0.01"}
+    corner = termination.corner_of(lane.Corner(environ))
+    assert corner.rref_ohm == pytest.approx(1010)
+    assert (corner.name, corner.vdd, corner.iref_scale) == ("ss_hot", 1.14, 0.95)
+    environ["SIGNOFF_RREF_TOL"] = "-0.01"
+    assert termination.corner_of(lane.Corner(environ)).rref_ohm == pytest.approx(990)
+    del environ["SIGNOFF_RREF_TOL"]
+    with pytest.raises(SystemExit, match="SIGNOFF_RREF_TOL"):
+        lane.Corner(environ)
 
 
 # decisions
