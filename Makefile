@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists channels lane lane-flex plots test signoff clean
+.PHONY: all deps netlists channels lane lane-flex plots test signoff release clean
 
 all: netlists
 
@@ -68,6 +68,13 @@ test: deps netlists
 signoff: netlists extracted
 	signoff run signoff/lane.toml
 	signoff run signoff/frontend.toml
+
+# the release bars: nothing may stand open, so both configurations run and either verdict fails it
+release: deps netlists extracted
+	status=0; \
+	signoff run signoff/lane.toml --release || status=$$?; \
+	signoff run signoff/frontend.toml --release || status=$$?; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -229,9 +229,12 @@ The offset of the 60 samples rose from 6.1 to 6.3 mV at worst, and the rms at 0.
 2.4 mV, close to the 2.5 mV budget. The DC gain of front end and CTLE at boost 7 fell by 0 to 4%
 at 0.2, 0.6 and 1.0 V on every corner. The dip where the pairs hand over at ss_hot and -40 C
 deepened, from 0.83 to 0.65 at 0.4 V, so ``gain_spread`` there went from 1.35 to 1.69 and the
-front end's own least gain from 1.54 to 1.19. No row is taken at 0.4 V. At 1.14 V and -40 C
-neither pair has its full current there, and every smaller pair tried needed more gate drive and
-made it worse.
+front end's own least gain from 1.54 to 1.19. At 1.14 V and -40 C neither pair has its full
+current there, and every smaller pair tried needed more gate drive and made it worse. The row
+frontend_swing_handover holds the output at 0.4 V and -40 C to the same 50 mVppd as
+frontend_swing. The frontend bench gave 64.3 mVppd there at ss_hot, 121 at tt and 123 at
+ff_cold (100 mVppd at the pads, front end extracted, runs of ``signoff sim`` outside CI), and
+81 and 87 mVppd at 0.3 and 0.5 V at ss_hot.
 
 Bandwidth
 ---------
