@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists channels lane lane-flex plots test signoff release clean
+.PHONY: all deps netlists channels lane lane-flex plots test signoff release datasheet clean
 
 all: netlists
 
@@ -75,6 +75,18 @@ release: deps netlists extracted
 	signoff run signoff/lane.toml --release || status=$$?; \
 	signoff run signoff/frontend.toml --release || status=$$?; \
 	exit $$status
+
+# The datasheet's results tables and corner plots from a finished signoff run. RUN_NAME names
+# what made the run, for example RUN_NAME="clean-clone CI run of commit abc1234".
+RUN ?= build/signoff
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to what made $(RUN)"; exit 1; }
+	$(PYTHON) -m hipvue.datasheet $(RUN) --run "$(RUN_NAME)" -o doc/datasheet_results.rst
+	$(PYTHON) -m hipvue.plots $(RUN) doc/eyes_corners.png --kind eyes \
+	  --title "Summer outputs at each corner over the 15 dB cable and the 4 dB flex, 127 compared bits of PRBS7, codes trained by the logic on the model. Transistors with the front end extracted, from the signoff run of the $(RUN_NAME)"
+	$(PYTHON) -m hipvue.plots $(RUN) doc/bathtub_corners.png --kind bathtubs \
+	  --title "Bathtub of the statistical eye at each corner, 15 dB cable, 0.6 V common mode. Model, from the model bench in the signoff run of the $(RUN_NAME)"
 
 clean:
 	rm -rf build

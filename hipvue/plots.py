@@ -86,17 +86,101 @@ def bathtub(run_dir, output, title):
     fig.savefig(output)
 
 
+CORNERS = ("tt", "ss_hot", "ff_cold")
+CHANNELS = (("lane_cable", "15 dB cable"), ("lane_flex", "4 dB flex"))
+
+
+def _eye_traces(run_dir):
+    """Summer outputs around each sampling instant of the compared bits, from one lane bench folder."""
+    data = spice.read_wrdata(run_dir / "lane.txt")
+    figures = spice.parse_figures((run_dir / "command.log").read_text())
+    spice.require(figures, ["sample_phase_ps", "prefix_bits", "eye_height_mv", "eye_width_ui"])
+    prefix = int(figures["prefix_bits"])
+    if prefix != figures["prefix_bits"] or prefix < 0:
+        raise ValueError(f"{run_dir}: prefix_bits is {figures['prefix_bits']}, not a bit count")
+    t = data["time"]
+    traces = []
+    samples = lane.summer_samples(data, float(np.max(data["ck0"])), figures["sample_phase_ps"] * 1e-12)
+    for summer, times, index in samples:
+        for instant in times[(index >= prefix) & (index < prefix + prbs.PERIOD)]:
+            keep = (t >= instant - lane.UI) & (t <= instant + lane.UI)
+            traces.append(((t[keep] - instant) / lane.UI, 1e3 * data[summer][keep]))
+    if len(traces) != prbs.PERIOD:
+        raise ValueError(f"{run_dir}: {len(traces)} sampling instants in the compared bits")
+    return traces, figures
+
+
+def corner_eyes(signoff_dir, output, title):
+    """Summer outputs of lane_cable and lane_flex at each corner and both common modes, one panel each."""
+    spec = Path(signoff_dir) / "lane" / "spec"
+    fig, axes = plt.subplots(len(CHANNELS), len(CORNERS), figsize=(8, 4.6), dpi=72, sharex=True, sharey=True)
+    for row, (bench, channel) in enumerate(CHANNELS):
+        for column, corner in enumerate(CORNERS):
+            ax = axes[row, column]
+            notes = []
+            for vcm, colour in (("0.2", "C0"), ("1.0", "C3")):
+                run_dir = spec / bench / f"{corner}_vcm_{vcm}"
+                traces, figures = _eye_traces(run_dir)
+                for x, y in traces:
+                    ax.plot(x, y, color=colour, lw=0.3, alpha=0.35, antialiased=False)
+                notes.append(f"{vcm} V: {figures['eye_height_mv']:.0f} mV, {figures['eye_width_ui']:.2f} UI")
+            ax.axvline(0, color="k", lw=0.6, ls="--")
+            ax.set_xlim(-1, 1)
+            ax.set_title(f"{channel}, {corner}\n" + "; ".join(notes), fontsize=7)
+            ax.set_xticks([-1, -0.5, 0, 0.5, 1])
+            ax.tick_params(labelsize=6)
+            if row == len(CHANNELS) - 1:
+                ax.set_xlabel("time from the sampling edge (UI)", fontsize=7)
+            if column == 0:
+                ax.set_ylabel("summer output (mV)", fontsize=7)
+    fig.suptitle(title, fontsize=7, wrap=True)
+    fig.text(0.99, 0.005, "host common mode 0.2 V blue, 1.0 V red; both phases", fontsize=6, ha="right")
+    fig.tight_layout(rect=(0, 0.02, 1, 0.92))
+    fig.savefig(output)
+
+
+def corner_bathtubs(signoff_dir, output, title):
+    """The model bench's statistical bathtub at each corner, with and without jitter."""
+    spec = Path(signoff_dir) / "lane" / "spec" / "model"
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=80)
+    notes, jitter = [], []
+    for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
+        data = json.loads((spec / corner / "bathtub.json").read_text())
+        assumed = f"RJ {data['rj_ps']:g} ps rms, DJ {data['dj_ps']:g} ps pp"
+        if assumed not in jitter:
+            jitter.append(assumed)
+        tau = np.asarray(data["tau_ui"])
+        ax.semilogy(tau, np.clip(data["rate"], 1e-18, None), color=colour, lw=0.8, ls=":")
+        ax.semilogy(tau, np.clip(data["rate_jitter"], 1e-18, None), color=colour, lw=1, label=corner)
+        notes.append(f"{corner}: noise {data['noise_mv']:.2f} mV rms")
+    ax.axhline(1e-12, color="grey", lw=0.8, ls=":")
+    ax.set_ylim(1e-18, 1)
+    ax.set_xlabel("sampling instant from the model's eye centre (UI)")
+    ax.set_ylabel("bit error rate (estimate)")
+    ax.set_title(title, fontsize=7, wrap=True)
+    ax.text(0.5, 0.04, "\n".join([*jitter, *notes,
+                                    "dotted: ISI and noise only"]),
+            transform=ax.transAxes, fontsize=6, ha="center")
+    ax.legend(fontsize=7, loc="center")
+    fig.tight_layout()
+    fig.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description="plots for the documentation")
-    parser.add_argument("run_dir", help="a lane or model bench run folder")
+    parser.add_argument("run_dir", help="a lane or model bench run folder, or a signoff run folder for eyes and bathtubs")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--title", required=True)
-    parser.add_argument("--kind", choices=["eye", "training", "bathtub"], default="eye")
+    parser.add_argument("--kind", choices=["eye", "training", "bathtub", "eyes", "bathtubs"], default="eye")
     args = parser.parse_args()
     if args.kind == "training":
         training_trace(args.run_dir, args.output, args.title)
     elif args.kind == "bathtub":
         bathtub(args.run_dir, args.output, args.title)
+    elif args.kind == "eyes":
+        corner_eyes(args.run_dir, args.output, args.title)
+    elif args.kind == "bathtubs":
+        corner_bathtubs(args.run_dir, args.output, args.title)
     else:
         summer_eye(args.run_dir, args.output, args.title)
 
