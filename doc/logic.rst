@@ -4,9 +4,10 @@ Lane logic
 The logic takes the analog deserialiser's 8 data and 8 error bits at 160 MHz, builds the 16-bit
 word and brings the lane up: it calibrates the termination and the slicers, applies the CTLE
 code, adapts the DFE taps, the offsets and the error slicer's threshold with one sign-sign LMS
-loop, and declares lock only when the eye has margin. It is synthesisable SystemVerilog in
-``rtl/``, one module a file, and is simulated under cocotb on Icarus with the lane model in the
-loop (``hipvue/logicbench.py``).
+loop, and declares lock only when the eye has margin. Two channel modes, one for the short
+panel flex and one for the long cable, each keep their own CTLE code and their own adapted
+codes. It is synthesisable SystemVerilog in ``rtl/``, one module a file, and is simulated under
+cocotb on Icarus with the lane model in the loop (``hipvue/logicbench.py``).
 
 ========================  ===================================================================
 Module                    Contents
@@ -17,7 +18,8 @@ Module                    Contents
 ``rx_sequencer``          bring-up states, bias and CTLE waits, lock check, time-out
 ``rx_term_cal``           binary search of the termination trim, direct and swapped
 ``rx_slicer_cal``         offset and data slicer trim search with the summer squelched
-``rx_lms``                sign-sign products over a word and the settling window
+``rx_lms``                sign-sign products over a word, the settling window, one bank of
+                          adapted codes for each mode
 ``rx_lms_code``           accumulator and code of one adapted value
 ``rx_prbs_check``         self-synchronising PRBS7 checker and error count
 ``rx_regs``               register block
@@ -36,7 +38,7 @@ rst_n                                in         reset, active low, asynchronous 
 data[7:0], err[7:0]                  in         data and error decisions, bit 0 the earliest, even bits phase 0
 cal_out                              in         termination comparator, valid one cal_clk period after its rising edge
 trim[4:0]                            out        termination trim, default 16
-boost[2:0]                           out        CTLE code, 0 until the CTLE state, then the BOOST register
+boost[2:0]                           out        CTLE code, 0 until the ctle state, then the code of the mode
 tap1[5:0], tap2[5:0]                 out        DFE taps; sign 0 subtracts the decision
 ofs0[5:0], ofs1[5:0]                 out        summer offsets; sign 0 raises the output
 dtrim0[4:0], dtrim1[4:0]             out        data slicer trims; sign 0 raises the decision point
@@ -78,16 +80,16 @@ Code   State         Action                                                     
 1      bias          waits for the bias                                                   after 160 words (2 us)
 2      term_cal      termination calibration                                              search done
 3      slicer_cal    slicer calibration, thr at zero                                      search done
-4      ctle          squelch cleared, boost applied, offsets from the calibration loaded  after 64 words
+4      ctle          squelch cleared, the mode's CTLE code applied, codes loaded          after 64 words
 5      adapt         LMS running, thr_neg alternating                                     codes settled
 6      check         LMS frozen, thr at k times its adapted value                         1024 clean words, or back to adapt
-7      locked        codes held                                                           reset, hold or restart
+7      locked        codes held                                                           reset, hold, restart or mode switch
 =====  ============  ===================================================================  ==================
 
 A write of 1 to CONTROL.hold keeps the sequencer in ``reset`` and the time-out at zero, and a
 write of 1 to CONTROL.restart starts a new bring-up. The time-out counts microseconds from the
-start of bring-up (80 words a microsecond). When it reaches TIMEOUT before lock, ``timeout`` is
-raised and stays set, while the sequencer goes on trying.
+start of bring-up or from the last mode switch (80 words a microsecond). When it reaches TIMEOUT
+before lock, ``timeout`` is raised and stays set, while the sequencer goes on trying.
 
 Termination calibration
 -----------------------
@@ -150,7 +152,8 @@ thr_neg alternates every 256 words, and the 4 words after each change are not co
 the words still in the pipeline were sampled with the old sign. With one level only, the loop
 could not tell an offset from a wrong threshold. Seeing both, the offset moves the two levels
 the same way and thr moves them apart. Tap codes and offsets start at zero and at the calibrated
-values, thr at 40 (100 mV with a 2.5 mV step).
+values, thr at 40 (100 mV with a 2.5 mV step), unless the mode's bank holds trained codes
+(below).
 
 For example, on the 15 dB cable case file the loop settles at tap1 20 and tap2 8 (90 mV and
 35 mV of postcursor in 4.5 mV steps) and thr 80, the 200 mV main cursor.
@@ -169,6 +172,50 @@ and a new window. Lock therefore needs an eye open by at least K/256 of the main
 pattern PRBS7 holds, and a channel with too little margin never locks and times out. The reset
 value of K (200, 0.781) is the one the model bench chooses, between the margins of the 15 dB
 cable and the 25 dB cable at every corner (``doc/model.rst``).
+
+Channel modes
+-------------
+
+The lane serves two channels, and each has a mode: the short-channel mode (MODE 0) for the
+4 dB panel flex and the long-channel mode (MODE 1) for the 15 dB cable. Each mode has its own
+CTLE code in the CTLE register and its own bank of the codes that the LMS loop adapts (tap1,
+tap2, ofs0, ofs1 and thr). The CTLE holds its DC gain and switches only its peaking, so its code
+also sets how hard the flex drives the summer. The reset codes are 2 for the short channel and
+7 for the long one, and each serves its channel at every corner. They were chosen on the model
+so that the flex stays inside the summer's linear range and the threshold DAC at every corner
+and the cable opens (``doc/model.rst``).
+
+The banks do not hold trim, dtrim0 or dtrim1. These come from the calibrations, which do not
+see the channel: the termination is trimmed against the board's reference resistor, and the
+slicers are calibrated with the summer's main pair squelched. A mode switch therefore keeps
+them and does not run the calibrations again, which saves about 8 us and leaves the
+termination that the host sees untouched.
+
+A write of the other mode to MODE starts a switch on the word clock edge after the one that
+takes the write. On that edge:
+
+- The adapted codes go into the bank of the mode being left, but only if the lane is locked and
+  none of tap1, tap2, ofs0, ofs1 and thr is overridden. A bank thus only holds codes that the
+  loop found itself and the lock check passed.
+- The arriving mode's bank is loaded if it holds trained codes, else the codes that the
+  calibration left (taps at zero, the calibrated offsets, thr at 40).
+- The arriving mode's CTLE code is taken.
+- Lock drops, the time-out and ``timeout`` start again as after reset, and the sequencer enters
+  ``ctle``.
+
+The new codes, boost included, reach the pins together on the next word clock edge, so the
+analog sees one change and no mixture of the two modes. The sequencer then waits 64 words in
+``ctle``, adapts from the loaded codes and runs the lock check. Codes that come from a trained
+bank are already close, so a switch back to a mode locks again in about half the time of a
+bring-up (``mode_switch_back`` below). An override keeps its value at the pins through a
+switch, as in every other state.
+
+A write of the mode already active does nothing, so it never drops lock. A switch during the
+calibrations only changes the mode whose code and bank the ``ctle`` state then applies.
+CONTROL.hold and CONTROL.restart mark both banks untrained, so that a new bring-up starts from
+its own calibration. A write to CTLE takes effect at the next ``ctle`` state, after a bring-up
+or a switch, and never moves the CTLE of a locked lane. STATUS shows the mode and which banks
+hold trained codes.
 
 PRBS7 checker
 -------------
@@ -200,7 +247,10 @@ Address  Register    Bits      Reset  Meaning
 0x01     STATUS      [2]       0      cal_fail
 0x01     STATUS      [5:3]     0      sequencer state
 0x01     STATUS      [10:6]    0      saturated: tap1, tap2, ofs0, ofs1, thr
-0x02     BOOST       [2:0]     0      CTLE code, applied in the ctle state
+0x01     STATUS      [11]      0      mode active, as MODE
+0x01     STATUS      [13:12]   0      banks holding trained codes: short channel, long channel
+0x02     CTLE        [2:0]     2      CTLE code of the short-channel mode
+0x02     CTLE        [6:4]     7      CTLE code of the long-channel mode
 0x03     OVERRIDE    [7:0]     0      override bits: trim, tap1, tap2, ofs0, ofs1, dtrim0, dtrim1, thr
 0x04     TRIM        [4:0]     16     termination trim
 0x05     TAP1        [5:0]     0      tap 1
@@ -219,10 +269,13 @@ Address  Register    Bits      Reset  Meaning
 0x0f     ERRORS      [15:0]    0      PRBS errored words; a write clears it
 0x10     TERM_CODES  [4:0]     0      termination result of the direct pass (read only)
 0x10     TERM_CODES  [9:5]     0      result of the swapped pass
+0x11     MODE        [0]       0      channel mode: 0 short channel, 1 long channel
 =======  ==========  ========  =====  ============================================================
 
-Registers that shape bring-up (BOOST, TIMEOUT, LOCK_K, STEP) must be written within the bias
-wait, between 8 and 160 word clocks after reset release, or under CONTROL.hold.
+CTLE takes the place of the first lane's BOOST register at the same address. BOOST held one
+code that the model chose for each channel and corner, which a chip cannot know. Registers that
+shape bring-up (CTLE, TIMEOUT, LOCK_K, STEP) must be written within the bias wait, between 8
+and 160 word clocks after reset release, or under CONTROL.hold. MODE can be written at any time.
 
 Testbench
 ---------
@@ -241,9 +294,20 @@ block measurements at tt (schematic). The pinned case and the unit tests use han
 
 ``train(params, folder, pattern, registers, max_cycles, seed)`` in the same module runs one
 bring-up and returns ``locked``, ``lock_time_us`` (from reset release), ``timeout``,
-``cal_fail``, ``codes`` (raw), ``saturated``, ``state``, ``errors`` (errored words from lock to
-the end) and ``trace``, a list of (time in us, codes) every 64 words. A run stops 400 words
-after lock or after the time-out, or at max_cycles of ck160.
+``cal_fail``, ``codes`` (raw), ``lock_boost`` (the CTLE code at lock), ``mode``,
+``saturated``, ``state``, ``errors`` (errored words from lock to the end) and ``trace``, a list
+of (time in us, codes) every 64 words. A run stops 400 words after lock or after the time-out,
+or at max_cycles of ck160. Every bring-up case writes the mode of its channel (MODE 1 for both
+cables), and a lane that locks must show the mode's CTLE code at lock. The link's own code
+must be the same, because the bit-level lane carries the cursors of one CTLE code only.
+
+The mode test runs once and feeds three cases. The flex locks from reset in the short-channel
+mode. The bench then changes the link to the cable and writes the long-channel mode, which must
+lock again. It then changes back to the flex and the short-channel mode, and last to the 25 dB
+cable in the long-channel mode with TIMEOUT written to 40 us before the write. After each lock
+the bench writes the mode that is already active and counts PRBS errors over 400 words. Every
+code at the pins is recorded from each mode write until adaptation starts. The test stops
+after a step that does not lock.
 
 Each case passes or misses on the figures below, and a miss is counted in ``failures``.
 
@@ -251,37 +315,66 @@ Each case passes or misses on the figures below, and a miss is counted in ``fail
 Case                 Link                Passes when
 ===================  ==================  ====================================================
 reset                cable               no output bit X or Z after reset is asserted
-registers            cable               reset values, read back, overrides, hold, error clear
-cable_locks          cable               lock, no time-out, cal_fail or saturated code, no errors in lock
-flex_locks           flex                the same
+registers            cable               reset values (MODE, CTLE and STATUS included), read
+                                         back, CTLE 6 applied in the long-channel mode chosen
+                                         during the calibrations, a CTLE write and a write of
+                                         the same mode in lock change nothing, overrides, a
+                                         switch under override (new code, lock dropped,
+                                         override kept, no bank saved), hold, error clear
+cable_locks          cable               lock, no time-out, cal_fail or saturated code, no
+                                         errors in lock, boost 7 at lock
+flex_locks           flex                the same with boost 2
 cable25_times_out    cable25             time-out raised at 200 us, never locked
 comparator_stuck_0   cable, cal_out 0    cal_fail, trim 16, lock
 comparator_stuck_1   cable, cal_out 1    the same
 static_0             cable, all zeros    time-out (80 us) raised, never locked
 static_1             cable, all ones     the same
 thr_pinned           pinned (400 mV)     thr reported saturated, time-out (80 us), never locked
+mode_switch          flex, then cable    both lock within TIMEOUT with their mode's code and
+                                         no time-out, no errors in lock, a write of the same
+                                         mode keeps lock, STATUS shows the mode and the
+                                         short-channel bank trained, every code that changes
+                                         at the switch changes once and on one edge, and
+                                         trim, dtrim and squelch do not change
+mode_switch_back     flex again          lock as above, the codes loaded are the bank of the
+                                         first lock (thr at 256/K of what the lock check
+                                         showed), faster than the lock from reset, both banks
+                                         trained
+mode_timeout         cable25             time-out raised 39 to 42 us after the switch, never
+                                         locked, codes on one edge
 ===================  ==================  ====================================================
 
 Results from ``signoff sim signoff/lane.toml logic --corner tt`` (model in the loop on the
-model bench's tt links, schematic block figures, Icarus Verilog 13, seed 1, LOCK_K 200):
+model bench's tt links, front end extracted and the other blocks schematic, Icarus Verilog 13,
+seed 1, LOCK_K 200). Every case passed (13 cases, 0 failures, 0 unknown outputs).
 
-===================  ============  =========================================================
-Case                 Lock          Codes at the end (signed)
-===================  ============  =========================================================
-cable_locks          53.0 us       trim 17, tap1 -4, tap2 0, ofs 0/-1, dtrim 1/1, thr 48
-flex_locks           62.3 us       trim 17, tap1 -2, tap2 0, ofs -1/0, dtrim 1/1, thr 57
-cable25_times_out    none          time-out at 200 us, tap1 3, tap2 2, thr 29
-comparator_stuck_0   53.0 us       cal_fail, trim 16
-comparator_stuck_1   53.0 us       cal_fail, trim 16
-static_0, static_1   none          time-out at 80 us
-thr_pinned           none          thr 127, saturated, time-out at 80 us
-===================  ============  =========================================================
+===================  ==============  ======================================================
+Case                 Lock            Codes at the end (signed)
+===================  ==============  ======================================================
+cable_locks          43.7 us         trim 17, tap1 -1, tap2 -1, ofs 1/-2, dtrim -1/1, thr 37
+flex_locks           52.7 us         trim 17, tap1 -8, tap2 1, ofs 1/-2, dtrim -1/1, thr 54
+cable25_times_out    none            time-out at 200 us, tap1 3, tap2 2, thr 22
+comparator_stuck_0   43.7 us         cal_fail, trim 16
+comparator_stuck_1   43.7 us         cal_fail, trim 16
+static_0, static_1   none            time-out at 80 us
+thr_pinned           none            thr 127, saturated, time-out at 80 us
+mode_switch          52.7 us, 37.2   flex from reset at boost 2, then the cable 37.2 us
+                     us              after the switch at boost 7
+mode_switch_back     27.0 us         flex from its bank, 27.0 us after the switch
+mode_timeout         none            time-out 40.1 us after the switch
+===================  ==============  ======================================================
 
-At boost 7 the CTLE slightly over-equalises the cable at tt, so its first postcursor is small
-and negative and tap 1 settles at -4. On the hand-set links the cable still locked at K = 192
-(0.75) and the 25 dB channel locked at K = 112 (0.44), which is why K must come from the model
-at every corner (``doc/model.rst``).
+The cable locks 37.2 us after a switch from the flex, against 43.7 us from reset, mostly
+because the bias wait and the calibrations are not run again. The flex locks again from its bank in 27.0 us, about half of
+its 52.7 us from reset: the loop starts at its own trained codes, and what is left is the CTLE
+wait (0.8 us), one settling window (about 13 us) and the lock check (about 13 us). These case
+files are the model bench's tt links at the mode codes (flex at 2, both cables at 7), copied by
+``make model-cases``. On the hand-set links the cable still locked at K = 192 (0.75) and the
+25 dB channel locked at K = 112 (0.44), which is why K must come from the model at every corner
+(``doc/model.rst``).
 
-The whole bench takes 64 to 75 CPU seconds (64 and 71 s in two runs of the RTL above), most of
-it in the model and cocotb's per-cycle calls. The RTL synthesises with Yosys
-(``read_slang rtl/*.sv; synth -top rx_logic``) to 5189 generic cells.
+The whole bench took 65 to 89 CPU seconds in three runs of the RTL above, the slower ones beside
+other simulations on the same machine, most of it in the model and cocotb's per-cycle calls. The
+mode test alone simulates about 180 us of the lane. The RTL synthesises with Yosys
+(``read_slang rtl/*.sv; synth -top rx_logic``) to 5413 generic cells with no latch, 224 more
+than before the modes (the two banks of 31 bits, their flags, the mode and CTLE registers).

@@ -127,15 +127,47 @@ Every node of the two decks agreed within 0.01 uV, so the draws are the same. Th
 DAC decks instantiate their own copies and take only differences (tap, offset and threshold
 steps, the summer's transfer), which mismatch moves little.
 
-CTLE code and lock margin
--------------------------
+CTLE code of each mode and lock margin
+--------------------------------------
 
-The model picks each channel's CTLE code. For each code it places the sampling instant and the
-tap codes by zero forcing, and takes the code with the widest worst-case eye among those whose
-worst-case summer output stays inside the summer's linear range. Where none does, it takes the
-code with the smallest worst-case output. The worst-case output is the sum of all cursor
-magnitudes before the taps, which is what the main pair must carry. The first lane's figure
-was taken after the taps and so read lower.
+Each channel runs in its mode of the logic (``doc/logic.rst``): the flex in the short-channel
+mode and both cables in the long-channel mode. The bench writes MODE, and the logic applies the
+mode's CTLE code, which is a reset value fixed at design and the same at every corner: 2 for
+the short channel and 7 for the long one. The model builds each channel's link at that code,
+places the sampling instant and the tap codes by zero forcing, and prints the code applied
+(``NAME_boost``), the worst-case summer output (``NAME_excursion_mv``) and its share of the
+summer's linear range (``NAME_excursion_share``), the main cursor (``NAME_main_mv``) and the
+trained thr code (``NAME_thr_code``), with the threshold DAC's full scale
+(``thr_full_scale_mv``). The worst-case output is the sum of all cursor magnitudes before the
+taps, which is what the main pair must carry. The first lane's figure was taken after the taps
+and so read lower.
+
+As a diagnostic the bench also prints the code that the model would take for that corner alone
+(``NAME_best_boost``): the code with the widest worst-case eye among those whose worst-case
+output stays inside the linear range, or the one with the smallest output where none does.
+
+The codes were chosen from the model bench's block measurements at tt, ss_hot and ff_cold at
+0.6 V common mode, where the front end's gain is highest. The CTLE holds its DC gain, so a
+higher code only sharpens the flex's pulse, which raises its main cursor and its worst-case
+output together. The flex's worst-case output at each code, as a share of the summer's linear
+range, is below. It comes from the model, evaluated at every code with the bench's own
+functions on the block measurements that the model bench saved at each corner (front end
+extracted, other blocks schematic, outside CI).
+
+=======  ======  ======  ======  ======
+Corner   code 1  code 2  code 3  code 4
+=======  ======  ======  ======  ======
+tt       0.71    0.85    0.99    1.13
+ss_hot   0.66    0.79    0.91    1.02
+ff_cold  0.71    0.86    1.02    1.17
+=======  ======  ======  ======  ======
+
+Code 3, which the model took at tt and ss_hot before the modes, leaves 1% at tt and none at
+ff_cold. Code 2 keeps at least 14% of the range free at every corner, and its main cursor (185
+to 212 mV) sits well inside the threshold DAC (320 to 354 mV). Code 1 would give more headroom
+for a smaller main cursor, and the eye at code 2 is already 349 mV or more. For the cable only
+code 7 opens the eye enough for the lock check: its margin with the model's codes is 0.81 to
+0.91 there and 0.72 to 0.80 at code 6, against K/256 = 0.781.
 
 The logic's lock check sets thr to K/256 of its adapted value and wants every bit beyond it.
 SS-LMS settles thr on the median level of the bits it counts, so a channel locks when its
@@ -186,8 +218,7 @@ Training
 --------
 
 ``hipvue.logicbench.train`` runs a bring-up from reset on Icarus with the bit-level lane in the
-loop. The bench writes BOOST (the model's code for the channel) and LOCK_K during the bias
-wait, runs 210 us of ck160 (past the 200 us time-out), and reports the lock time from reset
+loop. The bench writes MODE (the channel's mode) and LOCK_K during the bias wait, runs 210 us of ck160 (past the 200 us time-out), and reports the lock time from reset
 release. A channel that never locks prints the time simulated as its adaptation time, a bound
 that fails the row. ``timeout_25db`` is 1 when the time-out was raised and lock never was.
 
@@ -202,11 +233,11 @@ and takes its codes from training on that model:
    corner = blocks.corner_from_environment()
    measured = blocks.measure_blocks(corner, channels=("cable",))
    params, info = blocks.link_params("cable", measured, source="lane bench ...")
-   result = logicbench.train(params, folder, registers={"boost": info["boost"],
-                                                        "lock_k": modelbench.LOCK_K})
+   result = modelbench.train(params, folder, "cable")     # MODE long, LOCK_K
    at_clock_pins = blocks.deck_sampling_instant("cable", info["sample_s"])
 
-``info`` holds the CTLE code (``boost``), the zero-forcing tap codes, the sampling instant
+``info`` holds the CTLE code of the mode (``boost``), the model's own choice for the corner
+(``best_boost``), the zero-forcing tap codes, the sampling instant
 after the bit's launch with the line's delay taken out (``sample_s``), the pulse at s0
 (``pulse``, its instant ``t_main``), the worst-case output against the linear range and the
 lock margin. ``deck_sampling_instant`` adds the delay that the ladder keeps. The clock source
@@ -220,39 +251,58 @@ Figures
 three links of the tt run into ``tests/cases/model_tt_*.json`` for the logic bench.
 
 The figures below come from the model with block parameters from the transistors (the front end
-extracted from its layout, every other block its schematic), at 0.6 V common mode, from the
-model bench of the clean-clone CI run at commit f73d824. Each training run simulates 210 us of
-ck160 (33,600 cycles, 537,600 bits) at most. The horizontal margin is an estimate with 2.5 ps
-rms of random and 50 ps of dual-Dirac jitter and the noise shown.
+extracted from its layout, every other block its schematic), at 0.6 V common mode, from
+``signoff sim signoff/lane.toml model --corner X`` at tt, ss_hot and ff_cold on the tree with
+the channel modes (outside CI). Each training run simulates 210 us of ck160 (33,600 cycles,
+537,600 bits) at most. The horizontal margin is an estimate with 2.5 ps rms of random and 50 ps
+of dual-Dirac jitter and the noise shown.
 
 ==================================================  ======  ======  =======
 Figure                                              tt      ss_hot  ff_cold
 ==================================================  ======  ======  =======
 adapt_cable_us (limit 200)                          43.7    34.6    46.5
-adapt_flex_us (limit 200)                           53.2    49.7    70.4
+adapt_flex_us (limit 200)                           52.7    46.3    70.4
 timeout_25db                                        1       1       1
 hmargin_ui at 1e-12 (stretch limit 0.2)             0.71    0.72    0.69
 hmargin without jitter                              0.78    0.79    0.77
 noise at s0 (mV rms)                                0.99    1.03    0.96
-CTLE code: cable, flex                              7 3     7 3     7 2
+CTLE code applied: cable (long), flex (short)       7 2     7 2     7 2
+the model's own code for the corner: cable, flex    7 3     7 3     7 2
 cable main cursor (mV)                              127     121     142
-flex main cursor (mV)                               210     205     212
+flex main cursor (mV)                               189     185     212
 worst-case output before the taps (mV): cable       171     160     202
-the same: flex                                      285     288     263
+the same: flex                                      245     250     263
 summer linear range (mV)                            287     318     304
+flex worst-case output over the linear range        0.85    0.79    0.86
 cable margin, trained codes (K/256 = 0.781)         0.82    0.89    0.82
 25 dB cable margin, trained codes                   0.52    0.54    0.40
 cable thr code                                      37      37      39
-flex thr code (127 is its top)                      60      64      58
+flex thr code (127 is its top)                      54      57      58
+threshold DAC full scale (mV)                       337     320     354
 ==================================================  ======  ======  =======
 
 Both channels keep their worst-case output inside the summer's linear range at every corner,
-the cable at code 7 and the flex at codes 2 and 3, and the flex's thr stays well below the
-DAC's top. The front end's shorter input pairs (``doc/frontend.rst``) cost gain, so the flex
-takes a little boost now and the cable's main cursor at ss_hot is 121 mV, against 161 mV
-before them and the 120 mV of the eye budget. At tt the whole bench took 127 CPU s then, 98 s of it in the block measurements.
-With source stepping, the stepped summer deck and the shorter ramp (``doc/failures/lane.rst``)
-it took 92 CPU s, 65 s of them in the blocks (tt, extracted front end, beside an eight-way CI
-run on the same machine).
-An earlier CTLE, whose boost raised the DC gain at low codes, left the flex at 919 mV of
-worst-case output and thr pinned at 127, so the flex never locked (``doc/failures/model.rst``).
+the cable at code 7 and the flex at code 2 with at least 14% to spare, and the flex's thr stays
+well below the DAC's top. At tt and ss_hot the flex takes code 2 where the model alone took 3
+before the modes, so lane_flex was run again there at both common modes (transistors with the
+front end extracted, ``signoff sim signoff/lane.toml lane_flex --corner X --samples 0 -j 1
+--at vcm=V``, outside CI). At ff_cold the code did not change and lane_flex was not run again.
+
+=======  =====  ======  ==============  =============  ==============  ===============
+Corner   vcm    errors  eye height      eye width      model eye       agreement
+=======  =====  ======  ==============  =============  ==============  ===============
+tt       0.2 V  0/127   318 mV          0.73 UI        350 mV          10.0%
+tt       1.0 V  0/127   319 mV          0.71 UI        353 mV          10.8%
+ss_hot   0.2 V  0/127   328 mV          0.77 UI        370 mV          12.6%
+ss_hot   1.0 V  0/127   310 mV          0.74 UI        357 mV          15.1%
+=======  =====  ======  ==============  =============  ==============  ===============
+
+Each run trained the logic in the short-channel mode, and the logic drove code 2. At these
+common modes the front end's gain is lower than at 0.6 V, and the flex's worst-case output
+read 248 to 257 mV against a linear range of 287 to 318 mV. The runs took 307 to 367 CPU s
+each. The front end's shorter input pairs (``doc/frontend.rst``) cost gain, so the cable's
+main cursor at ss_hot is 121 mV, against 161 mV before them and the 120 mV of the eye budget.
+The bench took 105, 115 and 110 CPU s at tt, ss_hot and ff_cold, 68 to 74 s of it in the block
+measurements, with a lane run and a logic bench beside it on the same machine. An earlier CTLE,
+whose boost raised the DC gain at low codes, left the flex at 919 mV of worst-case output and
+thr pinned at 127, so the flex never locked (``doc/failures/model.rst``).

@@ -6,7 +6,7 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from hipvue import channel, lane, link, measure, model, prbs, spice
+from hipvue import channel, lane, link, logicbench, measure, model, prbs, spice
 
 UI = model.UI_S
 DEFAULT_VCM = 0.6
@@ -495,23 +495,33 @@ def measure_blocks(corner, channels=("cable",), name=""):
                     tap1_v=summer["tap1_v"], tap2_v=summer["tap2_v"], linear_v=summer["linear_v"],
                     transfer_linear_v=summer["transfer_linear_v"], transfer_out_v=summer["transfer_out_v"],
                     data_slicer_offset_v=data, error_slicer_offset_v=error)
-    boosts = [choose_channel_boost(channel_name, measured)[0] for channel_name in channels]
-    measured.noise_rms_v = measure_noise(corner, boosts)
+    measured.noise_rms_v = measure_noise(corner, [mode_boost(channel_name) for channel_name in channels])
     return measured
 
 
 # the model's link for one channel
 
-def link_params(name, measured, source=""):
-    """LinkParams of a channel from its S21 and the block measurements, and the model's choices.
+def mode_boost(name):
+    """CTLE code of the mode that a channel runs in: the logic's reset value for that mode."""
+    return logicbench.CTLE_CODES[logicbench.channel_mode(name)]
 
-    Returns (params, info). info holds the boost code, the tap codes that zero forcing gives,
-    the sampling instant after the bit's launch with the line's delay taken out, the
-    worst-case main-pair excursion against the summer's linear range, and the lock margin.
+
+def link_params(name, measured, source=""):
+    """LinkParams of a channel at its mode's CTLE code, from its S21 and the block measurements.
+
+    Returns (params, info). info holds the CTLE code, the code that the model would pick for
+    this corner alone (best_boost), the tap codes that zero forcing gives, the sampling instant
+    after the bit's launch with the line's delay taken out, the worst-case main-pair excursion
+    against the summer's linear range, and the lock margin.
     """
-    boost, choice, eyes, peaks, t, h = choose_channel_boost(name, measured)
+    boost = mode_boost(name)
     if not np.isfinite(measured.noise_rms_v[boost]):
         raise ValueError(f"no noise was measured at boost {boost}, the code that the {name} takes")
+    tables = tap_tables(measured)
+    t, pulses = model.channel_pulses(name, measured.responses)
+    best, _, eyes, peaks = model.choose_boost(t, pulses, tables, measured.linear_v)
+    h = pulses[boost]
+    choice = model.choose_sampling(t, h, tables["tap1"], tables["tap2"])
     k, c = model.cursors(t, h, choice["t_main"], pre=model.PRE_CURSORS, post=model.POST_CURSORS)
     tap1_code = nearest_signed_code(c[k == 1][0], measured.tap1_v)
     tap2_code = nearest_signed_code(c[k == 2][0], measured.tap2_v)
@@ -527,7 +537,8 @@ def link_params(name, measured, source=""):
         noise_rms_v=float(measured.noise_rms_v[boost]),
         transfer_linear_v=list(measured.transfer_linear_v), transfer_out_v=list(measured.transfer_out_v),
         source=source, boost=int(boost), sample_s=float(sample))
-    info = {"boost": int(boost), "eyes_v": eyes, "excursions_v": peaks, "excursion_v": peaks[boost],
+    info = {"boost": int(boost), "best_boost": int(best), "eyes_v": eyes, "excursions_v": peaks,
+            "excursion_v": peaks[boost],
             "linear_v": measured.linear_v, "tap1_code": tap1_code, "tap2_code": tap2_code,
             "tap1_v": tap1, "tap2_v": tap2,
             "eye_v": choice["eye"], "main_v": float(c[k == 0][0]), "sample_s": sample,
@@ -536,13 +547,10 @@ def link_params(name, measured, source=""):
     return params, info
 
 
-def choose_channel_boost(name, measured):
-    """The CTLE code that the model takes for a channel, with its sampling choice, eyes, excursions and pulse."""
+def tap_tables(measured):
+    """Tap weights of the magnitudes 0 to 31, for the model's zero forcing."""
     # the choice assumes the documented tap sign; the codes then come from the measured tables
-    tables = {"tap1": np.abs(measured.tap1_v[:32]), "tap2": np.abs(measured.tap2_v[:32])}
-    t, pulses = model.channel_pulses(name, measured.responses)
-    boost, choice, eyes, peaks = model.choose_boost(t, pulses, tables, measured.linear_v)
-    return boost, choice, eyes, peaks, t, pulses[boost]
+    return {"tap1": np.abs(measured.tap1_v[:32]), "tap2": np.abs(measured.tap2_v[:32])}
 
 
 def nearest_signed_code(value, table):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipvue import blocks, link, measure, model, modelbench, prbs, spice, termination
+from hipvue import blocks, link, logicbench, measure, model, modelbench, prbs, spice, termination
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
@@ -403,7 +403,7 @@ def trained_codes(trained, boost):
 
     The logic's termination calibration ran on the model's stand-in replica, so its trim does
     not reach the transistors (see termination_trim). The boost that the logic drove must be the
-    model's own choice.
+    CTLE code of the channel's mode, at which the model's link was made.
     """
     codes = default_codes()
     for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg"):
@@ -415,7 +415,7 @@ def trained_codes(trained, boost):
             raise ValueError(f"trained {name} is {value!r}, not a {width}-bit code")
         codes[name] = int(value)
     if codes["boost"] != boost:
-        raise ValueError(f"the logic drove boost {codes['boost']}, the model chose {boost}")
+        raise ValueError(f"the logic drove boost {codes['boost']}, the mode's code is {boost}")
     return codes
 
 
@@ -515,8 +515,10 @@ def characterise(corner, name):
     start = cpu_seconds()
     folder = corner.dir / f"train_{name}"
     shutil.rmtree(folder, ignore_errors=True)
-    result = modelbench.train(params, folder, info["boost"])
+    result = modelbench.train(params, folder, name)
     (corner.dir / f"train_{name}.json").write_text(json.dumps(result, indent=1) + "\n")
+    if result["mode"] != logicbench.channel_mode(name):
+        raise RuntimeError(f"the logic trained the {name} in the {result['mode']}-channel mode")
     cpu["training"] = cpu_seconds() - start
 
     start = cpu_seconds()
@@ -593,8 +595,10 @@ def evaluate(data, bits, setup, vdd):
         "cal_fail": int(bool(training["cal_fail"])),
         "saturated_codes": len(training["saturated"]),
     }
+    figures["mode"] = logicbench.MODES[training["mode"]]
     figures.update(code_figures(codes))
     figures.update({
+        "model_best_boost": info["best_boost"],
         "zf_tap1_code": info["tap1_code"],
         "zf_tap2_code": info["tap2_code"],
         "tap1_mv": 1e3 * params.tap1_v[codes["tap1"]],
@@ -635,7 +639,8 @@ def main(argv):
         print(f"training did not lock in {figures['lock_time_us']:.1f} us "
               f"(timeout {int(bool(training['timeout']))}, saturated {training['saturated'] or 'none'}); "
               "the lane runs on the final codes")
-    print(f"codes from training on the model at {corner.vcm:g} V common mode; trim {setup['codes']['trim']} "
+    print(f"codes from training on the model at {corner.vcm:g} V common mode in the {training['mode']}-channel "
+          f"mode (CTLE code {setup['codes']['boost']}); trim {setup['codes']['trim']} "
           f"from the logic's calibration against term_cal; the driver gives {figures['driver_mvppd']:.0f} "
           "mVppd into 100 ohm")
     for key, value in figures.items():

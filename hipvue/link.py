@@ -48,9 +48,10 @@ class LinkParams:
 
     source: str = ""
 
-    # the model's choices for this channel, for the record
+    # CTLE code of the channel's mode, at which the cursors were found, and the sampling instant
+    # after the bit's launch with the line's delay taken out
     boost: int = 7
-    sample_s: float = 0.0       # sampling instant after the bit's launch, the line's delay taken out
+    sample_s: float = 0.0
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")

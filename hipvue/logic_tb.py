@@ -65,20 +65,57 @@ class Lane:
 
     def __init__(self, dut, settings):
         self.dut = dut
-        self.params = LinkParams(**settings["params"])
-        self.lane = BitLane(self.params, settings["pattern"], settings["seed"])
+        self.pattern = settings["pattern"]
+        self.seed = settings["seed"]
+        self.use_link(settings["params"])
         self.cal_stuck = settings["cal_out"]
         self.trace_words = settings["trace_words"]
         self.cycle = 0
         self.lock_cycle = None
+        self.lock_boost = None
         self.timeout_cycle = None
         self.fields = None
         self.trace = []
         self.lock_event = Event()
         self.done_event = Event()
         self.stop = False
+        self.was_locked = False
+        self.was_timeout = False
+        self.unlocks = 0
+        self.changes = None
+        self.ctle_codes = None
+        self._previous = None
         self._cache_key = None
         self._codes = None
+
+    def use_link(self, params):
+        """Another channel from the next bit on, as when the host is switched."""
+        self.params = LinkParams(**params)
+        self.lane = BitLane(self.params, self.pattern, self.seed)
+
+    def rearm(self):
+        """Lock and time-out are looked for afresh, and code changes are kept until adaptation."""
+        self.lock_cycle = None
+        self.lock_boost = None
+        self.timeout_cycle = None
+        self.lock_event = Event()
+        self.ctle_codes = None
+        self.changes = []
+        self._previous = dict(self._codes)
+
+    def watch(self, codes):
+        state = bench.STATES[self.fields["state"]]
+        if state == "ctle":
+            self.ctle_codes = dict(codes)
+        if self._previous is None:
+            return
+        if state == "adapt":
+            self._previous = None
+            return
+        for name in bench.WATCHED_CODES:
+            if codes[name] != self._previous[name]:
+                self.changes.append((self.cycle, name))
+                self._previous[name] = codes[name]
 
     def codes(self, value):
         key = value & CODE_MASK
@@ -108,11 +145,16 @@ class Lane:
             data, err = self.lane.word(codes)
             dut.lane_in.value = err << 8 | data
 
-            if self.fields["locked"] and self.lock_cycle is None:
+            locked, timeout = self.fields["locked"], self.fields["timeout"]
+            if locked and not self.was_locked and self.lock_cycle is None:
                 self.lock_cycle = self.cycle
+                self.lock_boost = self.fields["boost"]
                 self.lock_event.set()
-            if self.fields["timeout"] and self.timeout_cycle is None:
+            self.unlocks += self.was_locked and not locked
+            if timeout and not self.was_timeout and self.timeout_cycle is None:
                 self.timeout_cycle = self.cycle
+            self.was_locked, self.was_timeout = locked, timeout
+            self.watch(codes)
             if self.cycle % (bench.WORD_CYCLES * self.trace_words) == 0:
                 self.trace.append((round(bench.cycles_to_us(self.cycle), 4), dict(codes)))
             self.cycle += 1
@@ -172,6 +214,9 @@ async def bring_up(dut, settings):
         "timeout_time_us": bench.cycles_to_us(lane.timeout_cycle),
         "cal_fail": fields["cal_fail"],
         "codes": {name: lane.fields[name] for name in bench.CODE_NAMES},
+        "lock_boost": lane.lock_boost,
+        "link_boost": lane.params.boost,
+        "mode": fields["mode"],
         "saturated": fields["saturated"],
         "state": fields["state"],
         "errors": errors,
@@ -236,8 +281,13 @@ async def registers(dut):
     for name, want in bench.RESET_VALUES.items():
         check(f"{name} after reset", await bus.read(bench.REGISTERS[name]), want)
 
-    # settings read back
-    for name, value in (("boost", 5), ("timeout_us", 150), ("lock_k", 0x9A), ("step", 0x456)):
+    status = bench.status_fields(await bus.read(bench.REGISTERS["status"]))
+    check("mode in status after reset", status["mode"], "short")
+    check("banks trained after reset", status["trained"], [])
+
+    # settings read back; the long-channel mode is chosen during the calibrations
+    for name, value in (("ctle", 0x61), ("timeout_us", 150), ("lock_k", 0x9A), ("step", 0x456),
+                        ("mode", bench.MODES["long"])):
         await bus.write(bench.REGISTERS[name], value)
         check(f"{name} read back", await bus.read(bench.REGISTERS[name]), value)
     await bus.write(bench.REGISTERS["step"], bench.RESET_VALUES["step"])
@@ -255,7 +305,18 @@ async def registers(dut):
     while lane.lock_cycle is None and not runner.done():
         await RisingEdge(dut.ck80)
     check("locked", lane.lock_cycle is not None, True)
-    check("boost applied", lane.fields["boost"], 5)
+    check("boost applied", lane.fields["boost"], 6)
+    status = bench.status_fields(await bus.read(bench.REGISTERS["status"]))
+    check("mode in status", status["mode"], "long")
+    check("banks trained at the first lock", status["trained"], [])
+
+    # a new CTLE code waits for the next CTLE state, and the same mode again keeps lock
+    unlocks = lane.unlocks
+    await bus.write(bench.REGISTERS["ctle"], 0x51)
+    await bus.write(bench.REGISTERS["mode"], bench.MODES["long"])
+    await ClockCycles(dut.ck80, 4)
+    check("boost held after a CTLE write", lane.fields["boost"], 6)
+    check("lock kept after the same mode", (lane.unlocks, lane.fields["locked"]), (unlocks, 1))
 
     # live codes read as they leave the logic
     for name in ("trim", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1"):
@@ -274,6 +335,17 @@ async def registers(dut):
         check(f"{name} override read", read & (0x7F if name == "thr" else 0x3F), value)
     check("override flags", await bus.read(bench.REGISTERS["override"]), 0xFF)
 
+    # a switch under override retrains with the new CTLE code, keeps the overrides at the pins
+    # and leaves the bank of the mode it leaves untrained
+    await bus.write(bench.REGISTERS["mode"], bench.MODES["short"])
+    await ClockCycles(dut.ck80, 3)
+    check("boost after a switch", lane.fields["boost"], 1)
+    check("lock dropped by a switch", lane.fields["locked"], 0)
+    check("tap1 override kept by a switch", lane.fields["tap1"], 0x25)
+    status = bench.status_fields(await bus.read(bench.REGISTERS["status"]))
+    check("mode after a switch", status["mode"], "short")
+    check("no bank saved under override", status["trained"], [])
+
     # release: codes return to the logic's own
     await bus.write(bench.REGISTERS["override"], 0)
     await RisingEdge(dut.ck80)
@@ -288,3 +360,67 @@ async def registers(dut):
     runner.cancel()
     misses = [f"{what}: {got!r}, expected {want!r}" for what, got, want in checks if got != want]
     report({"checks": len(checks), "misses": misses})
+
+
+@cocotb.test()
+async def modes(dut):
+    """Lock in one mode, then switches of channel and mode, each to a new lock or time-out."""
+    settings = config()
+    bus = await start(dut)
+    lane = Lane(dut, settings)
+    runner = cocotb.start_soon(lane.run(settings["max_cycles"]))
+    await ClockCycles(dut.ck80, RESET_WORDS)
+    for address, value in register_writes(settings["registers"]):
+        await bus.write(address, value)
+
+    plan = [{"channel": settings["channel"], "mode": settings["registers"]["mode"], "timeout_us": None}]
+    plan += settings["steps"]
+    after_timeout = settings["after_timeout_words"] * bench.WORD_CYCLES
+    steps = []
+    for index, step in enumerate(plan):
+        start_cycle = 0
+        if index:
+            if step["timeout_us"] is not None:
+                await bus.write(bench.REGISTERS["timeout_us"], step["timeout_us"])
+            lane.use_link(step["params"])
+            lane.rearm()
+            start_cycle = lane.cycle
+            await bus.write(bench.REGISTERS["mode"], step["mode"])
+
+        # lock, or a time-out and a while after it to see that no lock follows
+        deadline = start_cycle + settings["step_cycles"]
+        while lane.lock_cycle is None and lane.cycle < deadline and not runner.done():
+            if lane.timeout_cycle is not None and lane.cycle >= lane.timeout_cycle + after_timeout:
+                break
+            await RisingEdge(dut.ck80)
+
+        record = {
+            "channel": step["channel"], "mode": step["mode"],
+            "start_us": bench.cycles_to_us(start_cycle),
+            "lock_us": None if lane.lock_cycle is None else bench.cycles_to_us(lane.lock_cycle - start_cycle),
+            "timeout_us": (None if lane.timeout_cycle is None
+                           else bench.cycles_to_us(lane.timeout_cycle - start_cycle)),
+            "lock_boost": lane.lock_boost, "link_boost": lane.params.boost,
+            "ctle_codes": lane.ctle_codes, "changes": lane.changes,
+            "lock_codes": None, "kept_lock": None, "errors": None,
+        }
+
+        # errors in lock, with a write of the mode it is in, which must not disturb it
+        if lane.lock_cycle is not None:
+            record["lock_codes"] = {name: lane.fields[name] for name in bench.CODE_NAMES}
+            await bus.write(bench.REGISTERS["errors"], 0)
+            unlocks = lane.unlocks
+            await bus.write(bench.REGISTERS["mode"], step["mode"])
+            await ClockCycles(dut.ck80, settings["after_lock_words"])
+            record["kept_lock"] = lane.unlocks == unlocks and bool(lane.fields["locked"])
+            record["errors"] = await bus.read(bench.REGISTERS["errors"])
+        record["status"] = bench.status_fields(await bus.read(bench.REGISTERS["status"]))
+        steps.append(record)
+
+        # every step but the last must lock, and the later ones would only repeat the miss
+        if lane.lock_cycle is None:
+            break
+
+    lane.stop = True
+    await runner
+    report({"steps": steps, "cycles": lane.cycle})

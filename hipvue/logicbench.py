@@ -28,19 +28,27 @@ LANE_FIELDS = [
 ]
 CODE_NAMES = ["trim", "boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1",
               "thr", "thr_neg", "squelch"]
+WATCHED_CODES = ["trim", "boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr",
+                 "thr_neg", "squelch"]
 OUTPUTS = ["trim", "boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr",
            "thr_neg", "squelch", "cal_clk", "cal_swap", "cal_en", "ck80", "rx_word",
            "reg_rdata", "locked", "timeout", "cal_fail"]
 
 # register map: address, and the bench's names for the fields it writes
 REGISTERS = {
-    "control": 0x00, "status": 0x01, "boost": 0x02, "override": 0x03,
+    "control": 0x00, "status": 0x01, "ctle": 0x02, "override": 0x03,
     "trim": 0x04, "tap1": 0x05, "tap2": 0x06, "ofs0": 0x07, "ofs1": 0x08,
     "dtrim0": 0x09, "dtrim1": 0x0A, "thr": 0x0B, "timeout_us": 0x0C, "lock_k": 0x0D,
-    "step": 0x0E, "errors": 0x0F, "term_codes": 0x10,
+    "step": 0x0E, "errors": 0x0F, "term_codes": 0x10, "mode": 0x11,
 }
-RESET_VALUES = {"control": 0, "boost": 0, "override": 0, "timeout_us": 200, "lock_k": 200,
-                "step": 0x677}
+
+# channel modes: MODE register value, CTLE code at reset, and the mode each channel runs in
+MODES = {"short": 0, "long": 1}
+CTLE_CODES = {"short": 2, "long": 7}
+CHANNEL_MODES = {"flex": "short", "cable": "long", "cable25": "long"}
+
+RESET_VALUES = {"control": 0, "ctle": CTLE_CODES["long"] << 4 | CTLE_CODES["short"], "override": 0,
+                "timeout_us": 200, "lock_k": 200, "step": 0x677, "mode": MODES["short"]}
 SATURATED = ["tap1", "tap2", "ofs0", "ofs1", "thr"]
 STATES = ["reset", "bias", "term_cal", "slicer_cal", "ctle", "adapt", "check", "locked"]
 
@@ -130,7 +138,21 @@ def status_fields(status):
         "cal_fail": bool(status >> 2 & 1),
         "state": STATES[status >> 3 & 7],
         "saturated": saturated_names(status),
+        "mode": "long" if status >> 11 & 1 else "short",
+        "trained": [mode for mode, bit in MODES.items() if status >> (12 + bit) & 1],
     }
+
+
+def channel_mode(name):
+    """Mode of a channel of the model bench (flex, cable, cable25)."""
+    if name not in CHANNEL_MODES:
+        raise ValueError(f"no mode for the channel {name!r}")
+    return CHANNEL_MODES[name]
+
+
+def mode_registers(name):
+    """Register writes that put the logic in a channel's mode."""
+    return {"mode": MODES[channel_mode(name)]}
 
 
 # simulation
@@ -214,6 +236,8 @@ def train(params, folder, pattern="prbs7", registers=None, max_cycles=40000, see
 # cases
 
 TIMEOUT_SHORT_US = 80
+MODE_TIMEOUT_US = 40        # written before the last switch of the mode case
+STEP_LIMIT_US = 215         # longest wait for a lock after a switch, past the 200 us time-out
 
 
 def _link(name):
@@ -223,27 +247,49 @@ def _link(name):
     return CASES / f"model_tt_{name}.json"
 
 
+def modes_config():
+    """Flex in the short-channel mode to lock, then cable and long, flex and short again, and
+    last the 25 dB cable in the long-channel mode with a short time-out."""
+    config = bringup_config(_link("flex"), registers=mode_registers("flex"),
+                            max_cycles=4 * STEP_LIMIT_US / US_PER_CYCLE, after_timeout_words=80)
+    config["channel"] = "flex"
+    config["step_cycles"] = int(STEP_LIMIT_US / US_PER_CYCLE)
+    config["steps"] = [
+        {"channel": name, "params": json.loads(_link(name).read_text()),
+         "mode": MODES[channel_mode(name)], "timeout_us": timeout}
+        for name, timeout in (("cable", None), ("flex", None), ("cable25", MODE_TIMEOUT_US))]
+    return config
+
+
 def case_list():
     short = {"timeout_us": TIMEOUT_SHORT_US}
+    cable = mode_registers("cable")
     cycles_short = int((TIMEOUT_SHORT_US + 10) / US_PER_CYCLE)
     cycles_full = int(215 / US_PER_CYCLE)
     return [
         ("reset", "reset", {}, None),
         ("registers", "registers", bringup_config(_link("cable"), max_cycles=cycles_short), None),
-        ("cable_locks", "bringup", bringup_config(_link("cable"), max_cycles=cycles_full), "locks"),
-        ("flex_locks", "bringup", bringup_config(_link("flex"), max_cycles=cycles_full), "locks"),
-        ("cable25_times_out", "bringup", bringup_config(_link("cable25"), max_cycles=cycles_full),
+        ("cable_locks", "bringup",
+         bringup_config(_link("cable"), registers=cable, max_cycles=cycles_full), "locks"),
+        ("flex_locks", "bringup",
+         bringup_config(_link("flex"), registers=mode_registers("flex"), max_cycles=cycles_full),
+         "locks"),
+        ("cable25_times_out", "bringup",
+         bringup_config(_link("cable25"), registers=mode_registers("cable25"), max_cycles=cycles_full),
          "times_out"),
         ("comparator_stuck_0", "bringup",
-         bringup_config(_link("cable"), max_cycles=cycles_full, cal_out=0), "cal_fail_locks"),
+         bringup_config(_link("cable"), registers=cable, max_cycles=cycles_full, cal_out=0),
+         "cal_fail_locks"),
         ("comparator_stuck_1", "bringup",
-         bringup_config(_link("cable"), max_cycles=cycles_full, cal_out=1), "cal_fail_locks"),
+         bringup_config(_link("cable"), registers=cable, max_cycles=cycles_full, cal_out=1),
+         "cal_fail_locks"),
         ("static_0", "bringup",
-         bringup_config(_link("cable"), "zeros", short, cycles_short), "times_out"),
+         bringup_config(_link("cable"), "zeros", dict(short, **cable), cycles_short), "times_out"),
         ("static_1", "bringup",
-         bringup_config(_link("cable"), "ones", short, cycles_short), "times_out"),
+         bringup_config(_link("cable"), "ones", dict(short, **cable), cycles_short), "times_out"),
         ("thr_pinned", "bringup",
          bringup_config(_link("pinned"), registers=short, max_cycles=cycles_short), "thr_pinned"),
+        ("modes", "modes", modes_config(), "modes"),
     ]
 
 
@@ -259,6 +305,12 @@ def judge(kind, result):
             reasons.append(f"saturated {result['saturated']}")
         if result["locked"] and result["errors"]:
             reasons.append(f"{result['errors']} PRBS errors after lock")
+        if result["locked"] and result["lock_boost"] != CTLE_CODES[result["mode"]]:
+            reasons.append(f"boost {result['lock_boost']} at lock in the {result['mode']}-channel "
+                           f"mode, whose code is {CTLE_CODES[result['mode']]}")
+        if result["link_boost"] != CTLE_CODES[result["mode"]]:
+            reasons.append(f"the link was made at boost {result['link_boost']}, the "
+                           f"{result['mode']}-channel mode applies {CTLE_CODES[result['mode']]}")
     if kind == "locks" and result["cal_fail"]:
         reasons.append("cal_fail raised")
     if kind == "cal_fail_locks":
@@ -274,6 +326,134 @@ def judge(kind, result):
     if kind == "thr_pinned" and "thr" not in result["saturated"]:
         reasons.append("thr not reported saturated")
     return reasons
+
+
+def switch_edges(changes):
+    """Reasons why the codes did not change together on one word clock edge after a mode write."""
+    if changes is None:
+        return ["no code changes recorded"]
+    reasons = []
+    cycles = sorted({cycle for cycle, _ in changes})
+    if len(cycles) > 1:
+        reasons.append(f"codes changed at {len(cycles)} edges: "
+                       + ", ".join(f"{name} at cycle {cycle}" for cycle, name in changes))
+    names = [name for _, name in changes]
+    for name in sorted({name for name in names if names.count(name) > 1}):
+        reasons.append(f"{name} changed {names.count(name)} times")
+    for name in ("trim", "dtrim0", "dtrim1", "squelch"):
+        if name in names:
+            reasons.append(f"{name} changed on a mode switch")
+    return reasons
+
+
+def _locked_step(step, mode_name, limit_us):
+    reasons = []
+    code = CTLE_CODES[mode_name]
+    if step["lock_us"] is None:
+        return [f"{step['channel']} in the {mode_name}-channel mode never locked"]
+    if step["lock_us"] > limit_us:
+        reasons.append(f"lock {step['lock_us']:.1f} us after its start, beyond {limit_us} us")
+    if step["timeout_us"] is not None:
+        reasons.append("time-out raised")
+    if step["lock_boost"] != code:
+        reasons.append(f"boost {step['lock_boost']} at lock, the {mode_name}-channel code is {code}")
+    if step["link_boost"] != code:
+        reasons.append(f"the {step['channel']} link was made at boost {step['link_boost']}, not {code}")
+    if step["status"]["mode"] != mode_name:
+        reasons.append(f"status reads the {step['status']['mode']}-channel mode")
+    if step["errors"]:
+        reasons.append(f"{step['errors']} PRBS errors in lock")
+    if not step["kept_lock"]:
+        reasons.append("a write of the same mode dropped lock")
+    if step["status"]["saturated"]:
+        reasons.append(f"saturated {step['status']['saturated']}")
+    return reasons
+
+
+def restored(before, after, lock_k):
+    """Reasons why the codes loaded on a switch back differ from the codes locked before."""
+    if before is None or after is None:
+        return ["no codes to compare"]
+    reasons = [f"{name} {after[name]} loaded, {before[name]} saved"
+               for name in ("tap1", "tap2", "ofs0", "ofs1") if after[name] != before[name]]
+    # the lock check shows thr at k/256 of the adapted value that the bank keeps
+    if after["thr"] * lock_k >> 8 != before["thr"]:
+        reasons.append(f"thr {after['thr']} loaded, {before['thr']} shown in lock")
+    return reasons
+
+
+def judge_modes(result, lock_k=RESET_VALUES["lock_k"], timeout_us=RESET_VALUES["timeout_us"]):
+    """Reasons for each of the three mode cases, from one run of the mode test.
+
+    The test stops after a step that does not lock, so a case whose steps never ran misses.
+    """
+    steps = result["steps"]
+    if not 1 <= len(steps) <= 4:
+        raise ValueError(f"the mode test reported {len(steps)} steps, not 1 to 4")
+    if len(steps) < 4 and steps[-1]["lock_us"] is not None:
+        raise ValueError(f"the mode test stopped after {len(steps)} steps, the last of them locked")
+    first, long, back, long25 = steps + [None] * (4 - len(steps))
+    not_run = ["not run, because an earlier step never locked"]
+
+    def locked(step, mode_name):
+        return list(not_run) if step is None else _locked_step(step, mode_name, timeout_us)
+
+    switch = locked(first, "short") + locked(long, "long")
+    if long is not None:
+        switch += switch_edges(long["changes"])
+        if long["status"]["trained"] != ["short"]:
+            switch.append(f"banks trained {long['status']['trained']} in the long-channel mode, "
+                          "the short-channel one expected")
+
+    returning = locked(back, "short")
+    if back is not None:
+        returning += switch_edges(back["changes"])
+        returning += restored(first["lock_codes"], back["ctle_codes"], lock_k)
+        if back["lock_us"] is not None and back["lock_us"] >= first["lock_us"]:
+            returning.append(f"relock {back['lock_us']:.1f} us, not faster than "
+                             f"{first['lock_us']:.1f} us from reset")
+        if back["status"]["trained"] != ["short", "long"]:
+            returning.append(f"banks trained {back['status']['trained']}, both expected")
+
+    if long25 is None:
+        return {"mode_switch": switch, "mode_switch_back": returning, "mode_timeout": list(not_run)}
+    timing = switch_edges(long25["changes"])
+    if long25["lock_us"] is not None:
+        timing.append("the 25 dB cable locked")
+    if long25["timeout_us"] is None:
+        timing.append("no time-out after the switch")
+    elif not MODE_TIMEOUT_US - 1 <= long25["timeout_us"] <= MODE_TIMEOUT_US + 2:
+        timing.append(f"time-out {long25['timeout_us']:.1f} us after the switch, "
+                      f"not {MODE_TIMEOUT_US} us")
+    if not long25["status"]["timeout"] or long25["status"]["locked"]:
+        timing.append("status does not read time-out without lock")
+    if long25["status"]["trained"] != ["short", "long"]:
+        timing.append(f"banks trained {long25['status']['trained']}, both expected")
+    return {"mode_switch": switch, "mode_switch_back": returning, "mode_timeout": timing}
+
+
+def modes_summary(result):
+    steps = result["steps"] + [None] * (4 - len(result["steps"]))
+
+    def lock(step, start):
+        if step is None:
+            return "not run"
+        if step["lock_us"] is None:
+            return "no lock"
+        return "locked %.1f us after %s, boost %s" % (step["lock_us"], start, step["lock_boost"])
+
+    first, long, back, long25 = steps
+    timeout = "not run"
+    if long25 is not None:
+        timeout = "time-out %s after the switch, %s" % (
+            "none" if long25["timeout_us"] is None else "%.1f us" % long25["timeout_us"],
+            "no lock" if long25["lock_us"] is None else "locked")
+    return {
+        "mode_switch": "flex, short channel: %s; cable, long channel: %s" % (
+            lock(first, "reset"), lock(long, "the switch")),
+        "mode_switch_back": "flex, short channel, from its bank: %s" % lock(back, "the switch"),
+        "mode_timeout": "25 dB cable, long channel, TIMEOUT %d us: %s" % (MODE_TIMEOUT_US, timeout),
+    }
 
 
 def summary(name, kind, result):
@@ -319,10 +499,23 @@ def main(argv):
     start = cpu_seconds()
     runner = build(folder)
     failures = 0
+    count = 0
     unknown = None
-    cases = case_list()
-    for name, testcase, config, kind in cases:
+    relock = {}
+    for name, testcase, config, kind in case_list():
         result = simulate(runner, folder, name, testcase, config)
+        if testcase == "modes":
+            summaries = modes_summary(result)
+            for case, reasons in judge_modes(result).items():
+                failures += bool(reasons)
+                count += 1
+                verdict = "miss (" + "; ".join(reasons) + ")" if reasons else "pass"
+                print(f"case {case}: {verdict}: {summaries[case]}")
+            steps = result["steps"] + [None] * (4 - len(result["steps"]))
+            relock = {key: step["lock_us"] if step else None for key, step in
+                      zip(("mode_flex_lock_us", "mode_cable_relock_us", "mode_flex_relock_us"), steps)}
+            continue
+        count += 1
         if testcase == "reset":
             unknown = result["unknown_outputs"]
             reasons = [f"{unknown} unknown output bits"] if unknown else []
@@ -336,8 +529,12 @@ def main(argv):
         verdict = "miss (" + "; ".join(reasons) + ")" if reasons else "pass"
         print(f"case {name}: {verdict}: {summary(name, kind, result)}")
     print(f"failures = {failures}")
-    print(f"cases = {len(cases)}")
+    print(f"cases = {count}")
     print(f"unknown_outputs = {unknown}")
+    for key, value in relock.items():
+        # a step that never locked leaves its figure out, and its case has failed
+        if value is not None:
+            print(f"{key} = {value:.6g}")
     print(f"CPU time {cpu_seconds() - start:.1f} s, simulations included")
     return 0
 

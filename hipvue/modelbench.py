@@ -69,11 +69,12 @@ def statistical_eye(params, info, codes):
         residual_thresholds(params, codes), params.noise_rms_v, jitter)
 
 
-def train(params, folder, boost):
+def train(params, folder, name):
+    """Bring-up of the logic in the mode of channel `name`, from reset, on the model's link."""
     # cocotb imports the bench's tests from inside Icarus, in the run folder
     os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-    return logicbench.train(params, folder, registers={"boost": boost, "lock_k": LOCK_K},
-                            max_cycles=TRAIN_CYCLES)
+    registers = dict(logicbench.mode_registers(name), lock_k=LOCK_K)
+    return logicbench.train(params, folder, registers=registers, max_cycles=TRAIN_CYCLES)
 
 
 def cpu_seconds():
@@ -94,8 +95,11 @@ def run(corner):
         params, info = blocks.link_params(name, measured, source)
         params.save(corner.dir / f"link_{name}.json")
         links[name] = (params, info)
+        figures[f"{name}_mode"] = logicbench.MODES[logicbench.channel_mode(name)]
         figures[f"{name}_boost"] = info["boost"]
+        figures[f"{name}_best_boost"] = info["best_boost"]
         figures[f"{name}_excursion_mv"] = 1e3 * info["excursion_v"]
+        figures[f"{name}_excursion_share"] = info["excursion_v"] / measured.linear_v
         figures[f"{name}_main_mv"] = 1e3 * info["main_v"]
         figures[f"{name}_model_eye_mv"] = 1e3 * info["eye_v"]
         figures[f"{name}_margin"] = lane_margin(params, model_codes(params, info))
@@ -103,6 +107,7 @@ def run(corner):
         if name != "cable25":
             figures[f"{name}_deck_sample_ps"] = 1e12 * blocks.deck_sampling_instant(name, info["sample_s"])
     figures["summer_linear_mv"] = 1e3 * measured.linear_v
+    figures["thr_full_scale_mv"] = 1e3 * measured.thr_v[127]
     figures["lock_k"] = LOCK_K / 256
 
     results = {}
@@ -110,9 +115,12 @@ def run(corner):
         params, info = links[name]
         folder = corner.dir / f"train_{name}"
         shutil.rmtree(folder, ignore_errors=True)
-        results[name] = train(params, folder, info["boost"])
+        results[name] = train(params, folder, name)
         result = results[name]
         (corner.dir / f"train_{name}.json").write_text(json.dumps(result, indent=1) + "\n")
+        if result["codes"]["boost"] != info["boost"] or result["mode"] != logicbench.channel_mode(name):
+            raise RuntimeError(f"the {name} trained at boost {result['codes']['boost']} in the "
+                               f"{result['mode']}-channel mode, not at its mode's code {info['boost']}")
         for code, value in result["codes"].items():
             figures[f"{name}_{code}_code"] = value
         figures[f"{name}_locked"] = int(bool(result["locked"]))

@@ -1,15 +1,22 @@
-// Sign-sign LMS for tap 1, tap 2, both offsets and the error slicer's threshold.
+// Sign-sign LMS for tap 1, tap 2, both offsets and the error slicer's threshold, with a bank of
+// these codes for each channel mode.
 // A bit takes part only when its data decision equals the sign of the threshold, so the error
 // bit gives the sign of (s - d * thr). Taps follow the error sign times the earlier decisions,
 // each offset follows minus the error sign of its phase, and thr follows the error sign times
 // the decision. The codes count as settled when none has moved more than one LSB from where it
-// stood at the start of 1024 updates, and none is held at either end of its range.
+// stood at the start of 1024 updates, and none is held at either end of its range. A retrain
+// saves the codes of a locked lane into the leaving mode's bank and loads the arriving mode's
+// bank if it holds trained codes, else the codes of the calibration.
 module rx_lms (
   input  logic        clk,
   input  logic        rst_ni,
   input  logic        load_i,
   input  logic [1:0][5:0] load_ofs_i,
   input  logic [6:0]  load_thr_i,
+  input  logic        mode_i,
+  input  logic        retrain_i,
+  input  logic        save_i,
+  input  logic        clear_i,
   input  logic        enable_i,
   input  logic        thr_neg_i,
   input  logic [15:0] word_data_i,
@@ -28,7 +35,8 @@ module rx_lms (
   output logic [1:0][5:0] ofs_o,
   output logic [6:0]  thr_o,
   output logic [4:0]  saturated_o,
-  output logic        settled_o
+  output logic        settled_o,
+  output logic [1:0]  trained_o
 );
 
   localparam logic [5:0] MinSigned = 6'h21;
@@ -68,17 +76,50 @@ module rx_lms (
     end
   end
 
+  // one bank for each mode
+  logic [1:0][5:0]      bank_tap1_q, bank_tap2_q;
+  logic [1:0][1:0][5:0] bank_ofs_q;
+  logic [1:0][6:0]      bank_thr_q;
+  logic                 restore;
+  logic [5:0]           start_tap1, start_tap2;
+  logic [1:0][5:0]      start_ofs;
+  logic [6:0]           start_thr;
+
+  assign restore    = trained_o[mode_i];
+  assign start_tap1 = restore ? bank_tap1_q[mode_i] : 6'd0;
+  assign start_tap2 = restore ? bank_tap2_q[mode_i] : 6'd0;
+  assign start_ofs  = restore ? bank_ofs_q[mode_i] : load_ofs_i;
+  assign start_thr  = restore ? bank_thr_q[mode_i] : load_thr_i;
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bank_tap1_q <= '0;
+      bank_tap2_q <= '0;
+      bank_ofs_q  <= '0;
+      bank_thr_q  <= '0;
+      trained_o   <= '0;
+    end else if (clear_i) begin
+      trained_o <= '0;
+    end else if (retrain_i && save_i) begin
+      bank_tap1_q[!mode_i] <= tap1_o;
+      bank_tap2_q[!mode_i] <= tap2_o;
+      bank_ofs_q[!mode_i]  <= ofs_o;
+      bank_thr_q[!mode_i]  <= thr_o;
+      trained_o[!mode_i]   <= 1'b1;
+    end
+  end
+
   // codes, held at their override value while it is set
-  assign load = {5{load_i}} | override_i;
+  assign load = {5{load_i || retrain_i}} | override_i;
 
   rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_tap1 (
-    .clk, .rst_ni, .load_i(load[0]), .load_code_i(override_i[0] ? override_tap1_i : 6'd0),
+    .clk, .rst_ni, .load_i(load[0]), .load_code_i(override_i[0] ? override_tap1_i : start_tap1),
     .enable_i, .gradient_i(gradient_tap1), .step_i(step_tap_i),
     .code_o(tap1_o), .saturated_o(saturated_o[0])
   );
 
   rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_tap2 (
-    .clk, .rst_ni, .load_i(load[1]), .load_code_i(override_i[1] ? override_tap2_i : 6'd0),
+    .clk, .rst_ni, .load_i(load[1]), .load_code_i(override_i[1] ? override_tap2_i : start_tap2),
     .enable_i, .gradient_i(gradient_tap2), .step_i(step_tap_i),
     .code_o(tap2_o), .saturated_o(saturated_o[1])
   );
@@ -86,14 +127,14 @@ module rx_lms (
   for (genvar p = 0; p < 2; p++) begin : g_offset
     rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_ofs (
       .clk, .rst_ni, .load_i(load[2 + p]),
-      .load_code_i(override_i[2 + p] ? override_ofs_i[p] : load_ofs_i[p]),
+      .load_code_i(override_i[2 + p] ? override_ofs_i[p] : start_ofs[p]),
       .enable_i, .gradient_i(gradient_ofs[p]), .step_i(step_ofs_i),
       .code_o(ofs_o[p]), .saturated_o(saturated_o[2 + p])
     );
   end
 
   rx_lms_code #(.Width(7), .MinCode(7'd0), .MaxCode(7'd127)) u_thr (
-    .clk, .rst_ni, .load_i(load[4]), .load_code_i(override_i[4] ? override_thr_i : load_thr_i),
+    .clk, .rst_ni, .load_i(load[4]), .load_code_i(override_i[4] ? override_thr_i : start_thr),
     .enable_i, .gradient_i(gradient_thr), .step_i(step_thr_i),
     .code_o(thr_o), .saturated_o(saturated_o[4])
   );
@@ -125,7 +166,7 @@ module rx_lms (
       thr_ref_q  <= '0;
       updates_q  <= '0;
       settled_o  <= 1'b0;
-    end else if (load_i || window_restart_i || moved || saturated_o != '0) begin
+    end else if (load_i || retrain_i || window_restart_i || moved || saturated_o != '0) begin
       tap1_ref_q <= tap1_o;
       tap2_ref_q <= tap2_o;
       ofs_ref_q  <= ofs_o;

@@ -1,6 +1,8 @@
 // Receiver lane logic: 1:2 stage, word clock, bring-up sequencer, calibrations, SS-LMS, PRBS7
 // checker and registers. Codes run in two's complement inside and leave as sign and magnitude,
-// each through its own output register, with any register override taking precedence.
+// each through its own output register, with any register override taking precedence. The
+// channel mode selects the CTLE code and the bank of adapted codes, and a mode switch after the
+// calibrations changes every code on one word clock edge and adapts again.
 module rx_logic (
   input  logic        ck160,
   input  logic        rst_n,
@@ -63,7 +65,9 @@ module rx_logic (
 
   // registers
   logic        hold, restart, clear_errors;
-  logic [2:0]  boost_setting;
+  logic        mode, mode_switch;
+  logic [2:0]  ctle_short, ctle_long;
+  logic [1:0]  trained;
   logic [7:0]  override;
   logic [4:0]  override_trim, override_dtrim0, override_dtrim1;
   logic [5:0]  override_tap1, override_tap2, override_ofs0, override_ofs1;
@@ -81,11 +85,12 @@ module rx_logic (
     .reg_addr_i(reg_addr), .reg_write_i(reg_write), .reg_wdata_i(reg_wdata),
     .reg_rdata_o(reg_rdata),
     .locked_i(locked), .timeout_i(timeout), .cal_fail_i(cal_fail), .state_i(state),
-    .saturated_i(saturated), .trim_i(trim), .tap1_i(tap1), .tap2_i(tap2), .ofs0_i(ofs0),
-    .ofs1_i(ofs1), .dtrim0_i(dtrim0), .dtrim1_i(dtrim1), .thr_i(thr), .thr_neg_i(thr_neg),
+    .saturated_i(saturated), .trained_i(trained), .trim_i(trim), .tap1_i(tap1), .tap2_i(tap2),
+    .ofs0_i(ofs0), .ofs1_i(ofs1), .dtrim0_i(dtrim0), .dtrim1_i(dtrim1), .thr_i(thr), .thr_neg_i(thr_neg),
     .squelch_i(squelch), .error_count_i(error_count), .direct_code_i(direct_code),
     .swapped_code_i(swapped_code),
-    .hold_o(hold), .restart_o(restart), .clear_errors_o(clear_errors), .boost_o(boost_setting),
+    .hold_o(hold), .restart_o(restart), .clear_errors_o(clear_errors), .mode_o(mode),
+    .mode_switch_o(mode_switch), .ctle_short_o(ctle_short), .ctle_long_o(ctle_long),
     .override_o(override), .override_trim_o(override_trim), .override_tap1_o(override_tap1),
     .override_tap2_o(override_tap2), .override_ofs0_o(override_ofs0),
     .override_ofs1_o(override_ofs1), .override_dtrim0_o(override_dtrim0),
@@ -97,17 +102,20 @@ module rx_logic (
   // sequencer
   logic term_start, term_active, term_done, slicer_start, slicer_done, settled;
   logic lms_load, lms_enable, window_restart, squelch_next, thr_neg_next, thr_scaled;
-  logic boost_apply, locked_next, timeout_next, prbs_error;
+  logic locked_next, timeout_next, prbs_error, retrain;
+
+  // a mode switch during the calibrations only changes the mode that the CTLE state applies
+  assign retrain = mode_switch && !squelch_next;
 
   rx_sequencer u_sequencer (
-    .clk(ck80), .rst_ni(rst80_n), .hold_i(hold), .restart_i(restart),
+    .clk(ck80), .rst_ni(rst80_n), .hold_i(hold), .restart_i(restart), .retrain_i(retrain),
     .timeout_us_i(timeout_us), .term_done_i(term_done), .slicer_done_i(slicer_done),
     .settled_i(settled), .word_data_i(word_data), .word_err_i(word_err),
     .prbs_error_i(prbs_error), .state_o(state), .term_start_o(term_start),
     .term_active_o(term_active),
     .slicer_start_o(slicer_start), .lms_load_o(lms_load), .lms_enable_o(lms_enable),
     .window_restart_o(window_restart), .squelch_o(squelch_next), .thr_neg_o(thr_neg_next),
-    .thr_scaled_o(thr_scaled), .boost_apply_o(boost_apply), .locked_o(locked_next),
+    .thr_scaled_o(thr_scaled), .locked_o(locked_next),
     .timeout_o(timeout_next)
   );
 
@@ -136,10 +144,15 @@ module rx_logic (
   logic [5:0]      lms_tap1, lms_tap2;
   logic [1:0][5:0] lms_ofs;
   logic [6:0]      lms_thr;
+  logic            bank_save;
+
+  // only codes that the loop found itself and the lock check passed go into a bank
+  assign bank_save = locked_next && !override[7] && override[4:1] == '0;
 
   rx_lms u_lms (
     .clk(ck80), .rst_ni(rst80_n), .load_i(lms_load), .load_ofs_i(slicer_ofs),
-    .load_thr_i(ThrStart), .enable_i(lms_enable), .thr_neg_i(thr_neg_next),
+    .load_thr_i(ThrStart), .mode_i(mode), .retrain_i(retrain), .save_i(bank_save),
+    .clear_i(hold || restart), .enable_i(lms_enable), .thr_neg_i(thr_neg_next),
     .word_data_i(word_data), .word_err_i(word_err), .step_tap_i(step_tap),
     .step_ofs_i(step_ofs), .step_thr_i(step_thr),
     .override_i({override[7], override[4:1]}),
@@ -148,7 +161,7 @@ module rx_logic (
     .override_ofs_i({to_twos_complement6(override_ofs1), to_twos_complement6(override_ofs0)}),
     .override_thr_i(override_thr), .window_restart_i(window_restart),
     .tap1_o(lms_tap1), .tap2_o(lms_tap2), .ofs_o(lms_ofs), .thr_o(lms_thr),
-    .saturated_o(saturated), .settled_o(settled)
+    .saturated_o(saturated), .settled_o(settled), .trained_o(trained)
   );
 
   rx_prbs_check u_prbs (
@@ -175,6 +188,20 @@ module rx_logic (
     end
   end
 
+  // CTLE code of the mode, taken on the edge where the adapted codes load, so that both reach the
+  // pins together
+  logic [2:0] ctle_applied_q;
+
+  always_ff @(posedge ck80 or negedge rst80_n) begin
+    if (!rst80_n) begin
+      ctle_applied_q <= '0;
+    end else if (calibrating) begin
+      ctle_applied_q <= '0;
+    end else if (lms_load || retrain) begin
+      ctle_applied_q <= mode ? ctle_long : ctle_short;
+    end
+  end
+
   // output registers
   always_ff @(posedge ck80 or negedge rst80_n) begin
     if (!rst80_n) begin
@@ -198,7 +225,7 @@ module rx_logic (
       cal_fail <= 1'b0;
     end else begin
       trim     <= override[0] ? override_trim : term_trim;
-      boost    <= boost_apply ? boost_setting : 3'd0;
+      boost    <= ctle_applied_q;
       tap1     <= override[1] ? override_tap1 : to_sign_magnitude6(lms_tap1);
       tap2     <= override[2] ? override_tap2 : to_sign_magnitude6(lms_tap2);
       ofs0     <= override[3] ? override_ofs0

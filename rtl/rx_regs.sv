@@ -1,6 +1,7 @@
 // Register block on the word clock.
 // A write takes effect on the word clock edge that samples reg_write. Read data is registered, so
-// it appears one word clock after the address. Writing a code register sets that code's override.
+// it appears one word clock after the address. Writing a code register sets that code's override,
+// and writing MODE with the other mode raises mode_switch for one word clock.
 module rx_regs (
   input  logic        clk,
   input  logic        rst_ni,
@@ -15,6 +16,7 @@ module rx_regs (
   input  logic        cal_fail_i,
   input  logic [2:0]  state_i,
   input  logic [4:0]  saturated_i,
+  input  logic [1:0]  trained_i,
   input  logic [4:0]  trim_i,
   input  logic [5:0]  tap1_i,
   input  logic [5:0]  tap2_i,
@@ -33,7 +35,10 @@ module rx_regs (
   output logic        hold_o,
   output logic        restart_o,
   output logic        clear_errors_o,
-  output logic [2:0]  boost_o,
+  output logic        mode_o,
+  output logic        mode_switch_o,
+  output logic [2:0]  ctle_short_o,
+  output logic [2:0]  ctle_long_o,
   output logic [7:0]  override_o,
   output logic [4:0]  override_trim_o,
   output logic [5:0]  override_tap1_o,
@@ -53,7 +58,7 @@ module rx_regs (
   // addresses
   localparam logic [4:0] AddrControl   = 5'h00;
   localparam logic [4:0] AddrStatus    = 5'h01;
-  localparam logic [4:0] AddrBoost     = 5'h02;
+  localparam logic [4:0] AddrCtle      = 5'h02;
   localparam logic [4:0] AddrOverride  = 5'h03;
   localparam logic [4:0] AddrTrim      = 5'h04;
   localparam logic [4:0] AddrTap1      = 5'h05;
@@ -68,13 +73,17 @@ module rx_regs (
   localparam logic [4:0] AddrStep      = 5'h0e;
   localparam logic [4:0] AddrErrors    = 5'h0f;
   localparam logic [4:0] AddrTermCodes = 5'h10;
+  localparam logic [4:0] AddrMode      = 5'h11;
 
-  // reset values
-  localparam logic [15:0] TimeoutReset = 16'd200;
-  localparam logic [7:0]  LockKReset   = 8'd200;
-  localparam logic [3:0]  StepTapReset = 4'd7;
-  localparam logic [3:0]  StepOfsReset = 4'd7;
-  localparam logic [3:0]  StepThrReset = 4'd6;
+  // reset values, with the CTLE codes chosen on the model for the 4 dB flex and the 15 dB cable
+  localparam logic        ModeReset      = 1'b0;
+  localparam logic [2:0]  CtleShortReset = 3'd2;
+  localparam logic [2:0]  CtleLongReset  = 3'd7;
+  localparam logic [15:0] TimeoutReset   = 16'd200;
+  localparam logic [7:0]  LockKReset     = 8'd200;
+  localparam logic [3:0]  StepTapReset   = 4'd7;
+  localparam logic [3:0]  StepOfsReset   = 4'd7;
+  localparam logic [3:0]  StepThrReset   = 4'd6;
 
   logic write;
   assign write = reg_write_i;
@@ -84,7 +93,10 @@ module rx_regs (
       hold_o            <= 1'b0;
       restart_o         <= 1'b0;
       clear_errors_o    <= 1'b0;
-      boost_o           <= '0;
+      mode_o            <= ModeReset;
+      mode_switch_o     <= 1'b0;
+      ctle_short_o      <= CtleShortReset;
+      ctle_long_o       <= CtleLongReset;
       override_o        <= '0;
       override_trim_o   <= '0;
       override_tap1_o   <= '0;
@@ -102,13 +114,21 @@ module rx_regs (
     end else begin
       restart_o      <= 1'b0;
       clear_errors_o <= 1'b0;
+      mode_switch_o  <= 1'b0;
       if (write) begin
         case (reg_addr_i)
           AddrControl: begin
             hold_o    <= reg_wdata_i[0];
             restart_o <= reg_wdata_i[1];
           end
-          AddrBoost:    boost_o <= reg_wdata_i[2:0];
+          AddrCtle: begin
+            ctle_short_o <= reg_wdata_i[2:0];
+            ctle_long_o  <= reg_wdata_i[6:4];
+          end
+          AddrMode: begin
+            mode_o        <= reg_wdata_i[0];
+            mode_switch_o <= reg_wdata_i[0] != mode_o;
+          end
           AddrOverride: override_o <= reg_wdata_i[7:0];
           AddrTrim: begin
             override_trim_o <= reg_wdata_i[4:0];
@@ -162,8 +182,9 @@ module rx_regs (
   always_comb begin
     case (reg_addr_i)
       AddrControl:   rdata = {15'd0, hold_o};
-      AddrStatus:    rdata = {5'd0, saturated_i, state_i, cal_fail_i, timeout_i, locked_i};
-      AddrBoost:     rdata = {13'd0, boost_o};
+      AddrStatus:    rdata = {2'd0, trained_i, mode_o, saturated_i, state_i, cal_fail_i, timeout_i,
+                              locked_i};
+      AddrCtle:      rdata = {9'd0, ctle_long_o, 1'b0, ctle_short_o};
       AddrOverride:  rdata = {8'd0, override_o};
       AddrTrim:      rdata = {11'd0, trim_i};
       AddrTap1:      rdata = {10'd0, tap1_i};
@@ -178,6 +199,7 @@ module rx_regs (
       AddrStep:      rdata = {4'd0, step_thr_o, step_ofs_o, step_tap_o};
       AddrErrors:    rdata = error_count_i;
       AddrTermCodes: rdata = {6'd0, swapped_code_i, direct_code_i};
+      AddrMode:      rdata = {15'd0, mode_o};
       default:       rdata = '0;
     endcase
   end

@@ -2,8 +2,9 @@
 // After reset it waits for the bias, runs the termination and slicer calibrations, applies the
 // CTLE code and adapts until the codes settle. The lock check then freezes adaptation, sets thr
 // to k times its adapted value and requires 1024 words with no decision inside that threshold
-// and no PRBS error; a failed check resumes adaptation. The time-out counts from the start of
-// bring-up and is sticky.
+// and no PRBS error; a failed check resumes adaptation. A mode switch after the calibrations
+// goes back to the CTLE wait and adapts again. The time-out counts from the start of bring-up
+// or the last mode switch and is sticky.
 module rx_sequencer #(
   parameter int unsigned BiasWords = 160,
   parameter int unsigned CtleWords = 64,
@@ -14,6 +15,7 @@ module rx_sequencer #(
   input  logic        rst_ni,
   input  logic        hold_i,
   input  logic        restart_i,
+  input  logic        retrain_i,
   input  logic [15:0] timeout_us_i,
   input  logic        term_done_i,
   input  logic        slicer_done_i,
@@ -31,7 +33,6 @@ module rx_sequencer #(
   output logic        squelch_o,
   output logic        thr_neg_o,
   output logic        thr_scaled_o,
-  output logic        boost_apply_o,
   output logic        locked_o,
   output logic        timeout_o
 );
@@ -81,15 +82,17 @@ module rx_sequencer #(
       lms_load_o       <= 1'b0;
       window_restart_o <= 1'b0;
       check_words_q    <= '0;
-      boost_apply_o    <= 1'b0;
     end else begin
       term_start_o     <= 1'b0;
       slicer_start_o   <= 1'b0;
       lms_load_o       <= 1'b0;
       window_restart_o <= 1'b0;
       if (start) begin
-        state_q       <= Reset;
-        boost_apply_o <= 1'b0;
+        state_q <= Reset;
+      end else if (retrain_i) begin
+        // the codes of the new mode load on this edge
+        state_q <= Ctle;
+        timer_q <= '0;
       end else begin
         case (state_q)
           Reset: begin
@@ -114,10 +117,9 @@ module rx_sequencer #(
 
           SlicerCal: begin
             if (slicer_done_i) begin
-              state_q       <= Ctle;
-              timer_q       <= '0;
-              lms_load_o    <= 1'b1;
-              boost_apply_o <= 1'b1;
+              state_q    <= Ctle;
+              timer_q    <= '0;
+              lms_load_o <= 1'b1;
             end
           end
 
@@ -183,13 +185,13 @@ module rx_sequencer #(
     end
   end
 
-  // time-out from the start of bring-up
+  // time-out from the start of bring-up or the last mode switch
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
       prescale_q   <= '0;
       elapsed_us_q <= '0;
       timeout_o    <= 1'b0;
-    end else if (start) begin
+    end else if (start || retrain_i) begin
       prescale_q   <= '0;
       elapsed_us_q <= '0;
       timeout_o    <= 1'b0;

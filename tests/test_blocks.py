@@ -247,3 +247,44 @@ def test_ramp_deck_spans_the_summer_range(tmp_path):
     ramp = next(line for line in lines if line.startswith("vramp"))
     assert " 0.04 " in ramp and " -0.04 " in ramp
     assert end - top == pytest.approx(38 * lane.UI)
+
+
+def flat_blocks(noise_codes, gains=None):
+    """Blocks whose CTLE code b gives a flat response of gain 0.1 (b + 1), linear DAC tables."""
+    f = np.logspace(6, 10, 41)
+    gains = gains or [0.1 * (b + 1) for b in range(8)]
+    steps = [0.005 * m for m in range(32)]
+    return blocks.Blocks(
+        corner="tt", vcm=0.6, ctle_cm_v=0.85, summer_cm_v=0.85, dc_gain=0.8,
+        responses=[(f, np.full(f.size, gain, dtype=complex)) for gain in gains],
+        noise_rms_v=[1e-3 if b in noise_codes else float("nan") for b in range(8)],
+        summer_offset_v=[0.0, 0.0], squelch_offset_v=[0.0, 0.0],
+        ofs_v=[[0.001 * m for m in range(32)] + [-0.001 * m for m in range(32)]] * 2,
+        thr_v=[0.0025 * m for m in range(128)],
+        dtrim_v=[[0.002 * m for m in range(16)] + [-0.002 * m for m in range(16)]] * 2,
+        tap1_v=steps + [-v for v in steps], tap2_v=steps + [-v for v in steps], linear_v=10.0,
+        data_slicer_offset_v=[0.0, 0.0], error_slicer_offset_v=[0.0, 0.0])
+
+
+def test_mode_codes_of_the_channels():
+    assert blocks.mode_boost("flex") == 2
+    assert blocks.mode_boost("cable") == 7
+    assert blocks.mode_boost("cable25") == 7
+    with pytest.raises(ValueError):
+        blocks.mode_boost("pinned")
+
+
+def test_link_params_take_the_mode_code_not_the_best_one():
+    flex, info = blocks.link_params("flex", flat_blocks((2,)))
+    # the widest eye is at the highest gain, code 7, but the short-channel mode applies 2
+    assert info["best_boost"] == 7
+    assert info["boost"] == flex.boost == 2
+    assert info["excursion_v"] == pytest.approx(info["excursions_v"][2])
+    # the cursors are those of code 2's gain, 0.3, not 0.8
+    _, unit = blocks.link_params("flex", flat_blocks((2,), [1.0] * 8))
+    assert info["main_v"] == pytest.approx(0.3 * unit["main_v"], rel=1e-6)
+    cable, _ = blocks.link_params("cable", flat_blocks((7,)))
+    assert cable.boost == 7
+    # no noise at the mode's code is refused
+    with pytest.raises(ValueError, match="no noise"):
+        blocks.link_params("flex", flat_blocks((7,)))

@@ -63,14 +63,31 @@ def test_status_fields():
     status = 1 | 0 << 1 | 1 << 2 | 5 << 3 | 0b10001 << 6
     fields = bench.status_fields(status)
     assert fields == {"locked": True, "timeout": False, "cal_fail": True, "state": "adapt",
-                      "saturated": ["tap1", "thr"]}
+                      "saturated": ["tap1", "thr"], "mode": "short", "trained": []}
     assert bench.status_fields(2 | 7 << 3)["state"] == "locked"
     assert bench.status_fields(2)["timeout"]
+    # mode in bit 11, the short-channel bank in bit 12 and the long-channel one in bit 13
+    assert bench.status_fields(1 << 11)["mode"] == "long"
+    assert bench.status_fields(1 << 12)["trained"] == ["short"]
+    assert bench.status_fields(1 << 13)["trained"] == ["long"]
+    assert bench.status_fields(3 << 12)["trained"] == ["short", "long"]
+
+
+def test_channel_modes_and_their_reset_codes():
+    assert bench.mode_registers("flex") == {"mode": 0}
+    assert bench.mode_registers("cable") == {"mode": 1}
+    assert bench.mode_registers("cable25") == {"mode": 1}
+    # CTLE holds the short-channel code in [2:0] and the long-channel code in [6:4]
+    assert bench.RESET_VALUES["ctle"] == 0x72
+    assert bench.RESET_VALUES["mode"] == 0
+    with pytest.raises(ValueError):
+        bench.channel_mode("pinned")
 
 
 def result(**changes):
     base = {"locked": True, "lock_time_us": 40.0, "timeout": False, "cal_fail": False,
-            "codes": {"trim": 17}, "saturated": [], "errors": 0}
+            "codes": {"trim": 17}, "saturated": [], "errors": 0, "mode": "long",
+            "lock_boost": 7, "link_boost": 7}
     base.update(changes)
     return base
 
@@ -90,6 +107,98 @@ def test_judge_each_kind_in_both_outcomes():
     assert bench.judge("times_out", result(locked=False, lock_time_us=None))
     assert bench.judge("thr_pinned", dict(timed_out, saturated=["thr"])) == []
     assert bench.judge("thr_pinned", timed_out)
+
+
+def test_judge_wants_the_code_of_the_mode_at_lock():
+    short = result(mode="short", lock_boost=2, link_boost=2)
+    assert bench.judge("locks", short) == []
+    # the long-channel code in the short-channel mode, and the reverse
+    assert bench.judge("locks", result(mode="short", lock_boost=7, link_boost=2))
+    assert bench.judge("locks", result(mode="long", lock_boost=2, link_boost=7))
+    # a link made at another code than the mode applies
+    assert bench.judge("locks", result(mode="short", lock_boost=2, link_boost=3))
+
+
+CODES = {"trim": 17, "boost": 2, "tap1": 34, "tap2": 1, "ofs0": 33, "ofs1": 0, "dtrim0": 1,
+         "dtrim1": 1, "thr": 57, "thr_neg": 0, "squelch": 0}
+
+
+def mode_step(channel, mode, lock_us=30.0, trained=(), **changes):
+    code = bench.CTLE_CODES["long" if mode else "short"]
+    step = {"channel": channel, "mode": mode, "lock_us": lock_us, "timeout_us": None,
+            "lock_boost": code, "link_boost": code, "ctle_codes": dict(CODES, boost=code),
+            "changes": [[100, "boost"], [100, "tap1"]], "lock_codes": dict(CODES, boost=code),
+            "kept_lock": True, "errors": 0,
+            "status": {"locked": True, "timeout": False, "cal_fail": False, "state": "locked",
+                       "saturated": [], "mode": "long" if mode else "short",
+                       "trained": list(trained)}}
+    step.update(changes)
+    return step
+
+
+def mode_run(changes=None):
+    # the flex locks from reset, the cable after a switch, the flex again from its bank
+    # (thr 74 adapted shows as 57 in lock at K = 200), and the 25 dB cable times out
+    steps = [mode_step("flex", 0, 60.0, changes=None),
+             mode_step("cable", 1, 45.0, ["short"]),
+             mode_step("flex", 0, 27.0, ["short", "long"], ctle_codes=dict(CODES, thr=74)),
+             mode_step("cable25", 1, None, ["short", "long"], timeout_us=40.05, lock_codes=None,
+                       kept_lock=None, errors=None)]
+    steps[3]["status"].update(locked=False, timeout=True, state="adapt")
+    for (index, key), value in (changes or {}).items():
+        steps[index][key] = value
+    return {"steps": steps}
+
+
+def test_judge_modes_passes_a_good_run_and_names_each_miss():
+    assert bench.judge_modes(mode_run()) == {"mode_switch": [], "mode_switch_back": [],
+                                             "mode_timeout": []}
+    missed = {
+        (1, "lock_us"): None,                                   # the cable never relocked
+        (1, "lock_boost"): 2,                                   # the short-channel code kept
+        (1, "kept_lock"): False,                                # the same mode dropped lock
+        (2, "ctle_codes"): dict(CODES, tap1=35, thr=74),        # another tap 1 loaded
+        (2, "lock_us"): 61.0,                                   # no faster than from reset
+        (2, "changes"): [[100, "boost"], [102, "tap1"]],        # codes on two edges
+        (3, "timeout_us"): 0.1,                                 # the time-out not restarted
+        (3, "lock_us"): 20.0,                                   # the 25 dB cable locked
+    }
+    case = {1: "mode_switch", 2: "mode_switch_back", 3: "mode_timeout"}
+    for (index, key), value in missed.items():
+        verdicts = bench.judge_modes(mode_run({(index, key): value}))
+        assert verdicts[case[index]], (index, key)
+        assert not any(v for name, v in verdicts.items() if name != case[index]), (index, key)
+    with pytest.raises(ValueError):
+        bench.judge_modes({"steps": mode_run()["steps"][:3]})
+
+
+def test_judge_modes_after_a_step_that_never_locked():
+    # the cable never relocks, so the test stopped there and the later cases never ran
+    steps = mode_run({(1, "lock_us"): None})["steps"][:2]
+    verdicts = bench.judge_modes({"steps": steps})
+    assert all(verdicts[name] for name in ("mode_switch", "mode_switch_back", "mode_timeout"))
+    assert "not run" in verdicts["mode_timeout"][0]
+    # the flex never locks from reset
+    verdicts = bench.judge_modes({"steps": mode_run({(0, "lock_us"): None})["steps"][:1]})
+    assert all(verdicts.values())
+    assert set(bench.modes_summary({"steps": steps})) == set(verdicts)
+
+
+def test_restored_scales_thr_as_the_lock_check_shows_it():
+    # 74 * 200 / 256 = 57.8, shown as 57; 75 would show as 58
+    assert bench.restored(CODES, dict(CODES, thr=74), 200) == []
+    assert bench.restored(CODES, dict(CODES, thr=75), 200)
+    assert bench.restored(CODES, dict(CODES, ofs1=32, thr=74), 200)
+    assert bench.restored(None, CODES, 200)
+
+
+def test_switch_edges_in_both_orders():
+    assert bench.switch_edges([[7, "boost"], [7, "thr"]]) == []
+    assert bench.switch_edges([[7, "boost"], [9, "thr"]])
+    assert bench.switch_edges([[9, "thr"], [7, "boost"]])
+    assert bench.switch_edges([[7, "thr"], [7, "thr"]])
+    assert bench.switch_edges([[7, "boost"], [7, "trim"]])
+    assert bench.switch_edges(None)
 
 
 def test_bringup_config_refuses_unknown_register(tmp_path):

@@ -27,3 +27,13 @@ Flex main cursor beyond the threshold DAC
 A flex case with a 330 mV main cursor would pin thr at 127 (317.5 mV), which blocks lock by
 design. The flex case file therefore takes 290 mV, the flex at its own CTLE code, which keeps its
 main cursor inside the DAC. The 400 mV case (thr_pinned) keeps the pinned behaviour under test.
+
+The flex case file at another CTLE code
+---------------------------------------
+
+The flex case (``tests/cases/model_tt_flex.json``) still held the cursors of CTLE code 0, from
+a model bench run on an earlier CTLE, while the model bench took code 3 for the flex at tt. The
+bit-level lane ignores the boost that the logic drives, so flex_locks passed on a link that the
+lane would never see. A case that locks now also wants the mode's CTLE code at lock and a link
+made at that same code. The first run with the modes missed flex_locks for that reason alone,
+and the case files were renewed from the model bench at tt with the flex at code 2.

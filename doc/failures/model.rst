@@ -79,3 +79,13 @@ holds a fixed DC gain and boost adds only high-frequency gain, with code 0 flat,
 chain's gain at boost 7 is 1.47 times lower. The model then gives the flex code 0 or 1, its
 worst-case output fits the summer's linear range and thr settles at codes 57 to 69, and
 adapt_flex is met at every corner (model bench, schematic, ``doc/model.rst``).
+
+The flex's code for each corner left no headroom
+------------------------------------------------
+
+The model took for each channel the CTLE code with the widest eye whose worst-case output fits
+the summer's linear range. For the flex that was code 3 at tt and ss_hot and code 2 at
+ff_cold, and at tt code 3 used 0.99 of the range (285 against 287 mV). A code that changes with
+the corner cannot be set on a chip, and one at the edge of the range leaves nothing for a
+corner or common mode between those measured. The flex now runs in the short-channel mode at
+code 2 at every corner, 0.79 to 0.86 of the range (model bench, ``doc/model.rst``).
