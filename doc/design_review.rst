@@ -63,9 +63,10 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - blocks timeout_25db
      - Lock needs margin: the threshold is pulled to a fraction k of its value and no decision
        may fall inside it.
-     - ``timeout_25db`` at every corner (model bench): K = 200/256 sits between the 15 dB
-       cable's margin and the 25 dB cable's at every corner, and the logic bench's
-       ``cable25_times_out`` case.
+     - ``timeout_25db`` at every corner (model bench): K = 172/256 sits near the middle
+       between the 15 dB cable's margin and the 25 dB cable's at every corner; the logic
+       bench's ``cable25_times_out`` case; the lane benches' ``lane_cable_locked`` and
+       ``lane_flex_locked`` rows.
    * - R7
      - A complementary pair in strong inversion has no headroom near 0.6 V at ss, -40 C,
        1.14 V, so neither pair conducts there.

@@ -161,17 +161,19 @@ For example, on the 15 dB cable case file the loop settles at tap1 20 and tap2 8
 Lock check
 ----------
 
-The codes count as settled when none has moved more than one LSB from its value at the start of
-a window of 1024 updates and none is at either end of its range. Any move beyond that, or a
-saturated code, starts a new window. The sequencer then freezes the loop and sets thr to
+The codes count as settled when none has moved more than one LSB from its reference over a
+window of 1024 updates and none is at either end of its range. A window starts with each code
+as its reference. A code that moves two LSBs from its reference starts a new window with its
+reference one LSB back, midway, so a thr that dithers over 46, 47 and 48 settles on 47, while a
+code that drifts keeps restarting. A saturated code starts a new window too. The sequencer then freezes the loop and sets thr to
 :math:`\lfloor \mathrm{thr} \cdot K / 256 \rfloor`, with K from LOCK_K, while thr_neg keeps
 alternating. Over the next 1024 counted words no counted bit may have its error decision differ
 from its data decision (a decision inside the scaled threshold) and the PRBS checker may flag no
 word. The first violation sends the sequencer back to adaptation with thr at its adapted value
 and a new window. Lock therefore needs an eye open by at least K/256 of the main cursor at every
 pattern PRBS7 holds, and a channel with too little margin never locks and times out. The reset
-value of K (200, 0.781) is the one the model bench chooses, between the margins of the 15 dB
-cable and the 25 dB cable at every corner (``doc/model.rst``).
+value of K (172, 0.672) is the one the model bench chooses, near the middle between the
+margins of the 15 dB cable and the 25 dB cable at every corner (``doc/model.rst``).
 
 Channel modes
 -------------
@@ -262,7 +264,7 @@ Address  Register    Bits      Reset  Meaning
 0x0b     THR         [6:0]     0      error slicer threshold
 0x0b     THR         [8:7]     0, 1   thr_neg and squelch (read only)
 0x0c     TIMEOUT     [15:0]    200    time-out in microseconds from the start of bring-up
-0x0d     LOCK_K      [7:0]     200    lock check threshold as a fraction K/256 of thr
+0x0d     LOCK_K      [7:0]     172    lock check threshold as a fraction K/256 of thr
 0x0e     STEP        [3:0]     7      log2 of the tap accumulators' length
 0x0e     STEP        [7:4]     7      log2 of the offset accumulators' length
 0x0e     STEP        [11:8]    6      log2 of the threshold accumulator's length
@@ -324,6 +326,8 @@ registers            cable               reset values (MODE, CTLE and STATUS inc
 cable_locks          cable               lock, no time-out, cal_fail or saturated code, no
                                          errors in lock, boost 7 at lock
 flex_locks           flex                the same with boost 2
+cable_thr_dither_    cable at ff_cold,   the same as cable_locks, on a link whose thr level
+locks                0.2 V               sits on a code, so thr dithers over three codes
 cable25_times_out    cable25             time-out raised at 200 us, never locked
 comparator_stuck_0   cable, cal_out 0    cal_fail, trim 16, lock
 comparator_stuck_1   cable, cal_out 1    the same
@@ -346,27 +350,29 @@ mode_timeout         cable25             time-out raised 39 to 42 us after the s
 
 Results from ``signoff sim signoff/lane.toml logic --corner tt`` (model in the loop on the
 model bench's tt links, front end extracted and the other blocks schematic, Icarus Verilog 13,
-seed 1, LOCK_K 200). Every case passed (13 cases, 0 failures, 0 unknown outputs).
+seed 1, LOCK_K 172). Every case passed (14 cases, 0 failures, 0 unknown outputs).
 
 ===================  ==============  ======================================================
 Case                 Lock            Codes at the end (signed)
 ===================  ==============  ======================================================
-cable_locks          43.7 us         trim 17, tap1 -1, tap2 -1, ofs 1/-2, dtrim -1/1, thr 37
-flex_locks           52.7 us         trim 17, tap1 -8, tap2 1, ofs 1/-2, dtrim -1/1, thr 54
-cable25_times_out    none            time-out at 200 us, tap1 3, tap2 2, thr 22
-comparator_stuck_0   43.7 us         cal_fail, trim 16
-comparator_stuck_1   43.7 us         cal_fail, trim 16
+cable_locks          49.9 us         trim 17, tap1 -1, tap2 0, ofs 0/-3, dtrim -1/1, thr 32
+flex_locks           53.9 us         trim 17, tap1 -7, tap2 0, ofs 1/-2, dtrim -1/1, thr 47
+cable_thr_dither_    36.9 us         trim 17, tap1 -1, tap2 1, ofs -2/-2, dtrim 0/1, thr 31
+locks
+cable25_times_out    none            time-out at 200 us, tap1 3, tap2 1, thr 22
+comparator_stuck_0   49.9 us         cal_fail, trim 16
+comparator_stuck_1   49.9 us         cal_fail, trim 16
 static_0, static_1   none            time-out at 80 us
 thr_pinned           none            thr 127, saturated, time-out at 80 us
-mode_switch          52.7 us, 37.2   flex from reset at boost 2, then the cable 37.2 us
+mode_switch          53.9 us, 38.1   flex from reset at boost 2, then the cable 38.1 us
                      us              after the switch at boost 7
 mode_switch_back     27.0 us         flex from its bank, 27.0 us after the switch
 mode_timeout         none            time-out 40.1 us after the switch
 ===================  ==============  ======================================================
 
-The cable locks 37.2 us after a switch from the flex, against 43.7 us from reset, mostly
-because the bias wait and the calibrations are not run again. The flex locks again from its bank in 27.0 us, about half of
-its 52.7 us from reset: the loop starts at its own trained codes, and what is left is the CTLE
+The cable locks 38.1 us after a switch from the flex, against 49.9 us from reset, mostly
+because the bias wait and the calibrations are not run again. The flex locks again from its
+bank in 27.0 us, about half of its 53.9 us from reset: the loop starts at its own trained codes, and what is left is the CTLE
 wait (0.8 us), one settling window (about 13 us) and the lock check (about 13 us). These case
 files are the model bench's tt links at the mode codes (flex at 2, both cables at 7), copied by
 ``make model-cases``. On the hand-set links the cable still locked at K = 192 (0.75) and the

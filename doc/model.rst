@@ -167,16 +167,18 @@ ff_cold. Code 2 keeps at least 14% of the range free at every corner, and its ma
 to 212 mV) sits well inside the threshold DAC (320 to 354 mV). Code 1 would give more headroom
 for a smaller main cursor, and the eye at code 2 is already 349 mV or more. For the cable only
 code 7 opens the eye enough for the lock check: its margin with the model's codes is 0.81 to
-0.91 there and 0.72 to 0.80 at code 6, against K/256 = 0.781.
+0.91 there and 0.72 to 0.80 at code 6, against the 0.78 that K/256 was before the modes
+(code 6 is not used).
 
 The logic's lock check sets thr to K/256 of its adapted value and wants every bit beyond it.
 SS-LMS settles thr on the median level of the bits it counts, so a channel locks when its
 smallest level over the median, its margin, exceeds K/256. The bench prints each channel's
 margin with the model's codes (``NAME_margin``) and with the codes it trained
-(``NAME_trained_margin``). The bench writes LOCK_K = 200 (0.781). Over tt, ss_hot and
-ff_cold the 15 dB cable's margin with its trained codes is 0.82 or more and the 25 dB cable's
-0.66 or less (model bench, schematic, the table below), so 0.781 sits between them, with
-0.04 to spare on the cable's side at ff_cold.
+(``NAME_trained_margin``). The bench writes LOCK_K = 172 (0.672). Over tt, ss_hot and
+ff_cold the 15 dB cable's margin with its trained codes is 0.80 or more and the 25 dB cable's
+0.54 or less (model bench, front end extracted, the table below), so 0.672 sits near the middle,
+about 0.13 from either. K was 200 (0.781) before, only 0.02 to 0.04 under the cable at ff_cold,
+where a few millivolts of noise or mismatch would stop the lock check.
 
 Statistical eye
 ---------------
@@ -274,7 +276,7 @@ worst-case output before the taps (mV): cable       171     160     202
 the same: flex                                      245     250     263
 summer linear range (mV)                            287     318     304
 flex worst-case output over the linear range        0.85    0.79    0.86
-cable margin, trained codes (K/256 = 0.781)         0.82    0.89    0.82
+cable margin, trained codes (K/256 = 0.672)         0.82    0.89    0.82
 25 dB cable margin, trained codes                   0.52    0.54    0.40
 cable thr code                                      37      37      39
 flex thr code (127 is its top)                      54      57      58

@@ -48,7 +48,7 @@ CTLE_CODES = {"short": 2, "long": 7}
 CHANNEL_MODES = {"flex": "short", "cable": "long", "cable25": "long"}
 
 RESET_VALUES = {"control": 0, "ctle": CTLE_CODES["long"] << 4 | CTLE_CODES["short"], "override": 0,
-                "timeout_us": 200, "lock_k": 200, "step": 0x677, "mode": MODES["short"]}
+                "timeout_us": 200, "lock_k": 172, "step": 0x677, "mode": MODES["short"]}
 SATURATED = ["tap1", "tap2", "ofs0", "ofs1", "thr"]
 STATES = ["reset", "bias", "term_cal", "slicer_cal", "ctle", "adapt", "check", "locked"]
 
@@ -241,9 +241,12 @@ STEP_LIMIT_US = 215         # longest wait for a lock after a switch, past the 2
 
 
 def _link(name):
-    # the channels come from the model bench at tt; the pinned case is a hand-made channel
+    # the channels come from the model bench at tt; the pinned case is a hand-made channel, and
+    # the dither case the lane bench's cable at ff_cold and 0.2 V, whose thr level sits on a code
     if name == "pinned":
         return CASES / "link_tt_pinned.json"
+    if name == "dither":
+        return CASES / "link_ff_cold_cable_dither.json"
     return CASES / f"model_tt_{name}.json"
 
 
@@ -274,6 +277,8 @@ def case_list():
         ("flex_locks", "bringup",
          bringup_config(_link("flex"), registers=mode_registers("flex"), max_cycles=cycles_full),
          "locks"),
+        ("cable_thr_dither_locks", "bringup",
+         bringup_config(_link("dither"), registers=cable, max_cycles=cycles_full), "locks"),
         ("cable25_times_out", "bringup",
          bringup_config(_link("cable25"), registers=mode_registers("cable25"), max_cycles=cycles_full),
          "times_out"),

@@ -17,9 +17,9 @@ CASES = ROOT / "tests" / "cases"
 CHANNELS = ("cable", "flex", "cable25")
 
 # LOCK_K of the logic: lock needs every bit beyond K/256 of the adapted level. Over tt, ss_hot
-# and ff_cold the 15 dB cable's margin with its trained codes is 0.84 or more and the 25 dB
-# cable's 0.70 or less (model bench, schematic), and 200/256 sits between them.
-LOCK_K = 200
+# and ff_cold the 15 dB cable's margin with its trained codes is 0.80 or more and the 25 dB
+# cable's 0.54 or less (model bench), and 172/256 sits near the middle.
+LOCK_K = 172
 
 # jitter of the sampling clock against the data, assumed
 RJ_RMS_S = 2.5e-12

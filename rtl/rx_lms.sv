@@ -3,8 +3,8 @@
 // A bit takes part only when its data decision equals the sign of the threshold, so the error
 // bit gives the sign of (s - d * thr). Taps follow the error sign times the earlier decisions,
 // each offset follows minus the error sign of its phase, and thr follows the error sign times
-// the decision. The codes count as settled when none has moved more than one LSB from where it
-// stood at the start of 1024 updates, and none is held at either end of its range. A retrain
+// the decision. The codes count as settled when none has moved more than one LSB from its
+// reference over 1024 updates, and none is held at either end of its range. A retrain
 // saves the codes of a locked lane into the leaving mode's bank and loads the arriving mode's
 // bank if it holds trained codes, else the codes of the calibration.
 module rx_lms (
@@ -152,11 +152,22 @@ module rx_lms (
     return !(difference == 8'd0 || difference == 8'd1 || difference == 8'hff);
   endfunction
 
-  assign moved = far({{2{tap1_o[5]}}, tap1_o}, {{2{tap1_ref_q[5]}}, tap1_ref_q})
-              || far({{2{tap2_o[5]}}, tap2_o}, {{2{tap2_ref_q[5]}}, tap2_ref_q})
-              || far({{2{ofs_o[0][5]}}, ofs_o[0]}, {{2{ofs_ref_q[0][5]}}, ofs_ref_q[0]})
-              || far({{2{ofs_o[1][5]}}, ofs_o[1]}, {{2{ofs_ref_q[1][5]}}, ofs_ref_q[1]})
-              || far({1'b0, thr_o}, {1'b0, thr_ref_q});
+  // A code that has moved two LSBs gets its new reference one LSB back, midway, so a code that
+  // dithers by one LSB either side of a level settles, and one that drifts keeps restarting.
+  function automatic logic [7:0] midway(input logic [7:0] code, input logic [7:0] reference);
+    logic [7:0] difference;
+    difference = code - reference;
+    return difference[7] ? code + 8'd1 : code - 8'd1;
+  endfunction
+
+  logic [4:0] far_codes;
+
+  assign far_codes[0] = far({{2{tap1_o[5]}}, tap1_o}, {{2{tap1_ref_q[5]}}, tap1_ref_q});
+  assign far_codes[1] = far({{2{tap2_o[5]}}, tap2_o}, {{2{tap2_ref_q[5]}}, tap2_ref_q});
+  assign far_codes[2] = far({{2{ofs_o[0][5]}}, ofs_o[0]}, {{2{ofs_ref_q[0][5]}}, ofs_ref_q[0]});
+  assign far_codes[3] = far({{2{ofs_o[1][5]}}, ofs_o[1]}, {{2{ofs_ref_q[1][5]}}, ofs_ref_q[1]});
+  assign far_codes[4] = far({1'b0, thr_o}, {1'b0, thr_ref_q});
+  assign moved = far_codes != '0;
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -166,13 +177,21 @@ module rx_lms (
       thr_ref_q  <= '0;
       updates_q  <= '0;
       settled_o  <= 1'b0;
-    end else if (load_i || retrain_i || window_restart_i || moved || saturated_o != '0) begin
+    end else if (load_i || retrain_i || window_restart_i || saturated_o != '0) begin
       tap1_ref_q <= tap1_o;
       tap2_ref_q <= tap2_o;
       ofs_ref_q  <= ofs_o;
       thr_ref_q  <= thr_o;
       updates_q  <= '0;
       settled_o  <= 1'b0;
+    end else if (moved) begin
+      if (far_codes[0]) tap1_ref_q <= 6'(midway({{2{tap1_o[5]}}, tap1_o}, {{2{tap1_ref_q[5]}}, tap1_ref_q}));
+      if (far_codes[1]) tap2_ref_q <= 6'(midway({{2{tap2_o[5]}}, tap2_o}, {{2{tap2_ref_q[5]}}, tap2_ref_q}));
+      if (far_codes[2]) ofs_ref_q[0] <= 6'(midway({{2{ofs_o[0][5]}}, ofs_o[0]}, {{2{ofs_ref_q[0][5]}}, ofs_ref_q[0]}));
+      if (far_codes[3]) ofs_ref_q[1] <= 6'(midway({{2{ofs_o[1][5]}}, ofs_o[1]}, {{2{ofs_ref_q[1][5]}}, ofs_ref_q[1]}));
+      if (far_codes[4]) thr_ref_q <= 7'(midway({1'b0, thr_o}, {1'b0, thr_ref_q}));
+      updates_q <= '0;
+      settled_o <= 1'b0;
     end else if (enable_i) begin
       updates_q <= updates_q + 10'd1;
       if (updates_q == 10'd1023) begin

@@ -80,7 +80,7 @@ module rx_regs (
   localparam logic [2:0]  CtleShortReset = 3'd2;
   localparam logic [2:0]  CtleLongReset  = 3'd7;
   localparam logic [15:0] TimeoutReset   = 16'd200;
-  localparam logic [7:0]  LockKReset     = 8'd200;
+  localparam logic [7:0]  LockKReset     = 8'd172;
   localparam logic [3:0]  StepTapReset   = 4'd7;
   localparam logic [3:0]  StepOfsReset   = 4'd7;
   localparam logic [3:0]  StepThrReset   = 4'd6;

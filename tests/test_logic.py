@@ -120,7 +120,7 @@ def test_judge_wants_the_code_of_the_mode_at_lock():
 
 
 CODES = {"trim": 17, "boost": 2, "tap1": 34, "tap2": 1, "ofs0": 33, "ofs1": 0, "dtrim0": 1,
-         "dtrim1": 1, "thr": 57, "thr_neg": 0, "squelch": 0}
+         "dtrim1": 1, "thr": 49, "thr_neg": 0, "squelch": 0}
 
 
 def mode_step(channel, mode, lock_us=30.0, trained=(), **changes):
@@ -138,7 +138,7 @@ def mode_step(channel, mode, lock_us=30.0, trained=(), **changes):
 
 def mode_run(changes=None):
     # the flex locks from reset, the cable after a switch, the flex again from its bank
-    # (thr 74 adapted shows as 57 in lock at K = 200), and the 25 dB cable times out
+    # (thr 74 adapted shows as 49 in lock at K = 172), and the 25 dB cable times out
     steps = [mode_step("flex", 0, 60.0, changes=None),
              mode_step("cable", 1, 45.0, ["short"]),
              mode_step("flex", 0, 27.0, ["short", "long"], ctle_codes=dict(CODES, thr=74)),
@@ -185,10 +185,10 @@ def test_judge_modes_after_a_step_that_never_locked():
 
 
 def test_restored_scales_thr_as_the_lock_check_shows_it():
-    # 74 * 200 / 256 = 57.8, shown as 57; 75 would show as 58
-    assert bench.restored(CODES, dict(CODES, thr=74), 200) == []
-    assert bench.restored(CODES, dict(CODES, thr=75), 200)
-    assert bench.restored(CODES, dict(CODES, ofs1=32, thr=74), 200)
+    # 74 * 172 / 256 = 49.7, shown as 49; 75 would show as 50
+    assert bench.restored(CODES, dict(CODES, thr=74), 172) == []
+    assert bench.restored(CODES, dict(CODES, thr=75), 172)
+    assert bench.restored(CODES, dict(CODES, ofs1=32, thr=74), 172)
     assert bench.restored(None, CODES, 200)
 
 

@@ -37,3 +37,21 @@ bit-level lane ignores the boost that the logic drives, so flex_locks passed on 
 lane would never see. A case that locks now also wants the mode's CTLE code at lock and a link
 made at that same code. The first run with the modes missed flex_locks for that reason alone,
 and the case files were renewed from the model bench at tt with the flex at code 2.
+
+A threshold that dithers over three codes never settled
+-------------------------------------------------------
+
+In the clean-clone CI run of commit adc73cc the lane bench's training of the cable at ff_cold
+and 0.2 V never locked. It adapted in about 17 us and then stayed in adaptation until the
+time-out. Its thr sat with the level almost exactly on code 47, so SS-LMS walked it over 46, 47
+and 48. The settling window took its reference at the code where the window started, so a
+window that began at 46 restarted as soon as thr reached 48, and the next began at 48. No
+window of 1024 updates ever completed, although no code had left one LSB of its level. Every
+other lane run had its level between two codes, where thr dithers over two.
+
+A code that moves two LSBs from its reference now restarts the window with its reference one
+LSB back, midway, and the other codes keep theirs. A code that dithers one LSB either side of a
+level settles in the next window, and a code that drifts still restarts every second LSB. On
+the same link (the lane bench's link at ff_cold and 0.2 V) the logic now locks at 36.9 us.
+The row lane_cable_locked now holds lock in every lane run, because adapt_cable is taken at
+0.6 V only and did not see it.
