@@ -142,7 +142,9 @@ counted only when :math:`d_n` equals the sign of the reference, so that :math:`e
 where :math:`d_{n-1}` and :math:`d_{n-2}` of the word's first bits come from the previous word.
 A positive tap code subtracts the decision, so a residual correlated with :math:`d_{n-1}` raises
 tap 1. A high offset makes both levels read high, so it lowers ofs. A level above thr raises thr.
-Each value has an accumulator :math:`a \leftarrow a + g` once a word. When
+Each value has an accumulator :math:`a \leftarrow a + g` once a word. The sums are counted
+in adder trees and registered, so a word's products reach the accumulators one word later,
+which keeps the path within the word clock at the slow corner. When
 :math:`a \ge 2^{S}` the code steps up by one LSB and :math:`a` is cleared, and likewise down at
 :math:`a \le -2^{S}`. S is a field of STEP (7 for the taps and the offsets, 6 for thr by
 default). A code at either end of its range (taps and ofs at -31 or +31, thr at 0 or 127) stays
@@ -355,24 +357,24 @@ seed 1, LOCK_K 172). Every case passed (14 cases, 0 failures, 0 unknown outputs)
 ===================  ==============  ======================================================
 Case                 Lock            Codes at the end (signed)
 ===================  ==============  ======================================================
-cable_locks          49.9 us         trim 17, tap1 -1, tap2 0, ofs 0/-3, dtrim -1/1, thr 32
-flex_locks           53.9 us         trim 17, tap1 -7, tap2 0, ofs 1/-2, dtrim -1/1, thr 47
-cable_thr_dither_    36.9 us         trim 17, tap1 -1, tap2 1, ofs -2/-2, dtrim 0/1, thr 31
+cable_locks          49.4 us         trim 17, tap1 -1, tap2 0, ofs 1/-2, dtrim -1/1, thr 31
+flex_locks           52.8 us         trim 17, tap1 -7, tap2 1, ofs 1/-2, dtrim -1/1, thr 47
+cable_thr_dither_    37.0 us         trim 17, tap1 -1, tap2 0, ofs -3/-3, dtrim 0/1, thr 32
 locks
-cable25_times_out    none            time-out at 200 us, tap1 3, tap2 1, thr 22
-comparator_stuck_0   49.9 us         cal_fail, trim 16
-comparator_stuck_1   49.9 us         cal_fail, trim 16
+cable25_times_out    none            time-out at 200 us, tap1 4, tap2 2, thr 22
+comparator_stuck_0   49.4 us         cal_fail, trim 16
+comparator_stuck_1   49.4 us         cal_fail, trim 16
 static_0, static_1   none            time-out at 80 us
 thr_pinned           none            thr 127, saturated, time-out at 80 us
-mode_switch          53.9 us, 38.1   flex from reset at boost 2, then the cable 38.1 us
+mode_switch          52.8 us, 38.3   flex from reset at boost 2, then the cable 38.3 us
                      us              after the switch at boost 7
 mode_switch_back     27.0 us         flex from its bank, 27.0 us after the switch
 mode_timeout         none            time-out 40.1 us after the switch
 ===================  ==============  ======================================================
 
-The cable locks 38.1 us after a switch from the flex, against 49.9 us from reset, mostly
+The cable locks 38.3 us after a switch from the flex, against 49.4 us from reset, mostly
 because the bias wait and the calibrations are not run again. The flex locks again from its
-bank in 27.0 us, about half of its 53.9 us from reset: the loop starts at its own trained codes, and what is left is the CTLE
+bank in 27.0 us, about half of its 52.8 us from reset: the loop starts at its own trained codes, and what is left is the CTLE
 wait (0.8 us), one settling window (about 13 us) and the lock check (about 13 us). These case
 files are the model bench's tt links at the mode codes (flex at 2, both cables at 7), copied by
 ``make model-cases``. On the hand-set links the cable still locked at K = 192 (0.75) and the

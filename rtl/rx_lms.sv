@@ -45,34 +45,54 @@ module rx_lms (
   logic [1:0]        previous_q;
   logic [17:0]       stream;
   logic [15:0]       valid;
+  logic [15:0]       agree_tap1, agree_tap2, agree_thr;
+  logic [15:0]       valid_ones;
   logic signed [6:0] gradient_tap1, gradient_tap2, gradient_thr;
   logic [1:0][6:0]   gradient_ofs;
+  logic signed [6:0] gradient_tap1_q, gradient_tap2_q, gradient_thr_q;
+  logic [1:0][6:0]   gradient_ofs_q;
   logic [4:0]        load;
 
-  // sign-sign products over the word
-  assign stream = {word_data_i, previous_q};
+  // adder tree, so the count is four adders deep rather than sixteen
+  function automatic logic [4:0] ones16(input logic [15:0] bits);
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
+  endfunction
 
-  always_comb begin
-    gradient_tap1 = '0;
-    gradient_tap2 = '0;
-    gradient_thr  = '0;
-    gradient_ofs  = '0;
-    for (int i = 0; i < 16; i++) begin
-      valid[i] = word_data_i[i] == !thr_neg_i;
-      if (valid[i]) begin
-        gradient_tap1 = gradient_tap1 + ((word_err_i[i] == stream[i + 1]) ? 7'sd1 : -7'sd1);
-        gradient_tap2 = gradient_tap2 + ((word_err_i[i] == stream[i]) ? 7'sd1 : -7'sd1);
-        gradient_thr  = gradient_thr + ((word_err_i[i] == word_data_i[i]) ? 7'sd1 : -7'sd1);
-        gradient_ofs[i % 2] = gradient_ofs[i % 2] + (word_err_i[i] ? -7'sd1 : 7'sd1);
-      end
-    end
-  end
+  // sign-sign products over the word: each valid bit adds 1 when it agrees and -1 when not
+  assign stream     = {word_data_i, previous_q};
+  assign valid      = word_data_i ^ {16{thr_neg_i}};
+  assign agree_tap1 = valid & ~(word_err_i ^ stream[16:1]);
+  assign agree_tap2 = valid & ~(word_err_i ^ stream[15:0]);
+  assign agree_thr  = valid & ~(word_err_i ^ word_data_i);
+  assign valid_ones = valid & ~word_err_i;
 
+  assign gradient_tap1 = 7'(2 * ones16(agree_tap1)) - 7'(ones16(valid));
+  assign gradient_tap2 = 7'(2 * ones16(agree_tap2)) - 7'(ones16(valid));
+  assign gradient_thr  = 7'(2 * ones16(agree_thr)) - 7'(ones16(valid));
+  assign gradient_ofs[0] = 7'(2 * ones16(valid_ones & 16'h5555)) - 7'(ones16(valid & 16'h5555));
+  assign gradient_ofs[1] = 7'(2 * ones16(valid_ones & 16'haaaa)) - 7'(ones16(valid & 16'haaaa));
+
+  // The gradients are registered, so a word's products reach the accumulators one word late;
+  // the loop averages over at least 64 words, and the path fits the word clock at the slow corner.
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
-      previous_q <= '0;
+      previous_q      <= '0;
+      gradient_tap1_q <= '0;
+      gradient_tap2_q <= '0;
+      gradient_thr_q  <= '0;
+      gradient_ofs_q  <= '0;
     end else begin
-      previous_q <= word_data_i[15:14];
+      previous_q      <= word_data_i[15:14];
+      gradient_tap1_q <= gradient_tap1;
+      gradient_tap2_q <= gradient_tap2;
+      gradient_thr_q  <= gradient_thr;
+      gradient_ofs_q  <= gradient_ofs;
     end
   end
 
@@ -114,13 +134,13 @@ module rx_lms (
 
   rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_tap1 (
     .clk, .rst_ni, .load_i(load[0]), .load_code_i(override_i[0] ? override_tap1_i : start_tap1),
-    .enable_i, .gradient_i(gradient_tap1), .step_i(step_tap_i),
+    .enable_i, .gradient_i(gradient_tap1_q), .step_i(step_tap_i),
     .code_o(tap1_o), .saturated_o(saturated_o[0])
   );
 
   rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_tap2 (
     .clk, .rst_ni, .load_i(load[1]), .load_code_i(override_i[1] ? override_tap2_i : start_tap2),
-    .enable_i, .gradient_i(gradient_tap2), .step_i(step_tap_i),
+    .enable_i, .gradient_i(gradient_tap2_q), .step_i(step_tap_i),
     .code_o(tap2_o), .saturated_o(saturated_o[1])
   );
 
@@ -128,14 +148,14 @@ module rx_lms (
     rx_lms_code #(.Width(6), .MinCode(MinSigned), .MaxCode(MaxSigned)) u_ofs (
       .clk, .rst_ni, .load_i(load[2 + p]),
       .load_code_i(override_i[2 + p] ? override_ofs_i[p] : start_ofs[p]),
-      .enable_i, .gradient_i(gradient_ofs[p]), .step_i(step_ofs_i),
+      .enable_i, .gradient_i(gradient_ofs_q[p]), .step_i(step_ofs_i),
       .code_o(ofs_o[p]), .saturated_o(saturated_o[2 + p])
     );
   end
 
   rx_lms_code #(.Width(7), .MinCode(7'd0), .MaxCode(7'd127)) u_thr (
     .clk, .rst_ni, .load_i(load[4]), .load_code_i(override_i[4] ? override_thr_i : start_thr),
-    .enable_i, .gradient_i(gradient_thr), .step_i(step_thr_i),
+    .enable_i, .gradient_i(gradient_thr_q), .step_i(step_thr_i),
     .code_o(thr_o), .saturated_o(saturated_o[4])
   );
 
