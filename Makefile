@@ -36,6 +36,15 @@ lane-flex: deps netlists extracted
 logic:
 	signoff sim signoff/lane.toml logic --corner tt
 
+# the logic through the stock OpenROAD flow (build/flow), and the picture of that run
+.PHONY: flow flow-png
+flow:
+	signoff sim signoff/lane.toml flow --corner tt
+
+flow-png:
+	klayout -b -r flow/layout_png.py -rd gds=build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds \
+	  -rd png=doc/logic_layout.png
+
 # the model bench at tt, then its training trace and bathtub, and the logic bench's cases
 MODEL_TT := build/signoff/lane.sim.model/spec/model/tt
 
