@@ -158,7 +158,7 @@ Address  Register    Bits     Reset   Access        Meaning
 0x0b     THR         [7]      0       R             thr_neg
 0x0b     THR         [8]      1       R             squelch
 0x0c     TIMEOUT     [15:0]   200     R/W           bring-up time-out in microseconds
-0x0d     LOCK_K      [7:0]    200     R/W           lock check threshold, K/256 of the adapted thr
+0x0d     LOCK_K      [7:0]    172     R/W           lock check threshold, K/256 of the adapted thr
 0x0e     STEP        [3:0]    7       R/W           log2 of the tap accumulators' length
 0x0e     STEP        [7:4]    7       R/W           log2 of the offset accumulators' length
 0x0e     STEP        [11:8]   6       R/W           log2 of the threshold accumulator's length

@@ -79,9 +79,9 @@ sg13g2_buf_2 (ck160 by sg13g2_buf_8).
 Floorplan
 ---------
 
-The core is square at 45% utilisation with the platform's margin of 17.5 um for the power
-rings, and placement aims at a density of 0.60. For the RTL of the run below that is a die of
-479 by 479 um. The pins are placed by the flow, and the power grid is the platform's (Metal1
+The core is square at 30% utilisation with the platform's margin of 17.5 um for the power
+rings, and placement aims at a density of 0.45. The sparse core is there for the detailed
+router's run time, not for timing (``doc/failures/flow.rst``). The pins are placed by the flow, and the power grid is the platform's (Metal1
 rails, TopMetal1 and TopMetal2 stripes and ring).
 
 Settings
@@ -102,8 +102,9 @@ BUFFER_PORTS_ARGS                 -inputs                       a buffer on the 
                                                                 word clock from the tree builder
 MAKE_TRACKS                       0.48 um in x, 0.42 um in y,   the platform's tracks miss the cells'
                                   Metal1 to Metal5              grid
-FASTROUTE_TCL                     layer adjustment 0.3          global routing capacity that goes with
-                                                                the tracks above, Metal2 to Metal5
+FASTROUTE_TCL                     layer adjustment 0.8 on       keeps long wires off Metal2, where the
+                                  Metal2, 0.5 on Metal3, 0.3    detailed router's violations sit beside
+                                  above                         the pins
 CTS_CLUSTER_SIZE,                 8, 100 um                     the Liberty fanout limit of 8 binds
 CTS_BUF_DISTANCE                                                the clock tree as well
 FILL_CELLS                        fill_1, fill_2                decap cells break detailed routing

@@ -20,8 +20,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.60
+# A sparse core routes faster: the detailed router spends its time on pin access.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
 
 # Outputs get no port buffer. A buffer on the ck80 port shares the word clock's net
 # with the registers, and the tree builder then skips that clock (CTS-0105).

@@ -72,3 +72,28 @@ routing). With one thread instead of two, pin access and the router's first two 
 took 3% more CPU time. At 60% utilisation instead of 45% the first iteration left 1972 to 2416
 violations against 2084. No way to route the logic within 10 CPU minutes was found, and the
 budget is open.
+
+Most of the router's violations sat on Metal2, beside the cells' pins, and the global router
+had put nearly half the wire there. Full runs of the flow on the RTL of commit c88b318, each
+with two threads beside other runs on the machine, gave the following (CPU time of the whole
+flow, detailed routing in brackets; the first-iteration count is the detailed router's):
+
+=============================================  ===========  ======================  ============
+Change from the settings of the run above      First iter.  CPU time                Slack, slow
+=============================================  ===========  ======================  ============
+none (45% utilisation, adjustment 0.3)         2563         36 min (30)             1.27 ns
+tracks at 0.48 um on Metal2 to Metal5          2077         stopped, 9.4 min first
+the platform's own tracks                      4512         stopped, 11.9 min first
+utilisation 65%, density 0.78                  3320         stopped, 15.2 min first
+utilisation 30%, density 0.45                  2372         33 min (20)             1.35 ns
+utilisation 20%, density 0.35                  2223         29 min (15)             1.09 ns
+30%, Metal2 at 0.6                             1492         22 min (12)             1.35 ns
+20%, Metal2 at 0.6                             1413         21 min (11)             1.11 ns
+30%, Metal2 0.8, Metal3 0.5 (kept)             1234         20 min (10)             1.34 ns
+30%, Metal2 0.9, Metal3 0.7, Metal4 0.4        1008         23 min (8, and an       1.38 ns
+                                                            antenna pass)
+=============================================  ===========  ======================  ============
+
+Fewer wires on Metal2 left fewer violations, and the detailed router's time follows them. The
+kept settings still take about twice the 10 CPU minutes planned (``signoff/pending``,
+budget_flow_cpu).
