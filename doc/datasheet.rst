@@ -62,8 +62,7 @@ the other phase, which puts its sampling edge a UI away from the slicer output's
 
 There is no CDR in the lane. The chip must deliver ck640_p and ck640_n with the sampling edges
 placed in the eye. In every lane run the bench placed them at the model's eye centre after the
-measured clock delay (207.5 ps from the clock pins to the slicers at tt in the signoff run of
-the clean-clone CI run of commit adc73cc, schematic).
+measured clock delay (207.5 ps from the clock pins to the slicers at tt, schematic).
 
 Ports
 -----
@@ -188,8 +187,9 @@ The short-channel mode is meant for the 4 dB flex and the long-channel mode for 
 Each mode has its own CTLE code in the CTLE register and its own bank of the codes that the LMS
 loop adapts (tap1, tap2, ofs0, ofs1 and thr). The CTLE holds its DC gain and switches only its
 peaking, so the code sets how much the high frequencies are lifted. The reset values (2 for the
-short channel and 7 for the long one) are the model's choice for the flex and the cable, the same
-at every corner, and both can be rewritten. The termination trim and the data slicer trims come from
+short channel and 7 for the long one) were chosen on the model for the flex and the cable, the
+same at every corner, and both can be rewritten. Code 2 keeps the flex's worst case within 0.79
+to 0.86 of the summer's linear range, and only code 7 gives the cable a lock margin above K/256. The termination trim and the data slicer trims come from
 the calibrations, which do not depend on the channel, so they are shared by both modes.
 
 Writing MODE with the other mode, once the calibrations are done, switches on one word clock
@@ -280,9 +280,10 @@ Further figures of the same run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures were read from the bench logs of the signoff run of the clean-clone CI run of
-commit adc73cc. They come from the lane_cable, lane_flex and termination benches, on the
-schematic with the front end extracted. The lock figures come from each lane bench's own
-training of the logic on the model at that corner and common mode.
+commit 4b869d1. They come from the lane_cable and lane_flex benches, on the schematic with the
+front end extracted. The lock figures come from each lane bench's own training of the logic on
+the model at that corner and common mode, in the channel's own mode (CTLE code 7 for the cable,
+2 for the flex).
 
 ====================================================  ================  ================  ================
 Figure                                                tt                ss_hot            ff_cold
@@ -290,19 +291,19 @@ Figure                                                tt                ss_hot  
 termination trim found on term_cal                    14                24                5
 lane supply current, cable, 0.2 V                     10.9 mA           9.7 mA            12.4 mA
 energy per bit, cable, 0.2 V                          10.2 pJ/bit       8.6 pJ/bit        12.2 pJ/bit
-eye at the summer output, cable (0.2 / 1.0 V)         205 / 196 mV      214 / 200 mV      216 / 209 mV
-eye at the summer output, flex (0.2 / 1.0 V)          318 / 319 mV      358 / 337 mV      376 / 381 mV
-model against transistors, flex (0.2 / 1.0 V)         10.0 / 10.8%      14.2 / 18.2%      7.1 / 5.8%
-sampling instant to the ck160 edge of its word        10.50 ns          10.63 ns          10.41 ns
-lock on the model, cable (0.2 / 1.0 V)                50.5 / 49.6 us    49.6 / 34.6 us    none / 43.7 us
-lock on the model, flex (0.2 / 1.0 V)                 73.5 / 49.3 us    49.5 / 41.3 us    42.9 / 46.2 us
+eye at the summer output, cable (0.2 / 1.0 V)         210 / 201 mV      214 / 202 mV      216 / 210 mV
+eye at the summer output, flex (0.2 / 1.0 V)          323 / 319 mV      320 / 316 mV      333 / 340 mV
+model against transistors, flex (0.2 / 1.0 V)         10.3 / 13.5%      13.9 / 12.2%      9.2 / 7.5%
+lock on the model, cable (0.2 / 1.0 V)                40.5 / 37.2 us    47.4 / 37.1 us    37.0 / 36.9 us
+lock on the model, flex (0.2 / 1.0 V)                 47.1 / 70.7 us    48.5 / 46.6 us    51.5 / 71.2 us
 cable lock margin on the model, worse common mode     0.84              0.90              0.80
 ====================================================  ================  ================  ================
 
 The energy covers the analog lane from vdd, clock buffers and dividers included. term_cal draws
 0.63 mA only during the 1.64 us of the termination search. The logic's power was not simulated.
 The drawn front end is 149 by 183 um (0.027 mm²). No other block is drawn, so the area of the
-whole macro is not known.
+whole macro is not known. The logic, routed by the stock flow in the same run, holds 6651 cells with
+99,765 um² of cell area on a die of 335,218 um² at 30% utilisation (``doc/flow.rst``).
 
 Plots
 -----
@@ -312,7 +313,7 @@ Plots
 
    Summer outputs over the cable and the flex at each corner and both common modes, with the
    codes that the logic trained on the model. Transistors with the front end extracted, from the
-   signoff run of the clean-clone CI run of commit adc73cc.
+   signoff run of the clean-clone CI run of commit 4b869d1.
 
 .. figure:: bathtub_corners.png
    :width: 440
@@ -324,8 +325,8 @@ Plots
 .. figure:: training_cable_tt.png
    :width: 440
 
-   Codes during bring-up on the cable at tt. Model with the logic in Icarus, from
-   ``make model-plots`` on commit f73d824.
+   Codes during bring-up on the cable at tt in the long-channel mode. Model with the logic in
+   Icarus, from the model bench of the same run.
 
 .. figure:: channel_loss.png
    :width: 440
@@ -341,27 +342,23 @@ Plots
 What is not met
 ---------------
 
-The open items at the end of the results are the project's pending list, with the reasons. In
-the run above the five rows of the logic's flow were not measured, because the flow was not yet
-built. They stand unmeasured in the table and no release can be cut while they do.
+Every row of the specification and every row of the project's own is met in the run above, and
+signoff ends SIGNOFF PASS for the lane and for the drawn front end. What stays open is listed
+at the end of the results, from the project's pending list, with the reasons. In short:
 
-The modes were not in the logic of that run. There each bench let the model choose the CTLE
-code for its channel, corner and common mode, wrote it into the CTLE setting and trained from
-reset. The cable took 7 everywhere. The lane_flex runs took 2 at tt and 3 at ss_hot and ff_cold,
-so the flex figures at ss_hot and ff_cold come from code 3, not from the short-channel reset
-value of 2.
+* The summer is linear to 228 mV at ss_hot with 0.95 V in, short of the plan's 1.6 times the
+  largest main cursor (339 mV). The worst-case patterns of both channels still fit inside its
+  range at every corner (row flex_headroom, 0.79 to 0.86 for the flex).
+* A lane run takes 4.1 to 5.8 CPU minutes in the sign-off against the 5 planned, and 7.3 to
+  7.7 when a deck stalls and is run again with gear integration. The flow takes 18 CPU minutes
+  against 10. The whole CI took 169 CPU minutes against the 160 planned for a landing.
+* At the four crossed corners the summer misses three of its own rows by small amounts
+  (``doc/crossed_corners.rst``).
 
-In one of the fifteen lane runs the training on the model did not lock. On the cable at ff_cold
-with the host at 0.2 V the lock check kept failing until the time-out at 200 us, with a lock
-margin of 0.805 against K/256 of 0.781. The transistor lane ran on the final codes and received
-every bit. The adapt_cable row is taken at 0.6 V by the model bench (46.5 us at ff_cold), so no
-row caught this. The cable's margin at ff_cold is only 3% above K at every common mode.
-
-The flex has no agreement row. Its model eye is 5.8 to 18.2% away from the transistors, against
+The flex has no agreement row. Its model eye is 7.5 to 13.9% away from the transistors, against
 the 20% that the cable is held to.
 
-Some checks were not run at all: the front end's density and antenna rules, and layout, DRC,
-LVS and extraction of every block but the front end. Device noise and jitter do not appear in a
-transient lane run, so the horizontal margin is the model's estimate. The front end's gain dip
-near 0.4 V common mode at ss and -40 C is listed in the open items with the one lane run that
-was made there.
+Some checks were not run at all: the front end's density and antenna rules, LVS and the PDK's
+DRC deck on the routed logic, and layout, DRC, LVS and extraction of every analog block but the
+front end. Device noise and jitter do not appear in a transient lane run, so the horizontal
+margin is the model's estimate.

@@ -121,35 +121,28 @@ own checks and the flow's antenna check are the only layout checks here.
 Results
 -------
 
-Figures from ``signoff sim signoff/lane.toml flow --corner tt`` on the tree of commit c88b318
-with the flow files added. Slack is the flow's timing of the routed layout with its OpenRCX
-parasitics, at the slow and fast Liberty corners, with the 5% derate.
+Figures from the flow bench in the signoff run of the clean-clone CI run of commit 4b869d1.
+Slack is the flow's timing of the routed layout with its OpenRCX parasitics, at the slow and
+fast Liberty corners, with the 5% derate.
 
 =================================  ==========  ==========================
 Figure                             Limit       Result
 =================================  ==========  ==========================
 route_violations                   0           0
-setup_slack_slow_ns                at least 0  1.269
-hold_slack_slow_ns                 at least 0  0.119
-setup_slack_fast_ns                at least 0  1.545
-hold_slack_fast_ns                 at least 0  0.111
-cells (fill left out)                          6591, 633 of them registers
-cell area                                      97,279 um²
-die                                            479 by 479 um (229,594 um²)
-CPU time                                       2173 s (36 minutes), 20 minutes on two threads
+setup_slack_slow_ns                at least 0  1.344
+hold_slack_slow_ns                 at least 0  0.130
+setup_slack_fast_ns                at least 0  1.576
+hold_slack_fast_ns                 at least 0  0.093
+cells (fill left out)                          6651
+cell area                                      99,765 um²
+die                                            335,218 um² (579 by 579 um)
+CPU time                                       1101 s (18 minutes) beside the rest of CI
 =================================  ==========  ==========================
 
 At the slow corner the worst setup path runs from the data inputs into the first half of the
-1:2 stage (1.27 ns), so the input window of data and err sets it, and the word register's path
-into the LMS gradients follows with 1.38 ns. The worst hold path at the fast corner is the
-register of cal_clk (0.11 ns). The detailed router needed 5 iterations (2563, 1095, 920, 33
-and 0 violations), the antenna repair then placed 3 diodes, and the flow's antenna check found
-no violation.
-
-Of the CPU time, detailed routing took 1804 s, global routing with its repair 172 s, placement
-70 s, the final report 30 s, the clock tree 26 s, synthesis 22 s and the floorplan 9 s. The
-router's CPU time barely changes with the number of threads, and the flow bench stays far above
-the 10 CPU minutes planned for it (``doc/failures/flow.rst``).
+1:2 stage, so the input window of data and err sets it. The LMS gradients, registered since
+commit c88b318, follow it with a similar margin. The detailed router needed four iterations
+from 1234 violations in a trial run with the same settings (``doc/failures/flow.rst``).
 
 The first run, on commit 0242b45, missed setup at the slow corner by 3.447 ns on the word
 register's paths into ``rx_lms`` and took 64 CPU minutes, most of the difference in timing

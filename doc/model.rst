@@ -254,19 +254,19 @@ three links of the tt run into ``tests/cases/model_tt_*.json`` for the logic ben
 
 The figures below come from the model with block parameters from the transistors (the front end
 extracted from its layout, every other block its schematic), at 0.6 V common mode, from
-``signoff sim signoff/lane.toml model --corner X`` at tt, ss_hot and ff_cold on the tree with
-the channel modes (outside CI). Each training run simulates 210 us of ck160 (33,600 cycles,
+the model bench in the signoff run of the clean-clone CI run of commit 4b869d1 (LOCK_K 172, the
+settling window of ``doc/logic.rst``, registered LMS gradients). Each training run simulates 210 us of ck160 (33,600 cycles,
 537,600 bits) at most. The horizontal margin is an estimate with 2.5 ps rms of random and 50 ps
 of dual-Dirac jitter and the noise shown.
 
 ==================================================  ======  ======  =======
 Figure                                              tt      ss_hot  ff_cold
 ==================================================  ======  ======  =======
-adapt_cable_us (limit 200)                          43.7    34.6    46.5
-adapt_flex_us (limit 200)                           52.7    46.3    70.4
+adapt_cable_us (limit 200)                          49.4    40.5    44.4
+adapt_flex_us (limit 200)                           52.8    45.3    61.2
 timeout_25db                                        1       1       1
 hmargin_ui at 1e-12 (stretch limit 0.2)             0.71    0.72    0.69
-hmargin without jitter                              0.78    0.79    0.77
+hmargin without jitter                              0.78    0.79    0.76
 noise at s0 (mV rms)                                0.99    1.03    0.96
 CTLE code applied: cable (long), flex (short)       7 2     7 2     7 2
 the model's own code for the corner: cable, flex    7 3     7 3     7 2
@@ -276,10 +276,10 @@ worst-case output before the taps (mV): cable       171     160     202
 the same: flex                                      245     250     263
 summer linear range (mV)                            287     318     304
 flex worst-case output over the linear range        0.85    0.79    0.86
-cable margin, trained codes (K/256 = 0.672)         0.82    0.89    0.82
-25 dB cable margin, trained codes                   0.52    0.54    0.40
-cable thr code                                      37      37      39
-flex thr code (127 is its top)                      54      57      58
+cable margin, trained codes (K/256 = 0.672)         0.84    0.90    0.81
+25 dB cable margin, trained codes                   0.52    0.55    0.40
+cable thr code in lock (K/256 of the adapted one)   31      32      34
+flex thr code in lock (127 is the DAC's top)        47      49      50
 threshold DAC full scale (mV)                       337     320     354
 ==================================================  ======  ======  =======
 
