@@ -166,13 +166,14 @@ eased. The findings and what now covers them:
        the pairs), and the CTLE now holds its DC gain with a fixed Rs and switches the
        degeneration capacitance, so its high-frequency gain falls 1.47 times at boost 7 and
        code 0 is flat. The summer's dump pair left triode. After the front end's input pairs
-       were shortened for the pad load, the cable takes boost 7 and the flex boost 2 or 3, and
-       both worst cases fit the summer's range at every corner (model bench of the clean-clone
-       CI run at f73d824: flex 263 to 288 mV against 287 to 318 mV). The shorter pairs deepen
-       the gain's dip near 0.4 V at ss, -40 C (``signoff/pending``, frontend_gain_dip).
+       were shortened for the pad load, the cable runs in the long-channel mode at boost 7 and
+       the flex in the short-channel mode at boost 2, and both worst cases fit the summer's
+       range at every corner (model bench of the clean-clone CI run at 4b869d1: flex 245 to
+       263 mV against 287 to 318 mV). The shorter pairs deepen the gain's dip near 0.4 V at
+       ss, -40 C, where the front end still gives 64 mVppd.
      - ``model`` and ``lane_*`` print ``*_excursion_mv`` against ``summer_linear_mv``; rows
-       ``summer_linear_cm80`` and ``summer_linear_cm95``; the ``frontend`` bench prints
-       ``gain_spread``.
+       ``summer_linear_cm80``, ``summer_linear_cm95``, ``flex_headroom`` and
+       ``frontend_swing_handover``; the ``frontend`` bench prints ``gain_spread``.
    * - R12
      - ``benches/frontend.sp`` drove 200 mVppd at the pad, not 100, because amp was the
        open-circuit swing.
