@@ -126,8 +126,10 @@ ff at 105 C with 1.14 V, and the passives crossed against the transistors), with
 extracted and its termination calibrated. All 96 rows are met there; `doc/crossed_corners.rst`
 has the table, made by `make crossed`.
 
-`make release` runs both configurations against the release bars. On the tree of commit
-4b869d1 it ended RELEASE_VERDICT.
+`make release` runs both configurations against the release bars. On the clean clone of commit
+4b869d1, after its CI run, it ended SIGNOFF PASS for the lane and SIGNOFF PASS for the drawn
+front end (exit 0). The release bars judge the rows; the project's own budgets in
+`signoff/pending` are not rows, and they stay open.
 
 Plots: the summer-output eyes at every corner over both channels (`doc/eyes_corners.png`, T with
 the front end extracted) and the model's bathtubs at every corner (`doc/bathtub_corners.png`, M),
