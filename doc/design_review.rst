@@ -40,8 +40,10 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - risks adapt_flex, lane_flex
      - thr extended to 317.5 mV in 2.5 mV steps; a pinned code is reported and blocks lock.
      - Row ``slicer_thr_range`` (320 mV at ss_hot). The logic bench's ``thr_pinned`` case
-       (a 400 mV channel) shows thr saturated in status and never locks. The flex now takes
-       its own CTLE code and trains thr to codes 57 to 69 (see S4).
+       (a 400 mV channel) shows thr saturated in status and never locks. The flex runs in the
+       short-channel mode at CTLE code 2, where its main cursor is 185 to 212 mV against a DAC
+       of 320 to 354 mV, and it locks at every corner (model bench and rows lane_flex_locked
+       and flex_headroom in the clean-clone CI run of commit 4b869d1).
    * - R4
      - Alternating-sign LMS centres the summer on the error slicer, which leaves the data
        slicer's own offset (about 15 mV sigma) in the eye.
@@ -226,10 +228,11 @@ eased. The findings and what now covers them:
        reference), operating points by source stepping, a cyclic prefix of 12 bits, TSPC
        demux cells at half the devices, a deser bench of three releases, a shorter slicer
        ramp, and the extracted front end with its fingers merged (649 transistors to 54).
-     - The README records each bench's CPU time from the sign-off run. The last clean-clone
-       CI took 141 CPU minutes with the termination bench, term_cal and the drawn front end
-       added; lane runs take 4.5 to 5.5 CPU minutes with eight at once, and two flex decks
-       were rerun with gear after a stall (``signoff/pending``, budget_lane_cpu).
+     - The README records each bench's CPU time from the sign-off run. The clean-clone CI run
+       of commit 4b869d1, with the logic's flow added, took 169 CPU minutes against 160: lane
+       runs 4.1 to 5.8 CPU minutes (7.3 and 7.7 for two decks rerun with gear), the flow 18
+       after its routing settings were cut from 36 (``doc/failures/flow.rst``). Not met;
+       ``signoff/pending``, budget_ci_cpu, budget_flow_cpu and budget_lane_cpu.
    * - R18
      - The lane compared bits whose history was the driver's idle level, an endless run that
        PRBS7 never holds.
