@@ -60,12 +60,13 @@ xbias_w nbias pbias vss bias_wires
 
 .ends rx_eq
 
-.subckt rx_lane pad_p pad_n ck640_p ck640_n iref rst
+.subckt rx_lane pad_p pad_n ck640_p ck640_n iref rst div_rst
 + trim0 trim1 trim2 trim3 trim4 boost0 boost1 boost2 squelch
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5
 + ofs0_0 ofs0_1 ofs0_2 ofs0_3 ofs0_4 ofs0_5 ofs1_0 ofs1_1 ofs1_2 ofs1_3 ofs1_4 ofs1_5
 + dtrim0_0 dtrim0_1 dtrim0_2 dtrim0_3 dtrim0_4 dtrim1_0 dtrim1_1 dtrim1_2 dtrim1_3 dtrim1_4
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr_neg
++ phase0 phase1 phase2 phase3 phase4 phase5 phase6
 + data0 data1 data2 data3 data4 data5 data6 data7
 + err0 err1 err2 err3 err4 err5 err6 err7 ck160 vdd vss
 
@@ -77,9 +78,13 @@ xeq pad_p pad_n ck0 ck180 iref
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr_neg
 + d0 e0 d1 e1 vdd vss rx_eq
 
+* sampling instant: both phases through one delay line, its code retimed on its own output
+xdsk ck640_p ck640_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 dck_p dck_n vdd vss deskew
+xdsk_w dck_p dck_n vss deskew_wires
+
 * clocks and deserialiser
-xck ck640_p ck640_n ck0 ck180 vdd vss clk_buf
+xck dck_p dck_n ck0 ck180 vdd vss clk_buf
 xck_w ck0 ck180 vss clk_buf_wires
-xdes d0 e0 d1 e1 ck0 ck180 rst data0 data1 data2 data3 data4 data5 data6 data7
+xdes d0 e0 d1 e1 ck0 ck180 rst div_rst data0 data1 data2 data3 data4 data5 data6 data7
 + err0 err1 err2 err3 err4 err5 err6 err7 ck160 vdd vss deser
 .ends rx_lane
