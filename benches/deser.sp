@@ -6,7 +6,7 @@ deser bench: clk_buf and deser, PRBS7 slicer bits, reset release stepped over tw
 .include spice/wires/rst_sync_wires.spice
 .include spice/wires/demux2_wires.spice
 
-.param trel=2n tdat=0.9n tdat1={tdat+781.25p}
+.param trel=2n tdat=0.9n tdat1={tdat+781.25p} tdiv=1 tdiv_end=2
 
 * supplies, each block apart so its current shows
 vdd vdd 0 {vdd}
@@ -77,11 +77,13 @@ rd1 d1_s d1 100
 re0 e0_s e0 100
 re1 e1_s e1 100
 
-* reset from the logic, asynchronous to the clocks
+* reset and the dividers' reset from the logic, asynchronous to the clocks
 vrst rst_s 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 rrst rst_s rst 100
+vdiv div_s 0 pwl(0 0 {tdiv} 0 {tdiv+50p} {vdd} {tdiv_end} {vdd} {tdiv_end+50p} 0)
+rdiv div_s div_rst 100
 
-xdes d0 e0 d1 e1 ck0 ck180 rst data0 data1 data2 data3 data4 data5 data6 data7
+xdes d0 e0 d1 e1 ck0 ck180 rst div_rst data0 data1 data2 data3 data4 data5 data6 data7
 + err0 err1 err2 err3 err4 err5 err6 err7 ck160 vdd 0 deser
 
 * logic clock input and route
@@ -97,10 +99,21 @@ set noaskquit
 * only written by index; fixed scalars are kept as shell variables.
 compose pd values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
 compose pe values 0 1 0 0 0 0 1 0 0 1 1 1 0 0 1 0 1 1 0 1 0 0 0 1 0 0 0 1 1 0 0 1 1 0 1 0 1 0 1 0 0 0 0 0 0 0 1 1 1 1 1 1 0 1 1 1 1 1 0 0 1 1 1 1 0 1 0 1 1 1 0 0 0 0 1 1 0 1 1 1 0 1 0 0 1 1 0 0 0 1 0 1 0 1 1 0 0 0 0 0 1 0 1 1 1 1 0 0 0 1 1 1 0 1 1 0 1 1 0 0 1 0 0 1 0 1 0
-compose step values 0 1 2
-compose delay values 1.000e-10 2.500e-10 1.000e-10
+* Runs 0 to 2 step the release of rst. Run 3 releases rst as run 0 does, then raises div_rst
+* and holds it over the dividers' reset, as the stopped logic would, and takes its words after
+* that second release.
+compose step values 0 1 2 0
+compose delay values 1.000e-10 2.500e-10 1.000e-10 1.000e-10
+compose div_case values 0 0 0 1
 let period = 1.562500e-09
 let nrun = length(step)
+let nrel = 3
+* div_rst rises 3.5 ns after the release, after rst_div has fallen, and falls 16 ns later,
+* once ck160 runs again
+let div_after = 3.5n
+let div_hold = 16n
+* div_rst's resets and its pulse width
+let div_result = vector(2)
 let wrong = vector(nrun)
 let aligned = vector(nrun)
 let latency = vector(nrun)
@@ -127,6 +140,7 @@ let skew_ps = (t180 - t0 - period/2)*1e12
 set skew = "$&skew_ps"
 
 save v(ck0) v(d0) v(d1) v(ck160) v(xdes.ck320_0) v(xdes.ck320_1) i(vdd) i(vddck)
++ v(xdes.rst_div) v(div_rst)
 + v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
 + v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7)
 
@@ -135,19 +149,44 @@ while run[0] < nrun
   let trel_r = $tck0 + 0.3n + step[ri]*period/3
   let tdat_r = $tck0 + delay[ri]
   let tstop = trel_r + 25.1n
+  let tdiv_r = 1
+  let tdiv_end_r = 2
+  if div_case[ri] = 1
+    let tdiv_r = trel_r + div_after
+    let tdiv_end_r = tdiv_r + div_hold
+    let tstop = tdiv_r + 31n
+  end
   alterparam trel = $&trel_r
   alterparam tdat = $&tdat_r
+  alterparam tdiv = $&tdiv_r
+  alterparam tdiv_end = $&tdiv_end_r
   reset
   tran 30p $&tstop 0 30p uic
   let ri = run[0]
   let trel_r = $tck0 + 0.3n + step[ri]*period/3
+  let tfrom = trel_r
+
+  * div_rst: the dividers' reset must rise once, whatever div_rst does after it, and the
+  * words are counted from its release
+  if div_case[ri] = 1
+    let tdiv_r = trel_r + div_after
+    let held = v(xdes.rst_div) gt $vh
+    let n = length(held)
+    let late = time[1,n-1] gt tdiv_r
+    let up = (held[1,n-1] gt held[0,n-2])*late
+    let div_result[0] = floor(mean(up)*length(up) + 0.5)
+    meas tran div_set when v(xdes.rst_div)=$vh rise=1 td=$&tdiv_r
+    meas tran div_free when v(xdes.rst_div)=$vh fall=1 td=$&tdiv_r
+    let div_result[1] = div_free - div_set
+    let tfrom = div_free
+  end
 
   * The release is retimed within two ck0 cycles and ck160 first rises about
   * 6 ns later. Its first two rising edges still carry stale bits, so the
   * words are taken at rises 3 and 4. Edges are counted from the release,
   * because the dividers can swing while the supply comes up.
-  meas tran tw3 when v(ck160)=$vh rise=3 td=$&trel_r
-  meas tran tw4 when v(ck160)=$vh rise=4 td=$&trel_r
+  meas tran tw3 when v(ck160)=$vh rise=3 td=$&tfrom
+  meas tran tw4 when v(ck160)=$vh rise=4 td=$&tfrom
   let k = 0
   while k < 8
     meas tran dv find v(data$&k) at=$&tw3
@@ -189,7 +228,11 @@ while run[0] < nrun
   let dly_ps = delay[ri]*1e12
   let rel_ps = 300 + step[ri]*period/3*1e12
   let lat_ps = latency[ri]*1e12
-  echo "run $&ri: release $&rel_ps ps after ck0, data delay $&dly_ps ps, data0 holds bit $&best_at, latency $&lat_ps ps, wrong $&best"
+  if div_case[ri] = 1
+    echo "run $&ri: div_rst 3.5 ns after the release of run 0, data delay $&dly_ps ps, data0 holds bit $&best_at, latency $&lat_ps ps, wrong $&best"
+  else
+    echo "run $&ri: release $&rel_ps ps after ck0, data delay $&dly_ps ps, data0 holds bit $&best_at, latency $&lat_ps ps, wrong $&best"
+  end
   if ri = 0
     meas tran ick avg i(vddck) from=$&tw3 to=$&tw4
     meas tran ides avg i(vdd) from=$&tw3 to=$&tw4
@@ -199,7 +242,7 @@ while run[0] < nrun
 
   * demux A timing at both edges of each phase's divided clock, against the
   * grid on which that phase's bits change
-  if (delay[ri] lt 120p) or (delay[ri] gt 200p)
+  if ((delay[ri] lt 120p) or (delay[ri] gt 200p)) and (div_case[ri] eq 0)
     let ph = 0
     while ph < 2
       meas tran tx when v(d$&ph)=$vh cross=2
@@ -231,18 +274,31 @@ while run[0] < nrun
   let run[0] = run[0] + 1
 end
 
-* every run must hold the first run's alignment and latency
+* every release must hold the first run's alignment and latency
 let order_errors = 0
+let div_rst_order_errors = 0
 let ri = 0
 while ri < nrun
-  let order_errors = order_errors + wrong[ri]
+  let fault = wrong[ri]
   if (aligned[ri] ne aligned[0]) or (abs(latency[ri] - latency[0]) gt period/4)
-    let order_errors = order_errors + 1
+    let fault = fault + 1
+  end
+  if div_case[ri] = 1
+    let div_rst_order_errors = div_rst_order_errors + fault
+  else
+    let order_errors = order_errors + fault
   end
   let ri = ri + 1
 end
-let alignment_spread = vecmax(aligned) - vecmin(aligned)
-let latency_spread_ps = (vecmax(latency) - vecmin(latency))*1e12
+let div_resets = div_result[0]
+let div_rst_order_errors = div_rst_order_errors + abs(div_resets - 1)
+let released = aligned[0,nrel-1]
+let alignment_spread = vecmax(released) - vecmin(released)
+let released = latency[0,nrel-1]
+let latency_spread_ps = (vecmax(released) - vecmin(released))*1e12
+let div_rst_latency_ps = (latency[nrel] - latency[0])*1e12
+let div_rst_pulse_ns = div_result[1]*1e9
+let div_rst_high_ns = div_hold*1e9
 let setup_ps = result[0]*1e12
 let hold_ps = result[1]*1e12
 let latency_ns = latency[0]*1e9
@@ -253,6 +309,11 @@ echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "latency_ns = $&latency_ns"
 echo "alignment_spread = $&alignment_spread"
+echo "div_rst_order_errors = $&div_rst_order_errors"
+echo "div_rst_resets = $&div_resets"
+echo "div_rst_pulse_ns = $&div_rst_pulse_ns"
+echo "div_rst_high_ns = $&div_rst_high_ns"
+echo "div_rst_latency_ps = $&div_rst_latency_ps"
 echo "latency_spread_ps = $&latency_spread_ps"
 echo "skew_ps = $skew"
 echo "clk_buf_ma = $&clk_buf_ma"

@@ -9,12 +9,17 @@ Hipvue slicer: clock to output, offset, threshold DAC and trim DAC
 .include spice/wires/slicer_wires.spice
 .include spice/wires/thr_dac_wires.spice
 .include spice/wires/dtrim_dac_wires.spice
+.include spice/wires/clk_buf_wires.spice
+.include spice/wires/dfe_summer_wires.spice
+.include spice/wires/demux2_wires.spice
 
 * supplies, one for each block whose current is read
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 vdde vdde 0 {vdd}
 vddt vddt 0 {vdd}
+vddk vddk 0 {vdd}
+vddl vddl 0 {vdd}
 
 * codes, static CMOS levels
 vt0 thr0 0 {vdd*(floor(thr_code)-2*floor(thr_code/2))}
@@ -37,24 +42,28 @@ xthrw thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr_neg refpe refne 0 thr_dac_wires
 xdt dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 refpd refnd vddt 0 dtrim_dac
 xdtw dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 refpd refnd 0 dtrim_dac_wires
 
-* 640 MHz clock, 40 ps edges, through the buffer's output resistance
-vck ck 0 pulse(0 {vdd} {tclk-20p} 40p 40p {per/2-40p} {per})
-rck ck clk 100
+* 640 MHz clocks through 50 ohm and the lane's clock buffer
+vckp ckp_s 0 pulse(0 {vdd} {tclk-25p} 50p 50p {per/2-50p} {per})
+vckn ckn_s 0 pulse({vdd} 0 {tclk-25p} 50p 50p {per/2-50p} {per})
+rckp ckp_s ck_p 50
+rckn ckn_s ck_n 50
+xck ck_p ck_n clk ck180 vddk 0 clk_buf
+xck_w clk ck180 0 clk_buf_wires
 
 * summer outputs through their 1 kohm loads and about 30 fF of drains and wiring.
-* Each input is a square wave that changes in the reset phase and repeats once, so q
-* and qb each switch and each also holds through one evaluation, plus a level that the
-* offset search moves.
-vdp dp_wave 0 pulse({cm-swing_d/2} {cm+swing_d/2} {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
-vdn dn_wave 0 pulse({cm+swing_d/2} {cm-swing_d/2} {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
+* Each input is a square wave that changes in every reset phase, so q and qb switch at
+* every evaluation, plus a level that the offset search moves. With the lane's load a 10 mV
+* input held for a second evaluation can flip back (see the slicer's design notes).
+vdp dp_wave 0 pulse({cm-swing_d/2} {cm+swing_d/2} {tclk+0.75*per} 50p 50p {per-50p} {2*per})
+vdn dn_wave 0 pulse({cm+swing_d/2} {cm-swing_d/2} {tclk+0.75*per} 50p 50p {per-50p} {2*per})
 vldp dp dp_wave 0
 vldn dn_wave dn 0
 rdp dp inpd {rsource}
 rdn dn innd {rsource}
 cdp inpd 0 {csource}
 cdn innd 0 {csource}
-vep ep_wave 0 pulse({cm-swing_e/2} {cm+swing_e/2} {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
-ven en_wave 0 pulse({cm+swing_e/2} {cm-swing_e/2} {tclk+0.75*per} 50p 50p {2*per-50p} {4*per})
+vep ep_wave 0 pulse({cm-swing_e/2} {cm+swing_e/2} {tclk+0.75*per} 50p 50p {per-50p} {2*per})
+ven en_wave 0 pulse({cm+swing_e/2} {cm-swing_e/2} {tclk+0.75*per} 50p 50p {per-50p} {2*per})
 vlep ep ep_wave 0
 vlen en_wave en 0
 rep ep inpe {rsource}
@@ -78,9 +87,28 @@ xew inpe inne refpe refne clk qe qbe 0 slicer_wires
 xr inpr innr refpe refne clk qr qbr vdde 0 slicer
 xrw inpr innr refpe refne clk qr qbr 0 slicer_wires
 
-* tap pair buffers and a demux input on every output
-cqd qd 0 5f
-cqbd qbd 0 5f
+* The data slicer drives what d0 drives in the lane: the other summer's tap 1 pair, its own
+* summer's tap 2 pair, their wires and a demux input on q. One summer with both taps at full
+* scale and fbo and fbs both on the slicer carries the two pairs.
+vtap_on tap_on 0 {vdd}
+vcm_in sum_in 0 0.85
+xload sum_in sum_in tap_on qd qbd qd qbd tap_on tap_on tap_on tap_on tap_on 0
++ tap_on tap_on tap_on tap_on tap_on 0 0 0 0 0 0 0 sum_p sum_n nbias vddl 0 dfe_summer
+xload_w sum_in sum_in qd qbd qd qbd sum_p sum_n 0 dfe_summer_wires
+iref vddl iref {50u*iref_scale}
+xbias iref nbias pbias vddl 0 bias
+vdemux_ck demux_ck 0 0
+xdemux qd demux_ck dm0 dm1 vddl 0 demux2
+xdemux_w dm0 dm1 0 demux2_wires
+
+* ck180's two slicers, idle. The third slicer on clk is a little heavier than the divider and
+* rst_sync that ck0 drives in the lane.
+xck180_load1 sp_idle sn_idle sp_idle sn_idle ck180 idle1 idle1b vddl 0 slicer
+xck180_load2 sp_idle sn_idle sp_idle sn_idle ck180 idle2 idle2b vddl 0 slicer
+vsp_idle sp_idle 0 {cm}
+vsn_idle sn_idle 0 {cm}
+
+* a demux input on every error slicer output
 cqe qe 0 5f
 cqbe qbe 0 5f
 cqr qr 0 5f
@@ -225,29 +253,44 @@ alter vldp dc = $&half_d
 alter vldn dc = $&half_d
 alter vlep dc = 0.025
 alter vlen dc = 0.025
-tran 5p 9n
+tran 5p 9.5n
 let vh = v(vdd)[0]/2
 meas tran t_q when v(qd)=$&vh rise=1 from=8.0n
-meas tran t_qb when v(qbd)=$&vh rise=1 from=4.9n
+meas tran t_qb when v(qbd)=$&vh rise=1 from=6.5n
 meas tran t_ckq when v(clk)=$&vh rise=1 from=8.0n
-meas tran t_ckqb when v(clk)=$&vh rise=1 from=4.9n
+meas tran t_ckqb when v(clk)=$&vh rise=1 from=6.5n
 meas tran t_qe when v(qe)=$&vh rise=1 from=8.0n
-meas tran t_qbe when v(qbe)=$&vh rise=1 from=4.9n
-meas tran t_qd_fall when v(qd)=$&vh fall=1 from=4.9n
+meas tran t_qbe when v(qbe)=$&vh rise=1 from=6.5n
+meas tran t_qd_fall when v(qd)=$&vh fall=1 from=6.5n
 meas tran t_qbd_fall when v(qbd)=$&vh fall=1 from=8.0n
 meas tran i_slicer avg i(vdds) from=1.9n to=8.15n
 
-* the worse of the two outputs' rising edges
+* data slicer: the worse rise, the worse fall, and the worse of the two
 let dq = t_q-t_ckq
 let dqb = t_qb-t_ckqb
-let clkq_10mv_ps = 1e12*(dq+dqb+abs(dq-dqb))/2
+let clkq_10mv_rise_ps = 1e12*(dq+dqb+abs(dq-dqb))/2
 let dq = t_qbd_fall-t_ckq
 let dqb = t_qd_fall-t_ckqb
-let clkq_10mv_pair_ps = 1e12*(dq+dqb+abs(dq-dqb))/2
+let clkq_10mv_fall_ps = 1e12*(dq+dqb+abs(dq-dqb))/2
+let both = clkq_10mv_rise_ps+clkq_10mv_fall_ps
+let clkq_10mv_ps = (both+abs(clkq_10mv_rise_ps-clkq_10mv_fall_ps))/2
 let dq = t_qe-t_ckq
 let dqb = t_qbe-t_ckqb
 let clkq_large_ps = 1e12*(dq+dqb+abs(dq-dqb))/2
+
+* the clock at the slicers' pins, 20 to 80%
+let v20 = 0.2*v(vdd)[0]
+let v80 = 0.8*v(vdd)[0]
+meas tran t_ck20 when v(clk)=$&v20 rise=1 from=4.9n
+meas tran t_ck80 when v(clk)=$&v80 rise=1 from=4.9n
+let clk_rise_ps = 1e12*(t_ck80-t_ck20)
+let before_4 = t_ckqb-20p
+let before_5 = t_ckq-20p
+let vin = v(inpd)-v(innd)
+meas tran in_4 find vin at=$&before_4
+meas tran in_5 find vin at=$&before_5
+let input_mv = 1000*abs(in_4-in_5)/2
 let slicer_ua = -1e6*i_slicer
-print clkq_10mv_ps clkq_10mv_pair_ps clkq_large_ps slicer_ua
+print clkq_10mv_ps clkq_10mv_rise_ps clkq_10mv_fall_ps input_mv clkq_large_ps clk_rise_ps slicer_ua
 .endc
 .end

@@ -20,6 +20,7 @@ BLOCKS = {
     "summer": "summer",
     "slicer": "slicer and DACs",
     "deser": "deserialiser",
+    "tap1_loop": "tap 1 loop",
 }
 
 # Figures shown beside the rows. They have no limit of their own, so they are printed and not

@@ -1,12 +1,13 @@
 * Deserialiser: demux A at 320 MHz and demux B at 160 MHz for each phase
 
-.subckt deser d0 e0 d1 e1 ck0 ck180 rst
+.subckt deser d0 e0 d1 e1 ck0 ck180 rst div_rst
 + data0 data1 data2 data3 data4 data5 data6 data7
 + err0 err1 err2 err3 err4 err5 err6 err7 ck160 vdd vss
 
 * Reset release. It is retimed to ck0, so the ck180 divider always toggles first
-* and phase 0 always holds the earliest bit of a word.
-xsync rst ck0 rst_div vdd vss rst_sync
+* and phase 0 always holds the earliest bit of a word. A rising edge of div_rst resets
+* the dividers for three ck0 periods and releases them the same way.
+xsync rst div_rst ck0 rst_div vdd vss rst_sync
 xsync_w rst_div vss rst_sync_wires
 
 * Dividers. Phase 0 samples on ck180 and phase 1 on ck0, one UI after its data change.

@@ -65,3 +65,56 @@ def test_threshold_search_follows_the_offset(tmp_path, ramp):
 def test_a_slicer_that_never_flips_fails(tmp_path, point):
     with pytest.raises(ValueError, match="did not flip"):
         search(tmp_path, **point)
+
+
+# clock to q: the bench's timing lines on sources with known edges
+EDGES = Path(__file__).parent / "cases" / "slicer_timing_edges.sp"
+TIMING_FIRST = "let vh = v(vdd)[0]/2"
+TIMING_LAST = "print clkq_10mv_ps clkq_10mv_rise_ps clkq_10mv_fall_ps input_mv clkq_large_ps clk_rise_ps slicer_ua"
+TIMING = ["clkq_10mv_ps", "clkq_10mv_rise_ps", "clkq_10mv_fall_ps", "input_mv", "clkq_large_ps",
+          "clk_rise_ps", "slicer_ua"]
+
+
+def timing_block(text):
+    lines = text.splitlines()
+    return lines[lines.index(TIMING_FIRST):lines.index(TIMING_LAST) + 1]
+
+
+def edges(folder, **delays_ps):
+    text = EDGES.read_text()
+    old = ".param q_rise=200p q_fall=300p qb_rise=210p qb_fall=290p e_rise=120p"
+    assert old in text
+    values = dict(q_rise=200, q_fall=300, qb_rise=210, qb_fall=290, e_rise=120)
+    values.update(delays_ps)
+    deck = folder / "edges.sp"
+    deck.write_text(text.replace(old, ".param " + " ".join(f"{k}={v}p" for k, v in values.items())))
+    return require(parse_figures(run(deck)), TIMING)
+
+
+def test_edges_stand_in_carries_the_bench_timing_block():
+    assert timing_block(EDGES.read_text()) == timing_block(BENCH.read_text())
+
+
+def test_known_clock_to_q(tmp_path):
+    figures = edges(tmp_path)
+    assert figures["clkq_10mv_rise_ps"] == pytest.approx(210, abs=1)
+    assert figures["clkq_10mv_fall_ps"] == pytest.approx(300, abs=1)
+    assert figures["clkq_10mv_ps"] == pytest.approx(300, abs=1)
+    assert figures["clkq_large_ps"] == pytest.approx(120, abs=1)
+    assert figures["input_mv"] == pytest.approx(10, abs=0.05)
+    assert figures["clk_rise_ps"] == pytest.approx(24, abs=1)
+    assert figures["slicer_ua"] == pytest.approx(120, abs=0.5)
+
+
+@pytest.mark.parametrize("delays, worst", [
+    ({"q_rise": 330}, 330), ({"qb_rise": 330}, 330),
+    ({"q_fall": 180, "qb_fall": 310}, 310), ({"q_fall": 310, "qb_fall": 180}, 310),
+])
+def test_the_worst_edge_is_taken_whichever_it_is(tmp_path, delays, worst):
+    assert edges(tmp_path, **delays)["clkq_10mv_ps"] == pytest.approx(worst, abs=1)
+
+
+def test_an_output_that_never_falls_fails(tmp_path):
+    # q falls after the end of the run, so its measure fails and the figure is not printed
+    with pytest.raises(ValueError):
+        edges(tmp_path, q_fall=9000)

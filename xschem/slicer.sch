@@ -105,22 +105,22 @@ C {lab_pin.sym} 670 170 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 670 230 0 0 {name=l58 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 630 200 0 1 {name=l59 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 670 200 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -270 0 0 {name=l62 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1280 -300 0 1 {name=l63 sig_type=std_logic lab=om}
 C {lab_pin.sym} 1320 -300 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -210 0 0 {name=l65 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1320 -150 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 -180 0 1 {name=l67 sig_type=std_logic lab=om}
 C {lab_pin.sym} 1320 -180 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -270 0 0 {name=l70 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1580 -300 0 1 {name=l71 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1620 -300 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -180 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -180 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -210 0 0 {name=l73 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1620 -150 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -180 0 1 {name=l75 sig_type=std_logic lab=op}
@@ -131,7 +131,9 @@ C {lab_pin.sym} 1320 30 0 0 {name=l78 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1280 0 0 1 {name=l79 sig_type=std_logic lab=om}
 C {lab_pin.sym} 1320 0 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {q pulled up straight from om, the fast edge} 1360 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=M18 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS 3u over NMOS 0.3u: dp rises as soon as om leaves the outputs' shared dip near vdd/2} 1360 -350 0 0 0.15 0.15 {}
+T {6u, into the lane's load: two tap pairs, 35 fF of wire and a demux} 1360 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=M18 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 90 0 0 {name=l81 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1320 150 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 120 0 1 {name=l83 sig_type=std_logic lab=dn}
@@ -141,7 +143,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 30 0 0 {name=l86 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1580 0 0 1 {name=l87 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1620 0 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=M20 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 90 0 0 {name=l89 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1620 150 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 120 0 1 {name=l91 sig_type=std_logic lab=dp}

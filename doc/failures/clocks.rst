@@ -178,3 +178,61 @@ the ck0 edge one period earlier. That holds only while ck180 rises first. Where 
 ck180 rise after 1 ns follows the ck0 rise, ``skew_ps`` comes out a whole period off (about
 1560 ps). The bench now takes the first ck180 rise after the measured ck0 rise, so the figure
 is the true skew whichever clock rises first.
+
+The dividers' reset from the logic
+----------------------------------
+
+The logic asks for a new divider reset (``div_rst``) when a phase scan finds no usable step,
+because a lost clock edge can leave the two dividers one UI apart. ORing its pulse into the
+dividers' reset does not work: the logic runs on ck160, which stops as soon as the dividers are
+held, so the logic never gets the clock edge that would end its own pulse. rst_sync now takes
+``div_rst`` through two flops on ck0, which keeps running, and makes a one-shot of three ck0
+periods from its rising edge (the second flop's output and the inverse of the fifth). The
+one-shot is ORed with the first flop of the ``rst`` path, and the second flop of that path
+releases both, so a release from ``div_rst`` falls on a ck0 edge exactly as one from ``rst``
+does, and the ck180 divider still toggles first. A ``div_rst`` that stays high makes no second
+reset, and its falling edge makes none either. rst_sync grew from 22 to 75 devices.
+
+The deser bench has a fourth run for it. It releases ``rst`` as run 0 does, raises ``div_rst``
+3.5 ns later and holds it for 16 ns, well past the dividers' restart, then reads two words at
+the third and fourth ck160 edges after the second release. ``div_rst_order_errors`` counts the
+wrong bits, a word alignment or latency that differs from run 0, and every reset other than
+exactly one.
+
+A tap 1 loop that holds still
+-----------------------------
+
+The first tap 1 loop bench squelched both main pairs and set tap 1 to full scale with negative
+feedback and tap 2 to zero, expecting each phase to decide the inverse of the other's last
+decision and so toggle every clock. It does not toggle. Summer 1 makes d1 the inverse of d0, and
+summer 0 then makes d0 the inverse of d1, which is d0 again, so the two slicers form a latch and
+hold their decisions while the serial bits alternate. No tap 1 step ever happens. Because both
+summers take the same tap codes, no sign of tap 1 or tap 2 changes that, and with tap 2 above
+tap 1 the slicers toggle but a late tap 1 step only helps the decision, so nothing would show
+it. The bench now flips one phase's offset (code 31, about 40 mV) once a period and leaves the
+other phase to tap 1 alone, at code 4, below the offset's full scale. That phase then fails as
+soon as a tap 1 step has not crossed zero by its clock edge, and every period has a tap 1
+step on both edges. The slicers then decide about 20 mV from their trip point, against 10 mV
+in slicer_clock_to_q.
+
+The deskew's delay at start-up
+------------------------------
+
+With the first deskew cell (a tapped line with select trees), the first ck0 edges after the
+operating point came 1374, 1454 and 1536 ps apart at tt before the spacing settled at 1562.5 ps
+about 6 ns in, and at ss_hot ck0 did not start within 10 ns. The bench therefore takes the edge
+that times the offset flips after 6.5 ns, and its post script leaves out every period before
+the last uneven spacing of the launching clock. The varactor line that replaced that cell
+settles within two periods (1556, 1558, then 1562 to 1563 ps at tt), and ck0 runs at every
+corner. At ss, -40 C and 1.14 V, though, the whole lane's operating point does not converge
+with it: gmin stepping, source stepping, the transient start and a 10 Gohm shunt on every node
+all fail, while the same deck with the deskew replaced by two inverters a side converges.
+
+Time step too small at ff_cold
+------------------------------
+
+With the first deskew cell, the tap 1 loop deck at ff_cold stopped on a time step too small at
+31.2 ns, first on the phase code's source and, with the code driven through 1 kohm, on the
+supply of the zero codes. With gear integration it ran through. At tt the margin moved from
+394.6 to 394.2 ps and the CPU time rose by about 15%, so the deck uses gear at every corner. A
+step of 20 ps against 10 ps moved the margin by 0.3 ps and saved a third of the time.

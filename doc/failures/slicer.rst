@@ -126,3 +126,51 @@ same bench (``signoff sim corners/crossed.toml slicer``, schematic) it takes 236
 101 ps at ff_hot_low, 189 ps at ss_hot_bcs and 92 ps at ff_cold_wcs, and the threshold gain is
 1.02, 0.94, 0.96 and 1.00.
 
+
+Clock to q 347 ps at ss_hot into the lane's load
+------------------------------------------------
+
+The slicer bench loaded q and qb with 5 fF, clocked the slicers from an ideal 40 ps edge
+through 100 ohm, and read only the rising edges. In the lane, d0 also drives the other
+summer's tap 1 pair, its own summer's tap 2 pair, 35 fF of wire and a demux input. The bench
+now loads the data slicer with one summer whose fbo and fbs both sit on q and qb, both taps at
+full scale, with the summer's wire load and a demux2 on q, and clocks every slicer through
+clk_buf from 50 ohm sources, with two idle slicers on ck180. It reads all four edges. At
+ss_hot with 10 mV the data slicer then rose in 254 ps and fell in 347 ps, and the clock at its
+pin rose in 103 ps (20 to 80%). q falls through the small inverter on the other output and
+the 4u pull-down, one stage more than its rise.
+
+The StrongARM sets the floor. Both outputs fall together to about 0.5 V within 120 ps of the
+clock and regenerate slowly from there, so the losing output passes 0.25 V only about 220 ps
+after the clock, and every SR stage waits for that. Three changes of the SR stage's drive were
+tried, each in the timing part of the slicer bench at ss_hot with the data centred on zero
+(schematic):
+
+=========  =======================================================  ======  ======
+Attempt    Change                                                   Rise    Fall
+=========  =======================================================  ======  ======
+before                                                              254 ps  347 ps
+1          inverters (M13, M15) 2u, pull-downs (M18, M20) 8u        265 ps  288 ps
+2          inverters 3u over a 0.3u NMOS, pull-downs 6u             270 ps  268 ps
+3          as 2, with the pull-ups (M17, M19) cut from 7u to 5u     286 ps  263 ps
+=========  =======================================================  ======  ======
+
+A larger pull-up does not help either: 10u pull-ups with attempt 1 gave 255 and 299 ps. Every
+gate that hangs on the StrongARM outputs slows their regeneration, so what one edge gains the
+other loses. Attempt 2 is kept, with the worse edge at 270 ps against 347 ps. Its inverters
+switch above the outputs' shared dip, so dp and dn stay below 30 mV while both outputs sit
+there, and an output that holds its state through an evaluation moves by 56 mV at most (from
+vdd) and 0.14 V (from ground), against 11 mV and 0.19 V before. The row slicer_clock_to_q
+(250 ps) stays missed at ss_hot, and three attempts are recorded here.
+
+With the lane's load the decision history is larger than the 2.5 mV noted above. At ss_hot
+the old SR stage no longer followed a 6 mV input that changed every evaluation, and the kept
+one still did. In three of ten mismatch samples at tt, a 10 mV input held for a second
+evaluation flipped back, with either SR stage (sample 2: the input 10 mV above the searched
+decision point gave 1, then 0). The bench's data therefore changes at every evaluation, which
+is also how the figures above were taken.
+
+At ss_cold (``corners/crossed.toml``, the whole slicer bench) the kept stage rises in 305 ps and
+falls in 311 ps into the lane's load, against 236 ps for the rising edge into 5 fF before.
+The last measured edge then comes as late as 8.8 ns, so the timing run now stops at 9.5 ns,
+which ran through at tt (with its ten mismatch samples), ss_hot, ff_cold and ss_cold.
