@@ -3,11 +3,13 @@ Lane logic
 
 The logic takes the analog deserialiser's 8 data and 8 error bits at 160 MHz, builds the 16-bit
 word and brings the lane up: it calibrates the termination and the slicers, applies the CTLE
-code, adapts the DFE taps, the offsets and the error slicer's threshold with one sign-sign LMS
-loop, and declares lock only when the eye has margin. Two channel modes, one for the short
-panel flex and one for the long cable, each keep their own CTLE code and their own adapted
-codes. It is synthesisable SystemVerilog in ``rtl/``, one module a file, and is simulated under
-cocotb on Icarus with the lane model in the loop (``hipvue/logicbench.py``).
+code, finds the sampling instant by scanning the deskew line's phase, adapts the DFE taps, the
+offsets and the error slicer's threshold with one sign-sign LMS loop, and declares lock only when
+the eye has margin. While locked it follows the eye's drift one phase step at a time. Two
+channel modes, one for the short panel flex and one for the long cable, each keep their own
+CTLE code and their own adapted codes. It is synthesisable SystemVerilog in ``rtl/``, one
+module a file, and is simulated under cocotb on Icarus with the lane model in the loop
+(``hipvue/logicbench.py``).
 
 ========================  ===================================================================
 Module                    Contents
@@ -15,7 +17,9 @@ Module                    Contents
 ``rx_logic``              top level, code override and output registers
 ``rx_reset_sync``         reset synchroniser, used once in each clock domain
 ``rx_deser``              RTL 1:2 stage and the divide-by-two word clock
-``rx_sequencer``          bring-up states, bias and CTLE waits, lock check, time-out
+``rx_sequencer``          bring-up states, bias and CTLE waits, order of the scans, lock
+                          check, time-out
+``rx_phase_train``        phase scans, choice of step, walk to the chosen step, drift tracking
 ``rx_term_cal``           binary search of the termination trim, direct and swapped
 ``rx_slicer_cal``         offset and data slicer trim search with the summer squelched
 ``rx_lms``                sign-sign products over a word, the settling window, one bank of
@@ -43,9 +47,11 @@ tap1[5:0], tap2[5:0]                 out        DFE taps; sign 0 subtracts the d
 ofs0[5:0], ofs1[5:0]                 out        summer offsets; sign 0 raises the output
 dtrim0[4:0], dtrim1[4:0]             out        data slicer trims; sign 0 raises the decision point
 thr[6:0], thr_neg                    out        error slicer reference magnitude and its sign
+phase[6:0]                           out        deskew phase step n, binary
 squelch                              out        summer main pair off, set until slicer calibration ends
 cal_clk, cal_swap                    out        termination comparator clock and input swap
 cal_en                               out        termination replica current and comparator on, high through the calibration
+div_rst                              out        one ck160 cycle high to ask for a reset of the analog dividers
 ck80                                 out        80 MHz word clock
 rx_word[15:0]                        out        received word on ck80, bit 0 the earliest
 reg_addr[4:0], reg_write,            in         register bus on ck80
@@ -60,7 +66,11 @@ Clocks and reset
 ``ck160`` clocks only the 1:2 stage. It keeps the first 8-bit word and, on the next edge, loads
 both halves into the 16-bit word register. The word clock ``ck80`` is a ck160 register that
 toggles every edge, and the word register loads on the edge where ck80 falls, so it is steady
-for a whole ck160 period either side of ck80's rising edge. Everything else runs on ck80.
+for a whole ck160 period either side of ck80's rising edge. Everything else runs on ck80,
+except the register that drives ``div_rst``. The sequencer asks for the dividers' reset with a
+one-word pulse, and a ck160 register turns its first ck160 cycle into ``div_rst``. The analog
+makes the dividers' own reset pulse from that rising edge, so the logic need not hold div_rst
+while ck160 stops and restarts.
 
 ``rst_n`` resets every register asynchronously. It is released through a two-flop synchroniser
 in the ck160 domain, which starts the divider, and then through a second synchroniser on ck80.
@@ -71,7 +81,7 @@ value, so no output is unknown while reset is held, clock or no clock.
 Sequencer
 ---------
 
-The sequencer's state is in STATUS[5:3].
+The sequencer's state is in STATUS[6:3].
 
 =====  ============  ===================================================================  ==================
 Code   State         Action                                                               Leaves when
@@ -81,15 +91,33 @@ Code   State         Action                                                     
 2      term_cal      termination calibration                                              search done
 3      slicer_cal    slicer calibration, thr at zero                                      search done
 4      ctle          squelch cleared, the mode's CTLE code applied, codes loaded          after 64 words
-5      adapt         LMS running, thr_neg alternating                                     codes settled
-6      check         LMS frozen, thr at k times its adapted value                         1024 clean words, or back to adapt
-7      locked        codes held                                                           reset, hold, restart or mode switch
+5      scan          LMS frozen, thr at k times its value, phase scan, walk to the step   step reached
+6      adapt         LMS running, thr_neg alternating                                     codes settled
+7      check         LMS frozen, thr at k times its adapted value                         1024 clean words, or back to adapt
+8      locked        codes held, drift tracking                                           reset, hold, restart, mode switch or scan on demand
 =====  ============  ===================================================================  ==================
+
+The scans come in a fixed order. The first scan follows ``ctle`` and runs with the taps as
+loaded (zero after reset). Adaptation follows, and when the codes have settled the sequencer
+scans again with the taps held, adapts once more and only then checks lock. The repeat scan runs
+in every case, because the eye that the first scan saw without the taps may be far from the
+one the DFE opens. A repeat scan that finds no usable step pulses ``div_rst``, loads the
+starting codes again (the mode's bank, or the calibration's codes with the taps at zero), waits
+16 words for the dividers to restart and trains again from a first scan, because codes adapted
+on the data of a slipped divider are no guide. The pulse comes at most once a training (a
+bring-up, a mode switch or a scan on demand). A repeat scan that misses again is followed by adaptation and
+the lock check as usual, and a lane that cannot lock runs into the time-out.
+
+A failed lock check returns to ``adapt`` with a new settling window, and the window restarts on
+the same clock edge that enters ``adapt``. The window's ``settled`` flag therefore clears on that
+edge too, and adaptation runs a whole window (at least 1024 updates, 12.8 us) before the next
+check (``doc/failures/logic.rst``).
 
 A write of 1 to CONTROL.hold keeps the sequencer in ``reset`` and the time-out at zero, and a
 write of 1 to CONTROL.restart starts a new bring-up. The time-out counts microseconds from the
-start of bring-up or from the last mode switch (80 words a microsecond). When it reaches TIMEOUT
-before lock, ``timeout`` is raised and stays set, while the sequencer goes on trying.
+start of bring-up, from the last mode switch or from the last scan on demand (80 words a
+microsecond). When it reaches TIMEOUT before lock, ``timeout`` is raised and stays set, while the
+sequencer goes on trying.
 
 Termination calibration
 -----------------------
@@ -122,6 +150,104 @@ Each step waits 3 words for the code to reach the analog and judges the fourth. 
 searched together and stop on their own. The search takes at most 126 steps (6.3 us). The ofs
 it finds is the LMS loop's starting point, and dtrim is kept from then on, because the LMS loop
 centres the eye on the error slicer and cannot see the data slicer's own offset.
+
+Phase training
+--------------
+
+The forwarded clock reaches the slicers through the deskew line, whose delay rises with the
+phase step n (0 to 127). The logic holds n in a register and drives ``phase[6:0]`` from an
+output register. n moves by at most one step a word in every case (scans, the walk to a chosen
+step, drift tracking and an override), so the line never has to make a jump; the line filters
+each code bit, so a carry that flips several bits moves the delay by one step. After reset n is 0.
+
+A scan first walks n down to 0 and then visits every step in turn. At each step it lets the
+settle words of SCAN_WORDS pass and then counts the errored words among the counted words. A
+word is errored when the PRBS7 checker flags it or when one of its error decisions falls
+inside the threshold, which the scan sets to k times its value as the lock check does. The
+count of each step is kept, saturating at 15, and SCAN_COUNT reads it at the step written to
+SCAN_INDEX, so the last scan can be read out as a horizontal eye. The taps, offsets and thr
+are held during a scan, because the LMS loop runs only in ``adapt``.
+
+The threshold test is there because the data slicers alone see errors only where some pattern
+crosses zero. On an open eye such as the flex's that zone can be narrower than one step, so a
+scan can step over a crossing and see one error-free run two UI wide, whose centre is the
+crossing. The zone where the eye's margin falls below k times thr is several steps wide, so
+every crossing shows, and a step is error-free only where the lock check could pass. The first scan after reset uses thr's starting value of 40 (k times 100 mV), and later
+scans use the adapted thr. As in the lock check, thr_neg is 0, so the upper level is tested.
+
+===============================  ==========================================================
+Scan figure                      Value with the reset values
+===============================  ==========================================================
+settle words a step              5
+counted words a step             6 (96 bits)
+one step                         11 words, 137.5 ns
+one scan                         1408 words, 17.6 us, plus the walks (at most 127 words
+                                 each way)
+bring-up, both scans             35.2 us, plus at most 254 words (3.2 us) of walks
+===============================  ==========================================================
+
+The settle words cover the phase output register, the deskew's retiming, the deserialiser's
+latency (about 10.5 ns), the 1:2 stage and the checker's register, so every counted flag comes
+from bits sampled at the step being counted. In a small Icarus testbench with a toy lane, five
+settle words kept every count of the PRBS checker exact while the first bits sampled at a new
+step reached the data pins up to about 28 ns after the phase pins changed, and four settle
+words up to about 22 ns. A lane with more latency would smear the lower edge of the eye by a
+step and needs more settle words.
+
+At the end of the scan the logic takes the centre of the lowest error-free run that touches
+neither step 0 nor step 127 and is at least three steps wide. The line covers at least 2 UI, so
+it can hold a whole eye and parts of its neighbours, and the widest run can be a far copy of
+the eye or a piece cut by either end. The three steps keep a single clean step at the edge of a
+noisy eye from being taken for a run. The centre of a run of even width is rounded down. For
+example, a scan on a line of about 12 ps a step could read:
+
+=============  =====  =====================================================
+Steps          Count  Reading
+=============  =====  =====================================================
+0 to 5         0      error-free, but the run touches step 0
+6 to 27        6      eye crossing
+28             2      edge of the eye
+29 to 70       0      the lowest run that touches neither end
+71             1      edge of the eye
+72 to 93       6      eye crossing
+94 to 127      0      the next copy, touching step 127
+=============  =====  =====================================================
+
+The scan then takes step 49, the centre of 29 to 70, and walks back to it one step a word.
+
+A link that needs the DFE to open its eye can show errors at every step while the taps are at
+zero. The scan then takes the centre of the lowest run of steps that share the fewest words
+flagged by the PRBS checker, the loop adapts there, and the repeat scan with the taps held finds
+the open eye. The fallback leaves the threshold test out, because a threshold above a shut eye
+flags every word at every step and would leave all steps equal. SCAN[8]
+tells whether the last scan found an error-free run, and STATUS[15] is set when it found none.
+A repeat scan that finds none asks for the dividers' reset (``div_rst``, see Sequencer), because
+a divider that lost or gained an edge leaves phase 1 one UI away from phase 0, so that no step
+of the line can be error-free.
+
+While locked, with TRACK[0] set, the logic follows the eye's drift. Every 256 words it counts,
+over TRACK[15:8] words, the error decisions that fall inside the scaled threshold (the lock
+check's inside-eye test) at the present step, then at the step above and at the step below,
+each after the same settle words as a scan. It moves to a neighbour only when that neighbour
+counts fewer by more than an eighth of the best count so far, and otherwise returns to the
+present step, so ties keep the present step. The margin is there because the share of ones in
+a PRBS7 window alone moves a count by a few bits, which would walk the step where every
+position counts many. With the reset value of 64 words a trial and the wait before it take
+about 470 words (5.9 us), so the step can follow about one step every 6 us. thr_neg stays 0 in
+``locked``, so only the upper level is tested. Note that tracking keeps the step where the
+scaled eye is clean, which can lie a few steps from the eye's centre, and does not centre it
+again. A scan on demand does.
+
+A write of 1 to SCAN bit 0 starts a scan on demand in ``scan``, ``adapt``, ``check`` or
+``locked``. It clears ``locked``, restarts the time-out as a mode switch does, and counts as the
+repeat scan, because the taps are already adapted: after it the sequencer adapts and checks lock,
+and if it found no usable step it pulses ``div_rst`` and trains again from a first scan. A write
+during the calibrations or in ``ctle`` is ignored, since a scan follows anyway. A mode switch
+also scans again from ``ctle``, because the phase does not depend on the mode but the eye does.
+
+Writing PHASE sets OVERRIDE[8], and n then walks to the written step one step a word and stays
+there. While the phase is overridden every scan ends at once and counts as usable, and drift
+tracking stops. Clearing OVERRIDE[8] leaves n where it is until the next scan or trial.
 
 LMS loop
 --------
@@ -209,10 +335,11 @@ takes the write. On that edge:
 
 The new codes, boost included, reach the pins together on the next word clock edge, so the
 analog sees one change and no mixture of the two modes. The sequencer then waits 64 words in
-``ctle``, adapts from the loaded codes and runs the lock check. Codes that come from a trained
-bank are already close, so a switch back to a mode locks again in about half the time of a
-bring-up (``mode_switch_back`` below). An override keeps its value at the pins through a
-switch, as in every other state.
+``ctle`` and trains as after the calibrations: a scan with the loaded codes held, adaptation
+from them, the repeat scan, adaptation again and the lock check. Codes that come from a trained
+bank are already close, so a switch back to a mode adapts faster than a bring-up, while both
+scans (about 38 us) are run in full. An override keeps its value at the pins through a switch,
+as in every other state.
 
 A write of the mode already active does nothing, so it never drops lock. A switch during the
 calibrations only changes the mode whose code and bank the ``ctle`` state then applies.
@@ -249,13 +376,15 @@ Address  Register    Bits      Reset  Meaning
 0x01     STATUS      [0]       0      locked (read only)
 0x01     STATUS      [1]       0      timeout
 0x01     STATUS      [2]       0      cal_fail
-0x01     STATUS      [5:3]     0      sequencer state
-0x01     STATUS      [10:6]    0      saturated: tap1, tap2, ofs0, ofs1, thr
-0x01     STATUS      [11]      0      mode active, as MODE
-0x01     STATUS      [13:12]   0      banks holding trained codes: short channel, long channel
+0x01     STATUS      [6:3]     0      sequencer state
+0x01     STATUS      [11:7]    0      saturated: tap1, tap2, ofs0, ofs1, thr
+0x01     STATUS      [12]      0      mode active, as MODE
+0x01     STATUS      [14:13]   0      banks holding trained codes: short channel, long channel
+0x01     STATUS      [15]      0      the last scan found no error-free run
 0x02     CTLE        [2:0]     2      CTLE code of the short-channel mode
 0x02     CTLE        [6:4]     7      CTLE code of the long-channel mode
-0x03     OVERRIDE    [7:0]     0      override bits: trim, tap1, tap2, ofs0, ofs1, dtrim0, dtrim1, thr
+0x03     OVERRIDE    [8:0]     0      override bits: trim, tap1, tap2, ofs0, ofs1, dtrim0, dtrim1, thr,
+                                      phase
 0x04     TRIM        [4:0]     16     termination trim
 0x05     TAP1        [5:0]     0      tap 1
 0x06     TAP2        [5:0]     0      tap 2
@@ -274,12 +403,26 @@ Address  Register    Bits      Reset  Meaning
 0x10     TERM_CODES  [4:0]     0      termination result of the direct pass (read only)
 0x10     TERM_CODES  [9:5]     0      result of the swapped pass
 0x11     MODE        [0]       0      channel mode: 0 short channel, 1 long channel
+0x12     PHASE       [6:0]     0      phase step n in binary as it moves; a write sets the target
+                                      and OVERRIDE[8]
+0x13     SCAN        [0]       0      write 1 to start a scan on demand (write only)
+0x13     SCAN        [6:0]     0      step chosen by the last scan (read only)
+0x13     SCAN        [8]       0      the last scan found an error-free run (read only)
+0x14     SCAN_INDEX  [6:0]     0      step whose count SCAN_COUNT reads
+0x15     SCAN_COUNT  [3:0]     0      errored words at that step in the last scan (PRBS flag or a
+                                      decision inside k times thr), saturating at 15 (read only)
+0x16     SCAN_WORDS  [3:0]     5      settle words at each step
+0x16     SCAN_WORDS  [11:4]    6      counted words at each step
+0x17     TRACK       [0]       1      drift tracking while locked
+0x17     TRACK       [15:8]    64     words counted at each position of a tracking trial
 =======  ==========  ========  =====  ============================================================
 
 CTLE takes the place of the first lane's BOOST register at the same address. BOOST held one
 code that the model chose for each channel and corner, which a chip cannot know. Registers that
-shape bring-up (CTLE, TIMEOUT, LOCK_K, STEP) must be written within the bias wait, between 8
-and 160 word clocks after reset release, or under CONTROL.hold. MODE can be written at any time.
+shape bring-up (CTLE, TIMEOUT, LOCK_K, STEP, SCAN_WORDS) must be written within the bias wait,
+between 8 and 160 word clocks after reset release, or under CONTROL.hold. MODE, PHASE, SCAN,
+SCAN_INDEX and TRACK can be written at any time. SCAN_WORDS with zero counted words still
+counts one word a step.
 
 Testbench
 ---------
@@ -289,100 +432,136 @@ Testbench
 cocotb. In every ck160 cycle the bench reads the codes at the falling edge, calls
 ``BitLane.word`` of ``hipvue/link.py`` and drives the returned data and error bits, which the
 logic samples at the next rising edge. On a rising edge of cal_clk it answers cal_out from
-``BitLane.cal_out`` with the trim and cal_swap of that moment. The termination bench runs the
-same RTL against ``term_cal`` on transistors and reads cal_out only at the interface's time
-(``doc/termination.rst``). The cable, flex and 25 dB links
-are ``tests/cases/model_tt_*.json``, which ``make model-cases`` writes from the model bench's
-block measurements at tt (schematic). The pinned case and the unit tests use hand-set links
+``BitLane.cal_out`` with the trim and cal_swap of that moment, and a high div_rst realigns the
+lane's dividers. The termination bench runs the same RTL against ``term_cal`` on transistors and
+reads cal_out only at the interface's time (``doc/termination.rst``).
+
+The bit-level lane samples the link's pulse at the instant of the step that the phase code
+selects. Bit j of the stream is sampled at j UI + skew_s + clock_delay_s[n], where n is the
+step at the pins, so the cursors of all 128 steps are computed once from
+the pulse by interpolation. An instant that moves past a whole UI makes the decided stream slip
+by one bit, as the real clock does. Each word reaches the logic latency_words ck160 cycles after
+it was decided, which is the deserialiser's measured latency (2 words, 10.5 ns, at tt). Two
+options of the lane serve single cases: the clock source can drift by a given time over a given
+number of words, and the dividers can start one phase-1 bit apart, which leaves every odd bit a
+pair late until div_rst.
+
+The cable, flex and 25 dB links are ``tests/cases/model_tt_*.json``, which ``make model-cases``
+writes from the model bench at tt with the measured pulse, deskew table and latency. A link file
+that has no pulse gets one drawn through its cursors (a monotone cubic, peak at the main
+cursor) with a hand-set deskew table of 128 steps of 20 ps from 300 ps, and the bench says so
+beside the case. The pinned case, the DFE case and the unit tests use hand-set links
 (``tests/cases/link_tt_*.json``, written by ``tests/cases/link_tt_generate.py``).
 
-``train(params, folder, pattern, registers, max_cycles, seed)`` in the same module runs one
-bring-up and returns ``locked``, ``lock_time_us`` (from reset release), ``timeout``,
-``cal_fail``, ``codes`` (raw), ``lock_boost`` (the CTLE code at lock), ``mode``,
-``saturated``, ``state``, ``errors`` (errored words from lock to the end) and ``trace``, a list
-of (time in us, codes) every 64 words. A run stops 400 words after lock or after the time-out,
-or at max_cycles of ck160. Every bring-up case writes the mode of its channel (MODE 1 for both
-cables), and a lane that locks must show the mode's CTLE code at lock. The link's own code
-must be the same, because the bit-level lane carries the cursors of one CTLE code only.
+The trained instant is judged against the link's eye centre from ``link.eye_centre_s``: the
+middle of the eye that stays open at every pattern when both taps are zero-forced at that middle.
+The distance is taken modulo one UI, because every copy of the eye is as good as another.
 
-The mode test runs once and feeds three cases. The flex locks from reset in the short-channel
-mode. The bench then changes the link to the cable and writes the long-channel mode, which must
-lock again. It then changes back to the flex and the short-channel mode, and last to the 25 dB
-cable in the long-channel mode with TIMEOUT written to 40 us before the write. After each lock
-the bench writes the mode that is already active and counts PRBS errors over 400 words. Every
-code at the pins is recorded from each mode write until adaptation starts. The test stops
-after a step that does not lock.
+``train(params, folder, pattern, registers, max_cycles, seed)`` runs one bring-up and returns
+``locked``, ``lock_time_us`` (from reset release), ``timeout``, ``cal_fail``, ``codes`` (raw,
+phase as its step), ``lock_boost``, ``mode``, ``saturated``, ``state``, ``errors``
+(errored words from lock to the end), ``phase_step`` (binary, at the end), ``scan_step`` and
+``scan_usable`` (SCAN), ``scan_counts`` (the last scan's count at every step, read through
+SCAN_INDEX and SCAN_COUNT) and ``trace``, a list of (time in us, codes) every 64 words.
+``train_skews(params, skews_s, folder, registers, max_cycles)`` runs one bring-up from reset for
+each skew in a single Icarus run, with a reset of eight ck160 cycles between them, and returns
+one such result for each skew. A run stops 400 words after lock or after the time-out, or at
+max_cycles of ck160. Every bring-up case writes the mode of its channel (MODE 1 for both
+cables), and a lane that locks must show the mode's CTLE code at lock.
 
-Each case passes or misses on the figures below, and a miss is counted in ``failures``.
+In every case the phase must change by one step at most once a word, and
+div_rst may pulse at most once, for one ck160 cycle. The mode test runs once and feeds three
+cases, as before. Each case passes or misses on the figures below, and a miss is counted in
+``failures``.
 
-===================  ==================  ====================================================
-Case                 Link                Passes when
-===================  ==================  ====================================================
-reset                cable               no output bit X or Z after reset is asserted
-registers            cable               reset values (MODE, CTLE and STATUS included), read
-                                         back, CTLE 6 applied in the long-channel mode chosen
-                                         during the calibrations, a CTLE write and a write of
-                                         the same mode in lock change nothing, overrides, a
-                                         switch under override (new code, lock dropped,
-                                         override kept, no bank saved), hold, error clear
-cable_locks          cable               lock, no time-out, cal_fail or saturated code, no
-                                         errors in lock, boost 7 at lock
-flex_locks           flex                the same with boost 2
-cable_thr_dither_    cable at ff_cold,   the same as cable_locks, on a link whose thr level
-locks                0.2 V               sits on a code, so thr dithers over three codes
-cable25_times_out    cable25             time-out raised at 200 us, never locked
-comparator_stuck_0   cable, cal_out 0    cal_fail, trim 16, lock
-comparator_stuck_1   cable, cal_out 1    the same
-static_0             cable, all zeros    time-out (80 us) raised, never locked
-static_1             cable, all ones     the same
-thr_pinned           pinned (400 mV)     thr reported saturated, time-out (80 us), never locked
-mode_switch          flex, then cable    both lock within TIMEOUT with their mode's code and
-                                         no time-out, no errors in lock, a write of the same
-                                         mode keeps lock, STATUS shows the mode and the
-                                         short-channel bank trained, every code that changes
-                                         at the switch changes once and on one edge, and
-                                         trim, dtrim and squelch do not change
-mode_switch_back     flex again          lock as above, the codes loaded are the bank of the
-                                         first lock (thr at 256/K of what the lock check
-                                         showed), faster than the lock from reset, both banks
-                                         trained
-mode_timeout         cable25             time-out raised 39 to 42 us after the switch, never
-                                         locked, codes on one edge
-===================  ==================  ====================================================
+=========================  =================  ===================================================
+Case                       Link               Passes when
+=========================  =================  ===================================================
+reset                      cable              no output bit X or Z while reset is held, with and
+                                              without a clock, on any ck160 cycle of a bring-up
+                                              to lock with register reads and writes, or when
+                                              reset is asserted again; check and locked reached
+registers                  cable              reset values (PHASE, SCAN_WORDS, TRACK included),
+                                              read back, STATUS fields, lock with a usable scan,
+                                              overrides, a PHASE override walked one step a word
+                                              and kept through a mode switch, OVERRIDE 0x1ff,
+                                              hold, error clear
+cable_locks, flex_locks    cable, flex        lock, no time-out, cal_fail or saturated code, no
+                                              errors in lock, the mode's boost, trained instant
+                                              within 0.1 UI of the eye centre, no div_rst
+cable_thr_dither_locks     cable at ff_cold,  the same, on a link whose thr level sits on a code
+                           0.2 V
+cable25_times_out          cable25            time-out at 200 us, never locked
+adapt_dwell_after_check    cable25            every failed lock check is followed by more than
+                                              one word of adaptation (R21)
+comparator_stuck_0, _1     cable, cal_out     cal_fail, trim 16, lock as cable_locks
+                           0 or 1
+static_0, static_1         all zeros, all     time-out (80 us), never locked, STATUS reads that
+                           ones               the last scan found no usable step
+thr_pinned                 pinned (400 mV)    thr reported saturated, time-out (80 us)
+mode_switch,               flex, cable,       as before; the phase is left out of the codes that
+mode_switch_back,          cable25            must change on one edge, since a switch rescans
+mode_timeout
+cable_centre_*,            cable, flex        as cable_locks, at four skews: the eye centre
+flex_centre_*                                 0.05, 0.38 and 0.71 UI above step 0 and 0.05 UI
+                                              below step 127
+dfe_locks                  dfe (hand-set)     as cable_locks, and both taps within one LSB of
+                                              their zero-forcing codes at the trained instant
+scan_on_demand             cable              after lock, TIMEOUT 60 us (less than the time since
+                                              reset) and a scan request: locked clears within 6
+                                              words, the scan visits every step, lock again
+                                              within 100 us with no time-out and no errors,
+                                              instant within 0.1 UI
+drift_followed             cable              0.3 UI of drift over 20000 words from lock: no
+                                              unlock or errors, and no noise-free level inside
+                                              the lock check's threshold by more than the noise
+                                              at the final step, where at the step of lock it
+                                              would be by more than three times the noise
+divider_slip_mended        cable, dividers    exactly one div_rst pulse of one ck160 cycle
+                           apart              before lock, then lock as cable_locks
+latency_one_word_more      cable, latency     lock as cable_locks (R26)
+                           + 1 word
+=========================  =================  ===================================================
 
-Results from ``signoff sim signoff/lane.toml logic --corner tt`` (model in the loop on the
-model bench's tt links, front end extracted and the other blocks schematic, Icarus Verilog 13,
-seed 1, LOCK_K 172). Every case passed (14 cases, 0 failures, 0 unknown outputs).
+Results from ``signoff sim signoff/lane.toml logic --corner tt`` on the RTL above (model in the
+loop, Icarus Verilog 13, seed 1, LOCK_K 172). The model bench's tt links did not carry a pulse
+yet, so the cable, flex and 25 dB cases ran on their cursors with a pulse drawn through them and
+the hand-set deskew table. Every case passed (28 cases, 0 failures, 0 unknown outputs).
 
-===================  ==============  ======================================================
-Case                 Lock            Codes at the end (signed)
-===================  ==============  ======================================================
-cable_locks          49.4 us         trim 17, tap1 -1, tap2 0, ofs 1/-2, dtrim -1/1, thr 31
-flex_locks           52.8 us         trim 17, tap1 -7, tap2 1, ofs 1/-2, dtrim -1/1, thr 47
-cable_thr_dither_    37.0 us         trim 17, tap1 -1, tap2 0, ofs -3/-3, dtrim 0/1, thr 32
-locks
-cable25_times_out    none            time-out at 200 us, tap1 4, tap2 2, thr 22
-comparator_stuck_0   49.4 us         cal_fail, trim 16
-comparator_stuck_1   49.4 us         cal_fail, trim 16
-static_0, static_1   none            time-out at 80 us
-thr_pinned           none            thr 127, saturated, time-out at 80 us
-mode_switch          52.8 us, 38.3   flex from reset at boost 2, then the cable 38.3 us
-                     us              after the switch at boost 7
-mode_switch_back     27.0 us         flex from its bank, 27.0 us after the switch
-mode_timeout         none            time-out 40.1 us after the switch
-===================  ==============  ======================================================
+=======================  ===========  ================  ==================================================
+Case                     Lock         Step (error)      Codes at the end (signed) and notes
+=======================  ===========  ================  ==================================================
+cable_locks              91.9 us      24 (-0.024 UI)    tap1 -1, tap2 -1, thr 32
+flex_locks               107.4 us     24 (-0.024 UI)    tap1 -7, tap2 1, thr 47
+cable_thr_dither_locks   88.1 us      23 (-0.050 UI)    thr 31
+cable25_times_out        none         --                time-out at 200 us, one div_rst at 78.3 us
+adapt_dwell_after_check  --           --                3 failed checks, at least 1045 words of
+                                                        adaptation after each
+cable_centre_*           88.7 to      8 to 40,          four skews
+                         92.2 us      within 0.044 UI
+flex_centre_*            102.8 to     14 to 47,         four skews
+                         107.3 us     within 0.022 UI
+dfe_locks                99.1 us      23 (-0.050 UI)    tap1 22, tap2 13, zero forcing 22 and 13
+scan_on_demand           45.4 us      24 (-0.024 UI)    request 96.9 us after reset with TIMEOUT 60 us,
+                         after the                      128 steps scanned, no time-out
+                         request
+drift_followed           91.9 us      24 to 20          0.3 UI of drift, lowest level 0.4 mV inside
+                                                        the threshold (36.1 mV inside at step 24)
+divider_slip_mended      156.9 us     24 (-0.024 UI)    div_rst at 74.4 us
+latency_one_word_more    88.3 us      24 (-0.024 UI)    latency 3 words
+=======================  ===========  ================  ==================================================
 
-The cable locks 38.3 us after a switch from the flex, against 49.4 us from reset, mostly
-because the bias wait and the calibrations are not run again. The flex locks again from its
-bank in 27.0 us, about half of its 52.8 us from reset: the loop starts at its own trained codes, and what is left is the CTLE
-wait (0.8 us), one settling window (about 13 us) and the lock check (about 13 us). These case
-files are the model bench's tt links at the mode codes (flex at 2, both cables at 7), copied by
-``make model-cases``. On the hand-set links the cable still locked at K = 192 (0.75) and the
-25 dB channel locked at K = 112 (0.44), which is why K must come from the model at every corner
-(``doc/model.rst``).
+The same bench on the model bench's measured pulses at tt (a development run with a hand-set
+deskew table of 350 ps and 22 ps a step) also passed every case, with the trained instant
+within 0.057 UI of the eye centre. That run was made before a divider reset loaded the starting
+codes again, and there the divider slip locked at 199.8 us, just inside the time-out
+(``doc/failures/logic.rst``).
 
-The whole bench took 65 to 89 CPU seconds in three runs of the RTL above, the slower ones beside
-other simulations on the same machine, most of it in the model and cocotb's per-cycle calls. The
-mode test alone simulates about 180 us of the lane. The RTL synthesises with Yosys
-(``read_slang rtl/*.sv; synth -top rx_logic``) to 5413 generic cells with no latch, 224 more
-than before the modes (the two banks of 31 bits, their flags, the mode and CTLE registers).
+The whole bench takes 100 to 150 CPU seconds on an 8-core machine shared with other runs. It
+simulates 3.2 ms of the lane at about 215 us of CPU a ck160 cycle, of which Icarus takes about
+100 us (the RTL alone runs 100 us of random words in 1.6 s) and ``BitLane.word`` about 40 us.
+Starting the 19 Icarus processes, the build and the eye centres take the remaining 25 s or so.
+
+The RTL synthesises with Yosys 0.69 (``read_slang rtl/*.sv; synth -top rx_logic``) to 8103
+generic cells with no latch, against 4987 with the same command before phase training. Most of
+the difference is the scan counts (512 flops) and their read multiplexer.

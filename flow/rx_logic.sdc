@@ -24,12 +24,13 @@ set_timing_derate -late 1.05 -cell_delay -net_delay
 
 # drive and load
 set analog_codes [get_ports {trim[*] boost[*] tap1[*] tap2[*] ofs0[*] ofs1[*] dtrim0[*] dtrim1[*]
-                             thr[*] thr_neg squelch cal_clk cal_swap cal_en}]
+                             thr[*] thr_neg phase[*] squelch cal_clk cal_swap cal_en}]
 set chip_outputs [get_ports {rx_word[*] reg_rdata[*] locked timeout cal_fail}]
 
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports ck160]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.04 $analog_codes
+set_load 0.04 [get_ports div_rst]
 set_load 0.02 $chip_outputs
 set_load 0.02 [get_ports ck80]
 
@@ -67,6 +68,12 @@ set_output_delay -clock ck80 -max 6.25 $analog_codes
 set_output_delay -clock ck80 -min 0.0 $analog_codes
 set_output_delay -clock ck80 -max 5.0 $chip_outputs
 set_output_delay -clock ck80 -min 0.0 $chip_outputs
+
+# The deskew retimes phase on its own output, so the code only has to settle like the others.
+# div_rst comes from a ck160 register, and the analog makes the dividers' reset pulse from its
+# rising edge, which must arrive within half a ck160 period.
+set_output_delay -clock ck160 -max 3.125 [get_ports div_rst]
+set_output_delay -clock ck160 -min 0.0 [get_ports div_rst]
 
 # word register
 # rx_deser loads it only on the ck160 edge where ck80 falls, so it never changes at a

@@ -53,15 +53,14 @@ module rx_lms (
   logic [1:0][6:0]   gradient_ofs_q;
   logic [4:0]        load;
 
-  // adder tree, so the count is four adders deep rather than sixteen
+  // Adder tree, so the count is four adders deep rather than sixteen. It is written bit-parallel
+  // because Icarus runs a loop of small additions many times slower.
   function automatic logic [4:0] ones16(input logic [15:0] bits);
-    logic [7:0][1:0] pairs;
-    logic [3:0][2:0] quads;
-    logic [1:0][3:0] octets;
-    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
-    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
-    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
-    return {1'b0, octets[0]} + {1'b0, octets[1]};
+    logic [15:0] pairs, quads, octets;
+    pairs  = (bits & 16'h5555) + ((bits >> 1) & 16'h5555);
+    quads  = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
+    octets = (quads & 16'h0f0f) + ((quads >> 4) & 16'h0f0f);
+    return 5'((octets & 16'h00ff) + (octets >> 8));
   endfunction
 
   // sign-sign products over the word: each valid bit adds 1 when it agrees and -1 when not

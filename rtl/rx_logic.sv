@@ -1,8 +1,8 @@
-// Receiver lane logic: 1:2 stage, word clock, bring-up sequencer, calibrations, SS-LMS, PRBS7
-// checker and registers. Codes run in two's complement inside and leave as sign and magnitude,
-// each through its own output register, with any register override taking precedence. The
-// channel mode selects the CTLE code and the bank of adapted codes, and a mode switch after the
-// calibrations changes every code on one word clock edge and adapts again.
+// Receiver lane logic: 1:2 stage, word clock, bring-up sequencer, calibrations, phase training,
+// SS-LMS, PRBS7 checker and registers. Codes run in two's complement inside and leave as sign and
+// magnitude, each through its own output register, with any register override taking precedence.
+// The channel mode selects the CTLE code and the bank of adapted codes, and a mode switch after
+// the calibrations changes every code on one word clock edge and trains again.
 module rx_logic (
   input  logic        ck160,
   input  logic        rst_n,
@@ -20,10 +20,12 @@ module rx_logic (
   output logic [4:0]  dtrim1,
   output logic [6:0]  thr,
   output logic        thr_neg,
+  output logic [6:0]  phase,
   output logic        squelch,
   output logic        cal_clk,
   output logic        cal_swap,
   output logic        cal_en,
+  output logic        div_rst,
 
   output logic        ck80,
   output logic [15:0] rx_word,
@@ -68,7 +70,7 @@ module rx_logic (
   logic        mode, mode_switch;
   logic [2:0]  ctle_short, ctle_long;
   logic [1:0]  trained;
-  logic [7:0]  override;
+  logic [8:0]  override;
   logic [4:0]  override_trim, override_dtrim0, override_dtrim1;
   logic [5:0]  override_tap1, override_tap2, override_ofs0, override_ofs1;
   logic [6:0]  override_thr;
@@ -77,8 +79,12 @@ module rx_logic (
   logic [3:0]  step_tap, step_ofs, step_thr;
   logic [15:0] error_count;
   logic [4:0]  direct_code, swapped_code;
-  logic [2:0]  state;
+  logic [3:0]  state;
   logic [4:0]  saturated;
+  logic [6:0]  step, override_step, scan_choice, scan_index;
+  logic        scan_found, scan_missed, scan_request, track_on;
+  logic [3:0]  scan_count, settle_words;
+  logic [7:0]  count_words, track_words;
 
   rx_regs u_regs (
     .clk(ck80), .rst_ni(rst80_n),
@@ -88,7 +94,8 @@ module rx_logic (
     .saturated_i(saturated), .trained_i(trained), .trim_i(trim), .tap1_i(tap1), .tap2_i(tap2),
     .ofs0_i(ofs0), .ofs1_i(ofs1), .dtrim0_i(dtrim0), .dtrim1_i(dtrim1), .thr_i(thr), .thr_neg_i(thr_neg),
     .squelch_i(squelch), .error_count_i(error_count), .direct_code_i(direct_code),
-    .swapped_code_i(swapped_code),
+    .swapped_code_i(swapped_code), .step_i(step), .scan_choice_i(scan_choice),
+    .scan_found_i(scan_found), .scan_missed_i(scan_missed), .scan_count_i(scan_count),
     .hold_o(hold), .restart_o(restart), .clear_errors_o(clear_errors), .mode_o(mode),
     .mode_switch_o(mode_switch), .ctle_short_o(ctle_short), .ctle_long_o(ctle_long),
     .override_o(override), .override_trim_o(override_trim), .override_tap1_o(override_tap1),
@@ -96,25 +103,32 @@ module rx_logic (
     .override_ofs1_o(override_ofs1), .override_dtrim0_o(override_dtrim0),
     .override_dtrim1_o(override_dtrim1), .override_thr_o(override_thr),
     .timeout_us_o(timeout_us), .lock_k_o(lock_k), .step_tap_o(step_tap),
-    .step_ofs_o(step_ofs), .step_thr_o(step_thr)
+    .step_ofs_o(step_ofs), .step_thr_o(step_thr), .override_step_o(override_step),
+    .scan_request_o(scan_request), .scan_index_o(scan_index), .settle_words_o(settle_words),
+    .count_words_o(count_words), .track_on_o(track_on), .track_words_o(track_words)
   );
 
   // sequencer
   logic term_start, term_active, term_done, slicer_start, slicer_done, settled;
   logic lms_load, lms_enable, window_restart, squelch_next, thr_neg_next, thr_scaled;
   logic locked_next, timeout_next, prbs_error, retrain;
+  logic scan_start, scan_enable, scan_done, scan_usable, divider_reset;
+  logic [15:0] inside_bits;
 
   // a mode switch during the calibrations only changes the mode that the CTLE state applies
   assign retrain = mode_switch && !squelch_next;
 
   rx_sequencer u_sequencer (
     .clk(ck80), .rst_ni(rst80_n), .hold_i(hold), .restart_i(restart), .retrain_i(retrain),
-    .timeout_us_i(timeout_us), .term_done_i(term_done), .slicer_done_i(slicer_done),
+    .scan_request_i(scan_request), .timeout_us_i(timeout_us), .term_done_i(term_done),
+    .slicer_done_i(slicer_done), .scan_done_i(scan_done), .scan_usable_i(scan_usable),
     .settled_i(settled), .word_data_i(word_data), .word_err_i(word_err),
     .prbs_error_i(prbs_error), .state_o(state), .term_start_o(term_start),
     .term_active_o(term_active),
-    .slicer_start_o(slicer_start), .lms_load_o(lms_load), .lms_enable_o(lms_enable),
-    .window_restart_o(window_restart), .squelch_o(squelch_next), .thr_neg_o(thr_neg_next),
+    .slicer_start_o(slicer_start), .scan_start_o(scan_start), .scan_enable_o(scan_enable),
+    .divider_reset_o(divider_reset), .lms_load_o(lms_load), .lms_enable_o(lms_enable),
+    .window_restart_o(window_restart), .inside_bits_o(inside_bits), .squelch_o(squelch_next),
+    .thr_neg_o(thr_neg_next),
     .thr_scaled_o(thr_scaled), .locked_o(locked_next),
     .timeout_o(timeout_next)
   );
@@ -149,8 +163,10 @@ module rx_logic (
   // only codes that the loop found itself and the lock check passed go into a bank
   assign bank_save = locked_next && !override[7] && override[4:1] == '0;
 
+  // The codes adapted before a divider reset fit the data of a slipped divider, so the reset
+  // loads the starting codes again and the training after it adapts from there.
   rx_lms u_lms (
-    .clk(ck80), .rst_ni(rst80_n), .load_i(lms_load), .load_ofs_i(slicer_ofs),
+    .clk(ck80), .rst_ni(rst80_n), .load_i(lms_load || divider_reset), .load_ofs_i(slicer_ofs),
     .load_thr_i(ThrStart), .mode_i(mode), .retrain_i(retrain), .save_i(bank_save),
     .clear_i(hold || restart), .enable_i(lms_enable), .thr_neg_i(thr_neg_next),
     .word_data_i(word_data), .word_err_i(word_err), .step_tap_i(step_tap),
@@ -168,6 +184,31 @@ module rx_logic (
     .clk(ck80), .rst_ni(rst80_n), .word_i(word_data), .clear_i(clear_errors),
     .word_error_o(prbs_error), .count_o(error_count)
   );
+
+  // phase training
+  rx_phase_train u_phase_train (
+    .clk(ck80), .rst_ni(rst80_n), .scan_start_i(scan_start), .scan_enable_i(scan_enable),
+    .track_i(locked_next && track_on), .prbs_error_i(prbs_error), .inside_bits_i(inside_bits),
+    .settle_words_i(settle_words), .count_words_i(count_words), .track_words_i(track_words),
+    .override_i(override[8]), .override_step_i(override_step), .scan_index_i(scan_index),
+    .step_o(step), .scan_done_o(scan_done), .scan_usable_o(scan_usable),
+    .scan_choice_o(scan_choice), .scan_found_o(scan_found), .scan_missed_o(scan_missed),
+    .scan_count_o(scan_count)
+  );
+
+  // The analog makes the dividers' reset from the rising edge of div_rst, so one ck160 cycle of
+  // the word-long request is enough, and the ck160 flop keeps it clean while the dividers restart.
+  logic divider_reset_seen_q;
+
+  always_ff @(posedge ck160 or negedge rst160_n) begin
+    if (!rst160_n) begin
+      divider_reset_seen_q <= 1'b0;
+      div_rst              <= 1'b0;
+    end else begin
+      divider_reset_seen_q <= divider_reset;
+      div_rst              <= divider_reset && !divider_reset_seen_q;
+    end
+  end
 
   // threshold for the lock check: k/256 of the adapted value
   logic [14:0] thr_product;
@@ -215,6 +256,7 @@ module rx_logic (
       dtrim1   <= '0;
       thr      <= '0;
       thr_neg  <= 1'b0;
+      phase    <= '0;
       squelch  <= 1'b1;
       cal_clk  <= 1'b0;
       cal_swap <= 1'b0;
@@ -236,6 +278,7 @@ module rx_logic (
       dtrim1   <= override[6] ? override_dtrim1 : to_sign_magnitude5(slicer_dtrim[1]);
       thr      <= override[7] ? override_thr : thr_next;
       thr_neg  <= thr_neg_next;
+      phase    <= step;
       squelch  <= squelch_next;
       cal_clk  <= cal_clk_next;
       cal_swap <= cal_swap_next;

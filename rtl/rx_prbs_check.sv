@@ -20,12 +20,8 @@ module rx_prbs_check (
   assign stream   = {word_i, history_q};
   assign all_zero = word_i[15:9] == '0;
 
-  always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      mismatch[i] = stream[i + 7] ^ stream[i + 1] ^ stream[i];
-    end
-    word_error = mismatch != '0 || all_zero;
-  end
+  assign mismatch   = stream[22:7] ^ stream[16:1] ^ stream[15:0];
+  assign word_error = mismatch != '0 || all_zero;
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin

@@ -1,7 +1,8 @@
 // Register block on the word clock.
 // A write takes effect on the word clock edge that samples reg_write. Read data is registered, so
-// it appears one word clock after the address. Writing a code register sets that code's override,
-// and writing MODE with the other mode raises mode_switch for one word clock.
+// it appears one word clock after the address. Writing a code register or PHASE sets its override,
+// writing MODE with the other mode raises mode_switch for one word clock, and writing 1 to SCAN
+// bit 0 raises scan_request for one word clock.
 module rx_regs (
   input  logic        clk,
   input  logic        rst_ni,
@@ -14,7 +15,7 @@ module rx_regs (
   input  logic        locked_i,
   input  logic        timeout_i,
   input  logic        cal_fail_i,
-  input  logic [2:0]  state_i,
+  input  logic [3:0]  state_i,
   input  logic [4:0]  saturated_i,
   input  logic [1:0]  trained_i,
   input  logic [4:0]  trim_i,
@@ -30,6 +31,11 @@ module rx_regs (
   input  logic [15:0] error_count_i,
   input  logic [4:0]  direct_code_i,
   input  logic [4:0]  swapped_code_i,
+  input  logic [6:0]  step_i,
+  input  logic [6:0]  scan_choice_i,
+  input  logic        scan_found_i,
+  input  logic        scan_missed_i,
+  input  logic [3:0]  scan_count_i,
 
   // settings
   output logic        hold_o,
@@ -39,7 +45,7 @@ module rx_regs (
   output logic        mode_switch_o,
   output logic [2:0]  ctle_short_o,
   output logic [2:0]  ctle_long_o,
-  output logic [7:0]  override_o,
+  output logic [8:0]  override_o,
   output logic [4:0]  override_trim_o,
   output logic [5:0]  override_tap1_o,
   output logic [5:0]  override_tap2_o,
@@ -52,7 +58,14 @@ module rx_regs (
   output logic [7:0]  lock_k_o,
   output logic [3:0]  step_tap_o,
   output logic [3:0]  step_ofs_o,
-  output logic [3:0]  step_thr_o
+  output logic [3:0]  step_thr_o,
+  output logic [6:0]  override_step_o,
+  output logic        scan_request_o,
+  output logic [6:0]  scan_index_o,
+  output logic [3:0]  settle_words_o,
+  output logic [7:0]  count_words_o,
+  output logic        track_on_o,
+  output logic [7:0]  track_words_o
 );
 
   // addresses
@@ -74,6 +87,12 @@ module rx_regs (
   localparam logic [4:0] AddrErrors    = 5'h0f;
   localparam logic [4:0] AddrTermCodes = 5'h10;
   localparam logic [4:0] AddrMode      = 5'h11;
+  localparam logic [4:0] AddrPhase     = 5'h12;
+  localparam logic [4:0] AddrScan      = 5'h13;
+  localparam logic [4:0] AddrScanIndex = 5'h14;
+  localparam logic [4:0] AddrScanCount = 5'h15;
+  localparam logic [4:0] AddrScanWords = 5'h16;
+  localparam logic [4:0] AddrTrack     = 5'h17;
 
   // reset values, with the CTLE codes chosen on the model for the 4 dB flex and the 15 dB cable
   localparam logic        ModeReset      = 1'b0;
@@ -84,6 +103,10 @@ module rx_regs (
   localparam logic [3:0]  StepTapReset   = 4'd7;
   localparam logic [3:0]  StepOfsReset   = 4'd7;
   localparam logic [3:0]  StepThrReset   = 4'd6;
+  localparam logic [3:0]  SettleReset    = 4'd5;
+  localparam logic [7:0]  CountReset     = 8'd6;
+  localparam logic        TrackOnReset   = 1'b1;
+  localparam logic [7:0]  TrackReset     = 8'd64;
 
   logic write;
   assign write = reg_write_i;
@@ -111,10 +134,18 @@ module rx_regs (
       step_tap_o        <= StepTapReset;
       step_ofs_o        <= StepOfsReset;
       step_thr_o        <= StepThrReset;
+      override_step_o   <= '0;
+      scan_request_o    <= 1'b0;
+      scan_index_o      <= '0;
+      settle_words_o    <= SettleReset;
+      count_words_o     <= CountReset;
+      track_on_o        <= TrackOnReset;
+      track_words_o     <= TrackReset;
     end else begin
       restart_o      <= 1'b0;
       clear_errors_o <= 1'b0;
       mode_switch_o  <= 1'b0;
+      scan_request_o <= 1'b0;
       if (write) begin
         case (reg_addr_i)
           AddrControl: begin
@@ -129,7 +160,7 @@ module rx_regs (
             mode_o        <= reg_wdata_i[0];
             mode_switch_o <= reg_wdata_i[0] != mode_o;
           end
-          AddrOverride: override_o <= reg_wdata_i[7:0];
+          AddrOverride: override_o <= reg_wdata_i[8:0];
           AddrTrim: begin
             override_trim_o <= reg_wdata_i[4:0];
             override_o[0]   <= 1'b1;
@@ -170,6 +201,20 @@ module rx_regs (
             step_thr_o <= reg_wdata_i[11:8];
           end
           AddrErrors: clear_errors_o <= 1'b1;
+          AddrPhase: begin
+            override_step_o <= reg_wdata_i[6:0];
+            override_o[8]   <= 1'b1;
+          end
+          AddrScan:      scan_request_o <= reg_wdata_i[0];
+          AddrScanIndex: scan_index_o <= reg_wdata_i[6:0];
+          AddrScanWords: begin
+            settle_words_o <= reg_wdata_i[3:0];
+            count_words_o  <= reg_wdata_i[11:4];
+          end
+          AddrTrack: begin
+            track_on_o    <= reg_wdata_i[0];
+            track_words_o <= reg_wdata_i[15:8];
+          end
           default: ;
         endcase
       end
@@ -182,10 +227,10 @@ module rx_regs (
   always_comb begin
     case (reg_addr_i)
       AddrControl:   rdata = {15'd0, hold_o};
-      AddrStatus:    rdata = {2'd0, trained_i, mode_o, saturated_i, state_i, cal_fail_i, timeout_i,
-                              locked_i};
+      AddrStatus:    rdata = {scan_missed_i, trained_i, mode_o, saturated_i, state_i, cal_fail_i,
+                              timeout_i, locked_i};
       AddrCtle:      rdata = {9'd0, ctle_long_o, 1'b0, ctle_short_o};
-      AddrOverride:  rdata = {8'd0, override_o};
+      AddrOverride:  rdata = {7'd0, override_o};
       AddrTrim:      rdata = {11'd0, trim_i};
       AddrTap1:      rdata = {10'd0, tap1_i};
       AddrTap2:      rdata = {10'd0, tap2_i};
@@ -200,6 +245,12 @@ module rx_regs (
       AddrErrors:    rdata = error_count_i;
       AddrTermCodes: rdata = {6'd0, swapped_code_i, direct_code_i};
       AddrMode:      rdata = {15'd0, mode_o};
+      AddrPhase:     rdata = {9'd0, step_i};
+      AddrScan:      rdata = {7'd0, scan_found_i, 1'b0, scan_choice_i};
+      AddrScanIndex: rdata = {9'd0, scan_index_o};
+      AddrScanCount: rdata = {12'd0, scan_count_i};
+      AddrScanWords: rdata = {4'd0, count_words_o, settle_words_o};
+      AddrTrack:     rdata = {track_words_o, 7'd0, track_on_o};
       default:       rdata = '0;
     endcase
   end

@@ -31,22 +31,26 @@ module rx_slicer_cal #(
   step_e      step_q;
   logic [1:0] timer_q;
   logic [1:0] found_q;
-  logic [1:0][3:0] err_ones, data_ones;
+  logic [1:0][4:0] err_ones, data_ones;
   logic [1:0] err_high, data_high;
 
-  // ones among the eight bits of each phase
-  always_comb begin
-    for (int p = 0; p < 2; p++) begin
-      err_ones[p]  = '0;
-      data_ones[p] = '0;
-      for (int i = 0; i < 8; i++) begin
-        err_ones[p]  = err_ones[p] + 4'(word_err_i[2 * i + p]);
-        data_ones[p] = data_ones[p] + 4'(word_data_i[2 * i + p]);
-      end
-      err_high[p]  = err_ones[p] >= 4'd4;
-      data_high[p] = data_ones[p] >= 4'd4;
-    end
-  end
+  // Ones in a word, written bit-parallel because Icarus runs a loop of small additions many
+  // times slower.
+  function automatic logic [4:0] ones16(input logic [15:0] bits);
+    logic [15:0] pairs, quads, octets;
+    pairs  = (bits & 16'h5555) + ((bits >> 1) & 16'h5555);
+    quads  = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
+    octets = (quads & 16'h0f0f) + ((quads >> 4) & 16'h0f0f);
+    return 5'((octets & 16'h00ff) + (octets >> 8));
+  endfunction
+
+  // ones among the eight bits of each phase, phase 0 on the even bits
+  assign err_ones[0]  = ones16(word_err_i & 16'h5555);
+  assign err_ones[1]  = ones16(word_err_i & 16'haaaa);
+  assign data_ones[0] = ones16(word_data_i & 16'h5555);
+  assign data_ones[1] = ones16(word_data_i & 16'haaaa);
+  assign err_high     = {err_ones[1] >= 5'd4, err_ones[0] >= 5'd4};
+  assign data_high    = {data_ones[1] >= 5'd4, data_ones[0] >= 5'd4};
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin

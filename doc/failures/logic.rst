@@ -2,7 +2,7 @@ Lane logic: design failures
 ===========================
 
 Every figure here is from the logic bench (RTL on Icarus with the lane model in the loop, case
-files at tt).
+files at tt), unless its section names another testbench.
 
 Register writes lost in the word clock's reset
 ----------------------------------------------
@@ -55,3 +55,66 @@ level settles in the next window, and a code that drifts still restarts every se
 the same link (the lane bench's link at ff_cold and 0.2 V) the logic now locks at 36.9 us.
 The row lane_cable_locked now holds lock in every lane run, because adapt_cable is taken at
 0.6 V only and did not see it.
+
+A failed lock check went straight back into the check
+-----------------------------------------------------
+
+The sequencer sent a failed check back to adaptation with a registered ``window_restart``, so
+the LMS block cleared ``settled`` one word after the state had changed. In that first word of
+``adapt`` the flag still read set, and the sequencer went back into ``check`` on the same frozen
+codes. On the 25 dB link it alternated between a check and one word of adaptation, so a lane
+that could not adapt never showed it. ``window_restart`` is now decoded from the state change
+itself and reaches the LMS block on the edge that enters ``adapt``, so ``settled`` clears on
+that edge and a whole window of adaptation follows every failed check. In the small Icarus
+testbench with a toy lane that was written for the phase training, the lane now stays 13 us in
+``adapt`` after each failed check.
+
+Drift tracking walked on the pattern
+------------------------------------
+
+Found in the same toy-lane testbench. The first drift tracking moved to a neighbour whenever it
+counted fewer inside decisions, however few. With the eye moved ten steps away, the present step
+and both neighbours counted every upper-level bit inside the scaled threshold, and the counts
+differed only by the share of ones in each 64-word window of PRBS7 (515, 517 and 499, for
+example). The step walked the wrong way, from 60 to 56 within 100 us, while the eye's centre
+sat at 70. A neighbour now wins only when it counts fewer by more than an eighth of the best
+count so far. With that rule and the eye moved one step every 25 us, the step followed it to
+within about nine steps, where the scaled eye at the step is clean again.
+
+Four settle words smeared the eye's lower edge
+----------------------------------------------
+
+Also found in the toy-lane testbench, with the lane's latency swept. With four settle words and
+seven counted words, the first counted word of a step still held bits sampled at the step
+below once the first bits at a new step reached the data pins more than about 22 ns after the
+phase pins changed, and the lower edge of the error-free run moved up by a step. The lane's own
+path (the deskew's retiming, the slicers, the deserialiser's 10.5 ns and the 1:2 stage) comes
+close to that. The reset values are now five settle words and six counted words, which keeps a
+step at 11 words and a scan at 17.6 us, and which kept the counts exact up to about 28 ns.
+
+A scan stepped over the flex's crossing
+---------------------------------------
+
+Found in a model bench run at tt on a hand-set deskew table (22 ps a step), with the first scan
+counting only the words that the PRBS checker flags. The flex locked at only one of four
+skews. Its eye is so open that its errors sit in a zone of one or two steps around each
+crossing, and at the skew of 500.6 ps the scan saw errors only at steps 40 and 111. It had
+stepped over the crossing between them, took the centre of a run two UI wide, step 75, and sat
+on the crossing. A scan now also counts a word whose error decision falls inside k times thr,
+so every crossing is as wide as the zone where the eye's margin is below that threshold. The
+fallback for a scan without an error-free run still counts the checker's flags alone, since a
+threshold above a shut eye flags every word everywhere.
+
+The scan after a divider reset trusted the old taps
+---------------------------------------------------
+
+Found by the logic bench's divider-slip case. After ``div_rst`` the sequencer scanned once more
+and went straight to adaptation and the lock check. That scan ran with taps adapted to the data
+of the slipped divider and chose step 21 where a normal bring-up chose 24, so the lane locked
+0.101 UI from the eye's centre. The scan after the reset is now a first scan, followed by
+adaptation and the repeat scan with the taps held, and the pulse comes at most once a training.
+On the model's measured pulses at tt (with a hand-set deskew table) the recovery then took
+119 us and the lane locked at 199.8 us, 0.2 us inside the time-out, because adaptation started
+from codes that fitted the slipped data. The reset now also loads the starting codes again. On
+the bench's own cable link the case then locks at 156.9 us with div_rst at 74.4 us. It has not
+been run again on the measured pulses.
