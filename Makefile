@@ -1,7 +1,7 @@
 # Hipvue receiver lane
 
 CELLS := pad_esd frontend ctle dfe_summer slicer thr_dac dtrim_dac \
-         clk_buf tspc_div2 rst_sync demux2 bias term_cal
+         clk_buf tspc_div2 rst_sync demux2 bias term_cal deskew
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -24,13 +24,28 @@ build/xschem/%.spice: xschem/%.sch
 channels:
 	$(PYTHON) -m hipvue.channel --write spice
 
+# each common mode in its own folder, which a run empties first; make plots reads them
+LANE_OUT := build/lane
+
 lane: deps netlists extracted
-	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=0.2
-	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=1.0
+	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=0.2 --out $(LANE_OUT)/cable_vcm_0.2
+	signoff sim signoff/lane.toml lane_cable --corner tt --samples 0 --at vcm=1.0 --out $(LANE_OUT)/cable_vcm_1.0
 
 lane-flex: deps netlists extracted
-	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=0.2
-	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=1.0
+	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=0.2 --out $(LANE_OUT)/flex_vcm_0.2
+	signoff sim signoff/lane.toml lane_flex --corner tt --samples 0 --at vcm=1.0 --out $(LANE_OUT)/flex_vcm_1.0
+
+# The cable with CTLE code 2 written for the long-channel mode, where h1 and h2 are large, then
+# the same run with both taps forced to zero in the transistor lane; the comparison goes to
+# doc/model.rst. A run that misses a row still leaves its figures, so both go on to it.
+LANE_DFE := build/lane/dfe
+
+.PHONY: lane-dfe
+lane-dfe: deps netlists extracted
+	-signoff sim signoff/lane.toml lane_cable_dfe --corner tt --samples 0 --at vcm=0.2 -j 1 --out $(LANE_DFE)/trained
+	-signoff sim signoff/lane.toml lane_cable_dfe_taps_zero --corner tt --samples 0 --at vcm=0.2 -j 1 --out $(LANE_DFE)/taps_zero
+	$(PYTHON) -m hipvue.lane --compare $(LANE_DFE)/trained/spec/lane_cable_dfe/tt_vcm_0.2 \
+	  $(LANE_DFE)/taps_zero/spec/lane_cable_dfe_taps_zero/tt_vcm_0.2 | tee $(LANE_DFE)/comparison.rst
 
 .PHONY: logic
 logic:
@@ -60,6 +75,8 @@ model-plots: netlists extracted
 	  --title "Codes during bring-up, 15 dB cable, tt, 0.6 V common mode. Model, from make model-plots (model bench at tt)"
 	$(PYTHON) -m hipvue.plots $(MODEL_TT) doc/bathtub_cable_tt.png --kind bathtub \
 	  --title "Bathtub of the statistical eye, 15 dB cable, tt, 0.6 V common mode. Model, from make model-plots (model bench at tt)"
+	$(PYTHON) -m hipvue.plots $(MODEL_TT) doc/phase_scan_tt.png --kind scan \
+	  --title "Horizontal eye scan of the last phase scan in bring-up, 15 dB cable, tt, 0.6 V common mode, the logic on the model. Model, from make model-plots (model bench at tt)"
 
 model-cases: netlists extracted
 	-signoff sim signoff/lane.toml model --corner tt
@@ -67,8 +84,8 @@ model-cases: netlists extracted
 
 # after `make lane`
 plots:
-	$(PYTHON) -m hipvue.plots build/signoff/lane.sim.lane_cable/spec/lane_cable/tt_vcm_0.2 doc/eye_cable_tt.png \
-	  --title "Summer outputs, 15 dB cable, tt, 0.2 V common mode, codes trained by the logic on the model, trim from its calibration on term_cal. Transistors with the front end extracted, from make lane (lane_cable at tt, vcm=0.2)"
+	$(PYTHON) -m hipvue.plots $(LANE_OUT)/cable_vcm_0.2/spec/lane_cable/tt_vcm_0.2 doc/eye_cable_tt.png \
+	  --title "Summer outputs, 15 dB cable, tt, 0.2 V common mode, clock at the run's fixed skew, phase and codes trained by the logic on the model, trim from its calibration on term_cal. Transistors with the front end extracted, from make lane (lane_cable at tt, vcm=0.2)"
 	$(PYTHON) -m hipvue.channel --plot
 
 test: deps netlists
@@ -105,7 +122,7 @@ clean:
 # Each signoff call takes one core and make runs two of them, which keeps this target at two
 # ngspice runs. A crossing that misses still gets its table, and the target then fails.
 CROSSED_CORNERS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
-CROSSED_BENCHES := pad_esd frontend frontend_load termination ctle summer slicer
+CROSSED_BENCHES := pad_esd frontend frontend_load termination ctle summer slicer tap1_loop
 CROSSED := build/signoff/crossed
 CROSSED_RUNS := $(CROSSED_CORNERS:%=$(CROSSED)/deser/%.exit) $(CROSSED_CORNERS:%=$(CROSSED)/blocks/%.exit)
 

@@ -40,17 +40,19 @@ Block diagram
                                                        tap 1 of each summer from the other phase's   |
                                                        data latch, tap 2 from its own (tap1, tap2)   |
                                                                                                      |
-   ck640_p/n -- CLK_BUF -- ck0, ck180 -- TSPC /2 on the opposite phase -- DEMUX A -- DEMUX B <-------+
-   rst -------- RST_SYNC on ck0 -- dividers                                             |
+   ck640_p/n -- DESKEW -- CLK_BUF -- ck0, ck180 -- TSPC /2 on the opposite phase -- DEMUX A -- DEMUX B <+
+                ^ phase[6:0]                                                                         |
+   rst, div_rst -- RST_SYNC on ck0 -- dividers                                          |
    iref ------- BIAS -- nbias, pbias to every tail and DAC              data[7:0], err[7:0], ck160
    rref ------- TERM_CAL, replica at ten times the termination -- cal_out               |
                       ^ trim, cal_clk, cal_swap, cal_en                    |             |
    - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - | - - - - - - | - - - - -
                                                                            v             v
    codes to the analog macro: trim, boost, tap1, tap2,          RX_LOGIC: 1:2 stage, word clock,
-   ofs0, ofs1, dtrim0, dtrim1, thr, thr_neg, squelch            sequencer, calibrations, SS-LMS
-                                                                with a bank for each mode, PRBS7
-   to the chip: rx_word[15:0], ck80, register bus,              checker, registers
+   ofs0, ofs1, dtrim0, dtrim1, thr, thr_neg, squelch,           sequencer, calibrations, phase
+   phase, div_rst                                               training, SS-LMS with a bank for
+                                                                each mode, PRBS7 checker, registers
+   to the chip: rx_word[15:0], ck80, register bus,
    rst_n, locked, timeout, cal_fail
 
 The analog macro is above the dashed line and the logic below it. Each summer adds tap 1 from
@@ -60,9 +62,13 @@ ladder DAC with a sign bit, and each data slicer has its own small trim (dtrim) 
 offset against the error slicer's. Each phase's first demux stage is clocked from a divider on
 the other phase, which puts its sampling edge a UI away from the slicer output's change.
 
-There is no CDR in the lane. The chip must deliver ck640_p and ck640_n with the sampling edges
-placed in the eye. In every lane run the bench placed them at the model's eye centre after the
-measured clock delay (207.5 ps from the clock pins to the slicers at tt, schematic).
+The lane finds its own sampling instant. The forwarded clock passes a delay line (DESKEW) whose
+128 phase steps span more than 2 UI at every corner, and the logic scans the steps, counting
+PRBS7 errors at each, and takes the centre of the lowest error-free run that touches neither end
+of the range. It scans again once the DFE has adapted, and follows drift one step at a time
+while locked. The clock may therefore arrive with any skew to the data. In every lane run the
+bench drives it at a fixed skew of its own that neither the logic nor the model's training is
+told.
 
 Ports
 -----
@@ -91,6 +97,8 @@ rref            analog     0 to 0.4 V    a 1000 ohm, 1% resistor on the board to
 rst             in         CMOS          the dividers' reset, active high. Hold it while ck640
                                          runs for at least three periods, then release it.
                                          RST_SYNC retimes the release to ck0
+div_rst         in         CMOS          from the logic. Its rising edge resets the dividers
+                                         for three ck0 periods, whatever it does next
 vdd, vss        supply     1.2 V, 0 V    the macro's supply, 1.14 to 1.26 V
 ==============  =========  ============  ========================================================
 
@@ -118,7 +126,8 @@ ck80                                out        word clock, ck160 divided by two
 
 The remaining ports of the logic face the macro and are wired inside the IP: ``ck160``,
 ``data[7:0]`` and ``err[7:0]`` come in, and the codes ``trim``, ``boost``, ``tap1``, ``tap2``,
-``ofs0``, ``ofs1``, ``dtrim0``, ``dtrim1``, ``thr``, ``thr_neg``, ``squelch`` and the calibration
+``ofs0``, ``ofs1``, ``dtrim0``, ``dtrim1``, ``thr``, ``thr_neg``, ``squelch``, ``phase``, the
+dividers' reset request ``div_rst`` and the calibration
 signals ``cal_clk``, ``cal_swap``, ``cal_en`` and ``cal_out`` go between them. Their meaning is
 given in ``doc/blocks.rst`` and ``doc/logic.rst``.
 
@@ -139,13 +148,14 @@ Address  Register    Bits     Reset   Access        Meaning
 0x01     STATUS      [0]      0       R             locked
 0x01     STATUS      [1]      0       R             timeout
 0x01     STATUS      [2]      0       R             cal_fail
-0x01     STATUS      [5:3]    0       R             sequencer state (table below)
-0x01     STATUS      [10:6]   0       R             code held at an end of its range: tap1, tap2, ofs0, ofs1, thr
-0x01     STATUS      [11]     0       R             active mode, 1 for the long channel
-0x01     STATUS      [13:12]  0       R             trained bank: bit 12 short channel, bit 13 long channel
+0x01     STATUS      [6:3]    0       R             sequencer state (table below)
+0x01     STATUS      [11:7]   0       R             code held at an end of its range: tap1, tap2, ofs0, ofs1, thr
+0x01     STATUS      [12]     0       R             active mode, 1 for the long channel
+0x01     STATUS      [14:13]  0       R             trained bank: bit 13 short channel, bit 14 long channel
+0x01     STATUS      [15]     0       R             the last phase scan found no error-free run
 0x02     CTLE        [2:0]    2       R/W           CTLE code of the short-channel mode
 0x02     CTLE        [6:4]    7       R/W           CTLE code of the long-channel mode
-0x03     OVERRIDE    [7:0]    0       R/W           override bits of trim, tap1, tap2, ofs0, ofs1, dtrim0, dtrim1, thr
+0x03     OVERRIDE    [8:0]    0       R/W           override bits of trim, tap1, tap2, ofs0, ofs1, dtrim0, dtrim1, thr, phase
 0x04     TRIM        [4:0]    16      R/W           termination trim
 0x05     TAP1        [5:0]    0       R/W           DFE tap 1
 0x06     TAP2        [5:0]    0       R/W           DFE tap 2
@@ -165,6 +175,17 @@ Address  Register    Bits     Reset   Access        Meaning
 0x10     TERM_CODES  [4:0]    0       R             termination result of the direct pass
 0x10     TERM_CODES  [9:5]    0       R             termination result of the swapped pass
 0x11     MODE        [0]      0       R/W           channel mode: 0 short channel, 1 long channel
+0x12     PHASE       [6:0]    0       R/W           phase step as it moves; a write sets the target, which the step walks
+                                                    to one step a word, and its override
+0x13     SCAN        [0]      0       W             1 starts a scan on demand: locked clears, the time-out restarts
+0x13     SCAN        [6:0]    0       R             step chosen by the last scan
+0x13     SCAN        [8]      0       R             the last scan found an error-free run
+0x14     SCAN_INDEX  [6:0]    0       R/W           step whose count SCAN_COUNT reads
+0x15     SCAN_COUNT  [3:0]    0       R             errored words at that step in the last scan, saturating at 15
+0x16     SCAN_WORDS  [3:0]    5       R/W           words a step settles before counting
+0x16     SCAN_WORDS  [11:4]   6       R/W           words counted at each step
+0x17     TRACK       [0]      1       R/W           drift tracking while locked
+0x17     TRACK       [15:8]   64      R/W           words counted at each step of a tracking trial
 =======  ==========  =======  ======  ============  =============================================================
 
 =====  ============  ==============================================================
@@ -175,9 +196,10 @@ State  Name          What the lane does
 2      term_cal      termination calibration (1.64 us)
 3      slicer_cal    slicer calibration with the summers squelched (at most 6.3 us)
 4      ctle          applies the mode's CTLE code and waits 64 words
-5      adapt         LMS loop running
-6      check         LMS frozen, thr at K/256 of its adapted value, 1024 clean words
-7      locked        codes held
+5      scan          steps the phase over its range, then walks to the chosen step
+6      adapt         LMS loop running
+7      check         LMS frozen, thr at K/256 of its adapted value, 1024 clean words
+8      locked        codes held, the phase follows drift
 =====  ============  ==============================================================
 
 Channel modes
@@ -218,8 +240,11 @@ The chip brings the lane up as follows:
    MODE for the fitted channel and any of CTLE, TIMEOUT, LOCK_K or STEP that differ from their
    reset values. Alternatively set CONTROL.hold, write them, and clear hold.
 5. Have the host send PRBS7. The sequencer calibrates the termination and the slicers, applies
-   the mode's CTLE code and adapts. ``locked`` rises when the codes have settled and 1024 words
-   pass the lock check with no error.
+   the mode's CTLE code, scans the phase with the taps at zero, adapts, scans again with the
+   taps held and adapts once more. ``locked`` rises when the codes have settled and 1024 words
+   pass the lock check with no error. A scan takes 17.6 us. If the repeat scan finds no
+   error-free step, the logic pulses div_rst once, in case a divider lost an edge, and starts
+   over from a first scan.
 6. Once locked, the codes are held and the word carries the host's data. ERRORS counts PRBS7
    errors only while the host sends PRBS7.
 

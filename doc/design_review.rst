@@ -253,3 +253,158 @@ with bcs passives, the summer's output common mode at 0.767 V at ff and 105 C wi
 the CTLE's tail current 12% off its ratio at ss and -40 C. Each was mended in its cell, and the
 renewed run met all 80 rows. The table, its causes and the target that makes it are in
 ``doc/crossed_corners.rst``.
+
+Review of the built specification
+---------------------------------
+
+With every row of the specification met, the lane was read again: netlists, benches, RTL, model,
+layout script and extraction, documents and the waveforms of a full sign-off run. The findings
+that the lane's own sampling instant and the DFE's proof answer are below. R22 to R24, R28 and R30
+belong to the drawn tap 1 loop and the short-channel mode at reduced bias, and stand in
+``signoff/pending`` until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The tap 1 loop was timed on benches lighter than the lane. The slicer's rising edge into
+       5 fF read 189 ps at ss_hot, while its falling edge read 308 ps and, loaded as in the lane,
+       the other summer reached 90% of its step 592 to 665 ps after ck0.
+     - risks every lane row at the slow corners
+     - The loop is timed in the whole rx_lane (``benches/tap1_loop.sp``): each phase's offset
+       flips once a period and the other phase follows through tap 1 alone, so a late step
+       breaks the pattern. The slicer bench loads q and qb with a summer's tap pairs, their wire
+       and a demux, and reads the worse edge. The SR stage was redrawn (347 to 268 ps falling
+       at ss_hot).
+     - Row ``tap1_loop`` (at least 100 ps): 443.6, 355.4 and 509.5 ps of margin at tt, ss_hot
+       and ff_cold (schematic, deskew at step 64). ``slicer_clock_to_q`` on the worse edge:
+       187.6, 269.7 and 147.5 ps against 250 ps, missed at ss_hot after three recorded attempts
+       (``doc/failures/slicer.rst``, ``signoff/pending``). At ss, -40 C and 1.14 V the whole
+       lane's operating point does not converge with the deskew line, so the crossed row reads
+       no figure (325.9 ps with the line stood in by two inverters a side); it stands in
+       ``signoff/pending``.
+   * - R20
+     - Nothing checked that a tap adapts to its own cursor, and no run made the DFE work: the
+       cable trains tap 1 to -1 and tap 2 to 0, so a tap correlated with the wrong decision
+       passed every bench.
+     - hides a broken DFE
+     - Trained taps are held to their zero-forcing codes at the trained instant, on the model
+       bench's skew sweep and in every lane run. A hand-made link with h1 at 50% and h2 at 30%
+       of the main cursor, shut without the taps, trains on the logic. ``make lane-dfe`` runs
+       the cable at CTLE code 2, where both taps are large, in the transistor lane with the
+       trained taps and again with both forced to zero.
+     - Rows ``tap1_error`` and ``tap2_error`` (model bench) and ``lane_*_tap1_error``,
+       ``lane_*_tap2_error`` (at most 1 LSB); the logic bench's ``dfe_locks`` case (taps 22
+       and 13, equal to zero forcing); ``make lane-dfe`` (``doc/model.rst``).
+   * - R21
+     - After a failed lock check the sequencer went back into the check after one word of
+       adaptation, because ``settled`` cleared one word after the window restart.
+     - hides a failure to adapt
+     - The window restart is decoded on the edge that enters adaptation, so ``settled`` clears
+       on that same edge.
+     - The logic bench's ``adapt_dwell_after_check`` case: five failed checks, the shortest
+       adaptation after one 1045 words.
+   * - R25
+     - Every link file and the committed logic-bench links said "schematic netlists", also
+       when the front end was extracted.
+     - a figure's source is wrong
+     - The run label is built from the netlist that the run was given, which marks an extracted
+       cell.
+     - ``tests/test_lane.py`` and ``tests/test_model.py``: an extracted cell in the netlist
+       changes the label; ``tests/cases/model_tt_*.json`` carry it.
+   * - R26
+     - The bit-level lane answered in the same ck160 cycle, while the deserialiser and the 1:2
+       stage take about 10.5 ns and a word.
+     - risks training on silicon
+     - The bit-level lane delays every decision by the deserialiser's latency, measured on its
+       netlist at the bench's corner (2 words at tt).
+     - The logic bench's ``latency_one_word_more`` case locks (88.3 us); the scans hold each
+       step for five words before they count.
+   * - R27
+     - The reset test sampled every eighth cycle for 10 us, never reached lock and left four
+       outputs out.
+     - X can reach an output unseen
+     - Every output, phase and div_rst included, is checked on every ck160 cycle through a whole
+       bring-up to lock with register reads and writes.
+     - Row ``logic_reset``: 0 unknown outputs over 14911 ck160 cycles.
+   * - R29
+     - The lane bench placed the clock at the model's eye centre after measuring the clock
+       path's delay, so the lane never found its own instant.
+     - the lane does not train itself
+     - The deskew line sits ahead of clk_buf, the logic trains its phase step, and each lane
+       run drives the clock at a fixed skew of its own that neither the logic nor the lane is
+       told; the model carries the skew as part of the link.
+     - Rows ``phase_error`` (model bench, four skews of each channel at every corner) and
+       ``lane_cable_phase_error``, ``lane_flex_phase_error`` (at most 0.1 UI), with every
+       earlier lane row held at the trained step.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's new parts (the deskew line and phase training, the DFE's proof, the drawn tap 1 loop,
+the short-channel mode at reduced bias) were reviewed before design by hand calculation against
+the kit's mismatch figures and the lane's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - A tapped line with a multiplexer glitches when an edge lies between the old and new taps,
+       and an extra divider toggle leaves the phases a UI apart until a reset.
+     - kills the lane silently
+     - The code moves one step a word. The deskew line has no multiplexer: the code sets the
+       varactor load on the line's nodes through a filter for each bit, and a bit turns on
+       faster than it turns off, so a carry stretches the clock and never cuts a pulse
+       (``doc/deskew.rst``). A scan that finds no usable step pulses div_rst once, and rst_sync
+       turns its rising edge into a reset of three ck0 periods, released on ck0 as before.
+     - Row ``deskew_glitches``: the code stepped up and down the whole range every 0.53 periods
+       loses or adds no edge at any corner, and its narrowest pulse is 43.5% of the period at
+       ss_hot. Row ``deser_div_rst`` (one reset, same alignment and latency); the logic bench's
+       ``divider_slip_mended`` case.
+   * - R32
+     - Two separate CMOS lines drift apart by 24 to 30 ps at 3 sigma.
+     - risks the tap 1 loop and energy
+     - Both phases travel one line of cross-coupled stages.
+     - Rows ``deskew_skew`` (under 0.4 ps at every corner) and ``deskew_skew_mismatch``, which
+       is missed: 41.3 ps in one of five samples, because the rising edges of ck_p and ck_n cross
+       each stage through different devices. Three attempts are recorded in
+       ``doc/failures/deskew.rst`` and the row stands in ``signoff/pending``.
+   * - R33
+     - The range rule and the widest-run rule could train a truncated or a far copy of the eye.
+     - trains off centre
+     - The range is at least 2 UI at ff_cold, and the scan takes the centre of the lowest
+       error-free run of at least three steps that touches neither end.
+     - Row ``deskew_range`` (2.21 UI at ff_cold); the model bench's skew sweep puts the eye at
+       both ends of the range (row ``phase_error``); the logic bench's ``cable_centre`` and
+       ``flex_centre`` cases (four skews each).
+   * - R34
+     - A scan on demand while locked would corrupt data and trip the sticky time-out.
+     - false status, lost words
+     - A scan on demand clears locked and restarts the time-out as a mode switch does; drift is
+       followed one step at a time by the error slicer's count inside k times thr.
+     - The logic bench's ``scan_on_demand`` (relocks 45.4 us after the request with no
+       time-out) and ``drift_followed`` cases.
+   * - R35
+     - The deskew could double the lane deck and take a lane run past its CPU time.
+     - CI past its time on small machines
+     - No multiplexer, decoder or retiming flops; skew sweeps run in the model.
+     - The cell has 232 devices against the 150 planned; the lane run's CPU time stands in the
+       README and in ``signoff/pending`` (budget_lane_cpu).
+   * - R36
+     - A first scan with the taps at zero finds nothing on a link that needs the DFE.
+     - blocks the DFE's proof
+     - The scan falls back to the fewest-error step, the loop adapts there, and the scan repeats
+       with the taps held.
+     - The logic bench's ``dfe_locks`` case on the link with h1 at 50% and h2 at 30%.

@@ -5,9 +5,11 @@ The model is the lane reduced to what the logic sees: one summer output level pe
 slicer decisions on it, and the codes that move them. Its pulse takes nothing from a transient
 of the lane. The channel comes from its RLGC line model, and every block figure comes from a block
 simulation that the model bench (``python3 -m hipvue.modelbench``, bench ``model`` of
-``signoff/lane.toml``) runs at its own corner through the corner's header and netlists. The
-bit-level lane (``hipvue/link.py``) then brings the real logic up under cocotb, and a
-statistical eye (``hipvue/statistical.py``) gives the horizontal margin.
+``signoff/lane.toml``) runs at its own corner through the corner's header and netlists, the
+deskew's delay at each step and the deserialiser's latency among them. The bit-level lane
+(``hipvue/link.py``) then brings the real logic up under cocotb at a clock skew that the logic
+is not told, and the logic trains its own sampling instant. A statistical eye
+(``hipvue/statistical.py``) gives the horizontal margin.
 
 Pulse and cursors
 -----------------
@@ -28,9 +30,42 @@ source's and the two responses multiply. The cursors are
 sampling instant.
 
 The model keeps the whole line. The transistor lane's ladder keeps only part of the delay
-(2 UI and 30 ps for the cable, all of it for the flex), so the lane bench samples at
-``blocks.deck_sampling_instant(name, sample_s)`` after the bit's launch, at the slicers' clock
-pins.
+(2 UI and 30 ps for the cable, all of it for the flex), so an instant t after the bit's launch
+in the model is ``blocks.deck_sampling_instant(name, t)`` after its launch in the lane deck.
+
+The link file carries the pulse itself (``pulse_v``, from 3 UI before ``sample_s`` to 41 UI
+after it, every T/64), so the bit-level lane and the benches can read the cursors at any
+instant. The fixed cursors (``cursors``) are read at the instant of the widest vertical
+opening, ``sample_s``, and serve the figures that have no sampling instant of their own (the
+worst-case excursion, the lock margin with the model's codes).
+
+Sampling instant
+----------------
+
+The clock source rises a skew :math:`\tau_s` after the launch of bit 0, in the pulse's time
+frame. The bench sets :math:`\tau_s` like the channel's delay: the bit-level lane carries it
+as the line would, and the logic is never told it. The deskew delays the clock by
+:math:`D_n` at step n, measured from the source's rise to ck0 at the slicers, so bit j is
+sampled at
+
+.. math::
+
+   t_j = jT + \tau_s + D_n
+
+and the cursors at step n are :math:`c_k = p(t_m + kT)`, where :math:`t_m` is the copy of
+:math:`\tau_s + D_n` (moved by whole UI) that lies within half a UI of the eye centre. When
+:math:`\tau_s + D_n` crosses a whole UI, the decision at edge j holds bit j - 1 instead of j,
+and when the count of UI is odd, ck0 decides the odd bits. The logic's PRBS checker takes any
+alignment, so neither changes a trained code.
+
+The eye centre is the middle of the worst-case opening with both taps zero-forced there
+(``blocks.eye_centre``, which takes ``hipvue.link.eye_centre_s``), and that is where a scan
+of the error-free steps centres. The instant of the widest vertical opening lies earlier in a
+DFE lane, because the taps cancel the postcursor that sampling early raises: on the flex at
+tt the two are 0.24 UI apart, on the cable 0.04 UI. The trained instant is judged against the
+eye centre, modulo one UI (``phase_error_ui``), and each trained tap against the code nearest
+to its postcursor at the trained instant (``tap1_error_lsb``, ``tap2_error_lsb``), as signed
+codes.
 
 Bit by bit
 ----------
@@ -82,7 +117,19 @@ thr and dtrim tables            dc, the DACs alone with their wires             
                                 flip outside it sends a run twice as wide and long
 squelched offset                the same run, time average over 4 UI, from 3 UI      ``blocks_ramp``
                                 after squelch
+:math:`D_n` and phase skew      tran of the deskew and clk_buf loaded as in the      the deskew's own deck
+                                lane, the code stepped through all 128 steps
+                                (``hipvue.deskew.measure_delays``)
+deserialiser latency            tran of the deser alone, clocks through 50 ohm       ``blocks_deser``
+                                with 40 ps edges, slicer outputs through 100 ohm
+                                150 ps after their edges, rst released after
+                                three periods; three words after two stale ones
 ==============================  ===================================================  ===========================
+
+The latency runs from the sampling edge of a word's first bit to the ck160 edge that presents
+the word. The bit-level lane delays every decision by that latency in whole words, rounded
+up (``latency_words``), so the logic's waits meet at least the latency that the transistors
+have. The run takes 13 CPU s at tt.
 
 A slicer's offset is the summer level at its flip point. The summer output is read 40 ps ahead
 of each clock edge, before the kickback, and the decision at the SR latch 1.5 UI after it. The
@@ -202,16 +249,19 @@ The assumptions:
 
 - RJ is 2.5 ps rms: about 2 ps rms from a ring-oscillator PLL that would make the 640 MHz
   clock, and 1.5 ps rms from the host's driver, added in power.
-- DJ is 50 ps peak to peak (0.064 UI): 40 ps for the host's duty-cycle distortion and
-  supply-induced jitter, and 10 ps for the skew between ck0 and ck180 that the clock buffer is
-  allowed.
+- DJ is 50 ps peak to peak for the host's duty-cycle distortion and supply-induced jitter, as
+  it was before the deskew line came, plus the skew between ck0 and ck180 at the worst of the
+  deskew's 128 steps, measured at the
+  corner through the deskew and clk_buf. The two phases sample that far apart, half of it
+  either side of their mean, which a dual Dirac of that size stands for.
 - Noise is the .noise figure at s0 at the channel's CTLE code. The slicers' own noise and
   ngspice's silent devices in transient are not in it.
 - The eye is linear. The summer's compression shrinks the outer levels, not the inner ones
   that set the eye, and is left out.
 - Decisions fed back to the taps are taken as correct.
-- The sampling phase is fixed at the model's eye centre, as the lane bench places it. There is
-  no CDR.
+- The bathtub is centred on the instant of the widest vertical opening. The trained instant's
+  distance from the eye centre is judged by the skew sweep below, not by the bathtub. There is
+  no CDR, and the logic's drift tracking is not in the eye.
 
 A rate from the model is an estimate with those assumptions, and no run here counts errors at
 1e-12.
@@ -219,45 +269,173 @@ A rate from the model is an estimate with those assumptions, and no run here cou
 Training
 --------
 
-``hipvue.logicbench.train`` runs a bring-up from reset on Icarus with the bit-level lane in the
-loop. The bench writes MODE (the channel's mode) and LOCK_K during the bias wait, runs 210 us of ck160 (past the 200 us time-out), and reports the lock time from reset
-release. A channel that never locks prints the time simulated as its adaptation time, a bound
-that fails the row. ``timeout_25db`` is 1 when the time-out was raised and lock never was.
+``hipvue.logicbench.train_skews`` runs one bring-up from reset for each clock skew in one Icarus
+run, with the bit-level lane in the loop. The bench writes MODE (the channel's mode) and LOCK_K
+during the bias wait, runs at most 210 us of ck160 (past the 200 us time-out), and reports the
+lock time from reset release. Each bring-up includes both phase scans of the logic.
+
+The cable and the flex each train at four skews. Three put the eye centre 0.05, 0.38 and
+0.71 UI past step 0's instant, so the skews cover the UI, and the fourth puts it 0.05 UI
+below step 127's, so both ends of the range are tried. At both ends a whole eye does not fit
+between the centre and the end, and the logic must take the next copy. The bench prints each
+skew with its trained step, phase error, tap errors and lock time (``NAME_skewI_...``), and the
+worst over both channels as ``phase_error_ui``, ``tap1_error_lsb`` and ``tap2_error_lsb``. A
+channel's adaptation time (``adapt_NAME_us``) is its slowest bring-up, and a bring-up that
+never locks counts the time simulated, a bound that fails the row. The link file, the trained
+codes and the training trace come from the second skew. The 25 dB cable trains once, at that
+skew, and ``timeout_25db`` is 1 when the time-out was raised and lock never was.
+
+``make model-plots`` draws the counts of the last scan at each step of the cable's bring-up
+against the step's instant (``doc/phase_scan_tt.png``), with the trained step and the eye
+centre marked.
 
 Use by the lane bench
 ---------------------
 
-The lane bench measures the same blocks at its own corner, common mode and mismatch sample,
-and takes its codes from training on that model:
+The lane bench measures the same blocks at its own corner, common mode and mismatch sample
+(the ac response only at the mode's CTLE code), and takes its codes and its phase step from
+training on that model at the run's own clock skew:
 
 .. code-block:: python
 
    corner = blocks.corner_from_environment()
-   measured = blocks.measure_blocks(corner, channels=("cable",))
-   params, info = blocks.link_params("cable", measured, source="lane bench ...")
+   skew = lane.run_skew("cable", corner.name, corner.vcm, seed)
+   measured = blocks.measure_blocks(corner, channels=("cable",), boosts=(7,))
+   params, info = blocks.link_params("cable", measured, source="lane bench ...", skew_s=skew)
    result = modelbench.train(params, folder, "cable")     # MODE long, LOCK_K
-   at_clock_pins = blocks.deck_sampling_instant("cable", info["sample_s"])
+   phase, ck0_parity = lane.deck_timing("cable", params, result["phase_step"])
 
-``info`` holds the CTLE code of the mode (``boost``), the model's own choice for the corner
-(``best_boost``), the zero-forcing tap codes, the sampling instant
-after the bit's launch with the line's delay taken out (``sample_s``), the pulse at s0
-(``pulse``, its instant ``t_main``), the worst-case output against the linear range and the
-lock margin. ``deck_sampling_instant`` adds the delay that the ladder keeps. The clock source
-must lead that instant by the clock path's delay, which these measurements do not include.
+The skews come from a fixed table in ``hipvue/lane.py``: the twelve corner runs sit a twelfth of
+a UI apart with the channels interleaved, and a mismatch sample moves by a third of a UI from
+seed to seed. The deck drives the clock source at the skew after bit 0 reaches the pads, and
+the lane runs on the phase code that the logic drove, so the transistor deskew places the
+sampling edge.
+``deck_timing`` gives the instant at which bit 0's main cursor is sampled and the parity of
+the bits that ck0 decides, which the eye and the comparison need. The model's eye over the
+compared bits is read at the trained instant with the lane's codes (``model_eye_mv``, the one
+that ``eye_agreement_pct`` compares), with the trained taps and with both taps at zero.
+
+The lane runs so far are below, all at 0.2 V common mode with the front end extracted and every
+other block schematic. The two tt runs went through ``signoff sim signoff/lane.toml BENCH
+--corner tt --at vcm=0.2`` (outside CI) with the trim from term_cal (14), and met every lane row.
+The ss_hot and ff_cold runs were made earlier outside ``signoff`` in a scratch folder, on a
+version of the deskew cell whose table fell where its binary weights carry from 63 to 64 (by
+32 ps at ss_hot and 2.6 ps at ff_cold, lifted for the model there), with the slicer's
+SR latch as it stood before its output drive was raised, with trim 16 and the deck driven with
+the binary step.
+
+=======  =======  =======  ======  =================  =========  ===========  =============  =====  =======
+Channel  Corner   Skew     Errors  Eye (T)            Model eye  Step, error  Taps (ZF)      CPU    Run
+=======  =======  =======  ======  =================  =========  ===========  =============  =====  =======
+cable    tt       0.04 UI  0/127   219.0 mV, 0.91 UI  223.5 mV   54, 0.018    -1, 0 (same)   305 s  signoff
+flex     tt       0.29 UI  0/127   296.6 mV, 0.94 UI  328.1 mV   23, 0.055    -3, 0 (-4, 1)  309 s  signoff
+cable    ss_hot   0.21 UI  0/127   224.5 mV, 0.93 UI  231.3 mV   9, 0.016     -1, -1 (same)  343 s  scratch
+cable    ff_cold  0.38 UI  0/127   198.6 mV, 0.87 UI  210.9 mV   20, 0.015    -1, 1 (same)   405 s  scratch
+=======  =======  =======  ======  =================  =========  ===========  =============  =====  =======
+
+The step's error is the trained instant against the eye centre in UI, and the taps are signed
+codes with the zero-forcing codes at the trained instant in brackets. The agreement reads 2.1%
+(cable) and 10.6% (flex) at tt, 3.0 and 6.2% at ss_hot and ff_cold. The runs took 305 to 405
+CPU s beside other work, the block measurements 85 to 125 s of it (the deskew's table about
+40 s at tt) and the deck 200 to 276 s, so a lane run with the deskew does not stay within five
+minutes.
+
+The DFE with large taps
+-----------------------
+
+At its mode's code the cable trains tap 1 to -1 and tap 2 to 0, and the flex, at the middle of
+its eye, tap 1 to -3. Neither shows what the taps do. ``make lane-dfe`` writes CTLE code 2 for
+the long-channel mode and trains the cable there, where h1 is 20 mV and h2 12 mV on a main
+cursor of 75 mV (tt), then runs the transistor lane twice on the same training: once with the
+trained taps and once with both taps forced to zero (``python3 -m hipvue.lane cable --ctle 2
+--taps-zero``, a bench option). The lock check needs more margin than code 2 leaves, so the
+logic times out and the lane runs on its final codes, which the bench says.
+
+The pair below went through ``signoff sim signoff/lane.toml lane_cable_dfe`` and
+``lane_cable_dfe_taps_zero --corner tt --at vcm=0.2`` (the two runs of ``make lane-dfe``,
+outside CI), front end extracted, every other block schematic, trim 14 from term_cal, and
+``python3 -m hipvue.lane --compare`` wrote the table:
+
+=======================================================  ============  ============
+Figure                                                   Trained taps  Taps at zero
+=======================================================  ============  ============
+CTLE code                                                2             2
+locked in training (M)                                   0             0
+errors in 127 bits (T)                                   0             0
+eye height at the summer output (T, mV)                  92.3          46.3
+eye width (T, UI)                                        0.76          0.55
+model eye with the lane's taps (M, mV)                   93.7          42.0
+agreement, model against transistors (%)                 1.5           9.3
+tap 1 in the lane (signed code)                          4             0
+tap 2 in the lane (signed code)                          2             0
+tap 1 by zero forcing at the trained instant (raw code)  4             4
+tap 2 by zero forcing at the trained instant (raw code)  2             2
+trained step                                             56            56
+trained instant from the model's eye centre (UI)         0.069         0.069
+clock skew (ps)                                          31.2          31.2
+CPU of the run (s)                                       307           306
+=======================================================  ============  ============
+
+The taps train to their zero-forcing codes and double the eye, 92.3 against 46.3 mV, and
+widen it from 0.55 to 0.76 UI. The model follows the transistors within 10% both ways. The
+bit errors stay at zero without the taps, because this PRBS7 period keeps the eye open at
+46 mV. Earlier scratch pairs read 89.6 and 44.8 mV on a version of the deskew cell whose table
+fell at its major carry, and 87.7 and 41.4 mV on a stand-in of two inverters. At CTLE code 0
+(h1 24 mV, h2 13 mV on 67 mV) on that stand-in the first scan found no error-free step, the
+logic took step 2, 0.27 UI from the eye centre, and both runs made errors: 6 with the taps
+(eye -19 mV) and 8 without (-31 mV).
 
 Figures
 -------
 
 ``make model`` runs the bench at tt, ``make model-plots`` draws ``doc/training_cable_tt.png``
-(codes against time) and ``doc/bathtub_cable_tt.png``, and ``make model-cases`` copies the
-three links of the tt run into ``tests/cases/model_tt_*.json`` for the logic bench.
+(codes against time), ``doc/bathtub_cable_tt.png`` and ``doc/phase_scan_tt.png``, and
+``make model-cases`` copies the three links of the tt run into ``tests/cases/model_tt_*.json``
+for the logic bench. ``make lane-dfe`` runs the transistor lane with large taps and again with
+the taps forced to zero (above).
+
+Skew sweep
+~~~~~~~~~~
+
+The sweep below is the model bench at tt (``signoff sim signoff/lane.toml model --corner tt``,
+outside CI), on the deskew cell's own table (1476 ps at step 0, 2.90 UI of range, 16.6 to 19.5
+ps a step, 0.0003 ps of phase skew), front end extracted, every other block schematic, 0.6 V
+common mode. The eye centre sits at 825 ps on the cable and 554 ps on the flex; the widest
+vertical opening at 854 and 366 ps.
+
+=======  =========  ===================  ============  ===========  ================  =========
+Channel  Skew (ps)  Eye centre placed    Trained step  Phase error  Tap errors (LSB)  Lock (us)
+=======  =========  ===================  ============  ===========  ================  =========
+cable    90.7       0.05 UI past step 0  48            0.008 UI     0, 1              88.3
+cable    614.1      0.38 UI past step 0  16            0.023 UI     0, 0              88.7
+cable    356.3      0.71 UI past step 0  32            0.001 UI     0, 1              88.6
+cable    245.3      0.05 UI below 127    38            0.011 UI     0, 0              88.0
+flex     601.4      0.05 UI past step 0  45            0.057 UI     1, 0              123.4
+flex     343.6      0.38 UI past step 0  60            0.067 UI     1, 1              117.1
+flex     85.8       0.71 UI past step 0  30            0.044 UI     0, 0              122.1
+flex     756.0      0.05 UI below 127    36            0.055 UI     1, 0              112.7
+=======  =========  ===================  ============  ===========  ================  =========
+
+Every bring-up locked, and at both ends of the range the logic took another copy of the eye
+(step 48 where the centre sat at step 2). The rows read 0.067 UI, 1 LSB and 1 LSB. The bench
+took 127 CPU s, 94 of them in the block measurements (about 40 in the deskew's table) and the
+rest in the eight bring-ups and the 25 dB cable's. The 25 dB cable timed out
+(``timeout_25db`` 1) and hmargin read 0.73 UI with 40.0 ps of DJ (a host share of 40 ps,
+since set back to the 50 ps assumed before). Two earlier scratch runs
+read at most 0.076 UI and 1 LSB on a hand-set table (350 ps and 22 ps a step) and 0.061 UI
+on an earlier table of the cell. A run on the logic before its scan changes, judged against
+the widest vertical opening, locked the flex at one skew of four (``doc/failures/model.rst``).
+
+Before the deskew
+~~~~~~~~~~~~~~~~~
 
 The figures below come from the model with block parameters from the transistors (the front end
 extracted from its layout, every other block its schematic), at 0.6 V common mode, from
 the model bench in the signoff run of the clean-clone CI run of commit 4b869d1 (LOCK_K 172, the
-settling window of ``doc/logic.rst``, registered LMS gradients). Each training run simulates 210 us of ck160 (33,600 cycles,
-537,600 bits) at most. The horizontal margin is an estimate with 2.5 ps rms of random and 50 ps
-of dual-Dirac jitter and the noise shown.
+settling window of ``doc/logic.rst``, registered LMS gradients), before the deskew and phase
+training. Each training run simulates 210 us of ck160 (33,600 cycles, 537,600 bits) at most.
+The horizontal margin is an estimate with 2.5 ps rms of random and 50 ps of dual-Dirac jitter
+and the noise shown.
 
 ==================================================  ======  ======  =======
 Figure                                              tt      ss_hot  ff_cold

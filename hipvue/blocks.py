@@ -1,13 +1,16 @@
 """Block measurements at one corner, for the model and the lane bench."""
 
+import math
 import os
 import re
 from dataclasses import asdict, dataclass, field
+from pathlib import Path
 
 import numpy as np
 
 from hipvue import channel, lane, link, logicbench, measure, model, prbs, spice
 
+ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
 DEFAULT_VCM = 0.6
 AC_POINTS_PER_DECADE = 10
@@ -65,11 +68,15 @@ class Blocks:
     transfer_out_v: list = field(default_factory=list)
     data_slicer_offset_v: list = field(default_factory=list)
     error_slicer_offset_v: list = field(default_factory=list)
+    deskew_delay_s: list = field(default_factory=list)     # [step]: clock source to ck0 at the slicers
+    deskew_skew_s: list = field(default_factory=list)      # [step]: ck180 less ck0 less half a period
+    deser_latency_s: float = 0.0                           # a word's first sampling edge to its ck160 edge
 
     def summary(self):
         """Everything but the ac responses, for a record of the run."""
         record = asdict(self)
         record.pop("responses")
+        record["measured_boosts"] = [b for b, response in enumerate(self.responses) if response is not None]
         record["noise_rms_v"] = [None if np.isnan(v) else v for v in self.noise_rms_v]
         return record
 
@@ -143,14 +150,14 @@ def _equaliser_lines(corner):
     return lines
 
 
-def equaliser_deck(corner):
+def equaliser_deck(corner, boosts=range(8)):
     lines = _equaliser_lines(corner)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", SOURCE_STEPPING, "op",
               "let ctle_cm = (v(xeq.ct_p) + v(xeq.ct_n)) / 2", "print ctle_cm",
               "let summer_cm = (v(xeq.s0_p) + v(xeq.s0_n)) / 2", "print summer_cm",
               "let s0_zero = v(xeq.s0_p) - v(xeq.s0_n)", "print s0_zero",
               "let s1_zero = v(xeq.s1_p) - v(xeq.s1_n)", "print s1_zero"]
-    for boost in range(8):
+    for boost in boosts:
         lines += _code_alters("boost", boost, corner)
         lines += [f"ac dec {AC_POINTS_PER_DECADE} 1meg 10g",
                   "let hre = real(v(xeq.s0_p) - v(xeq.s0_n))",
@@ -179,16 +186,20 @@ def measure_noise(corner, boosts):
     return [figures[f"noise_b{b}"] if b in boosts else float("nan") for b in range(8)]
 
 
-def measure_equaliser(corner):
-    log = lane.run_deck(corner, "blocks_eq", equaliser_deck(corner),
-                        [f"ac_b{boost}.txt" for boost in range(8)])
+def measure_equaliser(corner, boosts=range(8)):
+    """Operating point and the ac response at each CTLE code asked; None at the others."""
+    boosts = sorted(set(boosts))
+    if not boosts or not set(boosts) <= set(range(8)):
+        raise ValueError(f"CTLE codes {boosts} are not among 0 to 7")
+    log = lane.run_deck(corner, "blocks_eq", equaliser_deck(corner, boosts),
+                        [f"ac_b{boost}.txt" for boost in boosts])
     figures = spice.parse_figures(log)
     spice.require(figures, ["ctle_cm", "summer_cm", "s0_zero", "s1_zero"])
     result = {"ctle_cm_v": figures["ctle_cm"], "summer_cm_v": figures["summer_cm"],
-              "summer_offset_v": [figures["s0_zero"], figures["s1_zero"]], "responses": []}
-    for boost in range(8):
+              "summer_offset_v": [figures["s0_zero"], figures["s1_zero"]], "responses": [None] * 8}
+    for boost in boosts:
         data = spice.read_wrdata(corner.dir / f"ac_b{boost}.txt")
-        result["responses"].append((data["frequency"], data["hre"] + 1j * data["him"]))
+        result["responses"][boost] = (data["frequency"], data["hre"] + 1j * data["him"])
     return result
 
 
@@ -472,6 +483,174 @@ def measure_slicers(corner, dc_gain):
         return data_offsets, error_offsets, squelched
 
 
+# deskew: delay and skew of every step, through clk_buf as loaded in the lane
+
+DESKEW_STEPS = 128
+
+
+def check_deskew(delay_s, skew_s):
+    """The deskew's tables as lists, refused when a step is missing, not finite or does not rise."""
+    delay = np.asarray(delay_s, dtype=float)
+    skew = np.asarray(skew_s, dtype=float)
+    if delay.shape != (DESKEW_STEPS,) or skew.shape != (DESKEW_STEPS,):
+        raise ValueError(f"the deskew gave {delay.size} delays and {skew.size} skews, not {DESKEW_STEPS} of each")
+    if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(skew))):
+        raise ValueError("a deskew delay or skew is not finite")
+    if delay[0] <= 0:
+        raise ValueError(f"the deskew's delay at step 0 is {delay[0]:.4g} s")
+    if np.any(np.diff(delay) <= 0):
+        first = int(np.argmax(np.diff(delay) <= 0))
+        raise ValueError(f"the deskew's delay does not rise from step {first} to {first + 1}")
+    return [float(v) for v in delay], [float(v) for v in skew]
+
+
+def measure_deskew(corner):
+    # the deskew cell's own module runs the deck; a missing module fails the bench like a failed run
+    from hipvue import deskew
+    table = deskew.measure_delays(corner)
+    return check_deskew(table["delay_s"], table["skew_s"])
+
+
+# deserialiser latency: its own deck on spice/deser.spice
+
+DESER_FIRST_EDGE = 0.5e-9
+DESER_SLICER_DELAY = 150e-12     # SR output change after its sampling edge, about the lane's
+DESER_EDGE = 40e-12
+# Three words after the two stale ones. With 40 ps steps and the lane deck's tolerances the run
+# took 13 CPU s at tt, and its latency agreed within 6 ps with 20 ps steps at the defaults.
+DESER_BITS = 48
+DESER_STEP = 40e-12
+
+
+def subckt_ports(path, name):
+    """Port names of a subcircuit in a SPICE file, continuation lines joined."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ValueError(f"{path}: no subcircuit {name}")
+
+
+def slicer_output(bits, parity, vdd):
+    """PWL points of one phase's SR output: bit j of that parity from its edge plus the slicer's delay."""
+    level = 0.0
+    points = [(0.0, 0.0)]
+    for j in range(parity, len(bits), 2):
+        new = vdd * bits[j]
+        if new != level:
+            change = DESER_FIRST_EDGE + j * UI + DESER_SLICER_DELAY
+            points += [(change - DESER_EDGE / 2, level), (change + DESER_EDGE / 2, new)]
+            level = new
+    return points
+
+
+def deser_deck(corner, bits):
+    """The deserialiser alone: clocks and slicer outputs from sources through real impedances."""
+    ports = subckt_ports(ROOT / "spice" / "deser.spice", "deser")
+    v = corner.vdd
+    period = 2 * UI
+    delay = DESER_FIRST_EDGE - DESER_EDGE / 2
+    release = DESER_FIRST_EDGE + (lane.RESET_CYCLES + 0.5) * period
+    stop = DESER_FIRST_EDGE + len(bits) * UI
+    lines = lane.preamble(corner, "* Hipvue deserialiser: latency from a sampling edge to ck160")
+    lines += ["", "* half-rate clocks, 50 ohm a side, with the lane's clock wires",
+              f"vck0_src ck0_src 0 pulse(0 {v} {delay:.6g} {DESER_EDGE:.3g} {DESER_EDGE:.3g} {UI - DESER_EDGE:.6g} {period:.6g})",
+              f"vck180_src ck180_src 0 pulse({v} 0 {delay:.6g} {DESER_EDGE:.3g} {DESER_EDGE:.3g} {UI - DESER_EDGE:.6g} {period:.6g})",
+              "rck0 ck0_src ck0 50", "rck180 ck180_src ck180 50", "xck_w ck0 ck180 0 clk_buf_wires",
+              "", "* slicer outputs, 100 ohm each; the error bits are the data bits inverted"]
+    for phase in (0, 1):
+        points = slicer_output(bits, phase, v)
+        lines += lane.behavioural_pwl(f"bd{phase}_src d{phase}_src 0 v", points)
+        lines += lane.behavioural_pwl(f"be{phase}_src e{phase}_src 0 v", [(t, v - level) for t, level in points])
+        lines += [f"rd{phase} d{phase}_src d{phase} 100", f"re{phase} e{phase}_src e{phase} 100"]
+    lines += ["", "* reset released between clock edges after three periods",
+              f"vrst rst_src 0 pwl(0 {v} {release:.6g} {v} {release + 50e-12:.6g} 0)", "rrst rst_src rst 100"]
+    if "div_rst" in ports:
+        lines += ["vdiv_rst div_rst 0 0"]
+    lines += ["", "xdes " + " ".join("0" if port == "vss" else port for port in ports) + " deser",
+              "cl160 ck160 0 30f",
+              "", lane.LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {DESER_STEP:.3g} {stop:.6g} 0 {DESER_STEP:.3g}",
+              "wrdata deser.txt v(ck160) " + " ".join(f"v(data{i})" for i in range(8)), ".endc"]
+    return lines, release, stop
+
+
+def word_alignment(edges, words, sent, first_sample):
+    """(index of the first word's first bit, latency) of words read at ck160 edges.
+
+    The words must show one unbroken stretch of the sent bits at one alignment, and the latency
+    (a word's first sampling edge to its ck160 edge) must be the same for every word.
+    """
+    edges = np.asarray(edges, dtype=float)
+    words = np.asarray(words)
+    sent = np.asarray(sent)
+    if words.ndim != 2 or words.shape[1] != lane.WORD_BITS or words.shape[0] != edges.size or edges.size < 3:
+        raise ValueError(f"word alignment needs three or more words of {lane.WORD_BITS} bits, one an edge")
+    received = words.reshape(-1)
+    fits = [first for first in range(sent.size - received.size + 1)
+            if np.array_equal(received, sent[first:first + received.size])]
+    if len(fits) != 1:
+        raise ValueError(f"the deserialiser's words fit the sent bits at {len(fits)} alignments, not one")
+    sampled = first_sample + (fits[0] + lane.WORD_BITS * np.arange(edges.size)) * UI
+    latency = edges - sampled
+    if np.ptp(latency) > UI / 2:
+        raise ValueError(f"the latency moves by {1e12 * np.ptp(latency):.0f} ps from word to word")
+    return fits[0], float(np.median(latency))
+
+
+def measure_deser_latency(corner):
+    bits = np.concatenate([np.zeros(2, dtype=int), prbs.prbs7(prbs.PERIOD)])[:DESER_BITS]
+    lines, release, stop = deser_deck(corner, bits)
+    lane.run_deck(corner, "blocks_deser", lines, ["deser.txt"])
+    data = spice.read_wrdata(corner.dir / "deser.txt")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise ValueError(f"deser run stopped at {data['time'][-1]:.4g} s")
+    # the first two words after the release still carry stale bits
+    edges, words = lane.received_words(data, corner.vdd, settle=release)
+    edges, words = edges[2:], words[2:]
+    if np.any(words < 0):
+        raise ValueError("a deserialiser output was undecided at its ck160 edge")
+    return word_alignment(edges, words, bits, DESER_FIRST_EDGE)[1]
+
+
+def latency_words(latency_s):
+    """Whole ck160 words from a word's first sampling edge to its arrival, rounded up."""
+    if not (np.isfinite(latency_s) and latency_s > 0):
+        raise ValueError(f"deserialiser latency {latency_s!r} s")
+    return int(math.ceil(latency_s / (lane.WORD_BITS * UI) - 1e-9))
+
+
+# the netlists that a run was given
+
+EXTRACTED_MARK = re.compile(r"^\*\s*(\w+),\s*extracted\b", re.IGNORECASE)
+
+
+def netlist_label(netlist):
+    """Which cells of the run's netlist are extracted and which are schematics, for its figures' source."""
+    extracted, cells = set(), []
+    for line in Path(netlist).read_text().splitlines():
+        mark = EXTRACTED_MARK.match(line)
+        if mark:
+            extracted.add(mark.group(1))
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            cells.append(words[1])
+    if not cells:
+        raise ValueError(f"{netlist} holds no subcircuit")
+    drawn = [cell for cell in cells if cell in extracted]
+    if not drawn:
+        return "schematic netlists"
+    if len(drawn) == len(cells):
+        return "extracted netlists"
+    return ", ".join(drawn) + " extracted, every other block schematic"
+
+
 # all of them
 
 def dc_gain(response):
@@ -480,13 +659,16 @@ def dc_gain(response):
     return float(abs(h[0]))
 
 
-def measure_blocks(corner, channels=("cable",), name=""):
-    """Every block measurement at this corner; the noise at the boost code each channel takes."""
-    eq = measure_equaliser(corner)
+def measure_blocks(corner, channels=("cable",), name="", boosts=range(8), noise_boosts=None):
+    """Every block measurement at this corner; the ac response at the codes asked and the noise
+    at the code each channel takes, or at noise_boosts."""
+    eq = measure_equaliser(corner, boosts)
     dacs = measure_dacs(corner)
     summer = measure_summer(corner, eq["ctle_cm_v"])
-    gain = dc_gain(eq["responses"][7])
+    # the CTLE holds its DC gain over its codes, so the highest code measured stands for all
+    gain = dc_gain(next(r for r in reversed(eq["responses"]) if r is not None))
     data, error, squelched = measure_slicers(corner, gain)
+    delay, skew = measure_deskew(corner)
     measured = Blocks(corner=name or os.environ.get("SIGNOFF_CORNER", ""), vcm=corner.vcm,
                     ctle_cm_v=eq["ctle_cm_v"], summer_cm_v=eq["summer_cm_v"], dc_gain=gain,
                     responses=eq["responses"], noise_rms_v=[float("nan")] * 8,
@@ -494,8 +676,11 @@ def measure_blocks(corner, channels=("cable",), name=""):
                     ofs_v=[summer["ofs_v"], summer["ofs_v"]], thr_v=dacs["thr_v"], dtrim_v=dacs["dtrim_v"],
                     tap1_v=summer["tap1_v"], tap2_v=summer["tap2_v"], linear_v=summer["linear_v"],
                     transfer_linear_v=summer["transfer_linear_v"], transfer_out_v=summer["transfer_out_v"],
-                    data_slicer_offset_v=data, error_slicer_offset_v=error)
-    measured.noise_rms_v = measure_noise(corner, [mode_boost(channel_name) for channel_name in channels])
+                    data_slicer_offset_v=data, error_slicer_offset_v=error,
+                    deskew_delay_s=delay, deskew_skew_s=skew, deser_latency_s=measure_deser_latency(corner))
+    if noise_boosts is None:
+        noise_boosts = [mode_boost(channel_name) for channel_name in channels]
+    measured.noise_rms_v = measure_noise(corner, noise_boosts)
     return measured
 
 
@@ -506,27 +691,42 @@ def mode_boost(name):
     return logicbench.CTLE_CODES[logicbench.channel_mode(name)]
 
 
-def link_params(name, measured, source=""):
-    """LinkParams of a channel at its mode's CTLE code, from its S21 and the block measurements.
+def link_params(name, measured, source="", skew_s=0.0, boost=None):
+    """LinkParams of a channel at its mode's CTLE code (or at `boost`), from its S21 and the
+    block measurements.
 
+    skew_s is the clock source's rise after the data launch, the link's own like its delay.
     Returns (params, info). info holds the CTLE code, the code that the model would pick for
-    this corner alone (best_boost), the tap codes that zero forcing gives, the sampling instant
-    after the bit's launch with the line's delay taken out, the worst-case main-pair excursion
-    against the summer's linear range, and the lock margin.
+    this corner alone (best_boost, None unless every code was measured), the tap codes that
+    zero forcing gives at the eye centre, that centre (the sampling instant after the bit's
+    launch with the line's delay taken out), the worst-case main-pair excursion against the
+    summer's linear range, and the lock margin.
     """
-    boost = mode_boost(name)
+    boost = mode_boost(name) if boost is None else boost
     if not np.isfinite(measured.noise_rms_v[boost]):
         raise ValueError(f"no noise was measured at boost {boost}, the code that the {name} takes")
+    if measured.responses[boost] is None:
+        raise ValueError(f"no ac response was measured at boost {boost}, the code that the {name} takes")
+    if not np.isfinite(skew_s):
+        raise ValueError(f"the link's skew is {skew_s!r}")
     tables = tap_tables(measured)
-    t, pulses = model.channel_pulses(name, measured.responses)
-    best, _, eyes, peaks = model.choose_boost(t, pulses, tables, measured.linear_v)
+    codes = [b for b, response in enumerate(measured.responses) if response is not None]
+    t, measured_pulses = model.channel_pulses(name, [measured.responses[b] for b in codes])
+    pulses = dict(zip(codes, measured_pulses))
     h = pulses[boost]
     choice = model.choose_sampling(t, h, tables["tap1"], tables["tap2"])
+    if len(codes) == 8:
+        best, _, eyes, peaks = model.choose_boost(t, [pulses[b] for b in range(8)], tables, measured.linear_v)
+        excursion = peaks[boost]
+    else:
+        best, eyes, peaks = None, None, None
+        excursion = model.excursion(t, h, choice["t_main"])
     k, c = model.cursors(t, h, choice["t_main"], pre=model.PRE_CURSORS, post=model.POST_CURSORS)
     tap1_code = nearest_signed_code(c[k == 1][0], measured.tap1_v)
     tap2_code = nearest_signed_code(c[k == 2][0], measured.tap2_v)
     tap1, tap2 = measured.tap1_v[tap1_code], measured.tap2_v[tap2_code]
     sample = choice["t_main"] - model.PULSE_LEAD
+    pulse_start, pulse = model.pulse_window(t, h, choice["t_main"])
     error_offset = [v - measured.thr_v[0] for v in measured.error_slicer_offset_v]
     params = link.LinkParams(
         cursors=[float(v) for v in c], pre=model.PRE_CURSORS,
@@ -536,15 +736,72 @@ def link_params(name, measured, source=""):
         data_slicer_offset_v=list(measured.data_slicer_offset_v), error_slicer_offset_v=error_offset,
         noise_rms_v=float(measured.noise_rms_v[boost]),
         transfer_linear_v=list(measured.transfer_linear_v), transfer_out_v=list(measured.transfer_out_v),
-        source=source, boost=int(boost), sample_s=float(sample))
-    info = {"boost": int(boost), "best_boost": int(best), "eyes_v": eyes, "excursions_v": peaks,
-            "excursion_v": peaks[boost],
+        source=source, boost=int(boost), sample_s=float(sample),
+        pulse_v=[float(v) for v in pulse], pulse_t0_s=pulse_start - model.PULSE_LEAD,
+        pulse_dt_s=float(t[1] - t[0]), clock_delay_s=list(measured.deskew_delay_s), skew_s=float(skew_s),
+        latency_words=latency_words(measured.deser_latency_s))
+    info = {"boost": int(boost), "best_boost": best, "eyes_v": eyes, "excursions_v": peaks,
+            "excursion_v": excursion,
             "linear_v": measured.linear_v, "tap1_code": tap1_code, "tap2_code": tap2_code,
             "tap1_v": tap1, "tap2_v": tap2,
             "eye_v": choice["eye"], "main_v": float(c[k == 0][0]), "sample_s": sample,
             "lock_margin": model.lock_margin(k, c, prbs.prbs7(prbs.PERIOD), tap1, tap2),
             "pulse": (t, h), "t_main": choice["t_main"]}
     return params, info
+
+
+# the instant that the logic trained
+
+def sampling_instant(params, step):
+    """Sampling instant of bit 0 at a deskew step, after the data launch: the skew plus the step's delay."""
+    if isinstance(step, bool) or not isinstance(step, (int, np.integer)) or not 0 <= step < len(params.clock_delay_s):
+        raise ValueError(f"deskew step {step!r} is outside 0 to {len(params.clock_delay_s) - 1}")
+    return params.skew_s + params.clock_delay_s[step]
+
+
+def cursors_at(params, instant, centre_s=None):
+    """Cursors -pre .. post of the link's pulse with the main one at the copy of `instant`
+    nearest the eye centre, so an instant late in the eye still reads its own bit."""
+    main = model.main_instant(instant, eye_centre(params) if centre_s is None else centre_s)
+    k = np.arange(len(params.cursors)) - params.pre
+    return k, model.sampled_pulse(params.pulse_v, params.pulse_t0_s, params.pulse_dt_s, main + k * UI)
+
+
+def at_instant(params, instant, centre_s=None):
+    """The link with its cursors taken at a sampling instant."""
+    k, c = cursors_at(params, instant, centre_s)
+    fields = asdict(params)
+    fields["cursors"] = [float(v) for v in c]
+    return link.LinkParams(**fields)
+
+
+def zero_forcing(params, instant, centre_s=None):
+    """Raw tap codes whose measured weights lie nearest to the first two postcursors at an instant."""
+    k, c = cursors_at(params, instant, centre_s)
+    return nearest_signed_code(c[k == 1][0], params.tap1_v), nearest_signed_code(c[k == 2][0], params.tap2_v)
+
+
+def tap_errors(params, instant, codes, centre_s=None):
+    """LSB between each trained tap and its zero-forcing code at the instant, signed codes compared."""
+    forced = zero_forcing(params, instant, centre_s)
+    return tuple(abs(link.signed(codes[name], 6) - link.signed(code, 6))
+                 for name, code in zip(("tap1", "tap2"), forced))
+
+
+def eye_centre(params):
+    """Middle of the link's worst-case eye opening, with the taps zero-forced there.
+
+    This is where a scan of the error-free steps centres. The instant of the widest vertical
+    opening (sample_s) lies earlier in a DFE lane, by 0.24 UI on the flex at tt, because the
+    taps take the postcursor that sampling early raises.
+    """
+    return link.eye_centre_s(params)
+
+
+def phase_error_ui(params, step, centre_s=None):
+    """Distance from the trained instant to the eye centre, in UI, modulo one UI."""
+    centre = eye_centre(params) if centre_s is None else centre_s
+    return abs(model.ui_offset(sampling_instant(params, step), centre))
 
 
 def tap_tables(measured):
@@ -559,9 +816,6 @@ def nearest_signed_code(value, table):
 
 
 def deck_sampling_instant(name, sample_s):
-    """Sampling instant after the data launch in the transistor lane, whose ladder keeps part of the delay.
-
-    This is the instant at the slicers' clock pins; the clock source leads it by the clock
-    path's delay.
-    """
+    """An instant after the data launch in the model, after the launch in the transistor lane,
+    whose ladder keeps part of the line's delay."""
     return sample_s + channel.ladder_kept_delay(name)

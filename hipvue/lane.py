@@ -1,5 +1,6 @@
 """Lane bench: blocks at the corner, codes trained by the logic on the model, then the whole transistor lane."""
 
+import argparse
 import json
 import os
 import resource
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipvue import blocks, link, logicbench, measure, model, modelbench, prbs, spice, termination
+from hipvue import blocks, channel, link, logicbench, measure, model, modelbench, prbs, spice, termination
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
@@ -27,11 +28,22 @@ LATENCY_BOUND = 8 * 2 * UI  # sampling of a word's first bit to the ck160 edge t
 DRIVER_SIDE_MA = 4.0        # current-mode driver, 100 ohm back termination
 DRIVER_SIDE_OHM = 50.0
 IREF_UA = 50.0
-STEP = 20e-12               # largest transient step of the block runs
 
-# From the operating point the first edge already shows the clock path's delay (207.5 ps
-# against 207.6 ps for the second at tt), so the clock run stops after it.
-CLOCK_RUN = 0.6e-9
+# Clock skew of each run (the clock source's rise after the data launch), as a share of the UI.
+# The twelve corner runs sit a twelfth of a UI apart, the channels interleaved, and a mismatch
+# sample moves by a third of a UI from seed to seed. The model's link carries the skew as it
+# carries the line's delay, and the logic is never told it: it finds its instant with the deskew.
+LANE_SKEW_UI = {
+    ("cable", "tt", 0.2): 0.04, ("cable", "tt", 1.0): 0.54,
+    ("cable", "ss_hot", 0.2): 0.21, ("cable", "ss_hot", 1.0): 0.71,
+    ("cable", "ff_cold", 0.2): 0.38, ("cable", "ff_cold", 1.0): 0.88,
+    ("flex", "tt", 0.2): 0.29, ("flex", "tt", 1.0): 0.79,
+    ("flex", "ss_hot", 0.2): 0.46, ("flex", "ss_hot", 1.0): 0.96,
+    ("flex", "ff_cold", 0.2): 0.13, ("flex", "ff_cold", 1.0): 0.63,
+}
+SAMPLE_SKEW_UI = 0.12
+SKEW_UI_PER_SEED = 0.33
+OTHER_SKEW_UI = 0.5
 
 # The lane deck takes steps of at most 40 ps with loose tolerances, checked against 5 ps steps
 # at the defaults (doc/failures/lane.rst). A slicer that decides late, near metastability,
@@ -48,15 +60,17 @@ LANE_OPTIONS = ".options reltol=3e-3 chgtol=1e-12 vntol=1e-4 abstol=1e-10 noopit
 # through with gear integration, so a deck that stalls runs once more that way.
 LANE_OPTIONS_RETRY = LANE_OPTIONS + " method=gear"
 
-CODE_PORTS = (
+EQUALISER_PORTS = (
     [f"trim{i}" for i in range(5)] + [f"boost{i}" for i in range(3)] + ["squelch"]
     + [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)]
     + [f"ofs0_{i}" for i in range(6)] + [f"ofs1_{i}" for i in range(6)]
     + [f"dtrim0_{i}" for i in range(5)] + [f"dtrim1_{i}" for i in range(5)]
     + [f"thr{i}" for i in range(7)] + ["thr_neg"]
 )
+CODE_PORTS = EQUALISER_PORTS + [f"phase{i}" for i in range(7)]
 CODE_WIDTHS = {"trim": 5, "boost": 3, "tap1": 6, "tap2": 6, "ofs0": 6, "ofs1": 6,
-               "dtrim0": 5, "dtrim1": 5, "thr": 7}
+               "dtrim0": 5, "dtrim1": 5, "thr": 7, "phase": 7}
+UNDERSCORE_FREE = ("trim", "boost", "thr", "phase")
 SIGNED_CODES = ("tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1")
 OUTPUTS = [f"data{i}" for i in range(8)] + [f"err{i}" for i in range(8)] + ["ck160"]
 
@@ -78,7 +92,7 @@ class Corner:
 
 def default_codes():
     return {"trim": 16, "boost": 7, "squelch": 0, "tap1": 0, "tap2": 0, "ofs0": 0, "ofs1": 0,
-            "dtrim0": 0, "dtrim1": 0, "thr": 0, "thr_neg": 0}
+            "dtrim0": 0, "dtrim1": 0, "thr": 0, "thr_neg": 0, "phase": 0}
 
 
 def signed_code(sign, magnitude, width):
@@ -90,7 +104,7 @@ def code_levels(codes, vdd):
     for name, value in codes.items():
         if name in CODE_WIDTHS:
             for bit in range(CODE_WIDTHS[name]):
-                port = f"{name}{bit}" if name in ("trim", "boost", "thr") else f"{name}_{bit}"
+                port = f"{name}{bit}" if name in UNDERSCORE_FREE else f"{name}_{bit}"
                 levels[port] = vdd * ((value >> bit) & 1)
         else:
             levels[name] = vdd * value
@@ -119,9 +133,10 @@ def code_sources(codes, corner):
 
 
 def lane_instance(codes, corner):
+    # the logic's divider reset stays low: the bench releases rst once, and no scan runs here
     return code_sources(codes, corner) + [
-        "", "* lane",
-        "xlane pad_p pad_n ck640_p ck640_n iref rst " + " ".join(CODE_PORTS) + " "
+        "", "* lane", "vdiv_rst div_rst 0 0",
+        "xlane pad_p pad_n ck640_p ck640_n iref rst div_rst " + " ".join(CODE_PORTS) + " "
         + " ".join(OUTPUTS) + " vdd 0 rx_lane"]
 
 
@@ -130,7 +145,7 @@ def equaliser_instance(codes, corner):
     return code_sources(codes, corner) + [
         "", "* equaliser, clocks held",
         "vck0 ck0 0 0", f"vck180 ck180 0 {corner.vdd}",
-        "xeq pad_p pad_n ck0 ck180 iref " + " ".join(CODE_PORTS) + " d0 e0 d1 e1 vdd 0 rx_eq"]
+        "xeq pad_p pad_n ck0 ck180 iref " + " ".join(EQUALISER_PORTS) + " d0 e0 d1 e1 vdd 0 rx_eq"]
 
 
 def clock_start(rising_first):
@@ -203,32 +218,6 @@ def run_deck(corner, name, lines, outputs=()):
     return spice.run(path, cwd=corner.dir, outputs=outputs)
 
 
-# clock path delay
-
-def measure_clock_delay(corner):
-    """Clock source's 50% rise to ck0's, on the whole lane from its operating point."""
-    codes = default_codes()
-    first = 0.4e-9
-    lines = preamble(corner, "* clock buffer delay")
-    lines += lane_instance(codes, corner) + running_clocks(corner, first)
-    lines += [f"vrst rst 0 {corner.vdd}", "rs_p pad_p pad_n 100",
-              f"vpad pad_n 0 {corner.vcm}",
-              "", LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:.3g} {first + CLOCK_RUN:.6g} 0 {STEP:.3g}",
-              "wrdata clock.txt v(ckp_src) v(xlane.ck0) v(xlane.ck180)", ".endc"]
-    run_deck(corner, "clock", lines, ["clock.txt"])
-    data = spice.read_wrdata(corner.dir / "clock.txt")
-    half = corner.vdd / 2
-    source = measure.crossings(data["time"], data["v(ckp_src)"], half, "rise")
-    arrival = measure.crossings(data["time"], data["v(xlane.ck0)"], half, "rise")
-    if not len(source):
-        raise RuntimeError("the clock source never rose in the clock run")
-    delays = arrival[arrival > source[0]] - source[0]
-    if not len(delays):
-        raise RuntimeError("ck0 never rose after the clock source")
-    return float(delays[0])
-
-
 # the whole lane
 
 def prefix_bits(k, c, share=MEMORY_SHARE, least=PREFIX_MIN, pattern=None):
@@ -291,13 +280,13 @@ def idle_lead(points, start=FIRST_BIT, edge=EDGE):
 
 
 def run_lane(corner, name, setup):
-    """The whole lane with the setup's codes, sampling phase, clock delay and prefix."""
+    """The whole lane with the setup's codes, clock skew and prefix."""
     codes, phase, prefix = setup["codes"], setup["phase"], setup["prefix"]
     stop = lane_stop(phase, prefix)
     nbits = int(np.ceil((stop - FIRST_BIT) / UI)) + 1
     bits = prbs.cyclic_stream(prefix, max(nbits, prefix + prbs.PERIOD))
     lines = preamble(corner, f"* Hipvue lane over the {name} channel", with_channel=name)
-    rising = clock_source_rise(phase, setup["clock_delay"])
+    rising = clock_source_rise(name, setup["skew"])
     release = reset_release(rising)
     lines += lane_instance(codes, corner) + running_clocks(corner, rising)
     lines += [f"vrst rst 0 pwl(0 {corner.vdd} {release:.6g} {corner.vdd} {release + 50e-12:.6g} 0)"]
@@ -376,16 +365,20 @@ def compare_words(edges, words, sent, window, first_sample, bound=LATENCY_BOUND)
     return best
 
 
-def summer_samples(data, vdd, phase):
-    """Sampling instants of both phases with the index of the bit that each decides, from bit 0 on."""
+def summer_samples(data, vdd, phase, ck0_parity=0):
+    """Sampling instants of both phases with the index of the bit that each decides, from bit 0 on.
+
+    phase is the instant after the launch of bit 0 at which its main cursor is sampled, and ck0
+    decides the bits whose index has the parity ck0_parity.
+    """
     t = data["time"]
     traces = []
-    for clock, summer, parity in (("ck0", "s0", 0), ("ck180", "s1", 1)):
+    for clock, summer, parity in (("ck0", "s0", ck0_parity), ("ck180", "s1", 1 - ck0_parity)):
         times = measure.crossings(t, data[clock], vdd / 2, "rise")
         times = times[times > FIRST_BIT + phase - UI / 2]
         index = np.rint((times - FIRST_BIT - phase) / UI).astype(int)
         if np.any(index % 2 != parity):
-            raise RuntimeError(f"{clock} edges do not fall on the bits of phase {parity}")
+            raise RuntimeError(f"{clock} edges do not fall on the bits of parity {parity}")
         traces.append((summer, times, index))
     return traces
 
@@ -406,7 +399,7 @@ def trained_codes(trained, boost):
     CTLE code of the channel's mode, at which the model's link was made.
     """
     codes = default_codes()
-    for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg"):
+    for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg", "phase"):
         if name not in trained:
             raise ValueError(f"trained codes hold no {name}")
         value = trained[name]
@@ -428,25 +421,43 @@ def termination_trim(corner, folder):
 def code_figures(codes):
     """Raw codes and, for the sign-and-magnitude ones, their signed values."""
     figures = {}
-    for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg", "trim"):
+    for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg", "trim", "phase"):
         figures[f"{name}_code"] = codes[name]
         if name in SIGNED_CODES:
             figures[f"{name}_signed"] = link.signed(codes[name], CODE_WIDTHS[name])
     return figures
 
 
-def sampling_phase(name, sample_s):
-    """Sampling instant after the first bit's launch in the lane deck, at the slicers' clock pins."""
-    if not np.isfinite(sample_s) or not 0 < sample_s < model.PULSE_LEAD:
-        raise ValueError(f"model sampling instant {sample_s!r} s lies outside (0, {model.PULSE_LEAD:.4g}) s")
-    return blocks.deck_sampling_instant(name, sample_s)
+def run_skew(name, corner_name, vcm, seed=None):
+    """The clock skew of a run in seconds, from the table above; any other run takes half a UI."""
+    if name not in ("cable", "flex"):
+        raise ValueError(f"no skew for the channel {name!r}")
+    if seed is not None:
+        share = (SAMPLE_SKEW_UI + SKEW_UI_PER_SEED * seed) % 1.0
+    else:
+        share = LANE_SKEW_UI.get((name, corner_name, round(vcm, 3)), OTHER_SKEW_UI)
+    return float(round(share, 6) * UI)
 
 
-def clock_source_rise(phase, clock_delay):
-    """First rise of the clock source, ahead of the first sampling edge by the clock path's delay."""
-    if not 0 < clock_delay < UI:
-        raise ValueError(f"clock path delay {clock_delay!r} s is outside (0, 1 UI)")
-    return FIRST_BIT + phase - clock_delay
+def deck_timing(name, params, step):
+    """(instant of bit 0's main cursor after its launch in the deck, parity of the bits that ck0 decides).
+
+    The step's instant lies whole UI away from the copy near the eye centre where bit 0's main
+    cursor is read; an odd count of UI moves ck0 onto the odd bits.
+    """
+    instant = blocks.sampling_instant(params, step)
+    main = model.main_instant(instant, blocks.eye_centre(params))
+    shift = int(round((instant - main) / UI))
+    if main <= 0:
+        raise ValueError(f"bit 0's main cursor would be sampled {main:.4g} s after its launch")
+    return blocks.deck_sampling_instant(name, main), shift % 2
+
+
+def clock_source_rise(name, skew):
+    """A rise of the clock source in the deck: the skew after bit 0's launch at the pads."""
+    if not 0 <= skew < UI:
+        raise ValueError(f"clock skew {skew!r} s is outside [0, 1 UI)")
+    return FIRST_BIT + channel.ladder_kept_delay(name) + skew
 
 
 def model_levels(params, codes, pattern, first_phase):
@@ -492,55 +503,104 @@ def cpu_seconds():
 
 def run_record(corner, name, environ=os.environ):
     record = (f"lane bench (python3 -m hipvue.lane {name}) at {environ.get('SIGNOFF_CORNER', 'unknown corner')}, "
-              f"vcm {corner.vcm:g} V, schematic netlists")
+              f"vcm {corner.vcm:g} V, {blocks.netlist_label(corner.netlist)}")
     if environ.get("SIGNOFF_SEED"):
         record += f", mismatch seed {environ['SIGNOFF_SEED']}"
     return record
 
 
-def characterise(corner, name):
-    """Blocks at this corner, common mode and seed, the model's link, training on the logic, clock delay.
+def seed(environ=os.environ):
+    text = environ.get("SIGNOFF_SEED", "")
+    return int(text) if text.strip() else None
 
-    The setup holds the trained codes, the sampling phase in the deck, the model's link and
-    choices, the prefix from the model's pulse, the clock delay, the training result and the
-    CPU time of each step.
+
+def characterise(corner, name, taps_zero=False, ctle=None):
+    """Blocks at this corner, common mode and seed, the model's link at the run's skew, and
+    training on the logic.
+
+    The setup holds the trained codes (the taps at zero when taps_zero is set), the trained
+    step and the deck's timing from it, the model's link and choices, the prefix from the
+    model's pulse, the training result and the CPU time of each step. With ctle set, the
+    bench writes that code into the CTLE register for the channel's mode before training.
     """
     cpu = {}
     start = cpu_seconds()
-    measured = blocks.measure_blocks(corner, channels=(name,))
-    params, info = blocks.link_params(name, measured, run_record(corner, name))
+    skew = run_skew(name, corner.name, corner.vcm, seed())
+    boost = blocks.mode_boost(name) if ctle is None else ctle
+    measured = blocks.measure_blocks(corner, channels=(name,), boosts=(boost,), noise_boosts=(boost,))
+    params, info = blocks.link_params(name, measured, run_record(corner, name), skew_s=skew, boost=boost)
     params.save(corner.dir / f"link_{name}.json")
     cpu["blocks"] = cpu_seconds() - start
 
     start = cpu_seconds()
     folder = corner.dir / f"train_{name}"
     shutil.rmtree(folder, ignore_errors=True)
-    result = modelbench.train(params, folder, name)
+    result = modelbench.train(params, folder, name, ctle)
     (corner.dir / f"train_{name}.json").write_text(json.dumps(result, indent=1) + "\n")
     if result["mode"] != logicbench.channel_mode(name):
         raise RuntimeError(f"the logic trained the {name} in the {result['mode']}-channel mode")
     cpu["training"] = cpu_seconds() - start
 
     start = cpu_seconds()
-    clock_delay = measure_clock_delay(corner)
-    cpu["clock"] = cpu_seconds() - start
-
-    start = cpu_seconds()
     codes = trained_codes(result["codes"], info["boost"])
+    step = trained_step(result)
+    trained = dict(codes)
+    if taps_zero:
+        codes.update(tap1=0, tap2=0)
     codes["trim"] = termination_trim(corner, corner.dir / "termination")
     cpu["termination"] = cpu_seconds() - start
 
+    phase, parity = deck_timing(name, params, step)
     t, h = info["pulse"]
     return {
         "codes": codes,
-        "phase": sampling_phase(name, info["sample_s"]),
+        "trained_codes": trained,
+        "taps_zero": taps_zero,
+        "ctle": ctle,
+        "step": step,
+        "skew": skew,
+        "phase": phase,
+        "ck0_parity": parity,
         "prefix": prefix_bits(*pulse_tail(t, h, info["t_main"]), pattern=prbs.prbs7(prbs.PERIOD)),
         "linear_v": measured.linear_v,
-        "clock_delay": clock_delay,
+        "deser_latency": measured.deser_latency_s,
         "params": params,
         "info": info,
         "training": result,
         "cpu": cpu,
+    }
+
+
+def trained_step(result):
+    """The deskew step at the end of training, as the logic bench decoded the phase code driven."""
+    step = result.get("phase_step")
+    if isinstance(step, bool) or not isinstance(step, (int, np.integer)) or not 0 <= step < blocks.DESKEW_STEPS:
+        raise ValueError(f"trained phase step {step!r}")
+    return int(step)
+
+
+def trained_instant_figures(params, step, trained, codes, pattern, first_phase):
+    """The trained instant against the eye centre, the taps against zero forcing there, and the
+    model's eye at that instant with the trained taps, with the taps at zero and with the deck's codes."""
+    instant = blocks.sampling_instant(params, step)
+    centre = blocks.eye_centre(params)
+    there = blocks.at_instant(params, instant, centre)
+    zf1, zf2 = blocks.zero_forcing(params, instant, centre)
+    tap1_error, tap2_error = blocks.tap_errors(params, instant, trained, centre)
+    no_taps = dict(trained, tap1=0, tap2=0)
+    return {
+        "phase_step": step,
+        "trained_instant_ps": 1e12 * instant,
+        "eye_centre_ps": 1e12 * centre,
+        "best_instant_ps": 1e12 * params.sample_s,
+        "phase_error_ui": blocks.phase_error_ui(params, step, centre),
+        "zf_tap1_code": zf1,
+        "zf_tap2_code": zf2,
+        "tap1_error_lsb": tap1_error,
+        "tap2_error_lsb": tap2_error,
+        "model_eye_mv": 1e3 * model_eye(there, codes, pattern, first_phase),
+        "model_eye_trained_taps_mv": 1e3 * model_eye(there, trained, pattern, first_phase),
+        "model_eye_no_taps_mv": 1e3 * model_eye(there, no_taps, pattern, first_phase),
     }
 
 
@@ -551,6 +611,7 @@ def evaluate(data, bits, setup, vdd):
     """
     phase, prefix, codes = setup["phase"], setup["prefix"], setup["codes"]
     params, info = setup["params"], setup["info"]
+    parity = setup["ck0_parity"]
     window = (prefix, prefix + prbs.PERIOD)
 
     # bits at the demux outputs
@@ -559,7 +620,7 @@ def evaluate(data, bits, setup, vdd):
 
     # eye at the summer outputs
     traces = []
-    for summer, times, index in summer_samples(data, vdd, phase):
+    for summer, times, index in summer_samples(data, vdd, phase, parity):
         keep = (index >= window[0]) & (index < window[1])
         traces.append((data["time"], data[summer], times[keep], bits[index[keep]]))
     if sum(len(trace[2]) for trace in traces) != prbs.PERIOD:
@@ -568,8 +629,11 @@ def evaluate(data, bits, setup, vdd):
                                 np.concatenate([b for _, _, _, b in traces]))
     width = measure.eye_width_pooled(traces, UI)
 
-    # model eye over the same bits, whose history is the pattern itself
-    model_height = model_eye(params, codes, bits[window[0]:window[1]], window[0] % 2)
+    # model over the same bits, whose history is the pattern itself, at the trained instant
+    pattern = bits[window[0]:window[1]]
+    instant = trained_instant_figures(params, setup["step"], setup["trained_codes"], codes, pattern,
+                                      (window[0] - parity) % 2)
+    model_height = instant["model_eye_mv"] / 1e3
 
     # energy over the same bits
     t_start = FIRST_BIT + phase + window[0] * UI
@@ -582,25 +646,36 @@ def evaluate(data, bits, setup, vdd):
         "bits": result["compared"],
         "prefix_bits": prefix,
         "deser_latency_ns": 1e9 * result["latency"],
+        "deser_block_latency_ns": 1e9 * setup["deser_latency"],
         "eye_height_mv": 1e3 * height,
         "eye_width_ui": width,
         "energy_pj_bit": energy,
         "supply_ma": 1e3 * energy * 1e-12 / (vdd * UI),
         "driver_mvppd": 1e3 * 2 * DRIVER_SIDE_MA * 1e-3 * DRIVER_SIDE_OHM,
-        "model_eye_mv": 1e3 * model_height,
         "locked": int(bool(training["locked"])),
         # a lane that never locked shows the time simulated
         "lock_time_us": (training["lock_time_us"] if training["locked"]
                          else training["cycles"] * modelbench.CK160_US),
         "cal_fail": int(bool(training["cal_fail"])),
         "saturated_codes": len(training["saturated"]),
+        "taps_forced_zero": int(bool(setup["taps_zero"])),
+        "ctle_written": int(setup["ctle"] is not None),
     }
     figures["mode"] = logicbench.MODES[training["mode"]]
     figures.update(code_figures(codes))
     figures.update({
-        "model_best_boost": info["best_boost"],
-        "zf_tap1_code": info["tap1_code"],
-        "zf_tap2_code": info["tap2_code"],
+        "trained_tap1_signed": link.signed(setup["trained_codes"]["tap1"], 6),
+        "trained_tap2_signed": link.signed(setup["trained_codes"]["tap2"], 6),
+        "skew_ps": 1e12 * setup["skew"],
+        "skew_ui": setup["skew"] / UI,
+        "deskew_delay_ps": 1e12 * params.clock_delay_s[setup["step"]],
+        "sample_phase_ps": 1e12 * phase,
+        "ck0_parity": parity,
+    })
+    figures.update(instant)
+    figures.update({
+        "zf_centre_tap1_code": info["tap1_code"],
+        "zf_centre_tap2_code": info["tap2_code"],
         "tap1_mv": 1e3 * params.tap1_v[codes["tap1"]],
         "tap2_mv": 1e3 * params.tap2_v[codes["tap2"]],
         "main_cursor_mv": 1e3 * info["main_v"],
@@ -608,8 +683,6 @@ def evaluate(data, bits, setup, vdd):
         "summer_linear_mv": 1e3 * setup["linear_v"],
         "lock_margin": info["lock_margin"],
         "noise_mv": 1e3 * params.noise_rms_v,
-        "sample_phase_ps": 1e12 * phase,
-        "clock_delay_ps": 1e12 * setup["clock_delay"],
     })
     # a closed transistor eye leaves the agreement row without a figure, so it fails
     if height > 0:
@@ -617,14 +690,66 @@ def evaluate(data, bits, setup, vdd):
     return figures
 
 
+COMPARED = (
+    ("boost_code", "CTLE code", "{:.0f}"),
+    ("locked", "locked in training (M)", "{:.0f}"),
+    ("errors", "errors in 127 bits (T)", "{:.0f}"),
+    ("eye_height_mv", "eye height at the summer output (T, mV)", "{:.1f}"),
+    ("eye_width_ui", "eye width (T, UI)", "{:.2f}"),
+    ("model_eye_mv", "model eye with the lane's taps (M, mV)", "{:.1f}"),
+    ("eye_agreement_pct", "agreement, model against transistors (%)", "{:.1f}"),
+    ("tap1_signed", "tap 1 in the lane (signed code)", "{:.0f}"),
+    ("tap2_signed", "tap 2 in the lane (signed code)", "{:.0f}"),
+    ("zf_tap1_code", "tap 1 by zero forcing at the trained instant (raw code)", "{:.0f}"),
+    ("zf_tap2_code", "tap 2 by zero forcing at the trained instant (raw code)", "{:.0f}"),
+    ("phase_step", "trained step", "{:.0f}"),
+    ("phase_error_ui", "trained instant from the model's eye centre (UI)", "{:.3f}"),
+    ("skew_ps", "clock skew (ps)", "{:.1f}"),
+    ("lane_cpu_s", "CPU of the run (s)", "{:.0f}"),
+)
+
+
+def comparison(trained_dir, zero_dir):
+    """An RST table of a lane run with its trained taps beside the same run with the taps forced to zero."""
+    runs = []
+    for folder in (trained_dir, zero_dir):
+        log = Path(folder) / "command.log"
+        if not log.is_file():
+            raise FileNotFoundError(f"{log}: the lane run left no log")
+        runs.append(spice.parse_figures(log.read_text()))
+    spice.require(runs[0], ["taps_forced_zero", "phase_step", "eye_height_mv"])
+    spice.require(runs[1], ["taps_forced_zero", "phase_step", "eye_height_mv"])
+    if runs[0]["taps_forced_zero"] != 0 or runs[1]["taps_forced_zero"] != 1:
+        raise ValueError("the first run must keep its trained taps and the second force them to zero")
+    if runs[0]["phase_step"] != runs[1]["phase_step"]:
+        raise ValueError("the two runs trained different steps, so they sample at different instants")
+    rows = [(label, *(form.format(run[key]) if key in run else "none" for run in runs))
+            for key, label, form in COMPARED]
+    widths = [max(len(row[i]) for row in rows + [("Figure", "Trained taps", "Taps at zero")]) for i in range(3)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(("Figure", "Trained taps", "Taps at zero"), widths)),
+             rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("cable", "flex"):
-        raise SystemExit("usage: python3 -m hipvue.lane cable|flex")
-    name = argv[1]
+    if len(argv) == 4 and argv[1] == "--compare":
+        print("\n".join(comparison(argv[2], argv[3])))
+        return 0
+    parser = argparse.ArgumentParser(prog="python3 -m hipvue.lane",
+                                     epilog="or: python3 -m hipvue.lane --compare TRAINED_RUN TAPS_ZERO_RUN")
+    parser.add_argument("channel", choices=["cable", "flex"])
+    parser.add_argument("--taps-zero", action="store_true",
+                        help="run the transistor lane with both taps at zero, every other code as trained")
+    parser.add_argument("--ctle", type=int, choices=range(8), metavar="CODE",
+                        help="write this CTLE code for the channel's mode before training, in place of its reset value")
+    args = parser.parse_args(argv[1:])
+    name = args.channel
     corner = Corner(os.environ)
     corner.dir.mkdir(parents=True, exist_ok=True)
 
-    setup = characterise(corner, name)
+    setup = characterise(corner, name, args.taps_zero, args.ctle)
     start = cpu_seconds()
     bits, data = run_lane(corner, name, setup)
     setup["cpu"]["deck"] = cpu_seconds() - start
@@ -639,10 +764,19 @@ def main(argv):
         print(f"training did not lock in {figures['lock_time_us']:.1f} us "
               f"(timeout {int(bool(training['timeout']))}, saturated {training['saturated'] or 'none'}); "
               "the lane runs on the final codes")
+    print(f"clock source {figures['skew_ps']:.1f} ps ({figures['skew_ui']:.3f} UI) after the data launch, from the "
+          f"bench's fixed table and never told to the logic; the logic trained step "
+          f"{setup['step']}, {figures['phase_error_ui']:.3f} UI from the model's eye centre")
     print(f"codes from training on the model at {corner.vcm:g} V common mode in the {training['mode']}-channel "
           f"mode (CTLE code {setup['codes']['boost']}); trim {setup['codes']['trim']} "
           f"from the logic's calibration against term_cal; the driver gives {figures['driver_mvppd']:.0f} "
           "mVppd into 100 ohm")
+    if args.ctle is not None:
+        print(f"CTLE code {args.ctle} written for the {training['mode']}-channel mode in place of its reset value")
+    if setup["taps_zero"]:
+        print("both taps forced to zero in the transistor lane (trained tap 1 "
+              f"{figures['trained_tap1_signed']}, tap 2 {figures['trained_tap2_signed']}); "
+              "model_eye_mv is the model with the taps at zero")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if "eye_agreement_pct" not in figures:

@@ -246,3 +246,46 @@ def lock_margin(k, c, bits, tap1, tap2):
         raise ValueError("pattern holds only one symbol")
     ones, zeros = levels[bits == 1], -levels[bits == 0]
     return float(min(ones.min() / np.median(ones), zeros.min() / np.median(zeros)))
+
+
+# the trained sampling instant
+
+def ui_offset(instant, centre, ui=UI_S):
+    """Distance from centre to instant in UI, folded into [-0.5, 0.5), since every UI holds a copy of the eye."""
+    if not (np.isfinite(instant) and np.isfinite(centre)):
+        raise ValueError(f"instants must be finite, got {instant!r} and {centre!r}")
+    return float((instant - centre) / ui + 0.5) % 1.0 - 0.5
+
+
+def main_instant(instant, centre, ui=UI_S):
+    """The instant moved by whole UI to within half a UI of centre, where the pulse's main cursor is."""
+    return centre + ui_offset(instant, centre, ui) * ui
+
+
+def pulse_window(t, h, centre, pre=PRE_CURSORS, post=POST_CURSORS, ui=UI_S):
+    """The pulse from pre + 1 UI before centre to post + 1 UI after it: (first time, samples).
+
+    One UI more each side than the cursor span, so cursors around any main instant within half
+    a UI of centre stay inside it.
+    """
+    t = np.asarray(t, dtype=float)
+    h = np.asarray(h, dtype=float)
+    keep = (t >= centre - (pre + 1) * ui) & (t <= centre + (post + 1) * ui)
+    if t[keep].size < 2 or t[keep][0] > centre - (pre + 0.5) * ui or t[keep][-1] < centre + (post + 0.5) * ui:
+        raise ValueError("the pulse record does not cover the cursor span around the centre")
+    return float(t[keep][0]), h[keep]
+
+
+def sampled_pulse(pulse_v, t0, dt, times):
+    """Pulse samples pulse_v[i] at t0 + i dt, read at `times` by linear interpolation."""
+    pulse_v = np.asarray(pulse_v, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if pulse_v.ndim != 1 or pulse_v.size < 2 or not np.all(np.isfinite(pulse_v)):
+        raise ValueError("the pulse needs two or more finite samples")
+    if not (np.isfinite(dt) and dt > 0):
+        raise ValueError(f"the pulse's time step is {dt!r}")
+    end = t0 + (pulse_v.size - 1) * dt
+    if np.any(times < t0 - 1e-6 * dt) or np.any(times > end + 1e-6 * dt):
+        raise ValueError(f"instants from {times.min():.4g} to {times.max():.4g} s lie outside the pulse "
+                         f"({t0:.4g} to {end:.4g} s)")
+    return np.interp(times, t0 + dt * np.arange(pulse_v.size), pulse_v)

@@ -20,6 +20,7 @@ def summer_eye(run_dir, output, title):
     figures = spice.parse_figures((run_dir / "command.log").read_text())
     spice.require(figures, ["sample_phase_ps", "prefix_bits", "eye_height_mv", "eye_width_ui"])
     phase = figures["sample_phase_ps"] * 1e-12
+    parity = ck0_parity(figures)
     prefix = int(figures["prefix_bits"])
     if prefix != figures["prefix_bits"] or prefix < 0:
         raise ValueError(f"prefix_bits is {figures['prefix_bits']}, not a bit count")
@@ -28,7 +29,7 @@ def summer_eye(run_dir, output, title):
 
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=80)
     window = (prefix, prefix + prbs.PERIOD)
-    for (summer, times, index), colour in zip(lane.summer_samples(data, vdd, phase), ("C0", "C1")):
+    for (summer, times, index), colour in zip(lane.summer_samples(data, vdd, phase, parity), ("C0", "C1")):
         for instant in times[(index >= window[0]) & (index < window[1])]:
             keep = (t >= instant - lane.UI) & (t <= instant + lane.UI)
             ax.plot((t[keep] - instant) / lane.UI, 1e3 * data[summer][keep], color=colour, lw=0.4, alpha=0.5)
@@ -41,6 +42,14 @@ def summer_eye(run_dir, output, title):
             "phase 0 blue, phase 1 orange", transform=ax.transAxes, fontsize=7)
     fig.tight_layout()
     fig.savefig(output)
+
+
+def ck0_parity(figures):
+    """Parity of the bits that ck0 decided; runs from before the deskew have none and took the even bits."""
+    parity = figures.get("ck0_parity", 0)
+    if parity not in (0, 1):
+        raise ValueError(f"ck0_parity is {parity}, not 0 or 1")
+    return int(parity)
 
 
 TRACE_CODES = (("tap1", 6), ("tap2", 6), ("ofs0", 6), ("ofs1", 6), ("thr", 7), ("dtrim0", 5), ("dtrim1", 5))
@@ -86,6 +95,33 @@ def bathtub(run_dir, output, title):
     fig.savefig(output)
 
 
+def phase_scan(run_dir, output, title, name="cable"):
+    """Errored words at each step of the last scan of one bring-up, against the step's sampling instant."""
+    data = json.loads((Path(run_dir) / f"phase_scan_{name}.json").read_text())
+    instant = np.asarray(data["instant_s"], dtype=float)
+    counts = np.asarray(data["counts"])
+    if instant.shape != counts.shape or instant.size < 2:
+        raise ValueError(f"phase_scan_{name}.json: {instant.size} instants for {counts.size} counts")
+    centre = data["centre_s"]
+    step = int(data["step"])
+    x = (instant - centre) / lane.UI
+    fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=80)
+    ax.step(x, counts, where="mid", lw=1, color="C0")
+    for copy in range(int(np.ceil(x.min())), int(np.floor(x.max())) + 1):
+        ax.axvline(copy, color="grey", lw=0.8, ls=":")
+    ax.set_xlim(x.min(), x.max())
+    ax.set_ylim(-0.5, 1.3 * max(int(counts.max()), 1))
+    ax.axvline(x[step], color="C3", lw=1.2, ls="--")
+    ax.text(x[step], 0.6 * ax.get_ylim()[1], f" trained step {step}", color="C3", fontsize=7)
+    ax.set_xlabel("sampling instant from the model's eye centre (UI)")
+    ax.set_ylabel("errored words at the step")
+    ax.set_title(title, fontsize=7, wrap=True)
+    ax.text(0.01, 0.97, f"steps 0 to {x.size - 1} left to right, clock skew {1e12 * data['skew_s']:.0f} ps;\n"
+            "dotted: the eye centre and its copies a UI apart", transform=ax.transAxes, fontsize=6, va="top")
+    fig.tight_layout()
+    fig.savefig(output)
+
+
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CHANNELS = (("lane_cable", "15 dB cable"), ("lane_flex", "4 dB flex"))
 
@@ -100,7 +136,8 @@ def _eye_traces(run_dir):
         raise ValueError(f"{run_dir}: prefix_bits is {figures['prefix_bits']}, not a bit count")
     t = data["time"]
     traces = []
-    samples = lane.summer_samples(data, float(np.max(data["ck0"])), figures["sample_phase_ps"] * 1e-12)
+    samples = lane.summer_samples(data, float(np.max(data["ck0"])), figures["sample_phase_ps"] * 1e-12,
+                                  ck0_parity(figures))
     for summer, times, index in samples:
         for instant in times[(index >= prefix) & (index < prefix + prbs.PERIOD)]:
             keep = (t >= instant - lane.UI) & (t <= instant + lane.UI)
@@ -171,10 +208,12 @@ def main():
     parser.add_argument("run_dir", help="a lane or model bench run folder, or a signoff run folder for eyes and bathtubs")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--title", required=True)
-    parser.add_argument("--kind", choices=["eye", "training", "bathtub", "eyes", "bathtubs"], default="eye")
+    parser.add_argument("--kind", choices=["eye", "training", "bathtub", "eyes", "bathtubs", "scan"], default="eye")
     args = parser.parse_args()
     if args.kind == "training":
         training_trace(args.run_dir, args.output, args.title)
+    elif args.kind == "scan":
+        phase_scan(args.run_dir, args.output, args.title)
     elif args.kind == "bathtub":
         bathtub(args.run_dir, args.output, args.title)
     elif args.kind == "eyes":

@@ -263,7 +263,9 @@ def flat_blocks(noise_codes, gains=None):
         thr_v=[0.0025 * m for m in range(128)],
         dtrim_v=[[0.002 * m for m in range(16)] + [-0.002 * m for m in range(16)]] * 2,
         tap1_v=steps + [-v for v in steps], tap2_v=steps + [-v for v in steps], linear_v=10.0,
-        data_slicer_offset_v=[0.0, 0.0], error_slicer_offset_v=[0.0, 0.0])
+        data_slicer_offset_v=[0.0, 0.0], error_slicer_offset_v=[0.0, 0.0],
+        deskew_delay_s=[300e-12 + 20e-12 * n for n in range(128)], deskew_skew_s=[2e-12] * 128,
+        deser_latency_s=10.5e-9)
 
 
 def test_mode_codes_of_the_channels():
@@ -288,3 +290,265 @@ def test_link_params_take_the_mode_code_not_the_best_one():
     # no noise at the mode's code is refused
     with pytest.raises(ValueError, match="no noise"):
         blocks.link_params("flex", flat_blocks((7,)))
+
+
+def test_link_params_carry_the_pulse_the_deskew_and_the_latency():
+    from hipvue import model
+    measured = flat_blocks((2,))
+    flex, info = blocks.link_params("flex", measured, skew_s=123e-12)
+    assert flex.skew_s == 123e-12 and flex.latency_words == 2
+    assert flex.clock_delay_s == measured.deskew_delay_s
+    assert flex.pulse_dt_s == pytest.approx(model.PULSE_DT)
+    # the pulse read at the eye centre gives the cursors of the eye centre, and covers the span
+    k = np.arange(len(flex.cursors)) - flex.pre
+    read = model.sampled_pulse(flex.pulse_v, flex.pulse_t0_s, flex.pulse_dt_s, flex.sample_s + k * UI)
+    assert read == pytest.approx(flex.cursors, abs=1e-9)
+    assert flex.pulse_t0_s <= flex.sample_s - (flex.pre + 0.5) * UI
+    with pytest.raises(ValueError):
+        blocks.link_params("flex", measured, skew_s=float("nan"))
+
+
+def test_link_params_from_one_measured_code_leave_the_choice_out():
+    measured = flat_blocks((2,))
+    measured.responses = [None, None, measured.responses[2], None, None, None, None, None]
+    flex, info = blocks.link_params("flex", measured)
+    assert flex.boost == 2 and info["best_boost"] is None
+    assert info["excursion_v"] == pytest.approx(blocks.link_params("flex", flat_blocks((2,)))[1]["excursion_v"])
+    # the cable's code has its noise but no response
+    measured.noise_rms_v[7] = 1e-3
+    with pytest.raises(ValueError, match="no ac response"):
+        blocks.link_params("cable", measured)
+
+
+# deskew, deserialiser latency, the run's netlists
+
+UI = blocks.UI
+
+
+def timed_link(main=0.2, post1=0.062, post2=0.032, centre_step=40, **changes):
+    """A link whose pulse runs linearly between cursors one UI apart, the main one 1 UI after
+    the launch, with deskew steps of UI/40 from 300 ps and the skew that puts step centre_step
+    on the eye centre."""
+    from benchdecks import link_params
+    centre = UI
+    dt = UI / 64
+    t0 = -3 * UI
+    times = t0 + dt * np.arange(int(round(48 * UI / dt)))
+    knots = centre + UI * np.arange(-2, 44)
+    values = np.zeros(knots.size)
+    values[2:5] = (main, post1, post2)
+    delay = [300e-12 + n * UI / 40 for n in range(128)]
+    fields = dict(pulse_v=[float(v) for v in np.interp(times, knots, values)], pulse_t0_s=t0, pulse_dt_s=dt,
+                  clock_delay_s=delay, skew_s=centre - delay[centre_step], sample_s=centre, latency_words=2)
+    fields.update(changes)
+    return link_params([0.0, 0.0, main, post1, post2] + [0.0] * 38, pre=2, **fields)
+
+
+def test_deskew_tables_pass_when_every_step_rises():
+    delay = 300e-12 + 20e-12 * np.arange(128)
+    checked, skew = blocks.check_deskew(delay, np.full(128, 3e-12))
+    assert checked[5] == pytest.approx(400e-12) and len(skew) == 128
+
+
+@pytest.mark.parametrize("garble", ["short", "flat", "falling", "nan", "negative"])
+def test_deskew_tables_that_cannot_be_sampled_fail(garble):
+    delay = 300e-12 + 20e-12 * np.arange(128)
+    skew = np.zeros(128)
+    if garble == "short":
+        delay = delay[:127]
+    elif garble == "flat":
+        delay[70] = delay[69]
+    elif garble == "falling":
+        delay = delay[::-1]
+    elif garble == "nan":
+        skew[3] = np.nan
+    else:
+        delay = delay - 400e-12
+    with pytest.raises(ValueError):
+        blocks.check_deskew(delay, skew)
+
+
+def test_subckt_ports_join_continuation_lines(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n.subckt other a b\n.ends\n.subckt deser d0 e0 ck0\n+ rst div_rst\n+ ck160 vdd vss\n.ends\n")
+    assert blocks.subckt_ports(path, "deser") == ["d0", "e0", "ck0", "rst", "div_rst", "ck160", "vdd", "vss"]
+    with pytest.raises(ValueError, match="no subcircuit"):
+        blocks.subckt_ports(path, "deskew")
+
+
+def test_slicer_output_changes_after_each_edge_of_its_phase():
+    points = blocks.slicer_output([1, 0, 1, 1, 0, 1], parity=0, vdd=1.2)
+    # phase 0 holds bits 0, 2, 4: 1, 1, 0, so it rises after edge 0 and falls after edge 4
+    rise = blocks.DESER_FIRST_EDGE + blocks.DESER_SLICER_DELAY
+    fall = rise + 4 * UI
+    edge = blocks.DESER_EDGE / 2
+    assert points == [(0.0, 0.0), (pytest.approx(rise - edge), 0.0), (pytest.approx(rise + edge), 1.2),
+                      (pytest.approx(fall - edge), 1.2), (pytest.approx(fall + edge), 0.0)]
+    odd = blocks.slicer_output([1, 0, 1, 1, 0, 1], parity=1, vdd=1.2)
+    assert odd[1][0] == pytest.approx(rise + 3 * UI - edge)
+
+
+def presented(sent, first, latency, count, first_sample=0.5e-9):
+    edges = first_sample + (first + 8 * np.arange(count)) * UI + latency
+    words = np.array([sent[first + 8 * w:first + 8 * w + 8] for w in range(count)])
+    return edges, words
+
+
+def test_word_alignment_finds_the_first_bit_and_the_latency():
+    from hipvue import prbs
+    sent = prbs.prbs7(prbs.PERIOD)[:48]
+    for first, latency in ((16, 10.52e-9), (17, 6.3e-9)):
+        edges, words = presented(sent, first, latency, 3)
+        found, measured = blocks.word_alignment(edges, words, sent, 0.5e-9)
+        assert found == first and measured == pytest.approx(latency, abs=1e-15)
+
+
+def test_word_alignment_refuses_what_it_cannot_place():
+    from hipvue import prbs
+    sent = prbs.prbs7(prbs.PERIOD)[:48]
+    edges, words = presented(sent, 16, 10.5e-9, 3)
+    wrong = words.copy()
+    wrong[1, 3] ^= 1
+    with pytest.raises(ValueError, match="0 alignments"):
+        blocks.word_alignment(edges, wrong, sent, 0.5e-9)
+    with pytest.raises(ValueError, match="alignments"):
+        blocks.word_alignment(edges, np.zeros((3, 8), dtype=int), np.zeros(48, dtype=int), 0.5e-9)
+    moved = edges.copy()
+    moved[2] += UI
+    with pytest.raises(ValueError, match="moves"):
+        blocks.word_alignment(moved, words, sent, 0.5e-9)
+    with pytest.raises(ValueError):
+        blocks.word_alignment(edges[:2], words[:2], sent, 0.5e-9)
+
+
+def test_latency_in_whole_words_rounds_up():
+    word = 8 * UI
+    assert blocks.latency_words(10.52e-9) == 2
+    assert blocks.latency_words(word) == 1
+    assert blocks.latency_words(1.01 * word) == 2
+    assert blocks.latency_words(0.2e-9) == 1
+    for wrong in (0.0, -1e-9, float("nan")):
+        with pytest.raises(ValueError):
+            blocks.latency_words(wrong)
+
+
+CELLS = """* The cells of bench model
+* frontend, extracted by the project
+* frontend
+.subckt frontend inp inn
+.ends frontend
+
+* ctle
+.subckt ctle inp inn
+.ends ctle
+"""
+
+
+def test_an_extracted_cell_changes_the_label(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    assert blocks.netlist_label(path) == "frontend extracted, every other block schematic"
+    path.write_text(CELLS.replace("* frontend, extracted by the project\n", ""))
+    assert blocks.netlist_label(path) == "schematic netlists"
+    path.write_text(CELLS.replace("* ctle\n", "* ctle, extracted by the project\n"))
+    assert blocks.netlist_label(path) == "extracted netlists"
+    path.write_text("* nothing\n")
+    with pytest.raises(ValueError):
+        blocks.netlist_label(path)
+    with pytest.raises(FileNotFoundError):
+        blocks.netlist_label(tmp_path / "missing.spice")
+
+
+def test_the_lane_and_model_records_carry_the_label(tmp_path):
+    from hipvue import modelbench
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+
+    class Corner:
+        vcm = 0.2
+        netlist = path
+    environ = {"SIGNOFF_CORNER": "tt"}
+    assert lane.run_record(Corner, "cable", environ).endswith("vcm 0.2 V, frontend extracted, every other block schematic")
+    path.write_text(CELLS.replace("* frontend, extracted by the project\n", ""))
+    assert lane.run_record(Corner, "cable", environ).endswith("schematic netlists")
+    assert modelbench.run_record(Corner).endswith("schematic netlists")
+
+
+def test_instant_of_a_step_is_the_skew_plus_its_delay():
+    params = timed_link()
+    assert blocks.sampling_instant(params, 40) == pytest.approx(UI)
+    assert blocks.sampling_instant(params, 50) == pytest.approx(1.25 * UI)
+    for wrong in (-1, 128, 40.0, True):
+        with pytest.raises(ValueError):
+            blocks.sampling_instant(params, wrong)
+
+
+def test_phase_error_is_taken_modulo_one_ui():
+    params = timed_link()
+    assert blocks.phase_error_ui(params, 40, UI) == pytest.approx(0.0, abs=1e-9)
+    assert blocks.phase_error_ui(params, 50, UI) == pytest.approx(0.25)
+    assert blocks.phase_error_ui(params, 30, UI) == pytest.approx(0.25)
+    assert blocks.phase_error_ui(params, 80, UI) == pytest.approx(0.0, abs=1e-9)
+    assert blocks.phase_error_ui(params, 84, UI) == pytest.approx(0.1)
+    assert blocks.phase_error_ui(params, 60, UI) == pytest.approx(0.5)
+    assert blocks.phase_error_ui(params, 50, 1.1 * UI) == pytest.approx(0.15)
+
+
+def test_eye_centre_of_a_lone_cursor_is_its_peak_and_moves_with_it():
+    params = timed_link(post1=0.0, post2=0.0)
+    assert blocks.eye_centre(params) == pytest.approx(UI, abs=UI / 100)
+    assert blocks.phase_error_ui(params, 40) == pytest.approx(0.0, abs=0.01)
+    later = timed_link(post1=0.0, post2=0.0, pulse_t0_s=-3 * UI + 0.2 * UI)
+    assert blocks.eye_centre(later) == pytest.approx(1.2 * UI, abs=UI / 100)
+    assert blocks.phase_error_ui(later, 40) == pytest.approx(0.2, abs=0.01)
+
+
+def test_cursors_at_an_instant_come_from_the_pulse_there():
+    params = timed_link()
+    k, c = blocks.cursors_at(params, blocks.sampling_instant(params, 50))
+    assert c[k == 0][0] == pytest.approx(0.2 * 0.75 + 0.062 * 0.25)
+    assert c[k == 1][0] == pytest.approx(0.062 * 0.75 + 0.032 * 0.25)
+    assert c[k == 2][0] == pytest.approx(0.032 * 0.75)
+    # one UI later the same copy of the pulse is read
+    _, later = blocks.cursors_at(params, blocks.sampling_instant(params, 90))
+    assert later == pytest.approx(c)
+    moved = blocks.at_instant(params, blocks.sampling_instant(params, 50))
+    assert moved.cursors == pytest.approx(list(c)) and moved.skew_s == params.skew_s
+
+
+def test_zero_forcing_and_tap_errors_at_the_trained_instant():
+    params = timed_link()
+    # 62 and 32 mV at the centre on 5 mV steps; 54 and 24 mV a quarter UI later
+    assert blocks.zero_forcing(params, blocks.sampling_instant(params, 40)) == (12, 6)
+    assert blocks.zero_forcing(params, blocks.sampling_instant(params, 50)) == (11, 5)
+    at_centre = blocks.sampling_instant(params, 40)
+    assert blocks.tap_errors(params, at_centre, {"tap1": 12, "tap2": 6}) == (0, 0)
+    assert blocks.tap_errors(params, at_centre, {"tap1": 14, "tap2": 6}) == (2, 0)
+    assert blocks.tap_errors(params, at_centre, {"tap1": 10, "tap2": 7}) == (2, 1)
+    # a tap of the wrong sign is its magnitude and the code's apart
+    assert blocks.tap_errors(params, at_centre, {"tap1": 32 | 2, "tap2": 6}) == (14, 0)
+
+
+def test_a_pulse_too_short_for_the_instant_fails():
+    params = timed_link()
+    params.pulse_v = params.pulse_v[:200]
+    with pytest.raises(ValueError, match="outside the pulse"):
+        blocks.cursors_at(params, blocks.sampling_instant(params, 40))
+
+
+def test_an_instant_late_in_the_eye_reads_its_own_bit():
+    params = timed_link(sample_s=0.7 * UI)
+    late = blocks.sampling_instant(params, 56)          # 0.4 UI after the eye's middle at 1 UI
+    k, c = blocks.cursors_at(params, late, centre_s=UI)
+    assert c[k == 0][0] == pytest.approx(0.2 * 0.6 + 0.062 * 0.4)
+    # folded about the early instant of the widest opening, it would read the bit before
+    k, early = blocks.cursors_at(params, late, centre_s=0.7 * UI)
+    assert early[k == 0][0] == pytest.approx(0.2 * 0.4)
+
+
+def test_link_params_at_a_code_written_in_place_of_the_modes():
+    cable, info = blocks.link_params("cable", flat_blocks((3,)), boost=3)
+    assert cable.boost == info["boost"] == 3
+    assert info["main_v"] == pytest.approx(0.4 * blocks.link_params("cable", flat_blocks((3,), [1.0] * 8), boost=3)[1]["main_v"])
+    with pytest.raises(ValueError, match="no noise"):
+        blocks.link_params("cable", flat_blocks((3,)))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hipvue import channel, lane, link, prbs
+from hipvue import blocks, channel, lane, link, model, prbs
 
 UI = lane.UI
 VDD = 1.2
@@ -11,7 +11,10 @@ def test_code_levels_bit_order_and_sign():
     codes = lane.default_codes()
     codes["tap1"] = lane.signed_code(1, 5, 6)
     codes["thr"] = 64
+    codes["phase"] = 0b1000011
     levels = lane.code_levels(codes, VDD)
+    assert [levels[f"phase{i}"] for i in range(7)] == [VDD, VDD, 0, 0, 0, 0, VDD]
+    assert lane.CODE_PORTS.index("phase0") == lane.CODE_PORTS.index("thr_neg") + 1
     assert [levels[f"tap1_{i}"] for i in range(6)] == [VDD, 0, VDD, 0, 0, VDD]
     assert [levels[f"trim{i}"] for i in range(5)] == [0, 0, 0, 0, VDD]
     assert levels["thr6"] == VDD and levels["thr0"] == 0
@@ -95,7 +98,7 @@ def test_summer_samples_give_even_bits_to_phase_zero():
 def test_summer_samples_refuse_a_clock_on_the_wrong_bits():
     phase = 2.5e-9
     data = clocks(phase, lane.FIRST_BIT + phase + 3 * UI)
-    with pytest.raises(RuntimeError, match="phase 0"):
+    with pytest.raises(RuntimeError, match="parity 0"):
         lane.summer_samples(data, VDD, phase)
 
 
@@ -214,13 +217,13 @@ def test_lane_stop_leaves_the_last_compared_bit_its_latency():
 # trained codes into the lane
 
 TRAINED = {"trim": 19, "boost": 7, "tap1": 35, "tap2": 2, "ofs0": 33, "ofs1": 4,
-           "dtrim0": 17, "dtrim1": 3, "thr": 83, "thr_neg": 1, "squelch": 0}
+           "dtrim0": 17, "dtrim1": 3, "thr": 83, "thr_neg": 1, "squelch": 0, "phase": 113}
 
 
 def test_trained_codes_keep_the_raw_codes_and_the_default_trim():
     codes = lane.trained_codes(TRAINED, 7)
     assert codes == {"trim": 16, "boost": 7, "squelch": 0, "tap1": 35, "tap2": 2, "ofs0": 33, "ofs1": 4,
-                     "dtrim0": 17, "dtrim1": 3, "thr": 83, "thr_neg": 1}
+                     "dtrim0": 17, "dtrim1": 3, "thr": 83, "thr_neg": 1, "phase": 113}
     levels = lane.code_levels(codes, VDD)
     assert [levels[f"tap1_{i}"] for i in range(6)] == [VDD, VDD, 0, 0, 0, VDD]
     figures = lane.code_figures(codes)
@@ -232,7 +235,7 @@ def test_trained_codes_keep_the_raw_codes_and_the_default_trim():
 
 
 @pytest.mark.parametrize("change", [{"tap1": 64}, {"dtrim0": 32}, {"thr": -1}, {"thr_neg": 2},
-                                    {"ofs0": "33"}, {"tap2": True}, {"boost": 6}])
+                                    {"ofs0": "33"}, {"tap2": True}, {"boost": 6}, {"phase": 128}])
 def test_trained_codes_refuse_a_garbled_code(change):
     with pytest.raises(ValueError):
         lane.trained_codes(dict(TRAINED, **change), 7)
@@ -245,26 +248,78 @@ def test_trained_codes_refuse_a_missing_code():
         lane.trained_codes(trained, 7)
 
 
-# sampling instant
+# clock skew and the trained instant
 
-def test_sampling_phase_adds_the_delay_that_the_ladder_keeps():
-    # the cable's ladder keeps 2 UI of line and six sections of 5 ps
-    assert lane.sampling_phase("cable", 1.0e-9) == pytest.approx(1.0e-9 + 2 * UI + 30e-12, abs=1e-15)
-    flex = lane.sampling_phase("flex", 1.0e-9) - 1.0e-9
-    assert flex == pytest.approx(channel.bulk_delay("flex"), abs=1e-15) and flex > 2 * UI
-    for wrong in (-1e-10, 0.0, float("nan"), 8.5 * UI):
-        with pytest.raises(ValueError):
-            lane.sampling_phase("cable", wrong)
+def test_run_skews_come_from_the_table_and_spread_over_the_ui():
+    assert lane.run_skew("cable", "tt", 0.2) == pytest.approx(0.04 * UI)
+    assert lane.run_skew("flex", "ss_hot", 1.0) == pytest.approx(0.96 * UI)
+    assert lane.run_skew("cable", "tt", 0.6, seed=2) == pytest.approx(0.78 * UI)
+    assert lane.run_skew("cable", "tt", 0.6, seed=3) == pytest.approx(0.11 * UI)
+    assert lane.run_skew("cable", "ss_cold", 0.2) == pytest.approx(0.5 * UI)
+    shares = sorted(lane.run_skew(name, corner, vcm) / UI for name in ("cable", "flex")
+                    for corner in ("tt", "ss_hot", "ff_cold") for vcm in (0.2, 1.0))
+    assert all(0 <= share < 1 for share in shares)
+    assert np.diff([shares[-1] - 1] + shares) == pytest.approx(np.full(12, 1 / 12), abs=0.01)
     with pytest.raises(ValueError):
-        lane.sampling_phase("nochannel", 1.0e-9)
+        lane.run_skew("cable25", "tt", 0.2)
 
 
-def test_clock_source_leads_the_sampling_edge_by_the_clock_delay():
-    assert lane.clock_source_rise(2.5e-9, 150e-12) == pytest.approx(lane.FIRST_BIT + 2.35e-9, abs=1e-15)
-    assert lane.clock_source_rise(2.5e-9, 300e-12) < lane.clock_source_rise(2.5e-9, 150e-12)
-    for wrong in (-150e-12, 0.0, UI):
+def test_deck_timing_reads_the_main_cursor_and_the_parity_of_ck0():
+    from test_blocks import timed_link
+    params = timed_link()
+    kept = channel.ladder_kept_delay("cable")
+    # step 40 samples the eye centre on bit 0, so ck0 takes the even bits
+    assert lane.deck_timing("cable", params, 40) == (pytest.approx(UI + kept), 0)
+    # 1.25 UI later: the main cursor of bit 0 is read a quarter UI late by ck180's edge of bit 1
+    phase, parity = lane.deck_timing("cable", params, 90)
+    assert phase == pytest.approx(1.25 * UI + kept) and parity == 1
+    phase, parity = lane.deck_timing("cable", params, 120)
+    assert phase == pytest.approx(UI + kept) and parity == 0
+
+
+def test_clock_source_rises_the_skew_after_bit_0_reaches_the_pads():
+    kept = channel.ladder_kept_delay("flex")
+    assert lane.clock_source_rise("flex", 0.2 * UI) == pytest.approx(lane.FIRST_BIT + kept + 0.2 * UI)
+    for wrong in (-1e-12, UI):
         with pytest.raises(ValueError):
-            lane.clock_source_rise(2.5e-9, wrong)
+            lane.clock_source_rise("flex", wrong)
+
+
+def test_trained_step_is_a_step_of_the_deskew():
+    assert lane.trained_step({"phase_step": 37, "codes": {"phase": 37}}) == 37
+    assert lane.trained_step({"phase_step": 0, "codes": {"phase": 0}}) == 0
+    for wrong in (None, -1, 128, 3.0, True):
+        with pytest.raises(ValueError):
+            lane.trained_step({"phase_step": wrong, "codes": {"phase": 0}})
+
+
+def test_summer_samples_follow_the_parity_of_ck0():
+    phase = 2.5e-9
+    data = clocks(phase, lane.FIRST_BIT + phase + 3 * UI)
+    (_, _, index0), (_, _, index1) = lane.summer_samples(data, VDD, phase, ck0_parity=1)
+    assert index0[0] == 3 and np.all(index0 % 2 == 1) and np.all(index1 % 2 == 0)
+
+
+def test_trained_instant_figures_with_and_without_the_taps():
+    from test_blocks import timed_link
+    params = timed_link(post2=0.0)
+    trained = lane.trained_codes(dict(TRAINED, tap1=12, tap2=0, ofs0=0, ofs1=0, phase=40), 7)
+    figures = lane.trained_instant_figures(params, 40, trained, trained, pattern(), 0)
+    centre = blocks.eye_centre(params)
+    assert figures["eye_centre_ps"] == pytest.approx(1e12 * centre)
+    assert figures["phase_error_ui"] == pytest.approx(abs(model.ui_offset(UI, centre)))
+    assert figures["best_instant_ps"] == pytest.approx(1e12 * UI)
+    assert (figures["zf_tap1_code"], figures["tap1_error_lsb"]) == (12, 0)
+    # 62 mV of postcursor: tap 1 at 60 mV leaves 2 mV of it
+    assert figures["model_eye_trained_taps_mv"] == pytest.approx(2e3 * (0.2 - 0.002))
+    assert figures["model_eye_no_taps_mv"] == pytest.approx(2e3 * (0.2 - 0.062))
+    assert figures["model_eye_mv"] == figures["model_eye_trained_taps_mv"]
+    forced = dict(trained, tap1=0)
+    figures = lane.trained_instant_figures(params, 50, trained, forced, pattern(), 0)
+    assert figures["phase_error_ui"] == pytest.approx(abs(model.ui_offset(1.25 * UI, centre)))
+    assert figures["model_eye_mv"] == figures["model_eye_no_taps_mv"]
+    main, post = 0.2 * 0.75 + 0.062 * 0.25, 0.062 * 0.75
+    assert figures["model_eye_no_taps_mv"] == pytest.approx(2e3 * (main - post - 0.2 * 0.25))
 
 
 # model eye with the trained codes
@@ -386,7 +441,7 @@ def test_a_lane_deck_that_stalls_twice_fails(monkeypatch, tmp_path):
         raise ValueError("ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 4.02e-08' on lane.sp")
 
     monkeypatch.setattr(lane, "run_deck", run_deck)
-    setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "clock_delay": 207e-12}
+    setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "skew": 207e-12}
     with pytest.raises(ValueError, match="Timestep too small"):
         lane.run_lane(DeckCorner(tmp_path), "cable", setup)
     assert decks == ["lane", "lane_retry"]
@@ -400,7 +455,7 @@ def test_lane_deck_drives_the_pads_through_the_channel_once(monkeypatch, tmp_pat
         raise RuntimeError("stop here")
 
     monkeypatch.setattr(lane, "run_deck", run_deck)
-    setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "clock_delay": 207e-12}
+    setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "skew": 207e-12}
     with pytest.raises(RuntimeError, match="stop here"):
         lane.run_lane(DeckCorner(tmp_path), "cable", setup)
     lines = written["lane"]
@@ -460,3 +515,45 @@ def test_a_lane_deck_that_fails_otherwise_is_not_retried(monkeypatch):
     with pytest.raises(ValueError, match="unknown subckt"):
         lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"])
 
+
+
+# the comparison of a run with its taps forced to zero
+
+def lane_log(folder, taps_zero, step=40, height=150.0):
+    folder.mkdir(parents=True)
+    lines = [f"taps_forced_zero = {int(taps_zero)}", f"phase_step = {step}", f"eye_height_mv = {height}",
+             "errors = 0", "tap1_signed = " + ("0" if taps_zero else "-7")]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_comparison_puts_the_runs_side_by_side(tmp_path):
+    trained = lane_log(tmp_path / "trained", False, height=251.3)
+    zero = lane_log(tmp_path / "zero", True, height=180.2)
+    lines = lane.comparison(trained, zero)
+    assert lines[0] == lines[2] == lines[-1] and set(lines[0]) == {"=", " "}
+    height = next(line for line in lines if line.startswith("eye height"))
+    assert height.split()[-2:] == ["251.3", "180.2"]
+    tap1 = next(line for line in lines if line.startswith("tap 1 in the lane"))
+    assert tap1.split()[-2:] == ["-7", "0"]
+    assert next(line for line in lines if line.startswith("eye width")).split()[-2:] == ["none", "none"]
+
+
+def test_comparison_refuses_runs_that_do_not_match(tmp_path):
+    trained = lane_log(tmp_path / "trained", False)
+    zero = lane_log(tmp_path / "zero", True)
+    with pytest.raises(ValueError, match="first run"):
+        lane.comparison(zero, trained)
+    with pytest.raises(ValueError, match="different steps"):
+        lane.comparison(trained, lane_log(tmp_path / "other", True, step=41))
+    with pytest.raises(FileNotFoundError):
+        lane.comparison(trained, tmp_path / "missing")
+
+
+def test_deck_instants_add_the_delay_that_the_ladder_keeps():
+    # the cable's ladder keeps 2 UI of line and six sections of 5 ps
+    assert blocks.deck_sampling_instant("cable", 1.0e-9) == pytest.approx(1.0e-9 + 2 * UI + 30e-12, abs=1e-15)
+    flex = blocks.deck_sampling_instant("flex", 1.0e-9) - 1.0e-9
+    assert flex == pytest.approx(channel.bulk_delay("flex"), abs=1e-15) and flex > 2 * UI
+    with pytest.raises(ValueError):
+        blocks.deck_sampling_instant("nochannel", 1.0e-9)

@@ -227,3 +227,102 @@ def test_cases_come_only_from_a_tt_run(tmp_path):
         modelbench.write_cases(tmp_path)
     with pytest.raises(FileNotFoundError):
         modelbench.write_cases(tmp_path / "missing")
+
+
+# the trained sampling instant
+
+def test_ui_offset_folds_into_half_a_ui_either_side():
+    assert model.ui_offset(0.25 * UI, 0.0) == pytest.approx(0.25)
+    assert model.ui_offset(-0.25 * UI, 0.0) == pytest.approx(-0.25)
+    assert model.ui_offset(3.1 * UI, UI) == pytest.approx(0.1)
+    assert model.ui_offset(0.9 * UI, 2 * UI) == pytest.approx(-0.1)
+    assert model.ui_offset(0.5 * UI, 0.0) == pytest.approx(-0.5)
+    assert model.main_instant(5.3 * UI, UI) == pytest.approx(1.3 * UI)
+    with pytest.raises(ValueError):
+        model.ui_offset(float("nan"), 0.0)
+
+
+def test_pulse_window_covers_the_cursors_around_its_centre():
+    values = [0.0, 0.0, 0.3, 0.1, 0.04] + [0.0] * 50
+    t, h = pulse_with(values)
+    start, pulse = model.pulse_window(t, h, 0.0)
+    dt = t[1] - t[0]
+    assert start == pytest.approx(-3 * UI, abs=dt)
+    read = model.sampled_pulse(pulse, start, dt, np.array([0.0, UI, 2 * UI]))
+    assert read == pytest.approx([0.3, 0.1, 0.04])
+    with pytest.raises(ValueError, match="does not cover"):
+        model.pulse_window(t, h, 30 * UI)
+
+
+def test_sampled_pulse_refuses_an_instant_outside_it():
+    with pytest.raises(ValueError, match="outside"):
+        model.sampled_pulse([0.0, 1.0, 0.0], 0.0, 1e-12, [3e-12])
+    with pytest.raises(ValueError):
+        model.sampled_pulse([0.0, float("nan")], 0.0, 1e-12, [0.5e-12])
+    with pytest.raises(ValueError):
+        model.sampled_pulse([0.0, 1.0], 0.0, 0.0, [0.0])
+    assert model.sampled_pulse([0.0, 1.0, 0.0], 0.0, 1e-12, [0.5e-12, 1.5e-12]) == pytest.approx([0.5, 0.5])
+
+
+def test_sweep_puts_the_eye_centre_across_the_ui_and_near_both_ends():
+    from hipvue import modelbench
+    delay = 300e-12 + 20e-12 * np.arange(128)
+    centre = 1.1e-9
+    skews = modelbench.sweep_skews(delay, centre)
+    assert len(skews) == len(modelbench.SWEEP_FRACTIONS_UI) + 1
+    assert all(0 <= s < UI for s in skews)
+    for skew, fraction in zip(skews, modelbench.SWEEP_FRACTIONS_UI):
+        # the centre's copies lie at the instants skew + delay = centre + m UI
+        assert model.ui_offset(skew + delay[0] + fraction * UI, centre) == pytest.approx(0.0, abs=1e-9)
+    assert model.ui_offset(skews[-1] + delay[-1] - modelbench.SWEEP_TOP_UI * UI, centre) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError, match="under one UI"):
+        modelbench.sweep_skews(300e-12 + 5e-12 * np.arange(128), centre)
+
+
+def test_deterministic_jitter_adds_the_worst_phase_skew_either_sign():
+    from hipvue import modelbench
+    host = modelbench.HOST_DJ_PP_S
+    assert modelbench.deterministic_jitter([1e-12, -6e-12, 3e-12]) == pytest.approx(host + 6e-12)
+    assert modelbench.deterministic_jitter([-1e-12, 6e-12, -3e-12]) == pytest.approx(host + 6e-12)
+    for wrong in ([], [1e-12, float("nan")]):
+        with pytest.raises(ValueError):
+            modelbench.deterministic_jitter(wrong)
+
+
+def test_trained_figures_of_a_bring_up():
+    from test_blocks import timed_link
+    from hipvue import modelbench
+    params = timed_link()
+    result = {"phase_step": 50, "codes": {"tap1": 12, "tap2": 6, "phase": 50}}
+    figures = modelbench.trained_figures(params, result, UI)
+    assert figures["step"] == 50
+    assert figures["phase_error_ui"] == pytest.approx(0.25)
+    # zero forcing a quarter UI late gives codes 11 and 5
+    assert (figures["tap1_error_lsb"], figures["tap2_error_lsb"]) == (1, 1)
+    with pytest.raises(ValueError):
+        modelbench.trained_figures(params, dict(result, phase_step=200), UI)
+
+
+def test_phase_scan_record_needs_every_count():
+    from test_blocks import timed_link
+    from hipvue import modelbench
+    params = timed_link()
+    result = {"phase_step": 40, "scan_counts": [0] * 128, "locked": True}
+    scan = modelbench.phase_scan(params, result, 1.1 * UI, "model bench at tt")
+    assert scan["instant_s"][40] == pytest.approx(params.sample_s) and scan["step"] == 40
+    assert scan["centre_s"] == 1.1 * UI and scan["best_s"] == params.sample_s
+    with pytest.raises(ValueError):
+        modelbench.phase_scan(params, dict(result, scan_counts=[0] * 127), UI, "")
+    with pytest.raises(ValueError):
+        modelbench.phase_scan(params, dict(result, scan_counts=None), UI, "")
+
+
+def test_registers_write_the_ctle_code_of_the_channels_mode_only():
+    from hipvue import modelbench
+    assert modelbench.registers("cable") == {"mode": 1, "lock_k": modelbench.LOCK_K}
+    # the long-channel field is bits 6:4, the short-channel field bits 2:0
+    assert modelbench.registers("cable", 0)["ctle"] == 0 << 4 | 2
+    assert modelbench.registers("flex", 5)["ctle"] == 7 << 4 | 5
+    for wrong in (-1, 8):
+        with pytest.raises(ValueError):
+            modelbench.registers("cable", wrong)

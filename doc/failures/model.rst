@@ -89,3 +89,24 @@ ff_cold, and at tt code 3 used 0.99 of the range (285 against 287 mV). A code th
 the corner cannot be set on a chip, and one at the edge of the range leaves nothing for a
 corner or common mode between those measured. The flex now runs in the short-channel mode at
 code 2 at every corner, 0.79 to 0.86 of the range (model bench, ``doc/model.rst``).
+
+The flex's trained instant read 0.19 UI off the eye centre
+----------------------------------------------------------
+
+The first skew sweep judged the trained instant against ``sample_s``, the instant of the
+widest vertical opening with both taps zero-forced. On the flex at tt that instant lies 0.24 UI
+before the middle of the eye, because sampling early raises the first postcursor, which the
+taps cancel, and lowers the precursor, which they cannot. A scan of the error-free steps centres
+the horizontal eye, so the one bring-up that locked on the flex read 0.19 UI off while it sat
+0.05 UI from the eye's middle. The rows now take the middle of the worst-case opening with the
+taps zero-forced there (``blocks.eye_centre``). The cable's two instants are 0.04 UI apart.
+That run used a hand-set deskew table (350 ps and 22 ps a step) in a scratch folder.
+
+The deserialiser's latency deck took 75 CPU s
+---------------------------------------------
+
+The first latency deck ran 56 ns of the deser alone at 20 ps steps with the default
+tolerances, and took 75 CPU s at tt, most of it in loading the PSP devices of 16 demux
+stages. It now stops after three words beyond the two stale ones (38 ns) and takes 40 ps steps
+with the lane deck's tolerances, which took 13 CPU s and gave the same latency within 6 ps
+(10.52 ns at tt).

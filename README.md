@@ -154,7 +154,8 @@ make test     # the tests
 ```
 
 Both install the Python packages of `requirements.txt` first (numpy, scipy, scikit-rf,
-matplotlib, pytest and cocotb). `make lane` draws the front end (`make layout`), extracts it
+matplotlib, pytest and cocotb, pinned to the versions that CI runs). The project needs Python 3.11
+and cocotb 2. `make lane` draws the front end (`make layout`), extracts it
 and merges its fingers onto the schematic's devices (`make extracted`), then runs the
 `lane_cable` bench through `signoff sim` at tt for 0.2 and 1.0 V common mode. The project needs `signoff`, the sign-off command of this
 machine, which runs every bench at every corner against the specification's limits
