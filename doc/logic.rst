@@ -91,7 +91,7 @@ Code   State         Action                                                     
 2      term_cal      termination calibration                                              search done
 3      slicer_cal    slicer calibration, thr at zero                                      search done
 4      ctle          squelch cleared, the mode's CTLE code applied, codes loaded          after 64 words
-5      scan          LMS frozen, thr at k times its value, phase scan, walk to the step   step reached
+5      scan          LMS frozen, thr at half its value, phase scan, walk to the step      step reached
 6      adapt         LMS running, thr_neg alternating                                     codes settled
 7      check         LMS frozen, thr at k times its adapted value                         1024 clean words, or back to adapt
 8      locked        codes held, drift tracking                                           reset, hold, restart, mode switch or scan on demand
@@ -163,7 +163,7 @@ each code bit, so a carry that flips several bits moves the delay by one step. A
 A scan first walks n down to 0 and then visits every step in turn. At each step it lets the
 settle words of SCAN_WORDS pass and then counts the errored words among the counted words. A
 word is errored when the PRBS7 checker flags it or when one of its error decisions falls
-inside the threshold, which the scan sets to k times its value as the lock check does. The
+inside the threshold, which the scan sets to half its value. The
 count of each step is kept, saturating at 15, and SCAN_COUNT reads it at the step written to
 SCAN_INDEX, so the last scan can be read out as a horizontal eye. The taps, offsets and thr
 are held during a scan, because the LMS loop runs only in ``adapt``.
@@ -171,9 +171,13 @@ are held during a scan, because the LMS loop runs only in ``adapt``.
 The threshold test is there because the data slicers alone see errors only where some pattern
 crosses zero. On an open eye such as the flex's that zone can be narrower than one step, so a
 scan can step over a crossing and see one error-free run two UI wide, whose centre is the
-crossing. The zone where the eye's margin falls below k times thr is several steps wide, so
-every crossing shows, and a step is error-free only where the lock check could pass. The first scan after reset uses thr's starting value of 40 (k times 100 mV), and later
-scans use the adapted thr. As in the lock check, thr_neg is 0, so the upper level is tested.
+crossing. The zone where the eye's margin falls below half of thr is several steps wide, so
+every crossing shows. The test stays below the lock check's k times thr, because the eye's two
+flanks are not alike. On the flex at ss_hot the upper level falls slowly on one side of the eye,
+and at k times thr that flank closed several steps early and the run's centre sat 0.13 UI from
+the eye's middle (model bench, four skews), where half of thr leaves it within a step or two. The
+first scan after reset tests at half of thr's starting value (code 40, 100 mV), and later scans use the
+adapted thr. As in the lock check, thr_neg is 0, so the upper level is tested.
 
 ===============================  ==========================================================
 Scan figure                      Value with the reset values
@@ -186,9 +190,10 @@ one scan                         1408 words, 17.6 us, plus the walks (at most 12
 bring-up, both scans             35.2 us, plus at most 254 words (3.2 us) of walks
 ===============================  ==========================================================
 
-The settle words cover the phase output register, the deskew's retiming, the deserialiser's
-latency (about 10.5 ns), the 1:2 stage and the checker's register, so every counted flag comes
-from bits sampled at the step being counted. In a small Icarus testbench with a toy lane, five
+The settle words cover the phase output register, the deskew's code filters (a few ns), the
+deserialiser's latency (about 10.5 ns), the 1:2 stage and the checker's register, so every
+counted flag comes from bits sampled at the step being counted. In a small Icarus testbench with
+a toy lane, written while the phase training was designed and not kept in the project, five
 settle words kept every count of the PRBS checker exact while the first bits sampled at a new
 step reached the data pins up to about 28 ns after the phase pins changed, and four settle
 words up to about 22 ns. A lane with more latency would smear the lower edge of the eye by a
@@ -410,7 +415,7 @@ Address  Register    Bits      Reset  Meaning
 0x13     SCAN        [8]       0      the last scan found an error-free run (read only)
 0x14     SCAN_INDEX  [6:0]     0      step whose count SCAN_COUNT reads
 0x15     SCAN_COUNT  [3:0]     0      errored words at that step in the last scan (PRBS flag or a
-                                      decision inside k times thr), saturating at 15 (read only)
+                                      decision inside half of thr), saturating at 15 (read only)
 0x16     SCAN_WORDS  [3:0]     5      settle words at each step
 0x16     SCAN_WORDS  [11:4]    6      counted words at each step
 0x17     TRACK       [0]       1      drift tracking while locked

@@ -219,9 +219,13 @@ module rx_logic (
   assign thr_check   = thr_product[14:8];
   assign calibrating = squelch_next;
 
+  // A scan tests the eye at half of thr, below the lock check's k. At k times thr a shallow flank
+  // of the eye closes early and pulls the run's centre towards the steep flank.
   always_comb begin
     if (calibrating) begin
       thr_next = '0;
+    end else if (scan_enable) begin
+      thr_next = {1'b0, lms_thr[6:1]};
     end else if (thr_scaled) begin
       thr_next = thr_check;
     end else begin
