@@ -66,7 +66,8 @@ codes. On the 25 dB link it alternated between a check and one word of adaptatio
 that could not adapt never showed it. ``window_restart`` is now decoded from the state change
 itself and reaches the LMS block on the edge that enters ``adapt``, so ``settled`` clears on
 that edge and a whole window of adaptation follows every failed check. In the small Icarus
-testbench with a toy lane that was written for the phase training, the lane now stays 13 us in
+testbench with a toy lane that was written for the phase training (not kept in the project),
+the lane now stays 13 us in
 ``adapt`` after each failed check.
 
 Drift tracking walked on the pattern
@@ -88,7 +89,7 @@ Also found in the toy-lane testbench, with the lane's latency swept. With four s
 seven counted words, the first counted word of a step still held bits sampled at the step
 below once the first bits at a new step reached the data pins more than about 22 ns after the
 phase pins changed, and the lower edge of the error-free run moved up by a step. The lane's own
-path (the deskew's retiming, the slicers, the deserialiser's 10.5 ns and the 1:2 stage) comes
+path (the deskew's code filters, the slicers, the deserialiser's 10.5 ns and the 1:2 stage) comes
 close to that. The reset values are now five settle words and six counted words, which keeps a
 step at 11 words and a scan at 17.6 us, and which kept the counts exact up to about 28 ns.
 
