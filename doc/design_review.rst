@@ -231,8 +231,10 @@ eased. The findings and what now covers them:
      - The README records each bench's CPU time from the sign-off run. The clean-clone CI run
        of commit 4b869d1, with the logic's flow added, took 169 CPU minutes against 160: lane
        runs 4.1 to 5.8 CPU minutes (7.3 and 7.7 for two decks rerun with gear), the flow 18
-       after its routing settings were cut from 36 (``doc/failures/flow.rst``). Not met;
-       ``signoff/pending``, budget_ci_cpu, budget_flow_cpu and budget_lane_cpu.
+       after its routing settings were cut from 36 (``doc/failures/flow.rst``). With the deskew
+       line and phase training, the clean-clone CI run of commit 7892d93 took 195 CPU minutes:
+       lane runs 5.5 to 6.8 CPU minutes, the flow 20. Not met; ``signoff/pending``,
+       budget_ci_cpu, budget_flow_cpu and budget_lane_cpu.
    * - R18
      - The lane compared bits whose history was the driver's idle level, an endless run that
        PRBS7 never holds.

@@ -58,8 +58,9 @@ planned. It draws about 1.0 to 1.1 mA at tt, depending on the code.
 Results
 -------
 
-Schematic with estimated wire loads, ``signoff sim`` of the three deskew benches at each corner
-on the final cell (runs made while the cell was designed, 2026-12-21). ``deskew`` holds the codes
+Schematic with estimated wire loads, from the deskew benches in the signoff run of the
+clean-clone CI run of commit 7892d93 (the glitch row at tt from a run while the cell was
+designed, since the row runs at ss_hot and ff_cold only). ``deskew`` holds the codes
 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64 and 127, each for nine periods, and reads the delay from
 the clock source to ck0, the skew and the duty cycle at each. ``deskew_skew`` holds 0, 63, 64 and
 127. ``deskew_glitch`` steps the code from 0 to 127 and back every 0.53 periods, so that its

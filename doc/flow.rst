@@ -57,8 +57,11 @@ cal_out                          ck80     20         0          comparator decis
                                                                 read 8 word clocks later
 reg_addr, reg_write, reg_wdata   ck80     6.0        0.5        the chip's logic, launched by the
                                                                 forwarded ck80
-codes, cal_clk, cal_swap,        ck80     6.25       0          DACs and switches without a clock,
-cal_en (outputs, 40 fF)                                         settled within half a word clock
+codes, phase, cal_clk,           ck80     6.25       0          DACs and switches without a clock,
+cal_swap, cal_en (outputs,                                      settled within half a word clock;
+40 fF)                                                          the deskew filters each phase bit
+div_rst (40 fF)                  ck160    3.125      0          the dividers' reset pulse is made
+                                                                from its rising edge
 rx_word, reg_rdata, locked,      ck80     5.0        0          sampled by the chip on the forwarded
 timeout, cal_fail (20 fF)                                       ck80
 ===============================  =======  =========  =========  =====================================
@@ -121,7 +124,7 @@ own checks and the flow's antenna check are the only layout checks here.
 Results
 -------
 
-Figures from the flow bench in the signoff run of the clean-clone CI run of commit 4b869d1.
+Figures from the flow bench in the signoff run of the clean-clone CI run of commit 7892d93.
 Slack is the flow's timing of the routed layout with its OpenRCX parasitics, at the slow and
 fast Liberty corners, with the 5% derate.
 
@@ -129,18 +132,19 @@ fast Liberty corners, with the 5% derate.
 Figure                             Limit       Result
 =================================  ==========  ==========================
 route_violations                   0           0
-setup_slack_slow_ns                at least 0  1.344
-hold_slack_slow_ns                 at least 0  0.130
-setup_slack_fast_ns                at least 0  1.576
-hold_slack_fast_ns                 at least 0  0.093
-cells (fill left out)                          6651
-cell area                                      99,765 um²
-die                                            335,218 um² (579 by 579 um)
-CPU time                                       1101 s (18 minutes) beside the rest of CI
+setup_slack_slow_ns                at least 0  0.686
+hold_slack_slow_ns                 at least 0  0.175
+setup_slack_fast_ns                at least 0  1.477
+hold_slack_fast_ns                 at least 0  0.098
+cells (fill left out)                          10708
+cell area                                      174,690 um²
+die                                            577,486 um² (760 by 760 um)
+CPU time                                       1210 s (20 minutes) beside the rest of CI
 =================================  ==========  ==========================
 
-At the slow corner the worst setup path runs from the data inputs into the first half of the
-1:2 stage, so the input window of data and err sets it. The LMS gradients, registered since
+The phase scan's counts (128 steps of four bits, 512 flops) and their read-out took the logic
+from 6651 cells to 10708. At the slow corner the worst setup path is in the 1:2 stage, where
+the ck80 divider's output is used as data and the larger ck80 clock tree eats into the margin. The LMS gradients, registered since
 commit c88b318, follow it with a similar margin. The detailed router needed four iterations
 from 1234 violations in a trial run with the same settings (``doc/failures/flow.rst``).
 

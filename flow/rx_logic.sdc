@@ -69,7 +69,7 @@ set_output_delay -clock ck80 -min 0.0 $analog_codes
 set_output_delay -clock ck80 -max 5.0 $chip_outputs
 set_output_delay -clock ck80 -min 0.0 $chip_outputs
 
-# The deskew retimes phase on its own output, so the code only has to settle like the others.
+# The deskew filters every phase bit over a few ns, so the code only has to settle like the others.
 # div_rst comes from a ck160 register, and the analog makes the dividers' reset pulse from its
 # rising edge, which must arrive within half a ck160 period.
 set_output_delay -clock ck160 -max 3.125 [get_ports div_rst]

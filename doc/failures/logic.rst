@@ -119,3 +119,16 @@ On the model's measured pulses at tt (with a hand-set deskew table) the recovery
 from codes that fitted the slipped data. The reset now also loads the starting codes again. On
 the bench's own cable link the case then locks at 156.9 us with div_rst at 74.4 us. It has not
 been run again on the measured pulses.
+
+The scan's threshold pulled the flex off centre
+-----------------------------------------------
+
+With the scan testing each decision against k times thr, as the lock check does, the flex at
+ss_hot trained 0.11 to 0.14 UI from the eye's middle at all four skews of the model bench (0.136
+UI at worst, against 0.1), and the lane's flex runs there read 0.114 and 0.131 UI (clean-clone
+CI run of commit f81675b, stopped before its end). The flex's upper level falls slowly on one
+side of the eye, so at k times thr that flank closed about three steps early and the run's
+centre moved towards the steep flank; at the end of bring-up the noise-free levels put the
+middle of the run at k times thr 0.07 UI early and at half of thr within 0.01 UI. A scan now
+tests at half of thr, which still widens a crossing to several steps. The model bench at ss_hot
+then read 0.069 UI, with the logic bench's 28 cases still passing.

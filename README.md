@@ -66,53 +66,72 @@ sends 12 bits of cyclic prefix and 127 bits of PRBS7 through the channel ladder 
 127 at the demux outputs. A run that short proves no low error rate: zero errors in 127 bits is
 what the rows ask for, nothing more.
 
-Every figure below is from the `signoff run` of `.ci/run` on a clean clone (2026-12-20, at
-commit 4b869d1), which ended SIGNOFF PASS for the lane and for the drawn front end. "Corners"
-means tt, ss_hot (1.14 V, 105 C, wcs passives) and ff_cold (1.26 V, -40 C, bcs passives); the
-lane rows run at 0.2 and 1.0 V common mode, the mismatch samples at 0.6 V. The cable runs in the
-long-channel mode and the flex in the short-channel mode, with the trim that the logic's
-calibration found against term_cal on transistors and the codes that the logic trained on the
-model at that corner, common mode and seed. The datasheet has every row at every corner, with
-the source of each figure, generated from this run by `make datasheet`.
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone (2026-12-21, at
+commit 7892d93). The drawn front end's configuration ended SIGNOFF PASS; the lane's ended
+SIGNOFF OPEN, because two of its 82 rows are missed and stand in `signoff/pending` (below).
+"Corners" means tt, ss_hot (1.14 V, 105 C, wcs passives) and ff_cold (1.26 V, -40 C, bcs
+passives); the lane rows run at 0.2 and 1.0 V common mode, the mismatch samples at 0.6 V. Each
+lane run drives the clock at its own fixed skew, and the phase step, taps, offsets and threshold
+are those that the logic trained on the model at that corner, common mode, seed and skew; the
+trim is the logic's calibration against term_cal on transistors. The cable runs in the
+long-channel mode and the flex in the short-channel mode. The datasheet has every row at every
+corner, with the source of each figure, generated from this run by `make datasheet`.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | lane_cable_tt, lane_cable: errors in 127 bits, 15 dB cable (T) | 0 | 0 | every corner |
 | lane_cable_mismatch, after offset trim (T) | 0 | 0 in each of 3 samples | tt, 0.6 V |
 | lane_flex: errors in 127 bits, 4 dB flex (T) | 0 | 0 | every corner |
-| eye_height at the summer output (T) | at least 40 mV | 201.9 to 214.0 mV | ss_hot |
-| eye_width (T) | at least 0.30 UI | 0.89 to 0.92 UI | ss_hot |
-| energy, clock buffers included (T) | at most 20 pJ/bit | 10.20 to 10.22 pJ/bit (8.6 to 12.2 over corners) | tt |
-| eye_agreement, model against transistors | at most 20% | 0.3 to 8.7% | every corner |
-| termination after calibration (T) | 92 to 108 ohm | 99.1 to 101.7 ohm, codes 5 (ff_cold) to 24 (ss_hot) | every corner, -40 and 105 C, 0.2 to 1.0 V |
-| termination_mismatch (T) | 92 to 108 ohm | 99.4 to 100.3 ohm | tt, 5 samples |
+| eye_height at the summer output (T) | at least 40 mV | 200.8 to 210.0 mV | ss_hot |
+| eye_width (T) | at least 0.30 UI | 0.93 to 0.94 UI | ss_hot |
+| energy, clock buffers included (T) | at most 20 pJ/bit | 10.81 to 10.99 pJ/bit | tt |
+| eye_agreement, model against transistors | at most 20% | 1.4 to 6.4% | every corner |
+| termination after calibration (T) | 92 to 108 ohm | 99.1 to 101.7 ohm | every corner, -40 and 105 C, 0.2 to 1.0 V |
+| termination_mismatch (T) | 92 to 108 ohm | 99.4 to 100.4 ohm | tt, 5 samples |
 | return_loss, 10 MHz to 1.28 GHz (T) | at least 15 dB | 16.7 to 21.3 dB | every corner, -40 and 105 C |
 | frontend_swing, 100 mVppd at the pads (T) | at least 50 mVppd | 76.5 to 116.3 mVppd | every corner, 0.2, 0.6, 1.0 V, -40 and 105 C |
 | frontend_offset, untrimmed (T) | at most 10 mV | largest 6.1 mV of 60 samples | tt, 0.2 and 1.0 V |
-| adapt_cable (M) | at most 200 us | 40.5 to 49.4 us | every corner |
-| adapt_flex (M) | at most 200 us | 45.3 to 61.2 us | every corner |
+| adapt_cable (M) | at most 200 us | 88.7 to 117.2 us | every corner |
+| adapt_flex (M) | at most 200 us | 120.8 to 128.3 us | every corner |
 | timeout_25db (M) | 1 | 1 | every corner |
-| hmargin, stretch (M, estimate) | at least 0.2 UI | 0.69 to 0.72 UI | every corner; RJ 2.5 ps rms, DJ 50 ps pp, noise 0.96 to 1.03 mV rms at the summer |
-| logic_bench, logic_cases, logic_reset | 0, at least 5, 0 | 0 failures in 14 cases, 0 unknown outputs | RTL in Icarus, model in the loop |
+| hmargin, stretch (M, estimate) | at least 0.2 UI | 0.69 to 0.73 UI | every corner; RJ 2.5 ps rms, DJ 50 ps pp plus the deskew's phase skew, noise about 1 mV rms at the summer |
+| logic_bench, logic_cases, logic_reset | 0, at least 5, 0 | 0 failures in 28 cases, 0 unknown outputs | RTL in Icarus, model in the loop |
 | flow_violations | 0 | 0 | routed logic, stock OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 1.344, 0.130 ns | slow Liberty, 5% derate, OpenRCX |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 1.576, 0.093 ns | fast Liberty, 5% derate, OpenRCX |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.686, 0.175 ns | slow Liberty, 5% derate, OpenRCX |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 1.477, 0.098 ns | fast Liberty, 5% derate, OpenRCX |
+| phase_error, four skews of each channel (M) | at most 0.1 UI | 0.058 to 0.069 UI | every corner |
+| lane_cable_phase_error, lane_flex_phase_error (M at the lane's skew) | at most 0.1 UI | 0.000 to 0.071 UI | every corner |
+| tap1_error, tap2_error, and the same in every lane run (M) | at most 1 LSB | 0 or 1 LSB | every corner |
+| tap1_loop, ck0 to 90% of the other summer's step before ck180 (T) | at least 100 ps of margin | 355.4, 445.4 and 506.5 ps | ss_hot, tt, ff_cold |
+| deskew_range (T) | at least 2 UI | 2.21 to 3.81 UI | every corner |
+| deskew_step_max, deskew_step_min (T) | at most 49 ps, at least 0.5 ps | 7.2 to 28.0 ps | every corner |
+| deskew_skew, deskew_duty (T) | at most 10 ps, 47 to 53% | 0.33 ps, 49.3 to 50.0% | every corner |
+| deskew_glitches (T) | 0 | 0 | ss_hot, ff_cold |
+| deskew_skew_mismatch (T) | at most 10 ps | 4.6 to 41.3 ps, missed | tt, 5 samples |
+| slicer_clock_to_q, worse edge into the lane's load (T) | at most 250 ps | 147.5 to 269.7 ps, missed at ss_hot | every corner |
 
-All 63 rows of the lane's configuration are met, the specification's and the project's own
-(among them lock in every lane run, the flex's headroom in the summer at its mode's code, and the
-front end's output at 0.4 V and -40 C, 64.3 mVppd at ss). The model at each corner (model bench,
-0.6 V common mode, each channel at its mode's CTLE code):
+The lane's trained instant, its taps and the DFE: the logic finds its phase step from a skew it
+is never told, within 0.071 UI of the model's eye centre in every lane run and 0.069 UI over
+the model bench's sweeps, and both taps train to within one LSB of their zero-forcing codes. On a
+hand-made link whose eye is shut without the taps (h1 at 50% and h2 at 30% of the main cursor),
+the logic bench trains the taps to exactly their zero-forcing codes and locks. `make lane-dfe`
+runs the cable at CTLE code 2, where both taps are large, on transistors with the trained taps
+and again with both forced to zero: the eye at the summer is 92.3 mV and 0.76 UI with the taps
+and 46.3 mV and 0.55 UI without them (`doc/model.rst`, tt, 0.2 V, a run outside CI).
 
-| Corner | CTLE code cable / flex | Worst-case summer output cable / flex | Summer linear range | Main cursor cable / flex | Lock margin 15 dB / 25 dB |
-|---|---|---|---|---|---|
-| tt | 7 / 2 | 171 / 245 mV | 287 mV | 127 / 189 mV | 0.84 / 0.52 |
-| ss_hot | 7 / 2 | 160 / 250 mV | 318 mV | 121 / 185 mV | 0.90 / 0.55 |
-| ff_cold | 7 / 2 | 202 / 263 mV | 304 mV | 142 / 212 mV | 0.81 / 0.40 |
+The other rows of the lane's configuration are met, the specification's and the project's own
+(among them lock in every lane run, the flex's headroom in the summer at its mode's code, the
+front end's output at 0.4 V and -40 C, 64.3 mVppd at ss, and div_rst's one reset in the
+deserialiser). The flex draws 9.1 to 13.3 pJ/bit (10.8 at tt). The lane's two misses:
 
-The logic locks when the trained margin exceeds K = 172/256 (0.67), near the middle between the
-two cables at every corner. The lane draws 10.9 mA at tt (10.2 pJ/bit). The flex, which no
-agreement row holds, reads 7.5 to 13.9% off between the model and the transistors. The cable's
-main cursor at ss_hot is 121 mV, just over the 120 mV of its budget.
+- deskew_skew_mismatch: the skew between ck0 and ck180 is under 0.4 ps at every corner, but the
+  rising edges of the two clock phases cross each stage of the line through different devices,
+  so trip-point mismatch becomes skew, up to 41.3 ps in one of five samples. Three attempts are
+  recorded in `doc/failures/deskew.rst`.
+- slicer_clock_to_q is now read on the worse edge into the lane's full load, which the first
+  lane's bench did not do, and misses 250 ps at ss_hot by 20 ps after three recorded attempts on
+  the SR stage (`doc/failures/slicer.rst`). The loop that this budget served is held where it
+  lives by tap1_loop, with 355 ps of margin there.
 
 The planted faults, each a patch in `tests/faults/` that `signoff run` applies to a copy, are
 all caught in the same run: `frontend_fold_swap.patch` (the PMOS pair's drains swapped at the
@@ -120,37 +139,43 @@ fold, in the schematic and the layout alike) by frontend_swing,
 `summer_tap1_sign_crossed.patch` (the gates of the two tap 1 sign switches swapped, so tap 1
 pins and the lane never locks) by adapt_cable, `logic_tap2_sign.patch` (the sign of tap 2's
 LMS product inverted) and `logic_bank_arriving_mode.patch` (a mode switch saves the codes into
-the arriving mode's bank) by logic_bench, and `frontend_layout_pair_gates.patch` (the NMOS input
-pair's gates crossed in the layout script) by the front end's LVS.
+the arriving mode's bank) by logic_bench, `deskew_varactor_bit.patch` (one varactor of the
+deskew line labelled with the wrong code bit, so the two rails carry different loads) by
+deskew_skew, and `frontend_layout_pair_gates.patch` (the NMOS input pair's gates crossed in the
+layout script) by the front end's LVS.
 
 The front end's own configuration, `signoff/frontend.toml`, ends SIGNOFF PASS in the same run:
 the kit's DRC deck finds no violation, LVS matches 86 devices and 13 ports, and its row
 frontend_load on the extracted block is met. The block is 149 by 183 um
 (`doc/frontend_layout.png`, `doc/layout.rst`). Density and antenna rules were not run. The
-logic routes in the stock flow to 6651 cells on a 579 by 579 um die (`doc/flow.rst`,
-`doc/logic_layout.png`); neither LVS nor the kit's DRC deck was run on it.
+logic routes in the stock flow to 10708 cells on a 760 by 760 um die (`doc/flow.rst`,
+`doc/logic_layout.png`); neither LVS nor the kit's DRC deck was run on it. The phase scan's
+counts (128 steps of four bits) and their read-out grew it from 6651 cells.
 
 Each block's shortest bench was also run outside CI at four crossed corners (ss at -40 C,
 ff at 105 C with 1.14 V, and the passives crossed against the transistors), with the front end
-extracted and its termination calibrated. All 96 rows are met there; `doc/crossed_corners.rst`
-has the table, made by `make crossed`.
+extracted and its termination calibrated, before the deskew line came. All 96 rows were met
+there; `doc/crossed_corners.rst` has the table, made by `make crossed`, which was not run again
+on this commit. The tap 1 loop's crossed row at ss, -40 C reads no figure, because the whole
+lane's operating point does not converge there with the deskew line (`signoff/pending`).
 
-`make release` runs both configurations against the release bars. On the clean clone of commit
-4b869d1, after its CI run, it ended SIGNOFF PASS for the lane and SIGNOFF PASS for the drawn
-front end (exit 0). The release bars judge the rows; the project's own budgets in
-`signoff/pending` are not rows, and they stay open.
+`make release` runs both configurations against the release bars, where nothing may stand open.
+It was not run on this commit: with two of the lane's rows open it cannot pass.
 
 Plots: the summer-output eyes at every corner over both channels (`doc/eyes_corners.png`, T with
 the front end extracted) and the model's bathtubs at every corner (`doc/bathtub_corners.png`, M),
 both from the CI run above; the codes during bring-up on the cable at tt
-(`doc/training_cable_tt.png`, M) and its bathtub (`doc/bathtub_cable_tt.png`, M), from the model
-bench of the same run; the front end's and the logic's layout (`doc/frontend_layout.png`,
+(`doc/training_cable_tt.png`, M), its bathtub (`doc/bathtub_cable_tt.png`, M) and the horizontal
+eye scan of its last phase scan (`doc/phase_scan_tt.png`, M), from the model bench at tt of
+the same run; the front end's and the logic's layout (`doc/frontend_layout.png`,
 `doc/logic_layout.png`); the channels' loss (`doc/channel_loss.png`, model and fitted ladder);
 and an eye over the cable at tt, 0.2 V from `make lane` on commit cbcda85 (`doc/eye_cable_tt.png`).
 
-What is not met stands in `signoff/pending`, which CI prints: the project's own budgets for the
-summer's range, the CPU time of a lane run, of the flow and of the whole CI, and the summer at
-the crossed corners.
+What is not met stands in `signoff/pending`, which CI prints: the two rows above, the tap 1
+loop's crossed row, the project's own budgets for the summer's range, the deskew's device count
+and the CPU time of a lane run, of the flow and of the whole CI, the summer at the crossed
+corners, and the review's findings R22 to R24, R28 and R30, which belong to the drawn tap 1 loop
+and the short-channel mode at reduced bias.
 
 ## Set-up
 
@@ -226,24 +251,22 @@ of delay only shifts the arrival, which the skew stands for.
 
 ## CI run time
 
-`.ci/run` on a clean clone (commit 4b869d1) took 31 minutes on 8 cores and 169 CPU minutes
-(user and system of every process it started), nearly all of it in `signoff run`. That is 9
-minutes over the 160 planned for a landing, and a machine with 2 cores would need about 85
-minutes of its 120. The CPU times of that run:
+`.ci/run` on a clean clone (commit 7892d93) took 35 minutes on 8 cores and 195 CPU minutes
+(user and system of every process it started), nearly all of it in `signoff run`. That is 35
+minutes over the 160 planned for a landing, and a machine with 2 cores would need about 100
+minutes of its 120. The CPU times of that run, as the benches printed them:
 
 | Bench | CPU | Runs |
 |---|---|---|
-| lane_cable, lane_flex | 4.1 to 5.8 minutes a run, 7.3 and 7.7 with a retry | 15, two of them retried |
-| flow | 18 minutes | 1 |
-| model | 1.8 to 2.0 minutes a corner | 3, and 3 more for the fault |
-| logic | about 1.5 minutes | 1, and 2 more for the faults |
-| termination | 19 to 37 s a run | 11 |
-| frontend | about 15 s a run | 21, 60 mismatch samples, and 18 more for the fault |
-| tests | 47 s, 407 tests | |
+| lane_cable, lane_flex | 5.5 to 6.8 minutes a run, 9.8 for the one deck run again with gear | 15 |
+| flow | 20 minutes | 1 |
+| model | 2.1 to 2.2 minutes a corner | 3, and 3 more for the fault |
+| termination | 16 to 30 s a run | 11 |
+| tests | 41 s, 521 tests | |
 
-The lane, flow, model and termination figures are the benches' own printed CPU times, taken
-beside the rest of the run; the others are from earlier runs of the same benches. A lane deck
-that stops on a time step too small is run once more with gear integration
-(`doc/failures/lane.rst`); in this run the cable deck at ff_cold, 1.0 V and the flex deck at
-ss_hot, 1.0 V did. The flow's detailed routing is the other large item
-(`doc/failures/flow.rst`). Both stand in `signoff/pending`.
+A lane run spends about 1.6 minutes measuring the blocks at its corner (about 40 s of it in the
+deskew's table), a few seconds training, 15 s calibrating the termination and 3.6 to 4.7
+minutes in the transistor deck. The flex deck at
+ff_cold, 0.2 V stopped on a time step too small and ran through with gear integration
+(`doc/failures/lane.rst`). The flow grew with the phase scan's counts. All of these stand in
+`signoff/pending`.
