@@ -272,7 +272,7 @@ Host driver                        current mode with 100 ohm back termination, 4
 Data rate                          1.28 Gb/s NRZ, PRBS7 during bring-up
 Channels                           4 dB flex with a connector step whose echo falls within 2 UI,
                                    15 dB twinax cable, both losses at 640 MHz
-Clocks                             640 MHz, complementary CMOS, placed in the eye by the chip
+Clocks                             640 MHz, complementary CMOS, at any skew to the data
 Reference current                  50 uA, plus or minus 5% over corners
 Reference resistor                 1000 ohm, plus or minus 1%
 =================================  ===============================================================
@@ -305,30 +305,33 @@ Further figures of the same run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures were read from the bench logs of the signoff run of the clean-clone CI run of
-commit 4b869d1. They come from the lane_cable and lane_flex benches, on the schematic with the
-front end extracted. The lock figures come from each lane bench's own training of the logic on
-the model at that corner and common mode, in the channel's own mode (CTLE code 7 for the cable,
-2 for the flex).
+commit 7892d93. They come from the lane_cable and lane_flex benches, on the schematic with the
+front end extracted. The phase step and the lock figures come from each lane bench's own
+training of the logic on the model at that corner, common mode and clock skew, in the channel's
+own mode (CTLE code 7 for the cable, 2 for the flex).
 
 ====================================================  ================  ================  ================
 Figure                                                tt                ss_hot            ff_cold
 ====================================================  ================  ================  ================
 termination trim found on term_cal                    14                24                5
-lane supply current, cable, 0.2 V                     10.9 mA           9.7 mA            12.4 mA
-energy per bit, cable, 0.2 V                          10.2 pJ/bit       8.6 pJ/bit        12.2 pJ/bit
-eye at the summer output, cable (0.2 / 1.0 V)         210 / 201 mV      214 / 202 mV      216 / 210 mV
-eye at the summer output, flex (0.2 / 1.0 V)          323 / 319 mV      320 / 316 mV      333 / 340 mV
-model against transistors, flex (0.2 / 1.0 V)         10.3 / 13.5%      13.9 / 12.2%      9.2 / 7.5%
-lock on the model, cable (0.2 / 1.0 V)                40.5 / 37.2 us    47.4 / 37.1 us    37.0 / 36.9 us
-lock on the model, flex (0.2 / 1.0 V)                 47.1 / 70.7 us    48.5 / 46.6 us    51.5 / 71.2 us
+lane supply current, cable, 0.2 V                     11.7 mA           10.3 mA           13.1 mA
+energy per bit, cable, 0.2 V                          11.0 pJ/bit       9.2 pJ/bit        12.9 pJ/bit
+eye at the summer output, cable (0.2 / 1.0 V)         211 / 201 mV      210 / 201 mV      217 / 197 mV
+eye at the summer output, flex (0.2 / 1.0 V)          305 / 276 mV      314 / 293 mV      301 / 295 mV
+model against transistors, flex (0.2 / 1.0 V)         7.4 / 10.2%       10.2 / 9.2%       4.5 / 3.8%
+trained phase step, cable (0.2 / 1.0 V)               52 / 26           41 / 22           18 / 45
+trained instant against the eye centre, cable         0.025 / 0.032 UI  0.030 / 0.023 UI  0.016 / 0.012 UI
+trained instant against the eye centre, flex          0.033 / 0.026 UI  0.071 / 0.056 UI  0.029 / 0.027 UI
+lock on the model, cable (0.2 / 1.0 V)                95.4 / 89.0 us    94.9 / 88.4 us    92.9 / 88.5 us
+lock on the model, flex (0.2 / 1.0 V)                 106.9 / 113.9 us  117.3 / 113.1 us  103.1 / 99.7 us
 cable lock margin on the model, worse common mode     0.84              0.90              0.80
 ====================================================  ================  ================  ================
 
-The energy covers the analog lane from vdd, clock buffers and dividers included. term_cal draws
-0.63 mA only during the 1.64 us of the termination search. The logic's power was not simulated.
-The drawn front end is 149 by 183 um (0.027 mm²). No other block is drawn, so the area of the
-whole macro is not known. The logic, routed by the stock flow in the same run, holds 6651 cells with
-99,765 um² of cell area on a die of 335,218 um² at 30% utilisation (``doc/flow.rst``).
+The energy covers the analog lane from vdd, deskew line, clock buffers and dividers included.
+term_cal draws 0.63 mA only during the 1.64 us of the termination search. The logic's power was
+not simulated. The drawn front end is 149 by 183 um (0.027 mm²). No other block is drawn, so
+the area of the whole macro is not known. The logic, routed by the stock flow in the same run,
+holds 10708 cells with 174,690 um² of cell area on a die of 577,486 um² (``doc/flow.rst``).
 
 Plots
 -----
@@ -336,22 +339,29 @@ Plots
 .. figure:: eyes_corners.png
    :width: 640
 
-   Summer outputs over the cable and the flex at each corner and both common modes, with the
-   codes that the logic trained on the model. Transistors with the front end extracted, from the
-   signoff run of the clean-clone CI run of commit 4b869d1.
+   Summer outputs over the cable and the flex at each corner and both common modes, at the
+   phase step and with the codes that the logic trained on the model. Transistors with the
+   front end extracted, from the signoff run of the clean-clone CI run of commit 7892d93.
 
 .. figure:: bathtub_corners.png
    :width: 440
 
    Bathtub of the model's statistical eye on the cable at each corner, with 2.5 ps rms random
-   and 50 ps peak-to-peak deterministic jitter. Model, from the model bench of the same run. The
-   error rates are estimates.
+   jitter and 50 ps peak-to-peak deterministic jitter plus the deskew's phase skew. Model, from
+   the model bench of the same run. The error rates are estimates.
 
 .. figure:: training_cable_tt.png
    :width: 440
 
    Codes during bring-up on the cable at tt in the long-channel mode. Model with the logic in
    Icarus, from the model bench of the same run.
+
+.. figure:: phase_scan_tt.png
+   :width: 440
+
+   Horizontal eye scan: the errored words at each phase step in the last scan of bring-up on the
+   cable at tt, read from SCAN_COUNT, with the trained step and the eye centre. Model with the
+   logic in Icarus, from the model bench of the same run.
 
 .. figure:: channel_loss.png
    :width: 440
@@ -367,20 +377,27 @@ Plots
 What is not met
 ---------------
 
-Every row of the specification and every row of the project's own is met in the run above, and
-signoff ends SIGNOFF PASS for the lane and for the drawn front end. What stays open is listed
-at the end of the results, from the project's pending list, with the reasons. In short:
+Two rows of the lane are missed in the run above, so signoff ends SIGNOFF OPEN for the lane and
+SIGNOFF PASS for the drawn front end. What stays open is listed at the end of the results, from
+the project's pending list, with the reasons. In short:
 
+* The skew between ck0 and ck180 through the deskew line is under 0.4 ps at every corner but
+  reaches 41.3 ps in one of five mismatch samples, against 10 ps (``doc/deskew.rst``).
+* The slicer's clock to SR output, read on the worse edge into the lane's load, is 269.7 ps at
+  ss_hot against 250 ps. The tap 1 loop itself keeps 355 ps of margin there.
+* The tap 1 loop at ss, -40 C and 1.14 V reads no figure, because the whole lane's operating
+  point does not converge there with the deskew line.
 * The summer is linear to 228 mV at ss_hot with 0.95 V in, short of the plan's 1.6 times the
   largest main cursor (339 mV). The worst-case patterns of both channels still fit inside its
   range at every corner (row flex_headroom, 0.79 to 0.86 for the flex).
-* A lane run takes 4.1 to 5.8 CPU minutes in the sign-off against the 5 planned, and 7.3 to
-  7.7 when a deck stalls and is run again with gear integration. The flow takes 18 CPU minutes
-  against 10. The whole CI took 169 CPU minutes against the 160 planned for a landing.
+* The deskew line holds 232 devices against 150 planned. A lane run takes 5.5 to 6.8 CPU
+  minutes in the sign-off against the 5 planned, and 9.8 when a deck stalls and is run again
+  with gear integration. The flow takes 20 CPU minutes against 10. The whole CI took 195 CPU
+  minutes against the 160 planned for a landing.
 * At the four crossed corners the summer misses three of its own rows by small amounts
   (``doc/crossed_corners.rst``).
 
-The flex has no agreement row. Its model eye is 7.5 to 13.9% away from the transistors, against
+The flex has no agreement row. Its model eye is 3.8 to 10.2% away from the transistors, against
 the 20% that the cable is held to.
 
 Some checks were not run at all: the front end's density and antenna rules, LVS and the PDK's
