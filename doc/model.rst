@@ -426,6 +426,11 @@ read at most 0.076 UI and 1 LSB on a hand-set table (350 ps and 22 ps a step) an
 on an earlier table of the cell. A run on the logic before its scan changes, judged against
 the widest vertical opening, locked the flex at one skew of four (``doc/failures/model.rst``).
 
+That sweep ran while a scan still tested the eye at k times thr. With the scan at half of thr
+(``doc/failures/logic.rst``), the model bench in the clean-clone CI run of commit 7892d93 read a
+phase error of 0.067, 0.069 and 0.058 UI at tt, ss_hot and ff_cold, both tap errors 1 LSB at
+every corner, and the cable and the flex locked in 88.7 to 117.2 and 120.8 to 128.3 us.
+
 Before the deskew
 ~~~~~~~~~~~~~~~~~
 
