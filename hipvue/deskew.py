@@ -172,7 +172,7 @@ def glitches(data, vdd):
 
 # the model's measurement
 
-def table_deck(corner, codes, hold_periods):
+def table_deck(corner, codes, hold_periods, output="deskew.txt"):
     holds = [hold_periods] * len(codes) if np.isscalar(hold_periods) else list(hold_periods)
     stop = START + sum(holds) * PERIOD
     lines = ["* Hipvue deskew: delay and skew at held codes",
@@ -185,7 +185,7 @@ def table_deck(corner, codes, hold_periods):
               f"cpin0 ck0 0 {CLOCK_PIN_LOAD:.3g}", f"cpin180 ck180 0 {CLOCK_PIN_LOAD:.3g}",
               "", ".options reltol=3e-3", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 10p {stop:.6g} 0 20p",
-              "wrdata deskew.txt v(ckp_src) v(ck0) v(ck180) v(dck_p) v(dck_n) "
+              f"wrdata {output} v(ckp_src) v(ck0) v(ck180) v(dck_p) v(dck_n) "
               + " ".join(f"v(phase{bit})" for bit in range(BITS)), ".endc", ".end", ""]
     return lines
 
@@ -199,12 +199,11 @@ def clock_sources(vdd, first=0.5e-9):
 
 def code_sources(vdd, codes, holds, start=START):
     """PWL sources that hold each code for its number of periods, one after another, through
-    1 kohm each. vdd may be a number or the deck's own {vdd}."""
+    1 kohm each."""
     if np.isscalar(holds):
         holds = [holds] * len(codes)
     if len(holds) != len(codes):
         raise ValueError(f"{len(codes)} codes and {len(holds)} holds")
-    level_of = (lambda level: f"{vdd * level:.6g}") if isinstance(vdd, (int, float)) else (lambda level: f"{{{vdd}*{level}}}")
     starts = start + PERIOD * np.concatenate(([0], np.cumsum(holds)[:-1]))
     lines = []
     for bit in range(BITS):
@@ -213,7 +212,7 @@ def code_sources(vdd, codes, holds, start=START):
             before, after = (codes[index - 1] >> bit) & 1, (codes[index] >> bit) & 1
             if before != after:
                 points += [(starts[index], before), (starts[index] + CODE_EDGE, after)]
-        text = " ".join(f"{time:.6g} {level_of(level)}" for time, level in points)
+        text = " ".join(f"{time:.6g} {vdd * level:.6g}" for time, level in points)
         lines += [f"vcode{bit} code{bit} 0 pwl({text})", f"rcode{bit} code{bit} phase{bit} 1k"]
     return lines
 
@@ -221,8 +220,7 @@ def code_sources(vdd, codes, holds, start=START):
 def run_table(corner, codes, name="deskew", hold_periods=HOLD_PERIODS, trip=TRIP):
     """Held codes at the corner through the deck of table_deck; the clean edge of each code."""
     path = Path(corner.dir) / f"{name}.sp"
-    lines = table_deck(corner, codes, hold_periods)
-    path.write_text("\n".join(line.replace("deskew.txt", f"{name}.txt") for line in lines))
+    path.write_text("\n".join(table_deck(corner, codes, hold_periods, f"{name}.txt")))
     spice.run(path, cwd=corner.dir, outputs=[f"{name}.txt"])
     result = held(spice.read_wrdata(Path(corner.dir) / f"{name}.txt"), corner.vdd, trip)
     missing = [code for code in codes if code not in result]
@@ -238,8 +236,7 @@ def measure_delays(corner):
     table = delay_table({code: result[code]["delay_s"] for code in MODEL_CODES})
     if np.any(np.diff(table) <= 0):
         raise RuntimeError("deskew run: the delay table does not rise with the code")
-    held_codes = sorted(set(MODEL_CODES))
-    skew = np.interp(np.arange(STEPS), held_codes, [result[code]["skew_s"] for code in held_codes])
+    skew = np.interp(np.arange(STEPS), MODEL_CODES, [result[code]["skew_s"] for code in MODEL_CODES])
     return {"delay_s": table, "skew_s": skew}
 
 
