@@ -51,7 +51,8 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - Slicer calibration with the summer squelched, then a per-phase data slicer trim (dtrim).
      - The logic's slicer calibration runs on the model, whose slicer offsets are measured on
        the lane's own netlist and seed; ``lane_cable_mismatch`` runs the lane on the codes it
-       found. dtrim was widened to 68 mV at ss_hot against a 12 mV sigma slicer offset, held
+       found. dtrim was widened to 67.7 mV at ss_hot against a 13.4 mV sigma slicer offset (with
+       the SR stage redrawn for R19; clean-clone CI run of commit eb2f398), held
        by rows ``slicer_dtrim_range``, ``slicer_dtrim_cover`` and ``slicer_offset_sigma``.
    * - R5
      - The offset budget left out the CTLE. With 3 mV sigma for the input stage alone, one

@@ -251,22 +251,36 @@ of delay only shifts the arrival, which the skew stands for.
 
 ## CI run time
 
-`.ci/run` on a clean clone (commit 7892d93) took 35 minutes on 8 cores and 195 CPU minutes
-(user and system of every process it started), nearly all of it in `signoff run`. That is 35
-minutes over the 160 planned for a landing, and a machine with 2 cores would need about 100
-minutes of its 120. The CPU times of that run, as the benches printed them:
+`.ci/run` on a clean clone of commit 7892d93 took 35 minutes on 8 cores and 195 CPU minutes
+(user and system of every process it started), and a second on commit eb2f398, which changed
+only documents, 32 minutes and 180 CPU minutes. That is 20 to 35 minutes over the 160 planned
+for a landing, and a machine with 2 cores would need 90 to 100 minutes of its 120. Nothing else
+ran on the machine during the second run, but CI loaded all 8 cores with its own runs the whole
+time, so each single-threaded run shared the machine with seven others. The times of that run:
 
-| Bench | CPU | Runs |
-|---|---|---|
-| lane_cable, lane_flex | 5.5 to 6.8 minutes a run, 9.8 for the one deck run again with gear | 15 |
-| flow | 20 minutes | 1 |
-| model | 2.1 to 2.2 minutes a corner | 3, and 3 more for the fault |
-| termination | 16 to 30 s a run | 11 |
-| tests | 41 s, 521 tests | |
+| Bench | Time a run | Runs | In all |
+|---|---|---|---|
+| lane_cable, lane_flex | 4.9 to 6.2 minutes, 9.3 for the one deck run again with gear | 15 | 85 minutes |
+| flow | 19 CPU minutes (11.7 minutes of wall time, its tools use several threads) | 1 | 19 minutes |
+| frontend | 9 to 15 s | 81 | 15 minutes |
+| slicer | 48 to 65 s | 13 | 12 minutes |
+| model | 2.0 to 2.2 minutes | 3 | 6 minutes |
+| tap1_loop | 113 to 129 s | 3 | 6 minutes |
+| deser | 115 to 118 s | 3 | 6 minutes |
+| deskew, deskew_skew, deskew_glitch | 59 to 65 s, 20 to 21 s, 65 to 68 s | 3, 8, 2 | 8 minutes |
+| termination, term_cal | 16 to 27 s, 20 to 27 s | 11, 8 | 6 minutes |
+| logic | 96 s | 1 | 2 minutes |
+| ctle, summer, frontend_load, pad_esd | under 27 s | 33 | 2 minutes |
+| the five faults' reruns | | | about 14 minutes |
+| tests | 41 s, 521 tests | | |
 
-A lane run spends about 1.6 minutes measuring the blocks at its corner (about 40 s of it in the
-deskew's table), a few seconds training, 15 s calibrating the termination and 3.6 to 4.7
-minutes in the transistor deck. The flex deck at
-ff_cold, 0.2 V stopped on a time step too small and ran through with gear integration
+The lane, model and flow figures are the benches' own printed CPU times; the others are the
+wall time from a run's first file to its last, which on a loaded machine stands for its CPU time
+because ngspice runs on one thread. A lane run spends about 1.6 minutes measuring the blocks at
+its corner (about 40 s of it in the deskew's table), a few seconds training, 15 s calibrating
+the termination and 3.6 to 4.7 minutes in the transistor deck. lane_cable at tt and 0.2 V, run
+alone on an otherwise quiet machine, took 6.5 CPU minutes (1.8 measuring the blocks, 4.4 in the
+deck). The flex deck at ff_cold, 0.2 V
+stopped on a time step too small and ran through with gear integration
 (`doc/failures/lane.rst`). The flow grew with the phase scan's counts. All of these stand in
 `signoff/pending`.
