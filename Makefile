@@ -145,18 +145,23 @@ $(CROSSED)/blocks/%.exit:
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0 -j 1 \
 	  --out $(@D)/$* > $(@D)/$*.log 2>&1; echo $$? > $@
 
-# The drawn front end (build/layout/frontend.gds). PNG=doc/frontend_layout.png renews its picture too.
+# The drawn blocks, each a KLayout script of its own (layout/NAME.py to build/layout/NAME.gds).
+# PNG=1 renews their pictures in doc/ too.
+DRAWN := frontend dfe_summer slicer
 .PHONY: layout
-layout:
-	@mkdir -p build/layout
-	klayout -b -r layout/frontend.py $(if $(PNG),-rd png=$(PNG))
-	@test -s build/layout/frontend.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-# The front end's netlist that the benches simulate: Magic's fingers merged into the schematic's
-# devices. -D clears the configuration's extracted key, or signoff extract would copy that file
-# back instead of writing Magic's netlist.
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	klayout -b -r $< $(if $(PNG),-rd png=doc/$*_layout.png)
+	@test -s $@
+
+# The netlists that the benches simulate: Magic's fingers merged into the schematic's devices.
+# -D clears the configuration's extracted key, or signoff extract would copy that file back
+# instead of writing Magic's netlist.
 .PHONY: extracted
-extracted: netlists layout
-	signoff extract -D extracted= signoff/frontend.toml frontend
-	$(PYTHON) -m hipvue.extracted build/extracted/frontend.spice build/xschem/frontend.spice \
-	  -o build/layout/frontend_pex.spice
+extracted: $(DRAWN:%=build/layout/%_pex.spice)
+
+build/layout/%_pex.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract -D extracted= signoff/$*.toml $*
+	$(PYTHON) -m hipvue.extracted build/extracted/$*.spice build/xschem/$*.spice -o $@

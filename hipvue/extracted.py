@@ -180,7 +180,7 @@ class Merged:
     refingered: list  # (names, fingers drawn, fingers in the schematic)
 
 
-def merge(magic, schematic, command="python3 -m hipvue.extracted"):
+def merge(magic, schematic, command="python3 -m hipvue.extracted", pre_layout=None):
     if magic.name.lower() != schematic.name.lower():
         raise MergeError(f"Magic's netlist is of {magic.name}, the schematic of {schematic.name}")
     if sorted(magic.ports) != sorted(schematic.ports):
@@ -249,7 +249,7 @@ def merge(magic, schematic, command="python3 -m hipvue.extracted"):
     lines = []
     for device in schematic.devices:
         if device.mos:
-            lines.append(_with_junctions(device, fingers[key(device)], len(wanted[key(device)])))
+            lines.append(_with_junctions(device, fingers[key(device)], len(wanted[key(device)]), pre_layout))
         else:
             lines.append(device.line)
     lines += [f"{name} {a} {b} {value:.6g}" for name, a, b, value in wires]
@@ -269,7 +269,7 @@ def _describe(group):
     return f"L {length:g} nm, gate {gate}, bulk {bulk}, {' and '.join(sorted(ends))}"
 
 
-def _with_junctions(device, fingers, parallel):
+def _with_junctions(device, fingers, parallel, pre_layout=None):
     """The schematic's line, with the drawn junctions of its share of the fingers."""
     drain, _, source, _ = device.nodes
     total = dict.fromkeys(JUNCTIONS, 0.0)
@@ -286,7 +286,11 @@ def _with_junctions(device, fingers, parallel):
         raise MergeError(f"{device.name}: its fingers give the source {source} no junction area")
     words = [device.name, *device.nodes, device.model]
     words += [f"{key}={value}" for key, value in device.params.items() if key not in (*JUNCTIONS, "pre_layout")]
-    words += [f"{key}={total[key] * share:.6g}" for key in JUNCTIONS] + ["pre_layout=0"]
+    words += [f"{key}={total[key] * share:.6g}" for key in JUNCTIONS]
+    # Magic's deck gives no gate-to-contact or overlap capacitance back, so the model's own
+    # (pre_layout=1, its default) stays in unless the lower bound is asked for.
+    if pre_layout is not None:
+        words.append(f"pre_layout={pre_layout}")
     return " ".join(words)
 
 
@@ -296,10 +300,13 @@ def main(argv=None):
     parser.add_argument("magic", help="Magic's flat netlist of the cell (signoff extract)")
     parser.add_argument("schematic", help="the xschem netlist of the same cell")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--pre-layout", type=int, choices=(0, 1),
+                        help="set the model's pre_layout on every transistor; 0 drops its overlap and "
+                             "fringe capacitance, which gives the lower bound of the extracted load")
     args = parser.parse_args(argv)
     try:
         merged = merge(read_netlist(args.magic), read_netlist(args.schematic),
-                       f"python3 -m hipvue.extracted {args.magic} {args.schematic}")
+                       f"python3 -m hipvue.extracted {args.magic} {args.schematic}", args.pre_layout)
     except MergeError as error:
         print(f"hipvue.extracted: {error}", file=sys.stderr)
         return 1

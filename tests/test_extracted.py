@@ -17,19 +17,25 @@ def edited(tmp_path, source, old, new):
     return path
 
 
-def merged(magic=MAGIC, schematic=SCHEMATIC):
-    return merge(read_netlist(magic), read_netlist(schematic))
+def merged(magic=MAGIC, schematic=SCHEMATIC, pre_layout=None):
+    return merge(read_netlist(magic), read_netlist(schematic), pre_layout=pre_layout)
 
 
-def junctions(text):
+def junctions(text, pre_layout=None):
     found = {}
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("XM"):
             values = dict(word.split("=") for word in words if "=" in word)
             found[words[0]] = {key: float(values[key]) for key in ("as", "ad", "ps", "pd")} | {"nodes": words[1:5]}
-            assert values["pre_layout"] == "0"
+            assert values.get("pre_layout") == pre_layout
     return found
+
+
+def test_overlap_capacitance_stays_unless_the_lower_bound_is_asked_for():
+    assert len(junctions(merged().text)) == 5
+    assert len(junctions(merged(pre_layout=0).text, "0")) == 5
+    assert "pre_layout=1" in merged(pre_layout=1).text
 
 
 def test_fingers_merge_into_schematic_devices():
