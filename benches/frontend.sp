@@ -3,8 +3,8 @@ Hipvue frontend: pad, termination, input stage and ctle at boost 7 with a PRBS7 
 .param vcm=0.6 amp=0.1 rsource=50
 
 .include spice/wires/pad_esd_wires.spice
+.include spice/wires/routes.spice
 .include spice/wires/ctle_wires.spice
-.include spice/wires/dfe_summer_wires.spice
 
 * supplies, one source per block so the front end current can be read
 vddf vddf 0 {vdd}
@@ -39,6 +39,8 @@ xpadp padp vddp 0 pad_esd
 xpadn padn vddp 0 pad_esd
 xpadwp padp 0 pad_esd_wires
 xpadwn padn 0 pad_esd_wires
+xpadrp padp 0 pad_route
+xpadrn padn 0 pad_route
 
 * trim 16
 vhi hi 0 {vdd}
@@ -51,8 +53,8 @@ xctlew fep fen ctp ctn 0 ctle_wires
 * both summers, squelch, taps and offset at zero
 xs0 ctp ctn 0 hi 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s0p s0n nbias vdds 0 dfe_summer
 xs1 ctp ctn 0 0 hi 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s1p s1n nbias vdds 0 dfe_summer
-xs0w ctp ctn hi 0 hi 0 s0p s0n 0 dfe_summer_wires
-xs1w ctp ctn 0 hi 0 hi s1p s1n 0 dfe_summer_wires
+xs0r ctp ctn hi 0 hi 0 s0p s0n 0 summer_routes
+xs1r ctp ctn 0 hi 0 hi s1p s1n 0 summer_routes
 
 .control
 * dc sweep over about plus and minus 0.2 V at the pad, zero input at index 22; it also serves

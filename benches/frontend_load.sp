@@ -1,5 +1,7 @@
 Hipvue frontend_load: the front end's load on one pad at 1.28 GHz, at its calibrated trim code and one below
 
+.include spice/wires/routes.spice
+
 vddf vddf 0 {vdd}
 vddp vddp 0 {vdd}
 
@@ -14,6 +16,13 @@ vsrcp srcp 0 dc {vcm} ac 0.5
 vsrcn srcn 0 dc {vcm} ac 0.5 180
 rsp srcp padp 50
 rsn srcn padn 50
+
+* Each pad node carries the route from the ESD pair, as in the lane. The front end hangs behind a
+* 0 V source on each side, whose current gives its own share of the load.
+xroutep padp 0 pad_route
+xrouten padn 0 pad_route
+vfep padp fe_inp 0
+vfen padn fe_inn 0
 
 * calibration target in ohms: the board's 1000 ohm reference with its error, over the replica's
 * ratio of ten
@@ -30,7 +39,7 @@ btrim2 trim2 0 v = v(hi) * (floor(v(code) / 4 + 0.125) - 2 * floor(v(code) / 8 +
 btrim3 trim3 0 v = v(hi) * (floor(v(code) / 8 + 0.0625) - 2 * floor(v(code) / 16 + 0.03125))
 btrim4 trim4 0 v = v(hi) * floor(v(code) / 16 + 0.03125)
 
-xfe padp padn trim0 trim1 trim2 trim3 trim4 fep fen nbias pbias vddf 0 frontend
+xfe fe_inp fe_inn trim0 trim1 trim2 trim3 trim4 fep fen nbias pbias vddf 0 frontend
 
 * CTLE input stand-in. The CTLE at boost 7 with both summers behind it takes 188 to 211 fF per
 * side at 1.28 GHz (tt, ss_hot and ff_cold, its 12 fF of input wire included), read from the
@@ -82,27 +91,32 @@ alter vsrcn dc = $vcm
 
 * load of one pad at the calibrated code and the one below
 * The capacitance of a side is the imaginary part of its admittance over omega, the admittance
-* being the current through its 50 ohm source over the pad voltage. The figure of a code is its
+* being the current into the front end's input over the pad voltage. The figure of a code is its
 * larger side, and load_ff is the worse of the calibrated code and the one below it, which the
 * calibration's residual error can reach. Each ac run starts a new plot, so the figures pass
-* between runs as variables.
+* between runs as variables. What the 50 ohm source drives beside the front end is the route,
+* printed from the calibrated code's run.
 foreach code $code_cal $code_below
   alter vcode dc = $code
   ac lin 1 1.28e9 1.28e9
   let omega = 2 * pi * real(frequency)
-  let cap_p = 1e15 * imag((v(srcp) - v(padp)) / 50 / v(padp)) / omega
-  let cap_n = 1e15 * imag((v(srcn) - v(padn)) / 50 / v(padn)) / omega
+  let cap_p = 1e15 * imag(i(vfep) / v(padp)) / omega
+  let cap_n = 1e15 * imag(i(vfen) / v(padn)) / omega
+  let node_p = 1e15 * imag((v(srcp) - v(padp)) / 50 / v(padp)) / omega
+  let beside = node_p - cap_p
   let cap = cap_p
   if cap_n > cap_p
     let cap = cap_n
   end
   if $code = $code_cal
     set load_cal = $&cap
+    set route = $&beside
   end
   if $code = $code_below
     set load_below = $&cap
   end
 end
+echo "route_ff = $route"
 echo "load_ff_cal = $load_cal"
 echo "load_ff_below = $load_below"
 let worst = $load_cal

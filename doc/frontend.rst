@@ -65,36 +65,50 @@ An NMOS pair (42 um / 0.25 um) and a PMOS pair (80 um / 0.15 um) in parallel dri
 cascode with 600 ohm loads. The PMOS pair carries the signal at 0.2 V and the NMOS pair at
 1.0 V. A current switch hands the PMOS tail current to the NMOS tails as the common mode rises,
 so the stage draws the same current at every common mode. The output common mode is held near
-0.8 V by a CMFB loop on the fold sinks. ``doc/failures/frontend.rst`` tells how the bias, the
-current switch and the degeneration got where they are.
+0.8 V by a CMFB loop on the fold sinks. The cascodes' gate comes from a PMOS follower on the
+PMOS pair's sources, fed by one pbias unit (MB1). MB1 is in triode at every corner and common
+mode, so the gate sits 0 to 0.27 V under vdd, lowest at 0.2 V with fast transistors and 105 C,
+where the window between pair and sink is narrowest and the follower is needed.
+``doc/failures/frontend.rst`` tells how the bias, the current switch and the degeneration got
+where they are.
 
 Load on the pad
 ---------------
 
-The pad node may carry at most 750 fF per side at every corner and calibrated code, and pad and
-ESD take 200 to 215 fF of it, so the front end with its off trim legs has 550 fF. The termination
-bench measures the whole pad node at the code that the logic calibrates to, and the table gives
-its figures (``signoff sim signoff/lane.toml termination --corner ... --samples 0``, schematic).
-The capacitance is the larger of -40 and 105 C, at 1.28 GHz and the common mode where the return
-loss is least. The first figure of each cell is the previous input stage, the second the present
-one.
+The pad node may carry at most 750 fF per side at every corner and calibrated code
+(``termination_pad_node``), which gives 16 dB of return loss with the termination 8% off. Pad
+and ESD take 200 to 215 fF of it, the route from the ESD pair to the block (``pad_route``, an
+estimate of 20 fF a side outside every drawn block) comes on top, and the front end with its off
+trim legs has 550 fF (``frontend_load``). The termination bench measures the whole node at the
+code that the logic calibrates to, with the front end extracted and the route on both pads. The
+table gives the capacitance at 1.28 GHz at the common mode where the return loss is least
+(``signoff sim signoff/lane.toml termination --samples 0``, every corner).
 
-=======  ====  =====================  ======================
-Corner   Code  Pad node, per side     Return loss
-=======  ====  =====================  ======================
-tt       14    673 fF, 592 fF         17.36 dB, 18.35 dB
-ss_hot   24    not run, 465 fF        not run, 20.62 dB
-ff_cold  5     809 fF, 724 fF         15.69 dB, 16.49 dB
-=======  ====  =====================  ======================
+=======  ======  ====  ==================  ===========  ===========
+Corner   Temp    Code  Termination         Pad node     Return loss
+=======  ======  ====  ==================  ===========  ===========
+tt       -40 C   14    100.1 to 100.4 ohm  599.7 fF     17.99 dB
+tt       105 C   14    100.3 to 100.5 ohm  599.6 fF     17.99 dB
+ss_hot   -40 C   24    100.2 to 101.7 ohm  485.3 fF     20.20 dB
+ss_hot   105 C   24    100.6 to 101.1 ohm  487.5 fF     20.18 dB
+ff_cold  -40 C   5     99.2 to 99.3 ohm    723.9 fF     16.02 dB
+ff_cold  105 C   5     99.1 to 99.2 ohm    726.1 fF     15.99 dB
+=======  ======  ====  ==================  ===========  ===========
 
-Over every common mode from 0.2 to 1.0 V the largest at ff_cold is 720 fF at -40 C and 724 fF
-at 105 C (the same pad deck run outside CI). The ss_hot figures on the previous input stage were
-not taken.
+The node keeps 24 fF of its budget at ff_cold, and the return loss 0.99 dB. Pad, ESD pair and
+route together read 221 to 228 fF (``signoff sim signoff/lane.toml pad_esd``), so the two shares
+add up to more than the node's 750 fF at ff_cold. They are judged apart, because the front end's
+load is taken at the worse of two codes and into a stand-in for the CTLE, while the node is
+measured at the calibrated code with the CTLE itself. ``doc/layout.rst`` gives the same figures
+on the schematic and with the devices' overlap capacitance left out.
 
 The ``frontend_load`` bench measures the front end alone, driven from 50 ohm per side at the
 host common mode, its outputs loaded by 200 fF of cap_cmim each (the CTLE's input at boost 7 with
-both summers behind it is 188 to 211 fF per side at 1.28 GHz), ac at 1.28 GHz. The figure of a
-code is the larger side.
+both summers behind it is 188 to 211 fF per side at 1.28 GHz), ac at 1.28 GHz. Each pad node
+carries the route, as in the lane, and the front end hangs behind a 0 V source on each side.
+The load of a side is the current through that source over the pad voltage, so the route stays
+out of it, and the bench prints the route that it drove beside the load (``route_ff``). The
+figure of a code is the larger side.
 
 The bench first finds the code that calibration would reach on the block itself. At the
 replica's 0.6 V common mode, with 10 mV either side of it, it steps the code from 0 to 31 in
@@ -106,55 +120,34 @@ bench prints the code (``code_applied``), the termination found there (``rdiff_c
 target (``rdiff_target_ohm``) and the pad common mode (``vcm_applied``) beside the loads.
 
 The table gives these figures for the extracted block, least and greatest over 0.2, 0.6 and
-1.0 V (``signoff sim signoff/lane.toml frontend_load --corner ... --samples 0``). The codes and
+1.0 V (``signoff sim signoff/lane.toml frontend_load --samples 0``, every corner). The codes and
 terminations do not depend on the host common mode, because the code is found at 0.6 V.
 
 =======  ======  ====  ===============  ==================  ==================
 Corner   Temp    Code  Termination      Load at the code    Load one code below
 =======  ======  ====  ===============  ==================  ==================
-tt       -40 C   14    100.40 ohm       355 to 360 fF       365 to 370 fF
-tt       105 C   15    99.61 ohm        335 to 344 fF       344 to 353 fF
-ss_hot   -40 C   25    100.94 ohm       237 to 245 fF       245 to 253 fF
-ss_hot   105 C   24    101.14 ohm       239 to 246 fF       247 to 255 fF
-ff_cold  -40 C   5     99.29 ohm        489 to 500 fF       500 to 510 fF
-ff_cold  105 C   5     99.15 ohm        475 to 492 fF       486 to 503 fF
+tt       -40 C   14    100.40 ohm       371 to 380 fF       382 to 391 fF
+tt       105 C   15    99.61 ohm        356 to 363 fF       365 to 371 fF
+ss_hot   -40 C   25    100.94 ohm       257 to 259 fF       265 to 267 fF
+ss_hot   105 C   24    101.14 ohm       254 to 260 fF       263 to 268 fF
+ff_cold  -40 C   5     99.29 ohm        508 to 525 fF       519 to 536 fF
+ff_cold  105 C   5     99.15 ohm        496 to 520 fF       506 to 530 fF
 =======  ======  ====  ===============  ==================  ==================
 
-The ``frontend_load`` row therefore holds at every corner, with 40 fF to spare at ff_cold and
+The ``frontend_load`` row therefore holds at every corner, with 14 fF to spare at ff_cold and
 -40 C. ``signoff/frontend.toml`` runs the same bench at each corner's own temperature, and its
-figures fall within these ranges (510 fF at worst, ``signoff sim signoff/frontend.toml
-frontend_load --corner tt,ss_hot,ff_cold --samples 0``). The drawn block carries its own wiring
-in the extracted netlist, so the bench no longer adds the 20 fF per side of estimated wire that
-the schematic runs below include. The run from the pad to the block is in the pad's own wire
-load.
+figures are the rows at -40 C for ff_cold, 105 C for ss_hot and between the two for tt (385 fF
+at 27 C).
 
 Most of the load is the input pairs and the off trim legs. An off leg is a gate capacitance
 behind half the leg's resistance, and with the gates at 10% of their leg the product of the two
 is the same for every leg (omega R C is about 1.2 at 1.28 GHz). The off legs' load therefore
 scales with the trim span alone, and halving the gates of a leg only moves its pole. Cutting
 the span from 3.53 mS to 2.56 mS (code 0 to code 31 at tt, 0.6 V) took about a quarter off the
-off legs (510 to 375 fF at ff_cold, -40 C, 0.6 V, code 0).
-
-Before the bench found the calibrated code it judged codes 0, 16 and 31. The table gives that
-load per side in fF on the schematic with the estimated wire loads, least and greatest over -40
-and 105 C and 0.2, 0.6 and 1.0 V (``signoff sim signoff/lane.toml frontend_load --corner ...``).
-The first row is the same deck, at 0.6 V and the corner's own temperature, before the trim span
-was cut, and the rows marked previous are the input stage before the present one.
-
-=========================  ================  ================  ================
-Corner                     Code 0            Code 16           Code 31
-=========================  ================  ================  ================
-tt, before the span cut    875               639               412
-tt, previous               596 to 635        426 to 457        264 to 283
-ss_hot, previous           544 to 579        391 to 420        244 to 264
-ff_cold, previous          645 to 690        457 to 496        278 to 313
-tt                         526 to 556        356 to 378        195 to 204
-ss_hot                     483 to 507        330 to 348        183 to 192
-ff_cold                    571 to 605        383 to 409        204 to 225
-=========================  ================  ================  ================
-
-Code 0 is over 550 fF at tt and ff_cold, but no corner calibrates to it (the kit's rppd gives
-codes 5 to 25), and it would stay out of reach while the gates keep 10% of their leg.
+off legs (510 to 375 fF at ff_cold, -40 C, 0.6 V, code 0). Code 0 still put 526 to 605 fF on a
+pad at tt and ff_cold in an earlier run on the schematic with estimated wire loads, but no
+corner calibrates to it (the kit's rppd gives codes 5 to 25), and it stays out of reach while
+the gates keep 10% of their leg.
 
 Pair area, offset and capacitance
 ---------------------------------
@@ -240,19 +233,22 @@ Bandwidth
 ---------
 
 The bandwidth is the -3 dB frequency of the front end's output over the pad voltage, with the
-CTLE at boost 0 and both summers as load, pad_esd on the pads, 50 ohm sources and code 16 (an
-ac deck outside CI).
+CTLE and both summers as load, pad_esd on the pads, 50 ohm sources, the bias cell and code 16
+(ac decks outside CI). Each range covers -40 and 105 C and 0.2, 0.4, 0.6, 0.8 and 1.0 V. The
+extracted block keeps the devices' own overlap capacitance.
 
-========  =================  =================  =================
-Corner    0.2 V              0.6 V              1.0 V
-========  =================  =================  =================
-tt        1.98 to 2.17 GHz   1.99 to 2.43 GHz   2.40 to 2.68 GHz
-ss_hot    1.81 to 1.99 GHz   2.03 to 2.29 GHz   2.35 to 2.54 GHz
-ff_cold   2.13 to 2.37 GHz   2.03 to 2.34 GHz   2.40 to 2.79 GHz
-========  =================  =================  =================
+========  ===================  ===================  ===================
+Corner    Boost 0, schematic   Boost 0, extracted   Boost 7, extracted
+========  ===================  ===================  ===================
+tt        1.94 to 2.77 GHz     1.58 to 2.31 GHz     1.17 to 1.46 GHz
+ss_hot    1.75 to 2.62 GHz     1.43 to 2.20 GHz     1.03 to 1.38 GHz
+ff_cold   2.09 to 2.88 GHz     1.69 to 2.40 GHz     1.27 to 1.53 GHz
+========  ===================  ===================  ===================
 
-Each range is over -40 and 105 C. The input stage before the present one gave 1.99 to 3.36 GHz
-in the same deck (2.21 to 2.28 GHz at tt and 0.2 V), and the first lane's 1.85 to 2.89 GHz at
-ss_hot. The present input stage took 0.1 to 0.6 GHz off, most at 1.0 V,
-and 1.81 GHz at ss_hot, 105 C and 0.2 V is the least. This deck takes the pad as its reference, so the pole of the source and the pad
-node is not in it.
+The CTLE's input capacitance grows with its peaking, so boost 7, where the cable runs, gives
+the lowest figures, and the least of all is 1.03 GHz at ss, -40 C and 0.4 V, in the handover
+dip. The extraction takes 0.3 to 0.5 GHz off at boost 0. The front end's own DC gain in the
+same decks is 1.6 to 2.4 over the corners and common modes, and 1.19 in the handover dip. The
+input stage before the present one gave 1.99 to 3.36 GHz on the schematic at boost 0 (over
+0.2, 0.6 and 1.0 V), and the first lane's 1.85 to 2.89 GHz at ss_hot. This deck takes the pad
+as its reference, so the pole of the source and the pad node is not in it.

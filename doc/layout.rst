@@ -1,19 +1,20 @@
 Front end layout
 ================
 
-The front end (``frontend``: the floating termination and the input stage) is the one block of
-the lane that is drawn. ``layout/frontend.py`` is a KLayout script that places the kit's PCells
-(nmos, pmos, rppd, cmim, ptap1, ntap1) and wires them with explicit rectangles and via arrays.
-``make layout`` runs it as ``klayout -b -r layout/frontend.py`` and writes
-``build/layout/frontend.gds`` in about 5 s. ``make layout PNG=doc/frontend_layout.png`` also
-renews the picture below. The script reads no schematic. The device sizes are the ``SIZE`` table
+The front end (``frontend``: the floating termination and the input stage) is drawn by
+``layout/frontend.py``, a KLayout script that places the kit's PCells (nmos, pmos, rppd, cmim,
+ptap1, ntap1) and wires them with explicit rectangles and via arrays.
+``make build/layout/frontend.gds`` runs it as ``klayout -b -r layout/frontend.py`` in about 5 s
+and writes ``build/layout/frontend.gds`` and the block's no-fill cell
+(``build/layout/frontend_nofill.gds``, see No fill below). With ``PNG=1`` it also renews the
+picture below. The script reads no schematic. The device sizes are the ``SIZE`` table
 at its top, copied from ``xschem/frontend.sch``, the finger widths are the ``FINGER`` table, and
 LVS holds the sizes to the schematic.
 
 .. image:: frontend_layout.png
    :width: 600
 
-The picture is the drawn layout of ``make layout``, before extraction.
+The picture is the drawn layout, before extraction.
 
 Floorplan
 ---------
@@ -34,11 +35,12 @@ Row           Contents
 ============  ====================================================================================
 ntail_a, _b   NMOS tails MTN1, MTN2 and their mirror MND in two PCells with shared sources,
               10 um fingers, drains interleaved (A, B and C spread evenly over both rows)
-pair_n        NMOS pair, ABBA units with a shorted dummy at each end, over a substrate tie. Each
-              device has 7 fingers, so its units have 4 and 3 fingers (A4 B3 B4 A3), and the
-              two centroids lie 1.1 um apart
-pair_p        PMOS pair, ABBA units, each in its own well tied to its source, dummies in the end
-              wells
+pair_n        NMOS pair, ABBA units over a substrate tie, with a shorted dummy of two fingers
+              between every two units and at both ends (five in all). Each device has 7
+              fingers, so its units have 4 and 3 fingers (A4 B4 B3 A3), and the two centroids
+              lie 1.3 um apart (2.0 um in the order A4 B3 B4 A3)
+pair_p        PMOS pair, ABBA units, each in its own well tied to its source with a shorted
+              dummy of two fingers on both sides inside that well
 fold          fold sinks MK1, MK2 as ABBA units, cascodes MC1, MC2
 loads         load resistors RLP, RLN, sink resistors RK1, RK2, degeneration RDN, RDP, RDP2
 ladder1 to 3  CMFB reference ladder RR1, RR2, RR3, laid flat
@@ -91,7 +93,7 @@ present size it is 1.4 and 1.3 fF.
 Results
 -------
 
-DRC, LVS and extraction are ``signoff run signoff/frontend.toml --only drc,lvs,pex`` on the
+DRC, LVS and extraction are ``signoff run signoff/frontend.toml`` on the
 drawn layout, at the sizes of ``xschem/frontend.sch`` with the input pairs at 42/0.25 um (NMOS)
 and 80/0.15 um (PMOS) and the degeneration capacitors at 16 um square.
 
@@ -100,7 +102,7 @@ Check                                  Result
 =====================================  =================================================
 DRC, the kit's KLayout deck            0 violations (density and antenna rules not run)
 LVS, Magic and netgen                  match: 86 devices, 13 ports
-Extraction                             1708 fF of wiring capacitance, capacitance only
+Extraction                             1720 fF of wiring capacitance, capacitance only
 Area                                   148.9 um by 183.4 um, 0.027 mm²
 =====================================  =================================================
 
@@ -111,10 +113,10 @@ substrate.
 ======  =========  ====================================================
 Net     Total      Largest parts
 ======  =========  ====================================================
-inp     33.9 fF    vss 19.6, sp1 4.3, sn1 2.7, inn 2.2
-inn     33.5 fF    vss 18.6, sp2 4.8, sn2 2.5, inp 2.2
-outp    33.3 fF    sn2 8.0, yp 6.3, vss 5.6, outn 2.9
-outn    34.5 fF    sn1 6.8, yn 6.3, vss 4.5, outp 2.9
+inp     35.5 fF    vss 20.1, sp1 4.6, sn1 2.6, inn 2.3
+inn     34.4 fF    vss 18.3, sp2 5.7, sn2 2.5, inp 2.3
+outp    34.1 fF    sn2 7.9, vss 6.3, yp 6.3, outn 2.9
+outn    36.1 fF    sn1 7.3, yn 6.3, vss 5.1, outp 2.9
 trim0   9.4 fF     trimb0 4.1, vss 1.4, trim1 1.3, leg0a 1.0
 trim1   11.5 fF    trimb1 2.7, trim2 2.1, leg1a 2.0, vss 1.7
 trim2   17.9 fF    trimb2 3.9, leg2a 3.6, trim3 2.9, vss 2.8
@@ -122,8 +124,8 @@ trim3   29.6 fF    leg3a 6.9, trimb3 6.4, vss 5.1, trim4 4.2
 trim4   47.8 fF    leg4a 13.6, trimb4 11.4, vss 11.2, leg4b 4.8
 nbias   8.8 fF     vss 6.5, nsw 0.9, vsw 0.5, pbd 0.4
 pbias   4.4 fF     vdd 3.1, pby 0.4, vcas 0.3, vss 0.2
-yn      56.2 fF    sp1 16.0, kn 12.8, vcmfb 9.4, outn 6.3
-yp      53.4 fF    sp2 14.6, kp 11.9, vcmfb 10.9, outp 6.3
+yn      58.3 fF    sp1 17.2, kn 12.8, vcmfb 9.4, outn 6.3
+yp      54.4 fF    sp2 15.9, kp 11.9, vcmfb 10.9, outp 6.3
 ======  =========  ====================================================
 
 Most of the fold nodes' wiring is the Metal2 bands of the PMOS pair and the fold sinks lying
@@ -131,45 +133,50 @@ side by side over the devices. A trim line carries its leg's gate strap and Meta
 grows with the leg.
 
 The front end's own row, ``frontend_load``, is the load on one pad at 1.28 GHz at the code that
-the block calibrates to and at one code below, off trim legs included (``doc/frontend.rst``). It
-was run on the merged netlist of the next section by
-``signoff run signoff/frontend.toml --only drc,lvs,pex,spec -j 2`` (extracted layout, 27 C at tt):
+the block calibrates to and at one code below, off trim legs included (``doc/frontend.rst``).
+Each pad node of the bench carries the route from the ESD pair (``pad_route`` in
+``spice/wires/routes.spice``, 20 fF a side), and the figure is read from the current into the
+front end's own inputs, so the route stays out of it. The bench prints the route beside the
+load as ``route_ff``. The figures of ``signoff run signoff/frontend.toml`` on the merged netlist
+of the next section (extracted layout, 27 C at tt):
 
 =========  =====  ==========  ==========  ==========
 Corner     Code   0.2 V       0.6 V       1.0 V
 =========  =====  ==========  ==========  ==========
-tt         14     337.5 fF    341.6 fF    342.6 fF
-ss_hot     24     220.5 fF    224.1 fF    228.2 fF
-ff_cold    5      478.4 fF    488.6 fF    479.0 fF
+tt         14     384.8 fF    380.5 fF    379.5 fF
+ss_hot     24     267.6 fF    262.9 fF    266.7 fF
+ff_cold    5      532.8 fF    535.9 fF    518.7 fF
 =========  =====  ==========  ==========  ==========
 
-The row asks for at most 550 fF and is met at every corner. The bench no longer adds an
-estimated pad wire, since the extracted netlist carries the block's own wiring.
+The row asks for at most 550 fF and is met at every corner, with 14 fF to spare at ff_cold.
+These figures keep the devices' own overlap capacitance, which the earlier merge took away
+(488.6 fF at ff_cold and 0.6 V before, see Device capacitance below).
 
-CPU time of each step on this machine:
+CPU time of each step on this machine (user and system time of each command):
 
 ===================================================  ========
 Step                                                 CPU
 ===================================================  ========
-``make layout``                                      5.5 s
-DRC (three KLayout runs in parallel)                 30.5 s
-LVS                                                  6.3 s
-Extraction (pex, or ``signoff extract``)             5.3 s
-The merge (``python3 -m hipvue.extracted``)          0.3 s
-``frontend_load`` on the merged netlist, 9 runs      14 s
-the planted fault (patch, ``make layout``, LVS)      17.9 s
+``make build/layout/frontend.gds``                   4.9 s
+DRC (three KLayout runs in parallel)                 23.1 s
+LVS                                                  5.4 s
+Extraction (``signoff extract``)                     4.7 s
+The merge (``python3 -m hipvue.extracted``)          0.2 s
+``frontend_load`` on the merged netlist, 9 runs      12.3 s
+the planted fault (patch, layout, LVS)               18.0 s
 ===================================================  ========
 
 Extracted netlist
 -----------------
 
 Magic writes one transistor for every finger it finds, so its netlist of the front end holds
-617 transistors where the schematic has 54 (the trim gates alone have 5 to 80 fingers each).
+635 transistors where the schematic has 54 (the trim gates alone have 5 to 80 fingers each).
 Every bench that simulates it pays for that. The frontend bench took 47 s of CPU a run on it
 against 18 s on the merged netlist, and the frontend bench's probes on named devices (for
 example ``@n.xfe.xmtp1.nsg13_lv_pmos[vds]``) found no device, which voided every run.
 
-``make extracted`` therefore runs ``signoff extract`` for Magic's netlist and then
+``make build/layout/frontend_pex.spice`` (or ``make extracted`` for every drawn block) therefore
+runs ``signoff extract`` for Magic's netlist and then
 ``python3 -m hipvue.extracted``, which merges the fingers back into the schematic's devices
 and writes ``build/layout/frontend_pex.spice``. Every configuration names that file as the front
 end's ``extracted`` netlist, and signoff holds it to the schematic by LVS and to Magic's
@@ -191,14 +198,14 @@ subcircuit line, port order    the schematic
 transistor names, w, l, ng, m  the schematic, so probes and bench decks need no change
 as, ad, ps, pd                 Magic's fingers, summed onto the schematic's source and
                                drain nets, divided by m (and among identical parallel
-                               devices), with ``pre_layout=0``
+                               devices), with the model's own ``pre_layout=1``
 resistors, MIM capacitors      the schematic's lines, after a count against Magic's
 wiring capacitors, ``Rfloat``  Magic's lines, with the one net that Magic leaves
                                unnamed (``vrefm`` of the reference ladder) renamed
 =============================  ====================================================
 
-The junction areas add up to exactly those of Magic's fingers, 1799 um² in all. The eight
-dummies carry 564 um² more, but each one sits in a well or substrate tied to its own net
+The junction areas add up to exactly those of Magic's fingers, 1799 um² in all. The 26
+dummy fingers carry 800 um² more, but each one sits in a well or substrate tied to its own net
 (sp1 or vss), so those junctions are never biased and dropping them changes nothing.
 
 Some bias devices are drawn in other fingers than the schematic's, and the merge lists them:
@@ -215,7 +222,9 @@ the same junctions read 40.4 fF and 54.8 fF at the gate (ff, -40 C). The differe
 is the 2e-16 F a micrometre of fringe on both edges of 42 um, less its seventh. The merged netlist charges the fringe as the kit does for the drawn multi-finger
 device. The figures, each from the lane configuration (``signoff/lane.toml``) on the drawn
 front end, at tt unless stated, once with the merged netlist and once with a copy of the
-configuration that takes Magic's own:
+configuration that takes Magic's own. They were taken on an earlier layout, with fewer dummies,
+while the merge still wrote ``pre_layout=0`` as Magic does, so both columns lack the devices'
+overlap capacitance:
 
 =================================================  =================  =================
 Figure (bench, condition)                          Magic's fingers    Merged
@@ -234,6 +243,69 @@ was not repeated here. The frontend bench's probes read on the merged netlist: w
 at tt finished, and its headroom rows were met (``signoff sim signoff/lane.toml frontend
 --corner tt --samples 0``). On Magic's netlist the same two runs at 0.2 V gave no headroom
 figure.
+
+Device capacitance
+------------------
+
+Magic's IHP deck gives the wiring but no contact-to-gate capacitance, and the kit's PSP cards
+drop their own overlap and contact capacitance when ``pre_layout=0``, which Magic writes on
+every finger. The merge therefore leaves every transistor at the model's ``pre_layout=1``, so
+the merged netlist that the benches simulate (the corrected view) has both the model's overlap
+and fringe capacitance and Magic's wiring. Magic's metal-to-poly coupling may cover part of the
+model's contact capacitance and count it twice, so we take the corrected view as the upper
+bound. ``python3 -m hipvue.extracted ... --pre-layout 0`` writes the lower bound,
+which has the wiring alone.
+
+The table gives both bounds beside the schematic, all with the route on the pads. The load is
+``frontend_load``, the largest over 0.2, 0.6 and 1.0 V (``signoff sim signoff/frontend.toml
+frontend_load``, at each corner's own temperature). The pad node and the return loss come from
+the termination bench, the largest node and the least return loss over -40 and 105 C
+(``signoff sim signoff/lane.toml termination --samples 0``). The lower bound ran with
+``-D extracted=`` set to its netlist in the first command and through a copy of the lane's
+configuration that names it in the second, and the schematic with ``--schematic``.
+
+=========  ===========================  ==========================  ==========================
+Corner     Front end load, fF           Pad node, fF                Return loss, dB
+           (schematic, lower, upper)    (schematic, lower, upper)   (schematic, lower, upper)
+=========  ===========================  ==========================  ==========================
+tt         382.0, 343.0, 384.8          592.5, 556.6, 599.7         18.35, 18.62, 17.99
+ss_hot     249.4, 228.7, 267.6          465.4, 447.0, 487.5         20.61, 20.92, 20.18
+ff_cold    534.4, 488.9, 535.9          724.9, 688.3, 726.1         16.49, 16.49, 15.99
+=========  ===========================  ==========================  ==========================
+
+The corrected view is the heaviest of the three at every corner, and it is the one that the
+rows judge (``frontend_load`` at most 550 fF, ``termination_pad_node`` at most 750 fF,
+``return_loss`` at least 15 dB, all met). It is 38 to 47 fF heavier than the lower bound,
+which is what the earlier merge lost, and the lower bound is 18 to 46 fF lighter than the
+schematic.
+
+Of the nine single points of ``frontend_load`` (each corner at each common mode), one reads
+lighter on the corrected view than on the schematic: ff_cold, -40 C, 0.2 V gives 532.8 fF
+against 534.4 fF. The wiring on the inner nodes causes it. The fold nodes and the pair's sources carry 54 to 186 fF of wiring each, which lowers the
+pair's gain at 1.28 GHz and with it the Miller share of its gate-drain capacitance. A copy of
+the merged netlist without the wiring on inp and inn reads 497.1 fF at that point, so the inner
+wiring takes about 37 fF off the load and the pads' own wiring adds about 36 fF back. The drawn
+junctions play no part, since the model's estimate of as, ad, ps and pd in their place also
+gives 532.8 fF.
+
+No fill
+-------
+
+The kit's fill scripts keep metal fill out of each metal's no-fill layer (purpose 23 on Metal1
+to Metal5, TopMetal1 and TopMetal2, for example Metal1.nofill is 8/23). The script marks the
+termination, the rows from the NMOS pair up to the output sense resistors with the pad routes
+beside them, and the four degeneration capacitors, six boxes and 10079 um² in all. Active and
+GatPoly fill is left to the kit's own spacing from the devices.
+
+The markers go in a cell of their own, ``frontend_nofill`` in ``build/layout/frontend_nofill.gds``,
+at the block's origin, so that the chip's assembly can place it over the block. They are kept
+out of ``frontend.gds`` because Magic reads the no-fill layers as obstructions, and an
+obstruction hides the wiring beside it from the capacitance extraction. With the markers in the
+block, LVS still matched but Magic found 1023 fF of wiring instead of 1720 fF, and 8.2 fF on
+inp instead of 35.5 fF. The Active and GatPoly no-fill layers (1/23 and 5/23) also broke LVS
+there, because Magic paints them over the devices. The block with the marker cell placed over
+it passes the kit's DRC deck (``run_drc.py --no_density``, run outside CI). Density rules were
+not run.
 
 Changing sizes
 --------------
@@ -255,7 +327,8 @@ Planted fault
 
 ``tests/faults/frontend_layout_pair_gates.patch`` crosses the gates of the NMOS pair in the
 script's unit table for that pair, so that MN1 sits on inn and MN2 on inp. signoff plants it in a
-copy, runs ``make layout`` and expects LVS to fail. It does: "devices wired differently in the layout".
-The fault's build stays ``make layout`` without the merge, because ``make extracted`` refuses a
-layout that fails LVS, and a build that fails catches nothing. LVS judges Magic's own extraction
+copy, runs ``make build/layout/frontend.gds`` and expects LVS to fail. It does: "devices wired
+differently in the layout". The fault's build draws the front end alone and leaves out the
+merge, because the merge refuses a layout that fails LVS, and a build that fails catches
+nothing. LVS judges Magic's own extraction
 in any case (``signoff run signoff/frontend.toml --only lvs,faults``).

@@ -147,7 +147,9 @@ word read 1, which leaves the summer output at the error slicer's decision point
 starts at +15 (the data slicer's decision point at its highest) and steps down until at least 4
 of the phase's data bits read 1, so the data slicer flips at the same point as the error slicer.
 Each step waits 3 words for the code to reach the analog and judges the fourth. The phases are
-searched together and stop on their own. The search takes at most 126 steps (6.3 us). The ofs
+searched together and stop on their own. A phase stops at its first step that reads high or at
+the end of the range, and each half ends one judgement after both phases have stopped, so the
+search takes at most 64 judgements for ofs and 32 for dtrim, 384 words (4.8 us). The ofs
 it finds is the LMS loop's starting point, and dtrim is kept from then on, because the LMS loop
 centres the eye on the error slicer and cannot see the data slicer's own offset.
 
@@ -176,8 +178,8 @@ every crossing shows. The test stays below the lock check's k times thr, because
 flanks are not alike. On the flex at ss_hot the upper level falls slowly on one side of the eye,
 and at k times thr that flank closed several steps early and the run's centre sat 0.13 UI from
 the eye's middle (model bench, four skews), where half of thr leaves it within a step or two. The
-first scan after reset tests at half of thr's starting value (code 40, 100 mV), and later scans use the
-adapted thr. As in the lock check, thr_neg is 0, so the upper level is tested.
+first scan after reset tests at half of thr's starting value (code 40, about 105 mV at tt), and
+later scans use the adapted thr. As in the lock check, thr_neg is 0, so the upper level is tested.
 
 ===============================  ==========================================================
 Scan figure                      Value with the reset values
@@ -285,11 +287,15 @@ thr_neg alternates every 256 words, and the 4 words after each change are not co
 the words still in the pipeline were sampled with the old sign. With one level only, the loop
 could not tell an offset from a wrong threshold. Seeing both, the offset moves the two levels
 the same way and thr moves them apart. Tap codes and offsets start at zero and at the calibrated
-values, thr at 40 (100 mV with a 2.5 mV step), unless the mode's bank holds trained codes
-(below).
+values, thr at 40 (about 105 mV with the 2.63 mV step at tt), unless the mode's bank holds
+trained codes (below).
 
-For example, on the 15 dB cable case file the loop settles at tap1 20 and tap2 8 (90 mV and
-35 mV of postcursor in 4.5 mV steps) and thr 80, the 200 mV main cursor.
+For example, the logic bench's cable case is the model bench's 15 dB cable at tt with CTLE
+code 7, a 127 mV main cursor and a first postcursor of -5.9 mV, with taps of 5.85 mV and thr of
+2.63 mV a step. There the loop settles at tap1 -1, tap2 0 and thr 47 (124 mV), and the lock
+check runs at thr 31. On the hand-made DFE case (a 200 mV main cursor with postcursors of
+100 and 60 mV, taps of 4.5 mV and thr of 2.5 mV a step) it settles at tap1 22, tap2 13 and
+thr 79.
 
 Lock check
 ----------

@@ -298,13 +298,15 @@ training on that model at the run's own clock skew:
 
 .. code-block:: python
 
-   corner = blocks.corner_from_environment()
+   corner = deck.corner_from_environment()
    skew = lane.run_skew("cable", corner.name, corner.vcm, seed)
    measured = blocks.measure_blocks(corner, channels=("cable",), boosts=(7,))
    params, info = blocks.link_params("cable", measured, source="lane bench ...", skew_s=skew)
    result = modelbench.train(params, folder, "cable")     # MODE long, LOCK_K
    phase, ck0_parity = lane.deck_timing("cable", params, result["phase_step"])
 
+The corner and the deck writer (preamble, code sources, the rx_eq and rx_lane instances) are in
+``hipvue/deck.py``, which the block, model and lane benches all import.
 The skews come from a fixed table in ``hipvue/lane.py``: the twelve corner runs sit a twelfth of
 a UI apart with the channels interleaved, and a mismatch sample moves by a third of a UI from
 seed to seed. The deck drives the clock source at the skew after bit 0 reaches the pads, and

@@ -8,11 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from hipvue import channel, lane, link, logicbench, measure, model, prbs, spice
+from hipvue import channel, deck, link, logicbench, measure, model, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
-DEFAULT_VCM = 0.6
 AC_POINTS_PER_DECADE = 10
 NOISE_BAND_HZ = (1e6, 10e9)
 
@@ -81,13 +80,6 @@ class Blocks:
         return record
 
 
-def corner_from_environment(environ=os.environ):
-    """The lane bench's corner, with the model's common mode where the bench sets none."""
-    environ = dict(environ)
-    environ.setdefault("SIGNOFF_VCM", str(DEFAULT_VCM))
-    return lane.Corner(environ)
-
-
 # register tables from single-bit measurements
 
 def sign_magnitude_table(bit_weights, width, full_positive, full_negative, name):
@@ -130,7 +122,7 @@ def _deltas(figures, node, bits):
 
 
 def _code_alters(name, value, corner):
-    width = lane.CODE_WIDTHS[name]
+    width = deck.CODE_WIDTHS[name]
     lines = []
     for bit in range(width):
         port = f"{name}{bit}" if name in ("trim", "boost", "thr") else f"{name}_{bit}"
@@ -141,9 +133,9 @@ def _code_alters(name, value, corner):
 # equaliser: ac response, noise and offsets on the lane's own rx_eq
 
 def _equaliser_lines(corner):
-    codes = lane.default_codes()
-    lines = lane.preamble(corner, "* Hipvue equaliser: ac response, noise and offsets")
-    lines += lane.equaliser_instance(codes, corner)
+    codes = deck.default_codes()
+    lines = deck.preamble(corner, "* Hipvue equaliser: ac response, noise and offsets")
+    lines += deck.equaliser_instance(codes, corner)
     lines += ["", "* source, 50 ohm a side",
               f"vs_p src_p 0 dc {corner.vcm} ac 0.5", f"vs_n src_n 0 dc {corner.vcm} ac 0.5 180",
               "rs_p src_p pad_p 50", "rs_n src_n pad_n 50"]
@@ -181,7 +173,7 @@ def noise_deck(corner, boosts):
 def measure_noise(corner, boosts):
     """Output noise at s0, integrated over NOISE_BAND_HZ, for each boost code asked; NaN for the rest."""
     boosts = sorted(set(boosts))
-    figures = spice.parse_figures(lane.run_deck(corner, "blocks_noise", noise_deck(corner, boosts)))
+    figures = spice.parse_figures(deck.run_deck(corner, "blocks_noise", noise_deck(corner, boosts)))
     spice.require(figures, [f"noise_b{b}" for b in boosts])
     return [figures[f"noise_b{b}"] if b in boosts else float("nan") for b in range(8)]
 
@@ -191,7 +183,7 @@ def measure_equaliser(corner, boosts=range(8)):
     boosts = sorted(set(boosts))
     if not boosts or not set(boosts) <= set(range(8)):
         raise ValueError(f"CTLE codes {boosts} are not among 0 to 7")
-    log = lane.run_deck(corner, "blocks_eq", equaliser_deck(corner, boosts),
+    log = deck.run_deck(corner, "blocks_eq", equaliser_deck(corner, boosts),
                         [f"ac_b{boost}.txt" for boost in boosts])
     figures = spice.parse_figures(log)
     spice.require(figures, ["ctle_cm", "summer_cm", "s0_zero", "s1_zero"])
@@ -206,7 +198,7 @@ def measure_equaliser(corner, boosts=range(8)):
 # reference DACs alone: thr and both dtrim
 
 def dac_deck(corner):
-    lines = lane.preamble(corner, "* Hipvue slicer reference DACs: single-bit and full-scale steps")
+    lines = deck.preamble(corner, "* Hipvue slicer reference DACs: single-bit and full-scale steps")
     ports = [f"thr{i}" for i in range(7)] + ["thr_neg"] + [f"dtrim{p}_{i}" for p in (0, 1) for i in range(5)]
     lines += ["", "* codes"] + [f"vc_{port} {port} 0 0" for port in ports]
     lines += ["", "* DACs with their wires; the slicers' reference gates draw no dc current",
@@ -231,7 +223,7 @@ def dac_deck(corner):
 
 
 def measure_dacs(corner):
-    figures = spice.parse_figures(lane.run_deck(corner, "blocks_dac", dac_deck(corner)))
+    figures = spice.parse_figures(deck.run_deck(corner, "blocks_dac", dac_deck(corner)))
     labels = ["zero", "full", "negative"] + [f"bit{b}" for b in range(THR_BITS)]
     spice.require(figures, [f"{node}_{label}" for node in ("thr", "rd0", "rd1") for label in labels])
     bits, full, negative = _deltas(figures, "thr", THR_BITS)
@@ -272,7 +264,7 @@ def summer_deck(corner, input_cm):
     Each code and feedback input follows the step index, so each setting starts Newton from
     the last one's solution; 40 separate operating points took three times as long.
     """
-    lines = lane.preamble(corner, "* Hipvue dfe summer: tap and offset steps, static transfer")
+    lines = deck.preamble(corner, "* Hipvue dfe summer: tap and offset steps, static transfer")
     ports = [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)] + [f"ofs{i}" for i in range(6)]
     steps = summer_steps()
     lines += ["", "* input",
@@ -288,7 +280,7 @@ def summer_deck(corner, input_cm):
     lines += ["", "* summer loaded by its two slicers",
               "xbias iref nbias pbias vdd 0 bias",
               "xsum in_p in_n squelch fo_p fo_n fs_p fs_n " + " ".join(ports) + " out_p out_n nbias vdd 0 dfe_summer",
-              "xsum_w in_p in_n fo_p fo_n fs_p fs_n out_p out_n 0 dfe_summer_wires",
+              "xsum_r in_p in_n fo_p fo_n fs_p fs_n out_p out_n 0 summer_routes",
               "xload_d out_p out_n ref ref 0 qd qdb vdd 0 slicer",
               "xload_e out_p out_n ref ref 0 qe qeb vdd 0 slicer",
               "", ".control", "option noopiter", "set wr_singlescale", "set wr_vecnames",
@@ -309,7 +301,7 @@ def step_figures(path, steps):
 
 
 def measure_summer(corner, input_cm):
-    lane.run_deck(corner, "blocks_summer", summer_deck(corner, input_cm), ["summer_steps.txt", "summer_dc.txt"])
+    deck.run_deck(corner, "blocks_summer", summer_deck(corner, input_cm), ["summer_steps.txt", "summer_dc.txt"])
     figures = step_figures(corner.dir / "summer_steps.txt", summer_steps())
     result = {}
     for tap in ("tap1", "tap2"):
@@ -379,18 +371,18 @@ def ramp_deck(corner, dc_gain, swing=RAMP_SUMMER_V, half_ui=RAMP_UI):
     Every code stays at zero, so each slicer flips once on the way up and once on the way
     down, at levels that interleave.
     """
-    codes = lane.default_codes()
+    codes = deck.default_codes()
     amplitude = swing / dc_gain
     top = RAMP_START + half_ui * UI
     end = top + half_ui * UI
     stop = end + (2 + SQUELCH_UI) * UI
     v = corner.vdd
-    lines = lane.preamble(corner, "* Hipvue slicer offsets: slow ramp at the pads, clocks running")
-    lines += lane.equaliser_instance(codes, corner)
+    lines = deck.preamble(corner, "* Hipvue slicer offsets: slow ramp at the pads, clocks running")
+    lines += deck.equaliser_instance(codes, corner)
     lines = [line for line in lines if not line.startswith(("vck0 ", "vck180 ", "vc_squelch "))]
     lines += [f"vc_squelch squelch 0 pwl(0 0 {end + UI:.6g} 0 {end + UI + 50e-12:.6g} {v:.6g})"]
     period = 2 * UI
-    edge = lane.CLOCK_EDGE
+    edge = deck.CLOCK_EDGE
     delay = RAMP_START - UI / 2 - edge / 2
     lines += ["", "* half-rate clocks, 50 ohm a side, held as the operating point has them until the ramp",
               f"vck0_src ck0_src 0 pulse(0 {v} {delay:.6g} {edge:.3g} {edge:.3g} {UI - edge:.6g} {period:.6g})",
@@ -457,7 +449,7 @@ def run_ramp(corner, dc_gain, swing, half_ui, name):
     lines, top, end, stop = ramp_deck(corner, dc_gain, swing, half_ui)
     output = f"{name}.txt"
     lines = [line.replace("wrdata ramp.txt", f"wrdata {output}") for line in lines]
-    lane.run_deck(corner, name, lines, [output])
+    deck.run_deck(corner, name, lines, [output])
     data = spice.read_wrdata(corner.dir / output)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise ValueError(f"ramp run stopped at {data['time'][-1]:.4g} s")
@@ -556,9 +548,9 @@ def deser_deck(corner, bits):
     v = corner.vdd
     period = 2 * UI
     delay = DESER_FIRST_EDGE - DESER_EDGE / 2
-    release = DESER_FIRST_EDGE + (lane.RESET_CYCLES + 0.5) * period
+    release = DESER_FIRST_EDGE + (deck.RESET_CYCLES + 0.5) * period
     stop = DESER_FIRST_EDGE + len(bits) * UI
-    lines = lane.preamble(corner, "* Hipvue deserialiser: latency from a sampling edge to ck160")
+    lines = deck.preamble(corner, "* Hipvue deserialiser: latency from a sampling edge to ck160")
     lines += ["", "* half-rate clocks, 50 ohm a side, with the lane's clock wires",
               f"vck0_src ck0_src 0 pulse(0 {v} {delay:.6g} {DESER_EDGE:.3g} {DESER_EDGE:.3g} {UI - DESER_EDGE:.6g} {period:.6g})",
               f"vck180_src ck180_src 0 pulse({v} 0 {delay:.6g} {DESER_EDGE:.3g} {DESER_EDGE:.3g} {UI - DESER_EDGE:.6g} {period:.6g})",
@@ -566,8 +558,8 @@ def deser_deck(corner, bits):
               "", "* slicer outputs, 100 ohm each; the error bits are the data bits inverted"]
     for phase in (0, 1):
         points = slicer_output(bits, phase, v)
-        lines += lane.behavioural_pwl(f"bd{phase}_src d{phase}_src 0 v", points)
-        lines += lane.behavioural_pwl(f"be{phase}_src e{phase}_src 0 v", [(t, v - level) for t, level in points])
+        lines += deck.behavioural_pwl(f"bd{phase}_src d{phase}_src 0 v", points)
+        lines += deck.behavioural_pwl(f"be{phase}_src e{phase}_src 0 v", [(t, v - level) for t, level in points])
         lines += [f"rd{phase} d{phase}_src d{phase} 100", f"re{phase} e{phase}_src e{phase} 100"]
     lines += ["", "* reset released between clock edges after three periods",
               f"vrst rst_src 0 pwl(0 {v} {release:.6g} {v} {release + 50e-12:.6g} 0)", "rrst rst_src rst 100"]
@@ -575,7 +567,7 @@ def deser_deck(corner, bits):
         lines += ["vdiv_rst div_rst 0 0"]
     lines += ["", "xdes " + " ".join("0" if port == "vss" else port for port in ports) + " deser",
               "cl160 ck160 0 30f",
-              "", lane.LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              "", deck.LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {DESER_STEP:.3g} {stop:.6g} 0 {DESER_STEP:.3g}",
               "wrdata deser.txt v(ck160) " + " ".join(f"v(data{i})" for i in range(8)), ".endc"]
     return lines, release, stop
@@ -590,14 +582,14 @@ def word_alignment(edges, words, sent, first_sample):
     edges = np.asarray(edges, dtype=float)
     words = np.asarray(words)
     sent = np.asarray(sent)
-    if words.ndim != 2 or words.shape[1] != lane.WORD_BITS or words.shape[0] != edges.size or edges.size < 3:
-        raise ValueError(f"word alignment needs three or more words of {lane.WORD_BITS} bits, one an edge")
+    if words.ndim != 2 or words.shape[1] != deck.WORD_BITS or words.shape[0] != edges.size or edges.size < 3:
+        raise ValueError(f"word alignment needs three or more words of {deck.WORD_BITS} bits, one an edge")
     received = words.reshape(-1)
     fits = [first for first in range(sent.size - received.size + 1)
             if np.array_equal(received, sent[first:first + received.size])]
     if len(fits) != 1:
         raise ValueError(f"the deserialiser's words fit the sent bits at {len(fits)} alignments, not one")
-    sampled = first_sample + (fits[0] + lane.WORD_BITS * np.arange(edges.size)) * UI
+    sampled = first_sample + (fits[0] + deck.WORD_BITS * np.arange(edges.size)) * UI
     latency = edges - sampled
     if np.ptp(latency) > UI / 2:
         raise ValueError(f"the latency moves by {1e12 * np.ptp(latency):.0f} ps from word to word")
@@ -607,12 +599,12 @@ def word_alignment(edges, words, sent, first_sample):
 def measure_deser_latency(corner):
     bits = np.concatenate([np.zeros(2, dtype=int), prbs.prbs7(prbs.PERIOD)])[:DESER_BITS]
     lines, release, stop = deser_deck(corner, bits)
-    lane.run_deck(corner, "blocks_deser", lines, ["deser.txt"])
+    deck.run_deck(corner, "blocks_deser", lines, ["deser.txt"])
     data = spice.read_wrdata(corner.dir / "deser.txt")
     if data["time"][-1] < stop * (1 - 1e-6):
         raise ValueError(f"deser run stopped at {data['time'][-1]:.4g} s")
     # the first two words after the release still carry stale bits
-    edges, words = lane.received_words(data, corner.vdd, settle=release)
+    edges, words = deck.received_words(data, corner.vdd, settle=release)
     edges, words = edges[2:], words[2:]
     if np.any(words < 0):
         raise ValueError("a deserialiser output was undecided at its ck160 edge")
@@ -623,7 +615,7 @@ def latency_words(latency_s):
     """Whole ck160 words from a word's first sampling edge to its arrival, rounded up."""
     if not (np.isfinite(latency_s) and latency_s > 0):
         raise ValueError(f"deserialiser latency {latency_s!r} s")
-    return int(math.ceil(latency_s / (lane.WORD_BITS * UI) - 1e-9))
+    return int(math.ceil(latency_s / (deck.WORD_BITS * UI) - 1e-9))
 
 
 # the netlists that a run was given

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipvue import measure, spice
+from hipvue import deck, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.5625e-9
@@ -248,9 +248,8 @@ def main(argv):
     what benches/deskew_glitch.sp wrote."""
     if len(argv) != 1 or argv[0] not in ("table", "skew", "glitch"):
         raise SystemExit("usage: python3 -m hipvue.deskew table|skew|glitch, under signoff")
-    from hipvue import blocks
 
-    corner = blocks.corner_from_environment()
+    corner = deck.corner_from_environment()
     corner.dir.mkdir(parents=True, exist_ok=True)
     if argv[0] == "table":
         result = run_table(corner, TABLE_CODES)

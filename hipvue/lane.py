@@ -10,24 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-from hipvue import blocks, channel, link, logicbench, measure, model, modelbench, prbs, spice, termination
+from hipvue import blocks, channel, deck, link, logicbench, measure, model, modelbench, prbs, spice, termination
 
-ROOT = Path(__file__).resolve().parents[1]
 UI = model.UI_S
 EDGE = 120e-12              # driver edge, 0 to 100%
-CLOCK_EDGE = 50e-12
 FIRST_BIT = 2.5e-9
-# The TSPC reset synchroniser only takes rst in while ck0 runs. Released from the operating
-# point, one mismatch sample left the two dividers a UI apart and phase 1 two bits late.
-RESET_CYCLES = 3
 PREFIX_MIN = 12             # cursor span of the model eye
 MEMORY_SHARE = 0.05         # pulse tail left beyond the prefix, as a share of the main cursor
 TAIL_SEEN = 8               # UI of pulse record that must follow the prefix
-WORD_BITS = 8
 LATENCY_BOUND = 8 * 2 * UI  # sampling of a word's first bit to the ck160 edge that presents it, at most
 DRIVER_SIDE_MA = 4.0        # current-mode driver, 100 ohm back termination
 DRIVER_SIDE_OHM = 50.0
-IREF_UA = 50.0
 
 # Clock skew of each run (the clock source's rise after the data launch), as a share of the UI.
 # The twelve corner runs sit a twelfth of a UI apart, the channels interleaved, and a mismatch
@@ -45,113 +38,16 @@ SAMPLE_SKEW_UI = 0.12
 SKEW_UI_PER_SEED = 0.33
 OTHER_SKEW_UI = 0.5
 
-# The lane deck takes steps of at most 40 ps with loose tolerances, checked against 5 ps steps
-# at the defaults (doc/failures/lane.rst). A slicer that decides late, near metastability,
-# regenerates within one long step; at 60 ps Newton found no solution there, and every retry
-# after a failed step failed too, down to "time step too small". chgtol lets the femtofarad
-# nodes through the truncation check, so the deck rejects almost no step. The operating point
-# goes straight to source stepping: the plain Newton start fails on a floating DAC node, and
-# gmin stepping takes ten times as long.
-LANE_STEP = 40e-12
-LANE_OPTIONS = ".options reltol=3e-3 chgtol=1e-12 vntol=1e-4 abstol=1e-10 noopiter gminsteps=0"
-
 # The flex at ss_hot and 1.0 V lifts the pad about 30 mV over the 1.14 V supply, and there one
 # deck stalled on the ESD diode to vdd (time step too small at 100 ns). The same deck ran
 # through with gear integration, so a deck that stalls runs once more that way.
-LANE_OPTIONS_RETRY = LANE_OPTIONS + " method=gear"
-
-EQUALISER_PORTS = (
-    [f"trim{i}" for i in range(5)] + [f"boost{i}" for i in range(3)] + ["squelch"]
-    + [f"tap1_{i}" for i in range(6)] + [f"tap2_{i}" for i in range(6)]
-    + [f"ofs0_{i}" for i in range(6)] + [f"ofs1_{i}" for i in range(6)]
-    + [f"dtrim0_{i}" for i in range(5)] + [f"dtrim1_{i}" for i in range(5)]
-    + [f"thr{i}" for i in range(7)] + ["thr_neg"]
-)
-CODE_PORTS = EQUALISER_PORTS + [f"phase{i}" for i in range(7)]
-CODE_WIDTHS = {"trim": 5, "boost": 3, "tap1": 6, "tap2": 6, "ofs0": 6, "ofs1": 6,
-               "dtrim0": 5, "dtrim1": 5, "thr": 7, "phase": 7}
-UNDERSCORE_FREE = ("trim", "boost", "thr", "phase")
-SIGNED_CODES = ("tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1")
-OUTPUTS = [f"data{i}" for i in range(8)] + [f"err{i}" for i in range(8)] + ["ck160"]
-
-
-class Corner:
-    def __init__(self, environ):
-        try:
-            self.dir = Path(environ["SIGNOFF_DIR"])
-            self.header = environ["SIGNOFF_HEADER"]
-            self.netlist = environ["SIGNOFF_NETLIST"]
-            self.vdd = float(environ["SIGNOFF_VDD"])
-            self.vcm = float(environ["SIGNOFF_VCM"])
-            self.iref_scale = float(environ.get("SIGNOFF_IREF_SCALE", "1"))
-            self.name = environ["SIGNOFF_CORNER"]
-            self.rref_tol = float(environ["SIGNOFF_RREF_TOL"])
-        except KeyError as missing:
-            raise SystemExit(f"lane bench: {missing} is not set (run it through signoff)")
-
-
-def default_codes():
-    return {"trim": 16, "boost": 7, "squelch": 0, "tap1": 0, "tap2": 0, "ofs0": 0, "ofs1": 0,
-            "dtrim0": 0, "dtrim1": 0, "thr": 0, "thr_neg": 0, "phase": 0}
-
-
-def signed_code(sign, magnitude, width):
-    return (sign << (width - 1)) | magnitude
-
-
-def code_levels(codes, vdd):
-    levels = {}
-    for name, value in codes.items():
-        if name in CODE_WIDTHS:
-            for bit in range(CODE_WIDTHS[name]):
-                port = f"{name}{bit}" if name in UNDERSCORE_FREE else f"{name}_{bit}"
-                levels[port] = vdd * ((value >> bit) & 1)
-        else:
-            levels[name] = vdd * value
-    missing = set(CODE_PORTS) - set(levels)
-    if missing:
-        raise ValueError(f"codes missing for {sorted(missing)}")
-    return levels
-
-
-def preamble(corner, title, with_channel=None):
-    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
-    for wires in sorted((ROOT / "spice" / "wires").glob("*.spice")):
-        lines.append(f".include {wires}")
-    lines += [f".include {ROOT / 'spice' / 'deser.spice'}", f".include {ROOT / 'spice' / 'rx_lane.spice'}"]
-    if with_channel:
-        lines.append(f".include {ROOT / 'spice' / f'channel_{with_channel}.spice'}")
-    lines += ["", "vdd vdd 0 {vdd}", f"iref vdd iref {IREF_UA * corner.iref_scale:.6g}u"]
-    return lines
-
-
-def code_sources(codes, corner):
-    lines = ["", "* codes"]
-    for port, level in code_levels(codes, corner.vdd).items():
-        lines.append(f"vc_{port} {port} 0 {level:.6g}")
-    return lines
-
-
-def lane_instance(codes, corner):
-    # the logic's divider reset stays low: the bench releases rst once, and no scan runs here
-    return code_sources(codes, corner) + [
-        "", "* lane", "vdiv_rst div_rst 0 0",
-        "xlane pad_p pad_n ck640_p ck640_n iref rst div_rst " + " ".join(CODE_PORTS) + " "
-        + " ".join(OUTPUTS) + " vdd 0 rx_lane"]
-
-
-def equaliser_instance(codes, corner):
-    # ck0 low and ck180 high: every slicer rests, with its input capacitance on the summer
-    return code_sources(codes, corner) + [
-        "", "* equaliser, clocks held",
-        "vck0 ck0 0 0", f"vck180 ck180 0 {corner.vdd}",
-        "xeq pad_p pad_n ck0 ck180 iref " + " ".join(EQUALISER_PORTS) + " d0 e0 d1 e1 vdd 0 rx_eq"]
+LANE_OPTIONS_RETRY = deck.LANE_OPTIONS + " method=gear"
 
 
 def clock_start(rising_first):
     """Start of the first clock edge, whole periods before `rising_first` and at least 0.2 ns in."""
     period = 2 * UI
-    delay = rising_first - CLOCK_EDGE / 2
+    delay = rising_first - deck.CLOCK_EDGE / 2
     while delay - period > 0.2e-9:
         delay -= period
     while delay < 0.2e-9:
@@ -161,18 +57,18 @@ def clock_start(rising_first):
 
 def reset_release(rising_first):
     """rst falls between clock edges once the clocks have run RESET_CYCLES periods."""
-    return clock_start(rising_first) + (RESET_CYCLES + 0.5) * 2 * UI
+    return clock_start(rising_first) + (deck.RESET_CYCLES + 0.5) * 2 * UI
 
 
 def running_clocks(corner, rising_first):
     """640 MHz complementary clocks through 50 ohm, ck_p's first 50% rise at `rising_first`."""
     period = 2 * UI
     delay = clock_start(rising_first)
-    width = UI - CLOCK_EDGE
+    width = UI - deck.CLOCK_EDGE
     v = corner.vdd
     return ["", "* clocks",
-            f"vck_p ckp_src 0 pulse(0 {v} {delay:.6g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {width:.6g} {period:.6g})",
-            f"vck_n ckn_src 0 pulse({v} 0 {delay:.6g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {width:.6g} {period:.6g})",
+            f"vck_p ckp_src 0 pulse(0 {v} {delay:.6g} {deck.CLOCK_EDGE:.3g} {deck.CLOCK_EDGE:.3g} {width:.6g} {period:.6g})",
+            f"vck_n ckn_src 0 pulse({v} 0 {delay:.6g} {deck.CLOCK_EDGE:.3g} {deck.CLOCK_EDGE:.3g} {width:.6g} {period:.6g})",
             "rck_p ckp_src ck640_p 50", "rck_n ckn_src ck640_n 50"]
 
 
@@ -196,26 +92,10 @@ def driver(corner, points):
     """
     scale = DRIVER_SIDE_MA * 1e-3
     return ["", "* far-end driver", f"vcm drv_cm 0 {corner.vcm}",
-            *behavioural_pwl("bdrv_p 0 drv_p i", [(t, scale * s) for t, s in points]),
-            *behavioural_pwl("bdrv_n 0 drv_n i", [(t, -scale * s) for t, s in points]),
+            *deck.behavioural_pwl("bdrv_p 0 drv_p i", [(t, scale * s) for t, s in points]),
+            *deck.behavioural_pwl("bdrv_n 0 drv_n i", [(t, -scale * s) for t, s in points]),
             f"rdrv_p drv_p drv_cm {DRIVER_SIDE_OHM:g}", f"rdrv_n drv_n drv_cm {DRIVER_SIDE_OHM:g}",
             "cdrv_p drv_p 0 200f", "cdrv_n drv_n 0 200f"]
-
-
-def behavioural_pwl(head, points, per_line=8):
-    """A B source whose value follows points (time, value), with continuation lines."""
-    pairs = [f"{t:.6g}, {value:.6g}" for t, value in points]
-    lines = [f"{head}=pwl(time,"]
-    for start in range(0, len(pairs), per_line):
-        last = start + per_line >= len(pairs)
-        lines.append("+ " + ", ".join(pairs[start:start + per_line]) + (")" if last else ","))
-    return lines
-
-
-def run_deck(corner, name, lines, outputs=()):
-    path = corner.dir / f"{name}.sp"
-    path.write_text("\n".join(lines + [".end", ""]))
-    return spice.run(path, cwd=corner.dir, outputs=outputs)
 
 
 # the whole lane
@@ -285,20 +165,20 @@ def run_lane(corner, name, setup):
     stop = lane_stop(phase, prefix)
     nbits = int(np.ceil((stop - FIRST_BIT) / UI)) + 1
     bits = prbs.cyclic_stream(prefix, max(nbits, prefix + prbs.PERIOD))
-    lines = preamble(corner, f"* Hipvue lane over the {name} channel", with_channel=name)
+    lines = deck.preamble(corner, f"* Hipvue lane over the {name} channel", with_channel=name)
     rising = clock_source_rise(name, setup["skew"])
     release = reset_release(rising)
-    lines += lane_instance(codes, corner) + running_clocks(corner, rising)
+    lines += deck.lane_instance(codes, corner) + running_clocks(corner, rising)
     lines += [f"vrst rst 0 pwl(0 {corner.vdd} {release:.6g} {corner.vdd} {release + 50e-12:.6g} 0)"]
     lines += driver(corner, idle_lead(bit_waveform(bits, FIRST_BIT)))
     lines += ["xch drv_p drv_n pad_p pad_n 0 channel_" + name,
               "", ".save v(xlane.xeq.s0_p) v(xlane.xeq.s0_n) v(xlane.xeq.s1_p) v(xlane.xeq.s1_n) v(xlane.ck0) v(xlane.ck180) i(vdd) "
-              + " ".join(f"v({o})" for o in OUTPUTS),
-              LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {LANE_STEP:.3g} {stop:.6g} 0 {LANE_STEP:.3g}",
+              + " ".join(f"v({o})" for o in deck.OUTPUTS),
+              deck.LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {deck.LANE_STEP:.3g} {stop:.6g} 0 {deck.LANE_STEP:.3g}",
               "let s0 = v(xlane.xeq.s0_p) - v(xlane.xeq.s0_n)", "let s1 = v(xlane.xeq.s1_p) - v(xlane.xeq.s1_n)",
               "let ck0 = v(xlane.ck0)", "let ck180 = v(xlane.ck180)", "let supply = -i(vdd)",
-              "wrdata lane.txt s0 s1 ck0 ck180 supply " + " ".join(f"v({o})" for o in OUTPUTS),
+              "wrdata lane.txt s0 s1 ck0 ck180 supply " + " ".join(f"v({o})" for o in deck.OUTPUTS),
               ".endc"]
     setup["deck_retries"] = run_lane_deck(corner, lines)
     data = spice.read_wrdata(corner.dir / "lane.txt")
@@ -310,33 +190,21 @@ def run_lane(corner, name, setup):
 def run_lane_deck(corner, lines):
     """Runs the lane deck, and once more with gear integration if its time step collapsed."""
     try:
-        run_deck(corner, "lane", lines, ["lane.txt"])
+        deck.run_deck(corner, "lane", lines, ["lane.txt"])
         return 0
     except ValueError as failure:
         if "timestep too small" not in str(failure).lower():
             raise
     print("the lane deck stopped on a time step too small; it runs again with gear integration")
-    retry = [LANE_OPTIONS_RETRY if line == LANE_OPTIONS else line for line in lines]
+    retry = [LANE_OPTIONS_RETRY if line == deck.LANE_OPTIONS else line for line in lines]
     if retry == lines:
         raise ValueError("the lane deck holds no LANE_OPTIONS line to change")
-    run_deck(corner, "lane_retry", retry, ["lane.txt"])
+    deck.run_deck(corner, "lane_retry", retry, ["lane.txt"])
     return 1
 
 
-def received_words(data, vdd, settle=0.0):
-    """ck160 rising edges after `settle` and the word that each presents (1, 0, or -1 if undecided)."""
-    t = data["time"]
-    edges = measure.crossings(t, data["v(ck160)"], vdd / 2, "rise")
-    edges = edges[edges > settle]
-    if not len(edges):
-        raise RuntimeError("no ck160 edge after the settling time")
-    levels = np.array([measure.sample(t, data[f"v(data{i})"], edges) / vdd for i in range(WORD_BITS)]).T
-    words = np.where(levels > 0.9, 1, np.where(levels < 0.1, 0, -1))
-    return edges, words
-
-
 def received_stream(data, vdd, settle):
-    return received_words(data, vdd, settle)[1].reshape(-1)
+    return deck.received_words(data, vdd, settle)[1].reshape(-1)
 
 
 def compare_words(edges, words, sent, window, first_sample, bound=LATENCY_BOUND):
@@ -348,7 +216,7 @@ def compare_words(edges, words, sent, window, first_sample, bound=LATENCY_BOUND)
     """
     edges = np.asarray(edges, dtype=float)
     words = np.asarray(words)
-    if words.ndim != 2 or words.shape != (len(edges), WORD_BITS):
+    if words.ndim != 2 or words.shape != (len(edges), deck.WORD_BITS):
         raise ValueError(f"compare_words: {words.shape} word bits for {len(edges)} edges")
     received = words.reshape(-1)
     latest = int(np.floor((edges[0] - first_sample) / UI))
@@ -360,7 +228,7 @@ def compare_words(edges, words, sent, window, first_sample, bound=LATENCY_BOUND)
             best = dict(result, first_index=first_index)
     if best is None:
         raise RuntimeError("compare_words: no word alignment fits the latency bound")
-    sampled = first_sample + (best["first_index"] + WORD_BITS * np.arange(len(edges))) * UI
+    sampled = first_sample + (best["first_index"] + deck.WORD_BITS * np.arange(len(edges))) * UI
     best["latency"] = float(np.median(edges - sampled))
     return best
 
@@ -398,12 +266,12 @@ def trained_codes(trained, boost):
     not reach the transistors (see termination_trim). The boost that the logic drove must be the
     CTLE code of the channel's mode, at which the model's link was made.
     """
-    codes = default_codes()
+    codes = deck.default_codes()
     for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg", "phase"):
         if name not in trained:
             raise ValueError(f"trained codes hold no {name}")
         value = trained[name]
-        width = CODE_WIDTHS.get(name, 1)
+        width = deck.CODE_WIDTHS.get(name, 1)
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << width:
             raise ValueError(f"trained {name} is {value!r}, not a {width}-bit code")
         codes[name] = int(value)
@@ -423,8 +291,8 @@ def code_figures(codes):
     figures = {}
     for name in ("boost", "tap1", "tap2", "ofs0", "ofs1", "dtrim0", "dtrim1", "thr", "thr_neg", "trim", "phase"):
         figures[f"{name}_code"] = codes[name]
-        if name in SIGNED_CODES:
-            figures[f"{name}_signed"] = link.signed(codes[name], CODE_WIDTHS[name])
+        if name in deck.SIGNED_CODES:
+            figures[f"{name}_signed"] = link.signed(codes[name], deck.CODE_WIDTHS[name])
     return figures
 
 
@@ -615,7 +483,7 @@ def evaluate(data, bits, setup, vdd):
     window = (prefix, prefix + prbs.PERIOD)
 
     # bits at the demux outputs
-    edges, words = received_words(data, vdd)
+    edges, words = deck.received_words(data, vdd)
     result = compare_words(edges, words, bits, window, FIRST_BIT + phase)
 
     # eye at the summer outputs
@@ -746,7 +614,7 @@ def main(argv):
                         help="write this CTLE code for the channel's mode before training, in place of its reset value")
     args = parser.parse_args(argv[1:])
     name = args.channel
-    corner = Corner(os.environ)
+    corner = deck.Corner(os.environ)
     corner.dir.mkdir(parents=True, exist_ok=True)
 
     setup = characterise(corner, name, args.taps_zero, args.ctle)

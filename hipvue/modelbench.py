@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipvue import blocks, lane, link, logicbench, model, statistical
+from hipvue import blocks, deck, link, logicbench, model, statistical
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -47,7 +47,7 @@ def run_record(corner):
 
 
 def model_codes(params, info):
-    codes = lane.default_codes()
+    codes = deck.default_codes()
     codes.update(boost=info["boost"], tap1=info["tap1_code"], tap2=info["tap2_code"])
     return codes
 
@@ -287,7 +287,7 @@ def main(argv=None):
         write_cases(args.write_cases)
         return 0
 
-    corner = blocks.corner_from_environment()
+    corner = deck.corner_from_environment()
     corner.dir.mkdir(parents=True, exist_ok=True)
     figures = run(corner)
     for name in SWEPT:

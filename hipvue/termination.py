@@ -18,6 +18,7 @@ from hipvue import logicbench, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 WIRES = ROOT / "spice" / "wires"
+ROUTES = WIRES / "routes.spice"
 
 COMMON_MODES = (0.2, 0.4, 0.6, 0.8, 1.0)
 RREF_OHM = 1000.0
@@ -180,9 +181,11 @@ def mean_code(direct, swapped):
 
 # decks
 
-def preamble(corner, title, wires=("bias",)):
+def preamble(corner, title, wires=("bias",), routes=False):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {WIRES / f'{cell}_wires.spice'}" for cell in wires]
+    if routes:
+        lines.append(f".include {ROUTES}")
     lines += ["", "vdd vdd 0 {vdd}", f"iref vdd iref {IREF_UA * corner.iref_scale:.6g}u",
               "xbias iref nbias pbias vdd 0 bias", "xbias_w nbias pbias 0 bias_wires"]
     return lines
@@ -246,8 +249,9 @@ def code_sources(name, code, width, vdd):
 
 
 def pad_deck(corner, code, dut=None):
-    """dc and ac at the pads for every common mode. dut replaces pads, front end and CTLE."""
-    lines = preamble(corner, "* Hipvue termination at the pads", ("bias", "pad_esd", "ctle"))
+    """dc and ac at the pads for every common mode. dut replaces pads, front end and CTLE, and
+    the route from the ESD pair to the front end stays on both pad nodes."""
+    lines = preamble(corner, "* Hipvue termination at the pads", ("bias", "pad_esd", "ctle"), routes=True)
     if dut is None:
         lines += ["", "* trim and boost"] + code_sources("trim", code, 5, corner.vdd)
         lines += code_sources("boost", BOOST, 3, corner.vdd)
@@ -259,6 +263,8 @@ def pad_deck(corner, code, dut=None):
                   "xctle_w fe_p fe_n ct_p ct_n 0 ctle_wires"]
     else:
         lines += ["", "* device under test"] + list(dut)
+    lines += ["", "* route from the ESD pair to the front end, outside every drawn block",
+              "xpad_p_r pad_p 0 pad_route", "xpad_n_r pad_n 0 pad_route"]
     lines += ["", "* host: common mode and a differential source, 50 ohm a side",
               f"vcm cm 0 {COMMON_MODES[0]}",
               "vdp src_p cm dc 0 ac 0.5", "vdn src_n cm dc 0 ac 0.5 180",

@@ -9,6 +9,7 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 GDS = "build/layout/frontend.gds"
+NOFILL_GDS = "build/layout/frontend_nofill.gds"
 
 # Sizes from xschem/frontend.sch in um, total width (w times m) and length. A matched set has one
 # entry (MN for MN1 and MN2, RLD for RLP and RLN, MF3 for MF3, MF4, MF6 and MF7).
@@ -33,10 +34,11 @@ SIZE = {
 FINGER = {"tg": 3.28, "ntail": 10.0, "ptail": 20.0, "nbias": 5.0, "pair_n": 6.0, "pair_p": 8.0, "fold": 9.0,
           "cascode": 6.0}
 
-# GDS layer numbers, drawing purpose 0 and text purpose 25
-LAYERS = {"poly": 5, "cont": 6, "m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "via1": 19, "via2": 29,
-          "via3": 49, "via4": 66, "topvia1": 125, "nwell": 31}
+# GDS layer numbers, drawing purpose 0, text purpose 25 and no-fill purpose 23
+LAYERS = {"poly": 5, "cont": 6, "m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134, "via1": 19,
+          "via2": 29, "via3": 49, "via4": 66, "topvia1": 125, "nwell": 31}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+NOFILL = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
 
 # cut size, space, enclosure
@@ -214,12 +216,13 @@ class Res:
 
 class Welled:
     """A PMOS in a well of its own tied to `net`, with ties along its top (and its bottom when tall).
-    An end unit of a pair gets a dummy on its outer side, every terminal on the well."""
+    A unit of a pair gets a dummy on each side, every terminal on the well."""
 
-    def __init__(self, device, net, dummy=None):
-        self.device, self.net, self.dummy = device, net, dummy
-        self.extra = Mos(device.kind, device.wf, device.l, [net] * 3, net, side=device.side) if dummy else None
-        self.inner = device.width + (self.extra.width + 0.5 if dummy else 0)
+    def __init__(self, device, net, dummies=False):
+        self.device, self.net = device, net
+        self.extras = [Mos(device.kind, device.wf, device.l, [net] * 3, net, side=device.side)
+                       for _ in range(2 if dummies else 0)]
+        self.inner = device.width + sum(extra.width + 0.5 for extra in self.extras)
         self.both = device.height > 12
         self.width = self.inner + 1.2
         self.height = device.height + 2.6 + 2.0 * self.both
@@ -227,12 +230,12 @@ class Welled:
     def draw(self, x, y):
         low = y + 2.0 * self.both
         left = x + 0.6
-        if self.dummy == "left":
-            self.extra.draw(left, low + 0.6)
-            left += self.extra.width + 0.5
+        if self.extras:
+            self.extras[0].draw(left, low + 0.6)
+            left += self.extras[0].width + 0.5
         self.device.draw(left, low + 0.6)
-        if self.dummy == "right":
-            self.extra.draw(left + self.device.width + 0.5, low + 0.6)
+        if self.extras:
+            self.extras[1].draw(left + self.device.width + 0.5, low + 0.6)
         self.bars = {net: list(bars) for net, bars in self.device.bars.items()}
         ties = [low + 0.6 + self.device.height + 0.6] + [y + 0.4] * self.both
         for ty in ties:
@@ -240,9 +243,12 @@ class Welled:
             pad = (x + 0.93, ty + 0.03, x + self.inner + 0.47, ty + 0.97)
             via(*pad, 1, 2)
             self.bars.setdefault(self.net, []).append(pad)
-        if self.extra:
-            bars = self.extra.bars[self.net]
-            strap(bars[-1][0] + 0.35, [middle(bar) for bar in bars] + [ties[0] + 0.5])
+
+        # each dummy strapped to the tie on its outer stripe
+        for extra, side in zip(self.extras, ("left", "right")):
+            bars = extra.bars[self.net]
+            column = bars[-1][0] + 0.35 if side == "left" else bars[-1][2] - 0.35
+            strap(column, [middle(bar) for bar in bars] + [ties[0] + 0.5])
         rect("nwell", x, y, x + self.width, y + self.height)
         return self
 
@@ -268,7 +274,7 @@ class Row:
         self.track_y = {}
 
     def draw(self, x, y):
-        self.x, self.bars, base = x, [], y
+        self.x, self.y, self.bars, base = x, y, [], y
         if self.tap:
             pcell("ptap1", x, y, w=um(self.width), l="0.78u")
             pad = (x + 0.23, y + 0.09, x + self.width - 0.23, y + 0.69)
@@ -373,10 +379,10 @@ def tails(name, kind, pair, mirror, patterns, nets):
 
 def abba(kind, name, key, unit, side="top", drain_first=False):
     """Four units of half a device each, A B B A, with unit = {code: (source, drain, gate)}. With an
-    odd finger count the first unit of each code takes the extra finger, so the two centroids lie a
-    finger and a gap apart (1.1 um for the NMOS pair at 7 fingers)."""
+    odd finger count the first unit of each code takes the extra finger, so both centroids move
+    towards the same end and stay close (1.3 um apart for the NMOS pair at 7 fingers)."""
     fingers, parts = split(name, key), []
-    for code, count in zip("ABBA", ((fingers + 1) // 2, fingers // 2, (fingers + 1) // 2, fingers // 2)):
+    for code, count in zip("ABBA", ((fingers + 1) // 2, (fingers + 1) // 2, fingers // 2, fingers // 2)):
         source, drain, gate = unit[code]
         bands = [drain, source] if drain_first else [source, drain]
         parts.append(Mos(kind, FINGER[key], SIZE[name][1], alternating(source, drain, count), gate, side, bands))
@@ -398,12 +404,15 @@ def core():
     """The rows of the input stage from the bottom up, centred on x = 0."""
     rows = tails("ntail", "nmos", "MTN", "MND", ("CABCABCABBACBACBAC", "CACBCACBCBCACBCAC"), ("vss", "sn1", "sn2", "nsw"))
 
-    # input pairs, the NMOS pair between shorted dummies, each PMOS unit in a well on its source
-    dummies = [Mos("nmos", FINGER["pair_n"], SIZE["MN"][1], ["vss"] * 3, "vss") for _ in range(2)]
+    # Input pairs, every unit between shorted dummies. The NMOS units share theirs, while each PMOS
+    # unit sits in a well on its own source and keeps two of its own.
     nmos = abba("nmos", "MN", "pair_n", {"A": ("sn1", "outn", "inp"), "B": ("sn2", "outp", "inn")}, drain_first=True)
     pmos = abba("pmos", "MP", "pair_p", {"A": ("sp1", "yn", "inp"), "B": ("sp2", "yp", "inn")}, side="bottom")
-    rows += [Row("pair_n", dummies[:1] + nmos + dummies[1:], ["vss", "sn1", "sn2", "outn", "outp", "inp", "inn"], tap=True),
-             Row("pair_p", [Welled(mos, mos.nets[0], end) for mos, end in zip(pmos, ("left", None, None, "right"))],
+    pair_n = [Mos("nmos", FINGER["pair_n"], SIZE["MN"][1], ["vss"] * 3, "vss")]
+    for unit in nmos:
+        pair_n += [unit, Mos("nmos", FINGER["pair_n"], SIZE["MN"][1], ["vss"] * 3, "vss")]
+    rows += [Row("pair_n", pair_n, ["vss", "sn1", "sn2", "outn", "outp", "inp", "inn"], tap=True),
+             Row("pair_p", [Welled(mos, mos.nets[0], dummies=True) for mos in pmos],
                  ["inp", "inn", "yn", "yp", "sp1", "sp2"], gap=3.0)]
 
     # fold sinks and cascodes
@@ -634,6 +643,8 @@ def capacitor(x, y, w, l, top_y, bottom_y):
 
 
 def capacitors(rows, x, floor, reach):
+    """Returns the outline of each capacitor by name."""
+    outlines = []
     for column in COLUMNS:
         x -= 6.5 + max(SIZE[name][0] for name, *_ in column)
         y = floor
@@ -645,9 +656,11 @@ def capacitors(rows, x, floor, reach):
             if high - low < 0.9 or low < start + 1.5 or high > start + l - 1.5:
                 raise ValueError(f"{name} cannot reach {top_net} in {top_row} and {bottom_net} in {bottom_row}")
             bottom_x, top_x = capacitor(x, start, w, l, top_y, bottom_y)
+            outlines.append((name, (x, start, x + w, start + l)))
             reach.setdefault((bottom_row, bottom_net), []).append(bottom_x)
             reach.setdefault((top_row, top_net), []).append(top_x)
             y = start + l + 2.0
+    return outlines
 
 
 def label(layer, x, y, text):
@@ -684,7 +697,7 @@ def frontend():
         x, y, layer = ports[f"trim{leg}"]
         label(layer, *place(x, y), f"trim{leg}")
 
-    capacitors(rows, ox, max(place(box[0], box[1])[1], place(box[2], box[3])[1]) + 1.0, reach)
+    mims = capacitors(rows, ox, max(place(box[0], box[1])[1], place(box[2], box[3])[1]) + 1.0, reach)
 
     # tracks, trunks, supplies
     drawn = tracks(rows.values(), reach)
@@ -704,10 +717,36 @@ def frontend():
         x1, x2, y = drawn[row, net]
         label("m4", (x1 + x2) / 2, y, net)
 
+    # No fill over the signal path: the termination, the rows from the NMOS pair to the output
+    # sense with the pad routes beside them, and the degeneration capacitors. Fill next to these
+    # nets would add coupling that the extraction of this layout never saw. The markers go in a
+    # cell of their own in another file, because Magic reads them as obstructions, which hide the
+    # wiring from its capacitance extraction.
+    corners = [place(box[0], box[1]), place(box[2], box[3])]
+    keep = [(min(x for x, _ in corners), min(y for _, y in corners), max(x for x, _ in corners),
+             max(y for _, y in corners))]
+    signal = [rows[name] for name in ("pair_n", "pair_p", "fold", "loads", "ladder1", "ladder2", "ladder3", "sense")]
+    keep.append((keep[0][2], signal[0].y, max(row.x + row.width for row in signal), signal[-1].y + signal[-1].height))
+    keep += [outline for name, outline in mims if name in ("CDN", "CDP")]
+    outline = top.dbbox()
+    return [pya.DBox(snap(x1 - 1), snap(y1 - 1), snap(x2 + 1), snap(y2 + 1)) & outline for x1, y1, x2, y2 in keep]
 
-frontend()
+
+def nofill(markers):
+    """The markers on every metal's no-fill purpose, in a cell at the block's origin."""
+    marked = pya.Layout()
+    marked.dbu = layout.dbu
+    cover = marked.create_cell("frontend_nofill")
+    for layer in NOFILL:
+        for marker in markers:
+            cover.shapes(marked.layer(LAYERS[layer], 23)).insert(marker)
+    marked.write(NOFILL_GDS)
+
+
+markers = frontend()
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
+nofill(markers)
 
 # picture for the documents, without the PCells' text and thermal markers
 if globals().get("png"):

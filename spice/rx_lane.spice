@@ -47,16 +47,20 @@ xbias iref nbias pbias vdd vss bias
 xpad_p_w pad_p vss pad_esd_wires
 xpad_n_w pad_n vss pad_esd_wires
 xctle_w fe_p fe_n ct_p ct_n vss ctle_wires
-xsum0_w ct_p ct_n d1 d1b d0 d0b s0_p s0_n vss dfe_summer_wires
-xsum1_w ct_p ct_n d0 d0b d1 d1b s1_p s1_n vss dfe_summer_wires
-xsd0_w s0_p s0_n rd0_p rd0_n ck0 d0 d0b vss slicer_wires
-xse0_w s0_p s0_n rt_p rt_n ck0 e0 e0b vss slicer_wires
-xsd1_w s1_p s1_n rd1_p rd1_n ck180 d1 d1b vss slicer_wires
-xse1_w s1_p s1_n rt_p rt_n ck180 e1 e1b vss slicer_wires
 xthr_w thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr_neg rt_p rt_n vss thr_dac_wires
 xdt0_w dtrim0_0 dtrim0_1 dtrim0_2 dtrim0_3 dtrim0_4 rd0_p rd0_n vss dtrim_dac_wires
 xdt1_w dtrim1_0 dtrim1_1 dtrim1_2 dtrim1_3 dtrim1_4 rd1_p rd1_n vss dtrim_dac_wires
 xbias_w nbias pbias vss bias_wires
+
+* routes between the blocks
+xpad_p_r pad_p vss pad_route
+xpad_n_r pad_n vss pad_route
+xsum0_r ct_p ct_n d1 d1b d0 d0b s0_p s0_n vss summer_routes
+xsum1_r ct_p ct_n d0 d0b d1 d1b s1_p s1_n vss summer_routes
+xsd0_r rd0_p rd0_n ck0 d0 d0b vss slicer_routes
+xse0_r rt_p rt_n ck0 e0 e0b vss slicer_routes
+xsd1_r rd1_p rd1_n ck180 d1 d1b vss slicer_routes
+xse1_r rt_p rt_n ck180 e1 e1b vss slicer_routes
 
 .ends rx_eq
 

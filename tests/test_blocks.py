@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hipvue import blocks, lane
+from hipvue import blocks, deck, lane
 
 
 def test_flip_point_of_a_clean_ramp():
@@ -186,6 +186,15 @@ class FakeCorner:
         self.vdd = 1.2
         self.vcm = 0.6
         self.iref_scale = 1.0
+
+
+def test_summer_deck_loads_the_summer_with_its_routes(tmp_path):
+    lines = blocks.summer_deck(FakeCorner(tmp_path), 0.6)
+    routes = [line.split() for line in lines if line.split()[-1:] == ["summer_routes"]]
+    ports = blocks.subckt_ports(deck.ROOT / "spice" / "wires" / "routes.spice", "summer_routes")
+    assert ports == ["inp", "inn", "fbo_p", "fbo_n", "fbs_p", "fbs_n", "outp", "outn", "vss"]
+    assert [route[1:-1] for route in routes] == [["in_p", "in_n", "fo_p", "fo_n", "fs_p", "fs_n", "out_p", "out_n", "0"]]
+    assert not any(line.split()[-1:] == ["dfe_summer_wires"] for line in lines)
 
 
 def test_decks_instantiate_the_equaliser_before_any_other_device(tmp_path):

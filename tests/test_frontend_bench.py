@@ -145,8 +145,10 @@ def test_headroom_without_the_pmos_pair_fails(tmp_path):
 
 LOAD_BENCH = ROOT / "benches" / "frontend_load.sp"
 LOAD_CASE = Path(__file__).parent / "cases" / "frontend_load_capacitors.sp"
-LOAD_FIGURES = ["rdiff_target_ohm", "code_applied", "rdiff_cal_ohm", "vcm_applied", "load_ff_cal",
+LOAD_FIGURES = ["rdiff_target_ohm", "code_applied", "rdiff_cal_ohm", "vcm_applied", "route_ff", "load_ff_cal",
                 "load_ff_below", "load_ff"]
+ROUTE_LINES = [".include spice/wires/routes.spice", "xroutep padp 0 pad_route", "xrouten padn 0 pad_route",
+               "vfep padp fe_inp 0", "vfen padn fe_inn 0"]
 TRIM_BLOCK = "* trim code, set in the control section"
 LOAD_PARAMS = ".param vdd=1.2 vcm=0.6 rref_tol=0"
 NMOS_SWITCH = "xms sw trim0 vss vss sg13_lv_nmos w=20u"
@@ -159,7 +161,12 @@ INN_SWITCHED_FF = 303.2
 
 
 def load_deck(folder, edit=None):
-    return psp_deck(folder, LOAD_CASE, edit)
+    # the case runs in its own folder, so it reads the project's route file by its full path
+    def local(text):
+        text = text.replace(".include spice/wires/routes.spice", f".include {ROOT / 'spice' / 'wires' / 'routes.spice'}")
+        return edit(text) if edit else text
+
+    return psp_deck(folder, LOAD_CASE, local)
 
 
 def load_figures(folder, edit=None):
@@ -172,7 +179,7 @@ def test_load_case_carries_the_bench_measurement():
     assert case[case.index(".control"):] == bench[bench.index(".control"):]
     assert block(case, TRIM_BLOCK) == block(bench, TRIM_BLOCK)
     for line in ["vsrcp srcp 0 dc {vcm} ac 0.5", "vsrcn srcn 0 dc {vcm} ac 0.5 180",
-                 "rsp srcp padp 50", "rsn srcn padn 50", "vtarget target 0 {100*(1+rref_tol)}"]:
+                 "rsp srcp padp 50", "rsn srcn padn 50", "vtarget target 0 {100*(1+rref_tol)}"] + ROUTE_LINES:
         assert line in bench.splitlines() and line in case.splitlines()
     assert "frontend_wires" not in bench
 
@@ -205,6 +212,9 @@ def test_load_at_the_calibrated_code(tmp_path):
     assert figures["code_applied"] == 17
     assert figures["rdiff_cal_ohm"] == pytest.approx(99.668, abs=0.02)
     assert figures["vcm_applied"] == pytest.approx(0.6, abs=1e-3)
+
+    # the route's 20 fF sits on the pad node beside the front end and stays out of its load
+    assert figures["route_ff"] == pytest.approx(20, abs=0.5)
 
     # the switch on trim0 is closed at code 17 only, so the found code is the worse
     assert figures["load_ff_cal"] == pytest.approx(INN_SWITCHED_FF, abs=3)
@@ -259,6 +269,14 @@ def test_load_worst_side(tmp_path):
     assert figures["load_ff_cal"] == pytest.approx(447.8, abs=4)
     assert figures["load_ff_below"] < 320
     assert figures["load_ff"] == figures["load_ff_cal"]
+
+
+def test_load_leaves_out_what_else_hangs_on_the_pad(tmp_path):
+    # a second route on inp doubles what lies beside the front end and leaves its load alone
+    figures = load_figures(tmp_path, lambda text: text.replace("xroutep padp 0 pad_route",
+                                                               "xroutep padp 0 pad_route\nxroutep2 padp 0 pad_route"))
+    assert figures["route_ff"] == pytest.approx(40, abs=1)
+    assert figures["load_ff"] == pytest.approx(INN_SWITCHED_FF, abs=3)
 
 
 def test_load_without_the_target_fails(tmp_path):

@@ -1,26 +1,26 @@
 import numpy as np
 import pytest
 
-from hipvue import blocks, channel, lane, link, model, prbs
+from hipvue import blocks, channel, deck, lane, link, model, prbs
 
 UI = lane.UI
 VDD = 1.2
 
 
 def test_code_levels_bit_order_and_sign():
-    codes = lane.default_codes()
-    codes["tap1"] = lane.signed_code(1, 5, 6)
+    codes = deck.default_codes()
+    codes["tap1"] = deck.signed_code(1, 5, 6)
     codes["thr"] = 64
     codes["phase"] = 0b1000011
-    levels = lane.code_levels(codes, VDD)
+    levels = deck.code_levels(codes, VDD)
     assert [levels[f"phase{i}"] for i in range(7)] == [VDD, VDD, 0, 0, 0, 0, VDD]
-    assert lane.CODE_PORTS.index("phase0") == lane.CODE_PORTS.index("thr_neg") + 1
+    assert deck.CODE_PORTS.index("phase0") == deck.CODE_PORTS.index("thr_neg") + 1
     assert [levels[f"tap1_{i}"] for i in range(6)] == [VDD, 0, VDD, 0, 0, VDD]
     assert [levels[f"trim{i}"] for i in range(5)] == [0, 0, 0, 0, VDD]
     assert levels["thr6"] == VDD and levels["thr0"] == 0
     del codes["squelch"]
     with pytest.raises(ValueError, match="squelch"):
-        lane.code_levels(codes, VDD)
+        deck.code_levels(codes, VDD)
 
 
 def test_bit_waveform_edges_sit_on_the_boundaries():
@@ -116,7 +116,7 @@ def test_running_clocks_put_the_first_rise_where_asked():
     lines = lane.running_clocks(Corner, 3.0e-9)
     pulse = lines[2].split("pulse(")[1].split()
     delay = float(pulse[2])
-    rise = delay + lane.CLOCK_EDGE / 2
+    rise = delay + deck.CLOCK_EDGE / 2
     assert (rise - 3.0e-9) % (2 * UI) == pytest.approx(0, abs=1e-15) or \
         (3.0e-9 - rise) % (2 * UI) == pytest.approx(0, abs=1e-15)
     assert 0.2e-9 <= delay < 0.2e-9 + 2 * UI
@@ -224,7 +224,7 @@ def test_trained_codes_keep_the_raw_codes_and_the_default_trim():
     codes = lane.trained_codes(TRAINED, 7)
     assert codes == {"trim": 16, "boost": 7, "squelch": 0, "tap1": 35, "tap2": 2, "ofs0": 33, "ofs1": 4,
                      "dtrim0": 17, "dtrim1": 3, "thr": 83, "thr_neg": 1, "phase": 113}
-    levels = lane.code_levels(codes, VDD)
+    levels = deck.code_levels(codes, VDD)
     assert [levels[f"tap1_{i}"] for i in range(6)] == [VDD, VDD, 0, 0, 0, VDD]
     figures = lane.code_figures(codes)
     assert (figures["tap1_signed"], figures["tap2_signed"]) == (-3, 2)
@@ -416,7 +416,7 @@ def test_driver_steers_the_current_between_the_sides():
 
 def test_behavioural_pwl_keeps_every_point_across_continuation_lines():
     points = [(k * 1e-10, (-1) ** k * 1e-3) for k in range(21)]
-    lines = lane.behavioural_pwl("bx 0 x i", points, per_line=4)
+    lines = deck.behavioural_pwl("bx 0 x i", points, per_line=4)
     assert lines[0] == "bx 0 x i=pwl(time,"
     assert all(line.startswith("+ ") for line in lines[1:]) and len(lines) == 1 + 6
     assert lines[-1].endswith(")") and not lines[-2].endswith(")")
@@ -440,8 +440,8 @@ def test_a_lane_deck_that_stalls_twice_fails(monkeypatch, tmp_path):
         decks.append(name)
         raise ValueError("ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 4.02e-08' on lane.sp")
 
-    monkeypatch.setattr(lane, "run_deck", run_deck)
-    setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "skew": 207e-12}
+    monkeypatch.setattr(deck, "run_deck", run_deck)
+    setup = {"codes": deck.default_codes(), "phase": 2.5e-9, "prefix": 12, "skew": 207e-12}
     with pytest.raises(ValueError, match="Timestep too small"):
         lane.run_lane(DeckCorner(tmp_path), "cable", setup)
     assert decks == ["lane", "lane_retry"]
@@ -454,14 +454,14 @@ def test_lane_deck_drives_the_pads_through_the_channel_once(monkeypatch, tmp_pat
         written[name] = lines
         raise RuntimeError("stop here")
 
-    monkeypatch.setattr(lane, "run_deck", run_deck)
-    setup = {"codes": lane.default_codes(), "phase": 2.5e-9, "prefix": 12, "skew": 207e-12}
+    monkeypatch.setattr(deck, "run_deck", run_deck)
+    setup = {"codes": deck.default_codes(), "phase": 2.5e-9, "prefix": 12, "skew": 207e-12}
     with pytest.raises(RuntimeError, match="stop here"):
         lane.run_lane(DeckCorner(tmp_path), "cable", setup)
     lines = written["lane"]
     assert lines[0].startswith("* Hipvue lane")
-    assert sum(line.startswith(".options") for line in lines) == 1 and lane.LANE_OPTIONS in lines
-    assert "trtol" not in lane.LANE_OPTIONS and "gminsteps=0" in lane.LANE_OPTIONS
+    assert sum(line.startswith(".options") for line in lines) == 1 and deck.LANE_OPTIONS in lines
+    assert "trtol" not in deck.LANE_OPTIONS and "gminsteps=0" in deck.LANE_OPTIONS
     # the driver sets no breakpoints; the clocks do
     assert not any(line.startswith(("idrv", "vdrv")) for line in lines)
     assert sum(line.startswith("bdrv_") for line in lines) == 2
@@ -475,11 +475,11 @@ def test_reset_released_after_the_clocks_have_run():
     start = lane.clock_start(rising)
     period = 2 * UI
     assert 0.2e-9 <= start < 0.2e-9 + period
-    assert (rising - lane.CLOCK_EDGE / 2 - start) / period == pytest.approx(round((rising - lane.CLOCK_EDGE / 2 - start) / period))
+    assert (rising - deck.CLOCK_EDGE / 2 - start) / period == pytest.approx(round((rising - deck.CLOCK_EDGE / 2 - start) / period))
     release = lane.reset_release(rising)
-    assert release - start == pytest.approx((lane.RESET_CYCLES + 0.5) * period)
+    assert release - start == pytest.approx((deck.RESET_CYCLES + 0.5) * period)
     # three whole periods with rst held, and the release falls half a period from a clock edge
-    assert lane.RESET_CYCLES >= 3
+    assert deck.RESET_CYCLES >= 3
     assert ((release - start) / period) % 1 == pytest.approx(0.5)
 
 
@@ -494,16 +494,16 @@ def test_a_stalled_lane_deck_runs_once_more_with_gear(monkeypatch):
             raise ValueError("ngspice exited with 1 on lane.sp:\ndoAnalyses: TRAN:  Timestep too small; time = 9.97e-08")
         return ""
 
-    monkeypatch.setattr(lane, "run_deck", run_deck)
-    assert lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"]) == 1
+    monkeypatch.setattr(deck, "run_deck", run_deck)
+    assert lane.run_lane_deck(None, ["* lane", deck.LANE_OPTIONS, ".end"]) == 1
     assert decks[1] == ("lane_retry", ["* lane", lane.LANE_OPTIONS_RETRY, ".end"])
-    assert "method=gear" in lane.LANE_OPTIONS_RETRY and "gear" not in lane.LANE_OPTIONS
+    assert "method=gear" in lane.LANE_OPTIONS_RETRY and "gear" not in deck.LANE_OPTIONS
 
 
 def test_a_lane_deck_that_runs_through_is_run_once(monkeypatch):
     decks = []
-    monkeypatch.setattr(lane, "run_deck", lambda corner, name, lines, outputs=(): decks.append(name) or "")
-    assert lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"]) == 0
+    monkeypatch.setattr(deck, "run_deck", lambda corner, name, lines, outputs=(): decks.append(name) or "")
+    assert lane.run_lane_deck(None, ["* lane", deck.LANE_OPTIONS, ".end"]) == 0
     assert decks == ["lane"]
 
 
@@ -511,10 +511,9 @@ def test_a_lane_deck_that_fails_otherwise_is_not_retried(monkeypatch):
     def run_deck(corner, name, lines, outputs=()):
         raise ValueError("ngspice exited with 1 on lane.sp:\nError: unknown subckt: rx_lane")
 
-    monkeypatch.setattr(lane, "run_deck", run_deck)
+    monkeypatch.setattr(deck, "run_deck", run_deck)
     with pytest.raises(ValueError, match="unknown subckt"):
-        lane.run_lane_deck(None, ["* lane", lane.LANE_OPTIONS, ".end"])
-
+        lane.run_lane_deck(None, ["* lane", deck.LANE_OPTIONS, ".end"])
 
 
 # the comparison of a run with its taps forced to zero
@@ -557,3 +556,61 @@ def test_deck_instants_add_the_delay_that_the_ladder_keeps():
     assert flex == pytest.approx(channel.bulk_delay("flex"), abs=1e-15) and flex > 2 * UI
     with pytest.raises(ValueError):
         blocks.deck_sampling_instant("nochannel", 1.0e-9)
+
+
+# routes between the blocks
+
+def subcircuits(path):
+    """{name: (ports, [element lines])} of a SPICE file, continuation lines joined."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(words)
+    return found
+
+
+def route_load_ff(netlist, routes, cell):
+    """Capacitance that the route subcircuits hang on each net of `cell`, in fF."""
+    load = {}
+    for words in netlist[cell][1]:
+        if words[0].lower().startswith("x") and words[-1] in routes:
+            ports, elements = routes[words[-1]]
+            nodes = dict(zip(ports, words[1:-1]))
+            assert len(ports) == len(words) - 2, f"{words[0]}: {len(words) - 2} nodes for {len(ports)} ports"
+            for name, plus, minus, value in elements:
+                assert name[0].lower() == "c" and value.endswith("f") and nodes[minus] == "vss"
+                load[nodes[plus]] = load.get(nodes[plus], 0.0) + float(value[:-1])
+    return load
+
+
+def test_rx_eq_hangs_the_routes_on_the_nets_between_its_blocks():
+    root = deck.ROOT / "spice"
+    routes = subcircuits(root / "wires" / "routes.spice")
+    netlist = subcircuits(root / "rx_lane.spice")
+    load = route_load_ff(netlist, routes, "rx_eq")
+    # pad_route on each pad; d0 carries the other summer's tap 1 (100 um), its own summer's
+    # tap 2 (50 um) and the stub to the demux (30 um)
+    expected = {"pad_p": 20, "pad_n": 20, "ct_p": 20, "ct_n": 20, "d0": 35, "d0b": 35, "d1": 35, "d1b": 35,
+                "s0_p": 15, "s1_n": 15, "rt_p": 12, "rd0_p": 6, "ck0": 10, "ck180": 10, "e0": 5, "e1b": 5}
+    assert {net: load.get(net) for net in expected} == pytest.approx(expected)
+    cells = {words[-1] for words in netlist["rx_eq"][1] if words[0].lower().startswith("x")}
+    assert not cells & {"dfe_summer_wires", "slicer_wires"}
+
+
+def test_route_load_refuses_a_route_with_a_missing_node():
+    routes = {"pad_route": (["pad", "vss"], [["croute", "pad", "vss", "20f"]])}
+    netlist = {"top": ([], [["xr", "pad_p", "pad_route"]])}
+    with pytest.raises(AssertionError):
+        route_load_ff(netlist, routes, "top")

@@ -201,8 +201,8 @@ def link_with(cursors, **changes):
 
 
 def test_bench_margin_of_a_lane_with_one_untapped_cursor():
-    from hipvue import lane, modelbench
-    codes = lane.default_codes()
+    from hipvue import deck, modelbench
+    codes = deck.default_codes()
     margin = modelbench.lane_margin(link_with([0.1, 0.0, 0.02]), codes)
     # levels of 0.08 and 0.12; the median of a PRBS7 period's ones is one of them
     assert margin in (pytest.approx(0.08 / 0.12), pytest.approx(0.8))
@@ -211,9 +211,9 @@ def test_bench_margin_of_a_lane_with_one_untapped_cursor():
 
 
 def test_residual_thresholds_of_each_phase():
-    from hipvue import lane, modelbench
+    from hipvue import deck, modelbench
     params = link_with([0.1], data_slicer_offset_v=[0.004, -0.006], summer_offset_v=[0.001, 0.0])
-    codes = lane.default_codes()
+    codes = deck.default_codes()
     codes.update(ofs0=3, dtrim1=2)
     # phase 0: 4 mV of slicer less 1 mV of summer less 3 mV of ofs; phase 1: -6 mV plus 4 mV of dtrim
     assert modelbench.residual_thresholds(params, codes) == pytest.approx((0.0, -0.002))

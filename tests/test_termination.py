@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from hipvue import lane, spice, termination
+from hipvue import deck, spice, termination
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -57,14 +57,14 @@ def test_corner_of_the_lane_bench_carries_its_reference_resistor():
     environ = {"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
                "SIGNOFF_VDD": "1.14", "SIGNOFF_VCM": "0.2", "SIGNOFF_IREF_SCALE": "0.95",
                "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_RREF_TOL": "0.01"}
-    corner = termination.corner_of(lane.Corner(environ))
+    corner = termination.corner_of(deck.Corner(environ))
     assert corner.rref_ohm == pytest.approx(1010)
     assert (corner.name, corner.vdd, corner.iref_scale) == ("ss_hot", 1.14, 0.95)
     environ["SIGNOFF_RREF_TOL"] = "-0.01"
-    assert termination.corner_of(lane.Corner(environ)).rref_ohm == pytest.approx(990)
+    assert termination.corner_of(deck.Corner(environ)).rref_ohm == pytest.approx(990)
     del environ["SIGNOFF_RREF_TOL"]
     with pytest.raises(SystemExit, match="SIGNOFF_RREF_TOL"):
-        lane.Corner(environ)
+        deck.Corner(environ)
 
 
 # decisions
@@ -217,7 +217,8 @@ def test_worst_in_both_orders():
 # pad bench on known loads in ngspice
 
 def test_pads_of_a_known_resistor_and_capacitance(tmp_path, monkeypatch):
-    # 150 ohm in parallel with 300 ohm is 100 ohm; 400 fF from each pad to ground
+    # 150 ohm in parallel with 300 ohm is 100 ohm; 400 fF from each pad to ground, and the
+    # route's 20 fF on each pad node beside it
     corner = kit_corner(tmp_path, monkeypatch)
     dut = ["r1 pad_p pad_n 150", "r2 pad_p pad_n 300", "c1 pad_p 0 400f", "c2 pad_n 0 400f"]
     pads = termination.measure_pads(corner, 16, dut=dut)
@@ -226,11 +227,29 @@ def test_pads_of_a_known_resistor_and_capacitance(tmp_path, monkeypatch):
     assert pads["step_mv"] == pytest.approx(10.0, rel=1e-3)
 
     w = 2 * math.pi * 1.28e9
-    gamma = (w * 400e-15 / 2) / math.sqrt((2 / 100) ** 2 + (w * 400e-15 / 2) ** 2)
+    gamma = (w * 420e-15 / 2) / math.sqrt((2 / 100) ** 2 + (w * 420e-15 / 2) ** 2)
     assert pads["rl_db"] == pytest.approx(-20 * math.log10(gamma), abs=0.01)
     assert pads["rl_worst_mhz"] == pytest.approx(1280)
-    assert pads["pad_node_ff"] == pytest.approx(400, rel=1e-3)
+    assert pads["pad_node_ff"] == pytest.approx(420, rel=1e-3)
     assert pads["rl_worst_vcm"] == 0.2                      # every common mode the same
+
+
+def test_pad_deck_carries_the_route_on_both_pads(tmp_path, monkeypatch):
+    corner = kit_corner(tmp_path, monkeypatch)
+    for dut in (None, ["c1 pad_p 0 400f", "c2 pad_n 0 400f"]):
+        lines = termination.pad_deck(corner, 16, dut)
+        assert f".include {termination.ROUTES}" in lines
+        assert "xpad_p_r pad_p 0 pad_route" in lines and "xpad_n_r pad_n 0 pad_route" in lines
+
+
+def test_pads_without_the_route_read_it_missing(tmp_path, monkeypatch):
+    # the same load with the route's lines taken out reads 20 fF less
+    corner = kit_corner(tmp_path, monkeypatch)
+    dut = ["r1 pad_p pad_n 100", "c1 pad_p 0 400f", "c2 pad_n 0 400f"]
+    full = termination.pad_deck(corner, 16, dut)
+    monkeypatch.setattr(termination, "pad_deck", lambda *args: [line for line in full if "pad_route" not in line])
+    pads = termination.measure_pads(corner, 16, dut=dut)
+    assert pads["pad_node_ff"] == pytest.approx(400, rel=1e-3)
 
 
 def test_pads_of_an_rppd_network_against_its_own_dc_run(tmp_path, monkeypatch):

@@ -52,4 +52,4 @@ C {lab_pin.sym} 20 370 0 0 {name=l25 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 430 0 0 {name=l27 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 400 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {cascode pair: iref climbs MNY onto the MN1 diode, and MNX holds MN2's drain at MN1's Vgs, so pbias stays within 3% of iref over the corners; iref sits about 0.8 V up (0.95 V at ss, -40 C)} 50 -280 0 0 0.2 0.2 {}
+T {cascode pair: iref climbs MNY onto the MN1 diode, and MNX cascodes MN2 from the same gate. At tt and ff MN2's drain sits within 12 mV of MN1's. At ss the PMOS diode (0.49 to 0.51 V) leaves MNX 0.1 V in triode, MN2's drain sits 33 to 49 mV low and pbias runs 1.3 to 2.3% under iref. iref sits at 0.66 to 0.95 V (0.95 V at ss, -40 C)} 50 -280 0 0 0.2 0.2 {}

@@ -629,7 +629,7 @@ m=1
 }
 C {lab_pin.sym} 400 -730 0 1 {name=l305 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 400 -670 0 1 {name=l306 sig_type=std_logic lab=outn}
-T {RSH about 1 kohm across the outputs cuts the gain by 1.46 at every frequency without moving the common mode} 450 -660 0 0 0.2 0.2 {}
+T {RSH about 1 kohm across the outputs cuts the gain by 1.49 at DC and 1.40 to 1.47 at 640 MHz (tt) without moving the common mode} 450 -660 0 0 0.2 0.2 {}
 T {pair 80/0.2 um, 8 fingers: 1.9 mV of the offset sigma} 280 -540 0 0 0.2 0.2 {}
 T {tails 27 x 20/1 um a side, 13.5 times the diode; 0.19 V Vdsat at ss_hot} 280 -340 0 0 0.2 0.2 {}
 T {Rs 514 ohm fixed: DC gain 0.50 at every code (tt)} 1360 -560 0 0 0.2 0.2 {}
@@ -645,7 +645,7 @@ C {lab_pin.sym} -580 -330 0 1 {name=l307 sig_type=std_logic lab=top}
 C {lab_pin.sym} -620 -300 0 0 {name=l308 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} -580 -270 0 1 {name=l309 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -580 -300 0 1 {name=l310 sig_type=std_logic lab=vss}
-T {MNC replicates the pair at the diode's current, so MND's drain sits at the tails' drain (sp) at every corner} -700 -420 0 0 0.2 0.2 {}
+T {MNC replicates the pair at the diode's current, so MND's drain sits 15 to 26 mV above the tails' drain (sp) at every corner} -700 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=RAP
 w=0.5e-6
 l=60e-6
@@ -691,7 +691,7 @@ C {lab_pin.sym} -480 -30 0 1 {name=l317 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} -520 0 0 0 {name=l318 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -480 30 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 0 0 1 {name=l320 sig_type=std_logic lab=vss}
-T {RG and a half unit (MNB, 25 uA) hold ntail 0.15 V below top, which leaves MNC room at ff, 105 C} -700 60 0 0 0.2 0.2 {}
+T {RG and a half unit (MNB, 19 to 23 uA with its drain at ntail) hold ntail 0.23 to 0.26 V below top. MNC is still up to 65 mV in triode at ff, 105 C (0.80 V input), but xd stays 15 to 26 mV above sp at every corner, so the tails hold their ratio within 1.6%} -700 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1200 -300 0 0 {name=RV
 w=1e-6
 l=60e-6
@@ -703,7 +703,7 @@ m=1
 }
 C {lab_pin.sym} -1200 -330 0 1 {name=l321 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1200 -270 0 1 {name=l322 sig_type=std_logic lab=top}
-T {RV adds a share that follows vdd, about 45 uA at tt, so the output common mode moves by about 0.6 of the supply step} -1300 -420 0 0 0.2 0.2 {}
+T {RV adds a share that follows vdd, 40 uA at tt (30 to 53 uA over the corners), so the output common mode moves by about 0.76 of a supply step} -1300 -420 0 0 0.2 0.2 {}
 T {Cs legs: leg j is on from code j up; each leg is two halves from sp and sn, switched to the other side} 1800 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -600 0 0 {name=C1A
 model=cap_cmim
@@ -1169,4 +1169,4 @@ C {lab_pin.sym} 1170 870 0 1 {name=l459 sig_type=std_logic lab=on7}
 C {lab_pin.sym} 1130 900 0 0 {name=l460 sig_type=std_logic lab=en7}
 C {lab_pin.sym} 1170 930 0 1 {name=l461 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1170 900 0 1 {name=l462 sig_type=std_logic lab=vss}
-T {two bias units into a 4:3 PMOS mirror (75 uA) and RV (45 uA at tt) feed top; MND takes that less MNB's 25 uA} -1000 -400 0 0 0.2 0.2 {}
+T {two bias units into a 4:3 PMOS mirror (76 uA) and RV (40 uA) feed top at tt, and MND takes that less MNB's 21 uA (95 uA at tt, 81 to 112 uA over the corners)} -1000 -400 0 0 0.2 0.2 {}

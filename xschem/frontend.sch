@@ -517,7 +517,7 @@ C {lab_pin.sym} 1320 1070 0 0 {name=l147 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 1280 1100 0 1 {name=l148 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1320 1130 0 0 {name=l149 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1320 1100 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {fold sinks, 0.05 to 1.1 mA set by the CMFB; wide for saturation at 1.1 mA} 1260 1150 0 0 0.2 0.2 {}
+T {fold sinks, 0.08 to 1.3 mA set by the CMFB (1.3 mA at ff, -40 C, 0.2 V); wide for saturation at the top of that range} 1260 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1100 0 0 {name=MK2
 l=0.8u
 w=144u
@@ -561,7 +561,7 @@ C {lab_pin.sym} 280 1290 0 0 {name=l159 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 240 1320 0 1 {name=l160 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 280 1350 0 0 {name=l161 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 280 1320 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {cascode, Y near 0.4 V} 220 1370 0 0 0.2 0.2 {}
+T {cascode, Y at 0.40 to 0.49 V at 0.2 V. With vcas near vdd at 1.0 V, Y rises to 0.72 V and MC1 is up to 77 mV in triode at 105 C} 220 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=MC2
 l=0.13u
 w=24u
@@ -583,7 +583,7 @@ b=0
 m=1}
 C {lab_pin.sym} 780 1290 0 0 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 1350 0 0 {name=l168 sig_type=std_logic lab=outp}
-T {600 ohm loads: gain 2 and 1.5 GHz into 200 fF} 740 1370 0 0 0.2 0.2 {}
+T {600 ohm loads: DC gain 1.6 to 2.4 over the corners and 0.2 to 1.0 V (1.2 in the handover dip at ss, -40 C, 0.4 V). -3 dB at 1.0 to 1.5 GHz into the CTLE at boost 7, whose input is about 200 fF} 740 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1320 0 0 {name=RLN
 w=4u
 l=8.95u
@@ -605,7 +605,7 @@ C {lab_pin.sym} 1320 1290 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1320 0 1 {name=l172 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1320 1350 0 0 {name=l173 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1320 1320 0 0 {name=l174 sig_type=std_logic lab=vdd}
-T {one pbias unit; runs out of headroom at ss and -40 C, where vcas then sits at vdd} 1260 1370 0 0 0.2 0.2 {}
+T {one pbias unit, in triode at every corner and common mode, because the follower asks for a vcas near the supply. vcas sits 0 to 0.27 V under vdd. MB1 comes to the edge of saturation (49 uA) only at ff, 105 C and 0.2 V, where the window is narrowest, and at ss and -40 C it passes almost nothing and vcas sits at vdd} 1260 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1320 0 0 {name=MPF
 l=0.18u
 w=32u
@@ -617,7 +617,7 @@ C {lab_pin.sym} 1580 1290 0 0 {name=l175 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1540 1320 0 1 {name=l176 sig_type=std_logic lab=spm}
 C {lab_pin.sym} 1580 1350 0 0 {name=l177 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1320 0 0 {name=l178 sig_type=std_logic lab=vcas}
-T {follower on the PMOS pair's sources: the fold node sits about 0.25 V under them at any corner; W splits the window at ff, 105 C between pair and sink} 1520 1370 0 0 0.2 0.2 {}
+T {follower on the PMOS pair's sources: at 0.2 V the fold node sits 0.25 V under them at ff, 105 C and up to 0.39 V under at ss, -40 C, where MB1 starves the follower; W splits the window at ff, 105 C between pair and sink} 1520 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1540 0 0 {name=CB1
 model=cap_cmim
 w=10u

@@ -14,10 +14,12 @@ gave MN2 +11.6% at ff_cold and +11.8% at ff with 105 C, against +5.9% at tt (MN2
 reference, schematic, ad hoc operating points outside CI).
 
 The reference now climbs a 20/0.5 um device (MNY) onto the unit diode (MN1), and a copy of
-MNY (MNX) cascodes MN2 from the same gate. MN2's drain then sits at MN1's Vgs whatever the PMOS
-diode does. The error is now -0.5% at tt, -1.3% at ss_hot, -0.2% at ff_cold, -2.3% at ss with
--40 C and +0.1% at ff with 105 C (the same ad hoc runs). At ss with -40 C the PMOS diode's gate (0.49 V) leaves MNX
-no room, and MN2 sits about where it did before.
+MNY (MNX) cascodes MN2 from the same gate. At tt and ff MN2's drain then sits within 12 mV of
+MN1's Vgs. At ss the PMOS diode's gate (0.51 V at 105 C, 0.49 V at -40 C) leaves MNX about
+0.1 V in triode, and MN2's drain sits 33 and 49 mV below MN1's, so the cascode helps only where
+the error was largest. The error is now -0.5% at tt, -1.3% at ss_hot, -0.2% at ff_cold, -2.3%
+at ss with -40 C, and +0.1% and -0.2% at ff with 105 C and 1.26 or 1.14 V (operating points of
+the bias cell alone on its schematic, outside CI).
 
 The cascode costs headroom at the iref pin, which now sits at 0.66 to 0.95 V (0.95 V at ss
 with -40 C and 1.14 V), so whatever supplies iref must work with 0.19 V across it. Its gate

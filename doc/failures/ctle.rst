@@ -145,21 +145,31 @@ density) whose gate is the input common mode, taken through two 30 kohm resistor
 
 A replica alone left MNC in triode at ff, 105 C, because the tails' gate (0.26 V) is below
 their drain (0.35 V) there. A 23 um rppd (RG) between MNC's drain and the tails' gate, with a
-half unit (MNB, 25 uA) pulling the gate side down, puts MNC's drain 0.15 V higher. The tails
-now carry 13.5 times their diode's current within -1.6% to -0.3% at tt, ss_hot and ff_cold
-at -40 and 105 C, and within -1.6% to -0.9% at the four crossings (``ctle_tail_ratio`` of the
-frontend bench).
+half unit (MNB) pulling the gate side down, lifts MNC's drain. MNB sits with its drain at the
+tails' gate and carries 19 to 23 uA, not the 25 uA of a half unit on a diode, and RG drops
+0.23 to 0.26 V over the corners. That is still not enough for MNC at ff and 105 C, where it is
+54 mV in triode at 1.26 V and 64 mV at 1.14 V (0.80 V input, 95 to 105 mV at 0.85 V). It does
+not cost the ratio, because MND's drain still sits 15 to 26 mV above the tails' drain at every
+corner, so RG stays at 23 um. We tried 30 um. It gave MNC only 7 mV at ff_cold and 105 C and
+left it 5 mV in triode at ff_hot_low (48 mV at 0.85 V input), while the higher top took current
+from RV. The tails fell by about 5%, and the output common mode at ff_cold and -40 C rose from
+0.925 to 0.941 V, close to the 0.95 V of ``ctle_output_cm``. The tails carry 13.5 times their
+diode's current within -1.6% to -0.3% at tt, ss_hot and ff_cold at -40 and 105 C, and within
+-1.6% to -0.9% at the four crossings (``ctle_tail_ratio`` of the frontend bench). The other
+figures here come from operating points of the bias cell and the CTLE at boost 7 with both
+summers as load, schematic, outside CI.
 
 Output common mode following the supply
 ----------------------------------------
 
 With resistive loads the output common mode follows vdd one for one, so the supply range
 alone (120 mV) nearly fills the summer's 150 mV window. Part of the tail current now comes
-from a resistor to vdd (RV, about 45 uA of the diode's 100 uA at tt) and the rest from the
-reference through a 3/4 PMOS mirror. RV and the loads are both rppd, so that share scales the
-load drop with vdd and not with the resistor corner. The output common mode moves by about
-0.6 of a supply step, and reads 0.825 V at ss_hot, 0.876 V at tt and 0.925 V at ff_cold (ctle
-bench), 25 mV inside the window at both ends. Behind the front end (``ctle_output_cm`` of
+from a resistor to vdd (RV, 40 uA of the diode's 95 uA at tt, 30 to 53 uA over the corners)
+and the rest from the reference through a 3/4 PMOS mirror. RV and the loads are both rppd, so
+that share scales the load drop with vdd and not with the resistor corner. The output common
+mode moves by about 0.76 of a supply step (0.831 and 0.921 V at 1.14 and 1.26 V, tt, 27 C,
+the input common mode following the front end's 0.66 of vdd), and reads 0.825 V at ss_hot,
+0.876 V at tt and 0.925 V at ff_cold (ctle bench), 25 mV inside the window at both ends. Behind the front end (``ctle_output_cm`` of
 the frontend bench) it is 0.826 to 0.924 V over the three corners at -40 and 105 C, and 0.819
 to 0.895 V at the four crossings. The tail current is no longer a fixed ratio of
 the reference and runs from 1.11 mA (ss_hot) to 1.48 mA (ff_cold) a side.

@@ -2,7 +2,8 @@ Front end: design failures
 ==========================
 
 These are the things that did not work while the termination and input stage were being
-designed, with their cause and the fix. Every figure comes from the schematic.
+designed, with their cause and the fix. Every figure comes from the schematic unless it is
+marked as extracted.
 
 Input pair output conductance
 -----------------------------
@@ -65,7 +66,10 @@ side at 1.28 GHz with its 80 um / 0.2 um pair). Without help the front end reach
 output pole. With the CTLE as instantiated the bandwidth is now 1.45 to 1.73 GHz at tt and 1.26
 to 1.58 GHz at ss_hot, lowest near 0.6 V common mode. An intermediate CTLE with about 455 fF per
 side brought the front end down to 0.9 GHz, so the CTLE's input capacitance has to stay near its
-present value. The ss_hot shortfall is still open.
+present value. The ss_hot shortfall is still open. On the present input stage at boost 7, with
+the bias cell, code 16 and 0.2 to 1.0 V, the front end reaches 1.32 to 1.64 GHz at tt and 1.16 to
+1.56 GHz at ss_hot (-40 and 105 C), and 1.17 to 1.46 GHz and 1.03 to 1.38 GHz extracted with
+the devices' own overlap capacitance (``doc/frontend.rst``).
 
 Input capacitance
 -----------------
@@ -202,8 +206,20 @@ sees the pair's common mode and no differential signal. The cascode gate is then
 PMOS Vsg, and the fold node is that less the cascode's Vgs, which keeps it about 0.25 V under
 the pair's sources. The two gate voltages move together with process and temperature. MPF's
 width sets where the fold node sits in the narrow window at ff and 105 C. At 40 um the sink had
-24 mV there (ff_hot_low), at 32 um both sides have at least 25 mV. At ss and -40 C MB1 runs out
-of headroom and the cascode gate sits at the 1.14 V supply, which still leaves the sink 164 mV.
+24 mV there (ff_hot_low), at 32 um both sides have at least 25 mV.
+
+Note that MB1 is in triode at every corner and common mode, because spm plus MPF's Vsg lies
+near or above the supply. The cascode gate sits 0 to 0.27 V under vdd, and MB1 comes to the
+edge of saturation (49 uA, 0.27 V across it) only at ff, 1.26 V, 105 C and 0.2 V, where the
+window is narrowest and the follower is needed. At 0.2 V the fold node sits 0.25 V under the
+pair's sources there and up to 0.39 V under at ss and -40 C. At ss and -40 C MB1 passes almost
+nothing and the cascode gate sits at the 1.14 V supply, which still leaves the sink about
+170 mV. At 1.0 V the follower is off at every corner, the fold node rises to 0.50 to 0.72 V and
+the cascodes (MC1, MC2) are up to 77 mV in triode at 105 C (45 mV at tt, 74 mV at ff_cold and
+77 mV at ff_hot_low). The PMOS path carries no signal there, and a scratch deck that forced the
+cascode gate 0.2 V under vdd moved the front end's DC gain at 1.0 V by less than 0.5% at tt,
+ff_cold and ff_hot_low, so we left the bias as it is. These figures are operating points of
+the front end with the bias cell, the CTLE at boost 7 and both summers, outside CI.
 
 The bench now prints the pair's margin (``pmos_pair_margin_mv``, drain-source voltage over
 Vdsat at zero input), and frontend_pmos_pair_margin asks for at least 0 mV. The table gives

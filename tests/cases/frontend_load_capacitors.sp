@@ -3,6 +3,7 @@ Hipvue frontend_load case: the bench's measurement on a known termination and ki
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 vcm=0.6 rref_tol=0
+.include spice/wires/routes.spice
 
 * Stand-in front end. The termination is 1/120 S plus 1e-4 S a code step, so 99.67 ohm at code 17
 * and 100.67 ohm at code 16, and it gains 5e-4 S a volt of common mode above 0.6 V. Its centre is
@@ -37,6 +38,13 @@ vsrcn srcn 0 dc {vcm} ac 0.5 180
 rsp srcp padp 50
 rsn srcn padn 50
 
+* Each pad node carries the route from the ESD pair, as in the lane. The front end hangs behind a
+* 0 V source on each side, whose current gives its own share of the load.
+xroutep padp 0 pad_route
+xrouten padn 0 pad_route
+vfep padp fe_inp 0
+vfen padn fe_inn 0
+
 vtarget target 0 {100*(1+rref_tol)}
 
 * trim code, set in the control section
@@ -50,7 +58,7 @@ btrim2 trim2 0 v = v(hi) * (floor(v(code) / 4 + 0.125) - 2 * floor(v(code) / 8 +
 btrim3 trim3 0 v = v(hi) * (floor(v(code) / 8 + 0.0625) - 2 * floor(v(code) / 16 + 0.03125))
 btrim4 trim4 0 v = v(hi) * floor(v(code) / 16 + 0.03125)
 
-xfe padp padn trim0 trim1 trim2 trim3 trim4 fep fen nbias pbias vddp 0 frontend
+xfe fe_inp fe_inn trim0 trim1 trim2 trim3 trim4 fep fen nbias pbias vddp 0 frontend
 
 .control
 option keepopinfo
@@ -95,27 +103,32 @@ alter vsrcn dc = $vcm
 
 * load of one pad at the calibrated code and the one below
 * The capacitance of a side is the imaginary part of its admittance over omega, the admittance
-* being the current through its 50 ohm source over the pad voltage. The figure of a code is its
+* being the current into the front end's input over the pad voltage. The figure of a code is its
 * larger side, and load_ff is the worse of the calibrated code and the one below it, which the
 * calibration's residual error can reach. Each ac run starts a new plot, so the figures pass
-* between runs as variables.
+* between runs as variables. What the 50 ohm source drives beside the front end is the route,
+* printed from the calibrated code's run.
 foreach code $code_cal $code_below
   alter vcode dc = $code
   ac lin 1 1.28e9 1.28e9
   let omega = 2 * pi * real(frequency)
-  let cap_p = 1e15 * imag((v(srcp) - v(padp)) / 50 / v(padp)) / omega
-  let cap_n = 1e15 * imag((v(srcn) - v(padn)) / 50 / v(padn)) / omega
+  let cap_p = 1e15 * imag(i(vfep) / v(padp)) / omega
+  let cap_n = 1e15 * imag(i(vfen) / v(padn)) / omega
+  let node_p = 1e15 * imag((v(srcp) - v(padp)) / 50 / v(padp)) / omega
+  let beside = node_p - cap_p
   let cap = cap_p
   if cap_n > cap_p
     let cap = cap_n
   end
   if $code = $code_cal
     set load_cal = $&cap
+    set route = $&beside
   end
   if $code = $code_below
     set load_below = $&cap
   end
 end
+echo "route_ff = $route"
 echo "load_ff_cal = $load_cal"
 echo "load_ff_below = $load_below"
 let worst = $load_cal
