@@ -91,16 +91,14 @@ plots:
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists extracted
-	signoff run signoff/lane.toml
-	signoff run signoff/frontend.toml
+CONFIGS := lane frontend dfe_summer slicer
 
-# the release bars: nothing may stand open, so both configurations run and either verdict fails it
+signoff: netlists extracted
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=$$?; done; exit $$status
+
+# the release bars: nothing may stand open, so every configuration runs and any verdict fails it
 release: deps netlists extracted
-	status=0; \
-	signoff run signoff/lane.toml --release || status=$$?; \
-	signoff run signoff/frontend.toml --release || status=$$?; \
-	exit $$status
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml --release || status=$$?; done; exit $$status
 
 # The datasheet's results tables and corner plots from a finished signoff run. RUN_NAME names
 # what made the run, for example RUN_NAME="clean-clone CI run of commit abc1234".

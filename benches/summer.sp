@@ -1,5 +1,5 @@
 dfe_summer testbench
-.include spice/wires/dfe_summer_wires.spice
+.include spice/wires/routes.spice
 
 .param incm=0.85 period=1.5625n td=0.2n
 .param tstep='td + 2.5*period + 150p'
@@ -59,7 +59,7 @@ bcofs5 ofs5 0 v = v(vdd)*v(signo)
 xsummer inp inn squelch fbo_p fbo_n fbs_p fbs_n tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5
 + tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 outp outn nbias
 + vdd_summer 0 dfe_summer
-xwires inp inn fbo_p fbo_n fbs_p fbs_n outp outn 0 dfe_summer_wires
+xroutes inp inn fbo_p fbo_n fbs_p fbs_n outp outn 0 summer_routes
 
 * data and error slicers on the outputs, clocked so that they reset while fbo moves
 vck ck_drive 0 pulse(0 {vdd} {td} 40p 40p {0.5*period-40p} {period})

@@ -1,6 +1,8 @@
 import math
+import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from benchdecks import block, kit_deck
@@ -8,6 +10,7 @@ from hipvue.spice import parse_figures, require, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "summer.sp"
+TAP1 = ROOT / "benches" / "summer_tap1.sp"
 STAND_IN = Path(__file__).parent / "cases" / "summer_settle_rc.sp"
 LABEL = "* tap 1 settling: 90% of the way to where the output sits at the end of each two-period hold"
 FIGURES = ["tau_ps", "tap1_settle_fall_ps", "tap1_settle_rise_ps", "tap1_settle_ps", "tap1_settle_step_mv"]
@@ -30,6 +33,19 @@ def late_step(which):
 
 def test_stand_in_carries_the_bench_block():
     assert block(STAND_IN.read_text(), LABEL) == block(BENCH.read_text(), LABEL)
+
+
+def test_tap1_deck_carries_the_bench_block():
+    assert block(TAP1.read_text(), LABEL) == block(BENCH.read_text(), LABEL)
+
+
+def test_tap1_deck_turns_its_code_into_bits():
+    # bit k of code1 on tap1_k, so the block's code 31 sets all five
+    lines = [line for line in TAP1.read_text().splitlines() if line.startswith("bctap1_")]
+    assert len(lines) == 5
+    for k, line in enumerate(lines):
+        assert line.startswith(f"bctap1_{k} tap1_{k}_drive 0 ")
+        assert f"floor((v(code1)+0.5)/{2 ** k}) - 2*floor((v(code1)+0.5)/{2 ** (k + 1)})" in line
 
 
 def test_settling_of_a_first_order_output(tmp_path):
@@ -121,3 +137,114 @@ def test_a_stage_that_never_compresses_fails(tmp_path):
 
     with pytest.raises(ValueError):
         tanh_stage(tmp_path, edit=straight)
+
+
+# the drawn pairs
+
+LAYOUT = ROOT / "layout" / "dfe_summer.py"
+MATCHED = {
+    "main pair": {("inp", "outn"): 24, ("inn", "outp"): 24},
+    "tap 1": {("fbo_p", "outp"): 4, ("fbo_n", "outn"): 4, ("fbo_p", "outn"): 4, ("fbo_n", "outp"): 4},
+    "tap 2": {("fbs_p", "outp"): 4, ("fbs_n", "outn"): 4, ("fbs_p", "outn"): 4, ("fbs_n", "outp"): 4},
+}
+
+
+def draw(folder, edit=None):
+    script = LAYOUT.read_text()
+    if edit:
+        script = edit(script)
+    (folder / "dfe_summer.py").write_text(script)
+    gds = folder / "dfe_summer.gds"
+    subprocess.run(["klayout", "-b", "-r", str(folder / "dfe_summer.py"), "-rd", f"gds={gds}"], check=True, cwd=ROOT)
+    return gds
+
+
+def gates(gds):
+    """{(gate, output): [(width, x, y)]} for every NMOS finger between a labelled gate and outp or outn."""
+    if not gds.is_file():
+        raise FileNotFoundError(gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    activ, poly, nwell = (l2n.make_layer(layout.layer(number, 0), name)
+                          for name, number in (("activ", 1), ("poly", 5), ("nwell", 31)))
+    stack = [l2n.make_layer(layout.layer(number, 0), name) for name, number in (
+        ("cont", 6), ("m1", 8), ("via1", 19), ("m2", 10), ("via2", 29), ("m3", 30), ("via3", 49), ("m4", 50),
+        ("via4", 66), ("m5", 67))]
+    sd = activ - poly - nwell
+    l2n.register(sd, "sd")
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": sd, "G": activ & poly - nwell, "P": poly})
+    for shapes in [poly, sd] + stack:
+        l2n.connect(shapes)
+    l2n.connect(poly, stack[0])
+    l2n.connect(sd, stack[0])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    for metal, number in ((stack[7], 50), (stack[9], 67)):
+        l2n.connect(metal, l2n.make_text_layer(layout.layer(number, 25), f"text{number}"))
+    l2n.extract_netlist()
+    l2n.netlist().flatten()
+
+    found = {}
+    for device in l2n.netlist().circuit_by_name(top.name).each_device():
+        gate = device.net_for_terminal("G").name
+        outputs = {device.net_for_terminal(end).name for end in "SD"} & {"outp", "outn"}
+        if gate and len(outputs) == 1:
+            where = device.trans.disp
+            found.setdefault((gate, outputs.pop()), []).append((device.parameter("W"), where.x, where.y))
+    return found
+
+
+def spread(found, group):
+    """Largest distance between the centroids of a matched group, each device checked for its width."""
+    centres = []
+    for key, width in MATCHED[group].items():
+        fingers = found.get(key)
+        if not fingers:
+            raise ValueError(f"{group}: no device on {key}")
+        total = sum(w for w, _, _ in fingers)
+        if abs(total - width) > 0.01 * width:
+            raise ValueError(f"{group}: {key} is {total} um wide, not {width}")
+        centres.append((sum(w * x for w, x, _ in fingers) / total, sum(w * y for w, _, y in fingers) / total))
+    return max(math.dist(a, b) for a in centres for b in centres)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return gates(draw(tmp_path_factory.mktemp("drawn")))
+
+
+@pytest.mark.parametrize("group", list(MATCHED))
+def test_pairs_are_common_centroid(drawn, group):
+    distance = spread(drawn, group)
+    assert distance < 0.05, f"{group}: centroids {distance:.2f} um apart"
+
+
+def test_a_pair_drawn_abab_is_found(tmp_path):
+    def abab(text):
+        old = '''("source_n", "outp", "inn"), ("source_p", "outn", "inp")],'''
+        assert old in text
+        return text.replace(old, '''("source_p", "outn", "inp"), ("source_n", "outp", "inn")],''')
+
+    # units A B A B: the two centroids a unit pitch apart
+    assert spread(gates(draw(tmp_path, abab)), "main pair") > 1.0
+
+
+def test_a_device_left_out_fails(drawn):
+    found = dict(drawn)
+    del found["fbo_n", "outp"]
+    with pytest.raises(ValueError):
+        spread(found, "tap 1")
+
+
+def test_a_device_of_the_wrong_width_fails(drawn):
+    found = dict(drawn)
+    found["inp", "outn"] = found["inp", "outn"][:2]
+    with pytest.raises(ValueError):
+        spread(found, "main pair")
+
+
+def test_no_layout_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        gates(tmp_path / "none.gds")
