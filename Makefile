@@ -120,7 +120,7 @@ clean:
 # Each signoff call takes one core and make runs two of them, which keeps this target at two
 # ngspice runs. A crossing that misses still gets its table, and the target then fails.
 CROSSED_CORNERS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
-CROSSED_BENCHES := pad_esd frontend frontend_load termination ctle summer slicer tap1_loop
+CROSSED_BENCHES := pad_esd frontend frontend_load termination ctle summer slicer tap1_loop model
 CROSSED := build/signoff/crossed
 CROSSED_RUNS := $(CROSSED_CORNERS:%=$(CROSSED)/deser/%.exit) $(CROSSED_CORNERS:%=$(CROSSED)/blocks/%.exit)
 

@@ -14,6 +14,7 @@ tap 1 loop bench: the whole lane, main pairs squelched, each phase in turn toggl
 .include spice/wires/tspc_div2_wires.spice
 .include spice/wires/rst_sync_wires.spice
 .include spice/wires/demux2_wires.spice
+.include spice/wires/routes.spice
 
 * The two summers share their tap codes, so with tap 2 at zero the loop alone holds each
 * phase at one decision. The offset of one phase is therefore flipped once a period, after
@@ -80,6 +81,13 @@ cl160 ck160 0 30f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+
+* The operating point is a power-up: 300 ns of transient from zero with every source at its
+* start value, in steps of at most 1 ns, so the bias settles and every latch and TSPC node
+* takes the state that it reaches with the clocks stopped. Newton from scratch fails at ss,
+* -40 C or passes by chance of the netlist's node order, on nodes that nothing defines while
+* the clocks stand still. reset drops the setting, so it is given again there.
+optran 0 0 0 1n 300n 0
 let period = 1.5625e-9
 
 * The clock path's delay sets where the offsets may flip, so a short run finds a ck0 edge
@@ -97,6 +105,7 @@ alterparam switch = $&switch_at
 let stop_at = switch_at + 8*period
 set stop = "$&stop_at"
 reset
+optran 0 0 0 1n 300n 0
 
 save v(xlane.ck0) v(xlane.ck180) v(xlane.d0) v(xlane.d1)
 + v(xlane.xeq.s0_p) v(xlane.xeq.s0_n) v(xlane.xeq.s1_p) v(xlane.xeq.s1_n) v(ofs0_mag) v(ofs1_mag)

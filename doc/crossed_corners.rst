@@ -34,27 +34,43 @@ Benches and rows
 ----------------
 
 Each block runs its shortest bench, the same deck as in ``signoff/lane.toml``. The lane benches
-are left out because a lane run costs several CPU minutes a corner. The rows are those of the
+are left out because a lane run costs several CPU minutes a corner, but the model bench runs,
+because it measures every block at the crossing and trains the real logic on them. It tells us
+whether the cable still locks where the CTLE's peaking falls short. The rows are those of the
 sign-off that these benches print, with their limits. ``frontend_offset`` is a mismatch row and
 is not run here. The frontend rows sweep the common mode only and take each crossing's own
-temperature, where the sign-off sweeps -40 and 105 C at every corner. The front end is simulated
-as extracted from its layout, and the termination bench runs the logic's calibration against
-term_cal at each crossing before it measures the pads.
+temperature, where the sign-off sweeps -40 and 105 C at every corner. The front end, the summer
+and the slicer are simulated as extracted from their layouts, and the termination bench runs the
+logic's calibration against term_cal at each crossing before it measures the pads.
 
-=========  ==================================  ==============================================
-Bench      Block                               Rows
-=========  ==================================  ==============================================
-pad_esd    pad with its ESD pair and wires     pad_esd_cap at 0.2, 0.6 and 1.0 V
-frontend   pad, front end and CTLE at boost 7  frontend_swing, frontend_linearity,
-                                               frontend_pad_swing, frontend_pmos_tail_margin,
-                                               frontend_fold_sink_margin, ctle_tail_margin,
-                                               each at 0.2, 0.6 and 1.0 V
-ctle       CTLE, ac for every boost code       none (gain, peaking and output common mode at
-                                               boost 7 are printed)
-summer     DFE summer                          summer_tap1_settle
-slicer     slicers, threshold and trim DACs    slicer_clock_to_q
-deser      clock buffer, dividers and demux    deser_order, deser_setup, deser_hold
-=========  ==================================  ==============================================
+=============  ==================================  ==============================================
+Bench          Block                               Rows
+=============  ==================================  ==============================================
+pad_esd        pad with its ESD pair and wires     pad_esd_cap at 0.2, 0.6 and 1.0 V
+frontend       pad, front end and CTLE at boost 7  frontend_swing, frontend_linearity,
+                                                   frontend_pad_swing, frontend_pmos_tail_margin,
+                                                   frontend_pmos_pair_margin,
+                                                   frontend_fold_sink_margin, ctle_tail_margin,
+                                                   ctle_output_cm, ctle_tail_ratio, each at 0.2,
+                                                   0.6 and 1.0 V
+frontend_load  the front end alone on one pad      frontend_load at 0.2, 0.6 and 1.0 V
+termination    pads, front end, CTLE and term_cal  termination, return_loss, termination_pad_node
+ctle           CTLE, ac for every boost code       ctle_peaking (DC gain, peak and output common
+                                                   mode at boost 7 are printed)
+summer         DFE summer                          summer_tap1_settle, summer_linear_cm80,
+                                                   summer_linear_cm95, summer_output_cm80,
+                                                   summer_output_cm95, summer_squelch_leak_cm80,
+                                                   summer_squelch_leak_cm95, summer_offset_range
+slicer         slicers, threshold and trim DACs    slicer_clock_to_q
+deser          clock buffer, dividers and demux    deser_order, deser_setup, deser_hold,
+                                                   deser_div_rst
+tap1_loop      the whole lane, deskew at step 64   tap1_loop
+model          every block, the logic on the       adapt_cable, adapt_flex, timeout_25db,
+               model                               hmargin, flex_headroom, phase_error,
+                                                   tap1_error, tap2_error, cable_locked,
+                                                   flex_locked (the cable's lock margin is
+                                                   printed beside lock_k)
+=============  ==================================  ==============================================
 
 Running
 -------
@@ -75,21 +91,53 @@ there.
 Results
 -------
 
-The table below is from the last ``make crossed`` on the schematic, after the fixes that the
-first run called for. It meets all 80 rows. The first run (commit 622cd37, with the cells still
-changing in the tree) took 13 minutes and 24.1 CPU minutes on two cores and missed two rows,
-``slicer_clock_to_q`` at ss_cold (286 ps against at most 250 ps) and
-``frontend_fold_sink_margin`` at ss_hot_bcs and 0.2 V (-24 mV against at least 0). It also
-showed the summer's output common mode at 0.767 V at ff_hot_low, below the 0.80 V that the
-block interfaces give, and the CTLE's tail current 12% below its ratio at ss_cold, with no row
-on either yet. The causes and fixes follow the table.
+The table below is from ``make crossed`` on commit 8babc6e with uncommitted changes in the
+tree, with the front end, the summer and the slicer extracted. The ss_cold call was run again on
+its own, because it had started while the summer's extraction did not yet match its schematic.
+Of the 156 rows with a limit, 137 are met, 9 are missed and 10 read no figure. Every miss stands
+in ``signoff/pending``.
+
+* ``tap1_loop`` keeps 9.2 ps of margin at ss_cold against at least 100 ps. Phase 1's rising
+  decision is the late one (its other edge and phase 0 keep 166 to 208 ps). At the other
+  crossings the margin is 288.8 to 414.7 ps. Earlier the same day the same bench gave 337.9 ps
+  at ss_cold on the summer and slicer schematics.
+* ``slicer_clock_to_q`` is 444 ps at ss_cold and 269 ps at ss_hot_bcs, against at most 250 ps.
+* ``ctle_peaking`` is 8.48 dB at ss_hot_bcs and 8.75 dB at ff_hot_low, against at least 9 dB.
+  The cable still locks at every skew of the model bench at both crossings. Its trained margin
+  is 0.741 and 0.744 against the lock check's 0.672 (``lock_k``), adaptation takes 113 and
+  92 us, and hmargin reads 0.666 and 0.685 UI.
+* ``summer_offset_range`` is 37.5 mV at ss_cold and 37.0 mV at ss_hot_bcs, against at least
+  40 mV.
+* ``summer_linear_cm95`` is 185 mV at ff_hot_low against at least 220 mV.
+* ``flex_headroom`` is 1.15 at ff_cold_wcs against at most 0.9. The flex's worst-case output at
+  its mode's CTLE code is 329 mV there (main cursor 252 mV), while the summer is linear to
+  287 mV. The flex still locks at every skew, in at most 108 us.
+* The model bench reads no figure at ss_cold. Its deserialiser deck, which measures the latency,
+  starts from an operating point with the clocks standing still, and that fails at ss, -40 C
+  for the reason given in ``doc/failures/clocks.rst``. In a scratch run on the schematics with
+  that deck started from zero instead, as ``benches/deser.sp`` is, the model bench met all ten
+  rows at ss_cold. The latency read 10.640 ns, the cable's trained margin 0.865 and hmargin
+  0.725 UI. At ss_hot_bcs the same change left the latency unchanged to 0.1 ps.
+
+Near the limits
+~~~~~~~~~~~~~~~
+
+These rows are met with little room:
+
+* At ff_hot_low with 0.2 V in, the PMOS pair has 35.7 mV of margin and the fold sink 56.0 mV.
+* At ff_hot_low, return loss is 15.99 dB, the pad node 724.8 fF and the front end's load
+  514.6 fF.
+* The summer's squelch leak is 0.474% at ff_hot_low with 0.80 V in, and its tap 1 settling
+  340 ps at ss_cold.
+* The CTLE tail has 43.1 mV of margin at ss_hot_bcs with 1.0 V in.
+* The summer's output common mode sits 6 to 12 mV above 0.80 V at the 1.14 V crossings.
 
 .. crossed table start
 
 ..
    Generated by `make crossed` (hipvue/crossed.py). Do not edit by hand.
 
-Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with uncommitted changes in the tree).
+Schematic, the frontend, dfe_summer and slicer extracted, run on 2026-12-21 at commit 8babc6e (with uncommitted changes in the tree).
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +187,7 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - front end and CTLE
      - frontend
      - ss_cold
-     - frontend_pad_swing: 0.2 V: 99.3 mV, 0.6 V: 99.4 mV, 1.0 V: 99.4 mV
+     - frontend_pad_swing: 0.2 V: 98.9 mV, 0.6 V: 99.1 mV, 1.0 V: 99.1 mV
      - at least 95, at most 105 mV
      - pass
    * - front end and CTLE
@@ -193,7 +241,7 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - front end and CTLE
      - frontend
      - ff_hot_low
-     - frontend_pad_swing: 0.2 V: 99.5 mV, 0.6 V: 99.6 mV, 1.0 V: 99.6 mV
+     - frontend_pad_swing: 0.2 V: 99.2 mV, 0.6 V: 99.4 mV, 1.0 V: 99.4 mV
      - at least 95, at most 105 mV
      - pass
    * - front end and CTLE
@@ -247,7 +295,7 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - front end and CTLE
      - frontend
      - ss_hot_bcs
-     - frontend_pad_swing: 0.2 V: 99.5 mV, 0.6 V: 99.5 mV, 1.0 V: 99.6 mV
+     - frontend_pad_swing: 0.2 V: 99.2 mV, 0.6 V: 99.3 mV, 1.0 V: 99.4 mV
      - at least 95, at most 105 mV
      - pass
    * - front end and CTLE
@@ -301,7 +349,7 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - front end and CTLE
      - frontend
      - ff_cold_wcs
-     - frontend_pad_swing: 0.2 V: 99.3 mV, 0.6 V: 99.4 mV, 1.0 V: 99.4 mV
+     - frontend_pad_swing: 0.2 V: 98.9 mV, 0.6 V: 99.1 mV, 1.0 V: 99.2 mV
      - at least 95, at most 105 mV
      - pass
    * - front end and CTLE
@@ -343,25 +391,25 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - frontend_load
      - frontend_load
      - ss_cold
-     - frontend_load: 0.2 V: 216 fF, 0.6 V: 223 fF, 1.0 V: 224 fF
+     - frontend_load: 0.2 V: 267 fF, 0.6 V: 265 fF, 1.0 V: 265 fF
      - at most 550 fF
      - pass
    * - frontend_load
      - frontend_load
      - ff_hot_low
-     - frontend_load: 0.2 V: 466 fF, 0.6 V: 473 fF, 1.0 V: 472 fF
+     - frontend_load: 0.2 V: 514 fF, 0.6 V: 515 fF, 1.0 V: 508 fF
      - at most 550 fF
      - pass
    * - frontend_load
      - frontend_load
      - ss_hot_bcs
-     - frontend_load: 0.2 V: 470 fF, 0.6 V: 473 fF, 1.0 V: 476 fF
+     - frontend_load: 0.2 V: 512 fF, 0.6 V: 506 fF, 1.0 V: 507 fF
      - at most 550 fF
      - pass
    * - frontend_load
      - frontend_load
      - ff_cold_wcs
-     - frontend_load: 0.2 V: 222 fF, 0.6 V: 229 fF, 1.0 V: 227 fF
+     - frontend_load: 0.2 V: 281 fF, 0.6 V: 278 fF, 1.0 V: 273 fF
      - at most 550 fF
      - pass
    * - termination
@@ -373,13 +421,13 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - termination
      - termination
      - ss_cold
-     - return_loss: 21.3 dB
+     - return_loss: 20.2 dB
      - at least 15 dB
      - pass
    * - termination
      - termination
      - ss_cold
-     - termination_pad_node: 424 fF
+     - termination_pad_node: 485 fF
      - at most 750 fF
      - pass
    * - termination
@@ -391,13 +439,13 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - termination
      - termination
      - ff_hot_low
-     - return_loss: 16.7 dB
+     - return_loss: 16 dB
      - at least 15 dB
      - pass
    * - termination
      - termination
      - ff_hot_low
-     - termination_pad_node: 663 fF
+     - termination_pad_node: 725 fF
      - at most 750 fF
      - pass
    * - termination
@@ -409,13 +457,13 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - termination
      - termination
      - ss_hot_bcs
-     - return_loss: 16.7 dB
+     - return_loss: 16.1 dB
      - at least 15 dB
      - pass
    * - termination
      - termination
      - ss_hot_bcs
-     - termination_pad_node: 665 fF
+     - termination_pad_node: 720 fF
      - at most 750 fF
      - pass
    * - termination
@@ -427,109 +475,223 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - termination
      - termination
      - ff_cold_wcs
-     - return_loss: 21.1 dB
+     - return_loss: 19.8 dB
      - at least 15 dB
      - pass
    * - termination
      - termination
      - ff_cold_wcs
-     - termination_pad_node: 435 fF
+     - termination_pad_node: 510 fF
      - at most 750 fF
+     - pass
+   * - CTLE
+     - ctle
+     - ss_cold
+     - ctle_peaking: 10.4 dB
+     - at least 9 dB
      - pass
    * - CTLE
      - ctle
      - ss_cold
      - gain_dc_b7: 0.527; peak_db_b7: 10.4; out_cm_b7: 0.84
      - none (printed only)
-     - ran
+     - printed
    * - CTLE
      - ctle
      - ff_hot_low
-     - gain_dc_b7: 0.455; peak_db_b7: 8.83; out_cm_b7: 0.818
+     - ctle_peaking: 8.75 dB
+     - at least 9 dB
+     - miss
+   * - CTLE
+     - ctle
+     - ff_hot_low
+     - gain_dc_b7: 0.455; peak_db_b7: 8.81; out_cm_b7: 0.818
      - none (printed only)
-     - ran
+     - printed
    * - CTLE
      - ctle
      - ss_hot_bcs
-     - gain_dc_b7: 0.453; peak_db_b7: 8.57; out_cm_b7: 0.852
+     - ctle_peaking: 8.48 dB
+     - at least 9 dB
+     - miss
+   * - CTLE
+     - ctle
+     - ss_hot_bcs
+     - gain_dc_b7: 0.453; peak_db_b7: 8.55; out_cm_b7: 0.852
      - none (printed only)
-     - ran
+     - printed
+   * - CTLE
+     - ctle
+     - ff_cold_wcs
+     - ctle_peaking: 10.9 dB
+     - at least 9 dB
+     - pass
    * - CTLE
      - ctle
      - ff_cold_wcs
      - gain_dc_b7: 0.543; peak_db_b7: 10.9; out_cm_b7: 0.896
      - none (printed only)
-     - ran
+     - printed
    * - summer
      - summer
      - ss_cold
-     - summer_tap1_settle: 287 ps
+     - summer_tap1_settle: 340 ps
      - at most 350 ps
      - pass
    * - summer
      - summer
      - ss_cold
-     - summer_output_cm80: 0.811 V
+     - summer_linear_cm80: 410 mV
+     - at least 220 mV
+     - pass
+   * - summer
+     - summer
+     - ss_cold
+     - summer_linear_cm95: 281 mV
+     - at least 220 mV
+     - pass
+   * - summer
+     - summer
+     - ss_cold
+     - summer_output_cm80: 0.806 V
      - at least 0.8, at most 0.95 V
      - pass
    * - summer
      - summer
      - ss_cold
-     - summer_output_cm95: 0.81 V
+     - summer_output_cm95: 0.806 V
      - at least 0.8, at most 0.95 V
      - pass
    * - summer
      - summer
      - ss_cold
-     - output_cm_v: 0.811; tap1_settle_step_mv: 280; linear_mv_cm80: 413; linear_mv_cm95: 294
+     - summer_squelch_leak_cm80: 0.000148 %
+     - at most 0.5 %
+     - pass
+   * - summer
+     - summer
+     - ss_cold
+     - summer_squelch_leak_cm95: 0.000136 %
+     - at most 0.5 %
+     - pass
+   * - summer
+     - summer
+     - ss_cold
+     - summer_offset_range: 37.5 mV
+     - at least 40 mV
+     - miss
+   * - summer
+     - summer
+     - ss_cold
+     - output_cm_v: 0.806; tap1_settle_step_mv: 274
      - none (printed only)
      - printed
    * - summer
      - summer
      - ff_hot_low
-     - summer_tap1_settle: 236 ps
+     - summer_tap1_settle: 250 ps
      - at most 350 ps
      - pass
    * - summer
      - summer
      - ff_hot_low
-     - summer_output_cm80: 0.813 V
+     - summer_linear_cm80: 258 mV
+     - at least 220 mV
+     - pass
+   * - summer
+     - summer
+     - ff_hot_low
+     - summer_linear_cm95: 185 mV
+     - at least 220 mV
+     - miss
+   * - summer
+     - summer
+     - ff_hot_low
+     - summer_output_cm80: 0.812 V
      - at least 0.8, at most 0.95 V
      - pass
    * - summer
      - summer
      - ff_hot_low
-     - summer_output_cm95: 0.812 V
+     - summer_output_cm95: 0.811 V
      - at least 0.8, at most 0.95 V
      - pass
    * - summer
      - summer
      - ff_hot_low
-     - output_cm_v: 0.812; tap1_settle_step_mv: 323; linear_mv_cm80: 247; linear_mv_cm95: 188
+     - summer_squelch_leak_cm80: 0.474 %
+     - at most 0.5 %
+     - pass
+   * - summer
+     - summer
+     - ff_hot_low
+     - summer_squelch_leak_cm95: 0.427 %
+     - at most 0.5 %
+     - pass
+   * - summer
+     - summer
+     - ff_hot_low
+     - summer_offset_range: 44.2 mV
+     - at least 40 mV
+     - pass
+   * - summer
+     - summer
+     - ff_hot_low
+     - output_cm_v: 0.811; tap1_settle_step_mv: 320
      - none (printed only)
      - printed
    * - summer
      - summer
      - ss_hot_bcs
-     - summer_tap1_settle: 246 ps
+     - summer_tap1_settle: 284 ps
      - at most 350 ps
      - pass
    * - summer
      - summer
      - ss_hot_bcs
-     - summer_output_cm80: 0.814 V
+     - summer_linear_cm80: 316 mV
+     - at least 220 mV
+     - pass
+   * - summer
+     - summer
+     - ss_hot_bcs
+     - summer_linear_cm95: 234 mV
+     - at least 220 mV
+     - pass
+   * - summer
+     - summer
+     - ss_hot_bcs
+     - summer_output_cm80: 0.809 V
      - at least 0.8, at most 0.95 V
      - pass
    * - summer
      - summer
      - ss_hot_bcs
-     - summer_output_cm95: 0.814 V
+     - summer_output_cm95: 0.808 V
      - at least 0.8, at most 0.95 V
      - pass
    * - summer
      - summer
      - ss_hot_bcs
-     - output_cm_v: 0.814; tap1_settle_step_mv: 268; linear_mv_cm80: 313; linear_mv_cm95: 240
+     - summer_squelch_leak_cm80: 0.104 %
+     - at most 0.5 %
+     - pass
+   * - summer
+     - summer
+     - ss_hot_bcs
+     - summer_squelch_leak_cm95: 0.0943 %
+     - at most 0.5 %
+     - pass
+   * - summer
+     - summer
+     - ss_hot_bcs
+     - summer_offset_range: 37 mV
+     - at least 40 mV
+     - miss
+   * - summer
+     - summer
+     - ss_hot_bcs
+     - output_cm_v: 0.809; tap1_settle_step_mv: 277
      - none (printed only)
      - printed
    * - summer
@@ -541,67 +703,97 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - summer
      - summer
      - ff_cold_wcs
-     - summer_output_cm80: 0.895 V
+     - summer_linear_cm80: 438 mV
+     - at least 220 mV
+     - pass
+   * - summer
+     - summer
+     - ff_cold_wcs
+     - summer_linear_cm95: 278 mV
+     - at least 220 mV
+     - pass
+   * - summer
+     - summer
+     - ff_cold_wcs
+     - summer_output_cm80: 0.893 V
      - at least 0.8, at most 0.95 V
      - pass
    * - summer
      - summer
      - ff_cold_wcs
-     - summer_output_cm95: 0.894 V
+     - summer_output_cm95: 0.892 V
      - at least 0.8, at most 0.95 V
      - pass
    * - summer
      - summer
      - ff_cold_wcs
-     - output_cm_v: 0.894; tap1_settle_step_mv: 409; linear_mv_cm80: 423; linear_mv_cm95: 289
+     - summer_squelch_leak_cm80: 0.00244 %
+     - at most 0.5 %
+     - pass
+   * - summer
+     - summer
+     - ff_cold_wcs
+     - summer_squelch_leak_cm95: 0.00224 %
+     - at most 0.5 %
+     - pass
+   * - summer
+     - summer
+     - ff_cold_wcs
+     - summer_offset_range: 49.3 mV
+     - at least 40 mV
+     - pass
+   * - summer
+     - summer
+     - ff_cold_wcs
+     - output_cm_v: 0.893; tap1_settle_step_mv: 376
      - none (printed only)
      - printed
    * - slicer and DACs
      - slicer
      - ss_cold
-     - slicer_clock_to_q: 236 ps
+     - slicer_clock_to_q: 444 ps
      - at most 250 ps
-     - pass
+     - miss
    * - slicer and DACs
      - slicer
      - ss_cold
-     - thr_fs_mv: 320; dtrim_fs_mv: 67.9; thr_gain: 1.02
+     - thr_fs_mv: 320; dtrim_fs_mv: 67.9; thr_gain: 0.957
      - none (printed only)
      - printed
    * - slicer and DACs
      - slicer
      - ff_hot_low
-     - slicer_clock_to_q: 101 ps
+     - slicer_clock_to_q: 179 ps
      - at most 250 ps
      - pass
    * - slicer and DACs
      - slicer
      - ff_hot_low
-     - thr_fs_mv: 320; dtrim_fs_mv: 68; thr_gain: 0.94
+     - thr_fs_mv: 320; dtrim_fs_mv: 68; thr_gain: 0.984
      - none (printed only)
      - printed
    * - slicer and DACs
      - slicer
      - ss_hot_bcs
-     - slicer_clock_to_q: 189 ps
+     - slicer_clock_to_q: 269 ps
      - at most 250 ps
-     - pass
+     - miss
    * - slicer and DACs
      - slicer
      - ss_hot_bcs
-     - thr_fs_mv: 320; dtrim_fs_mv: 68; thr_gain: 0.964
+     - thr_fs_mv: 320; dtrim_fs_mv: 68; thr_gain: 0.979
      - none (printed only)
      - printed
    * - slicer and DACs
      - slicer
      - ff_cold_wcs
-     - slicer_clock_to_q: 92.4 ps
+     - slicer_clock_to_q: 184 ps
      - at most 250 ps
      - pass
    * - slicer and DACs
      - slicer
      - ff_cold_wcs
-     - thr_fs_mv: 354; dtrim_fs_mv: 75.1; thr_gain: 1
+     - thr_fs_mv: 354; dtrim_fs_mv: 75.1; thr_gain: 1.04
      - none (printed only)
      - printed
    * - deserialiser
@@ -613,14 +805,20 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - deserialiser
      - deser
      - ss_cold
-     - deser_setup: 803 ps
+     - deser_setup: 815 ps
      - at least 300 ps
      - pass
    * - deserialiser
      - deser
      - ss_cold
-     - deser_hold: 558 ps
+     - deser_hold: 543 ps
      - at least 300 ps
+     - pass
+   * - deserialiser
+     - deser
+     - ss_cold
+     - deser_div_rst: 0 bits
+     - at most 0 bits
      - pass
    * - deserialiser
      - deser
@@ -631,14 +829,20 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - deserialiser
      - deser
      - ff_hot_low
-     - deser_setup: 722 ps
+     - deser_setup: 726 ps
      - at least 300 ps
      - pass
    * - deserialiser
      - deser
      - ff_hot_low
-     - deser_hold: 665 ps
+     - deser_hold: 659 ps
      - at least 300 ps
+     - pass
+   * - deserialiser
+     - deser
+     - ff_hot_low
+     - deser_div_rst: 0 bits
+     - at most 0 bits
      - pass
    * - deserialiser
      - deser
@@ -649,14 +853,20 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - deserialiser
      - deser
      - ss_hot_bcs
-     - deser_setup: 812 ps
+     - deser_setup: 822 ps
      - at least 300 ps
      - pass
    * - deserialiser
      - deser
      - ss_hot_bcs
-     - deser_hold: 549 ps
+     - deser_hold: 535 ps
      - at least 300 ps
+     - pass
+   * - deserialiser
+     - deser
+     - ss_hot_bcs
+     - deser_div_rst: 0 bits
+     - at most 0 bits
      - pass
    * - deserialiser
      - deser
@@ -667,14 +877,284 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
    * - deserialiser
      - deser
      - ff_cold_wcs
-     - deser_setup: 684 ps
+     - deser_setup: 690 ps
      - at least 300 ps
      - pass
    * - deserialiser
      - deser
      - ff_cold_wcs
-     - deser_hold: 706 ps
+     - deser_hold: 700 ps
      - at least 300 ps
+     - pass
+   * - deserialiser
+     - deser
+     - ff_cold_wcs
+     - deser_div_rst: 0 bits
+     - at most 0 bits
+     - pass
+   * - tap 1 loop
+     - tap1_loop
+     - ss_cold
+     - tap1_loop: 9.19 ps
+     - at least 100 ps
+     - miss
+   * - tap 1 loop
+     - tap1_loop
+     - ff_hot_low
+     - tap1_loop: 415 ps
+     - at least 100 ps
+     - pass
+   * - tap 1 loop
+     - tap1_loop
+     - ss_hot_bcs
+     - tap1_loop: 289 ps
+     - at least 100 ps
+     - pass
+   * - tap 1 loop
+     - tap1_loop
+     - ff_cold_wcs
+     - tap1_loop: 308 ps
+     - at least 100 ps
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - adapt_cable
+     - at most 200 us
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - adapt_flex
+     - at most 200 us
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - timeout_25db
+     - at least 1
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - hmargin
+     - at least 0.2 UI
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - flex_headroom
+     - at most 0.9
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - phase_error
+     - at most 0.1 UI
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - tap1_error
+     - at most 1 LSB
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - tap2_error
+     - at most 1 LSB
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - cable_locked
+     - at least 1
+     - no result
+   * - model, logic trained on it
+     - model
+     - ss_cold
+     - flex_locked
+     - at least 1
+     - no result
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - adapt_cable: 92 us
+     - at most 200 us
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - adapt_flex: 94.6 us
+     - at most 200 us
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - timeout_25db: 1
+     - at least 1
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - hmargin: 0.685 UI
+     - at least 0.2 UI
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - flex_headroom: 0.617
+     - at most 0.9
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - phase_error: 0.0589 UI
+     - at most 0.1 UI
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - tap1_error: 1 LSB
+     - at most 1 LSB
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - tap2_error: 1 LSB
+     - at most 1 LSB
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - cable_locked: 1
+     - at least 1
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_hot_low
+     - flex_locked: 1
+     - at least 1
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - adapt_cable: 113 us
+     - at most 200 us
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - adapt_flex: 86.9 us
+     - at most 200 us
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - timeout_25db: 1
+     - at least 1
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - hmargin: 0.666 UI
+     - at least 0.2 UI
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - flex_headroom: 0.437
+     - at most 0.9
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - phase_error: 0.0518 UI
+     - at most 0.1 UI
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - tap1_error: 1 LSB
+     - at most 1 LSB
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - tap2_error: 1 LSB
+     - at most 1 LSB
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - cable_locked: 1
+     - at least 1
+     - pass
+   * - model, logic trained on it
+     - model
+     - ss_hot_bcs
+     - flex_locked: 1
+     - at least 1
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - adapt_cable: 116 us
+     - at most 200 us
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - adapt_flex: 108 us
+     - at most 200 us
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - timeout_25db: 1
+     - at least 1
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - hmargin: 0.718 UI
+     - at least 0.2 UI
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - flex_headroom: 1.15
+     - at most 0.9
+     - miss
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - phase_error: 0.0578 UI
+     - at most 0.1 UI
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - tap1_error: 1 LSB
+     - at most 1 LSB
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - tap2_error: 1 LSB
+     - at most 1 LSB
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - cable_locked: 1
+     - at least 1
+     - pass
+   * - model, logic trained on it
+     - model
+     - ff_cold_wcs
+     - flex_locked: 1
+     - at least 1
      - pass
 
 .. crossed table end
@@ -682,8 +1162,14 @@ Schematic, the frontend extracted, run on 2026-12-20 at commit 9e972d0 (with unc
 Causes and fixes of the first run's misses
 ------------------------------------------
 
-Every figure in this section is from the schematic, from copies of the crossing's own deck run
-by hand in ngspice with inner nodes and operating points saved.
+The first run (commit 622cd37, with the cells still changing in the tree) took 13 minutes and
+24.1 CPU minutes on two cores and missed two rows, ``slicer_clock_to_q`` at ss_cold (286 ps
+against at most 250 ps) and ``frontend_fold_sink_margin`` at ss_hot_bcs and 0.2 V (-24 mV
+against at least 0). It also showed the summer's output common mode at 0.767 V at ff_hot_low,
+below the 0.80 V that the block interfaces give, and the CTLE's tail current 12% below its ratio
+at ss_cold, with no row on either then. Every figure in this section is from the schematic, from
+copies of the crossing's own deck run by hand in ngspice with inner nodes and operating points
+saved.
 
 Slicer clock to q at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -693,8 +1179,9 @@ the latch's NMOS and PMOS are both near cut-off, so regeneration slowed to a 65 
 (29 ps at tt). The SR latch's 4/0.13 um pull-up then followed the slow output and ``qb`` reached
 50% at 286 ps. sg13_lv_nmos shows a strong reverse short-channel effect at -40 C (a 4/0.2 um
 device carries about twice the current of a 4/0.13 um one at 0.6 V), so the latch NMOS became
-6/0.2 um and the SR latch's pull-ups and pull-downs were widened. Clock to q is now 236 ps at
-ss_cold. The threshold gain of 0.76 at ss_cold came from the DACs' outputs sitting 42 mV below
+6/0.2 um and the SR latch's pull-ups and pull-downs were widened, which gave 236 ps at ss_cold.
+The row has since been read on the worse edge into the lane's load, and there it is missed
+again (311 ps, above). The threshold gain of 0.76 at ss_cold came from the DACs' outputs sitting 42 mV below
 the signal's common mode. The summer's common mode is now held at 0.712 of vdd, within 5 mV of
 the DACs, and the gain reads 1.02 there (``doc/failures/slicer.rst``).
 
@@ -716,16 +1203,3 @@ common-mode loop on its bleed now holds it at 0.712 of vdd. The CTLE's tails sat
 below their diode's drain, which put them 12% low at ss_cold and 10% high at ff and 105 C. A
 replica now holds the diode at the tails' drain voltage, and row ``ctle_tail_ratio`` holds them
 within 5% (within 1.6% at every crossing).
-
-Near the limits
-~~~~~~~~~~~~~~~
-
-These pass but leave little room:
-
-* At ff and 105 C with 0.2 V in, the PMOS pair and the fold sink share a window of about 64 mV
-  (39 and 26 mV of margin at ff_cold, 105 C).
-* The slicer has 14 ps to spare at ss_cold.
-* The summer's output common mode sits 10 to 13 mV above 0.80 V at 1.14 V.
-* Not judged by any row at the crossings: the summer's offset full scale is 37.1 mV at ss_cold
-  and 35.8 mV at ss_hot_bcs (40 mV at the locked corners), its linear range with 0.95 V in is
-  188 mV at ff_hot_low, and its squelch leak is 0.51% at ff_hot_low with 0.80 V in.

@@ -565,10 +565,12 @@ def deser_deck(corner, bits):
               f"vrst rst_src 0 pwl(0 {v} {release:.6g} {v} {release + 50e-12:.6g} 0)", "rrst rst_src rst 100"]
     if "div_rst" in ports:
         lines += ["vdiv_rst div_rst 0 0"]
+    # The dividers' dynamic nodes have no dc solution with the clocks stopped, and at ss, -40 C
+    # the operating point fails on them, so the run starts from zero as the deser bench does.
     lines += ["", "xdes " + " ".join("0" if port == "vss" else port for port in ports) + " deser",
               "cl160 ck160 0 30f",
               "", deck.LANE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {DESER_STEP:.3g} {stop:.6g} 0 {DESER_STEP:.3g}",
+              f"tran {DESER_STEP:.3g} {stop:.6g} 0 {DESER_STEP:.3g} uic",
               "wrdata deser.txt v(ck160) " + " ".join(f"v(data{i})" for i in range(8)), ".endc"]
     return lines, release, stop
 

@@ -21,14 +21,17 @@ BLOCKS = {
     "slicer": "slicer and DACs",
     "deser": "deserialiser",
     "tap1_loop": "tap 1 loop",
+    "model": "model, logic trained on it",
 }
 
 # Figures shown beside the rows. They have no limit of their own, so they are printed and not
-# judged. The ctle bench has no row at all, so its figures must be there.
+# judged. A bench without rows counts as run only when it prints every figure listed here.
+# The lock check needs cable_trained_margin above lock_k.
 SHOWN = {
     "ctle": ["gain_dc_b7", "peak_db_b7", "out_cm_b7"],
-    "summer": ["output_cm_v", "tap1_settle_step_mv", "linear_mv_cm80", "linear_mv_cm95"],
+    "summer": ["output_cm_v", "tap1_settle_step_mv"],
     "slicer": ["thr_fs_mv", "dtrim_fs_mv", "thr_gain"],
+    "model": ["cable_trained_margin", "lock_k", "cable_boost", "flex_trained_margin"],
 }
 
 
@@ -193,7 +196,8 @@ def main(argv=None):
     if stamp is None:
         dirty = " (with uncommitted changes in the tree)" if git("status", "--porcelain") else ""
         drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-        netlists = f"Schematic, the {' and '.join(drawn)} extracted" if drawn else "Schematic"
+        named = ", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else "".join(drawn)
+        netlists = f"Schematic, the {named} extracted" if drawn else "Schematic"
         stamp = (f"{netlists}, run on {datetime.date.today().isoformat()} "
                  f"at commit {git('rev-parse', '--short', 'HEAD')}{dirty}.")
     replace_table(arguments.document, render(rows, stamp))

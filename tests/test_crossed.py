@@ -199,3 +199,42 @@ def test_runs_in_separate_calls(project):
     shutil.copytree(runs / "deser" / "ff_hot_low", runs / "again")
     with pytest.raises(ValueError):
         run_main(project)
+
+
+PEAKING = """
+[[spec]]
+name = "ctle_peaking"
+figure = "ctle.boost_db_b7"
+min = 9
+unit = "dB"
+about = "T: peaking"
+"""
+
+
+def write_peaking(folder, corner, boost, status):
+    spec = folder / corner / "spec"
+    (spec / "ctle" / corner / "run.log").write_text(
+        f"gain_dc_b7 = 1.2\npeak_db_b7 = {boost + 0.4}\nout_cm_b7 = 0.84\nboost_db_b7 = {boost}\n")
+    with (spec / "table.md").open("a") as table:
+        table.write(f"| T: peaking | at least 9 | {boost} | dB | {corner} | {boost} | {boost} | {status} |\n")
+    with (spec / "values.csv").open("a") as values:
+        values.write(f"ctle_peaking,{corner},{boost},dB,schematic\n")
+
+
+@pytest.mark.parametrize("boosts", [(8.49, 9.52), (9.52, 8.49)])
+def test_row_with_printed_figures(project, boosts):
+    (project / "crossed.toml").write_text(CONFIG + PEAKING)
+    runs = project / "runs"
+    for corner, boost in zip(("ss_cold", "ff_hot_low"), boosts):
+        write_run(runs, corner, {"0.2": 60.0, "1.0": 300.0}, "met on the schematic")
+        write_peaking(runs, corner, boost, "met on the schematic" if boost >= 9 else "missed on the schematic")
+
+    assert run_main(project) == 1
+    ctle = [row for row in table_rows(project) if row[1] == "ctle"]
+    peaking = [row for row in ctle if row[3].startswith("ctle_peaking")]
+    assert [row[3] for row in peaking] == [f"ctle_peaking: {boost} dB" for boost in boosts]
+    assert [row[5] for row in peaking] == ["miss" if boost < 9 else "pass" for boost in boosts]
+    assert {row[4] for row in peaking} == {"at least 9 dB"}
+    printed = [row for row in ctle if row[5] == "printed"]
+    assert [row[3] for row in printed] == [f"gain_dc_b7: 1.2; peak_db_b7: {boost + 0.4:.3g}; out_cm_b7: 0.84"
+                                           for boost in boosts]

@@ -224,9 +224,55 @@ about 6 ns in, and at ss_hot ck0 did not start within 10 ns. The bench therefore
 that times the offset flips after 6.5 ns, and its post script leaves out every period before
 the last uneven spacing of the launching clock. The varactor line that replaced that cell
 settles within two periods (1556, 1558, then 1562 to 1563 ps at tt), and ck0 runs at every
-corner. At ss, -40 C and 1.14 V, though, the whole lane's operating point does not converge
+corner. At ss, -40 C and 1.14 V, though, the whole lane's operating point did not converge
 with it: gmin stepping, source stepping, the transient start and a 10 Gohm shunt on every node
-all fail, while the same deck with the deskew replaced by two inverters a side converges.
+all failed, while the same deck with the deskew replaced by two inverters a side converged.
+The line was not the cause (next section).
+
+The lane's operating point at ss, -40 C
+---------------------------------------
+
+At ss, -40 C source stepping fails on the equaliser alone. The model bench's equaliser deck gets
+its operating point there only from ngspice's last resort, a transient from zero with the
+sources at their start values (ngspice calls it optran, by default in steps of up to 100 ns for
+10 us). In the whole lane that transient, with its default steps, stopped on a time step too
+small. The clocks stand still during the operating point, so the slicers that evaluate, the SR
+latches that hold and the TSPC nodes of the dividers and rst_sync have nothing but the start to
+place them, and at the cold corner nothing leaks enough to do it either. Whether source stepping
+got through came down to the netlist's node order.
+The deck with the summer and slicer wire loads in their own subcircuits failed, and the same
+deck with those capacitors moved into the route subcircuits, which leaves the DC circuit
+unchanged, converged. With the deskew line, the deserialiser and the slicers taken out, source
+stepping still failed on both decks, so the line is not what defeats it.
+
+We tried start-up help on three decks at ss_cold: the deck with the wire loads (A), the route
+deck (B) and the route deck with the summer and slicer extracted (C). All are operating points
+only, on the schematic except where extracted:
+
+=========================================================  =========  =========  =========
+Start-up help                                              A          B          C
+=========================================================  =========  =========  =========
+none                                                       fails      converges  not run
+.nodeset on the dividers' and rst_sync's TSPC nodes        converges  fails      not run
+.nodeset on the slicers' SR outputs                        fails      not run    not run
+both nodesets                                              fails      not run    not run
+.ic on the TSPC nodes                                      converges  converges  not run
+.ic on the TSPC nodes and the SR outputs                   converges  converges  fails
+the same and the slicers' latch nodes                      fails      fails      converges
+optran with steps of up to 1 ns for 300 ns                 converges  converges  converges
+=========================================================  =========  =========  =========
+
+Every form of nodeset or ``.ic`` only moved the chance. The bench now runs ngspice's transient
+operating point directly (``optran 0 0 0 1n 300n 0``), which is a power-up with the clocks
+stopped and ``rst`` asserted. It took 14 to 15 s on each deck, about what source stepping takes
+where it passes (11 to 23 s), and left the bias within 0.1 mV of the DC solution (nbias 0.5019 V, pbias
+0.4860 V). Shorter runs leave the bias short, because its filter takes tens of ns (nbias at
+0.313 V after 20 ns with steps of 20 ps). With 1 ns steps the evaluating slicer of phase 1 can
+end the power-up on its balance (d1 and d1b at 8 to 9 mV), which its first clock edge resolves.
+The start does not move the figure. On the decks of one ``make crossed`` run (schematic, the
+front end extracted) the margin went from 329.7 to 330.4 ps at ss_cold and from 378.5 to
+378.7 ps at ss_hot_bcs between the ``.ic`` start and the transient operating point, and the
+lucky start of deck B gave 330.0 ps at ss_cold.
 
 Time step too small at ff_cold
 ------------------------------

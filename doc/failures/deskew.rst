@@ -34,6 +34,18 @@ takes up to 5.1 ns to pass an edge at ss_hot and the filters must settle before 
 An edge now counts for a code only when the code stood still from 10.5 ns before it (7.5 ns in
 the model's run, which turns bits on but once off) until ck180 has followed it.
 
+Blamed for the lane's start at ss, -40 C
+----------------------------------------
+
+When the varactor line came, the whole lane's operating point stopped converging at ss, -40 C
+and 1.14 V, and it converged again with the line replaced by two inverters a side. The line was
+not the cause. Its rails are driven complementary from the clock sources at every stage, so its
+own operating point is unique. Source stepping fails at ss, -40 C on the equaliser alone, and
+on the whole lane whether it got through depended on the netlist's node order, with the
+slicers, the SR latches and the deserialiser's TSPC nodes standing still
+(``doc/failures/clocks.rst``). The tap 1 loop bench now takes its operating point from a
+power-up transient and converges with this cell unchanged.
+
 Skew in mismatch, not met
 -------------------------
 
