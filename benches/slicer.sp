@@ -6,11 +6,10 @@ Hipvue slicer: clock to output, offset, threshold DAC and trim DAC
 .param thr_code=0 thr_sign=0 dtrim_code=0 dtrim_sign=0
 .param swing_d=0.01 swing_e=0.2
 
-.include spice/wires/slicer_wires.spice
 .include spice/wires/thr_dac_wires.spice
 .include spice/wires/dtrim_dac_wires.spice
 .include spice/wires/clk_buf_wires.spice
-.include spice/wires/dfe_summer_wires.spice
+.include spice/wires/routes.spice
 .include spice/wires/demux2_wires.spice
 
 * supplies, one for each block whose current is read
@@ -81,11 +80,11 @@ crn innr 0 {csource}
 
 * data slicer on dtrim, and two error slicers sharing thr as the two phases do
 xd inpd innd refpd refnd clk qd qbd vdds 0 slicer
-xdw inpd innd refpd refnd clk qd qbd 0 slicer_wires
+xdr refpd refnd clk qd qbd 0 slicer_routes
 xe inpe inne refpe refne clk qe qbe vdde 0 slicer
-xew inpe inne refpe refne clk qe qbe 0 slicer_wires
+xer refpe refne clk qe qbe 0 slicer_routes
 xr inpr innr refpe refne clk qr qbr vdde 0 slicer
-xrw inpr innr refpe refne clk qr qbr 0 slicer_wires
+xrr refpe refne clk qr qbr 0 slicer_routes
 
 * The data slicer drives what d0 drives in the lane: the other summer's tap 1 pair, its own
 * summer's tap 2 pair, their wires and a demux input on q. One summer with both taps at full
@@ -94,7 +93,7 @@ vtap_on tap_on 0 {vdd}
 vcm_in sum_in 0 0.85
 xload sum_in sum_in tap_on qd qbd qd qbd tap_on tap_on tap_on tap_on tap_on 0
 + tap_on tap_on tap_on tap_on tap_on 0 0 0 0 0 0 0 sum_p sum_n nbias vddl 0 dfe_summer
-xload_w sum_in sum_in qd qbd qd qbd sum_p sum_n 0 dfe_summer_wires
+xload_r sum_in sum_in qd qbd qd qbd sum_p sum_n 0 summer_routes
 iref vddl iref {50u*iref_scale}
 xbias iref nbias pbias vddl 0 bias
 vdemux_ck demux_ck 0 0
@@ -178,7 +177,7 @@ set thr_20 = $&thr_20_mv
 * references at zero (within 64 mV, to 0.25 mV), pass 1 the trip of xr at thr code 20
 * (within 16 mV of the code's value plus xr's offset, to 0.06 mV). The guesses live in variables, because
 * vectors do not outlast an analysis. The SR latch starts each step from its operating
-* point, so the decision history (about 2.5 mV, see the slicer's design notes) adds a
+* point, so the decision history (6 to 10 mV, see the slicer's design notes) adds a
 * fixed part to each figure.
 alterparam swing_d=0
 alterparam swing_e=0

@@ -118,3 +118,11 @@ def test_an_output_that_never_falls_fails(tmp_path):
     # q falls after the end of the run, so its measure fails and the figure is not printed
     with pytest.raises(ValueError):
         edges(tmp_path, q_fall=9000)
+
+
+# the drawn slicer's own configuration reads clock to q with the same lines
+CLKQ = ROOT / "benches" / "slicer_clkq.sp"
+
+
+def test_clkq_bench_carries_the_timing_block():
+    assert timing_block(CLKQ.read_text()) == timing_block(BENCH.read_text())

@@ -27,7 +27,7 @@ set dtrim_fs = 64
 * references at zero (within 64 mV, to 0.25 mV), pass 1 the trip of xr at thr code 20
 * (within 16 mV of the code's value plus xr's offset, to 0.06 mV). The guesses live in variables, because
 * vectors do not outlast an analysis. The SR latch starts each step from its operating
-* point, so the decision history (about 2.5 mV, see the slicer's design notes) adds a
+* point, so the decision history (6 to 10 mV, see the slicer's design notes) adds a
 * fixed part to each figure.
 alterparam swing_d=0
 alterparam swing_e=0
