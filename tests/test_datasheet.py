@@ -30,6 +30,28 @@ def rows_by_name(root, name="lane"):
     return {row.name: row for row in rows}
 
 
+def edit_report(root, name, change):
+    path = root / "run" / name / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+
+
+def table_after(text, heading, which=0):
+    """Cells of a list-table after HEADING (the first by default), one list a table row."""
+    lines = text[text.index(f"\n{heading}\n"):].splitlines()
+    start = [index for index, line in enumerate(lines) if line == ".. list-table::"][which]
+    rows = []
+    for line in lines[start + 4:]:
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+        else:
+            break
+    return rows
+
+
 # worst value at a corner
 
 def test_worst_of_a_lower_limit_in_both_orders():
@@ -108,6 +130,42 @@ def test_sources(case):
     assert rows["logic_bench"].source == "RTL"
     assert rows["flow_setup_slow"].source == "routed logic"
     assert rows_by_name(case, "frontend")["frontend_load"].source == "extracted layout"
+    assert rows_by_name(case, "dfe_summer")["summer_tap1_settle"].source == "extracted layout"
+    assert rows_by_name(case, "slicer")["slicer_clock_to_q"].source == "extracted layout"
+
+
+def test_sources_name_every_extracted_block(case):
+    netlists = case / "run" / "lane" / "netlists"
+    for cell in ("dfe_summer", "slicer"):
+        (netlists / f"{cell}.schematic.spice").rename(netlists / f"{cell}.spice")
+    rows = rows_by_name(case)
+    assert rows["lane_cable"].source == "schematic, front end, DFE summer and slicer extracted"
+    assert rows["summer_offset_range"].source == "schematic, DFE summer extracted"
+    assert rows["slicer_offset_sigma"].source == "schematic, slicer extracted"
+    assert rows["termination"].source == "schematic, front end extracted"
+
+
+def test_an_unmeasured_block_row_keeps_its_netlist(case):
+    path = case / "run" / "slicer" / "spec" / "values.csv"
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+
+    table = case / "run" / "slicer" / "spec" / "table.md"
+    lines = table.read_text().splitlines()
+    cells = lines[2].split("|")
+    lines[2] = "|".join(cells[:3] + ["  ", cells[4], "  ", "  ", "  ", " not measured ", ""])
+    table.write_text("\n".join(lines) + "\n")
+
+    def unmeasured(report):
+        del report["figures"]["spec.slicer_clock_to_q"]
+        for item in report["checks"]["spec"]["items"]:
+            if item["name"] == "slicer_clock_to_q":
+                item["text"] = "1 of 3 runs gave no value"
+
+    edit_report(case, "slicer", unmeasured)
+    row = rows_by_name(case, "slicer")["slicer_clock_to_q"]
+    assert row.status == "not measured"
+    assert row.source == "extracted layout"
+    assert corner_cell(row, "ss_hot") == "not measured"
 
 
 def test_generated_file_names_its_command_and_run(case):
@@ -118,6 +176,62 @@ def test_generated_file_names_its_command_and_run(case):
     assert "27304 um²" in text
     assert "``lane:spec:summer_offset_range``" in text
     assert "``frontend_layout_pair_gates``" in text
+
+
+# drawn blocks
+
+def test_every_block_has_its_area(case):
+    text = generate(case)
+    assert table_after(text, "Drawn blocks") == [
+        ["Block", "Configuration", "Area"],
+        ["Front end", "``frontend``", "27304 um²"],
+        ["DFE summer", "``dfe_summer``", "53020 um²"],
+        ["Slicer", "``slicer``", "2165 um²"]]
+
+
+def test_every_verdict_is_in_the_first_paragraph(case):
+    paragraph = generate(case).split("\n\n")[1]
+    assert ("verdict was OPEN for the lane, PASS for the drawn front end, PASS for the drawn DFE summer "
+            "and FAIL for the drawn slicer.") in paragraph
+    edit_report(case, "dfe_summer", lambda report: report.update(verdict="OPEN"))
+    paragraph = generate(case).split("\n\n")[1]
+    assert "PASS for the drawn front end, OPEN for the drawn DFE summer and FAIL" in paragraph
+
+
+def test_a_missed_block_row_is_printed_as_not_met(case):
+    text = generate(case)
+    slicer = table_after(text, "Slicer")
+    assert slicer[1][0].startswith("``slicer_clock_to_q``")
+    assert slicer[1][1:] == ["at most 250 ps", "212.4", "**281.7**", "176.9", "extracted layout", "**not met**"]
+    summer = table_after(text, "DFE summer")
+    assert summer[1][1:] == ["at most 350 ps", "287.8", "318.4", "262.2", "extracted layout", "met"]
+    assert rows_by_name(case, "slicer")["slicer_clock_to_q"].status == "not met"
+
+
+def test_each_block_has_its_own_checks(case):
+    text = generate(case)
+    for heading, devices in (("Front end", "86 devices"), ("DFE summer", "150 devices"), ("Slicer", "29 devices")):
+        checks = table_after(text, heading, which=1)
+        assert [cells[0] for cells in checks[1:]] == ["DRC, the kit's deck", "LVS against the schematic",
+                                                      "extraction, capacitance only"]
+        assert checks[2][1].startswith(devices)
+
+
+def test_faults_of_every_configuration_are_listed(case):
+    faults = table_after(generate(case), "Planted faults")
+    assert [(cells[0], cells[1], cells[2]) for cells in faults[1:]] == [
+        ("``summer_tap1_sign_crossed``", "lane", "caught"),
+        ("``frontend_layout_pair_gates``", "frontend", "caught"),
+        ("``dfe_summer_layout_pair_abab``", "dfe_summer", "caught"),
+        ("``slicer_layout_pair_centroid``", "slicer", "caught"),
+        ("``slicer_layout_nofill_inside``", "slicer", "caught")]
+
+
+def test_a_fault_that_was_not_caught_is_printed_in_bold(case):
+    edit_report(case, "slicer", lambda report: report["checks"]["faults"]["items"][1].update(status="fail"))
+    faults = table_after(generate(case), "Planted faults")
+    assert faults[5][:3] == ["``slicer_layout_nofill_inside``", "slicer", "**not caught**"]
+    assert faults[4][2] == "caught"
 
 
 # inputs that must fail
@@ -194,6 +308,42 @@ def test_a_row_of_unknown_source_fails(case):
         generate(case)
 
 
+def test_missing_block_folder_fails(case):
+    shutil.rmtree(case / "run" / "dfe_summer")
+    with pytest.raises(ValueError, match="configuration dfe_summer not found"):
+        generate(case)
+
+
+def test_missing_block_report_fails(case):
+    (case / "run" / "slicer" / "report.json").unlink()
+    with pytest.raises(ValueError, match="report not found: .*slicer"):
+        generate(case)
+
+
+def test_missing_block_area_fails(case):
+    edit_report(case, "dfe_summer", lambda report: report["figures"].pop("dfe_summer.area_um2"))
+    with pytest.raises(ValueError, match="dfe_summer.area_um2"):
+        generate(case)
+
+
+def test_missing_block_check_fails(case):
+    edit_report(case, "slicer", lambda report: report["checks"].pop("lvs"))
+    with pytest.raises(ValueError, match="slicer: no lvs check"):
+        generate(case)
+
+
+def test_missing_faults_check_fails(case):
+    edit_report(case, "dfe_summer", lambda report: report["checks"].pop("faults"))
+    with pytest.raises(ValueError, match="dfe_summer: no faults check"):
+        generate(case)
+
+
+def test_missing_block_configuration_fails(case):
+    (case / "signoff" / "slicer.toml").unlink()
+    with pytest.raises(ValueError, match="configuration not found: .*slicer.toml"):
+        generate(case)
+
+
 def test_missing_pending_list_fails(case):
     (case / "signoff" / "pending").unlink()
     with pytest.raises(ValueError, match="pending list not found"):
@@ -257,5 +407,5 @@ def test_eyes_need_the_compared_bits(tmp_path):
 
 
 def test_case_reports_are_json():
-    for name in ("lane", "frontend"):
+    for name in ("lane", "frontend", "dfe_summer", "slicer"):
         assert json.loads((CASE / "run" / name / "report.json").read_text())["checks"]["spec"]["items"]

@@ -179,9 +179,44 @@ about = "extracted front end's load on one pad at 1.28 GHz"
 at = { vcm = [0.2, 0.6] }
 ''')
 
+(root / "signoff/dfe_summer.toml").write_text('''# Cut-down DFE summer configuration for the datasheet tests, written by generate.py
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[bench]]
+name = "summer"
+deck = "benches/summer_tap1.sp"
+
+[[spec]]
+name = "summer_tap1_settle"
+figure = "summer.tap1_settle_ps"
+max = 350
+unit = "ps"
+cell = "dfe_summer"
+about = "T: extracted summer output at 90% of a full-scale tap 1 step"
+''')
+
+(root / "signoff/slicer.toml").write_text('''# Cut-down slicer configuration for the datasheet tests, written by generate.py
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[bench]]
+name = "slicer_clkq"
+deck = "benches/slicer_clkq.sp"
+
+[[spec]]
+name = "slicer_clock_to_q"
+figure = "slicer_clkq.clkq_10mv_ps"
+max = 250
+unit = "ps"
+cell = "slicer"
+about = "T: clock to SR latch output for a 10 mV input on the worse edge into the lane's load"
+''')
+
 (root / "signoff/pending").write_text(
     "lane:spec:flow_setup_slow       the logic's flow is not built yet\n"
-    "lane:spec:summer_offset_range   38.2 mV at ss_hot against 40 mV\n")
+    "lane:spec:summer_offset_range   38.2 mV at ss_hot against 40 mV\n"
+    "slicer:spec:slicer_clock_to_q   281.7 ps at ss_hot against 250 ps\n")
 
 # rows, limits and values
 LANE = [
@@ -205,9 +240,10 @@ LANE = [
 LIMITS = {"lane_cable": (None, 0), "eye_height": (40, None), "eye_agreement": (None, 20),
           "termination": (92, 108), "adapt_cable": (None, 200), "hmargin": (0.2, None),
           "logic_bench": (None, 0), "flow_setup_slow": (0, None), "summer_offset_range": (40, None),
-          "frontend_swing": (50, None), "slicer_offset_sigma": (None, 16), "frontend_load": (None, 550)}
+          "frontend_swing": (50, None), "slicer_offset_sigma": (None, 16), "frontend_load": (None, 550),
+          "summer_tap1_settle": (None, 350), "slicer_clock_to_q": (None, 250)}
 ABOUT = {}
-for name in ("lane_rows.toml", "lane.toml", "frontend.toml"):
+for name in ("lane_rows.toml", "lane.toml", "frontend.toml", "dfe_summer.toml", "slicer.toml"):
     for spec in tomllib.loads((root / "signoff" / name).read_text()).get("spec", []):
         ABOUT[spec["name"]] = spec["about"]
 
@@ -247,7 +283,8 @@ def write_run(config, rows, netlist, verdict, extra_checks, faults, figures_extr
         where, value = worst(name, values)
         met = all(ok(name, v) for _, v in values)
         least, greatest = min(v for _, v in values), max(v for _, v in values)
-        status = ("met on the schematic" if met else "missed on the schematic") + (" (stretch)" if name in stretch else "")
+        status = ("met" if met else "missed") + (" on the schematic" if netlist == "schematic" else "")
+        status += " (stretch)" if name in stretch else ""
         table.append(f"| {ABOUT[name]} | {limit(name)} | {value:.5g} | {unit} | {where} | {least:.5g} | {greatest:.5g} | {status} |")
         text = f"{value:g} {unit} ({limit(name)}) at {where}".replace("  ", " ")
         if len(values) > 1:
@@ -270,20 +307,44 @@ def write_run(config, rows, netlist, verdict, extra_checks, faults, figures_extr
 write_run("lane", LANE, "schematic", "OPEN", {},
           [{"name": "summer_tap1_sign_crossed", "status": "pass",
             "text": "caught by spec:adapt_cable: 210 us (at most 200) at tt"}], {}, stretch=("hmargin",))
+
+
+def layout_checks(cell, lvs, pex):
+    def check(text, notes=()):
+        return {"status": "pass", "items": [{"name": cell, "status": "pass", "text": text}],
+                "figures": {}, "notes": list(notes)}
+    return {"drc": check("no violation", ["antenna rules are not run"]), "lvs": check(lvs), "pex": check(pex)}
+
+
+def add_corners_item(config):
+    path = root / "run" / config / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"].append({"name": "corners", "status": "pass", "text": "tt, ss_hot, ff_cold"})
+    path.write_text(json.dumps(report, indent=1) + "\n")
+
+
 write_run("frontend", [("frontend_load", "fF", [("tt vcm=0.2", 337.451), ("tt vcm=0.6", 341.588),
                                                 ("ss_hot vcm=0.6", 224.089), ("ff_cold vcm=0.6", 488.569)])],
-          "layout", "PASS",
-          {"drc": {"status": "pass", "items": [{"name": "frontend", "status": "pass", "text": "no violation"}],
-                   "figures": {}, "notes": ["antenna rules are not run"]},
-           "lvs": {"status": "pass", "items": [{"name": "frontend", "status": "pass", "text": "86 devices and 13 ports match"}],
-                   "figures": {}, "notes": []},
-           "pex": {"status": "pass", "items": [{"name": "frontend", "status": "pass", "text": "1708 fF and 24 resistors of wiring"}],
-                   "figures": {}, "notes": []}},
+          "layout", "PASS", layout_checks("frontend", "86 devices and 13 ports match", "1708 fF and 24 resistors of wiring"),
           [{"name": "frontend_layout_pair_gates", "status": "pass", "text": "caught by lvs:frontend"}],
           {"frontend.area_um2": 27303.5555})
-report = json.loads((root / "run/frontend/report.json").read_text())
-report["checks"]["spec"]["items"].append({"name": "corners", "status": "pass", "text": "tt, ss_hot, ff_cold"})
-(root / "run/frontend/report.json").write_text(json.dumps(report, indent=1) + "\n")
+add_corners_item("frontend")
+
+write_run("dfe_summer", [("summer_tap1_settle", "ps", [("tt", 287.814), ("ss_hot", 318.402), ("ff_cold", 262.211)])],
+          "layout", "PASS", layout_checks("dfe_summer", "150 devices and 30 ports match", "2433 fF and 10 resistors of wiring"),
+          [{"name": "dfe_summer_layout_pair_abab", "status": "pass",
+            "text": "the command exited with 1 and printed 'main pair: centroids'"}],
+          {"dfe_summer.area_um2": 53020.3887})
+add_corners_item("dfe_summer")
+
+# the slicer misses its row at ss_hot
+write_run("slicer", [("slicer_clock_to_q", "ps", [("tt", 212.4), ("ss_hot", 281.7), ("ff_cold", 176.9)])],
+          "layout", "FAIL", layout_checks("slicer", "29 devices and 9 ports match", "157.5 fF and 2 resistors of wiring"),
+          [{"name": "slicer_layout_pair_centroid", "status": "pass", "text": "the command exited with 1 and printed 'centroid'"},
+           {"name": "slicer_layout_nofill_inside", "status": "pass",
+            "text": "the command exited with 1 and printed 'markers inside the slicer'"}],
+          {"slicer.area_um2": 2165.408})
+add_corners_item("slicer")
 
 # netlists: the front end extracted, the summer and slicer schematic
 CELLS = {"frontend": ".subckt frontend inp inn outp outn vdd vss\n.ends\n",
@@ -301,6 +362,15 @@ for bench, run, cells in (("lane_cable", "tt_vcm_0.2", CELLS), ("lane_cable", "s
     folder = root / "run/lane/spec" / bench / run
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text("".join(cells.values()))
+
+for config, bench, cell in (("frontend", "frontend_load", "frontend"), ("dfe_summer", "summer", "dfe_summer"),
+                            ("slicer", "slicer_clkq", "slicer")):
+    (root / "run" / config / "netlists").mkdir(parents=True, exist_ok=True)
+    (root / "run" / config / "netlists" / f"{cell}.spice").write_text(f"* {cell}, extracted\n" + CELLS[cell])
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        folder = root / "run" / config / "spec" / bench / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(CELLS[cell])
 
 # model bathtubs, eleven instants each
 for corner, noise in (("tt", 0.99), ("ss_hot", 1.03), ("ff_cold", 0.96)):

@@ -1,0 +1,3 @@
+* dfe_summer, extracted
+.subckt dfe_summer inp inn outp outn vdd vss
+.ends

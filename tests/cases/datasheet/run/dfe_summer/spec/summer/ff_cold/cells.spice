@@ -1,0 +1,2 @@
+.subckt dfe_summer inp inn outp outn vdd vss
+.ends

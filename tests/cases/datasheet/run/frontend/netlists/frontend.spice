@@ -1,0 +1,3 @@
+* frontend, extracted
+.subckt frontend inp inn outp outn vdd vss
+.ends

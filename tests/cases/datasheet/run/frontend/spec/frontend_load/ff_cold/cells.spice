@@ -1,0 +1,2 @@
+.subckt frontend inp inn outp outn vdd vss
+.ends

@@ -1,0 +1,3 @@
+* slicer, extracted
+.subckt slicer inp inn clk q qb vdd vss
+.ends
