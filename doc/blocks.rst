@@ -137,29 +137,48 @@ the demux. The slicer bench (``benches/slicer.sp``) loads the data slicer that w
 summer whose ``fbo`` and ``fbs`` both sit on ``q`` and ``qb`` at full-scale taps, and clocks
 every slicer through clk_buf from 50 ohm sources. The 10 mV input changes at every evaluation,
 and ``clkq_10mv_ps`` is the worse of the four output edges. ``q`` rises straight from the
-StrongARM output, while ``qb`` falls through an inverter and a pull-down, so the falling edges
-are the slower ones.
+StrongARM output, while ``qb`` falls through an inverter and a pull-down.
 
-The figures below are from the slicer bench, schematic, ``signoff sim`` at each corner, with the
-offset rows over 10 mismatch samples at tt (ss_cold from ``corners/crossed.toml``):
+The slicer is drawn (``layout/slicer.py``), and the row slicer_clock_to_q is held on its
+extracted netlist by its own configuration, ``signoff/slicer.toml``. Its deck
+(``benches/slicer_clkq.sp``) is the timing part of the slicer bench on the slicer alone, with
+clk_buf's devices and a summer's tap pairs copied into the deck as the clock driver and the load.
+The load includes the drawn summer's own wiring on its tap gates. Extracted, the slicer takes
+226.6 ps at tt, 311.6 ps at ss_hot and 176.3 ps at ff_cold, so the row's 250 ps is missed at
+ss_hot (``doc/slicer_layout.rst`` has the schematic beside each figure). The slicer bench centres its data on the decision point
+that its search finds from rest, so its edges differ from the clock to q deck's.
+
+The figures below are from the slicer bench, ``signoff sim`` at each corner with the slicer and
+the summer extracted, and the offset rows over 10 mismatch samples:
 
 =========  ========  ========  ===========  ================  ===========================
 Corner     Rise      Fall      Clock rise   Offset sigma      dtrim cover, dtrim, thr
 =========  ========  ========  ===========  ================  ===========================
-tt         187.6 ps  184.9 ps  77 ps        13.4 mV           38.5, 71.6, 337.1 mV
-ss_hot     269.7 ps  269.2 ps  103 ps                         67.7, 320.0 mV
-ff_cold    147.5 ps  137.5 ps  57 ps                          75.5, 354.1 mV
-ss_cold    304.6 ps  310.9 ps  90 ps                          67.9, 320.2 mV
+tt         243.7 ps  252.7 ps  124 ps       9.3 mV            45.7, 71.6, 337.1 mV
+ss_hot     670.1 ps  516.4 ps  166 ps       none              none, 67.7, 320.0 mV
+ff_cold    178.7 ps  183.7 ps  91 ps        10.1 mV           44.7, 75.5, 354.1 mV
 =========  ========  ========  ===========  ================  ===========================
 
-Clock rise is 20 to 80% at the slicer's pin. The data slicer draws 165 uA at tt (152 at ss_hot,
-186 at ff_cold), against 117 uA into 5 fF, because its outputs now swing the lane's load at
-every evaluation.
+Clock rise is 20 to 80% at the slicer's pin. At ss_hot the data slicer did not follow the 10 mV
+input at every evaluation in 5 of the 10 mismatch samples, so the timing part found no edge and
+the offset rows have no value there, although the search found every sample's offsets (the
+differences spread from -26.5 to +10.5 mV, 9.6 mV sigma, read from the run logs). The data
+slicer draws 280 uA at tt (292 uA at ss_hot, 310 uA at ff_cold), against 165, 152 and 186 uA
+on the schematic before its input pair, tail and latch NMOS were enlarged for
+slicer_clock_to_q (``doc/failures/slicer.rst``).
 
-The row slicer_clock_to_q (250 ps) is missed at ss_hot and at ss_cold. The StrongARM's
-regeneration from its common-mode dip sets most of the time there, and the SR stage was sized
-over three attempts to balance the two edges (``doc/failures/slicer.rst``). The tap 1 loop is
-timed as a whole below.
+The slicer's decision point depends on its own previous decision. We measured it by bisection
+on copies of the clock to q deck, outside CI: the decisions before are forced by 50 mV of one
+sign, and then we look for the input at which the next decision flips. At tt the flip points
+are +8.8 mV after decisions of 1 and -19.3 mV after decisions of 0, so a change of decision is
+favoured by 14.1 mV about a centre of -5.3 mV. At ss_hot they are -11.7 and -16.2 mV, so a change
+is favoured by only 2.3 mV, about a centre of -13.9 mV. That centre is what stops the 10 mV
+input at ss_hot, and the search from rest does not see it (1.75 mV without mismatch, slicer
+bench). Both are figures of the extracted slicer with the lane's load. A decision that repeats
+the previous one needs the history's amount more input, and every change of decision gets it
+for free. Tap 2 cannot take the history out. It moves the summer output that the data and error
+slicers share, while each slicer's shift follows that slicer's own previous decision, and the
+error slicer's previous decision is not the data.
 
 Deserialiser resets
 -------------------

@@ -15,12 +15,13 @@ each hold their own CTLE code and their own trained codes.
 The IP comes in two parts. The analog macro is the lane (``rx_lane``, pad to 8 data and 8 error
 bits at 160 MHz) with the termination calibration cell (``term_cal``). The logic (``rx_logic``,
 synthesisable SystemVerilog) builds the word, runs bring-up and holds the registers. Of the
-analog macro only the front end (termination and input stage) is drawn so far. Every other
-block is an xschem schematic with estimated wire loads.
+analog macro three blocks are drawn: the front end (termination and input stage), the DFE
+summer and the slicer, which make up the pad node and the tap 1 loop. Every other block is an
+xschem schematic with estimated wire loads, and the routes between blocks are estimates too.
 
 Every figure in this datasheet comes from simulation. A figure marked schematic comes from
-ngspice on the kit's models, "front end extracted" means that the front end was simulated from
-its extracted layout, "model" means the lane's Python model with the real logic trained on it
+ngspice on the kit's models, "extracted" names the blocks that were simulated from their
+extracted layout, "model" means the lane's Python model with the real logic trained on it
 in Icarus, and RTL means the logic in Icarus. The channels are the project's own RLGC models,
 and no compliance with any interface standard is claimed. A lane run compares 127 bits of
 PRBS7, which shows that the eye is open at that corner and proves no low error rate.
@@ -194,7 +195,7 @@ State  Name          What the lane does
 0      reset         codes at their reset values, squelch set
 1      bias          waits 160 words (2 us) for the bias
 2      term_cal      termination calibration (1.64 us)
-3      slicer_cal    slicer calibration with the summers squelched (at most 6.3 us)
+3      slicer_cal    slicer calibration with the summers squelched (at most 4.8 us)
 4      ctle          applies the mode's CTLE code and waits 64 words
 5      scan          steps the phase over its range, then walks to the chosen step
 6      adapt         LMS loop running
@@ -372,7 +373,17 @@ Plots
 .. figure:: frontend_layout.png
    :width: 440
 
-   The drawn front end before extraction, from ``make layout PNG=doc/frontend_layout.png``.
+   The drawn front end before extraction, from ``make build/layout/frontend.gds PNG=1``.
+
+.. figure:: dfe_summer_layout.png
+   :width: 440
+
+   The drawn DFE summer before extraction, from ``make build/layout/dfe_summer.gds PNG=1``.
+
+.. figure:: slicer_layout.png
+   :width: 300
+
+   The drawn slicer before extraction, from ``make build/layout/slicer.gds PNG=1``.
 
 What is not met
 ---------------

@@ -58,7 +58,9 @@ the part is not built yet, the finding stands in ``signoff/pending`` under that 
      - The offset budget left out the CTLE. With 3 mV sigma for the input stage alone, one
        draw in twenty fails 10 mV, and the CTLE referred through a gain of 1 makes it worse.
      - risks frontend_offset
-     - One budget of 2.5 mV sigma at the pad (input stage 2, CTLE 1.5), front-end gain of 2.
+     - One budget of 2.5 mV sigma at the pad (input stage 2, CTLE 1.5), planned with a
+       front-end gain of 2. The drawn front end's DC gain is 1.6 to 2.4 (1.2 in the hand-over
+       dip at ss, -40 C), so the CTLE's share at the pad is larger where it falls under 2.
      - ``frontend_offset``, 30 samples at each common mode (largest 6.1 mV of 60 with the
        shorter pairs of the load work, front end extracted).
    * - R6
@@ -262,9 +264,9 @@ Review of the built specification
 
 With every row of the specification met, the lane was read again: netlists, benches, RTL, model,
 layout script and extraction, documents and the waveforms of a full sign-off run. The findings
-that the lane's own sampling instant and the DFE's proof answer are below. R22 to R24, R28 and R30
-belong to the drawn tap 1 loop and the short-channel mode at reduced bias, and stand in
-``signoff/pending`` until those are built.
+that the lane's own sampling instant, the DFE's proof and the drawn tap 1 loop answer are below.
+R28 belongs to the short-channel mode at reduced bias, and stands in ``signoff/pending`` until
+that is built.
 
 .. list-table::
    :header-rows: 1
@@ -285,13 +287,12 @@ belong to the drawn tap 1 loop and the short-channel mode at reduced bias, and s
        breaks the pattern. The slicer bench loads q and qb with a summer's tap pairs, their wire
        and a demux, and reads the worse edge. The SR stage was redrawn (347 to 268 ps falling
        at ss_hot).
-     - Row ``tap1_loop`` (at least 100 ps): 443.6, 355.4 and 509.5 ps of margin at tt, ss_hot
-       and ff_cold (schematic, deskew at step 64). ``slicer_clock_to_q`` on the worse edge:
-       187.6, 269.7 and 147.5 ps against 250 ps, missed at ss_hot after three recorded attempts
-       (``doc/failures/slicer.rst``, ``signoff/pending``). At ss, -40 C and 1.14 V the whole
-       lane's operating point does not converge with the deskew line, so the crossed row reads
-       no figure (325.9 ps with the line stood in by two inverters a side); it stands in
-       ``signoff/pending``.
+     - Row ``tap1_loop`` (at least 100 ps) on the drawn summer and slicer, extracted: 335.4,
+       210.9 and 419.0 ps of margin at tt, ss_hot and ff_cold, and @@SSCOLDMARGIN@@ at ss,
+       -40 C, 1.14 V (``make crossed``; the bench now starts from a power-up transient, so the
+       whole lane converges there). ``slicer_clock_to_q`` on the worse edge, held by the drawn
+       slicer's own configuration: 226.6, 311.6 and 176.3 ps against 250 ps, missed at ss_hot
+       after the attempts in ``doc/failures/slicer.rst`` (``signoff/pending``).
    * - R20
      - Nothing checked that a tap adapts to its own cursor, and no run made the DFE work: the
        cable trains tap 1 to -1 and tap 2 to 0, so a tap correlated with the wrong decision
@@ -313,6 +314,40 @@ belong to the drawn tap 1 loop and the short-channel mode at reduced bias, and s
        on that same edge.
      - The logic bench's ``adapt_dwell_after_check`` case: five failed checks, the shortest
        adaptation after one 1045 words.
+   * - R22
+     - The merged extraction set pre_layout=0 on every transistor, which took the model's
+       overlap and fringe capacitance away while Magic's deck gives no gate-to-contact
+       capacitance back. The extracted front end's pad node at ff_cold read 667 fF against
+       724 fF on the schematic.
+     - every extracted figure optimistic
+     - The merge keeps the model's own overlap capacitance (pre_layout=1) on every drawn
+       block, and ``--pre-layout 0`` gives the lower bound.
+     - ``frontend_load`` and ``return_loss`` on the corrected view, with the route: 384.8,
+       267.6 and 535.9 fF and 17.99, 20.18 and 15.99 dB at tt, ss_hot and ff_cold (lower bound
+       343.0, 228.7, 488.9 fF; schematic 382.0, 249.4, 534.4 fF). Both bounds for the three
+       drawn blocks are in ``doc/layout.rst``.
+   * - R23
+     - The route from the ESD pair to the drawn front end (about 100 um of top metal, 20 fF a
+       side) was in no netlist once the front end's own wire estimate went.
+     - every pad figure optimistic
+     - ``pad_route`` in ``spice/wires/routes.spice`` sits on both pads in every deck that holds
+       them (rx_eq, the frontend, frontend_load and termination decks). The routes between
+       the DFE's drawn blocks are there too, outside every block.
+     - ``return_loss`` at least 15.99 dB and ``termination_pad_node`` at most 726.1 fF with the
+       route; ``pad_esd`` prints the pad node with the route beside the pad and ESD pair alone
+       (225 fF against 205 fF at tt); ``tests/test_lane.py`` sums the route load on every
+       rx_eq net.
+   * - R24
+     - The crossed corners hid a miss: the CTLE's boost at code 7 is 8.49 dB at ss_hot with bcs
+       passives and 8.76 dB at ff, 105 C, 1.14 V against the 9 dB that ctle_peaking holds, and
+       ``corners/crossed.toml`` had no such row.
+     - unknown lock margin of the cable there
+     - ``corners/crossed.toml`` holds ctle_peaking, every summer row and the model bench, and
+       ``make crossed`` runs them with the drawn blocks extracted.
+     - ``make crossed`` (``doc/crossed_corners.rst``): ctle_peaking 8.48 dB at ss_hot_bcs and
+       8.75 dB at ff_hot_low, missed; the model bench there locks the cable with a trained
+       margin of 0.741 and 0.744 against lock_k 0.672, hmargin 0.666 and 0.685 UI. Every miss
+       stands in ``signoff/pending`` with its figure.
    * - R25
      - Every link file and the committed logic-bench links said "schematic netlists", also
        when the front end was extracted.
@@ -346,6 +381,21 @@ belong to the drawn tap 1 loop and the short-channel mode at reduced bias, and s
      - Rows ``phase_error`` (model bench, four skews of each channel at every corner) and
        ``lane_cable_phase_error``, ``lane_flex_phase_error`` (at most 0.1 UI), with every
        earlier lane row held at the trained step.
+   * - R30
+     - Sizing notes that the circuits did not do at the corners (the bias cascode MNX, the front
+       end's MB1 and its gain of 2, the CTLE's RG and MNB), a load table of a replaced netlist,
+       a stale LMS example and search length in the logic document, and the slicer's decision
+       history said to be absorbed by tap 2, which it cannot be.
+     - misleads the next designer
+     - Each note now states what operating-point runs at tt, ss_hot, ff_cold and the crossed
+       ss_cold show (MB1 is in triode at every corner, the front end's DC gain is 1.6 to 2.4,
+       MNX is 0.1 V in triode at ss with pbias 1.3 to 2.3% low), the load table is rebuilt
+       from the extracted runs, the logic document gives the logic bench's own trained codes
+       and a search of at most 384 words, and the slicer's note gives its decision history
+       (6.9 mV at tt, 11.6 mV at ss_hot) and why tap 2 cannot cancel it.
+     - Scratch operating-point decks of the bias, front end and CTLE at every corner, the
+       frontend, ctle and logic benches, and the slicer's clock to Q bench (its history by
+       bisection), all outside CI.
 
 Review of the plan beyond the specification
 -------------------------------------------

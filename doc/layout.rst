@@ -1,5 +1,83 @@
-Front end layout
-================
+Layout
+======
+
+Three blocks of the lane are drawn: the front end, which sets the pad node, and the DFE summer
+and the slicer, which make up the tap 1 loop. Each is a short KLayout script in ``layout/`` that
+places the kit's PCells and wires them with explicit rectangles and via arrays. ``make layout``
+draws all three into ``build/layout/``, and ``make extracted`` extracts each with Magic through
+``signoff extract`` and merges the fingers back onto the schematic's devices (Extracted netlist,
+below). Every bench of the lane simulates the three merged netlists, and each block has its own
+configuration with one row on the block alone.
+
+==========  ======================  ======================  ===========================================
+Block       Script, configuration   Size                    Row on the extracted block
+==========  ======================  ======================  ===========================================
+frontend    ``frontend.py``,        148.9 by 183.4 um,      ``frontend_load``, the load on one pad
+            ``frontend.toml``       0.027 mm²
+dfe_summer  ``dfe_summer.py``,      238.5 by 222.3 um,      ``summer_tap1_settle``, 90% of a full-scale
+            ``dfe_summer.toml``     0.053 mm²               tap 1 step
+slicer      ``slicer.py``,          44.2 by 53.7 um,        ``slicer_clock_to_q``, clock to the SR
+            ``slicer.toml``         0.0024 mm²              output on the worse edge into the lane's load
+==========  ======================  ======================  ===========================================
+
+The summer's and the slicer's own documents are "DFE summer layout" and "Slicer layout". This one
+describes the front end, the merge that all three share, both bounds of the devices'
+capacitance and the tap 1 loop on the extracted blocks.
+
+The tap 1 loop on the extracted blocks
+--------------------------------------
+
+The row ``tap1_loop`` times the whole loop in ``rx_lane`` (``benches/tap1_loop.sp``, described
+in ``doc/blocks.rst``): a slicer's decision steers the other summer's tap 1 pair, and that
+summer must reach 90% of its step before the other phase's clock edge. The drawn summer and
+slicer add their wiring to the nodes that set this time, the summer's outputs (about 45 fF a
+side) and the slicer's regeneration nodes (about 15 fF each). Each figure below is the margin
+before the capturing edge (at least 100 ps), with the clock to the 90% point in brackets:
+
+=========================  ====================  ====================
+Corner                     Schematic             Extracted
+=========================  ====================  ====================
+tt                         474.0 (307.7) ps      335.4 (449.8) ps
+ss_hot                     386.9 (398.0) ps      210.9 (576.4) ps
+ff_cold                    542.3 (240.8) ps      419.0 (365.3) ps
+ss, -40 C, 1.14 V          387.1 (391.9) ps      @@SSCOLD@@
+=========================  ====================  ====================
+
+The schematic column is ``signoff sim signoff/lane.toml tap1_loop --schematic`` at each corner
+and ``corners/crossed.toml``'s ss_cold for the last line. The extracted column at tt, ss_hot
+and ff_cold is ``signoff sim signoff/lane.toml tap1_loop``, with the front end, the summer and
+the slicer extracted, and the ss, -40 C line is from ``make crossed`` (``doc/crossed_corners.rst``).
+Both columns ran on the same commit (6b1ed2c). The extraction costs the loop 124 to 176 ps, and
+the loop keeps @@SSCOLDMARGIN@@ of margin where it is tightest. The slicer's own share, clock to
+Q on the worse edge, is missed at ss_hot (311.6 ps against 250 ps, ``doc/slicer_layout.rst``),
+while the summer's, tap 1 settling, is met (318.4 ps against 350 ps, ``doc/dfe_summer_layout.rst``).
+
+Both bounds of the devices' capacitance
+---------------------------------------
+
+Magic's deck for the kit gives the wiring but no gate-to-contact or overlap capacitance, and the
+kit's PSP cards drop their own when ``pre_layout=0``, which Magic writes on every finger. The
+merge therefore keeps the model's ``pre_layout=1`` on every transistor of every drawn block, so
+the netlists that the benches simulate hold both the model's overlap capacitance and Magic's
+wiring. Magic's metal-to-poly coupling may count part of it twice, so this view is the upper
+bound, and ``python3 -m hipvue.extracted ... --pre-layout 0`` writes the lower bound, with the
+wiring alone. Each block's row at its worst corner (ff_cold for the front end's load, ss_hot for
+the two timing rows) on both bounds:
+
+==========  ======================  =========  ===========  ===========
+Block       Row                     Schematic  Lower bound  Upper bound
+==========  ======================  =========  ===========  ===========
+frontend    ``frontend_load``       534.4 fF   488.9 fF     535.9 fF
+dfe_summer  ``summer_tap1_settle``  250.6 ps   285.9 ps     318.4 ps
+slicer      ``slicer_clock_to_q``   260.4 ps   251.7 ps     311.6 ps
+==========  ======================  =========  ===========  ===========
+
+The rows are judged on the upper bound. The front end's bounds at every corner, with its pad
+node and return loss, are in its section below, the summer's and the slicer's in their own
+documents.
+
+Front end
+---------
 
 The front end (``frontend``: the floating termination and the input stage) is drawn by
 ``layout/frontend.py``, a KLayout script that places the kit's PCells (nmos, pmos, rppd, cmim,
@@ -17,7 +95,7 @@ LVS holds the sizes to the schematic.
 The picture is the drawn layout, before extraction.
 
 Floorplan
----------
+~~~~~~~~~
 
 The block is 149 um wide and 183 um tall (0.027 mm²). It has three parts:
 
@@ -54,7 +132,7 @@ ptail_a, _b   PMOS tails MTP1, MTP2 and their mirror MPD, 20 um fingers, in two 
 ============  ====================================================================================
 
 Termination
------------
+~~~~~~~~~~~
 
 Each trim leg is a row: its half resistor on the inp side, the transmission gate in the middle
 and the other half on the inn side, the second half placed as the mirror image of the first. The
@@ -74,7 +152,7 @@ The five trim inverters sit at the far end. Their outputs and inputs reach the g
 lines down the middle of the legs, trim on one side of the axis and trimb on the other.
 
 Wiring
-------
+~~~~~~
 
 Every device brings each of its nets to a Metal2 band over its stripes, with the gate on a
 Metal2 bar over its poly strap. A Metal3 stub takes each net of a device to that net's Metal4
@@ -91,7 +169,7 @@ bar. This took the gate to drain coupling of the NMOS pair from 3.4 and 3.0 fF t
 present size it is 1.4 and 1.3 fF.
 
 Results
--------
+~~~~~~~
 
 DRC, LVS and extraction are ``signoff run signoff/frontend.toml`` on the
 drawn layout, at the sizes of ``xschem/frontend.sch`` with the input pairs at 42/0.25 um (NMOS)
@@ -167,7 +245,7 @@ the planted fault (patch, layout, LVS)               18.0 s
 ===================================================  ========
 
 Extracted netlist
------------------
+~~~~~~~~~~~~~~~~~
 
 Magic writes one transistor for every finger it finds, so its netlist of the front end holds
 635 transistors where the schematic has 54 (the trim gates alone have 5 to 80 fingers each).
@@ -245,7 +323,7 @@ at tt finished, and its headroom rows were met (``signoff sim signoff/lane.toml 
 figure.
 
 Device capacitance
-------------------
+~~~~~~~~~~~~~~~~~~
 
 Magic's IHP deck gives the wiring but no contact-to-gate capacitance, and the kit's PSP cards
 drop their own overlap and contact capacitance when ``pre_layout=0``, which Magic writes on
@@ -289,7 +367,7 @@ junctions play no part, since the model's estimate of as, ad, ps and pd in their
 gives 532.8 fF.
 
 No fill
--------
+~~~~~~~
 
 The kit's fill scripts keep metal fill out of each metal's no-fill layer (purpose 23 on Metal1
 to Metal5, TopMetal1 and TopMetal2, for example Metal1.nofill is 8/23). The script marks the
@@ -308,7 +386,7 @@ it passes the kit's DRC deck (``run_drc.py --no_density``, run outside CI). Dens
 not run.
 
 Changing sizes
---------------
+~~~~~~~~~~~~~~
 
 A change of size in the schematic is an edit of ``SIZE``. Every array, the trim gates included,
 has a fixed finger width in ``FINGER`` that must divide each width in it, and the script stops
@@ -323,7 +401,7 @@ still matches, since ``signoff extract`` refuses a layout that does not, and the
 lists any device whose drawn fingers differ from the schematic's.
 
 Planted fault
--------------
+~~~~~~~~~~~~~
 
 ``tests/faults/frontend_layout_pair_gates.patch`` crosses the gates of the NMOS pair in the
 script's unit table for that pair, so that MN1 sits on inn and MN2 on inp. signoff plants it in a

@@ -257,7 +257,7 @@ class Well:
 # Rows and routing. Every part of a row brings each of its nets on a Metal3 stub to that net's
 # Metal4 track over the row, and Metal5 trunks join the tracks of one net across rows.
 
-TRACK, TRUNK, BAND = 0.3, 0.6, 0.5
+TRACK, TRUNK, BAND = 0.3, 0.3, 0.5
 WIDE = {"vdd": 1.2, "vss": 1.2}
 
 
@@ -424,9 +424,8 @@ def label(layer, x, y, text):
     top.shapes(layout.layer(LAYERS[layer], 25)).insert(pya.DText(text, snap(x), snap(y)))
 
 
-# Metal5 trunks, mirrored about the axis, with om and op right beside their drains in the latch
-# so that their tracks over the rows stay short
-TRUNKS = {"tail": 0.0, "om": -1.5, "op": 1.5, "xa": -2.7, "xb": 2.7, "dp": -3.9, "dn": 3.9, "q": -5.1, "qb": 5.1,
+# Metal5 trunks, mirrored about the axis. The regeneration nodes om and op have none.
+TRUNKS = {"tail": 0.0, "xa": -2.7, "xb": 2.7, "dp": -3.9, "dn": 3.9, "q": -5.1, "qb": 5.1,
           "clk": -6.3, "gn": -7.5, "gp": 7.5, "vss": -12.0, "vdd": 9.5}
 
 
@@ -438,6 +437,61 @@ def trunks(net):
 
 
 GAPS = {"latch_p": 1.4, "sr_n": 1.4, "sr_p": 1.4}
+
+
+def bars_of(row, net):
+    return [bar for name, found in row.bars if name == net for bar in found]
+
+
+def centre(bar):
+    return (bar[0] + bar[2]) / 2
+
+
+def riser(x, ys):
+    """A Metal3 line at x through Metal2 at the heights ys, ending at its outer vias."""
+    rect("m3", x - 0.15, min(ys) - 0.145, x + 0.15, max(ys) + 0.145)
+    for y in ys:
+        dot("via2", x, y)
+
+
+def latch_nodes(rows):
+    """om and op on Metal2 and Metal3 straight at the devices, mirrored about the axis. Each node's
+    drains share one Metal3 column, and a Metal2 line in the gap under the latch PMOS crosses the
+    axis to the other side's gates."""
+    latch_n, latch_p, sr_n, sr_p = (rows[name] for name in ("latch_n", "latch_p", "sr_n", "sr_p"))
+
+    # The om and op crossings sit at the bottom and top of the gap, because every
+    # femtofarad between the two nodes counts twice while they regenerate.
+    for net, side, cross in (("om", -1, 0.32), ("op", 1, 1.25)):
+        def own(bars):
+            return sorted((bar for bar in bars if side * centre(bar) > 0), key=lambda bar: abs(centre(bar)))
+
+        def other(bars):
+            return [bar for bar in bars if side * centre(bar) < 0]
+
+        drain_n, = own(bars_of(latch_n, net))
+        gate_n, = other(bars_of(latch_n, net))
+        drain_p, reset = own(bars_of(latch_p, net))
+        gate_p, = other(bars_of(latch_p, net))
+        inverter, = bars_of(sr_n, net)
+        far, near = sorted(bars_of(sr_p, net), key=lambda bar: -abs(centre(bar)))
+
+        # drains and the crossing to the other side's gates
+        y = latch_n.y + latch_n.height + cross
+        riser(centre(drain_n), [middle(drain_n), y, middle(drain_p)])
+        gate_x = -side * (min(abs(gate_n[0]), abs(gate_n[2])) + 0.16)
+        riser(gate_x, [middle(gate_n), y, middle(gate_p)])
+        wire("m2", centre(drain_n), y, gate_x, y, 0.3)
+        rect("m2", min(reset[0], drain_p[0]), reset[1], max(reset[2], drain_p[2]), reset[3])
+
+        # reset drain up to the SR stage's gates
+        jog = sr_n.y + sr_n.height + 0.7
+        riser(centre(reset), [middle(reset), middle(inverter), jog])
+        far_x = side * (min(abs(far[0]), abs(far[2])) + 0.19)
+        near_x = side * (max(abs(near[0]), abs(near[2])) - 0.18)
+        wire("m2", far_x, jog, near_x, jog, 0.3)
+        riser(far_x, [jog, middle(far)])
+        riser(near_x, [jog, middle(near)])
 
 
 def slicer():
@@ -458,25 +512,25 @@ def slicer():
     latch = [Mos("nmos", w / ng, l, alternating(source, drain, ng), gate, bands=[source, drain])
              for source, drain, gate in (("xa", "om", "op"), ("xb", "op", "om"))]
     dummies = [Mos("nmos", w / ng, l, ["vss"] * 3, "vss", tie="vss") for _ in range(2)]
-    rows.append(Row("latch_n", dummies[:1] + latch + dummies[1:], ["vss", "xa", "xb", "om", "op"], tap=True))
+    rows.append(Row("latch_n", dummies[:1] + latch + dummies[1:], ["vss", "xa", "xb"], tap=True))
 
     # Latch PMOS between the output and X node resets. The clock track lies between xa and xb,
     # which keeps its coupling into the twins nearly equal.
     rows.append(Row("latch_p", [Well(device("pmos", "MRX", "vdd", "xa", "clk") + device("pmos", "MRST", "vdd", "om", "clk") +
                                      device("pmos", "MLP", "vdd", "om", "op") + device("pmos", "MLP", "vdd", "op", "om") +
                                      device("pmos", "MRST", "vdd", "op", "clk") + device("pmos", "MRX", "vdd", "xb", "clk"))],
-                    ["om", "xa", "clk", "xb", "op", "vdd"]))
+                    ["xa", "clk", "xb", "vdd"]))
 
     # SR stage, each side the mirror of the other, with the pull-ups and pull-downs nearest the
     # axis, the inverters next and the keepers outside
     rows.append(Row("sr_n", device("nmos", "MKN", "vss", "q", "qb") + device("nmos", "MINVN", "vss", "dp", "om") +
                     device("nmos", "MPD", "vss", "q", "dn") + device("nmos", "MPD", "vss", "qb", "dp") +
                     device("nmos", "MINVN", "vss", "dn", "op") + device("nmos", "MKN", "vss", "qb", "q"),
-                    ["vss", "om", "op", "q", "dp", "dn", "qb"], tap=True))
+                    ["vss", "q", "dp", "dn", "qb"], tap=True))
     rows.append(Row("sr_p", [Well(device("pmos", "MKP", "vdd", "q", "qb") + device("pmos", "MINVP", "vdd", "dp", "om") +
                                   device("pmos", "MPU", "vdd", "q", "om") + device("pmos", "MPU", "vdd", "qb", "op") +
                                   device("pmos", "MINVP", "vdd", "dn", "op") + device("pmos", "MKP", "vdd", "qb", "q"))],
-                    ["vdd", "om", "op", "q", "dp", "dn", "qb"]))
+                    ["vdd", "q", "dp", "dn", "qb"]))
 
     y = 0.0
     for row in rows:
@@ -498,6 +552,7 @@ def slicer():
         reach.setdefault(("refs", net), []).append(top_x)
 
     drawn = tracks(rows.values(), reach)
+    latch_nodes(rows)
 
     # q and qb run on up to the top edge, towards the other phase's summer
     height = y

@@ -333,3 +333,28 @@ With the extracted front end and the trim from term_cal (about 17 s of calibrati
 runs made beside that eight-way CI run took 304 s (flex, tt, 0.2 V), 322 s (cable, tt, 0.6 V)
 and 325 and 318 s (mismatch samples 1 and 2), all with zero errors; the CI run's own lane runs
 took 281 to 370 s. Under that load the lane does not stay within five minutes.
+
+The drawn summer and slicer
+---------------------------
+
+With the routes between blocks in the deck (``spice/wires/routes.spice`` in place of the
+summer's and slicer's wire files), lane_cable at tt, 0.2 V stopped at 106.5 ns on a time step
+too small at a ck0 rise and ran through again with gear, 592 CPU s in all. The same deck with
+the old wire files ran through in 249 s, and both read the same eye at a 5 ps step with the
+default tolerances (222.44 and 222.42 mV), so the routes change no figure, only the node order
+that the stall depends on. Three savings were tried on that deck and none kept:
+
+=============================================  ==========================================
+Change                                         Effect
+=============================================  ==========================================
+clock sources as behavioural pwl, without      206 against 249 s, but ck0 lands 32 to 44 ps
+breakpoints                                    late and the eye reads 209.8 against 217.5 mV
+                                               (reference 222.4 mV)
+the deskew table's deck at a 40 ps step        30 against 36 s, every delay 12 to 30 ps long
+the lane deck at a 32 ps step                  263 against 249 s, eye 219.4 mV, ck0 17 ps
+                                               late; more accurate, but no saving
+=============================================  ==========================================
+
+With the summer and slicer extracted as well, the run at tt, 0.2 V took 456.7 CPU s (7.6
+minutes): 132 s measuring the blocks, 5 s training, 21 s calibrating the termination and
+298 s in the deck, which ran through without a retry.
