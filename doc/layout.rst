@@ -40,15 +40,17 @@ Corner                     Schematic             Extracted
 tt                         474.0 (307.7) ps      335.4 (449.8) ps
 ss_hot                     386.9 (398.0) ps      210.9 (576.4) ps
 ff_cold                    542.3 (240.8) ps      419.0 (365.3) ps
-ss, -40 C, 1.14 V          387.1 (391.9) ps      @@SSCOLD@@
+ss, -40 C, 1.14 V          387.1 (391.9) ps      217.3 (569.4) ps
 =========================  ====================  ====================
 
 The schematic column is ``signoff sim signoff/lane.toml tap1_loop --schematic`` at each corner
 and ``corners/crossed.toml``'s ss_cold for the last line. The extracted column at tt, ss_hot
 and ff_cold is ``signoff sim signoff/lane.toml tap1_loop``, with the front end, the summer and
 the slicer extracted, and the ss, -40 C line is from ``make crossed`` (``doc/crossed_corners.rst``).
-Both columns ran on the same commit (6b1ed2c). The extraction costs the loop 124 to 176 ps, and
-the loop keeps @@SSCOLDMARGIN@@ of margin where it is tightest. The slicer's own share, clock to
+The schematic column and the extracted tt, ss_hot and ff_cold ran on commit 6b1ed2c, the ss, -40 C
+line on commit 821391f, whose slicer layout is 18 ps faster at ss_hot. The extraction costs the
+loop 123 to 176 ps, and
+the loop keeps 210.9 ps of margin where it is tightest (ss_hot). The slicer's own share, clock to
 Q on the worse edge, is missed at ss_hot (311.6 ps against 250 ps, ``doc/slicer_layout.rst``),
 while the summer's, tap 1 settling, is met (318.4 ps against 350 ps, ``doc/dfe_summer_layout.rst``).
 
