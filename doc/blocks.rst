@@ -148,24 +148,15 @@ The load includes the drawn summer's own wiring on its tap gates. Extracted, the
 ss_hot (``doc/slicer_layout.rst`` has the schematic beside each figure). The slicer bench centres its data on the decision point
 that its search finds from rest, so its edges differ from the clock to q deck's.
 
-The figures below are from the slicer bench, ``signoff sim`` at each corner with the slicer and
-the summer extracted, and the offset rows over 10 mismatch samples:
-
-=========  ========  ========  ===========  ================  ===========================
-Corner     Rise      Fall      Clock rise   Offset sigma      dtrim cover, dtrim, thr
-=========  ========  ========  ===========  ================  ===========================
-tt         243.7 ps  252.7 ps  124 ps       9.3 mV            45.7, 71.6, 337.1 mV
-ss_hot     670.1 ps  516.4 ps  166 ps       none              none, 67.7, 320.0 mV
-ff_cold    178.7 ps  183.7 ps  91 ps        10.1 mV           44.7, 75.5, 354.1 mV
-=========  ========  ========  ===========  ================  ===========================
-
-Clock rise is 20 to 80% at the slicer's pin. At ss_hot the data slicer did not follow the 10 mV
-input at every evaluation in 5 of the 10 mismatch samples, so the timing part found no edge and
-the offset rows have no value there, although the search found every sample's offsets (the
-differences spread from -26.5 to +10.5 mV, 9.6 mV sigma, read from the run logs). The data
-slicer draws 280 uA at tt (292 uA at ss_hot, 310 uA at ff_cold), against 165, 152 and 186 uA
-on the schematic before its input pair, tail and latch NMOS were enlarged for
-slicer_clock_to_q (``doc/failures/slicer.rst``).
+The lane's slicer bench on the final drawn slicer at ss_hot (``signoff sim signoff/lane.toml
+slicer``, the slicer and the summer extracted, 10 mismatch samples) met every row: offset sigma
+9.15 mV, dtrim cover 40.8 mV, dtrim range 67.7 mV and thr range 320.0 mV, with the data
+slicer's clock to Q at 308.7 ps. The data slicer draws 280 uA at tt (292 uA at ss_hot, 310 uA
+at ff_cold, on an earlier extraction), against 165, 152 and 186 uA on the schematic before its
+input pair, tail and latch NMOS were enlarged for slicer_clock_to_q
+(``doc/failures/slicer.rst``). The lane's configuration holds the slicer's schematic for now,
+so the sign-off's slicer rows are the schematic's (``signoff/pending``,
+``lane_slicer_extracted``).
 
 The slicer's decision point depends on its own previous decision. We measured it by bisection
 on copies of the clock to q deck, outside CI: the decisions before are forced by 50 mV of one

@@ -16,7 +16,8 @@ The IP comes in two parts. The analog macro is the lane (``rx_lane``, pad to 8 d
 bits at 160 MHz) with the termination calibration cell (``term_cal``). The logic (``rx_logic``,
 synthesisable SystemVerilog) builds the word, runs bring-up and holds the registers. Of the
 analog macro three blocks are drawn: the front end (termination and input stage), the DFE
-summer and the slicer, which make up the pad node and the tap 1 loop. Every other block is an
+summer and the slicer, which make up the pad node and the tap 1 loop. The lane's figures come
+from the front end and the summer extracted and the slicer's schematic. Every other block is an
 xschem schematic with estimated wire loads, and the routes between blocks are estimates too.
 
 Every figure in this datasheet comes from simulation. A figure marked schematic comes from

@@ -287,8 +287,10 @@ that is built.
        breaks the pattern. The slicer bench loads q and qb with a summer's tap pairs, their wire
        and a demux, and reads the worse edge. The SR stage was redrawn (347 to 268 ps falling
        at ss_hot).
-     - Row ``tap1_loop`` (at least 100 ps) on the drawn summer and slicer, extracted: 335.4,
-       210.9 and 419.0 ps of margin at tt, ss_hot and ff_cold, and 217.3 ps at ss,
+     - Row ``tap1_loop`` (at least 100 ps) on the drawn summer and slicer, extracted (runs of
+       commit 6b1ed2c and ``make crossed``; the lane's configuration now holds the slicer's
+       schematic, ``signoff/pending``): 335.4, 210.9 and 419.0 ps of margin at tt, ss_hot and
+       ff_cold, and 217.3 ps at ss,
        -40 C, 1.14 V (``make crossed``; the bench now starts from a power-up transient, so the
        whole lane converges there). ``slicer_clock_to_q`` on the worse edge, held by the drawn
        slicer's own configuration: 226.6, 311.6 and 176.3 ps against 250 ps, missed at ss_hot

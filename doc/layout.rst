@@ -6,8 +6,13 @@ and the slicer, which make up the tap 1 loop. Each is a short KLayout script in 
 places the kit's PCells and wires them with explicit rectangles and via arrays. ``make layout``
 draws all three into ``build/layout/``, and ``make extracted`` extracts each with Magic through
 ``signoff extract`` and merges the fingers back onto the schematic's devices (Extracted netlist,
-below). Every bench of the lane simulates the three merged netlists, and each block has its own
-configuration with one row on the block alone.
+below). Each block has its own configuration with one row on the block alone. Every bench of
+the lane simulates the front end and the summer extracted. The slicer's extraction is held by
+its own configuration, while the lane simulates its schematic: with the drawn slicer extracted
+in every lane bench (the clean-clone CI run of commit 821391f), its decisions at ss_hot
+alternated across about 25 mV of the slow ramp, each leaning on the one before, and the offsets that the lane and model benches read from a
+ramp contradicted themselves there, so those runs gave no figures (``signoff/pending``,
+``lane_slicer_extracted``).
 
 ==========  ======================  ======================  ===========================================
 Block       Script, configuration   Size                    Row on the extracted block
@@ -45,8 +50,10 @@ ss, -40 C, 1.14 V          387.1 (391.9) ps      217.3 (569.4) ps
 
 The schematic column is ``signoff sim signoff/lane.toml tap1_loop --schematic`` at each corner
 and ``corners/crossed.toml``'s ss_cold for the last line. The extracted column at tt, ss_hot
-and ff_cold is ``signoff sim signoff/lane.toml tap1_loop``, with the front end, the summer and
-the slicer extracted, and the ss, -40 C line is from ``make crossed`` (``doc/crossed_corners.rst``).
+and ff_cold is ``signoff sim signoff/lane.toml tap1_loop`` with the front end, the summer and
+the slicer extracted, run while the lane's configuration still held the slicer's extraction, and
+the ss, -40 C line is from ``make crossed`` (``doc/crossed_corners.rst``), whose configuration
+holds all three.
 The schematic column and the extracted tt, ss_hot and ff_cold ran on commit 6b1ed2c, the ss, -40 C
 line on commit 821391f, whose slicer layout is 18 ps faster at ss_hot. The extraction costs the
 loop 123 to 176 ps, and

@@ -39,8 +39,11 @@ neither the logic nor the model's training is told.
 At start-up the logic calibrates the termination against a replica at ten times its resistance
 (term_cal), which carries the same current as a 1000 ohm resistor on the board, and cancels the
 comparator's offset by running the search a second time with the inputs swapped. Three blocks
-are drawn, the front end, the DFE summer and the slicer (`layout/`, `doc/layout.rst`), and every
-bench simulates their extracted netlists.
+are drawn, the front end, the DFE summer and the slicer (`layout/`, `doc/layout.rst`). Every
+bench simulates the front end and the summer extracted. The slicer's own configuration holds its
+extraction, but the lane still simulates its schematic, because at ss_hot the drawn slicer's
+decisions alternate across about 25 mV of a slow ramp, each leaning on the one before, and the
+lane's offset reading then fails (`signoff/pending`).
 
 ```
                  trim[4:0]         boost[2:0]      tap1 tap2 ofs0          dtrim0
@@ -102,13 +105,15 @@ corner, with the source of each figure, generated from this run by `make datashe
 | phase_error, four skews of each channel (M) | at most 0.1 UI | 0.058 to 0.069 UI | every corner |
 | lane_cable_phase_error, lane_flex_phase_error (M at the lane's skew) | at most 0.1 UI | 0.000 to 0.071 UI | every corner |
 | tap1_error, tap2_error, and the same in every lane run (M) | at most 1 LSB | 0 or 1 LSB | every corner |
-| tap1_loop, ck0 to 90% of the other summer's step before ck180 (T) | at least 100 ps of margin | 355.4, 445.4 and 506.5 ps | ss_hot, tt, ff_cold |
+| tap1_loop, ck0 to 90% of the other summer's step before ck180 (T; summer and slicer schematics in that run) | at least 100 ps of margin | 355.4, 445.4 and 506.5 ps | ss_hot, tt, ff_cold |
+| tap1_loop with the summer and slicer extracted (T, runs of commit 6b1ed2c and `make crossed` of 821391f) | at least 100 ps of margin | 210.9, 335.4, 419.0 and 217.3 ps | ss_hot, tt, ff_cold, ss at -40 C |
 | deskew_range (T) | at least 2 UI | 2.21 to 3.81 UI | every corner |
 | deskew_step_max, deskew_step_min (T) | at most 49 ps, at least 0.5 ps | 7.2 to 28.0 ps | every corner |
 | deskew_skew, deskew_duty (T) | at most 10 ps, 47 to 53% | 0.33 ps, 49.3 to 50.0% | every corner |
 | deskew_glitches (T) | 0 | 0 | ss_hot, ff_cold |
 | deskew_skew_mismatch (T) | at most 10 ps | 4.6 to 41.3 ps, missed | tt, 5 samples |
-| slicer_clock_to_q, worse edge into the lane's load (T) | at most 250 ps | 147.5 to 269.7 ps, missed at ss_hot | every corner |
+| slicer_clock_to_q, worse edge into the lane's load (T, the drawn slicer extracted, its own configuration, runs of commit 821391f) | at most 250 ps | 176.3 to 311.6 ps, missed at ss_hot | every corner |
+| summer_tap1_settle (T, the drawn summer extracted, its own configuration, runs of commit 821391f) | at most 350 ps | 262.2 to 318.4 ps | every corner |
 
 The lane's trained instant, its taps and the DFE: the logic finds its phase step from a skew it
 is never told, within 0.071 UI of the model's eye centre in every lane run and 0.069 UI over
@@ -122,45 +127,52 @@ and 46.3 mV and 0.55 UI without them (`doc/model.rst`, tt, 0.2 V, a run outside 
 The other rows of the lane's configuration are met, the specification's and the project's own
 (among them lock in every lane run, the flex's headroom in the summer at its mode's code, the
 front end's output at 0.4 V and -40 C, 64.3 mVppd at ss, and div_rst's one reset in the
-deserialiser). The flex draws 9.1 to 13.3 pJ/bit (10.8 at tt). The lane's two misses:
+deserialiser). The flex draws 9.1 to 13.3 pJ/bit (10.8 at tt). The lane's miss and the slicer's:
 
 - deskew_skew_mismatch: the skew between ck0 and ck180 is under 0.4 ps at every corner, but the
   rising edges of the two clock phases cross each stage of the line through different devices,
   so trip-point mismatch becomes skew, up to 41.3 ps in one of five samples. Three attempts are
   recorded in `doc/failures/deskew.rst`.
-- slicer_clock_to_q is now read on the worse edge into the lane's full load, which the first
-  lane's bench did not do, and misses 250 ps at ss_hot by 20 ps after three recorded attempts on
-  the SR stage (`doc/failures/slicer.rst`). The loop that this budget served is held where it
-  lives by tap1_loop, with 355 ps of margin there.
+- slicer_clock_to_q is held on the drawn slicer's extraction by its own configuration and
+  misses 250 ps at ss_hot with 311.6 ps (226.6 at tt, 176.3 at ff_cold; 260.4 on the
+  schematic) after the attempts recorded in `doc/failures/slicer.rst`. The tap 1 loop that this
+  budget serves keeps 210.9 ps of margin at ss_hot and 217.3 ps at ss, -40 C with the summer
+  and slicer extracted (`doc/layout.rst`).
 
 The planted faults, each a patch in `tests/faults/` that `signoff run` applies to a copy, are
 all caught in the same run: `frontend_fold_swap.patch` (the PMOS pair's drains swapped at the
 fold, in the schematic and the layout alike) by frontend_swing,
-`summer_tap1_sign_crossed.patch` (the gates of the two tap 1 sign switches swapped, so tap 1
+`summer_tap1_sign_crossed.patch` (the gates of the two tap 1 sign switches swapped, in the
+schematic and the layout alike, so tap 1
 pins and the lane never locks) by adapt_cable, `logic_tap2_sign.patch` (the sign of tap 2's
 LMS product inverted) and `logic_bank_arriving_mode.patch` (a mode switch saves the codes into
 the arriving mode's bank) by logic_bench, `deskew_varactor_bit.patch` (one varactor of the
 deskew line labelled with the wrong code bit, so the two rails carry different loads) by
 deskew_skew, and `frontend_layout_pair_gates.patch` (the NMOS input pair's gates crossed in the
-layout script) by the front end's LVS.
+layout script) by the front end's LVS. The drawn blocks' configurations plant three layout
+faults that LVS alone cannot see: the summer's main pair drawn A B A B
+(`dfe_summer_layout_pair_abab.patch`) and the slicer's pairs drawn A B A B
+(`slicer_layout_pair_centroid.patch`), each caught by a test of the drawn pairs' centroids, and
+the slicer's no-fill markers drawn inside the block (`slicer_layout_nofill_inside.patch`).
 
-The front end's own configuration, `signoff/frontend.toml`, ends SIGNOFF PASS in the same run:
-the kit's DRC deck finds no violation, LVS matches 86 devices and 13 ports, and its row
-frontend_load on the extracted block is met. The block is 149 by 183 um
-(`doc/frontend_layout.png`, `doc/layout.rst`). Density and antenna rules were not run. The
-logic routes in the stock flow to 10708 cells on a 760 by 760 um die (`doc/flow.rst`,
-`doc/logic_layout.png`); neither LVS nor the kit's DRC deck was run on it. The phase scan's
-counts (128 steps of four bits) and their read-out grew it from 6651 cells.
+Each drawn block has its own configuration. `signoff/frontend.toml` (row frontend_load) and
+`signoff/dfe_summer.toml` (row summer_tap1_settle, 287.8, 318.4 and 262.2 ps against 350 on
+the extraction) end SIGNOFF PASS, and `signoff/slicer.toml` ends SIGNOFF OPEN with its one row
+pending. The kit's DRC deck finds no violation in any of them and LVS matches each; density and
+antenna rules were not run. The blocks are 149 by 183 um, 239 by 222 um and 44 by 54 um
+(`doc/layout.rst`). Their no-fill markers sit in a cell of their own beside each block, because
+signoff's extraction reads them as obstructions and loses the wiring under them (`signoff/pending`,
+`layout_nofill`). The logic routes in the stock flow to 10708 cells on a 760 by 760 um die
+(`doc/flow.rst`, `doc/logic_layout.png`); neither LVS nor the kit's DRC deck was run on it.
 
-Each block's shortest bench was also run outside CI at four crossed corners (ss at -40 C,
-ff at 105 C with 1.14 V, and the passives crossed against the transistors), with the front end
-extracted and its termination calibrated, before the deskew line came. All 96 rows were met
-there; `doc/crossed_corners.rst` has the table, made by `make crossed`, which was not run again
-on this commit. The tap 1 loop's crossed row at ss, -40 C reads no figure, because the whole
-lane's operating point does not converge there with the deskew line (`signoff/pending`).
+Each block's shortest bench, the tap 1 loop and the model bench were also run outside CI at four
+crossed corners (ss at -40 C, ff at 105 C with 1.14 V, and the passives crossed against the
+transistors) with the three blocks extracted, by `make crossed` on a clean clone of commit
+821391f: 138 of 156 rows are met, 8 missed and 10 without a figure, every one in
+`signoff/pending` (`doc/crossed_corners.rst`). The tap 1 loop is met at every crossing.
 
-`make release` runs both configurations against the release bars, where nothing may stand open.
-It was not run on this commit: with two of the lane's rows open it cannot pass.
+`make release` runs every configuration against the release bars, where nothing may stand open.
+It was not run on this commit: with rows of the lane and the slicer open it cannot pass.
 
 Plots: the summer-output eyes at every corner over both channels (`doc/eyes_corners.png`, T with
 the front end extracted) and the model's bathtubs at every corner (`doc/bathtub_corners.png`, M),
@@ -171,11 +183,11 @@ the same run; the front end's and the logic's layout (`doc/frontend_layout.png`,
 `doc/logic_layout.png`); the channels' loss (`doc/channel_loss.png`, model and fitted ladder);
 and an eye over the cable at tt, 0.2 V from `make lane` on commit cbcda85 (`doc/eye_cable_tt.png`).
 
-What is not met stands in `signoff/pending`, which CI prints: the two rows above, the tap 1
-loop's crossed row, the project's own budgets for the summer's range, the deskew's device count
-and the CPU time of a lane run, of the flow and of the whole CI, the summer at the crossed
-corners, and the review's findings R22 to R24, R28 and R30, which belong to the drawn tap 1 loop
-and the short-channel mode at reduced bias.
+What is not met stands in `signoff/pending`, which CI prints: deskew_skew_mismatch, the drawn
+slicer's clock to Q, the lane's use of the slicer's schematic, the misses at the crossed
+corners, the no-fill markers outside the blocks, the project's own budgets for the summer's
+range, the deskew's device count and the CPU time of a lane run, of the flow and of the whole
+CI, and the review's finding R28, which belongs to the short-channel mode at reduced bias.
 
 ## Set-up
 
