@@ -353,3 +353,13 @@ their coupling to ``om`` and made ss_hot slower (323.9 ps), and Metal3 columns f
 ``om`` sits at the devices (3.75 fF to vdd between the latch PMOS's stripes, 2.8 fF to ``op``
 beside a gate bar), so the row's 62 ps at ss_hot needs another finger count and device order of
 the latch, which has not been tried.
+
+Planted faults that raced each other
+------------------------------------
+
+Both of the slicer's planted layout faults run tests/test_slicer_layout.py, and signoff runs
+them at the same time. pytest's temporary folders are numbered per user and the oldest are
+removed, so one fault's run could delete the folder that the other's klayout was writing to.
+In one clean-clone CI run the no-fill fault then ended in six test errors instead of its own
+message. Each fault's pytest now takes its own folder inside its copy of the tree
+(``--basetemp build/pytest``), as does the summer's.
