@@ -85,7 +85,7 @@ model-cases: netlists extracted
 # after `make lane`
 plots:
 	$(PYTHON) -m hipvue.plots $(LANE_OUT)/cable_vcm_0.2/spec/lane_cable/tt_vcm_0.2 doc/eye_cable_tt.png \
-	  --title "Summer outputs, 15 dB cable, tt, 0.2 V common mode, clock at the run's fixed skew, phase and codes trained by the logic on the model, trim from its calibration on term_cal. Transistors with the front end extracted, from make lane (lane_cable at tt, vcm=0.2)"
+	  --title "Summer outputs, 15 dB cable, tt, 0.2 V common mode, clock at the run's fixed skew, phase and codes trained by the logic on the model, trim from its calibration on term_cal. Transistors with the front end and summer extracted and the slicer's schematic, from make lane (lane_cable at tt, vcm=0.2)"
 	$(PYTHON) -m hipvue.channel --plot
 
 test: deps netlists
@@ -108,7 +108,7 @@ datasheet:
 	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to what made $(RUN)"; exit 1; }
 	$(PYTHON) -m hipvue.datasheet $(RUN) --run "$(RUN_NAME)" -o doc/datasheet_results.rst
 	$(PYTHON) -m hipvue.plots $(RUN) doc/eyes_corners.png --kind eyes \
-	  --title "Summer outputs at each corner over the 15 dB cable and the 4 dB flex, 127 compared bits of PRBS7, codes trained by the logic on the model. Transistors with the front end extracted, from the signoff run of the $(RUN_NAME)"
+	  --title "Summer outputs at each corner over the 15 dB cable and the 4 dB flex, 127 compared bits of PRBS7, codes trained by the logic on the model. Transistors with the front end and summer extracted and the slicer's schematic, from the signoff run of the $(RUN_NAME)"
 	$(PYTHON) -m hipvue.plots $(RUN) doc/bathtub_corners.png --kind bathtubs \
 	  --title "Bathtub of the statistical eye at each corner, 15 dB cable, 0.6 V common mode. Model, from the model bench in the signoff run of the $(RUN_NAME)"
 

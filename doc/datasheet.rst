@@ -307,33 +307,35 @@ Further figures of the same run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures were read from the bench logs of the signoff run of the clean-clone CI run of
-commit 7892d93. They come from the lane_cable and lane_flex benches, on the schematic with the
-front end extracted. The phase step and the lock figures come from each lane bench's own
-training of the logic on the model at that corner, common mode and clock skew, in the channel's
-own mode (CTLE code 7 for the cable, 2 for the flex).
+commit b8d9e0b. They come from the lane_cable and lane_flex benches, with the front end and the
+DFE summer extracted and every other block, the slicer included, a schematic. The phase step
+and the lock figures come from each lane bench's own training of the logic on the model at that
+corner, common mode and clock skew, in the channel's own mode (CTLE code 7 for the cable, 2 for
+the flex).
 
 ====================================================  ================  ================  ================
 Figure                                                tt                ss_hot            ff_cold
 ====================================================  ================  ================  ================
 termination trim found on term_cal                    14                24                5
-lane supply current, cable, 0.2 V                     11.7 mA           10.3 mA           13.1 mA
-energy per bit, cable, 0.2 V                          11.0 pJ/bit       9.2 pJ/bit        12.9 pJ/bit
-eye at the summer output, cable (0.2 / 1.0 V)         211 / 201 mV      210 / 201 mV      217 / 197 mV
-eye at the summer output, flex (0.2 / 1.0 V)          305 / 276 mV      314 / 293 mV      301 / 295 mV
-model against transistors, flex (0.2 / 1.0 V)         7.4 / 10.2%       10.2 / 9.2%       4.5 / 3.8%
-trained phase step, cable (0.2 / 1.0 V)               52 / 26           41 / 22           18 / 45
-trained instant against the eye centre, cable         0.025 / 0.032 UI  0.030 / 0.023 UI  0.016 / 0.012 UI
-trained instant against the eye centre, flex          0.033 / 0.026 UI  0.071 / 0.056 UI  0.029 / 0.027 UI
-lock on the model, cable (0.2 / 1.0 V)                95.4 / 89.0 us    94.9 / 88.4 us    92.9 / 88.5 us
-lock on the model, flex (0.2 / 1.0 V)                 106.9 / 113.9 us  117.3 / 113.1 us  103.1 / 99.7 us
-cable lock margin on the model, worse common mode     0.84              0.90              0.80
+lane supply current, cable, 0.2 V                     12.1 mA           10.4 mA           13.5 mA
+energy per bit, cable, 0.2 V                          11.3 pJ/bit       9.3 pJ/bit        13.3 pJ/bit
+eye at the summer output, cable (0.2 / 1.0 V)         192 / 172 mV      195 / 181 mV      173 / 165 mV
+eye at the summer output, flex (0.2 / 1.0 V)          257 / 244 mV      276 / 253 mV      253 / 253 mV
+model against transistors, flex (0.2 / 1.0 V)         14.3 / 15.0%      13.9 / 13.9%      17.0 / 9.9%
+trained phase step, cable (0.2 / 1.0 V)               54 / 27           9 / 23            20 / 47
+trained instant against the eye centre, cable         0.013 / 0.026 UI  0.017 / 0.013 UI  0.003 / 0.000 UI
+trained instant against the eye centre, flex          0.037 / 0.020 UI  0.067 / 0.047 UI  0.027 / 0.026 UI
+lock on the model, cable (0.2 / 1.0 V)                87.8 / 89.0 us    103.3 / 89.5 us   86.4 / 91.2 us
+lock on the model, flex (0.2 / 1.0 V)                 122.0 / 108.2 us  107.2 / 101.4 us  121.0 / 114.6 us
+cable lock margin on the model, worse common mode     0.86              0.89              0.80
 ====================================================  ================  ================  ================
 
 The energy covers the analog lane from vdd, deskew line, clock buffers and dividers included.
 term_cal draws 0.63 mA only during the 1.64 us of the termination search. The logic's power was
-not simulated. The drawn front end is 149 by 183 um (0.027 mm²). No other block is drawn, so
-the area of the whole macro is not known. The logic, routed by the stock flow in the same run,
-holds 10708 cells with 174,690 um² of cell area on a die of 577,486 um² (``doc/flow.rst``).
+not simulated. Three blocks are drawn: the front end (149 by 183 um, 0.027 mm²), the DFE summer
+(239 by 222 um, 0.053 mm²) and the slicer (44 by 54 um, 0.0024 mm²). The area of the whole
+macro is not known. The logic, routed by the stock flow in the same run, holds 10708 cells with
+174,690 um² of cell area on a die of 577,486 um² (``doc/flow.rst``).
 
 Plots
 -----
@@ -343,7 +345,8 @@ Plots
 
    Summer outputs over the cable and the flex at each corner and both common modes, at the
    phase step and with the codes that the logic trained on the model. Transistors with the
-   front end extracted, from the signoff run of the clean-clone CI run of commit 7892d93.
+   front end and the DFE summer extracted and the slicer's schematic, from the signoff run of the
+   clean-clone CI run of commit b8d9e0b.
 
 .. figure:: bathtub_corners.png
    :width: 440
@@ -389,30 +392,38 @@ Plots
 What is not met
 ---------------
 
-Two rows of the lane are missed in the run above, so signoff ends SIGNOFF OPEN for the lane and
-SIGNOFF PASS for the drawn front end. What stays open is listed at the end of the results, from
-the project's pending list, with the reasons. In short:
+One row of the lane and the drawn slicer's one row are missed in the run above, so signoff ends
+SIGNOFF OPEN for the lane and the slicer and SIGNOFF PASS for the drawn front end and DFE
+summer. What stays open is listed at the end of the results, from the project's pending list,
+with the reasons. In short:
 
 * The skew between ck0 and ck180 through the deskew line is under 0.4 ps at every corner but
   reaches 41.3 ps in one of five mismatch samples, against 10 ps (``doc/deskew.rst``).
-* The slicer's clock to SR output, read on the worse edge into the lane's load, is 269.7 ps at
-  ss_hot against 250 ps. The tap 1 loop itself keeps 355 ps of margin there.
-* The tap 1 loop at ss, -40 C and 1.14 V reads no figure, because the whole lane's operating
-  point does not converge there with the deskew line.
+* The drawn slicer's clock to SR output, read on its extraction on the worse edge into the
+  lane's load, is 311.6 ps at ss_hot against 250 ps (260.4 ps on the schematic). The tap 1 loop
+  that this budget serves keeps 278.4 ps of margin at ss_hot in the run above, and 210.9 ps with
+  the slicer extracted too (``doc/layout.rst``).
+* The lane simulates the slicer's schematic, not its extraction. With the drawn slicer in the
+  lane, its decisions at ss_hot alternate across about 25 mV of the slow ramp that reads the
+  slicer offsets, so the offset reading fails there.
 * The summer is linear to 228 mV at ss_hot with 0.95 V in, short of the plan's 1.6 times the
   largest main cursor (339 mV). The worst-case patterns of both channels still fit inside its
-  range at every corner (row flex_headroom, 0.79 to 0.86 for the flex).
-* The deskew line holds 232 devices against 150 planned. A lane run takes 5.5 to 6.8 CPU
-  minutes in the sign-off against the 5 planned, and 9.8 when a deck stalls and is run again
-  with gear integration. The flow takes 20 CPU minutes against 10. The whole CI took 195 CPU
-  minutes against the 160 planned for a landing.
-* At the four crossed corners the summer misses three of its own rows by small amounts
-  (``doc/crossed_corners.rst``).
+  range at every corner (row flex_headroom, 0.65 to 0.81 for the flex).
+* The deskew line holds 232 devices against 150 planned. A lane run takes 4.2 to 5.4 CPU
+  minutes in the sign-off against the 5 planned, and the flow 16.5 CPU minutes against 10. The
+  whole CI took 159.1 CPU minutes on an otherwise idle machine against the 160 planned for a
+  landing, and 218 and 226 in the two runs before it, which shared the machine with other
+  simulations.
+* At the four crossed corners (``doc/crossed_corners.rst``) the CTLE's peaking at code 7, two
+  of the summer's own rows, the flex's headroom in the summer and the slicer's clock to Q are
+  missed, and the model bench reads no figure at ss_hot with bcs passives.
+* The no-fill markers of the drawn blocks sit in a cell of their own beside each block, because
+  signoff's extraction reads them as obstructions.
 
-The flex has no agreement row. Its model eye is 3.8 to 10.2% away from the transistors, against
+The flex has no agreement row. Its model eye is 9.9 to 17.0% away from the transistors, against
 the 20% that the cable is held to.
 
-Some checks were not run at all: the front end's density and antenna rules, LVS and the PDK's
-DRC deck on the routed logic, and layout, DRC, LVS and extraction of every analog block but the
-front end. Device noise and jitter do not appear in a transient lane run, so the horizontal
-margin is the model's estimate.
+Some checks were not run at all: the density and antenna rules of the drawn blocks, LVS and the
+PDK's DRC deck on the routed logic, and layout, DRC, LVS and extraction of every analog block
+but the front end, the DFE summer and the slicer. Device noise and jitter do not appear in a
+transient lane run, so the horizontal margin is the model's estimate.

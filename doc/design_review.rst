@@ -398,6 +398,12 @@ that is built.
      - Scratch operating-point decks of the bias, front end and CTLE at every corner, the
        frontend, ctle and logic benches, and the slicer's clock to Q bench (its history by
        bisection), all outside CI.
+   * - R37
+     - The README and datasheet gave the summer-output eye of an earlier design, about a tenth
+       high (200.8 against 181.2 mV at ss_hot).
+     - misleads a reader
+     - Tables renewed from the current design's run.
+     - ``make datasheet`` on commit b8d9e0b's CI run.
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -60,18 +60,20 @@ rst, div_rst -- RST_SYNC (ck0) -- dividers          iref -- BIAS -- nbias, pbias
 
 ## Results
 
-Figures marked T come from transistor-level simulation with the kit's models. The front end is
-simulated as extracted from its layout (wiring capacitance and junctions from Magic, fingers
-merged onto the schematic's devices, `doc/layout.rst`); every other block is a schematic with
-estimated wire loads. Figures marked M come from the model: the channel's S21 and block
-measurements made at the same corner, with the real logic trained on it in Icarus. A lane run
-sends 12 bits of cyclic prefix and 127 bits of PRBS7 through the channel ladder and compares the
-127 at the demux outputs. A run that short proves no low error rate: zero errors in 127 bits is
-what the rows ask for, nothing more.
+Figures marked T come from transistor-level simulation with the kit's models. The front end and
+the DFE summer are simulated as extracted from their layouts (wiring capacitance and junctions
+from Magic, fingers merged onto the schematic's devices, `doc/layout.rst`). The slicer is drawn
+too, but the lane simulates its schematic, with estimated routes on its ports and no wiring
+inside. Every other block is a schematic with estimated wire loads. Figures marked M come from
+the model: the channel's S21 and block measurements made at the same corner, with the real logic
+trained on it in Icarus. A lane run sends 12 bits of cyclic prefix and 127 bits of PRBS7 through
+the channel ladder and compares the 127 at the demux outputs. A run that short proves no low
+error rate: zero errors in 127 bits is what the rows ask for, nothing more.
 
-Every figure below is from the `signoff run` of `.ci/run` on a clean clone (2026-12-21, at
-commit 7892d93). The drawn front end's configuration ended SIGNOFF PASS; the lane's ended
-SIGNOFF OPEN, because two of its 82 rows are missed and stand in `signoff/pending` (below).
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit b8d9e0b
+(2026-12-21), unless its row names another run. The configurations of the drawn front end and
+summer ended SIGNOFF PASS. The lane's and the drawn slicer's ended SIGNOFF OPEN, because one row
+of each is missed and stands in `signoff/pending` (below).
 "Corners" means tt, ss_hot (1.14 V, 105 C, wcs passives) and ff_cold (1.26 V, -40 C, bcs
 passives); the lane rows run at 0.2 and 1.0 V common mode, the mismatch samples at 0.6 V. Each
 lane run drives the clock at its own fixed skew, and the phase step, taps, offsets and threshold
@@ -85,38 +87,38 @@ corner, with the source of each figure, generated from this run by `make datashe
 | lane_cable_tt, lane_cable: errors in 127 bits, 15 dB cable (T) | 0 | 0 | every corner |
 | lane_cable_mismatch, after offset trim (T) | 0 | 0 in each of 3 samples | tt, 0.6 V |
 | lane_flex: errors in 127 bits, 4 dB flex (T) | 0 | 0 | every corner |
-| eye_height at the summer output (T) | at least 40 mV | 200.8 to 210.0 mV | ss_hot |
-| eye_width (T) | at least 0.30 UI | 0.93 to 0.94 UI | ss_hot |
-| energy, clock buffers included (T) | at most 20 pJ/bit | 10.81 to 10.99 pJ/bit | tt |
-| eye_agreement, model against transistors | at most 20% | 1.4 to 6.4% | every corner |
+| eye_height at the summer output (T, the lane with the slicer's schematic) | at least 40 mV | 181.2 to 195.4 mV | ss_hot |
+| eye_width (T, the lane with the slicer's schematic) | at least 0.30 UI | 0.92 to 0.93 UI | ss_hot |
+| energy, clock buffers included (T) | at most 20 pJ/bit | 11.14 to 11.31 pJ/bit | tt |
+| eye_agreement, model against transistors | at most 20% | 4.2 to 9.2% | every corner |
 | termination after calibration (T) | 92 to 108 ohm | 99.1 to 101.7 ohm | every corner, -40 and 105 C, 0.2 to 1.0 V |
-| termination_mismatch (T) | 92 to 108 ohm | 99.4 to 100.4 ohm | tt, 5 samples |
-| return_loss, 10 MHz to 1.28 GHz (T) | at least 15 dB | 16.7 to 21.3 dB | every corner, -40 and 105 C |
+| termination_mismatch (T) | 92 to 108 ohm | 99.4 to 100.3 ohm | tt, 5 samples |
+| return_loss, 10 MHz to 1.28 GHz (T) | at least 15 dB | 15.99 to 20.20 dB | every corner, -40 and 105 C |
 | frontend_swing, 100 mVppd at the pads (T) | at least 50 mVppd | 76.5 to 116.3 mVppd | every corner, 0.2, 0.6, 1.0 V, -40 and 105 C |
 | frontend_offset, untrimmed (T) | at most 10 mV | largest 6.1 mV of 60 samples | tt, 0.2 and 1.0 V |
-| adapt_cable (M) | at most 200 us | 88.7 to 117.2 us | every corner |
-| adapt_flex (M) | at most 200 us | 120.8 to 128.3 us | every corner |
+| adapt_cable (M) | at most 200 us | 98.1 to 104.2 us | every corner |
+| adapt_flex (M) | at most 200 us | 114.0 to 128.0 us | every corner |
 | timeout_25db (M) | 1 | 1 | every corner |
-| hmargin, stretch (M, estimate) | at least 0.2 UI | 0.69 to 0.73 UI | every corner; RJ 2.5 ps rms, DJ 50 ps pp plus the deskew's phase skew, noise about 1 mV rms at the summer |
+| hmargin, stretch (M, estimate) | at least 0.2 UI | 0.69 to 0.72 UI | every corner; RJ 2.5 ps rms, DJ 50 ps pp plus the deskew's phase skew, noise about 1 mV rms at the summer |
 | logic_bench, logic_cases, logic_reset | 0, at least 5, 0 | 0 failures in 28 cases, 0 unknown outputs | RTL in Icarus, model in the loop |
 | flow_violations | 0 | 0 | routed logic, stock OpenROAD flow |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.686, 0.175 ns | slow Liberty, 5% derate, OpenRCX |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 1.477, 0.098 ns | fast Liberty, 5% derate, OpenRCX |
-| phase_error, four skews of each channel (M) | at most 0.1 UI | 0.058 to 0.069 UI | every corner |
-| lane_cable_phase_error, lane_flex_phase_error (M at the lane's skew) | at most 0.1 UI | 0.000 to 0.071 UI | every corner |
+| phase_error, four skews of each channel (M) | at most 0.1 UI | 0.052 to 0.067 UI | every corner |
+| lane_cable_phase_error, lane_flex_phase_error (M at the lane's skew) | at most 0.1 UI | 0.000 to 0.067 UI | every corner |
 | tap1_error, tap2_error, and the same in every lane run (M) | at most 1 LSB | 0 or 1 LSB | every corner |
-| tap1_loop, ck0 to 90% of the other summer's step before ck180 (T; summer and slicer schematics in that run) | at least 100 ps of margin | 355.4, 445.4 and 506.5 ps | ss_hot, tt, ff_cold |
+| tap1_loop, ck0 to 90% of the other summer's step before ck180 (T, the lane with the slicer's schematic) | at least 100 ps of margin | 278.4, 369.5 and 442.3 ps | ss_hot, tt, ff_cold |
 | tap1_loop with the summer and slicer extracted (T, runs of commit 6b1ed2c and `make crossed` of 821391f) | at least 100 ps of margin | 210.9, 335.4, 419.0 and 217.3 ps | ss_hot, tt, ff_cold, ss at -40 C |
 | deskew_range (T) | at least 2 UI | 2.21 to 3.81 UI | every corner |
 | deskew_step_max, deskew_step_min (T) | at most 49 ps, at least 0.5 ps | 7.2 to 28.0 ps | every corner |
 | deskew_skew, deskew_duty (T) | at most 10 ps, 47 to 53% | 0.33 ps, 49.3 to 50.0% | every corner |
 | deskew_glitches (T) | 0 | 0 | ss_hot, ff_cold |
 | deskew_skew_mismatch (T) | at most 10 ps | 4.6 to 41.3 ps, missed | tt, 5 samples |
-| slicer_clock_to_q, worse edge into the lane's load (T, the drawn slicer extracted, its own configuration, runs of commit 821391f) | at most 250 ps | 176.3 to 311.6 ps, missed at ss_hot | every corner |
-| summer_tap1_settle (T, the drawn summer extracted, its own configuration, runs of commit 821391f) | at most 350 ps | 262.2 to 318.4 ps | every corner |
+| slicer_clock_to_q, worse edge into the lane's load (T, the drawn slicer extracted, its own configuration) | at most 250 ps | 176.3 to 311.6 ps, missed at ss_hot | every corner |
+| summer_tap1_settle (T, the drawn summer extracted, its own configuration) | at most 350 ps | 262.2 to 318.4 ps | every corner |
 
 The lane's trained instant, its taps and the DFE: the logic finds its phase step from a skew it
-is never told, within 0.071 UI of the model's eye centre in every lane run and 0.069 UI over
+is never told, within 0.067 UI of the model's eye centre in every lane run and 0.067 UI over
 the model bench's sweeps, and both taps train to within one LSB of their zero-forcing codes. On a
 hand-made link whose eye is shut without the taps (h1 at 50% and h2 at 30% of the main cursor),
 the logic bench trains the taps to exactly their zero-forcing codes and locks. `make lane-dfe`
@@ -127,7 +129,8 @@ and 46.3 mV and 0.55 UI without them (`doc/model.rst`, tt, 0.2 V, a run outside 
 The other rows of the lane's configuration are met, the specification's and the project's own
 (among them lock in every lane run, the flex's headroom in the summer at its mode's code, the
 front end's output at 0.4 V and -40 C, 64.3 mVppd at ss, and div_rst's one reset in the
-deserialiser). The flex draws 9.1 to 13.3 pJ/bit (10.8 at tt). The lane's miss and the slicer's:
+deserialiser). The flex draws 9.4 to 13.7 pJ/bit (11.2 to 11.3 at tt). The lane's miss and the
+slicer's:
 
 - deskew_skew_mismatch: the skew between ck0 and ck180 is under 0.4 ps at every corner, but the
   rising edges of the two clock phases cross each stage of the line through different devices,
@@ -175,13 +178,14 @@ transistors) with the three blocks extracted, by `make crossed` on a clean clone
 It was not run on this commit: with rows of the lane and the slicer open it cannot pass.
 
 Plots: the summer-output eyes at every corner over both channels (`doc/eyes_corners.png`, T with
-the front end extracted) and the model's bathtubs at every corner (`doc/bathtub_corners.png`, M),
-both from the CI run above; the codes during bring-up on the cable at tt
-(`doc/training_cable_tt.png`, M), its bathtub (`doc/bathtub_cable_tt.png`, M) and the horizontal
-eye scan of its last phase scan (`doc/phase_scan_tt.png`, M), from the model bench at tt of
-the same run; the front end's and the logic's layout (`doc/frontend_layout.png`,
+the front end and summer extracted and the slicer's schematic) and the model's bathtubs at every
+corner (`doc/bathtub_corners.png`, M), both from the CI run above; the codes during bring-up on
+the cable at tt (`doc/training_cable_tt.png`, M), its bathtub (`doc/bathtub_cable_tt.png`, M)
+and the horizontal eye scan of its last phase scan (`doc/phase_scan_tt.png`, M), from the model
+bench at tt of the same run; the front end's and the logic's layout (`doc/frontend_layout.png`,
 `doc/logic_layout.png`); the channels' loss (`doc/channel_loss.png`, model and fitted ladder);
-and an eye over the cable at tt, 0.2 V from `make lane` on commit cbcda85 (`doc/eye_cable_tt.png`).
+and an eye over the cable at tt, 0.2 V from `make lane` on commit cbcda85
+(`doc/eye_cable_tt.png`).
 
 What is not met stands in `signoff/pending`, which CI prints: deskew_skew_mismatch, the drawn
 slicer's clock to Q, the lane's use of the slicer's schematic, the misses at the crossed
@@ -263,12 +267,14 @@ of delay only shifts the arrival, which the skew stands for.
 
 ## CI run time
 
-`.ci/run` on a clean clone of commit 7892d93 took 35 minutes on 8 cores and 195 CPU minutes
-(user and system of every process it started), and a second on commit eb2f398, which changed
-only documents, 32 minutes and 180 CPU minutes. That is 20 to 35 minutes over the 160 planned
-for a landing, and a machine with 2 cores would need 90 to 100 minutes of its 120. Nothing else
-ran on the machine during the second run, but CI loaded all 8 cores with its own runs the whole
-time, so each single-threaded run shared the machine with seven others. The times of that run:
+`.ci/run` on a clean clone of commit b8d9e0b took 29.8 minutes on 8 cores and 159.1 CPU
+minutes (user and system of every process it started), with nothing else running on the
+machine. That is within the 160 planned for a landing by less than a minute, and the two runs
+before it, which shared the machine with a `make crossed`, took 218 and 226 CPU minutes
+(`signoff/pending`). A machine with 2 cores would need at least 80 minutes of its 120. The
+times of each bench below are from an earlier run, on commit eb2f398 (32 minutes and 180 CPU
+minutes), before the summer was extracted. CI loaded all 8 cores with its own runs the whole
+time, so each single-threaded run shared the machine with seven others:
 
 | Bench | Time a run | Runs | In all |
 |---|---|---|---|
