@@ -402,7 +402,7 @@ with the reasons. In short:
 * The drawn slicer's clock to SR output, read on its extraction on the worse edge into the
   lane's load, is 311.6 ps at ss_hot against 250 ps (260.4 ps on the schematic). The tap 1 loop
   that this budget serves keeps 278.4 ps of margin at ss_hot in the run above, and 210.9 ps with
-  the slicer extracted too (``doc/layout.rst``).
+  the slicer extracted too (a run of commit 6b1ed2c, ``doc/layout.rst``).
 * The lane simulates the slicer's schematic, not its extraction. With the drawn slicer in the
   lane, its decisions at ss_hot alternate across about 25 mV of the slow ramp that reads the
   slicer offsets, so the offset reading fails there.

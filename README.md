@@ -124,7 +124,9 @@ hand-made link whose eye is shut without the taps (h1 at 50% and h2 at 30% of th
 the logic bench trains the taps to exactly their zero-forcing codes and locks. `make lane-dfe`
 runs the cable at CTLE code 2, where both taps are large, on transistors with the trained taps
 and again with both forced to zero: the eye at the summer is 92.3 mV and 0.76 UI with the taps
-and 46.3 mV and 0.55 UI without them (`doc/model.rst`, tt, 0.2 V, a run outside CI).
+and 46.3 mV and 0.55 UI without them (`doc/model.rst`, tt, 0.2 V, the two runs of `make
+lane-dfe` outside CI on the design of commit f81675b, with the front end extracted and every
+other block a schematic, before the summer was drawn).
 
 The other rows of the lane's configuration are met, the specification's and the project's own
 (among them lock in every lane run, the flex's headroom in the summer at its mode's code, the
@@ -140,7 +142,7 @@ slicer's:
   misses 250 ps at ss_hot with 311.6 ps (226.6 at tt, 176.3 at ff_cold; 260.4 on the
   schematic) after the attempts recorded in `doc/failures/slicer.rst`. The tap 1 loop that this
   budget serves keeps 210.9 ps of margin at ss_hot and 217.3 ps at ss, -40 C with the summer
-  and slicer extracted (`doc/layout.rst`).
+  and slicer extracted (runs of commit 6b1ed2c and `make crossed` of 821391f, `doc/layout.rst`).
 
 The planted faults, each a patch in `tests/faults/` that `signoff run` applies to a copy, are
 all caught in the same run: `frontend_fold_swap.patch` (the PMOS pair's drains swapped at the
@@ -268,37 +270,33 @@ of delay only shifts the arrival, which the skew stands for.
 ## CI run time
 
 `.ci/run` on a clean clone of commit b8d9e0b took 29.8 minutes on 8 cores and 159.1 CPU
-minutes (user and system of every process it started), with nothing else running on the
-machine. That is within the 160 planned for a landing by less than a minute, and the two runs
-before it, which shared the machine with a `make crossed`, took 218 and 226 CPU minutes
-(`signoff/pending`). A machine with 2 cores would need at least 80 minutes of its 120. The
-times of each bench below are from an earlier run, on commit eb2f398 (32 minutes and 180 CPU
-minutes), before the summer was extracted. CI loaded all 8 cores with its own runs the whole
-time, so each single-threaded run shared the machine with seven others:
+minutes (user and system of every process it started). That is within the 160 planned for a
+landing by less than a minute. The two runs before it, which shared the machine with a
+`make crossed`, took 218 and 226 CPU minutes, so the budget stays open in `signoff/pending`. A
+machine with 2 cores would need at least 80 minutes of its 120. Nothing else ran on the
+machine, but CI loaded all 8 cores with its own runs for most of the time, so each
+single-threaded run shared the machine with up to seven others. The times of that run:
 
 | Bench | Time a run | Runs | In all |
 |---|---|---|---|
-| lane_cable, lane_flex | 4.9 to 6.2 minutes, 9.3 for the one deck run again with gear | 15 | 85 minutes |
-| flow | 19 CPU minutes (11.7 minutes of wall time, its tools use several threads) | 1 | 19 minutes |
-| frontend | 9 to 15 s | 81 | 15 minutes |
-| slicer | 48 to 65 s | 13 | 12 minutes |
-| model | 2.0 to 2.2 minutes | 3 | 6 minutes |
-| tap1_loop | 113 to 129 s | 3 | 6 minutes |
-| deser | 115 to 118 s | 3 | 6 minutes |
-| deskew, deskew_skew, deskew_glitch | 59 to 65 s, 20 to 21 s, 65 to 68 s | 3, 8, 2 | 8 minutes |
-| termination, term_cal | 16 to 27 s, 20 to 27 s | 11, 8 | 6 minutes |
-| logic | 96 s | 1 | 2 minutes |
-| ctle, summer, frontend_load, pad_esd | under 27 s | 33 | 2 minutes |
-| the five faults' reruns | | | about 14 minutes |
-| tests | 41 s, 521 tests | | |
+| lane_cable, lane_flex | 4.2 to 5.4 CPU minutes | 15 | 71 minutes |
+| flow | 16.5 CPU minutes (its tools use several threads) | 1 | 17 minutes |
+| frontend | 8.5 to 14 s | 81 | 13 minutes |
+| slicer | 46 to 56 s | 13 | 11 minutes |
+| model | 3.0 to 3.3 CPU minutes | 3 | 9 minutes |
+| tap1_loop | 116 to 123 s | 3 | 6 minutes |
+| deser | 93 to 97 s | 3 | 5 minutes |
+| deskew, deskew_skew, deskew_glitch | 51 to 53 s, 17 to 19 s, 67 to 72 s | 3, 8, 2 | 7 minutes |
+| termination, term_cal | 13 to 24 s, 18 to 22 s | 11, 8 | 5 minutes |
+| logic | 73 CPU s | 1 | 1 minute |
+| ctle, summer, frontend_load, pad_esd | under 28 s | 33 | 2 minutes |
+| the drawn blocks' own benches (summer, frontend_load, slicer_clkq) | under 10 s | 15 | 1 minute |
+| the lane's five faults' reruns | | | about 22 minutes |
+| tests | 45 s, 575 tests | | |
 
-The lane, model and flow figures are the benches' own printed CPU times; the others are the
-wall time from a run's first file to its last, which on a loaded machine stands for its CPU time
-because ngspice runs on one thread. A lane run spends about 1.6 minutes measuring the blocks at
-its corner (about 40 s of it in the deskew's table), a few seconds training, 15 s calibrating
-the termination and 3.6 to 4.7 minutes in the transistor deck. lane_cable at tt and 0.2 V, run
-alone on an otherwise quiet machine, took 6.5 CPU minutes (1.8 measuring the blocks, 4.4 in the
-deck). The flex deck at ff_cold, 0.2 V
-stopped on a time step too small and ran through with gear integration
-(`doc/failures/lane.rst`). The flow grew with the phase scan's counts. All of these stand in
-`signoff/pending`.
+The lane, model, logic and flow figures are the benches' own printed CPU times; the others are
+the wall time from a run's first file to its last, which on a loaded machine stands for its CPU
+time because ngspice runs on one thread. A lane run spends 68 to 85 s measuring the blocks at
+its corner, 2 to 4 s training, 11 to 13 s calibrating the termination and 166 to 227 s in the
+transistor deck. No deck of that run stalled, so none ran again with gear integration
+(`doc/failures/lane.rst`). All of the CPU budgets stand in `signoff/pending`.
