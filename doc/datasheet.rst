@@ -411,9 +411,9 @@ with the reasons. In short:
   range at every corner (row flex_headroom, 0.65 to 0.81 for the flex).
 * The deskew line holds 232 devices against 150 planned. A lane run takes 4.2 to 5.4 CPU
   minutes in the sign-off against the 5 planned, and the flow 16.5 CPU minutes against 10. The
-  whole CI took 159.1 CPU minutes on an otherwise idle machine against the 160 planned for a
-  landing, and 218 and 226 in the two runs before it, which shared the machine with other
-  simulations.
+  whole CI took 159.1 CPU minutes in the run above and 169.1 in a second run of the same
+  design, both on an otherwise idle machine, against the 160 planned for a landing, and 218 and
+  226 in the two runs before them, which shared the machine with other simulations.
 * At the four crossed corners (``doc/crossed_corners.rst``) the CTLE's peaking at code 7, two
   of the summer's own rows, the flex's headroom in the summer and the slicer's clock to Q are
   missed, and the model bench reads no figure at ss_hot with bcs passives.

@@ -270,12 +270,12 @@ of delay only shifts the arrival, which the skew stands for.
 ## CI run time
 
 `.ci/run` on a clean clone of commit b8d9e0b took 29.8 minutes on 8 cores and 159.1 CPU
-minutes (user and system of every process it started). That is within the 160 planned for a
-landing by less than a minute. The two runs before it, which shared the machine with a
-`make crossed`, took 218 and 226 CPU minutes, so the budget stays open in `signoff/pending`. A
-machine with 2 cores would need at least 80 minutes of its 120. Nothing else ran on the
-machine, but CI loaded all 8 cores with its own runs for most of the time, so each
-single-threaded run shared the machine with up to seven others. The times of that run:
+minutes (user and system of every process it started), and a second on commit 88ad8cf, which
+changed only documents, 30.6 minutes and 169.1 CPU minutes with the same figures. One is just
+under the 160 planned for a landing and one over, so the budget stays open in
+`signoff/pending`. A machine with 2 cores would need at least 80 to 85 minutes of its 120. Nothing else ran on the machine, but CI
+loaded all 8 cores with its own runs for most of the time, so each single-threaded run shared
+the machine with up to seven others. The times of the first run:
 
 | Bench | Time a run | Runs | In all |
 |---|---|---|---|
