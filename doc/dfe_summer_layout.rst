@@ -124,12 +124,15 @@ the extracted wiring of the outputs fell from 78 fF to 5 fF a side. Density rule
 Results
 -------
 
-DRC, LVS and extraction are ``signoff run signoff/dfe_summer.toml`` on the drawn layout.
+DRC, LVS and extraction are ``signoff run signoff/dfe_summer.toml`` on the drawn layout; the
+wide-line space rules, which the kit's deck does not judge between two wide lines, are the own
+check of ``tests/test_wide_space.py`` (``doc/layout.rst``).
 
 =====================================  =================================================
 Check                                  Result
 =====================================  =================================================
 DRC, the kit's KLayout deck            0 violations (density and antenna rules not run)
+Wide-line space, own check             0 markers of M1.e, M1.f, Mn.e and Mn.f
 LVS, Magic and netgen                  match
 Extraction                             2433 fF of wiring capacitance, capacitance only
 Area                                   238.5 um by 222.3 um, 0.053 mm²

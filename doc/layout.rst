@@ -188,14 +188,26 @@ and 80/0.15 um (PMOS) and the degeneration capacitors at 16 um square.
 Check                                  Result
 =====================================  =================================================
 DRC, the kit's KLayout deck            0 violations (density and antenna rules not run)
+Wide-line space, own check             0 markers of M1.e, M1.f, Mn.e and Mn.f
 LVS, Magic and netgen                  match: 86 devices, 13 ports
 Extraction                             1720 fF of wiring capacitance, capacitance only
 Area                                   148.9 um by 183.4 um, 0.027 mm²
 =====================================  =================================================
 
+The kit's deck judges the wide-line space rules (M1.e and Mn.e: 0.22 and 0.24 um beside a line
+wider than 0.3 and 0.39 um over a run of more than 1 um; M1.f and Mn.f: 0.6 um beside a line
+wider than 10 um over more than 10 um) as the space from a metal to its own wide part, and gives
+no marker where both lines are wide, nor in a notch of one wide shape. The own check
+``hipvue.wide_space`` stands in for these rules: it takes every space under the rule's value over
+a run longer than the rule's and keeps each pair with an edge on a wide line, with the values
+read from the kit's rule table. ``tests/test_wide_space.py`` holds it to known answers and runs
+it on each drawn block, and none gives a marker. In ``signoff/frontend.toml`` the planted
+``frontend_layout_band_space.patch`` (each band's edges snapped to the grid on their own) is
+caught by it with three M2.e markers.
+
 The wiring capacitance of the port nets and the fold nodes, summed from the coupling
-capacitors of the extracted netlist of that run. The total is to every other net and to the
-substrate.
+capacitors of the extracted netlist of ``signoff run signoff/frontend.toml``. The total is to
+every other net and to the substrate.
 
 ======  =========  ====================================================
 Net     Total      Largest parts

@@ -120,12 +120,15 @@ Results
 -------
 
 ``signoff run signoff/slicer.toml -j 1`` on the drawn layout passed DRC, LVS, extraction and
-both planted faults, and left the clock to q row open (see Clock to q).
+both planted faults, and left the clock to q row open (see Clock to q). The wide-line space rules,
+which the kit's deck does not judge between two wide lines, are the own check of
+``tests/test_wide_space.py`` (``doc/layout.rst``).
 
 =====================================  =================================================
 Check                                  Result
 =====================================  =================================================
 DRC, the kit's KLayout deck            0 violations (density and antenna rules not run)
+Wide-line space, own check             0 markers of M1.e, M1.f, Mn.e and Mn.f
 LVS, Magic and netgen                  match: 25 devices, 2 resistors, 2 capacitors
 Extraction                             136.5 fF of wiring capacitance, capacitance only
 Area                                   44.2 um by 53.7 um

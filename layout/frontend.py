@@ -1,4 +1,4 @@
-# Hipvue front end, drawn with the kit's PCells: klayout -b -r layout/frontend.py [-rd png=FILE]
+# Hipvue front end, drawn with the kit's PCells: klayout -b -r layout/frontend.py [-rd png=FILE] [-rd gds=FILE]
 
 import os
 import sys
@@ -8,8 +8,8 @@ sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-GDS = "build/layout/frontend.gds"
-NOFILL_GDS = "build/layout/frontend_nofill.gds"
+GDS = globals().get("gds") or "build/layout/frontend.gds"
+NOFILL_GDS = GDS.replace(".gds", "_nofill.gds")
 
 # Sizes from xschem/frontend.sch in um, total width (w times m) and length. A matched set has one
 # entry (MN for MN1 and MN2, RLD for RLP and RLN, MF3 for MF3, MF4, MF6 and MF7).
@@ -179,9 +179,12 @@ class Mos:
                 rect("m2", *pad)
                 self.bars.setdefault(net, []).append(pad)
             return self
+        # each band ends 0.24 um below the next once both are on the 5 nm grid (M2.e beside bands
+        # wider than 0.39 um)
+        lows = [snap(start + k * (height + 0.24)) for k in range(len(self.order))]
         for k, net in enumerate(self.order):
-            b1 = snap(start + k * (height + 0.24))
-            b2 = snap(b1 + height)
+            b1 = lows[k]
+            b2 = snap(b1 + height) if k + 1 == len(lows) else min(snap(b1 + height), lows[k + 1] - 0.24)
             columns = [xc for xc, stripe in zip(self.xs, self.nets) if stripe == net]
             for xc in columns:
                 cuts("via1", xc - 0.095, b1 + 0.05, xc + 0.095, b2 - 0.05)

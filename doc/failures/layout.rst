@@ -3,7 +3,8 @@ Front end layout: design failures
 
 These are the DRC and LVS failures met while the front end was being drawn by
 ``layout/frontend.py``, with their cause and the fix. Every check is the one of
-``signoff run signoff/frontend.toml --only drc,lvs,pex`` (the kit's KLayout deck, Magic and netgen).
+``signoff run signoff/frontend.toml --only drc,lvs,pex`` (the kit's KLayout deck, Magic and netgen),
+except where the note names another.
 
 DRC
 ---
@@ -39,6 +40,14 @@ Capacitor plate taps and trim lines (TM1.b, M5.b, M3.b)
    against 1.64 um, so the columns are 6.5 um apart. The Metal5 lines of trim0 and trimb0 stood
    0.2 um apart at plus and minus 0.3 um, so they moved out to 0.35 um. The two gate drops of one
    leg sat at the same x 0.16 um apart on Metal3, so their pads are now 0.3 um tall.
+
+Bands closer than 0.24 um after snapping (M2.e)
+   Each edge of a band was snapped to the 5 nm grid on its own, so three pairs of bands 2.3 to
+   4.8 um wide, along the block's centre line, stood 0.235 um apart against 0.24 um. The kit's
+   deck measures a metal's space to its own wide part, which gives no marker where both lines are
+   wide, so signoff's DRC passed it. Each band now ends 0.24 um below the next once both are
+   snapped, and the own check of the wide-line space rules (``hipvue.wide_space``,
+   ``tests/test_wide_space.py``) runs on every drawn block.
 
 LVS
 ---
