@@ -307,7 +307,7 @@ Further figures of the same run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures were read from the bench logs of the signoff run of the clean-clone CI run of
-commit b8d9e0b. They come from the lane_cable and lane_flex benches, with the front end and the
+commit c340135. They come from the lane_cable and lane_flex benches, with the front end and the
 DFE summer extracted and every other block, the slicer included, a schematic. The phase step
 and the lock figures come from each lane bench's own training of the logic on the model at that
 corner, common mode and clock skew, in the channel's own mode (CTLE code 7 for the cable, 2 for
@@ -319,14 +319,14 @@ Figure                                                tt                ss_hot  
 termination trim found on term_cal                    14                24                5
 lane supply current, cable, 0.2 V                     12.1 mA           10.4 mA           13.5 mA
 energy per bit, cable, 0.2 V                          11.3 pJ/bit       9.3 pJ/bit        13.3 pJ/bit
-eye at the summer output, cable (0.2 / 1.0 V)         192 / 172 mV      195 / 181 mV      173 / 165 mV
+eye at the summer output, cable (0.2 / 1.0 V)         192 / 172 mV      194 / 181 mV      173 / 165 mV
 eye at the summer output, flex (0.2 / 1.0 V)          257 / 244 mV      276 / 253 mV      253 / 253 mV
-model against transistors, flex (0.2 / 1.0 V)         14.3 / 15.0%      13.9 / 13.9%      17.0 / 9.9%
+model against transistors, flex (0.2 / 1.0 V)         14.3 / 15.0%      13.9 / 13.9%      14.7 / 9.9%
 trained phase step, cable (0.2 / 1.0 V)               54 / 27           9 / 23            20 / 47
 trained instant against the eye centre, cable         0.013 / 0.026 UI  0.017 / 0.013 UI  0.003 / 0.000 UI
 trained instant against the eye centre, flex          0.037 / 0.020 UI  0.067 / 0.047 UI  0.027 / 0.026 UI
 lock on the model, cable (0.2 / 1.0 V)                87.8 / 89.0 us    103.3 / 89.5 us   86.4 / 91.2 us
-lock on the model, flex (0.2 / 1.0 V)                 122.0 / 108.2 us  107.2 / 101.4 us  121.0 / 114.6 us
+lock on the model, flex (0.2 / 1.0 V)                 122.0 / 108.2 us  106.8 / 101.4 us  121.8 / 114.6 us
 cable lock margin on the model, worse common mode     0.86              0.89              0.80
 ====================================================  ================  ================  ================
 
@@ -346,7 +346,7 @@ Plots
    Summer outputs over the cable and the flex at each corner and both common modes, at the
    phase step and with the codes that the logic trained on the model. Transistors with the
    front end and the DFE summer extracted and the slicer's schematic, from the signoff run of the
-   clean-clone CI run of commit b8d9e0b.
+   clean-clone CI run of commit c340135.
 
 .. figure:: bathtub_corners.png
    :width: 440
@@ -409,18 +409,19 @@ with the reasons. In short:
 * The summer is linear to 228 mV at ss_hot with 0.95 V in, short of the plan's 1.6 times the
   largest main cursor (339 mV). The worst-case patterns of both channels still fit inside its
   range at every corner (row flex_headroom, 0.65 to 0.81 for the flex).
-* The deskew line holds 232 devices against 150 planned. A lane run takes 4.2 to 5.4 CPU
-  minutes in the sign-off against the 5 planned, and the flow 16.5 CPU minutes against 10. The
-  whole CI took 159.1 CPU minutes in the run above and 169.1 in a second run of the same
-  design, both on an otherwise idle machine, against the 160 planned for a landing, and 218 and
-  226 in the two runs before them, which shared the machine with other simulations.
+* The deskew line holds 232 devices against 150 planned. A lane run took 5.9 to 8.5 CPU
+  minutes in the run above against the 5 planned, and the flow 27.6 CPU minutes against 10; the
+  whole CI took 249.8 CPU minutes there against the 160 planned for a landing. That machine ran
+  each bench about 1.4 times as long as the one of the two CI runs before it (commits b8d9e0b and
+  88ad8cf: lane runs of 4.2 to 6.5 CPU minutes, the flow 16.5, the whole CI 159.1 and 169.1 CPU
+  minutes). All three ran on an otherwise idle machine of 8 cores.
 * At the four crossed corners (``doc/crossed_corners.rst``) the CTLE's peaking at code 7, two
   of the summer's own rows, the flex's headroom in the summer and the slicer's clock to Q are
   missed, and the model bench reads no figure at ss_hot with bcs passives.
 * The no-fill markers of the drawn blocks sit in a cell of their own beside each block, because
   signoff's extraction reads them as obstructions.
 
-The flex has no agreement row. Its model eye is 9.9 to 17.0% away from the transistors, against
+The flex has no agreement row. Its model eye is 9.9 to 15.0% away from the transistors, against
 the 20% that the cable is held to.
 
 Some checks were not run at all: the density and antenna rules of the drawn blocks, LVS and the

@@ -70,8 +70,8 @@ trained on it in Icarus. A lane run sends 12 bits of cyclic prefix and 127 bits 
 the channel ladder and compares the 127 at the demux outputs. A run that short proves no low
 error rate: zero errors in 127 bits is what the rows ask for, nothing more.
 
-Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit b8d9e0b
-(2026-12-21), unless its row names another run. The configurations of the drawn front end and
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit c340135
+(2026-12-24), unless its row names another run. The configurations of the drawn front end and
 summer ended SIGNOFF PASS. The lane's and the drawn slicer's ended SIGNOFF OPEN, because one row
 of each is missed and stands in `signoff/pending` (below).
 "Corners" means tt, ss_hot (1.14 V, 105 C, wcs passives) and ff_cold (1.26 V, -40 C, bcs
@@ -87,7 +87,7 @@ corner, with the source of each figure, generated from this run by `make datashe
 | lane_cable_tt, lane_cable: errors in 127 bits, 15 dB cable (T) | 0 | 0 | every corner |
 | lane_cable_mismatch, after offset trim (T) | 0 | 0 in each of 3 samples | tt, 0.6 V |
 | lane_flex: errors in 127 bits, 4 dB flex (T) | 0 | 0 | every corner |
-| eye_height at the summer output (T, the lane with the slicer's schematic) | at least 40 mV | 181.2 to 195.4 mV | ss_hot |
+| eye_height at the summer output (T, the lane with the slicer's schematic) | at least 40 mV | 181.2 to 193.9 mV | ss_hot |
 | eye_width (T, the lane with the slicer's schematic) | at least 0.30 UI | 0.92 to 0.93 UI | ss_hot |
 | energy, clock buffers included (T) | at most 20 pJ/bit | 11.14 to 11.31 pJ/bit | tt |
 | eye_agreement, model against transistors | at most 20% | 4.2 to 9.2% | every corner |
@@ -96,15 +96,15 @@ corner, with the source of each figure, generated from this run by `make datashe
 | return_loss, 10 MHz to 1.28 GHz (T) | at least 15 dB | 15.99 to 20.20 dB | every corner, -40 and 105 C |
 | frontend_swing, 100 mVppd at the pads (T) | at least 50 mVppd | 76.5 to 116.3 mVppd | every corner, 0.2, 0.6, 1.0 V, -40 and 105 C |
 | frontend_offset, untrimmed (T) | at most 10 mV | largest 6.1 mV of 60 samples | tt, 0.2 and 1.0 V |
-| adapt_cable (M) | at most 200 us | 98.1 to 104.2 us | every corner |
-| adapt_flex (M) | at most 200 us | 114.0 to 128.0 us | every corner |
+| adapt_cable (M) | at most 200 us | 98.1 to 108.3 us | every corner |
+| adapt_flex (M) | at most 200 us | 114.0 to 123.9 us | every corner |
 | timeout_25db (M) | 1 | 1 | every corner |
 | hmargin, stretch (M, estimate) | at least 0.2 UI | 0.69 to 0.72 UI | every corner; RJ 2.5 ps rms, DJ 50 ps pp plus the deskew's phase skew, noise about 1 mV rms at the summer |
 | logic_bench, logic_cases, logic_reset | 0, at least 5, 0 | 0 failures in 28 cases, 0 unknown outputs | RTL in Icarus, model in the loop |
 | flow_violations | 0 | 0 | routed logic, stock OpenROAD flow |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.686, 0.175 ns | slow Liberty, 5% derate, OpenRCX |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 1.477, 0.098 ns | fast Liberty, 5% derate, OpenRCX |
-| phase_error, four skews of each channel (M) | at most 0.1 UI | 0.052 to 0.067 UI | every corner |
+| phase_error, four skews of each channel (M) | at most 0.1 UI | 0.039 to 0.067 UI | every corner |
 | lane_cable_phase_error, lane_flex_phase_error (M at the lane's skew) | at most 0.1 UI | 0.000 to 0.067 UI | every corner |
 | tap1_error, tap2_error, and the same in every lane run (M) | at most 1 LSB | 0 or 1 LSB | every corner |
 | tap1_loop, ck0 to 90% of the other summer's step before ck180 (T, the lane with the slicer's schematic) | at least 100 ps of margin | 278.4, 369.5 and 442.3 ps | ss_hot, tt, ff_cold |
@@ -275,11 +275,15 @@ of delay only shifts the arrival, which the skew stands for.
 
 `.ci/run` on a clean clone of commit b8d9e0b took 29.8 minutes on 8 cores and 159.1 CPU
 minutes (user and system of every process it started), and a second on commit 88ad8cf, which
-changed only documents, 30.6 minutes and 169.1 CPU minutes with the same figures. One is just
-under the 160 planned for a landing and one over, so the budget stays open in
-`signoff/pending`. A machine with 2 cores would need at least 80 to 85 minutes of its 120. Nothing else ran on the machine, but CI
-loaded all 8 cores with its own runs for most of the time, so each single-threaded run shared
-the machine with up to seven others. The times of the first run:
+changed only documents, 30.6 minutes and 169.1 CPU minutes with the same figures. On a clean
+clone of commit c340135, on another machine of 8 cores where each run took about 1.4 times as
+long (a lane run 356 to 509 CPU s against 254 to 324, the flow 27.6 CPU minutes against 16.5),
+it took 47.2 minutes and 249.8 CPU minutes. The first is just under the 160 planned for a
+landing and the other two over, so the budget stays open in `signoff/pending`. A machine with 2 cores would need at
+least 80 to 85 minutes of its 120 at the speed of the first two runs, and about 125 minutes at
+that of the third, which is more than the 120 at which CI stops. Nothing else ran on the
+machines, but CI loaded all 8 cores with its own runs for most of the time, so each
+single-threaded run shared the machine with up to seven others. The times of the first run:
 
 | Bench | Time a run | Runs | In all |
 |---|---|---|---|
