@@ -406,7 +406,8 @@ that is built.
      - ``make datasheet`` on commit b8d9e0b's CI run.
    * - R38
      - Three pairs of the front end's Metal2 bands, 2.3 to 4.8 um wide, stood 0.235 um apart
-       against M2.e's 0.24 um; the kit's deck gives no marker where both lines are wide.
+       against M2.e's 0.24 um; the kit's deck gives no marker where both lines are wide. This
+       corrects the review's "checked and sound" reading that the front end's DRC is clean.
      - breaks the kit's rules
      - Each band ends 0.24 um below the next once both are snapped; the own check
        ``hipvue.wide_space`` stands in for M1.e, M1.f, Mn.e and Mn.f.

@@ -36,7 +36,9 @@ def kit_rules(path=None):
             raise RuntimeError("PDK_ROOT is not set, so the kit's rule table can't be read")
         path = Path(root) / RULES
     table = json.loads(Path(path).read_text())
-    values = table.get("drc_rules", table)
+    if not isinstance(table.get("drc_rules"), dict):
+        raise RuntimeError(f"{path}: no drc_rules table")
+    values = table["drc_rules"]
     rules = {}
     for metal in METALS:
         prefix = "M1" if metal == 1 else "Mn"

@@ -101,6 +101,13 @@ def test_a_rule_table_without_a_value_fails(tmp_path):
         wide_space.kit_rules(path)
 
 
+def test_a_rule_file_without_its_table_fails(tmp_path):
+    path = tmp_path / "rules.json"
+    path.write_text(json.dumps({"M2_e": 0.24}))
+    with pytest.raises(RuntimeError, match="drc_rules"):
+        wide_space.kit_rules(path)
+
+
 def test_without_the_kit_the_rules_cannot_be_read(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(RuntimeError, match="PDK_ROOT"):

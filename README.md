@@ -273,38 +273,38 @@ of delay only shifts the arrival, which the skew stands for.
 
 ## CI run time
 
-`.ci/run` on a clean clone of commit b8d9e0b took 29.8 minutes on 8 cores and 159.1 CPU
-minutes (user and system of every process it started), and a second on commit 88ad8cf, which
-changed only documents, 30.6 minutes and 169.1 CPU minutes with the same figures. On a clean
-clone of commit c340135, on another machine of 8 cores where each run took about 1.4 times as
-long (a lane run 356 to 509 CPU s against 254 to 324, the flow 27.6 CPU minutes against 16.5),
-it took 47.2 minutes and 249.8 CPU minutes. The first is just under the 160 planned for a
-landing and the other two over, so the budget stays open in `signoff/pending`. A machine with 2 cores would need at
-least 80 to 85 minutes of its 120 at the speed of the first two runs, and about 125 minutes at
-that of the third, which is more than the 120 at which CI stops. Nothing else ran on the
-machines, but CI loaded all 8 cores with its own runs for most of the time, so each
-single-threaded run shared the machine with up to seven others. The times of the first run:
+`.ci/run` on a clean clone of commit c340135 took 47.2 minutes on 8 cores and 249.8 CPU
+minutes (user and system of every process it started), against the 160 planned for a landing,
+so the budget stays open in `signoff/pending`. Nothing else ran on the machine, but CI loaded
+all 8 cores with its own runs for most of the time, so each single-threaded run shared the
+machine with up to seven others. At that speed a machine with 2 cores would need about 125
+minutes, more than the 120 at which CI stops. The same CI on commit b8d9e0b, on another machine
+of 8 cores, also otherwise idle, took 29.8 minutes and 159.1 CPU minutes, and on commit
+88ad8cf 30.6 minutes and 169.1 CPU minutes: there each run took about 0.7 times as long as
+below (a lane run 254 to 389 CPU s, the flow 16.5 CPU minutes), and a 2-core machine would need
+80 to 85 minutes. The times of the c340135 run:
 
 | Bench | Time a run | Runs | In all |
 |---|---|---|---|
-| lane_cable, lane_flex | 4.2 to 5.4 CPU minutes | 15 | 71 minutes |
-| flow | 16.5 CPU minutes (its tools use several threads) | 1 | 17 minutes |
-| frontend | 8.5 to 14 s | 81 | 13 minutes |
-| slicer | 46 to 56 s | 13 | 11 minutes |
-| model | 3.0 to 3.3 CPU minutes | 3 | 9 minutes |
-| tap1_loop | 116 to 123 s | 3 | 6 minutes |
-| deser | 93 to 97 s | 3 | 5 minutes |
-| deskew, deskew_skew, deskew_glitch | 51 to 53 s, 17 to 19 s, 67 to 72 s | 3, 8, 2 | 7 minutes |
-| termination, term_cal | 13 to 24 s, 18 to 22 s | 11, 8 | 5 minutes |
-| logic | 73 CPU s | 1 | 1 minute |
-| ctle, summer, frontend_load, pad_esd | under 28 s | 33 | 2 minutes |
-| the drawn blocks' own benches (summer, frontend_load, slicer_clkq) | under 10 s | 15 | 1 minute |
-| the lane's five faults' reruns | | | about 22 minutes |
-| tests | 45 s, 575 tests | | |
+| lane_cable, lane_flex | 5.9 to 8.5 CPU minutes | 15 | 103 minutes |
+| flow | 27.6 CPU minutes (its tools use several threads; 16.9 minutes from first file to last) | 1 | 28 minutes |
+| frontend | 13 to 30 s | 81 | 24 minutes |
+| slicer | 78 to 105 s | 13 | 19 minutes |
+| model | 3.0 to 3.3 CPU minutes | 3 | 10 minutes |
+| tap1_loop | 180 to 198 s | 3 | 10 minutes |
+| deser | 169 to 179 s | 3 | 9 minutes |
+| deskew, deskew_skew, deskew_glitch | 87 to 88 s, 26 to 29 s, 84 to 87 s | 3, 8, 2 | 11 minutes |
+| termination, term_cal | 16 to 27 s, 29 to 36 s | 11, 8 | 8 minutes |
+| logic | 130 CPU s | 1 | 2 minutes |
+| ctle, summer, frontend_load, pad_esd | under 39 s | 33 | 3 minutes |
+| the drawn blocks' own benches (summer, frontend_load, slicer_clkq) | under 13 s | 15 | 1 minute |
+| the lane's five faults' reruns | 1.2 to 11.1 minutes | 5 | 23 minutes |
+| the front end's new fault (patch, layout, wide-line space test) | | 1 | under 10 s |
+| tests | 67 s, 594 tests | | |
 
 The lane, model, logic and flow figures are the benches' own printed CPU times; the others are
 the wall time from a run's first file to its last, which on a loaded machine stands for its CPU
-time because ngspice runs on one thread. A lane run spends 68 to 85 s measuring the blocks at
-its corner, 2 to 4 s training, 11 to 13 s calibrating the termination and 166 to 227 s in the
+time because ngspice runs on one thread. A lane run spends 100 to 120 s measuring the blocks at
+its corner, 3 to 5 s training, 13 to 19 s calibrating the termination and 233 to 374 s in the
 transistor deck. No deck of that run stalled, so none ran again with gear integration
 (`doc/failures/lane.rst`). All of the CPU budgets stand in `signoff/pending`.
