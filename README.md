@@ -278,7 +278,9 @@ minutes (user and system of every process it started), against the 160 planned f
 so the budget stays open in `signoff/pending`. Nothing else ran on the machine, but CI loaded
 all 8 cores with its own runs for most of the time, so each single-threaded run shared the
 machine with up to seven others. At that speed a machine with 2 cores would need about 125
-minutes, more than the 120 at which CI stops. The same CI on commit b8d9e0b, on another machine
+minutes, more than the 120 at which CI stops. A second run, on commit 14f0c9a (the same
+design, with the same figures), took 48.2 minutes and 266.6 CPU minutes on the same machine,
+its lane runs 417 to 600 CPU s. The same CI on commit b8d9e0b, on another machine
 of 8 cores, also otherwise idle, took 29.8 minutes and 159.1 CPU minutes, and on commit
 88ad8cf 30.6 minutes and 169.1 CPU minutes: there each run took about 0.7 times as long as
 below (a lane run 254 to 389 CPU s, the flow 16.5 CPU minutes), and a 2-core machine would need
